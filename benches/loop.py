@@ -25,8 +25,8 @@ NAMES = ["ref", "fb", "vco", "out", "vctrl", "vreg", "idda", "iddd"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Register reset values of ICP (icp_scale, band_offset), shared with the logic
-ICP_SCALE = 40
-BAND_OFFSET = 24
+ICP_SCALE = 13
+BAND_OFFSET = 56
 
 FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small"
                     r"|no such command|Unable to open input file|is not a valid", re.M)

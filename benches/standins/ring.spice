@@ -5,5 +5,7 @@ bband code vss v = (v(band0) > 0.6 ? 1 : 0) + (v(band1) > 0.6 ? 2 : 0) + (v(band
 bfreq phase vss i = -(v(vreg) > 0.3 ? 1 : 0)*1.6e9/(1 + 0.06*v(code))*(1 + 2.5*(v(vreg) - 0.775))*1e-9
 cphase phase vss 1n
 rphase phase vss 1e12
+* supply current of the ring, about 2 mA at the preset
+rsupply vreg vss 390
 bout out vss v = v(vreg)*(0.5 + 0.5*tanh(8*sin(6.283185307*v(phase))))
 .ends ring

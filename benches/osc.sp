@@ -1,0 +1,170 @@
+* osc: ring tuning over every band at the window ends and the preset, with shifter duty
+
+* supplies
+Vdda vdda_src 0 {vdd}
+Rdda vdda_src vdda 0.5
+Cdda vdda 0 200p
+Vddd vddd_src 0 {vdd}
+Rddd vddd_src vddd 0.5
+Cddd vddd 0 200p
+Ven en 0 {vdd}
+
+* bias currents through a PMOS mirror
+Iref pbias 0 10u
+Xmref pbias pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmreg ib_reg pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmshift ib_shift pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* control voltage and band code
+Vctl vctrl_src 0 0.775
+Rctl vctrl_src vctrl 1k
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vsel2 sel2 0 0
+Vsel3 sel3 0 0
+Vsel4 sel4 0 0
+Bband0 band0_src 0 V = v(sel0)*v(vddd)
+Bband1 band1_src 0 V = v(sel1)*v(vddd)
+Bband2 band2_src 0 V = v(sel2)*v(vddd)
+Bband3 band3_src 0 V = v(sel3)*v(vddd)
+Bband4 band4_src 0 V = v(sel4)*v(vddd)
+Rband0 band0_src band0 200
+Rband1 band1_src band1 200
+Rband2 band2_src band2 200
+Rband3 band3_src band3 200
+Rband4 band4_src band4 200
+
+* oscillator path
+Xreg vctrl vreg en ib_reg vdda 0 regulator
+Xring vreg band0 band1 band2 band3 band4 ring_out 0 ring
+Xshift ring_out clk ib_shift vreg vddd 0 shifter
+Xpre clk 0 pre_out vddd 0 prescaler
+
+* gate clock input and clock wire
+Cgate clk 0 10f
+Cwire clk 0 10f
+
+* Kick the ring out of its metastable operating point. Starting from there leaves the
+* shifter coupling capacitor near its steady charge.
+Ikick 0 ring_out PULSE(0 1m 0.1n 20p 20p 200p 1)
+
+.option method=trap
+
+.control
+set num_threads=1
+set noinit
+echo "band vctrl freq_mhz duty_pct" > osc_table.txt
+set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
+set best_band = 0
+set best_error = 1e9
+
+* sweep every band at each control voltage
+foreach vc 0.65 0.775 0.90
+  alter vctl dc = $vc
+  set period = 0
+
+  foreach b $bands
+    * set the band code
+    let code = $b
+    let bit0 = code - 2*floor(code/2)
+    let bit1 = floor(code/2) - 2*floor(code/4)
+    let bit2 = floor(code/4) - 2*floor(code/8)
+    let bit3 = floor(code/8) - 2*floor(code/16)
+    let bit4 = floor(code/16)
+    alter vsel0 dc = $&bit0
+    alter vsel1 dc = $&bit1
+    alter vsel2 dc = $&bit2
+    alter vsel3 dc = $&bit3
+    alter vsel4 dc = $&bit4
+
+    * Size the run from the previous band, which is faster. Band 0 gets a fixed
+    * fine step and a long window because nothing is known yet. The first 15 ns are
+    * left for the regulator to settle from the ring's metastable start.
+    if $period = 0
+      let tmax = 8p
+      let tstop = 40n
+    else
+      let tmax = $period/55
+      let tstop = 15n + 12*1.12*$period
+    end
+    tran $&tmax $&tstop 0 $&tmax
+
+    * measure period and duty at the shifter output
+    let tp = 0
+    let rise_a = 0
+    let fall_a = 0
+    let rise_b = 0
+    let fall_b = 0
+    meas tran vdd_now avg v(vddd) from=0.5n to=1n > /dev/null
+    let half = vdd_now/2
+    meas tran tp TRIG v(clk) VAL=$&half TD=15n RISE=1 TARG v(clk) VAL=$&half TD=15n RISE=11 > /dev/null
+    meas tran rise_a WHEN v(clk)=$&half TD=15n RISE=1 > /dev/null
+    meas tran fall_a WHEN v(clk)=$&half FALL=1 TD=$&rise_a > /dev/null
+    meas tran rise_b WHEN v(clk)=$&half TD=15n RISE=10 > /dev/null
+    meas tran fall_b WHEN v(clk)=$&half FALL=1 TD=$&rise_b > /dev/null
+
+    * record the case, zero when the ring or shifter failed
+    if tp > 0 and fall_a > rise_a and fall_b > rise_b
+      let freq_mhz = 10/tp/1e6
+      let duty_pct = 100*((fall_a - rise_a) + (fall_b - rise_b))/(2*tp/10)
+      let period_now = tp/10
+      set period = "$&period_now"
+    else
+      let freq_mhz = 0
+      let duty_pct = 0
+    end
+    echo "$b $vc $&freq_mhz $&duty_pct" >> osc_table.txt
+
+    * remember the band nearest 900 MHz at the preset
+    if $vc = 0.775
+      let error = abs(freq_mhz - 900)
+      if error < $best_error
+        set best_error = "$&error"
+        set best_band = $b
+      end
+    end
+    destroy all
+  end
+end
+
+* gain of the band nearest 900 MHz from a 25 mV step either side of the preset
+let code = $best_band
+let bit0 = code - 2*floor(code/2)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit4 = floor(code/16)
+alter vsel0 dc = $&bit0
+alter vsel1 dc = $&bit1
+alter vsel2 dc = $&bit2
+alter vsel3 dc = $&bit3
+alter vsel4 dc = $&bit4
+foreach vc 0.75 0.80
+  alter vctl dc = $vc
+  tran 20p 35n 0 20p
+  let tp = 0
+  let rise_a = 0
+  let fall_a = 0
+  let rise_b = 0
+  let fall_b = 0
+  meas tran vdd_now avg v(vddd) from=0.5n to=1n > /dev/null
+  let half = vdd_now/2
+  meas tran tp TRIG v(clk) VAL=$&half TD=15n RISE=1 TARG v(clk) VAL=$&half TD=15n RISE=11 > /dev/null
+  meas tran rise_a WHEN v(clk)=$&half TD=15n RISE=1 > /dev/null
+  meas tran fall_a WHEN v(clk)=$&half FALL=1 TD=$&rise_a > /dev/null
+  meas tran rise_b WHEN v(clk)=$&half TD=15n RISE=10 > /dev/null
+  meas tran fall_b WHEN v(clk)=$&half FALL=1 TD=$&rise_b > /dev/null
+  if tp > 0 and fall_a > rise_a and fall_b > rise_b
+    let freq_mhz = 10/tp/1e6
+    let duty_pct = 100*((fall_a - rise_a) + (fall_b - rise_b))/(2*tp/10)
+  else
+    let freq_mhz = 0
+    let duty_pct = 0
+  end
+  echo "$best_band $vc $&freq_mhz $&duty_pct" >> osc_table.txt
+  destroy all
+end
+quit
+.endc
+
+.end

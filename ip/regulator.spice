@@ -1,0 +1,59 @@
+* Ring supply regulator
+.subckt regulator vctrl vreg en ib_reg vdda vss
+* Junctions: diffusion strips are 0.34u long. With ng > 1 the drain takes the ng/2 inner strips
+* and the source the other ng/2 + 1, and with ng = 1 each side has one strip. Area is
+* strips x Wf x 0.34u and perimeter is strips x 2 x (Wf + 0.34u), for a finger width Wf.
+
+* invert en
+xinvp enb en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; drives switch gates only
+xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; drives switch gates only
+
+* sink ib_reg and park the mirrors when disabled
+xsw nbias en ib_reg vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; opens the 10 uA input while disabled
+xdiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; unit for every NMOS mirror, 5 uA/um, gm/ID = 10 (gmid_nmos table, L=1u)
+xoff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; parks the NMOS mirrors
+xpoff pbias en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; parks the PMOS mirrors
+
+* bias the folding sources
+xbn1 pbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 1:1 with xdiode
+xbp1 pbias pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; unit of xsrc1/xsrc2
+
+* Set the PMOS cascode gate one resistor drop below vdda, so the folding nodes sit about
+* 0.35 V under vdda and the sources stay saturated at 1.14 V with vctrl at 0.90 V.
+xbn2 pcasc nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 1:1 with xdiode
+xrp vdda pres vss rppd w=0.5u l=67u b=0                                                          ; 34 kOhm, 0.34 V at 10 uA
+xbp2 pcasc pcasc pres vdda sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; same current density as xcp1/xcp2
+
+* Set the NMOS cascode gate one resistor drop above a diode, giving the mirror about 0.25 V.
+xbp3 ncasc pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; 1:1 with xbp1
+xrn ncasc nres vss rppd w=0.5u l=48u b=0                                                         ; 24.5 kOhm, 0.25 V at 10 uA
+xbn3 nres nres vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; same current density as xcn1/xcn2
+
+* compare vreg with vctrl
+xtail tail nbias vss vss sg13_lv_nmos w=40u l=1u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u      ; 20 units, 200 uA, 0.27 V across it at ss -40 C with vctrl 0.65 V
+xin1 fold1 vreg tail vss sg13_lv_nmos w=160u l=0.5u ng=32 as=28.9p ad=27.2p ps=181.6u pd=170.9u ; gm/ID = 23 at 0.5 uA/um (gmid_nmos table, L=0.5u), wide for 1/f noise
+xin2 fold2 vctrl tail vss sg13_lv_nmos w=160u l=0.5u ng=32 as=28.9p ad=27.2p ps=181.6u pd=170.9u ; matches xin1
+
+* fold into the cascode mirror
+xsrc1 fold1 pbias vdda vdda sg13_lv_pmos w=28u l=1u ng=4 as=7.14p ad=4.76p ps=44.04u pd=29.36u  ; 14 units, 140 uA, gm/ID = 5.9 keeps its noise low (gmid_pmos table, L=1u)
+xsrc2 fold2 pbias vdda vdda sg13_lv_pmos w=28u l=1u ng=4 as=7.14p ad=4.76p ps=44.04u pd=29.36u  ; matches xsrc1
+xcp1 mirror pcasc fold1 vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u ; 40 uA, minimum length for a high folding pole
+xcp2 gate pcasc fold2 vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u  ; matches xcp1
+xcn1 mirror ncasc low1 vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 10 uA/um, gm/ID = 11 (gmid_nmos table, L=0.26u)
+xcn2 gate ncasc low2 vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; matches xcn1
+xmn1 low1 mirror vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; L=1u rather than 2u keeps the mirror pole above 600 MHz, gm/ID = 7.5 (gmid_nmos table, L=1u)
+xmn2 low2 mirror vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; matches xmn1
+
+* drive vreg
+xpass vreg gate vdda vdda sg13_lv_pmos w=250u l=0.13u ng=50 as=44.2p ad=42.5p ps=277.7u pd=267u ; 4 mA at 0.24 V drop, ss 125 C, gate above 0.4 V
+xup gate en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; holds the pass gate at vdda while disabled
+xdown vreg enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; discharges vreg within 20 ns while disabled
+
+* Miller compensation with a series resistor, which turns the zero of the pass stage into a
+* left-half-plane zero near 500 MHz and adds about 14 degrees at the fast corner.
+xrz gate zero vss rppd w=2u l=3u b=0                                                             ; 420 Ohm
+xcc zero vreg cap_cmim w=24u l=24u                                                               ; 0.86 pF, loop crossing 70 to 270 MHz over corners and window
+
+* Keep this decoupling small, because the vreg pole is the second pole of the loop.
+xdecap vreg vss cap_cmim w=55u l=55u                                                             ; 4.5 pF
+.ends regulator
