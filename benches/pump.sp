@@ -151,6 +151,37 @@ rshifthold63at900 ibshifthold63at900 0 20k
 xpumphold63at900 high 0 high 0 high high high high high high high ibhold63at900 vchold63at900 vdda 0 pump
 vctrlhold63at900 vchold63at900 0 0.9
 
+* shared reference edge for the offset runs
+vrefclock refclock 0 pulse(0 {vdd} 4n 30p 30p 9.97n 20n)
+rrefclock refclock ref 50
+
+* phase detector and pump, code 14, feedback 50 ps early
+vfbearly fbearlyclock 0 pulse(0 {vdd} 3.95n 30p 30p 9.97n 20n)
+rfbearly fbearlyclock fbearly 50
+xpfdearly ref fbearly upearly upbearly dnearly dnbearly vdda 0 pfd
+xbiasearly high ibearly ibregearly ibshiftearly vdda 0 bias
+rregearly ibregearly 0 20k
+rshiftearly ibshiftearly 0 20k
+xpumpearly upearly upbearly dnearly dnbearly 0 high high high 0 0 0 ibearly pumpoutearly vdda 0 pump
+vmeterearly pumpoutearly vcearly 0
+xfilterearly vcearly 0 vdda 0 filter
+rholdearly vcearly vcsource 1meg
+
+* phase detector and pump, code 14, feedback 50 ps late
+vfblate fblateclock 0 pulse(0 {vdd} 4.05n 30p 30p 9.97n 20n)
+rfblate fblateclock fblate 50
+xpfdlate ref fblate uplate upblate dnlate dnblate vdda 0 pfd
+xbiaslate high iblate ibreglate ibshiftlate vdda 0 bias
+rreglate ibreglate 0 20k
+rshiftlate ibshiftlate 0 20k
+xpumplate uplate upblate dnlate dnblate 0 high high high 0 0 0 iblate pumpoutlate vdda 0 pump
+vmeterlate pumpoutlate vclate 0
+xfilterlate vclate 0 vdda 0 filter
+rholdlate vclate vcsource 1meg
+
+* The 1 MOhm feeds hold the filters at 0.78 V without loading a cycle.
+vcsource vcsource 0 0.78
+
 .control
 set num_threads=1
 op
@@ -188,5 +219,26 @@ let icp_mismatch_pct = worst
 let hold_leak_na = 1e9 * leak
 print icp_up_ua icp_dn_ua icp_up63_ua icp_dn63_ua icp_mismatch_pct hold_leak_na
 print mismatch16at650_pct mismatch16at775_pct mismatch16at900_pct mismatch28at650_pct mismatch28at775_pct mismatch28at900_pct mismatch63at650_pct mismatch63at775_pct mismatch63at900_pct
+
+* net charge of the third reference cycle
+tran 20p 62n
+let qearly = -1
+let qlate = -1
+meas tran qearly integ i(vmeterearly) from=42n to=62n
+meas tran qlate integ i(vmeterlate) from=42n to=62n
+
+* interpolate to zero net charge
+* A failed measurement keeps its -1 C sentinel, far above any real charge, and leaves the offset at 1e9 ps.
+let gain_fc_per_ns = (qlate - qearly) * 1e15 / 0.1
+let charge0_fc = 0.5 * (qearly + qlate) * 1e15
+let static_offset_ps = 1e9
+if abs(qearly) < 1e-12
+  if abs(qlate) < 1e-12
+    if gain_fc_per_ns > 0
+      let static_offset_ps = -1000 * charge0_fc / gain_fc_per_ns
+    end
+  end
+end
+print gain_fc_per_ns charge0_fc static_offset_ps
 .endc
 .end

@@ -109,7 +109,7 @@ Findings of the second review
      - Fix
      - Test or run, state
    * - S1
-     - Band and pump code found at one temperature end are frozen while the part drifts to the other. The bandwidth heads for 3.4 MHz and vctrl can leave its window.
+     - Band and pump code found at one temperature end are frozen while the part drifts to the other. The bandwidth heads for 3.4 MHz and vctrl can leave its window. The pump bench shows the first-cut pump's current at a fixed code rising 27% from the fast to the slow corner (26.4 to 33.6 µA at code 28), less than the 1.7 times of the case, so the case holds in kind.
      - serious
      - Not built yet. The model must search at one temperature end and run at the other, and the pump's unit current and the window must be sized for that drift.
      - Model cases (pending).

@@ -17,3 +17,87 @@ Headerless waveform files misread
 
 VCO count off by one at the window edge
    Counting VCO edges between the first and last reference edge of the lock window let a VCO edge that sits on a reference edge jitter in or out. Fix: the count window starts half a VCO period before the VCO edge nearest the first reference edge.
+
+Stand-in ring drew no current
+   With the transistor regulator in place of its stand-in, the loop missed lock by 2.8 ns and the tuning chose band 21 with a third of the expected gain. Cause: the ring stand-in drew nothing from vreg, and the regulator can only source current, so vreg sat above vctrl. Fix: the stand-in draws about 2 mA through 390 Ω, as the ring does.
+
+Tuning runs too long for the loop bench
+   The first tuning deck ran 200 ns at every band and took 2.5 minutes a point with the transistor ring. Fix: each point runs 15 ns of settling and 12 cycles of the slowest frequency it can have, with the step sized from the fastest, which takes about 5 s a point.
+
+Bias
+----
+
+Bias current too high
+   30 squares of rppd gave 11.8 µA at tt. The current goes as 1/R², so the resistor was lengthened to 34.2 squares for 9.96 µA.
+
+Off-state supply current read negative
+   The bench read −0.3 to −3 µA with en low in its second window. Cause: nodes still settling after en fell. Fix: the off state is measured before the first rising en, from the operating point.
+
+Worst of three in the bench
+   max(a, b) in an ngspice let does not return the larger of two scalars. Fix: the bench prints the sum of the three off currents.
+
+Regulator
+---------
+
+Simple OTA could not reach the ceiling
+   An NMOS pair with a mirror load lost regulation at vctrl = 0.9 V (67 mV error at tt, 195 mV at slow). Cause: the mirror-side input left saturation and the pass gate could not go low enough. Fix: folded cascode with the folding nodes about 0.35 V below vdda.
+
+Bandwidth lost to long devices
+   Folding sources at L = 2 µm cut the slow-corner bandwidth to 47 to 58 MHz, and an L = 2 µm NMOS mirror put a pole near 250 MHz. Fix: both at L = 1 µm.
+
+OTA noise too high
+   A 20 µm input pair gave 12 nV/√Hz at tt and 15.8 at slow. Fix: a 160 µm pair at 80 µA a side and low-gm/ID folding sources, giving 5.7 and 8.0 nV/√Hz at 1 MHz.
+
+Compensation sized on the wrong load
+   A resistor with 5 pF behaves unlike the ring (85 Ω slope, 0.6 pF), and compensation sized on it gave 61 MHz at slow on the ring's slope. Fix: the ring was measured, its equivalent put in the bench, and the compensation reduced to 0.86 pF with 420 Ω.
+
+Phase margin read from the closed loop
+   With the simple OTA the two inputs had unequal gains (vreg/vctrl = 1.047 at DC), so L = H/(1 − H) was 4° off. With the folded cascode it agrees with a broken-loop run within 1.1°.
+
+Ring and shifter
+----------------
+
+Twice-minimum length too slow
+   A ring at L = 0.26 µm ran only 1.0 GHz unloaded at tt. Fix: L = 0.13 µm, with the range set by the bank.
+
+Binary bank short of range
+   31 equal steps of 6% give a band ratio of 2.86, and the preset rows need 3.0 at slow. Fix, as a compromise: weights above binary towards the MSB and a fixed capacitor, giving 3.22 at slow with a worst step of 6.48% (still open on the pending list).
+
+Ring did not start at the window floor
+   A 10 fC kick left the ring at its metastable point at 0.65 V. Fix: the benches kick it with 1 mA for 200 ps.
+
+Bottom plates swung below ground
+   The plates of switched-off capacitors swung to −0.37 V and turned their switches on backwards. Fix: a weak 0.15/2 µm PMOS keeper to vreg on each plate.
+
+Uneven carry steps
+   The first weights gave 6.9% carry steps at slow against 5.4% LSB steps. Fix: the weights were rebalanced.
+
+PFD, pump and filter
+--------------------
+
+DAC not ratiometric
+   Code 28 gave 31.3 µA and code 63 gave 68 µA at tt. Cause: mixed finger widths brought in a narrow-width effect. Fix: every source, the diode and the tail are built from identical 1 µm fingers (28.24 and 61.94 µA).
+
+Preset low
+   The preset was 0.755 V at tt because the switch and end resistance were left out of the divider ratio. Fix: the top leg was trimmed from 17.85 to 16.55 µm for 0.773 V.
+
+Filter leakage misread
+   The first reading of 9 to 72 nA was the RC tail of a start with uic. From the operating point the leakage is under 1 nA.
+
+Silent zeros in the pump bench
+   ngspice's if does not expand {$var}, so the worst cases printed 0, which would pass a max limit. Fix: values go through plain vectors, and the worst cases start at −1.
+
+Output gate
+-----------
+
+Duty lost in the driver
+   nand2_2 into inv_8 gave clk_out 46.4% high at tt and 45.1% at slow. Cause: the kit inverter's slow rising edge into 100 fF. Fix: nand2_2, inv_2, inv_4 and an own output pair with a PMOS three times the NMOS, which gives 49.9 to 50.1%.
+
+Start-up case voided the bench
+   Tying gate_en to ground in the start-up cases made wrdata fail with no such vector. Fix: gate_en is driven low by a kit inverter on its own net.
+
+Divider
+-------
+
+Step divider misjudged in the bench
+   A string comparison in the control loop treated its label as a vector, so div_ok read 0 with every count right. Fix: a numeric label compared with =.

@@ -59,17 +59,20 @@ Cwdnon dnon vss 3f ; 30 um of Metal2 at 0.1 fF/um
 Cwdnoff dnoff vss 3f ; 30 um of Metal2 at 0.1 fF/um
 
 * up steering
-xupoutn vctrl upon nup vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; transmission gate, about 30 mV at 63 uA
-xupoutp vctrl upoff nup vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; carries the high end of the window
-xupidlen idle upoff nup vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the output gate
-xupidlep idle upon nup vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; copy of the output gate
+* Near 0.8 V the PMOS carries the current, and its channel and overlap charge comes back unevenly at the
+* two edges. With the NMOS at half its width this left 1.3 fC of net up charge a cycle at code 14, so the
+* NMOS is made wider than the PMOS to cancel it.
+xupoutn vctrl upon nup vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; 7u against 4u of PMOS cancels the switching charge near 0.78 V
+xupoutp vctrl upoff nup vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries the high end of the window, sized with xupoutn
+xupidlen idle upoff nup vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; copy of the output gate
+xupidlep idle upon nup vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the output gate
 Cwnup nup vss 2f ; 20 um of Metal2 at 0.1 fF/um
 
 * down steering
-xdnoutn vctrl dnon ndn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; transmission gate, about 30 mV at 63 uA
-xdnoutp vctrl dnoff ndn vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; an NMOS alone would not pass 0.9 V at 1.14 V
-xdnidlen idle dnoff ndn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the output gate
-xdnidlep idle dnon ndn vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; copy of the output gate
+xdnoutn vctrl dnon ndn vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; same balance as xupoutn
+xdnoutp vctrl dnoff ndn vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; an NMOS alone would not pass 0.9 V at 1.14 V
+xdnidlen idle dnoff ndn vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; copy of the output gate
+xdnidlep idle dnon ndn vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the output gate
 Cwndn ndn vss 2f ; 20 um of Metal2 at 0.1 fF/um
 
 * idle node follower
