@@ -3,7 +3,7 @@ CONFIG := signoff/shrike.toml
 CORNER ?= tt
 BLOCKS := bias pfd pump filter regulator ring shifter prescaler counter gate
 
-.PHONY: loop test signoff osc gate regulator bias pump divider loop-standins tables
+.PHONY: loop test signoff osc gate regulator bias pump divider loop-standins tables plots
 
 # closed loop at the typical corner (the main job)
 loop:
@@ -27,3 +27,7 @@ loop-standins:
 
 tables:
 	python3 tables/make_tables.py
+
+# datasheet plots from the last whole sign-off run
+plots:
+	python3 doc/plots.py build/signoff/shrike/spec

@@ -90,6 +90,7 @@ def oscillator_deck(header, band, vctrl, vdd, f_low, f_high):
     t_stop = SETTLE + (TUNE_CYCLES + 3) / f_low
     return f"""tuning of regulator, ring and shifter at one band and control voltage
 .include {header}
+.include {STDCELLS}
 .include cells.spice
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -154,11 +155,12 @@ def tune(folder, header, vdd, preset):
 def timing(first_fb, period_fb):
     """Reference start, pump release and gate opening from the probed feedback edges."""
     # The reference holds the PFD with up asserted until the first fb_clk edge clears it.
-    # The pump is released after that edge, and the next reference edge leads the
-    # second fb_clk edge by PHASE_ERROR.
+    # The pump is released just before the reference edge that leads the second fb_clk
+    # edge by PHASE_ERROR. A slow ring can put one more reference edge after the first
+    # fb_clk edge, and then up is already asserted at the release, which it would be anyway.
     t_compare = first_fb + period_fb - PHASE_ERROR
     t_ref = t_compare - T_REF * math.floor((t_compare - T_REF_EARLIEST) / T_REF)
-    t_release = first_fb + 1e-9
+    t_release = t_compare - 0.5e-9
     t_gate = t_release + GATE_CYCLES * T_REF
     return t_ref, t_release, t_gate
 
@@ -166,6 +168,7 @@ def timing(first_fb, period_fb):
 def preset_deck(header, vdd):
     return f"""preset voltage of the filter
 .include {header}
+.include {STDCELLS}
 .include cells.spice
 vdda vdda 0 {vdd}
 vpreset preset 0 {vdd}
@@ -249,7 +252,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--standins", default=os.environ.get("SHRIKE_STANDINS", ""),
                         help="blocks to replace by their behavioural stand-ins (bring-up only)")
-    parser.add_argument("--cycles", type=int, default=115, help="reference cycles after the pump is released")
+    parser.add_argument("--cycles", type=int, default=130, help="reference cycles after the pump is released")
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir) or math.isnan(args.vdd):
         fail("header, netlist, run folder and vdd are needed (from signoff or the options)")
