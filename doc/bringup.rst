@@ -67,3 +67,5 @@ Start-up sequence of the bench
 ------------------------------
 
 The reference runs from 40 ns with the counter held in reset, so the PFD holds up asserted while the pump is parked (hold) and the filter is held at the preset. The counter's first feedback edge, about 5 ns after its release, clears the PFD, and the release is placed so that the second feedback edge lands 2 ns after a reference edge. The pump and the preset are released between the two, and the phase error is read at the first comparison that drives the pump.
+
+With this sequence and the balanced pump steering, the whole transistor loop of the CI run (130 reference cycles after the release) locks at tt with a worst offset of −77 ps over the last 64 cycles, a reference spur of −51.2 dBc and 3.33 mW, and at fast with −46.8 ps. At slow it starts 12% below 900 MHz from band 0 at its 0.731 V preset and is still settling at the end of the run.

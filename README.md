@@ -15,7 +15,38 @@ SHRIKE is an integer-N clock PLL on IHP SG13G2 that clocks the sampling front en
 
 Every figure below comes from a schematic simulation with junction areas and estimated wire loads (no layout is drawn yet). The run that made each figure is named beside it. Figures of the model, the logic and the layout do not exist yet, and their rows stand on the pending list.
 
-RESULTS_TABLE
+The figures come from the whole sign-off run (`signoff run signoff/shrike.toml`, as CI makes it) of commit df04eca on a clean clone, except where a row says otherwise. Its verdict is SIGNOFF OPEN, because the rows on the pending list are still open.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| range_low | ≤ 600 MHz | 192.6 | 153.2 | 278.0 | osc |
+| range_high | ≥ 900 MHz | 1975 | 1520 | 2613 | osc |
+| band_overlap | ≥ 3% | 214 | 189 | 206 | osc |
+| preset_low (own) | ≤ 580 MHz | 396.6 | 300.1 | 560.7 | osc |
+| preset_high (own) | ≥ 930 MHz | 1219 | 966.4 | 1627 | osc |
+| preset_step (own) | ≤ 6% | 6.06 (open) | 6.48 (open) | 5.73 | osc |
+| runt_free_gate | ≥ 35% | 49.85 | 49.73 | 49.82 | gate |
+| gate_start_clean (own) | 0 pulses | 0 | 0 | 0 | gate |
+| regulator_bandwidth (own) | ≥ 80 MHz | 177.5 | 91.8 | 303.8 | regulator |
+| regulator_phase_margin (own) | ≥ 60° | 70.2 | 75.0 | 64.0 | regulator |
+| lock_typical | locked | 1 | | | loop |
+| lock_every_corner | locked | 1 | 0 (open) | 1 | loop |
+| reference_spur | ≤ −35 dBc | −51.2 | −50.7 | −54.6 | loop |
+| power | ≤ 20 mW at tt | 3.33 | | | loop |
+| worst offset, last 64 cycles (own figure) | within ±100 ps | −77.1 ps | 472 ps | −46.8 ps | loop |
+| bandwidth, phase margin, jitter, relock | model | not built | | | model |
+| reference_loss_flag, model_agreement | loop | not built | | | loop |
+| logic and flow rows | | not built | | | logic, flow |
+
+The osc rows hold the bands at vctrl = 0.775 V and the window ends. The ring tunes at 3.9 to 4.3 GHz/V near 900 MHz (osc and loop benches), well above the 1.5 to 2.7 GHz/V that the loop was first budgeted for, so the pump code at N = 18 is 12 to 17 rather than about 30.
+
+![Band frequencies at the preset](doc/tuning.png)
+
+![Lock transient at tt](doc/lock.png)
+
+Both plots are made by doc/plots.py (`make plots`) from the osc and loop benches of the same run, on the schematic. The lock transient starts from the preset with the pump released 2 ns before the comparison edge. The ring at the preset runs 2% fast in band 5, so the phase swings to −2 ns while vctrl moves 4.6 mV, and the tail that follows settles with the filter zero.
+
+The transistor loop takes 34 to 37 minutes a corner in that run (one ngspice thread each, all benches side by side on 8 cores), which is over the 30 minutes for which one run may serve, so the two-run form is on the pending list.
 
 ## Commands
 
@@ -53,7 +84,13 @@ Each block is one hand-written SPICE subcircuit in ip/, sized from the gm/ID and
 
 The loop gain is Icp·R·Kvco/(2πN). After the band search the ring runs at N·fref with vctrl near the preset, so the band measures the ring's speed. The pump code is set from N and that band as icp_scale·N·(band_offset + band)/1024, clamped to 1 to 63, with icp_scale = 13 and band_offset = 56. The loop bench computes the code with this formula from the band it finds at the preset, and the table shows what that gives at N = 18.
 
-LOOPGAIN_TABLE
+| Corner | Band | Pump code | Icp (µA) | Kvco (GHz/V) | Icp·Kvco/N (µA·GHz/V) | fc with R = 4 kΩ (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 5 | 13 | 13.1 | 4.31 | 3.14 | 2.00 |
+| slow | 0 | 12 | 14.4 | 3.91 | 3.12 | 1.99 |
+| fast | 19 | 17 | 16.0 | 3.65 | 3.24 | 2.06 |
+
+Band, pump code and Kvco (from ±25 mV about the filter's preset at that band) are printed by the loop bench of the sign-off run above. Icp is the code times the pump's unit current from the pump bench at the same corner (`make pump CORNER=...`, code 28: 28.21, 33.53 and 26.36 µA up). At slow the unit current is 19% above tt. The band found there lowers the code by one step and Kvco is 9% lower, so Icp·Kvco/N stays within 4% over the three corners. The fc column takes R at its nominal value. Note that the slow corner locks from band 0 at 790 MHz because of the preset's supply dependence (see the open items).
 
 ## Benches
 
