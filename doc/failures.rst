@@ -24,6 +24,18 @@ Stand-in ring drew no current
 Tuning runs too long for the loop bench
    The first tuning deck ran 200 ns at every band and took 2.5 minutes a point with the transistor ring. Fix: each point runs 15 ns of settling and 12 cycles of the slowest frequency it can have, with the step sized from the fastest, which takes about 5 s a point.
 
+Static phase offset of the pump
+   The first transistor loop settled with the feedback edge 98 ps ahead of the reference at pump code 14, against a lock tolerance of 100 ps. Cause: steering gates with the NMOS at half the PMOS width returned their channel charge unevenly, a net up charge of about 1.3 fC a cycle that does not scale with the code. Fix: NMOS 7 µm and PMOS 4 µm in every steering gate, which leaves +1 ps at tt and about ±28 ps at slow and fast. The rest follows the idle follower's offset and is not mended yet.
+
+PFD left with dn asserted at the start
+   The counter's first feedback edge came 5 ns after its release and ahead of the first reference edge, so the PFD held dn until the next reference edge and the run started from an error of −9 ns. Fix: the reference runs first with the pump parked, so the first feedback edge clears the PFD, and the pump is released just before the comparison edge.
+
+Tuning at a voltage the filter never presets
+   The bench tuned at 0.775 V while the filter's preset, a divider of vdda, sits at 0.731 V at slow and 0.818 V at fast, so the loop started up to 20% off frequency. Fix: the bench reads the filter's preset first and tunes there. The supply dependence of the preset itself is still open.
+
+Loop still settling at the end of the run
+   At tt the ring runs 2% fast at the preset in the nearest band, and the offset after the frequency pull-in decays with the filter zero (about 400 ns), so a 115-cycle run ended at −197 ps. Fix: 130 cycles after the release, which puts the lock window after the tail. The run then takes over 30 minutes a corner.
+
 Bias
 ----
 
