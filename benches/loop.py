@@ -28,7 +28,7 @@ VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl
 NAMES = ["ref", "fb", "vco", "out", "vctrl", "vreg", "idda", "iddd"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Register reset values of ICP (icp_scale, band_offset), shared with the logic
+# Reset values of the ICP register fields icp_scale and band_offset
 ICP_SCALE = 13
 BAND_OFFSET = 56
 

@@ -13,9 +13,7 @@ SHRIKE is an integer-N clock PLL on IHP SG13G2 that clocks the sampling front en
 
 ## Results
 
-Every figure below comes from a schematic simulation with junction areas and estimated wire loads (no layout is drawn yet). The run that made each figure is named beside it. Figures of the model, the logic and the layout do not exist yet, and their rows stand on the pending list.
-
-The figures come from the whole sign-off run (`signoff run signoff/shrike.toml`, as CI makes it) of commit df04eca on a clean clone, except where a row says otherwise. Its verdict is SIGNOFF OPEN, because the rows on the pending list are still open.
+Every figure below comes from a schematic simulation with junction areas and estimated wire loads, because no layout is drawn yet. All of them were printed by the whole sign-off run (`signoff run signoff/shrike.toml`, as CI makes it) of commit df04eca on a clean clone, by the bench named in the last column. Its verdict is SIGNOFF OPEN, because the rows on the pending list are still open. Figures of the model, the logic and the layout do not exist yet.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -38,13 +36,13 @@ The figures come from the whole sign-off run (`signoff run signoff/shrike.toml`,
 | reference_loss_flag, model_agreement | loop | not built | | | loop |
 | logic and flow rows | | not built | | | logic, flow |
 
-The osc rows hold the bands at vctrl = 0.775 V and the window ends. The ring tunes at 3.9 to 4.3 GHz/V near 900 MHz (osc and loop benches), well above the 1.5 to 2.7 GHz/V that the loop was first budgeted for, so the pump code at N = 18 is 12 to 17 rather than about 30.
+The osc rows hold the bands at vctrl = 0.775 V and the window ends. The ring tunes at 3.6 to 4.3 GHz/V near 900 MHz (osc and loop benches), well above the 1.5 to 2.7 GHz/V that the loop was first budgeted for, so the pump code at N = 18 is 12 to 17 rather than about 30.
 
 ![Band frequencies at the preset](doc/tuning.png)
 
 ![Lock transient at tt](doc/lock.png)
 
-Both plots are made by doc/plots.py (`make plots`) from the osc and loop benches of the same run, on the schematic. The lock transient starts from the preset with the pump released 2 ns before the comparison edge. The ring at the preset runs 2% fast in band 5, so the phase swings to −2 ns while vctrl moves 4.6 mV, and the tail that follows settles with the filter zero.
+Both plots are made by doc/plots.py (`make plots`) from the osc and loop benches of the same run, on the schematic. In the lock transient the pump is released just before a reference edge that leads its feedback edge by 2 ns. The ring at the preset runs 2% fast in band 5, so the phase swings to −2 ns while vctrl moves 4.6 mV, and the tail that follows settles with the filter zero.
 
 The transistor loop takes 34 to 37 minutes a corner in that run (one ngspice thread each, all benches side by side on 8 cores), which is over the 30 minutes for which one run may serve, so the two-run form is on the pending list.
 
@@ -60,6 +58,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with numpy a
 | The whole sign-off | `make signoff` |
 | The loop with behavioural stand-ins for every block | `make loop-standins` |
 | Regenerate the gm/ID and delay tables | `make tables` |
+| Datasheet plots from the last whole sign-off run (needs matplotlib) | `make plots` |
 
 CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
@@ -72,7 +71,7 @@ Each block is one hand-written SPICE subcircuit in ip/, sized from the gm/ID and
 | bias | en ib_pump ib_reg ib_shift vdda vss | Beta-multiplier constant-gm reference on rppd with start-up and enable, three 10 µA outputs |
 | pfd | ref fb up upb dn dnb vdda vss | Tri-state PFD of two kit flip-flops, about 200 ps of delay in the reset |
 | pump | up upb dn dnb icp0..icp5 hold ib_pump vctrl vdda vss | Current-steering pump, 1 µA unit, 6-bit code, idle branch held at vctrl by a follower, hold parks both branches |
-| filter | vctrl preset vdda vss | R = 4 kΩ, C = 100 pF, Cp = 2 pF, preset switch to 0.775 V |
+| filter | vctrl preset vdda vss | R = 4 kΩ, C = 100 pF, Cp = 2 pF, preset switch to a divider of vdda (0.773 V at 1.2 V) |
 | regulator | vctrl vreg en ib_reg vdda vss | Folded-cascode OTA and PMOS pass device, unity gain |
 | ring | vreg band0..band4 out vss | Three-stage inverter ring on vreg with a 5-bit MIM bank on each stage |
 | shifter | in out ib_shift vreg vddd vss | AC-coupled level shifter to full vddd swing |
@@ -100,7 +99,7 @@ Band, pump code and Kvco (from ±25 mV about the filter's preset at that band) a
 | gate | 16 phases of gate_en opening and closing, the clock stopping 2 ns after gate_en falls, a start with the flops at 1, a band change after gate_en falls | min_phase_pct, start_pulses |
 | regulator | AC response at the lock-point load over the window | reg_bw_mhz, reg_pm_deg, reg_error_mv |
 | loop | tuning near the lock point, then the whole transistor loop at N = 18 from the preset with a 2 ns phase error | locked, spur_dbc, power_mw and the lock-point figures |
-| bias, pump, divider | block benches | output currents, pump currents and mismatch, division |
+| bias, pump, divider | block benches with no row, which `signoff run` skips, so you run them with make | output currents, pump currents, mismatch and static offset, division |
 
 Lock means that over the last 64 reference cycles of the run every reference-to-feedback offset is within 100 ps and the VCO made exactly 64·N cycles. The spur is read from an FFT of clk_out over the last 16 reference periods. Power is the mean supply power over the lock window with the gate open into 100 fF.
 
