@@ -44,7 +44,7 @@ The osc rows hold the bands at vctrl = 0.775 V and the window ends. The ring tun
 
 Both plots are made by doc/plots.py (`make plots`) from the osc and loop benches of the same run, on the schematic. In the lock transient the pump is released just before a reference edge that leads its feedback edge by 2 ns. The ring at the preset runs 2% fast in band 5, so the phase swings to −2 ns while vctrl moves 4.6 mV, and the tail that follows settles with the filter zero.
 
-The transistor loop takes 34 to 37 minutes a corner in that run (one ngspice thread each, all benches side by side on 8 cores), which is over the 30 minutes for which one run may serve, so the two-run form is on the pending list.
+The transistor loop takes 34 to 37 minutes a corner in that run and 30 to 32 minutes in a second CI run of a later commit (one ngspice thread each, all benches side by side on 8 cores). That is over the 30 minutes for which one run may serve, so the two-run form is on the pending list.
 
 ## Commands
 
