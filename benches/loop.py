@@ -149,7 +149,7 @@ def tune(folder, header, vdd, preset):
     step = 0.025
     above = frequency(band, preset + step, 0.7 * target, 1.5 * target)
     below = frequency(band, preset - step, 0.6 * target, 1.3 * target)
-    return band, frequency(band, preset, 0, 0), (above - below) / (2 * step)
+    return band, cache[band, preset], (above - below) / (2 * step)
 
 
 def timing(first_fb, period_fb):
@@ -303,7 +303,6 @@ def main():
     power = 0.0
     for name in ("idda", "iddd"):
         time, current = waves[name]
-        inside = (time >= window_start) & (time <= end)
         power += -args.vdd * measure.average(time, current, window_start, end)
 
     print(f"band = {band}")
