@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# SHRIKE closed-loop bench
+# SHRIKE closed loop on transistors in one run
 import argparse
 import math
 import os

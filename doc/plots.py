@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from loop import NAMES, VECTORS  # noqa: E402
+from loop_full import NAMES, VECTORS  # noqa: E402
 from osc_figures import read_table  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop_full.py")
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
