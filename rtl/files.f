@@ -1,3 +1,4 @@
+rtl/shrike_pkg.sv
 rtl/shrike_sync2.sv
 rtl/shrike_sync2_half_cycle.sv
 rtl/shrike_reset_sync.sv

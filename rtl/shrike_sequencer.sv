@@ -1,7 +1,9 @@
 // Start-up sequencer, band search and lock monitor
 `timescale 1ns / 1ps
 
-module shrike_sequencer (
+module shrike_sequencer
+  import shrike_pkg::*;
+(
   input  logic       clk_i,
   input  logic       rst_ni,
 
@@ -43,28 +45,6 @@ module shrike_sequencer (
   output logic       analog_en_o,
   output logic       locked_o
 );
-
-  typedef enum logic [3:0] {
-    StOff,
-    StWake,
-    StSettle,
-    StCount,
-    StRetry,
-    StDispatch,
-    StApply,
-    StAcquire,
-    StLocked,
-    StClose,
-    StPark,
-    StLost
-  } state_e;
-
-  typedef enum logic [1:0] {
-    ResumeSearch,
-    ResumeRetry,
-    ResumeRelock,
-    ResumeClose
-  } resume_e;
 
   // Sequence timing in reference cycles
   localparam logic [11:0] WakeCycles    = 12'd100;

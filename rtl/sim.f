@@ -1,4 +1,5 @@
 rtl/sim/sg13g2_dlygate4sd3_1.sv
+rtl/shrike_pkg.sv
 rtl/shrike_sync2.sv
 rtl/shrike_sync2_half_cycle.sv
 rtl/shrike_reset_sync.sv
