@@ -1,0 +1,37 @@
+// Model parameter file
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace shrike {
+
+struct ModelError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Parameters {
+    double f_ref = 0;
+    double vdd = 0;
+    double pfd_reset_delay = 0;
+    double icp_unit_up = 0;
+    double icp_unit_dn = 0;
+    double icp_leak = 0;
+    double filter_r = 0;
+    double filter_c = 0;
+    double filter_cp = 0;
+    double preset_v = 0;
+    double preset_r = 0;
+    double reg_tau = 0;
+    double reg_offset = 0;
+    double divider_delay = 0;
+    std::vector<double> tune_vreg;
+    std::map<int, std::vector<double>> tune_band;
+};
+
+Parameters read_parameters(const std::string& path);
+Parameters parse_parameters(const std::string& text, const std::string& name);
+
+}  // namespace shrike
