@@ -1,0 +1,847 @@
+// Logic bench cases
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "harness.h"
+
+using namespace logic_bench;
+using shrike::kBand;
+using shrike::kCtrl;
+using shrike::kDiv;
+using shrike::kIcp;
+using shrike::kStatus;
+
+namespace {
+
+// A gate driven by the ring closes within a few output periods, so every analog change
+// must wait at least this long after gate_en falls
+constexpr double kGateClosing = 15e-9;
+
+const Parameters* parameters = nullptr;
+
+int band_now(const Case& c) { return static_cast<int>(c.trace(Signal::band).value()); }
+
+// Band changes of the search from enable until the kept band is applied
+std::vector<shrike::Change> band_changes(const Case& c, double from, double to)
+{
+    std::vector<shrike::Change> result;
+    for (const shrike::Change& change : c.trace(Signal::band).changes()) {
+        if (change.time > from && change.time <= to) result.push_back(change);
+    }
+    return result;
+}
+
+bool visited(const std::vector<shrike::Change>& changes, int band)
+{
+    for (const shrike::Change& change : changes) {
+        if (static_cast<int>(change.value) == band) return true;
+    }
+    return false;
+}
+
+// Cold start and checks common to every cold start
+void cold_start(Case& c, int n, double scale)
+{
+    c.scale_tuning(scale);
+    int nearest = c.nearest_band(n);
+    c.note(format("cold start at N = %d, tuning x%.2f, nearest band at the preset %d (%+.2f%%)", n, scale, nearest,
+                  c.band_error(nearest, n) * 100));
+    c.power_up();
+    c.enable(n);
+    double enabled = c.now();
+    double T = c.period();
+
+    // Analog enables within a few reference cycles
+    double bias = c.wait_for(Signal::bias_en, 1, 20 * T, "bias_en after enable");
+    c.check(c.at(Signal::reg_en, bias) == 1, "reg_en not raised with bias_en");
+    c.check(c.at(Signal::preset, bias) == 1 && c.at(Signal::hold, bias) == 1,
+            "preset and hold not held while the search runs");
+
+    // Lock, then the gate
+    double locked = c.loop.run_until_signal(Signal::locked, 1, enabled + 60e-6);
+    if (std::isnan(locked)) {
+        uint32_t status = c.status();
+        c.require(false, format("no lock within 60 us of enable, STATUS 0x%02x, band %d", status, band_now(c)));
+    }
+    double open = c.wait_for(Signal::gate_en, 1, 1e-6, "gate_en after locked");
+    double released = c.trace(Signal::preset).next_fall(enabled);
+    c.check(released < locked, "preset still closed when locked rose");
+    c.note(format("preset released %.2f us, locked %.2f us, gate open %.2f us after enable",
+                  (released - enabled) * 1e6, (locked - enabled) * 1e6, (open - enabled) * 1e6));
+
+    // Search steps of 16 + 64 cycles after a 2 us wake
+    std::vector<shrike::Change> steps = band_changes(c, enabled, released);
+    c.require(!steps.empty(), "no band change during the search");
+    double first = steps.front().time - enabled;
+    c.check(first > 2e-6 + 80 * T && first < 2e-6 + 80 * T + 0.4e-6,
+            format("first search decision %s after enable, expected 2 us + 80 cycles", us(first).c_str()));
+    for (const shrike::Change& step : steps) {
+        double cycles = (step.time - steps.front().time) / (80 * T);
+        c.check(std::fabs(cycles - std::round(cycles)) < 0.02,
+                format("band change at %s is off the 80-cycle step grid", us(step.time).c_str()));
+    }
+    c.check(steps.size() >= 5 && steps.size() <= 7,
+            format("%zu band changes in the search, expected 5 to 7", steps.size()));
+
+    // Lock point, STATUS and BAND
+    std::string where;
+    c.check(c.gate_opened_only_in_lock(0, where), where);
+    LockPoint point = c.settle_point(20e-6);
+    c.check_lock_point(point, n, Icp(), "cold start");
+    uint32_t status = c.status();
+    c.check(status == kLocked, format("STATUS reads 0x%02x in lock, expected 0x01", status));
+    uint32_t band = c.loop.apb_read(kBand);
+    c.check(static_cast<int>(band) == point.band, format("BAND reads %u, band in use %d", band, point.band));
+    c.check(c.trace(Signal::gate_en).count_changes(open, c.now()) == 0, "gate_en fell in lock");
+}
+
+// The final code and its neighbour are both counted, and the only band in reach is kept
+void only_band(Case& c, int n, int kept, int neighbour, double error, double others)
+{
+    double scale = n * c.p.f_ref * (1 + error) / c.preset_frequency(kept);
+    c.scale_tuning(scale);
+    for (int band = 0; band < 32; ++band) {
+        if (band != kept) c.scale_band(band, others);
+    }
+    double second = INFINITY;
+    for (int band = 0; band < 32; ++band) {
+        if (band != kept) second = std::min(second, std::fabs(c.band_error(band, n)));
+    }
+    c.note(format("band %d at %+.1f%% of N fref, every other band at least %.1f%% off", kept, error * 100,
+                  second * 100));
+    c.require(second > 0.06, "another band is within 6% of N fref");
+    c.power_up();
+    c.enable(n);
+    double enabled = c.now();
+    c.wait_for(Signal::gate_en, 1, 60e-6, "gate open");
+    std::vector<shrike::Change> steps = band_changes(c, enabled, c.now());
+    c.check(visited(steps, neighbour), format("neighbour band %d never counted", neighbour));
+    LockPoint point = c.settle_point(10e-6);
+    c.check(point.band == kept, format("band %d kept, expected %d", point.band, kept));
+    c.check_lock_point(point, n, Icp(), "search");
+    uint32_t status = c.status();
+    c.check((status & kCalFailed) == 0, "cal_failed set");
+}
+
+// Feedback forced at a fixed frequency through the whole search
+void forced_search(Case& c, double frequency, const std::vector<int>& expected)
+{
+    c.power_up();
+    c.loop.force_feedback(frequency);
+    c.enable(18);
+    double enabled = c.now();
+    c.loop.run_for(2e-6 + 5 * 80 * c.period() + 1e-6);
+    std::vector<shrike::Change> steps = band_changes(c, enabled, c.now());
+    std::string seen;
+    for (const shrike::Change& step : steps) seen += " " + std::to_string(step.value);
+    c.note(format("fb at %.1f MHz, bands after each step:%s", frequency * 1e-6, seen.c_str()));
+    c.require(!steps.empty(), "no search decision");
+    c.check(static_cast<int>(steps.front().value) == expected.front(),
+            format("first decision gives band %u, expected %d", steps.front().value, expected.front()));
+    for (size_t i = 1; i < expected.size(); ++i) {
+        c.check(i < steps.size() && static_cast<int>(steps[i].value) == expected[i],
+                format("step %zu gives band %s, expected %d", i,
+                       i < steps.size() ? std::to_string(steps[i].value).c_str() : "none", expected[i]));
+    }
+}
+
+// Reference lost at a phase of the sequence, stopped high or low, then returned
+enum class Phase { search, acquire, lock };
+
+void reference_loss(Case& c, Phase phase, bool high, double loss)
+{
+    int n = 18;
+    double T = c.period();
+    if (phase == Phase::lock) {
+        c.lock(n);
+        c.loop.run_for(5e-6);
+    } else {
+        c.power_up();
+        c.enable(n);
+        if (phase == Phase::search) {
+            // Stop in the middle of the second step's count
+            double enabled = c.now();
+            c.wait_for(Signal::band, 8, 6e-6, "first search decision");
+            double step = c.trace(Signal::band).last_change(c.now());
+            if (std::isnan(step)) step = enabled;
+            c.loop.run_until(step + 48 * T);
+        } else {
+            c.wait_for(Signal::preset, 0, 30e-6, "acquisition start");
+            c.loop.run_for(1e-6);
+            c.require(c.trace(Signal::locked).value() == 0, "already locked 1 us into acquisition");
+        }
+    }
+    bool was_open = c.trace(Signal::gate_en).value() != 0;
+    int band = band_now(c);
+    double stop = c.now();
+    c.check(c.trace(Signal::ref_lost).count_changes(0, stop) == 0, "ref_lost raised before the loss");
+
+    // Loss
+    c.loop.stop_reference(high);
+    c.loop.run_for(loss / 2);
+    uint32_t during = c.status();
+    c.loop.run_for(loss / 2);
+    double back = c.now();
+    double missing = c.last_reference_rise(back) + T;
+    double flag = c.trace(Signal::ref_lost).next_rise(stop);
+    c.require(!std::isnan(flag), "ref_lost never raised");
+    double cycles = (flag - missing) / T;
+    c.note(format("reference stopped %s, ref_lost %.2f periods after the first missing edge", high ? "high" : "low",
+                  cycles));
+    c.check(cycles > 0 && cycles <= 4, format("ref_lost %.2f periods after the first missing edge", cycles));
+    double deadline = missing + 4 * T;
+    c.check(c.at(Signal::gate_en, deadline) == 0, "gate_en high 4 periods after the first missing edge");
+    if (was_open) {
+        double closed = c.trace(Signal::gate_en).next_fall(stop);
+        c.note(format("gate_en low %.2f periods after the first missing edge", (closed - missing) / T));
+    }
+    c.check(c.at(Signal::hold, deadline) == 1 && c.trace(Signal::hold).count_changes(deadline, back) == 0,
+            "hold not asserted through the loss");
+    c.check(c.trace(Signal::gate_en).count_changes(deadline, back) == 0, "gate_en moved during the loss");
+    c.check((during & kRefLost) != 0 && (during & kLocked) == 0,
+            format("STATUS reads 0x%02x during the loss, expected ref_lost set and locked clear", during));
+    c.check(c.trace(Signal::band).count_changes(stop, back) == 0, "band changed during the loss");
+
+    // Return: the flag holds until the sequencer acknowledges it. The sequencer sees it through two
+    // flops and answers on the next edge, so it cannot clear before the third reference rise.
+    c.loop.resume_reference();
+    double cleared = c.wait_for(Signal::ref_lost, 0, 2e-6, "ref_lost cleared after the return");
+    int rises = c.rises(Signal::ref_clk, back, cleared);
+    c.check(rises >= 3, format("ref_lost cleared after %d reference rises", rises));
+    double open = c.wait_for(Signal::gate_en, 1, 100e-6, "gate open after the return");
+    c.note(format("gate open %.2f us after the return", (open - back) * 1e6));
+    std::string where;
+    c.check(c.gate_opened_only_in_lock(stop, where), where);
+    if (phase != Phase::search) {
+        c.check(c.trace(Signal::band).count_changes(stop, open) == 0, "band changed between the loss and relock");
+        c.check(band_now(c) == band, "relocked on another band");
+    }
+
+    // No false freq_error from the window that spans the loss
+    LockPoint point = c.settle_point(20e-6);
+    c.check_lock_point(point, n, Icp(), "after the return");
+    uint32_t status = c.status();
+    c.check((status & (kFreqError | kCalFailed)) == 0,
+            format("STATUS reads 0x%02x after relock, freq_error or cal_failed set", status));
+    c.check((status & kRefLost) != 0, "STATUS.ref_lost not kept after the return");
+    c.clear_status(kRefLost);
+    c.check((c.status() & kRefLost) == 0, "STATUS.ref_lost not cleared by writing 1");
+}
+
+// A lock point equal to the cold start's, or a tie between two bands within one count of N fref
+void same_lock_point(Case& c, const LockPoint& point, const LockPoint& cold, int n)
+{
+    if (point.band != cold.band) {
+        double kept = std::fabs(c.band_error(point.band, n));
+        double other = std::fabs(c.band_error(cold.band, n));
+        c.check(std::fabs(kept - other) <= 1.0 / 64,
+                format("band %d kept, a cold start keeps band %d", point.band, cold.band));
+        c.note(format("band %d kept, a cold start keeps band %d, a tie within one count", point.band, cold.band));
+        return;
+    }
+    c.check(point.icp == cold.icp, format("pump code %d, a cold start sets %d", point.icp, cold.icp));
+    c.check(std::fabs(point.vctrl - cold.vctrl) < 2e-3,
+            format("vctrl %.4f V, a cold start settles at %.4f V", point.vctrl, cold.vctrl));
+}
+
+// Gate closes and the pump parks before the change applied by a register write in lock
+double write_margin(Case& c, double written, double& closed)
+{
+    closed = c.trace(Signal::gate_en).next_fall(written - 1e-6);
+    c.require(!std::isnan(closed), "gate_en never fell after the write");
+    double change = INFINITY;
+    const char* first = "none";
+    for (Signal signal : {Signal::n, Signal::icp, Signal::band}) {
+        double time = c.first_change(signal, written - 1e-6);
+        if (!std::isnan(time) && time < change) {
+            change = time;
+            first = shrike::signal_name(signal);
+        }
+    }
+    c.require(std::isfinite(change), "neither n, icp nor band changed after the write");
+    double margin = change - closed;
+    c.note(format("gate_en fell %s before %s changed", ns(margin).c_str(), first));
+    c.check(margin >= kGateClosing, format("%s changed %s after gate_en fell", first, ns(margin).c_str()));
+    c.check(c.at(Signal::hold, change - 1e-12) == 1, format("pump not parked when %s changed", first));
+    return change;
+}
+
+void write_in_lock(Case& c, uint32_t address, uint32_t value, const ColdStart& expected)
+{
+    c.lock(18);
+    c.loop.run_for(10e-6);
+    double written = c.now();
+    c.loop.apb_write(address, value);
+    c.wait_for(Signal::gate_en, 0, 1e-6, "gate closed after the write");
+    c.loop.run_for(1e-6);
+    double closed = 0;
+    write_margin(c, written, closed);
+    double open = c.wait_for(Signal::gate_en, 1, 80e-6, "gate open after the write");
+    c.note(format("relocked with the gate open %.2f us after the write", (open - written) * 1e6));
+    std::string where;
+    c.check(c.gate_opened_only_in_lock(written, where), where);
+
+    LockPoint point = c.settle_point(20e-6);
+    same_lock_point(c, point, cold_start_point(*parameters, expected), expected.n);
+    c.check_lock_point(point, expected.n, expected.icp, "after the write");
+    c.check((c.status() & kFreqError) == 0, "freq_error set by the write");
+}
+
+// Poll STATUS until a bit is seen, clearing it; NaN past the deadline
+double poll_status(Case& c, uint32_t bit, double within, double every = 0.5e-6)
+{
+    double deadline = c.now() + within;
+    while (c.now() < deadline) {
+        if (c.status() & bit) {
+            double seen = c.now();
+            c.clear_status(bit);
+            return seen;
+        }
+        c.loop.run_for(every);
+    }
+    return NAN;
+}
+
+// Cases
+
+struct Entry {
+    std::string name;
+    std::function<void(Case&)> run;
+};
+
+std::vector<Entry> cases()
+{
+    std::vector<Entry> list;
+
+    // Cold starts with the tt table and with it scaled to the corners
+    for (auto corner : {std::make_pair("tt", 1.0), std::make_pair("slow", kSlowScale),
+                        std::make_pair("fast", kFastScale)}) {
+        for (int n : {12, 18}) {
+            double scale = corner.second;
+            list.push_back({format("cold_n%d_%s", n, corner.first), [n, scale](Case& c) { cold_start(c, n, scale); }});
+        }
+    }
+
+    // Only the end bands in reach
+    // The other bands are at least 20% off but keep fb_clk between a third and 1.8 times the
+    // reference, where the watchdog raises no false flag
+    list.push_back({"only_band0_n18", [](Case& c) { only_band(c, 18, 0, 1, 0.015, 0.8); }});
+    list.push_back({"only_band31_n12", [](Case& c) { only_band(c, 12, 31, 30, -0.015, 1.2); }});
+
+    // Counting the feedback against the reference
+    list.push_back({"search_fb_52mhz", [](Case& c) { forced_search(c, 52e6, {24, 28, 30, 31}); }});
+    list.push_back({"search_fb_48mhz", [](Case& c) { forced_search(c, 48e6, {8, 4, 2, 1, 0}); }});
+    list.push_back({"fb_coincident", [](Case& c) {
+        c.power_up();
+
+        // Start the forced feedback on a falling reference edge so that every edge coincides
+        c.wait_for(Signal::ref_clk, 1, 30e-9, "reference high");
+        c.wait_for(Signal::ref_clk, 0, 30e-9, "reference low");
+        c.loop.force_feedback(c.p.f_ref);
+        c.loop.apb_write(kCtrl, kEnable | kGateRequest | kBandOverride);
+        double enabled = c.now();
+        double locked = c.wait_for(Signal::locked, 1, 10e-6, "locked with fb on the reference");
+        c.note(format("locked %.2f us after enable", (locked - enabled) * 1e6));
+        c.loop.run_for(100e-6);
+        c.check(c.trace(Signal::locked).count_changes(locked, c.now()) == 0, "lock lost with fb on the reference");
+        uint32_t status = c.status();
+        c.check(status == kLocked, format("STATUS reads 0x%02x after 100 us, expected 0x01", status));
+    }});
+
+    // Calibration that cannot succeed
+    list.push_back({"cal_impossible", [](Case& c) {
+        c.scale_tuning(0.5);
+        c.note(format("tuning x0.5, fastest band %.0f MHz against 900 MHz", c.preset_frequency(0) * 1e-6));
+        c.power_up();
+        c.enable(18);
+        double enabled = c.now();
+        std::vector<double> failures;
+        for (int k = 0; k < 3; ++k) {
+            double seen = poll_status(c, kCalFailed, 90e-6);
+            c.require(!std::isnan(seen), format("cal_failed %d not reported", k + 1));
+            failures.push_back(seen);
+            if (k == 0) {
+                c.check((c.status() & kCalFailed) == 0, "cal_failed not cleared by writing 1");
+            }
+        }
+        c.loop.run_for(15e-6);
+        std::vector<double> starts;
+        for (const shrike::Change& change : c.trace(Signal::band).changes()) {
+            if (change.time > enabled && change.value == 16) starts.push_back(change.time);
+        }
+        c.require(starts.size() >= 2, format("%zu retries seen, expected at least 2", starts.size()));
+        for (size_t k = 0; k < 2; ++k) {
+            double wait = starts[k] - failures[k];
+            c.note(format("retry %zu starts %.2f us after cal_failed", k + 1, wait * 1e6));
+            c.check(std::fabs(wait / 64e-6 - 1) < 0.03, format("retry %zu after %s, expected 64 us", k + 1,
+                                                                us(wait).c_str()));
+        }
+        double spacing = starts[1] - starts[0];
+        c.note(format("searches start every %.2f us", spacing * 1e6));
+        c.check(c.trace(Signal::gate_en).count_changes(0, c.now()) == 0, "gate_en moved");
+        c.check(c.trace(Signal::locked).count_changes(0, c.now()) == 0, "locked moved");
+        c.check(c.trace(Signal::preset).value() == 1, "preset released without a calibration");
+    }});
+
+    // Reference at twice its frequency, then right
+    list.push_back({"ref_double", [](Case& c) {
+        c.loop.set_reference_frequency(2 * c.p.f_ref);
+        c.power_up();
+        c.enable(18);
+        c.loop.run_for(100e-6);
+        c.check(c.trace(Signal::gate_en).count_changes(0, c.now()) == 0, "gate opened at 100 MHz");
+        uint32_t status = c.status();
+        c.check((status & kCalFailed) != 0, format("STATUS reads 0x%02x at 100 MHz, cal_failed not set", status));
+        double back = c.now();
+        c.loop.set_reference_frequency(c.p.f_ref);
+        double open = c.wait_for(Signal::gate_en, 1, 100e-6, "gate open after the reference is right");
+        c.note(format("gate open %.2f us after the reference is right", (open - back) * 1e6));
+        std::string where;
+        c.check(c.gate_opened_only_in_lock(0, where), where);
+        LockPoint point = c.settle_point(10e-6);
+        c.check_lock_point(point, 18, Icp(), "after the return to 50 MHz");
+    }});
+
+    // Reference lost during the search, acquisition and lock
+    for (auto phase : {std::make_pair("search", Phase::search), std::make_pair("acquire", Phase::acquire),
+                       std::make_pair("lock", Phase::lock)}) {
+        for (bool high : {true, false}) {
+            Phase which = phase.second;
+            list.push_back({format("loss_%s_%s", phase.first, high ? "high" : "low"),
+                            [which, high](Case& c) { reference_loss(c, which, high, 5e-6); }});
+        }
+    }
+
+    // A 10 us loss and relock
+    list.push_back({"loss_10us_relock", [](Case& c) {
+        LockPoint before = c.lock(18);
+        c.loop.run_for(10e-6);
+        c.loop.stop_reference(false);
+        c.loop.run_for(10e-6);
+        double back = c.now();
+        c.loop.resume_reference();
+        double open = c.wait_for(Signal::gate_en, 1, 100e-6, "gate open after the return");
+        double relock = open - back;
+        c.note(format("relock: gate open %.2f us after a 10 us loss", relock * 1e6));
+        c.check(relock <= 20e-6, format("relock took %s, the specification allows 20 us", us(relock).c_str()));
+        c.check(band_now(c) == before.band, "relocked on another band");
+        c.loop.run_for(20e-6);
+        c.check((c.status() & kFreqError) == 0, "freq_error after the relock");
+    }});
+
+    // A long loss with filter leakage: holdover closes the preset
+    list.push_back({"loss_long_holdover", [](Case& c) {
+        double loss = 10e-3;
+        LockPoint before = c.lock(18);
+        c.loop.set_leakage(-50e-9);
+        c.loop.run_for(5e-6);
+        double stop = c.now();
+        c.loop.stop_reference(false);
+        auto wall = std::chrono::steady_clock::now();
+        c.loop.run_for(loss);
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall).count();
+        c.note(format("%.1f ms loss with 50 nA leakage ran in %.1f s", loss * 1e3, seconds));
+
+        double flag = c.trace(Signal::ref_lost).next_rise(stop);
+        c.require(!std::isnan(flag), "ref_lost never raised");
+        double closed = c.trace(Signal::preset).next_rise(flag);
+        c.require(!std::isnan(closed), "preset never closed during the loss");
+        int cycles = c.feedback_rises(flag, closed);
+        c.note(format("preset closed %d fb_clk cycles (%.2f us) after ref_lost", cycles, (closed - flag) * 1e6));
+        c.check(cycles >= 1020 && cycles <= 1030, format("preset closed after %d fb_clk cycles", cycles));
+        double expected = c.preset_frequency(before.band);
+        double ring = c.loop.ring_frequency();
+        c.note(format("ring at %.1f MHz at the end, %.1f MHz at the preset", ring * 1e-6, expected * 1e-6));
+        c.check(std::fabs(ring / expected - 1) < 0.02, format("ring at %.1f MHz, preset gives %.1f MHz", ring * 1e-6,
+                                                              expected * 1e-6));
+        c.check(c.trace(Signal::gate_en).value() == 0, "gate open at the end of the loss");
+
+        double back = c.now();
+        c.loop.resume_reference();
+        double open = c.wait_for(Signal::gate_en, 1, 100e-6, "gate open after the return");
+        c.note(format("gate open %.2f us after the return", (open - back) * 1e6));
+        c.check(band_now(c) == before.band, "relocked on another band");
+        c.loop.run_for(20e-6);
+        c.check((c.status() & kFreqError) == 0, "freq_error after the relock");
+    }});
+
+    // Feedback at a third of the reference raises no false flag
+    list.push_back({"search_fb_third", [](Case& c) {
+        c.power_up();
+        c.loop.force_feedback(c.p.f_ref / 3);
+        c.enable(18);
+        c.loop.run_for(40e-6);
+        c.check(c.trace(Signal::ref_lost).count_changes(0, c.now()) == 0, "ref_lost raised with fb at fref / 3");
+        c.check((c.status() & kRefLost) == 0, "STATUS.ref_lost set with fb at fref / 3");
+
+        // The watchdog was armed all along
+        c.loop.stop_reference(false);
+        c.wait_for(Signal::ref_lost, 1, 40 * c.period(), "ref_lost after a real loss");
+    }});
+
+    // Register writes in lock
+    list.push_back({"div_write_lock", [](Case& c) {
+        write_in_lock(c, kDiv, 12, ColdStart{12, Icp()});
+
+        // N moves at an fb_clk rising edge
+        double moved = c.trace(Signal::n).last_change(c.now());
+        double edge = c.trace(Signal::fb_clk).last_rise(moved);
+        c.check(!std::isnan(edge) && moved - edge < 1e-12,
+                format("n changed %s after an fb_clk rise", ns(moved - edge).c_str()));
+    }});
+    list.push_back({"icp_write_lock", [](Case& c) {
+        Icp icp{0, 20, 56};
+        write_in_lock(c, kIcp, icp.word(), ColdStart{18, icp});
+    }});
+    list.push_back({"band_write_lock", [](Case& c) { write_in_lock(c, kBand, 9, ColdStart{18, Icp()}); }});
+    list.push_back({"override_lock", [](Case& c) {
+        int override = 4;
+        c.power_up();
+        c.loop.apb_write(kBand, static_cast<uint32_t>(override));
+        c.enable(18);
+        c.wait_for(Signal::gate_en, 1, 60e-6, "gate open");
+        c.loop.run_for(10e-6);
+        c.require(band_now(c) != override, "the search kept the override band");
+
+        double written = c.now();
+        c.loop.apb_write(kCtrl, kEnable | kGateRequest | kBandOverride);
+        c.wait_for(Signal::gate_en, 0, 1e-6, "gate closed after band_override");
+        c.loop.run_for(1e-6);
+        double closed = 0;
+        write_margin(c, written, closed);
+        c.wait_for(Signal::gate_en, 1, 80e-6, "gate open after band_override");
+        LockPoint point = c.settle_point(20e-6);
+        c.check(point.band == override, format("band %d in use with the override at %d", point.band, override));
+        ColdStart cold{18, Icp(), 1.0, kEnable | kGateRequest | kBandOverride, override};
+        same_lock_point(c, point, cold_start_point(*parameters, cold), 18);
+        c.check(point.icp == Icp().code(18, override), format("pump code %d with the override", point.icp));
+    }});
+
+    // Reset in lock
+    list.push_back({"reset_in_lock", [](Case& c) {
+        c.lock(18);
+        c.loop.run_for(5e-6);
+        double asserted = c.now();
+        c.loop.drive_rst_n(false);
+        c.loop.run_for(1e-6);
+        double closed = c.trace(Signal::gate_en).next_fall(asserted - 1e-12);
+        c.require(!std::isnan(closed), "gate_en never fell");
+        c.check(closed - asserted < 0.1e-9, format("gate_en fell %s after rst_n", ns(closed - asserted).c_str()));
+        for (Signal signal : {Signal::band, Signal::bias_en, Signal::reg_en, Signal::icp, Signal::preset}) {
+            double moved = c.first_change(signal, asserted - 1e-12);
+            const char* name = shrike::signal_name(signal);
+            if (std::isnan(moved)) {
+                c.check(false, format("%s never took its reset", name));
+                continue;
+            }
+            c.note(format("%s moved %s after gate_en fell", name, ns(moved - closed).c_str()));
+            c.check(moved - closed >= kGateClosing,
+                    format("%s moved %s after gate_en fell", name, ns(moved - closed).c_str()));
+            c.check(moved - closed <= 100e-9, format("%s took its reset %s late", name, ns(moved - closed).c_str()));
+        }
+        c.check(band_now(c) == 16 && c.trace(Signal::icp).value() == 1 && c.trace(Signal::preset).value() == 1,
+                "band, pump code or preset not at its reset value");
+
+        // Released, the part stays off until enabled
+        c.loop.drive_rst_n(true);
+        c.loop.run_for(10e-6);
+        c.check(c.trace(Signal::bias_en).value() == 0 && c.trace(Signal::gate_en).value() == 0,
+                "analog blocks or gate on after the reset");
+        uint32_t status = c.status();
+        uint32_t ctrl = c.loop.apb_read(kCtrl);
+        c.check(status == 0 && ctrl == 0, format("STATUS 0x%02x and CTRL 0x%02x after the reset", status, ctrl));
+    }});
+
+    // Frequency monitor in lock
+    list.push_back({"slip_1pct", [](Case& c) {
+        c.lock(18);
+        c.loop.run_for(10e-6);
+        double slip = c.now();
+        c.loop.force_feedback(0.99 * c.p.f_ref);
+        double closed = c.wait_for(Signal::gate_en, 0, 20e-6, "gate closed after a 1% slip");
+        c.note(format("gate closed %.2f us after fb fell 1%% slow", (closed - slip) * 1e6));
+        c.check(closed - slip <= 10 * 64 * c.period(), format("gate closed %s after the slip, over 10 windows",
+                                                              us(closed - slip).c_str()));
+        c.loop.run_for(1e-6);
+        c.check((c.status() & kFreqError) != 0, "freq_error not set by a 1% slip");
+    }});
+    list.push_back({"slip_tracked", [](Case& c) {
+        c.lock(18);
+        LockPoint before = c.settle_point(10e-6);
+        double slip = c.now();
+        c.loop.slip_ring(0.99);
+        LockPoint after = c.settle_point(50e-6);
+        c.note(format("vctrl moved %+.2f mV to take up a 1%% slower ring", (after.vctrl - before.vctrl) * 1e3));
+        c.check(after.vctrl - before.vctrl > 1e-3, "vctrl did not rise to take up the slower ring");
+        c.check(c.trace(Signal::gate_en).count_changes(slip, c.now()) == 0, "gate closed on a tracked ring step");
+        c.check((c.status() & kFreqError) == 0, "freq_error on a tracked ring step");
+    }});
+
+    // A relock that lands 3% off is not lock
+    list.push_back({"relock_3pct", [](Case& c) {
+        c.lock(18);
+        c.loop.run_for(5e-6);
+        c.loop.stop_reference(false);
+        c.loop.force_feedback(1.03 * c.p.f_ref);
+        c.loop.run_for(5e-6);
+        double back = c.now();
+        c.loop.resume_reference();
+        double error = poll_status(c, kFreqError, 45e-6);
+        c.check(c.trace(Signal::locked).count_changes(back, c.now()) == 0, "locked rose with fb 3% off");
+        c.check(c.trace(Signal::gate_en).count_changes(back, c.now()) == 0, "gate opened with fb 3% off");
+        c.require(!std::isnan(error), "no freq_error within 45 us of a relock 3% off");
+        c.note(format("freq_error %.2f us after the return", (error - back) * 1e6));
+        c.check(error - back > 38e-6, format("freq_error %s after the return, before the 40 us timeout",
+                                             us(error - back).c_str()));
+    }});
+
+    // STATUS.locked is live. A 30% ring step throws the loop out of lock with the loop still
+    // closed, so vctrl does not run away as it would with the feedback forced.
+    list.push_back({"locked_live", [](Case& c) {
+        c.lock(18);
+        c.loop.run_for(5e-6);
+        uint32_t locked = c.status();
+        c.loop.slip_ring(0.7);
+        c.wait_for(Signal::locked, 0, 20e-6, "lock lost after a 30% ring step");
+        c.loop.run_for(0.5e-6);
+        uint32_t lost = c.status();
+        c.wait_for(Signal::gate_en, 1, 150e-6, "gate open again");
+        c.loop.run_for(1e-6);
+        uint32_t again = c.status();
+        c.note(format("STATUS 0x%02x in lock, 0x%02x after the unlock, 0x%02x relocked", locked, lost, again));
+        c.check((locked & kLocked) != 0, "STATUS.locked clear in lock");
+        c.check((lost & kLocked) == 0 && (lost & kFreqError) != 0, "STATUS.locked still set after the unlock");
+        c.check((again & kLocked) != 0, "STATUS.locked clear after relock");
+        c.clear_status(kFreqError);
+        c.check((c.status() & kFreqError) == 0, "freq_error not cleared by writing 1");
+    }});
+
+    // Pump code clamp and acquisition timeout
+    list.push_back({"icp_scale_zero", [](Case& c) {
+        Icp icp{0, 0, 56};
+        c.power_up();
+        double reset = c.now();
+        c.enable(18, kEnable | kGateRequest, &icp);
+        double released = c.wait_for(Signal::preset, 0, 30e-6, "acquisition start");
+        c.check(c.at(Signal::icp, released) == 1, format("pump code %u with icp_scale 0, expected 1",
+                                                         c.at(Signal::icp, released)));
+        c.loop.run_for(60e-6);
+        for (const shrike::Change& change : c.trace(Signal::icp).changes()) {
+            if (change.time >= reset) c.check(change.value != 0, "pump code 0 at " + us(change.time));
+        }
+    }});
+    list.push_back({"acquire_timeout", [](Case& c) {
+        c.power_up();
+        c.enable(18);
+        double start = c.wait_for(Signal::preset, 0, 30e-6, "acquisition start");
+        c.loop.force_feedback(1.1 * c.p.f_ref);
+        double rerun = c.wait_for(Signal::preset, 1, 45e-6, "search rerun after a failed acquisition");
+        c.note(format("search rerun %.2f us after the acquisition started", (rerun - start) * 1e6));
+        c.check(std::fabs((rerun - start) / 40e-6 - 1) < 0.02, format("acquisition gave up after %s, expected 40 us",
+                                                                      us(rerun - start).c_str()));
+        c.loop.run_for(1e-6);
+        c.check((c.status() & kFreqError) != 0, "freq_error not set by the acquisition timeout");
+        c.check(c.trace(Signal::gate_en).count_changes(0, c.now()) == 0, "gate opened");
+        c.check(c.trace(Signal::band).value() == 16, "search not rerun from band 16");
+    }});
+
+    // Pump code product at both ends of N
+    for (int n : {12, 18}) {
+        list.push_back({format("pump_code_n%d", n), [n](Case& c) {
+            Icp icp{2, 30, 15};
+            LockPoint point = c.lock(n, icp);
+            c.check_lock_point(point, n, icp, "with ICP written");
+            c.note(format("band %d, pump code %d", point.band, point.icp));
+        }});
+    }
+    list.push_back({"pump_code_clamp", [](Case& c) {
+        Icp icp{10, 255, 63};
+        c.power_up();
+        c.enable(18, kEnable | kGateRequest, &icp);
+        double released = c.wait_for(Signal::preset, 0, 30e-6, "acquisition start");
+        c.check(c.at(Signal::icp, released) == 63, format("pump code %u, expected the clamp at 63",
+                                                          c.at(Signal::icp, released)));
+    }});
+
+    // DIV outside 12 to 18
+    list.push_back({"div_range", [](Case& c) {
+        c.lock(18);
+        double start = c.now();
+        for (uint32_t value : {11u, 19u, 0u, 31u}) {
+            c.loop.apb_write(kDiv, value);
+            uint32_t div = c.loop.apb_read(kDiv);
+            uint32_t status = c.status();
+            c.check(div == 18, format("DIV reads %u after a write of %u", div, value));
+            c.check((status & kCfgError) != 0, format("cfg_error not set by DIV = %u", value));
+            c.clear_status(kCfgError);
+            c.check((c.status() & kCfgError) == 0, "cfg_error not cleared by writing 1");
+        }
+        c.loop.run_for(5e-6);
+        c.check(c.trace(Signal::gate_en).count_changes(start, c.now()) == 0, "gate moved on a refused write");
+        c.check(c.trace(Signal::n).value() == 18, "N moved on a refused write");
+    }});
+
+    // Register reset values and decoding
+    list.push_back({"registers", [](Case& c) {
+        c.power_up();
+        struct Expect {
+            uint32_t address;
+            uint32_t value;
+        };
+        for (Expect expect : {Expect{kCtrl, 0}, Expect{kDiv, 16}, Expect{kIcp, Icp().word()}, Expect{kBand, 16},
+                              Expect{kStatus, 0}}) {
+            uint32_t value = c.loop.apb_read(expect.address);
+            c.check(!c.loop.apb_error(), format("pslverr on 0x%02x", expect.address));
+            c.check(value == expect.value, format("0x%02x reads 0x%08x after reset, expected 0x%08x", expect.address,
+                                                  value, expect.value));
+        }
+        c.loop.apb_read(0x14);
+        c.check(c.loop.apb_error(), "no pslverr on a read of 0x14");
+        c.loop.apb_write(0x1C, 1);
+        c.check(c.loop.apb_error(), "no pslverr on a write of 0x1c");
+        c.loop.apb_write(kCtrl, 0x18);
+        uint32_t ctrl = c.loop.apb_read(kCtrl);
+        c.check(ctrl == 0x18, format("CTRL reads 0x%02x after a write of 0x18", ctrl));
+        c.loop.run_for(5e-6);
+        c.check(c.trace(Signal::bias_en).value() == 0, "analog blocks on without enable");
+    }});
+
+    // The gate follows gate_request in lock
+    list.push_back({"gate_request", [](Case& c) {
+        c.power_up();
+        c.enable(18, kEnable);
+        double locked = c.wait_for(Signal::locked, 1, 60e-6, "locked");
+        c.loop.run_for(20e-6);
+        c.check(c.trace(Signal::gate_en).count_changes(0, c.now()) == 0, "gate opened without gate_request");
+        double asked = c.now();
+        c.loop.apb_write(kCtrl, kEnable | kGateRequest);
+        double open = c.wait_for(Signal::gate_en, 1, 1e-6, "gate open after gate_request");
+        c.note(format("gate open %.0f ns after gate_request", (open - asked) * 1e9));
+        c.loop.apb_write(kCtrl, kEnable);
+        c.wait_for(Signal::gate_en, 0, 1e-6, "gate closed after gate_request cleared");
+        c.check(c.trace(Signal::locked).count_changes(locked, c.now()) == 0, "lock dropped by gate_request");
+    }});
+
+    return list;
+}
+
+std::string one_line(std::string text)
+{
+    for (char& character : text) {
+        if (character == '\n' || character == '\r') character = ' ';
+    }
+    return text;
+}
+
+void usage()
+{
+    std::fprintf(stderr, "usage: logic_cases --params FILE [--only NAME,NAME] [--skip NAME,NAME] [--list]\n");
+}
+
+std::set<std::string> split(const std::string& text)
+{
+    std::set<std::string> names;
+    std::stringstream stream(text);
+    std::string name;
+    while (std::getline(stream, name, ',')) {
+        if (!name.empty()) names.insert(name);
+    }
+    return names;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::string path;
+    std::set<std::string> only;
+    std::set<std::string> skip;
+    bool list_only = false;
+    for (int i = 1; i < argc; ++i) {
+        std::string option = argv[i];
+        if (option == "--list") {
+            list_only = true;
+        } else if (i + 1 < argc && option == "--params") {
+            path = argv[++i];
+        } else if (i + 1 < argc && option == "--only") {
+            only = split(argv[++i]);
+        } else if (i + 1 < argc && option == "--skip") {
+            skip = split(argv[++i]);
+        } else {
+            usage();
+            return 2;
+        }
+    }
+
+    std::vector<Entry> all = cases();
+    std::set<std::string> names;
+    for (const Entry& entry : all) names.insert(entry.name);
+    for (const std::set<std::string>* chosen : {&only, &skip}) {
+        for (const std::string& name : *chosen) {
+            if (!names.count(name)) {
+                std::fprintf(stderr, "logic_cases: no case named %s\n", name.c_str());
+                return 2;
+            }
+        }
+    }
+    if (list_only) {
+        for (const Entry& entry : all) std::printf("%s\n", entry.name.c_str());
+        return 0;
+    }
+    if (path.empty()) {
+        usage();
+        return 2;
+    }
+
+    // Parameters
+    Parameters loaded;
+    try {
+        loaded = shrike::read_parameters(path);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_cases: %s\n", error.what());
+        return 2;
+    }
+    parameters = &loaded;
+
+    // Run every case on a loop of its own
+    std::printf("logic bench: model parameters %s\n", path.c_str());
+    std::fflush(stdout);
+    for (const Entry& entry : all) {
+        if ((!only.empty() && !only.count(entry.name)) || skip.count(entry.name)) continue;
+        auto start = std::chrono::steady_clock::now();
+        std::unique_ptr<Case> c;
+        std::string stopped;
+        try {
+            c = std::make_unique<Case>(loaded);
+            entry.run(*c);
+        } catch (const Stop& stop) {
+            stopped = stop.what();
+        } catch (const std::exception& error) {
+            stopped = std::string("the model stopped: ") + error.what();
+        }
+        std::vector<std::string> misses;
+        if (c) misses = c->misses;
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::printf("  %s ran in %.1f s\n", entry.name.c_str(), seconds);
+        if (!stopped.empty() && std::find(misses.begin(), misses.end(), stopped) == misses.end()) {
+            misses.push_back(stopped);
+        }
+        if (misses.empty()) {
+            std::printf("case %s PASS\n", entry.name.c_str());
+        } else {
+            std::string reason;
+            for (const std::string& miss : misses) reason += (reason.empty() ? "" : "; ") + miss;
+            std::printf("case %s FAIL: %s\n", entry.name.c_str(), one_line(reason).c_str());
+        }
+        std::fflush(stdout);
+    }
+    return 0;
+}

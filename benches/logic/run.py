@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# SHRIKE logic bench runner
+
+import argparse
+import re
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PARAMS = Path("tests/cases/model_tt.params")
+CASES = Path("build/logic/logic_cases")
+RESET = Path("benches/logic/reset.sh")
+
+BUILD_SECONDS = 1800
+CASES_SECONDS = 900
+RESET_SECONDS = 600
+
+CASE_START = re.compile(r"^\s*case\b")
+CASE_LINE = re.compile(r"^case ([a-z0-9_]+) (PASS|FAIL: \S.*)$")
+RESET_FIGURE = re.compile(r"^reset_unknowns = (\d+)$")
+
+
+class RunError(Exception):
+    """Something that the bench needs could not run."""
+
+
+def say(text):
+    print(f"logic: {text}", flush=True)
+
+
+def run_streamed(command, timeout, prefix=None, cwd=ROOT):
+    """Run a command, echo its output as it comes after a prefix (none: quiet), and return its lines."""
+    try:
+        process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True, bufsize=1)
+    except OSError as error:
+        raise RunError(f"cannot start {command[0]}: {error}") from error
+    lines = []
+
+    def read():
+        for line in process.stdout:
+            line = line.rstrip("\n")
+            lines.append(line)
+            if prefix is not None:
+                print(f"{prefix}{line}", flush=True)
+
+    reader = threading.Thread(target=read, daemon=True)
+    reader.start()
+    try:
+        status = process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        process.kill()
+        process.wait()
+        raise RunError(f"{command[0]} did not finish within {timeout} s") from error
+    reader.join()
+    if status != 0:
+        raise RunError(f"{' '.join(map(str, command))} exited with status {status}")
+    return lines
+
+
+def tally(lines, expected):
+    """Count failed and run cases; every expected case must report exactly once."""
+    results = {}
+    for line in lines:
+        if not CASE_START.match(line):
+            continue
+        match = CASE_LINE.match(line)
+        if not match:
+            raise RunError(f"garbled case line: {line!r}")
+        name = match.group(1)
+        if name in results:
+            raise RunError(f"case {name} reported twice")
+        if name not in expected:
+            raise RunError(f"case {name} is not in the case list")
+        results[name] = match.group(2) == "PASS"
+    missing = [name for name in expected if name not in results]
+    if missing:
+        raise RunError(f"no result from {len(missing)} cases: {', '.join(missing)}")
+    failures = sum(1 for passed in results.values() if not passed)
+    return failures, len(results)
+
+
+def reset_unknowns(lines):
+    """The count of unknown outputs that the reset test prints as its last line."""
+    printed = [line.strip() for line in lines if line.strip()]
+    if not printed:
+        raise RunError("the reset test printed nothing")
+    match = RESET_FIGURE.match(printed[-1])
+    if not match:
+        raise RunError(f"the reset test's last line is not reset_unknowns = K: {printed[-1]!r}")
+    if sum(1 for line in printed if line.startswith("reset_unknowns")) != 1:
+        raise RunError("the reset test printed reset_unknowns more than once")
+    return int(match.group(1))
+
+
+def build():
+    """Build the model library and the case program, incrementally."""
+    for makefile, what in (("model/Makefile", "model and Verilated logic"), ("benches/logic/Makefile", "cases")):
+        say(f"building the {what}")
+        start = time.monotonic()
+        try:
+            result = subprocess.run(["make", "-j", "2", "-f", makefile], cwd=ROOT, capture_output=True, text=True,
+                                    timeout=BUILD_SECONDS)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise RunError(f"make -f {makefile} could not run: {error}") from error
+        if result.returncode != 0:
+            tail = (result.stdout + result.stderr).strip().splitlines()[-30:]
+            for line in tail:
+                print(f"  make: {line}", flush=True)
+            raise RunError(f"make -f {makefile} failed")
+        say(f"built the {what} in {time.monotonic() - start:.1f} s")
+
+
+def bench(cases_command, reset_command, params):
+    """Run the cases and the reset test, print the figures, and return the exit status."""
+    problems = []
+    figures = []
+
+    # Cases around the model
+    try:
+        if not (ROOT / params).is_file():
+            raise RunError(f"the model parameter file {params} is missing")
+        listed = run_streamed([*cases_command, "--list"], 60)
+        if not listed:
+            raise RunError("the case program lists no cases")
+        say(f"running {len(listed)} cases with {params}")
+        start = time.monotonic()
+        lines = run_streamed([*cases_command, "--params", str(params)], CASES_SECONDS, "")
+        failures, count = tally(lines, listed)
+        say(f"{count} cases in {time.monotonic() - start:.1f} s, {failures} failed")
+        figures += [f"failures = {failures}", f"cases = {count}"]
+    except RunError as error:
+        problems.append(str(error))
+
+    # Icarus reset test
+    try:
+        if not (ROOT / reset_command[-1]).is_file():
+            raise RunError(f"the reset test runner {reset_command[-1]} is missing")
+        say("running the reset test in Icarus")
+        figures.append(f"reset_unknowns = {reset_unknowns(run_streamed(reset_command, RESET_SECONDS, '  reset: '))}")
+    except RunError as error:
+        problems.append(str(error))
+
+    for problem in problems:
+        say(f"could not run: {problem}")
+    for figure in figures:
+        print(figure, flush=True)
+    return 1 if problems else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build and run the SHRIKE logic bench from the project root.")
+    parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
+    args = parser.parse_args(argv)
+    try:
+        build()
+    except RunError as error:
+        say(f"could not run: {error}")
+        return 1
+    return bench([str(CASES)], ["bash", str(RESET)], args.params)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+# Logic bench runner tests
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+RUNNER = Path(__file__).resolve().parents[1] / "benches" / "logic" / "run.py"
+spec = importlib.util.spec_from_file_location("logic_run", RUNNER)
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+NAMES = ["cold_n12_tt", "cal_impossible", "loss_lock_low"]
+
+
+def fake_program(folder, name, body):
+    """A stand-in for a case program or reset runner, as a Python script."""
+    path = folder / name
+    path.write_text("import sys, time\n" + body)
+    return [sys.executable, str(path)]
+
+
+CASE_PROGRAM = """
+names = ["cold_n12_tt", "cal_impossible", "loss_lock_low"]
+if "--list" in sys.argv:
+    print("\\n".join(names))
+    sys.exit(0)
+print("logic bench: model parameters test")
+print("  cold start at N = 12")
+print("case cold_n12_tt PASS")
+print("case cal_impossible FAIL: cal_failed 1 not reported")
+print("  gate open 2.70 us after the return")
+print("case loss_lock_low PASS")
+"""
+
+RESET_PROGRAM = """
+print("reset: running")
+print("reset_samples = 100")
+print("reset_unknowns = 2")
+"""
+
+
+# Counting
+
+def test_counts_failures_and_cases():
+    lines = ["case cold_n12_tt PASS", "case cal_impossible FAIL: gate opened", "  note", "case loss_lock_low PASS"]
+    assert run.tally(lines, NAMES) == (1, 3)
+
+
+def test_counts_in_any_order():
+    lines = ["case loss_lock_low FAIL: ref_lost never raised", "case cold_n12_tt FAIL: no lock",
+             "case cal_impossible PASS"]
+    assert run.tally(lines, NAMES) == (2, 3)
+
+
+def test_all_passing():
+    assert run.tally([f"case {name} PASS" for name in NAMES], NAMES) == (0, 3)
+
+
+@pytest.mark.parametrize("garbled", [
+    "case cold_n12_tt PAS",
+    "case cold_n12_tt FAIL",
+    "case cold_n12_tt FAIL:",
+    "case cold_n12_tt",
+    "  case cold_n12_tt PASS",
+    "case Cold_N12 PASS",
+    "case cold_n12_tt PASS extra",
+])
+def test_garbled_case_line_fails(garbled):
+    lines = [garbled, "case cal_impossible PASS", "case loss_lock_low PASS"]
+    with pytest.raises(run.RunError):
+        run.tally(lines, NAMES)
+
+
+def test_missing_case_fails():
+    with pytest.raises(run.RunError, match="loss_lock_low"):
+        run.tally(["case cold_n12_tt PASS", "case cal_impossible PASS"], NAMES)
+
+
+def test_repeated_case_fails():
+    lines = [f"case {name} PASS" for name in NAMES] + ["case cold_n12_tt FAIL: again"]
+    with pytest.raises(run.RunError, match="twice"):
+        run.tally(lines, NAMES)
+
+
+def test_unlisted_case_fails():
+    lines = [f"case {name} PASS" for name in NAMES] + ["case extra PASS"]
+    with pytest.raises(run.RunError, match="not in the case list"):
+        run.tally(lines, NAMES)
+
+
+# Reset figure
+
+def test_reset_figure_read():
+    assert run.reset_unknowns(["reset: running", "reset_samples = 10", "reset_unknowns = 3"]) == 3
+    assert run.reset_unknowns(["reset_unknowns = 0", ""]) == 0
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["reset: running"],
+    ["reset_unknowns = 0", "reset: stopped"],
+    ["reset_unknowns = x"],
+    ["reset_unknowns = -1"],
+    ["reset_unknowns = 1", "reset_unknowns = 0"],
+])
+def test_missing_or_garbled_reset_figure_fails(lines):
+    with pytest.raises(run.RunError):
+        run.reset_unknowns(lines)
+
+
+# Whole runs with stand-in programs
+
+def figures(text):
+    return [line for line in text.splitlines() if " = " in line and not line.startswith(" ")]
+
+
+def test_failing_case_is_counted_and_the_run_goes_on(tmp_path, capsys):
+    cases = fake_program(tmp_path, "cases.py", CASE_PROGRAM)
+    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
+    params = tmp_path / "tt.params"
+    params.write_text("f_ref = 50e6\n")
+    assert run.bench(cases, reset, params) == 0
+    out = capsys.readouterr().out
+    assert figures(out) == ["failures = 1", "cases = 3", "reset_unknowns = 2"]
+    assert "case loss_lock_low PASS" in out
+
+
+def test_missing_reset_runner_fails_without_a_figure(tmp_path, capsys):
+    cases = fake_program(tmp_path, "cases.py", CASE_PROGRAM)
+    params = tmp_path / "tt.params"
+    params.write_text("f_ref = 50e6\n")
+    assert run.bench(cases, [sys.executable, str(tmp_path / "absent.py")], params) == 1
+    out = capsys.readouterr().out
+    assert figures(out) == ["failures = 1", "cases = 3"]
+    assert "absent.py is missing" in out
+
+
+def test_missing_parameter_file_fails(tmp_path, capsys):
+    cases = fake_program(tmp_path, "cases.py", CASE_PROGRAM)
+    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
+    assert run.bench(cases, reset, tmp_path / "absent.params") == 1
+    assert figures(capsys.readouterr().out) == ["reset_unknowns = 2"]
+
+
+def test_crashed_case_program_fails(tmp_path, capsys):
+    crashing = CASE_PROGRAM.replace('print("case loss_lock_low PASS")', "sys.exit(-11)")
+    cases = fake_program(tmp_path, "cases.py", crashing)
+    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
+    params = tmp_path / "tt.params"
+    params.write_text("f_ref = 50e6\n")
+    assert run.bench(cases, reset, params) == 1
+    out = capsys.readouterr().out
+    assert "failures" not in " ".join(figures(out))
+    assert "exited with status" in out
+
+
+def test_case_program_that_stops_early_fails(tmp_path, capsys):
+    short = CASE_PROGRAM.replace('print("case loss_lock_low PASS")', "")
+    cases = fake_program(tmp_path, "cases.py", short)
+    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
+    params = tmp_path / "tt.params"
+    params.write_text("f_ref = 50e6\n")
+    assert run.bench(cases, reset, params) == 1
+    assert "no result from 1 cases: loss_lock_low" in capsys.readouterr().out
+
+
+def test_failed_reset_test_fails(tmp_path, capsys):
+    cases = fake_program(tmp_path, "cases.py", CASE_PROGRAM)
+    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM + "sys.exit(1)\n")
+    params = tmp_path / "tt.params"
+    params.write_text("f_ref = 50e6\n")
+    assert run.bench(cases, reset, params) == 1
+    assert figures(capsys.readouterr().out) == ["failures = 1", "cases = 3"]
+
+
+def test_hung_program_times_out(tmp_path):
+    hung = fake_program(tmp_path, "hung.py", "time.sleep(30)\n")
+    with pytest.raises(run.RunError, match="did not finish"):
+        run.run_streamed(hung, 1)
