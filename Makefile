@@ -2,32 +2,50 @@
 CONFIG := signoff/shrike.toml
 CORNER ?= tt
 BLOCKS := bias pfd pump filter regulator ring shifter prescaler counter gate
+PYTHON ?= python3
 
-.PHONY: loop test signoff osc gate regulator bias pump divider loop-standins tables plots
+.PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic \
+	loop-full loop-standins tables plots
 
-# closed loop at the typical corner (the main job)
-loop:
-	signoff sim $(CONFIG) loop --corner tt
+# the loop bench in its two runs at one corner (the main job)
+loop: model
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# tests of the project's own measurement and table code
-test:
-	python3 -m pytest -q tests
+# Python packages that the tests and benches import
+python-packages:
+	PIP_BREAK_SYSTEM_PACKAGES=1 $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# tests of the project's own code
+test: python-packages
+	$(PYTHON) -m pytest -q tests
+
+# the C++ loop model around the Verilated logic
+model:
+	$(MAKE) -f model/Makefile
 
 # the whole sign-off
-signoff:
+signoff: model
 	signoff run $(CONFIG)
 
 # one bench at one corner: make osc CORNER=slow
 osc gate regulator bias pump divider:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the loop with every block as its behavioural stand-in
+# the logic bench around the model, with the Icarus reset test
+logic: model
+	signoff sim $(CONFIG) logic
+
+# the whole loop on transistors in one run, over 30 minutes a corner
+loop-full:
+	signoff sim $(CONFIG) loop_full --corner $(CORNER)
+
+# the one-run loop with every block as its behavioural stand-in
 loop-standins:
-	SHRIKE_STANDINS="$(BLOCKS)" signoff sim $(CONFIG) loop --corner $(CORNER)
+	SHRIKE_STANDINS="$(BLOCKS)" signoff sim $(CONFIG) loop_full --corner $(CORNER)
 
 tables:
-	python3 tables/make_tables.py
+	$(PYTHON) tables/make_tables.py
 
 # datasheet plots from the last whole sign-off run
 plots:
-	python3 doc/plots.py build/signoff/shrike/spec
+	$(PYTHON) doc/plots.py build/signoff/shrike/spec
