@@ -37,10 +37,13 @@ LIBS := $(LIBRARY) $(LOGIC_ARCHIVES) -pthread -latomic
 
 all: $(BUILD)/shrike_model
 
-# Verilate the logic; the delay cell models need --timing
+# Verilate the logic. The delay cell models need --timing. Verilator starts every signal at 0,
+# so without --x-initial-edge a reset that is low from the start never triggers the flops'
+# asynchronous reset, and the fb_clk domain keeps N = 0 until its first edge, which never comes.
 $(VERILATED)/Vshrike_logic.mk: $(RTL_FILES) $(SIM_LIST) $(SOURCE)/Makefile
 	@mkdir -p $(VERILATED)
-	cd $(ROOT) && $(VERILATOR) --cc --timing -Wno-fatal --top-module shrike_logic -Mdir $(VERILATED) $(RTL_ARGS)
+	cd $(ROOT) && $(VERILATOR) --cc --timing --x-initial-edge -Wno-fatal --top-module shrike_logic \
+	  -Mdir $(VERILATED) $(RTL_ARGS)
 
 $(LOGIC_ARCHIVES) &: $(VERILATED)/Vshrike_logic.mk
 	$(MAKE) -C $(VERILATED) -f Vshrike_logic.mk OPT_FAST=-O2 OPT_SLOW=-O1 VM_PARALLEL_BUILDS=1

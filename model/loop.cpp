@@ -48,17 +48,15 @@ const char* signal_name(Signal signal) { return kSignalNames[static_cast<int>(si
 
 // Trace
 
-Trace::Trace(uint32_t initial) { changes_.push_back({0.0, initial}); }
+Trace::Trace(uint32_t initial) { changes_.push_back({-never, initial}); }
 
+// Changes at one instant collapse into one, so a zero-width pulse leaves no trace
 void Trace::record(double time, uint32_t value)
 {
     if (value == changes_.back().value) return;
-    if (time <= changes_.back().time && changes_.size() > 1) {
+    if (time <= changes_.back().time) {
         changes_.pop_back();
         if (value == changes_.back().value) return;
-    } else if (time <= changes_.back().time) {
-        changes_.back().value = value;
-        return;
     }
     changes_.push_back({time, value});
 }
@@ -69,7 +67,7 @@ uint32_t Trace::at(double time) const
 {
     auto after = std::upper_bound(changes_.begin(), changes_.end(), time,
                                   [](double t, const Change& change) { return t < change.time; });
-    return after == changes_.begin() ? changes_.front().value : std::prev(after)->value;
+    return std::prev(after)->value;
 }
 
 double Trace::last_change(double before) const

@@ -1,0 +1,420 @@
+// Model unit tests
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "filter.h"
+#include "loop.h"
+#include "regulator.h"
+#include "ring.h"
+
+using namespace shrike;
+
+namespace {
+
+int failures = 0;
+int checks = 0;
+
+void expect(bool condition, const std::string& what)
+{
+    ++checks;
+    if (!condition) ++failures;
+    std::printf("  %s: %s\n", condition ? "ok" : "FAIL", what.c_str());
+}
+
+void expect_near(double value, double wanted, double tolerance, const std::string& what)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g within %.3g", what.c_str(), value, wanted, tolerance);
+    expect(std::fabs(value - wanted) <= tolerance, text);
+}
+
+void expect_error(const std::function<void()>& action, const std::string& fragment, const std::string& what)
+{
+    std::string message = "no error";
+    try {
+        action();
+    } catch (const ModelError& error) {
+        message = error.what();
+    }
+    expect(message.find(fragment) != std::string::npos, what + " (message: " + message + ")");
+}
+
+// Ring at 1 GHz / (1 + 0.04 band) at 0.775 V, with a gain of 4 /V about that point
+Parameters synthetic()
+{
+    Parameters p;
+    p.f_ref = 50e6;
+    p.vdd = 1.2;
+    p.pfd_reset_delay = 200e-12;
+    p.icp_unit_up = 1e-6;
+    p.icp_unit_dn = 1e-6;
+    p.icp_leak = 0;
+    p.filter_r = 4e3;
+    p.filter_c = 100e-12;
+    p.filter_cp = 2e-12;
+    p.preset_v = 0.775;
+    p.preset_r = 2e3;
+    p.reg_tau = 1e-9;
+    p.reg_offset = 0;
+    p.divider_delay = 0.5e-9;
+    p.tune_vreg = {0.6, 0.9};
+    for (int band = 0; band < 32; ++band) {
+        double f = 1e9 / (1 + 0.04 * band);
+        p.tune_band[band] = {f * (1 + 4 * (0.6 - 0.775)), f * (1 + 4 * (0.9 - 0.775))};
+    }
+    return p;
+}
+
+// Reference fourth-order Runge-Kutta integration of dx/dt = f(t, x) for two or three states
+std::vector<double> runge_kutta(const std::function<std::vector<double>(double, const std::vector<double>&)>& f,
+                                std::vector<double> x, double t_end, int steps)
+{
+    double h = t_end / steps;
+    auto add = [](const std::vector<double>& a, const std::vector<double>& b, double scale) {
+        std::vector<double> sum(a);
+        for (size_t i = 0; i < a.size(); ++i) sum[i] += scale * b[i];
+        return sum;
+    };
+    for (int i = 0; i < steps; ++i) {
+        double t = i * h;
+        std::vector<double> k1 = f(t, x);
+        std::vector<double> k2 = f(t + h / 2, add(x, k1, h / 2));
+        std::vector<double> k3 = f(t + h / 2, add(x, k2, h / 2));
+        std::vector<double> k4 = f(t + h, add(x, k3, h));
+        for (size_t j = 0; j < x.size(); ++j) x[j] += h / 6 * (k1[j] + 2 * k2[j] + 2 * k3[j] + k4[j]);
+    }
+    return x;
+}
+
+void filter_step()
+{
+    std::printf("filter: current step into R-C-Cp from rest\n");
+    double R = 4e3, C = 100e-12, Cp = 2e-12, I = 10e-6;
+    Filter filter(R, C, Cp, 0.775, 2e3);
+    Waveform vctrl, vc;
+    filter.solve(I, false, vctrl, vc);
+
+    // Laplace: vctrl = I / (s^2 Ctot) (1 + s R C) / (1 + s tau2)
+    double Ctot = C + Cp;
+    double tau2 = R * C * Cp / Ctot;
+    for (double t : {0.5e-9, 2e-9, 7.84e-9, 30e-9, 200e-9}) {
+        double rise = 1 - std::exp(-t / tau2);
+        double vctrl_wanted = I / Ctot * (t + (R * C - tau2) * rise);
+        double vc_wanted = I / Ctot * (t - tau2 * rise);
+        char name[64];
+        std::snprintf(name, sizeof name, "vctrl at %g ns", t * 1e9);
+        expect_near(vctrl.at(t), vctrl_wanted, 1e-9 * vctrl_wanted + 1e-15, name);
+        std::snprintf(name, sizeof name, "vc at %g ns", t * 1e9);
+        expect_near(vc.at(t), vc_wanted, 1e-9 * vc_wanted + 1e-15, name);
+    }
+
+    // Charge on both capacitors equals the integrated current
+    double t = 50e-9;
+    expect_near(Cp * vctrl.at(t) + C * vc.at(t), I * t, 1e-24, "charge after 50 ns");
+}
+
+void filter_preset()
+{
+    std::printf("filter: preset path against Runge-Kutta\n");
+    double R = 4e3, C = 100e-12, Cp = 2e-12, Vp = 0.775, Rp = 2e3, I = -3e-6;
+    Filter filter(R, C, Cp, Vp, Rp);
+    filter.vctrl = 0.2;
+    filter.vc = 0.1;
+    Waveform vctrl, vc;
+    filter.solve(I, true, vctrl, vc);
+
+    auto f = [&](double, const std::vector<double>& x) {
+        return std::vector<double>{(I - (x[0] - x[1]) / R) / Cp, ((x[0] - x[1]) / R + (Vp - x[1]) / Rp) / C};
+    };
+    for (double t : {3e-9, 40e-9, 400e-9}) {
+        std::vector<double> x = runge_kutta(f, {0.2, 0.1}, t, 200000);
+        char name[64];
+        std::snprintf(name, sizeof name, "vctrl at %g ns", t * 1e9);
+        expect_near(vctrl.at(t), x[0], 1e-9, name);
+        std::snprintf(name, sizeof name, "vc at %g ns", t * 1e9);
+        expect_near(vc.at(t), x[1], 1e-9, name);
+    }
+    expect_near(vc.at(1e-3), Vp + I * Rp, 1e-12, "vc settles at preset_v + Icp preset_r");
+    expect_near(vctrl.at(1e-3), Vp + I * (Rp + R), 1e-12, "vctrl settles at vc + Icp R");
+}
+
+void regulator_follows()
+{
+    std::printf("regulator: one pole driven by the filter, against Runge-Kutta\n");
+    double R = 4e3, C = 100e-12, Cp = 2e-12, I = 20e-6, tau = 0.9e-9, offset = 0.004;
+    Filter filter(R, C, Cp, 0.775, 2e3);
+    filter.vctrl = 0.78;
+    filter.vc = 0.77;
+    Regulator regulator(tau, offset);
+    regulator.vreg = 0.5;
+    Waveform vctrl, vc;
+    filter.solve(I, false, vctrl, vc);
+
+    auto f = [&](double, const std::vector<double>& x) {
+        double current = (x[0] - x[1]) / R;
+        return std::vector<double>{(I - current) / Cp, current / C, (x[0] + offset - x[2]) / tau};
+    };
+    for (double t : {0.3e-9, 2e-9, 15e-9}) {
+        std::vector<double> x = runge_kutta(f, {0.78, 0.77, 0.5}, t, 100000);
+        char name[64];
+        std::snprintf(name, sizeof name, "vreg at %g ns", t * 1e9);
+        expect_near(regulator.at(t, vctrl, true), x[2], 1e-10, name);
+    }
+    expect_near(regulator.at(5e-9, vctrl, false), 0.5 * std::exp(-5e-9 / tau), 1e-15, "vreg decays while off");
+
+    // A filter mode at exactly -1 / reg_tau must stay finite
+    Waveform resonant;
+    resonant.terms = 1;
+    resonant.rate[0] = -1 / tau;
+    resonant.gain[0] = 0.1;
+    regulator.vreg = 0;
+    double t = 2e-9;
+    expect_near(regulator.at(t, resonant, true) - offset * (1 - std::exp(-t / tau)), 0.1 * t / tau * std::exp(-t / tau),
+                1e-12, "vreg for a mode at the regulator's own pole");
+}
+
+void ring_edges()
+{
+    std::printf("ring: edge time at constant and ramped vreg\n");
+    Parameters p = synthetic();
+    Ring ring(p.tune_vreg, p.tune_band);
+    ring.select(5);
+    double f = ring.frequency(0.8);
+    double f_wanted = 1e9 / 1.2 * (1 + 4 * (0.8 - 0.775));
+    expect_near(f, f_wanted, 1e-3, "f(band 5, 0.8 V)");
+
+    double phase_end;
+    double hit = ring.crossing([](double) { return 0.8; }, 0, 30e-9, 0.0, 18.0, 0.5e-9, phase_end);
+    expect_near(hit, 18 / f_wanted, 1e-16, "18th edge at constant vreg");
+    expect_near(phase_end, 30e-9 * f_wanted, 1e-9, "phase after 30 ns");
+
+    // vreg = 0.7 + k s gives f = a + b s, so the phase is a s + b s^2 / 2
+    double k = 2e6;
+    double a = ring.frequency(0.7);
+    double b = ring.frequency(0.8) - ring.frequency(0.7);
+    b *= k / 0.1;
+    double s_wanted = (-a + std::sqrt(a * a + 2 * b * 12)) / b;
+    hit = ring.crossing([k](double s) { return 0.7 + k * s; }, 0, 30e-9, 0.0, 12.0, 0.5e-9, phase_end);
+    expect_near(hit, s_wanted, 1e-16, "12th edge with vreg rising 2 mV/ns");
+
+    expect_error([&] { Ring partial(p.tune_vreg, {{3, {1e8, 2e8}}}); partial.select(4); }, "band 4",
+                 "a band missing from the table is refused");
+}
+
+// Loop with fixed controls at vreg = 0.8 V and the pump parked
+Loop& parked_loop(Loop& loop, int n)
+{
+    Controls controls;
+    controls.band = 5;
+    controls.icp = 10;
+    controls.n = n;
+    controls.hold = true;
+    loop.fix_controls(controls);
+    loop.set_filter(0.8, 0.8);
+    loop.settle_regulator();
+    return loop;
+}
+
+void pfd_on_time()
+{
+    std::printf("pfd: on-time for a reference edge 1 ns before the feedback edge, and swapped\n");
+    Parameters p = synthetic();
+    for (bool reference_first : {true, false}) {
+        Loop loop(p);
+        parked_loop(loop, 16);
+        loop.align_reference(reference_first ? 0.0 : 1e-9);
+        loop.align_feedback(reference_first ? 1e-9 : 0.0);
+        loop.run_until(5e-9);
+        const Trace& up = loop.trace(Signal::up);
+        const Trace& dn = loop.trace(Signal::dn);
+        double up_width = up.next_fall(-1) - up.next_rise(-1);
+        double dn_width = dn.next_fall(-1) - dn.next_rise(-1);
+        double lead = 1e-9 + p.pfd_reset_delay;
+        std::string order = reference_first ? "reference first" : "feedback first";
+        expect_near(up_width, reference_first ? lead : p.pfd_reset_delay, 1e-15, "up width, " + order);
+        expect_near(dn_width, reference_first ? p.pfd_reset_delay : lead, 1e-15, "dn width, " + order);
+        expect(up.count_changes(-1, 5e-9) == 2 && dn.count_changes(-1, 5e-9) == 2, "one pulse each, " + order);
+    }
+}
+
+void feedback_count()
+{
+    std::printf("divider: fb_clk count over 10 us for a known ring frequency\n");
+    Parameters p = synthetic();
+    double f_ring = 1e9 / 1.2 * (1 + 4 * (0.8 - 0.775));
+    for (int n : {12, 18}) {
+        Loop loop(p);
+        parked_loop(loop, n);
+        loop.run_until(11e-6);
+        int count = 0;
+        for (double t : loop.feedback_edges()) count += t >= 1e-6 && t < 11e-6;
+        double wanted = 10e-6 * f_ring / n;
+        expect(std::fabs(count - wanted) < 1, "N = " + std::to_string(n) + ": " + std::to_string(count) +
+                                                  " fb_clk edges in 10 us, expected " + std::to_string(wanted));
+        const std::vector<double>& edges = loop.feedback_edges();
+        expect_near(edges[edges.size() - 1] - edges[edges.size() - 2], n / f_ring, 1e-15, "fb_clk period");
+        expect_near(loop.trace(Signal::fb_clk).last_fall(edges.back()) - edges[edges.size() - 2], (n / 2) / f_ring,
+                    1e-15, "fb_clk high for N/2 ring cycles");
+        expect(loop.frame_errors() == 0, "every frame holds exactly N ring edges");
+        expect_near(static_cast<double>(loop.ring_edges()), std::floor(11e-6 * f_ring), 1.0, "ring edges counted");
+    }
+}
+
+void closed_loop()
+{
+    std::printf("loop: fixed controls settle to lock from a 2 ns phase error\n");
+    Parameters p = synthetic();
+    Loop loop(p);
+    Controls controls;
+    controls.band = 5;
+    controls.icp = 12;
+    controls.n = 18;
+    loop.fix_controls(controls);
+    loop.set_filter(0.775, 0.775);
+    loop.settle_regulator();
+    loop.align_reference(0);
+    loop.align_feedback(2e-9);
+    loop.run_until(8e-6);
+
+    std::vector<double> offsets = loop.offsets();
+    double worst = 0;
+    for (size_t i = offsets.size() - 64; i < offsets.size(); ++i) worst = std::max(worst, std::fabs(offsets[i]));
+    expect(worst < 5e-12, "worst offset over the last 64 cycles " + std::to_string(worst * 1e12) + " ps");
+
+    // Locked at 900 MHz: vreg where band 5 runs at 18 f_ref
+    double vreg_lock = 0.775 + (900e6 * 1.2 / 1e9 - 1) / 4;
+    expect_near(loop.vreg(), vreg_lock, 1e-4, "vreg in lock");
+    const std::vector<ReferenceEdge>& edges = loop.reference_edges();
+    long cycles = edges.back().ring_edges - edges[edges.size() - 65].ring_edges;
+    expect(cycles == 64 * 18, "ring edges over the last 64 reference cycles: " + std::to_string(cycles));
+
+    // A first edge 2 ns late at the reference must drive vctrl up first
+    expect(edges[1].vctrl > edges[0].vctrl, "reference first charges vctrl");
+}
+
+void pump_code(const Parameters& p, int n, int band, int base, int scale, int offset)
+{
+    Loop loop(p);
+    loop.run_until(100e-9);
+    loop.drive_rst_n(true);
+    loop.run_for(200e-9);
+    loop.apb_write(kDiv, n);
+    loop.apb_write(kIcp, base | scale << 8 | offset << 16);
+    loop.apb_write(kBand, band);
+    loop.apb_write(kCtrl, 0x1 | 0x4);
+    loop.run_for(6e-6);
+    int product = base + ((scale * n * (offset + band)) >> 10);
+    int wanted = std::min(63, std::max(1, product));
+    char name[128];
+    std::snprintf(name, sizeof name, "icp_o for N = %d, band %d, base %d, scale %d, offset %d", n, band, base, scale,
+                  offset);
+    expect(static_cast<int>(loop.trace(Signal::icp).value()) == wanted,
+           std::string(name) + " = " + std::to_string(loop.trace(Signal::icp).value()) + ", expected " +
+               std::to_string(wanted));
+}
+
+void logic_pump_code()
+{
+    std::printf("logic: pump-code product through APB writes and band_override\n");
+    Parameters p = synthetic();
+    pump_code(p, 12, 16, 0, 13, 56);
+    pump_code(p, 18, 5, 0, 13, 56);
+    pump_code(p, 12, 9, 3, 40, 20);
+    pump_code(p, 18, 9, 3, 40, 20);
+    pump_code(p, 18, 31, 0, 255, 63);
+    pump_code(p, 12, 0, 0, 0, 0);
+}
+
+void logic_registers()
+{
+    std::printf("logic: register access through the host\n");
+    Parameters p = synthetic();
+    Loop loop(p);
+    loop.run_until(100e-9);
+    loop.drive_rst_n(true);
+    loop.run_for(200e-9);
+    expect(loop.apb_read(kDiv) == 16, "DIV reads 16 after reset");
+    loop.apb_write(kDiv, 13);
+    expect(loop.apb_read(kDiv) == 13, "DIV reads back 13");
+    loop.apb_write(kDiv, 19);
+    expect(loop.apb_read(kDiv) == 13, "DIV refuses 19");
+    expect((loop.apb_read(kStatus) & 0x10) != 0, "STATUS.cfg_error set by the refused write");
+    loop.apb_read(0x14);
+    expect(loop.apb_error(), "an unmapped address gives pslverr");
+}
+
+void parameter_file()
+{
+    std::printf("parameters: strict reader\n");
+    const std::string good =
+        "# units\n"
+        "f_ref = 50e6\nvdd = 1.2\npfd_reset_delay = 210e-12\nicp_unit_up = 1e-6\nicp_unit_dn = 1e-6\n"
+        "icp_leak = 0\nfilter_r = 4e3\nfilter_c = 100e-12\nfilter_cp = 2e-12\npreset_v = 0.77\n"
+        "preset_r = 2e3\nreg_tau = 1e-9\nreg_offset = 0\ndivider_delay = 0.5e-9\n"
+        "tune_vreg = 0.65 0.775 0.9\ntune_band = 5 450e6 926e6 1511e6\ntune_band = 6 428e6 883e6 1442e6\n";
+    Parameters p = parse_parameters(good, "good");
+    expect(p.filter_r == 4e3 && p.tune_band.size() == 2 && p.tune_band[6][1] == 883e6, "a complete file reads");
+
+    auto replace = [&](const std::string& from, const std::string& to) {
+        std::string text = good;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+    expect_error([&] { parse_parameters(replace("reg_tau = 1e-9\n", ""), "f"); }, "missing key 'reg_tau'",
+                 "a missing key is named");
+    expect_error([&] { parse_parameters(good + "filter_l = 1e-9\n", "f"); }, "line 19: unknown key 'filter_l'",
+                 "an unknown key is named with its line");
+    expect_error([&] { parse_parameters(good + "filter_c = 90e-12\n", "f"); },
+                 "line 19: key 'filter_c' repeated (first on line 9)", "a repeated key is named with both lines");
+    expect_error([&] { parse_parameters(replace("filter_r = 4e3", "filter_r = 4k"), "f"); },
+                 "line 8: key 'filter_r': '4k' is not a number", "an unparsable value is named");
+    expect_error([&] { parse_parameters(replace("vdd = 1.2", "vdd 1.2"), "f"); }, "line 3: expected 'key = value'",
+                 "a garbled line is named by number");
+    expect_error([&] { parse_parameters(good + "tune_band = 5 1 2 3\n", "f"); }, "band 5 repeated",
+                 "a repeated band is named");
+    expect_error([&] { parse_parameters(replace("6 428e6 883e6 1442e6", "6 428e6 883e6"), "f"); },
+                 "line 18: key 'tune_band'", "a short band row is named");
+    expect_error([&] { parse_parameters(replace("filter_c = 100e-12", "filter_c = -1"), "f"); },
+                 "key 'filter_c' must be positive", "a negative capacitor is refused");
+    expect_error([&] { parse_parameters(replace("vdd = 1.2", "vdd = 1.2 1.3"), "f"); }, "key 'vdd' takes one value",
+                 "two values for a scalar are refused");
+    expect_error([&] { read_parameters("/nonexistent/model.params"); }, "cannot open", "a missing file is refused");
+}
+
+void missing_band()
+{
+    std::printf("loop: a band outside the tuning table stops the run\n");
+    Parameters p = synthetic();
+    p.tune_band.erase(7);
+    Loop loop(p);
+    Controls controls;
+    controls.band = 7;
+    expect_error([&] { loop.fix_controls(controls); }, "band 7", "band 7 refused when the ring is powered");
+}
+
+}  // namespace
+
+int main()
+{
+    const std::vector<std::pair<const char*, void (*)()>> tests = {
+        {"filter_step", filter_step},         {"filter_preset", filter_preset}, {"regulator_follows", regulator_follows},
+        {"ring_edges", ring_edges},           {"pfd_on_time", pfd_on_time},     {"feedback_count", feedback_count},
+        {"closed_loop", closed_loop},         {"missing_band", missing_band},   {"parameter_file", parameter_file},
+        {"logic_registers", logic_registers}, {"logic_pump_code", logic_pump_code},
+    };
+    for (const auto& [name, test] : tests) {
+        std::printf("[%s]\n", name);
+        std::fflush(stdout);
+        try {
+            test();
+        } catch (const std::exception& error) {
+            expect(false, std::string("unexpected error: ") + error.what());
+        }
+        std::fflush(stdout);
+    }
+    std::printf("model_check: %d checks, %d failed\n", checks, failures);
+    return failures == 0 ? 0 : 1;
+}
