@@ -153,10 +153,11 @@ void forced_search(Case& c, double frequency, const std::vector<int>& expected)
     }
 }
 
-// Reference lost at a phase of the sequence, stopped high or low, then returned
+// Reference lost at a phase of the sequence, stopped high or low, then returned. A slowdown
+// above 1 stands for a pump that pulls the ring down while the reference is missing.
 enum class Phase { search, acquire, lock };
 
-void reference_loss(Case& c, Phase phase, bool high, double loss)
+void reference_loss(Case& c, Phase phase, bool high, double loss, double slowdown = 1)
 {
     int n = 18;
     double T = c.period();
@@ -186,6 +187,7 @@ void reference_loss(Case& c, Phase phase, bool high, double loss)
 
     // Loss
     c.loop.stop_reference(high);
+    if (slowdown > 1) c.loop.force_feedback(c.p.f_ref / slowdown);
     c.loop.run_for(loss / 2);
     uint32_t during = c.status();
     c.loop.run_for(loss / 2);
@@ -213,6 +215,7 @@ void reference_loss(Case& c, Phase phase, bool high, double loss)
     // Return: the flag holds until the sequencer acknowledges it. The sequencer sees it through two
     // flops and answers on the next edge, so it cannot clear before the third reference rise.
     c.loop.resume_reference();
+    if (slowdown > 1) c.loop.release_feedback();
     double cleared = c.wait_for(Signal::ref_lost, 0, 2e-6, "ref_lost cleared after the return");
     int rises = c.rises(Signal::ref_clk, back, cleared);
     c.check(rises >= 3, format("ref_lost cleared after %d reference rises", rises));
@@ -420,6 +423,12 @@ std::vector<Entry> cases()
         }
     }
 
+    // Loss in lock with the feedback period 1.35 times longer
+    for (bool high : {true, false}) {
+        list.push_back({format("loss_lock_slow_fb_%s", high ? "high" : "low"),
+                        [high](Case& c) { reference_loss(c, Phase::lock, high, 5e-6, 1.35); }});
+    }
+
     // A 10 us loss and relock
     list.push_back({"loss_10us_relock", [](Case& c) {
         LockPoint before = c.lock(18);
@@ -572,6 +581,11 @@ std::vector<Entry> cases()
                                                               us(closed - slip).c_str()));
         c.loop.run_for(1e-6);
         c.check((c.status() & kFreqError) != 0, "freq_error not set by a 1% slip");
+
+        // Long after lock, the loop relocks on its band without a search
+        double released = c.wait_for(Signal::hold, 0, 2e-6, "pump released for the relock");
+        c.check(c.trace(Signal::band).count_changes(slip, released) == 0, "band changed before the relock");
+        c.check(c.trace(Signal::preset).value() == 0, "preset closed for the relock");
     }});
     list.push_back({"slip_tracked", [](Case& c) {
         c.lock(18);
@@ -601,6 +615,30 @@ std::vector<Entry> cases()
         c.note(format("freq_error %.2f us after the return", (error - back) * 1e6));
         c.check(error - back > 38e-6, format("freq_error %s after the return, before the 40 us timeout",
                                              us(error - back).c_str()));
+        double search = c.trace(Signal::band).next_change(back);
+        c.check(!std::isnan(search) && c.at(Signal::band, search) == 16 && search < error,
+                "no full search after the failed relock");
+    }});
+
+    // A freq_error within 40 us of a relock falls back to a full search
+    list.push_back({"freq_error_after_relock", [](Case& c) {
+        c.lock(18);
+        c.loop.run_for(5e-6);
+        c.loop.stop_reference(false);
+        c.loop.run_for(5e-6);
+        double back = c.now();
+        c.loop.resume_reference();
+        double open = c.wait_for(Signal::gate_en, 1, 40e-6, "gate open after the return");
+        c.loop.run_for(5e-6);
+        double slip = c.now();
+        c.loop.force_feedback(0.99 * c.p.f_ref);
+        double closed = c.wait_for(Signal::gate_en, 0, 20e-6, "gate closed after a 1% slip");
+        c.note(format("relocked %.2f us after the return, slip %.2f us later, gate closed after %.2f us",
+                      (open - back) * 1e6, (slip - open) * 1e6, (closed - slip) * 1e6));
+        double search = c.wait_for(Signal::band, 16, 2e-6, "full search after the failed relock");
+        c.check(c.at(Signal::preset, search + 2 * c.period()) == 1, "preset not closed for the search");
+        c.loop.run_for(1e-6);
+        c.check((c.status() & kFreqError) != 0, "freq_error not set");
     }});
 
     // STATUS.locked is live. A 30% ring step throws the loop out of lock with the loop still
