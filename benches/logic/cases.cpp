@@ -69,7 +69,8 @@ void cold_start(Case& c, int n, double scale)
     double locked = c.loop.run_until_signal(Signal::locked, 1, enabled + 60e-6);
     if (std::isnan(locked)) {
         uint32_t status = c.status();
-        c.require(false, format("no lock within 60 us of enable, STATUS 0x%02x, band %d", status, band_now(c)));
+        c.require(false, format("no lock within 60 us of enable, STATUS 0x%02x, band %d at %+.2f%% of N fref", status,
+                                band_now(c), c.band_error(band_now(c), n) * 100));
     }
     double open = c.wait_for(Signal::gate_en, 1, 1e-6, "gate_en after locked");
     double released = c.trace(Signal::preset).next_fall(enabled);

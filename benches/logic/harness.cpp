@@ -101,12 +101,7 @@ void Case::note(const std::string& text) const
 
 void Case::power_up()
 {
-    // Clock fb_clk through the reset. Verilator starts every register at 0 and sees no falling
-    // edge on a reset held low from time 0, so the fb_clk domain takes its reset only from a clock.
-    loop.force_feedback(p.f_ref);
     loop.run_until(100e-9);
-    loop.release_feedback();
-
     loop.drive_rst_n(true);
     loop.run_for(100e-9);
 }
