@@ -35,7 +35,7 @@ LIBS := $(LIBRARY) $(LOGIC_ARCHIVES) -pthread -latomic
 .PHONY: all check clean
 .DELETE_ON_ERROR:
 
-all: $(BUILD)/shrike_model
+all: $(BUILD)/shrike_model $(BUILD)/model_check
 
 # Verilate the logic. The delay cell models need --timing. Verilator starts every signal at 0,
 # so without --x-initial-edge a reset that is low from the start never triggers the flops'

@@ -120,7 +120,7 @@ int run_fixed(const std::string& mode, const Options& options)
     std::printf("cycle t_ref_s t_fb_s offset_s vctrl_v vc_v\n");
     for (int i = 0; i < cycles; ++i) {
         double t_fb = edges[i].time + offsets[i];
-        std::printf("%d %.15e %.15e %.6e %.9f %.9f\n", i, edges[i].time, t_fb, offsets[i], edges[i].vctrl, edges[i].vc);
+        std::printf("%d %.15e %.15e %.12e %.9f %.9f\n", i, edges[i].time, t_fb, offsets[i], edges[i].vctrl, edges[i].vc);
     }
     std::printf("vco_cycles = %ld\n", edges[cycles - 1].ring_edges - edges[0].ring_edges);
     if (loop.frame_errors() != 0) throw ModelError("the counter saw frames of the wrong length");
