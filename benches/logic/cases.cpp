@@ -170,10 +170,7 @@ void reference_loss(Case& c, Phase phase, bool high, double loss, double slowdow
         c.enable(n);
         if (phase == Phase::search) {
             // Stop in the middle of the second step's count
-            double enabled = c.now();
-            c.wait_for(Signal::band, 8, 6e-6, "first search decision");
-            double step = c.trace(Signal::band).last_change(c.now());
-            if (std::isnan(step)) step = enabled;
+            double step = c.wait_for(Signal::band, 8, 6e-6, "first search decision");
             c.loop.run_until(step + 48 * T);
         } else {
             c.wait_for(Signal::preset, 0, 30e-6, "acquisition start");
@@ -222,6 +219,12 @@ void reference_loss(Case& c, Phase phase, bool high, double loss, double slowdow
     c.check(rises >= 3, format("ref_lost cleared after %d reference rises", rises));
     double open = c.wait_for(Signal::gate_en, 1, 100e-6, "gate open after the return");
     c.note(format("gate open %.2f us after the return", (open - back) * 1e6));
+    if (phase == Phase::search) {
+        double next = c.trace(Signal::band).next_change(back) - back;
+        c.note(format("next search decision %.2f us after the return", next * 1e6));
+        c.check(next >= 80 * T && next <= 80 * T + 1e-6,
+                format("next search decision %s after the return, the step is not repeated in full", us(next).c_str()));
+    }
     std::string where;
     c.check(c.gate_opened_only_in_lock(stop, where), where);
     if (phase != Phase::search) {
@@ -246,9 +249,10 @@ void same_lock_point(Case& c, const LockPoint& point, const LockPoint& cold, int
     if (point.band != cold.band) {
         double kept = std::fabs(c.band_error(point.band, n));
         double other = std::fabs(c.band_error(cold.band, n));
-        c.check(std::fabs(kept - other) <= 1.0 / 64,
-                format("band %d kept, a cold start keeps band %d", point.band, cold.band));
-        c.note(format("band %d kept, a cold start keeps band %d, a tie within one count", point.band, cold.band));
+        bool tie = std::fabs(kept - other) <= 1.0 / 64;
+        c.check(tie, format("band %d kept, a cold start keeps band %d", point.band, cold.band));
+        if (tie) c.note(format("band %d kept, a cold start keeps band %d, a tie within one count", point.band,
+                               cold.band));
         return;
     }
     c.check(point.icp == cold.icp, format("pump code %d, a cold start sets %d", point.icp, cold.icp));
@@ -257,9 +261,9 @@ void same_lock_point(Case& c, const LockPoint& point, const LockPoint& cold, int
 }
 
 // Gate closes and the pump parks before the change applied by a register write in lock
-double write_margin(Case& c, double written, double& closed)
+void write_margin(Case& c, double written)
 {
-    closed = c.trace(Signal::gate_en).next_fall(written - 1e-6);
+    double closed = c.trace(Signal::gate_en).next_fall(written - 1e-6);
     c.require(!std::isnan(closed), "gate_en never fell after the write");
     double change = INFINITY;
     const char* first = "none";
@@ -275,7 +279,6 @@ double write_margin(Case& c, double written, double& closed)
     c.note(format("gate_en fell %s before %s changed", ns(margin).c_str(), first));
     c.check(margin >= kGateClosing, format("%s changed %s after gate_en fell", first, ns(margin).c_str()));
     c.check(c.at(Signal::hold, change - 1e-12) == 1, format("pump not parked when %s changed", first));
-    return change;
 }
 
 void write_in_lock(Case& c, uint32_t address, uint32_t value, const ColdStart& expected)
@@ -286,8 +289,7 @@ void write_in_lock(Case& c, uint32_t address, uint32_t value, const ColdStart& e
     c.loop.apb_write(address, value);
     c.wait_for(Signal::gate_en, 0, 1e-6, "gate closed after the write");
     c.loop.run_for(1e-6);
-    double closed = 0;
-    write_margin(c, written, closed);
+    write_margin(c, written);
     double open = c.wait_for(Signal::gate_en, 1, 80e-6, "gate open after the write");
     c.note(format("relocked with the gate open %.2f us after the write", (open - written) * 1e6));
     std::string where;
@@ -334,9 +336,8 @@ std::vector<Entry> cases()
         }
     }
 
-    // Only the end bands in reach
-    // The other bands are at least 20% off but keep fb_clk between a third and 1.8 times the
-    // reference, where the watchdog raises no false flag
+    // Only an end band in reach. The other bands are at least 20% off but keep fb_clk between a
+    // third and 1.8 times the reference, where the watchdog raises no false flag.
     list.push_back({"only_band0_n18", [](Case& c) { only_band(c, 18, 0, 1, 0.015, 0.8); }});
     list.push_back({"only_band31_n12", [](Case& c) { only_band(c, 12, 31, 30, -0.015, 1.2); }});
 
@@ -525,8 +526,7 @@ std::vector<Entry> cases()
         c.loop.apb_write(kCtrl, kEnable | kGateRequest | kBandOverride);
         c.wait_for(Signal::gate_en, 0, 1e-6, "gate closed after band_override");
         c.loop.run_for(1e-6);
-        double closed = 0;
-        write_margin(c, written, closed);
+        write_margin(c, written);
         c.wait_for(Signal::gate_en, 1, 80e-6, "gate open after band_override");
         LockPoint point = c.settle_point(20e-6);
         c.check(point.band == override, format("band %d in use with the override at %d", point.band, override));
