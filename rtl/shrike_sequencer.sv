@@ -150,7 +150,8 @@ module shrike_sequencer
   assign in_lock_range   = (window_error == 8'd0) || (window_error == 8'd1) || (window_error == 8'hFF);
   assign sum_tripped     = !sum_next[8] ? (sum_next >= 9'd2) : (sum_next <= 9'h1FE);
 
-  assign write_full = cfg_write_div_i || cfg_write_band_i ||
+  // A BAND write only matters while the override is set
+  assign write_full = cfg_write_div_i || (cfg_write_band_i && cfg_band_override_i) ||
                       cfg_enable_i != enable_q || cfg_band_override_i != band_override_q;
   assign change_full_now = change_full_q || (cfg_valid_i && write_full);
 
