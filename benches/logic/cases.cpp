@@ -281,6 +281,21 @@ void write_margin(Case& c, double written)
     c.check(c.at(Signal::hold, change - 1e-12) == 1, format("pump not parked when %s changed", first));
 }
 
+// Every change of n, pump code or band after a time comes with the gate closed for kGateClosing
+void changes_behind_closed_gate(Case& c, double from)
+{
+    for (Signal signal : {Signal::n, Signal::icp, Signal::band}) {
+        for (const shrike::Change& change : c.trace(signal).changes()) {
+            if (change.time <= from) continue;
+            double closed = c.trace(Signal::gate_en).last_fall(change.time);
+            bool shut = c.at(Signal::gate_en, change.time) == 0 &&
+                        (std::isnan(closed) || closed <= from || change.time - closed >= kGateClosing);
+            c.check(shut, format("%s changed at %s with the gate open or just closed", shrike::signal_name(signal),
+                                 us(change.time).c_str()));
+        }
+    }
+}
+
 void write_in_lock(Case& c, uint32_t address, uint32_t value, const ColdStart& expected)
 {
     c.lock(18);
@@ -291,6 +306,7 @@ void write_in_lock(Case& c, uint32_t address, uint32_t value, const ColdStart& e
     c.loop.run_for(1e-6);
     write_margin(c, written);
     double open = c.wait_for(Signal::gate_en, 1, 80e-6, "gate open after the write");
+    changes_behind_closed_gate(c, written);
     c.note(format("relocked with the gate open %.2f us after the write", (open - written) * 1e6));
     std::string where;
     c.check(c.gate_opened_only_in_lock(written, where), where);
@@ -512,7 +528,40 @@ std::vector<Entry> cases()
         Icp icp{0, 20, 56};
         write_in_lock(c, kIcp, icp.word(), ColdStart{18, icp});
     }});
-    list.push_back({"band_write_lock", [](Case& c) { write_in_lock(c, kBand, 9, ColdStart{18, Icp()}); }});
+    list.push_back({"band_write_lock", [](Case& c) {
+        uint32_t ctrl = kEnable | kGateRequest | kBandOverride;
+        c.power_up();
+        c.loop.apb_write(kBand, 5);
+        c.enable(18, ctrl);
+        c.wait_for(Signal::gate_en, 1, 60e-6, "gate open with the override at 5");
+        c.loop.run_for(10e-6);
+
+        double written = c.now();
+        c.loop.apb_write(kBand, 4);
+        c.wait_for(Signal::gate_en, 0, 1e-6, "gate closed after the write");
+        c.loop.run_for(1e-6);
+        write_margin(c, written);
+        c.wait_for(Signal::gate_en, 1, 80e-6, "gate open after the write");
+        LockPoint point = c.settle_point(20e-6);
+        c.check(point.band == 4, format("band %d in use after writing 4 with the override set", point.band));
+        same_lock_point(c, point, cold_start_point(*parameters, ColdStart{18, Icp(), 1.0, ctrl, 4}), 18);
+    }});
+
+    // A BAND write with the override clear may rerun the search or be ignored, but never moves
+    // the band under an open gate
+    list.push_back({"band_write_unused", [](Case& c) {
+        c.lock(18);
+        c.loop.run_for(10e-6);
+        double written = c.now();
+        c.loop.apb_write(kBand, 9);
+        c.loop.run_for(80e-6);
+        changes_behind_closed_gate(c, written);
+        c.check(c.trace(Signal::gate_en).value() == 1, "gate closed 80 us after the write");
+        LockPoint point = c.settle_point(10e-6);
+        same_lock_point(c, point, cold_start_point(*parameters, ColdStart{18, Icp()}), 18);
+        uint32_t band = c.loop.apb_read(kBand);
+        c.check(static_cast<int>(band) == point.band, format("BAND reads %u, band in use %d", band, point.band));
+    }});
     list.push_back({"override_lock", [](Case& c) {
         int override = 4;
         c.power_up();
@@ -866,6 +915,9 @@ int main(int argc, char** argv)
         } catch (const std::exception& error) {
             stopped = std::string("the model stopped: ") + error.what();
         }
+
+        // Hold every case to the analog controls moving only behind a closed gate
+        if (c && stopped.rfind("the model stopped", 0) != 0) changes_behind_closed_gate(*c, 0);
         std::vector<std::string> misses;
         if (c) misses = c->misses;
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
