@@ -28,6 +28,7 @@ if "--list" in sys.argv:
     sys.exit(0)
 print("logic bench: model parameters test")
 print("  cold start at N = 12")
+print("cases = 99")
 print("case cold_n12_tt PASS")
 print("case cal_impossible FAIL: cal_failed 1 not reported")
 print("  gate open 2.70 us after the return")
@@ -108,6 +109,16 @@ def test_reset_figure_read():
 def test_missing_or_garbled_reset_figure_fails(lines):
     with pytest.raises(run.RunError):
         run.reset_unknowns(lines)
+
+
+# Echo
+
+def test_echo_never_reads_as_a_figure():
+    assert run.echoed("case cold_n12_tt PASS", "") == "case cold_n12_tt PASS"
+    assert run.echoed("  gate open 2.70 us after the return", "") == "  gate open 2.70 us after the return"
+    assert run.echoed("reset_samples = 100", "  reset: ") == "  reset: reset_samples = 100"
+    assert run.echoed("  N = 12", "") == "  |   N = 12"
+    assert run.echoed("failures = 0", "") == "  | failures = 0"
 
 
 # Whole runs with stand-in programs

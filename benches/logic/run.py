@@ -21,6 +21,7 @@ RESET_SECONDS = 600
 CASE_START = re.compile(r"^\s*case\b")
 CASE_LINE = re.compile(r"^case ([a-z0-9_]+) (PASS|FAIL: \S.*)$")
 RESET_FIGURE = re.compile(r"^reset_unknowns = (\d+)$")
+FIGURE_LIKE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=")
 
 
 class RunError(Exception):
@@ -29,6 +30,13 @@ class RunError(Exception):
 
 def say(text):
     print(f"logic: {text}", flush=True)
+
+
+def echoed(line, prefix):
+    """A line of a tool's output as the bench shows it. Only the bench's own figures may read as name = value."""
+    if FIGURE_LIKE.match(prefix + line):
+        return f"  | {line}"
+    return f"{prefix}{line}"
 
 
 def run_streamed(command, timeout, prefix=None, cwd=ROOT):
@@ -45,7 +53,7 @@ def run_streamed(command, timeout, prefix=None, cwd=ROOT):
             line = line.rstrip("\n")
             lines.append(line)
             if prefix is not None:
-                print(f"{prefix}{line}", flush=True)
+                print(echoed(line, prefix), flush=True)
 
     reader = threading.Thread(target=read, daemon=True)
     reader.start()
