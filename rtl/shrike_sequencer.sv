@@ -340,6 +340,8 @@ module shrike_sequencer
           resume_d = ResumeRelock;
           ack_d    = 1'b1;
         end else if (change_full_q || change_icp_q) begin
+          // An ICP write alone relocks on the band in use, since the band
+          // does not depend on the pump code. Any other change searches.
           state_d       = StClose;
           timer_d       = CloseCycles - 1'b1;
           relock_next_d = 1'b1;
@@ -457,6 +459,8 @@ module shrike_sequencer
     endcase
   end
 
+  // The gate is cleared whenever the sequencer is off, and the clear falls with
+  // the analog enables at wake, while gate_en is still low.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q         <= StOff;
