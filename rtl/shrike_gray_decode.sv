@@ -8,10 +8,8 @@ module shrike_gray_decode #(
   output logic [Width-1:0] binary_o
 );
 
-  assign binary_o[Width-1] = gray_i[Width-1];
-
-  for (genvar i = Width - 2; i >= 0; i--) begin : g_bit
-    assign binary_o[i] = binary_o[i+1] ^ gray_i[i];
+  for (genvar i = 0; i < Width; i++) begin : g_bit
+    assign binary_o[i] = ^gray_i[Width-1:i];
   end
 
 endmodule
