@@ -295,6 +295,105 @@ void closed_loop()
     expect(edges[1].vctrl > edges[0].vctrl, "reference first charges vctrl");
 }
 
+void reference_controls()
+{
+    std::printf("reference: stop at either level, return, frequency change and seeded jitter\n");
+    Parameters p = synthetic();
+    for (bool high : {false, true}) {
+        Loop loop(p);
+        parked_loop(loop, 16);
+        loop.run_until(1.005e-6);
+        loop.stop_reference(high);
+        loop.run_until(2e-6);
+        const Trace& ref = loop.trace(Signal::ref_clk);
+        std::string level = high ? "high" : "low";
+        double last = ref.last_change(2e-6);
+        expect(ref.value() == (high ? 1u : 0u), "reference stopped " + level);
+        expect_near(last, high ? 1.01e-6 : 1e-6, 1e-15, "held from its last edge to the " + level + " level");
+        loop.resume_reference();
+        loop.run_until(2.1e-6);
+        double rise = ref.next_rise(2e-6 - 1e-15);
+        expect_near(rise, high ? 2.01e-6 : 2e-6, 1e-15, "first rising edge after the return, stopped " + level);
+    }
+
+    Loop loop(p);
+    parked_loop(loop, 16);
+    loop.run_until(1e-6);
+    loop.set_reference_frequency(100e6);
+    loop.run_until(2e-6);
+    const std::vector<ReferenceEdge>& edges = loop.reference_edges();
+    expect_near(edges.back().time - edges[edges.size() - 2].time, 10e-9, 1e-18, "period after a change to 100 MHz");
+
+    std::vector<double> first, second;
+    for (std::vector<double>* times : {&first, &second}) {
+        Loop noisy(p);
+        parked_loop(noisy, 16);
+        noisy.set_reference_jitter(2e-12, 7);
+        noisy.run_until(40e-6 + 5e-9);
+        for (const ReferenceEdge& edge : noisy.reference_edges()) times->push_back(edge.time);
+    }
+    double sum = 0;
+    for (size_t k = 1; k < first.size(); ++k) {
+        double error = first[k] - (10e-9 + 20e-9 * static_cast<double>(k));
+        sum += error * error;
+    }
+    double rms = std::sqrt(sum / (first.size() - 1));
+    expect_near(rms, 2e-12, 0.2e-12, "rms jitter of 2000 reference edges");
+    expect(first == second, "the same seed gives the same edges");
+}
+
+void disturbances()
+{
+    std::printf("disturbances: fixed feedback source, ring slip, band and table scaling\n");
+    Parameters p = synthetic();
+    for (double f : {52e6, 48e6, 50e6 / 3}) {
+        Loop loop(p);
+        parked_loop(loop, 16);
+        loop.run_until(1e-6);
+        loop.force_feedback(f);
+        loop.run_until(11e-6 + 1e-12);
+        int count = 0;
+        for (double t : loop.feedback_edges()) count += t > 1e-6 && t <= 11e-6;
+        expect(std::fabs(count - 10e-6 * f) < 1.5, "fb_clk forced to " + std::to_string(f / 1e6) + " MHz gives " +
+                                                      std::to_string(count) + " edges in 10 us");
+    }
+
+    Loop loop(p);
+    parked_loop(loop, 16);
+    loop.run_until(1e-6);
+    double f = loop.ring_frequency();
+    loop.slip_ring(0.99);
+    expect_near(loop.ring_frequency(), 0.99 * f, 1e-3, "ring slipped by 1%");
+    loop.scale_tuning(1.5);
+    expect_near(loop.ring_frequency(), 1.5 * 0.99 * f, 1e-3, "tuning table scaled by 1.5 on top");
+    loop.scale_band(5, 0.5);
+    expect_near(loop.ring_frequency(), 0.5 * 1.5 * 0.99 * f, 1e-3, "band 5 scaled by 0.5");
+    loop.scale_band(6, 3.0);
+    expect_near(loop.ring_frequency(), 0.5 * 1.5 * 0.99 * f, 1e-3, "scaling band 6 leaves band 5");
+
+    // Frequency of the divided clock follows the slip
+    loop.slip_ring(1.0);
+    loop.scale_tuning(1.0);
+    loop.scale_band(5, 1.0);
+    loop.run_until(2e-6);
+    loop.slip_ring(1.01);
+    loop.run_until(12e-6);
+    const std::vector<double>& edges = loop.feedback_edges();
+    expect_near(edges.back() - edges[edges.size() - 2], 16 / (1.01 * f), 1e-15, "fb_clk period with a 1% fast ring");
+
+    loop.release_feedback();
+    loop.set_leakage(1e-9);
+    Controls controls;
+    controls.band = 5;
+    controls.n = 16;
+    controls.hold = true;
+    loop.fix_controls(controls);
+    double v0 = loop.vc();
+    loop.run_for(1e-6);
+    double tau2 = 4e3 * 100e-12 * 2e-12 / 102e-12;
+    expect_near(loop.vc() - v0, 1e-9 / 102e-12 * (1e-6 - tau2), 1e-10, "1 nA of leakage charges the capacitor");
+}
+
 void pump_code(const Parameters& p, int n, int band, int base, int scale, int offset)
 {
     Loop loop(p);
@@ -402,7 +501,8 @@ int main()
     const std::vector<std::pair<const char*, void (*)()>> tests = {
         {"filter_step", filter_step},         {"filter_preset", filter_preset}, {"regulator_follows", regulator_follows},
         {"ring_edges", ring_edges},           {"pfd_on_time", pfd_on_time},     {"feedback_count", feedback_count},
-        {"closed_loop", closed_loop},         {"missing_band", missing_band},   {"parameter_file", parameter_file},
+        {"closed_loop", closed_loop},         {"reference_controls", reference_controls},
+        {"disturbances", disturbances},       {"missing_band", missing_band},   {"parameter_file", parameter_file},
         {"logic_registers", logic_registers}, {"logic_pump_code", logic_pump_code},
     };
     for (const auto& [name, test] : tests) {
