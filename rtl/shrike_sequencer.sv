@@ -55,8 +55,11 @@ module shrike_sequencer
   localparam logic [10:0] AcquireCycles = 11'd2000;
   localparam logic [6:0]  SearchCount   = 7'd64;
   localparam logic [6:0]  SearchLast    = 7'd63;
-  // A kept band more than 6% (3.84 counts) from 64 fails the calibration
-  localparam logic [6:0]  CalLimit      = 7'd3;
+  // The final code and its neighbour are counted over four windows, because
+  // one count in 64 is too coarse for the 6% limit. A kept band more than 6%
+  // (15.4 counts) from 256 fails the calibration.
+  localparam logic [9:0]  FinalCount    = 10'd256;
+  localparam logic [9:0]  CalLimit      = 10'd15;
 
   state_e      state_q, state_d;
   resume_e     resume_q, resume_d;
@@ -64,7 +67,9 @@ module shrike_sequencer
   logic [2:0]  step_q, step_d;
   logic [4:0]  band_q, band_d;
   logic [4:0]  best_band_q, best_band_d;
-  logic [6:0]  best_error_q, best_error_d;
+  logic [9:0]  best_error_q, best_error_d;
+  logic [9:0]  total_q, total_d;
+  logic [1:0]  part_q, part_d;
   logic [5:0]  icp_q, icp_d;
   logic [6:0]  base_q, base_d;
   logic [6:0]  window_timer_q, window_timer_d;
@@ -112,8 +117,9 @@ module shrike_sequencer
   logic        window_end;
   logic        write_full;
   logic        change_full_now;
-  logic [7:0]  search_error;
-  logic [6:0]  search_distance;
+  logic [9:0]  total;
+  logic [9:0]  final_error;
+  logic [9:0]  final_distance;
   logic [7:0]  window_error;
   logic [8:0]  sum_next;
   logic [1:0]  sum_kept;
@@ -142,8 +148,9 @@ module shrike_sequencer
   end
 
   // Window errors in two's complement
-  assign search_error    = {1'b0, count} - {1'b0, SearchCount};
-  assign search_distance = search_error[7] ? 7'(-search_error) : search_error[6:0];
+  assign total           = total_q + {3'b000, count};
+  assign final_error     = total - FinalCount;
+  assign final_distance  = final_error[9] ? -final_error : final_error;
   assign window_error    = {1'b0, count} - {1'b0, window_last_q} - 8'd1;
   assign sum_next        = {{7{sum_q[1]}}, sum_q} + {window_error[7], window_error};
   assign sum_kept        = sum_next[1:0];
@@ -164,6 +171,8 @@ module shrike_sequencer
     band_d          = band_q;
     best_band_d     = best_band_q;
     best_error_d    = best_error_q;
+    total_d         = total_q;
+    part_d          = part_q;
     icp_d           = icp_q;
     good_d          = good_q;
     sum_d           = sum_q;
@@ -268,21 +277,27 @@ module shrike_sequencer
                 band_d[3'd3 - step_q] = 1'b1;
               end
               step_d = step_q + 1'b1;
+            end else if (part_q != 2'd3) begin
+              // Keep counting the final code or its neighbour
+              state_d = StCount;
+              timer_d = timer_q;
+              total_d = total;
+              part_d  = part_q + 1'b1;
             end else begin
               // Count the final code, then its neighbour towards the target
               if (step_q == 3'd5) begin
                 best_band_d  = band_q;
-                best_error_d = search_distance;
-              end else if (search_distance >= best_error_q) begin
+                best_error_d = final_distance;
+              end else if (final_distance >= best_error_q) begin
                 band_d = best_band_q;
               end else begin
-                best_error_d = search_distance;
+                best_error_d = final_distance;
               end
 
-              if (step_q == 3'd5 && count > SearchCount && band_q != 5'd31) begin
+              if (step_q == 3'd5 && total > FinalCount && band_q != 5'd31) begin
                 band_d = band_q + 1'b1;
                 step_d = 3'd6;
-              end else if (step_q == 3'd5 && count < SearchCount && band_q != 5'd0) begin
+              end else if (step_q == 3'd5 && total < FinalCount && band_q != 5'd0) begin
                 band_d = band_q - 1'b1;
                 step_d = 3'd6;
               end else if (best_error_d > CalLimit) begin
@@ -430,6 +445,8 @@ module shrike_sequencer
 
     // Run the count window
     if (window_start) begin
+      total_d        = '0;
+      part_d         = '0;
       base_d         = fb_count_i;
       window_timer_d = '0;
       window_last_d  = (state_d == StCount) ? SearchLast : lock_last;
@@ -470,6 +487,8 @@ module shrike_sequencer
       band_q          <= 5'd16;
       best_band_q     <= 5'd16;
       best_error_q    <= '0;
+      total_q         <= '0;
+      part_q          <= '0;
       icp_q           <= 6'd1;
       base_q          <= '0;
       window_timer_q  <= '0;
@@ -506,6 +525,8 @@ module shrike_sequencer
       band_q          <= band_d;
       best_band_q     <= best_band_d;
       best_error_q    <= best_error_d;
+      total_q         <= total_d;
+      part_q          <= part_d;
       icp_q           <= icp_d;
       base_q          <= base_d;
       window_timer_q  <= window_timer_d;
