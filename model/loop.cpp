@@ -27,6 +27,7 @@ constexpr int kSignals = static_cast<int>(Signal::locked) + 1;
 constexpr double kPclkHalfPeriod = 10e-9 * (1 + 73e-6);
 constexpr double kPclkFirstRise = 6.1e-9;
 constexpr int kApbTimeoutCycles = 256;
+constexpr long kStallLimit = 1000000;
 
 // A ring edge is counted when the phase comes within this many cycles of it, to absorb rounding
 constexpr double kEdgeTolerance = 1e-9;
@@ -181,6 +182,7 @@ struct Loop::State {
 
     double sync_at = never;
     long ring_edges = 0;
+    long stalled = 0;
 
     std::array<Trace, kSignals> traces;
     std::vector<ReferenceEdge> reference_edges;
@@ -327,8 +329,13 @@ void Loop::State::fire(double time)
 bool Loop::State::step(double limit)
 {
     double time = next_event();
+    double before = now;
     if (advance(std::min(time, limit))) return true;
     if (time > limit) return false;
+
+    // Stop a run whose events no longer move time, such as a logic event that is never consumed
+    stalled = now > before ? 0 : stalled + 1;
+    if (stalled > kStallLimit) throw ModelError(at_time(now) + " the events stopped advancing time");
     fire(time);
     return true;
 }
