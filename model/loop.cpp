@@ -391,7 +391,7 @@ void Loop::State::apply_controls(const Controls& next)
     trace(Signal::cnt_rstb).record(now, next.cnt_rstb);
     check_band();
 
-    // Counter reset
+    // Hold or release the counter
     if (!next.cnt_rstb && (previous.cnt_rstb || divider.counting || divider.level)) {
         divider.hold();
         sync_at = never;
