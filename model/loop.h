@@ -45,7 +45,7 @@ struct Change {
     uint32_t value;
 };
 
-// Value of one signal against time, starting with its value at time 0
+// Value of one signal against time, from its value before the run began
 class Trace {
 public:
     explicit Trace(uint32_t initial = 0);
