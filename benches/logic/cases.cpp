@@ -78,16 +78,21 @@ void cold_start(Case& c, int n, double scale)
     c.note(format("preset released %.2f us, locked %.2f us, gate open %.2f us after enable",
                   (released - enabled) * 1e6, (locked - enabled) * 1e6, (open - enabled) * 1e6));
 
-    // Search steps of 16 + 64 cycles after a 2 us wake
+    // Binary steps of 16 + 64 cycles after a 2 us wake, then final counts of 16 + 256 cycles
     std::vector<shrike::Change> steps = band_changes(c, enabled, released);
     c.require(!steps.empty(), "no band change during the search");
     double first = steps.front().time - enabled;
     c.check(first > 2e-6 + 80 * T && first < 2e-6 + 80 * T + 0.4e-6,
             format("first search decision %s after enable, expected 2 us + 80 cycles", us(first).c_str()));
+    double last_binary = steps.front().time + 4 * 80 * T;
     for (const shrike::Change& step : steps) {
-        double cycles = (step.time - steps.front().time) / (80 * T);
+        bool binary = step.time < last_binary + 40 * T;
+        double origin = binary ? steps.front().time : last_binary;
+        double grid = (binary ? 80 : 272) * T;
+        double cycles = (step.time - origin) / grid;
         c.check(std::fabs(cycles - std::round(cycles)) < 0.02,
-                format("band change at %s is off the 80-cycle step grid", us(step.time).c_str()));
+                format("band change at %s is off the %d-cycle step grid", us(step.time).c_str(),
+                       binary ? 80 : 272));
     }
     c.check(steps.size() >= 5 && steps.size() <= 7,
             format("%zu band changes in the search, expected 5 to 7", steps.size()));
