@@ -113,3 +113,51 @@ Divider
 
 Step divider misjudged in the bench
    A string comparison in the control loop treated its label as a vector, so div_ok read 0 with every count right. Fix: a numeric label compared with =.
+
+Control logic
+-------------
+
+Final band judged on 64 counts
+   A band 5.83% below N·fref counted 60 of 64, and the one-count step of 1.6% put it at 6.25%, so cal_failed was set with a band inside the 6% limit (logic bench case cold_n18_slow). Fix: the final code and its neighbour are counted over four back-to-back 64-cycle windows, 256 cycles, with a limit of 15 counts (5.86%).
+
+BAND write dropped lock for nothing
+   A BAND write with band_override clear reran the search, though the written value is not in use until the override is set. Fix: such a write only stores the value, and it goes through the sequence only while the override is set.
+
+Gray decode read as a loop
+   Verilator 5.032 from Debian flagged the chained Gray-to-binary decode as circular (UNOPTFLAT), while 5.046 did not. Fix: each bit is decoded in closed form as the XOR of the Gray bits above it.
+
+Icarus traps in the reset test
+   In Icarus 13 ``$isunknown`` of a concatenation wider than 32 bits returns 1 for known values, ``inside`` and ``unique`` are not supported, an enum in a ternary needs a cast, and comparing a string parameter with a literal stops elaboration. Fix: the reset test checks each signal on its own, and the RTL keeps to the subset that all three tools read.
+
+Loop model
+----------
+
+Counter loaded with N = 0 at cold start
+   The Verilated logic's fb_clk-domain flops never took their reset, because rst_n is low from time 0 and Verilator starts every signal at 0, so no edge arrives. n_o stayed 0 and the model stopped at 0.63 µs. Fix: the logic is Verilated with ``--x-initial-edge``. The Icarus reset test covers unknown values separately.
+
+Preset time constant
+   Pulling vctrl to the preset through the switch's resistance gave a capacitor time constant of at least (R + preset_r)·C, about 0.4 µs against 0.22 µs in the schematic. Cause: the filter presets the capacitor from its own plate. Fix: the model pulls vc through preset_r, fitted to the schematic's 224.5 ns.
+
+Reference edges drifted
+   Adding half periods gave edge times such as 5.999999999999999e-08 s, and the error grew over long runs. Fix: every edge is placed on a grid from an anchor time.
+
+First PFD pulse missing from the trace
+   A change at t = 0 overwrote a trace's initial entry, which hid the PFD's first up pulse. Fix: a trace keeps its value before time 0.
+
+Logic bench
+-----------
+
+Register writes read too early
+   The register-write cases read the traces as soon as the APB write returned, before the sequencer had acted. Fix: they wait for gate_en to fall, and 1 µs more.
+
+Pump parked read at the wrong instant
+   The check that the pump is parked read hold at the instant of a change. At the start of acquisition the new pump code and the release of hold come together by design. Fix: hold is read just before the change.
+
+Test bands outside the watchdog's range
+   only_band31_n12 put every other band at twice the frequency, so fb_clk ran at 2.9 times the reference during the search. Two consecutive fb_clk samples then saw no reference edge, and the watchdog raised ref_lost and held the search. The design keeps every visited band below 1.8 times the reference, so the case was wrong. Fix: the other bands are at 0.8 and 1.2 times, still at least 20% off.
+
+Forced feedback opened the loop
+   locked_live forced the feedback frequency to unlock the loop, which opened it and let vctrl run to the rail. Fix: it unlocks with a 30% step of the ring's frequency, with the loop closed.
+
+Step grid of the band search
+   After the final count went to 256 cycles, five cold-start cases failed the bench's check that every band change lies on the 80-cycle step grid. Fix: the check takes the five binary steps on the 80-cycle grid and the final code and its neighbour on a 272-cycle grid.
