@@ -1,7 +1,7 @@
 Loop bring-up
 =============
 
-The loop was first closed on behavioural stand-ins of every block (benches/standins/), and each stand-in was then replaced by its transistor block while the others stayed. Every run below is the loop bench (benches/loop.py) at tt, N = 18, from the preset, on the schematic. The stand-in counter divides by N at once and ignores its reset, so runs that still use it start with an error of 7 to 9 ns instead of 2 ns. Run times are for one ngspice thread.
+The loop was first closed on behavioural stand-ins of every block (benches/standins/), and each stand-in was then replaced by its transistor block while the others stayed. Every run below is the one-run loop bench (then benches/loop.py, now benches/loop_full.py) at tt, N = 18, from the preset, on the schematic. The stand-in counter divides by N at once and ignores its reset, so runs that still use it start with an error of 7 to 9 ns instead of 2 ns. Run times are for one ngspice thread.
 
 .. list-table::
    :header-rows: 1
