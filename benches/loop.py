@@ -1,0 +1,1121 @@
+#!/usr/bin/env python3
+# SHRIKE loop in two runs with the logic co-simulated
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import agreement  # noqa: E402
+import measure  # noqa: E402
+from loop_full import bits, netlist_text, preset_deck, pump_code  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1.0 / F_REF
+N = 18
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+WRAPPER = ROOT / "benches" / "loop_logic.sv"
+MODEL = ROOT / "build" / "model" / "shrike_model"
+
+# Starts of the two runs
+PHASE_ERROR = 2e-9
+PHASE_STEP = 200e-12
+START_TOLERANCE = 100e-12
+SETTLE_CYCLES = 200
+STEP_CYCLES = 10
+SPUR_CYCLES = 8
+LOCK_CYCLES = 64
+LOSS_PERIODS = 6
+T_COUNTER = 0.05e-9
+T_RELEASE_MIN = 45e-9
+RELEASE_LEAD = 0.5e-9
+T_KICK = 1e-9
+FREQUENCY_WINDOW = 15e-9
+T_POWER_ON = 1e-9
+GATE_DELAY = 1e-12
+BRIDGE_RAMP = 30e-12
+
+# Reference level after it stops, fixed by corner so that both levels are run
+STOP_LEVEL = {"tt": "low", "slow": "high", "fast": "low", "slow_cold": "high", "fast_hot": "low"}
+
+# Block decks
+PUMP_OFFSET = 300e-12
+PAIR_START = 2e-9
+PAIR_SPACING = 15e-9
+SETTLE = 8e-9
+TUNE_CYCLES = 10
+T_DIVIDER_RESET = 3e-9
+DIVIDER_LATENCY = 12e-9
+SLOPE_STEP = 0.025
+LOCK_SPAN = 0.03
+LOCK_REACH = 0.15
+
+# Logic wrapper ports, mapped to d_cosim by name
+LOGIC_INPUTS = {"ref_clk": 1, "fb_clk": 1}
+LOGIC_OUTPUTS = {"band": 5, "icp": 6, "hold": 1, "preset": 1, "gate_en": 1, "gate_clr": 1, "bias_en": 1,
+                 "reg_en": 1, "n": 5, "cnt_rstb": 1, "ref_lost": 1, "locked": 1}
+
+# Logic pins that drive blocks through kit cells; the others are only probed
+SETTLING_BUFFERED = {"icp0", "icp1", "icp2", "icp3", "icp4", "icp5", "hold", "preset", "bias_en", "reg_en"}
+STEP_BUFFERED = SETTLING_BUFFERED | {"band0", "band1", "band2", "band3", "band4", "n0", "n1", "n2", "n3", "n4",
+                                     "cnt_rstb", "gate_en", "gate_clr"}
+
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small"
+                    r"|no such command|Unable to open input file|is not a valid|mismatched XSPICE/co-simulator"
+                    r"|d_cosim failed|Cannot open shared library|time reversal|Icarus shim failed", re.M)
+
+TIMES = {}
+
+
+def fail(message):
+    print(f"loop bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def note(message):
+    print(f"loop bench: {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, number, source):
+    """Print one figure and, on stderr, the run that made it."""
+    print(f"{name} = {number}", flush=True)
+    print(f"info: {name} from {source}", file=sys.stderr, flush=True)
+
+
+class Timer:
+    """Wall time of one part of the bench."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def __enter__(self):
+        self.start = time.monotonic()
+        return self
+
+    def __exit__(self, *exc):
+        TIMES[self.name] = time.monotonic() - self.start
+        note(f"{self.name} took {TIMES[self.name]:.0f} s")
+
+
+def run_deck(folder, name, text):
+    """Run one deck in batch mode; any ngspice or co-simulation error ends the bench."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or FAILED.search(output):
+        fail(f"ngspice failed on {deck}, see {log}")
+    return output
+
+
+def value(output, name):
+    """The last 'name = number' that a deck printed."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
+    if not found:
+        fail(f"the deck printed no value for {name}")
+    return float(found[-1])
+
+
+def constant_sources(prefix, number, width, level):
+    return "\n".join(f"v{prefix}{index} {prefix}{index} 0 {bit * level}"
+                     for index, bit in enumerate(bits(number, width)))
+
+
+# Tuning near the lock point
+
+class TunePoint(NamedTuple):
+    """Ring figures at one control voltage, averaged over the measured cycles."""
+
+    vctrl: float
+    frequency: float
+    vreg: float
+    current: float
+
+
+class Divider(NamedTuple):
+    """Prescaler and counter figures at the lock point."""
+
+    delay: float
+    high_cycles: int
+
+
+def tuning_deck(header, band, vctrl, vdd, f_low, f_high, divider, coarse):
+    """Deck for the ring frequency, vreg and ring current at one band and control voltage."""
+    cycles = TUNE_CYCLES // 2 if coarse else TUNE_CYCLES
+    t_max = 1 / ((30 if coarse else 55) * f_high)
+    t_stop = SETTLE + (cycles + 3) / f_low
+    record = ""
+    if divider:
+        t_stop = max(t_stop, T_DIVIDER_RESET + DIVIDER_LATENCY + 1.15 * N / f_low)
+        record = "wrdata divider.txt v(vco) v(fb_clk)"
+        counter = f"""{constant_sources("n", N, 5, vdd)}
+vrstb rstb 0 pulse(0 {vdd} {T_DIVIDER_RESET:.4g} 100p 100p 1 2)
+xcounter prescaled n0 n1 n2 n3 n4 rstb mod fb_clk vddd 0 counter
+cpfd fb_clk 0 5f"""
+    else:
+        counter = """vmod mod 0 0
+cprescaled prescaled 0 5f"""
+    return f"""tuning of regulator, ring and shifter at one band and control voltage
+.include {header}
+.include {STDCELLS}
+.include cells.spice
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vbias bias_en 0 {vdd}
+vctrl vctrl 0 {vctrl:.6f}
+{constant_sources("band", band, 5, vdd)}
+xbias bias_en ib_pump ib_reg ib_shift vdda 0 bias
+rpump ib_pump 0 30k
+xregulator vctrl vreg bias_en ib_reg vdda 0 regulator
+vring vreg ring_supply 0
+xring ring_supply band0 band1 band2 band3 band4 ring_out 0 ring
+xshifter ring_out vco ib_shift vreg vddd 0 shifter
+xprescaler vco mod prescaled vddd 0 prescaler
+cgate vco 0 10f
+{counter}
+
+* kick the ring out of its metastable operating point
+ikick 0 ring_out pulse(0 1m 0.1n 20p 20p 200p 1)
+
+.tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}
+.control
+set num_threads=1
+option method=trap
+run
+meas tran tfirst when v(vco)={vdd / 2} rise=2 td={SETTLE:.4g}
+meas tran tlast when v(vco)={vdd / 2} rise={cycles + 2} td={SETTLE:.4g}
+let frequency = {cycles}/(tlast - tfirst)
+meas tran vreg_mean avg v(vreg) from=tfirst to=tlast
+meas tran ring_current avg i(vring) from=tfirst to=tlast
+print frequency vreg_mean ring_current
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+{record}
+.endc
+.end
+"""
+
+
+def divider_figures(path, vdd, n):
+    """Delay from the ring edge to fb_clk and the fb_clk high time in ring cycles."""
+    names = ["v(vco)", "v(fb_clk)"]
+    waves = dict(zip(["vco", "fb"], measure.read_wrdata(path, names).values()))
+    vco = measure.crossings(*waves["vco"], vdd / 2, "rise")
+    rises = measure.crossings(*waves["fb"], vdd / 2, "rise")
+    falls = measure.crossings(*waves["fb"], vdd / 2, "fall")
+    rises = rises[rises > T_DIVIDER_RESET]
+    if rises.size < 2:
+        fail(f"the divider deck saw {rises.size} fb_clk edges after reset, needs 2")
+
+    # Each fb_clk edge must follow exactly N ring edges after the one before
+    counts = [int(np.count_nonzero((vco > first) & (vco <= second))) for first, second in zip(rises[:-1], rises[1:])]
+    if any(count != n for count in counts):
+        fail(f"the divider counts {counts} ring edges between fb_clk edges, expected {n}")
+    period = float(np.median(np.diff(vco[vco > rises[0]])))
+    delay = float(np.mean([edge - vco[vco < edge][-1] for edge in rises]))
+    high = [falls[falls > edge][0] - edge for edge in rises if np.any(falls > edge)]
+    if not high:
+        fail("the divider deck saw no complete fb_clk high phase")
+    return Divider(delay, int(round(float(high[0]) / period)))
+
+
+def tune(folder, header, vdd, preset):
+    """Band nearest N*fref at the preset, and a table of the ring around the lock point."""
+    points = {}
+
+    def point(band, vctrl, f_low, f_high, divider=False, coarse=False):
+        key = (band, round(vctrl, 4))
+        if key not in points or divider:
+            deck = tuning_deck(header, band, vctrl, vdd, f_low, f_high, divider, coarse)
+            output = run_deck(folder, f"tune_b{band}_{vctrl * 1000:.0f}", deck)
+            found = TunePoint(vctrl, *(value(output, name) for name in
+                                       ("frequency", "vreg_mean", "ring_current")))
+            if not 100e6 < found.frequency < 5e9:
+                fail(f"band {band} at {vctrl:.3f} V reads {found.frequency:.4g} Hz, outside any ring frequency")
+            if not coarse:
+                points[key] = found
+            return found
+        return points[key]
+
+    # Bracket the bands; period is close to linear in the band code, so interpolate it
+    target = N * F_REF
+    fastest = point(0, preset, 0.4e9, 2.4e9, coarse=True).frequency
+    slowest = point(31, preset, fastest / 4, fastest / 2.5, coarse=True).frequency
+    step = (1 / slowest - 1 / fastest) / 31
+    band = min(31, max(0, round((1 / target - 1 / fastest) / step)))
+    expected = 1 / (1 / fastest + band * step)
+    at_preset = point(band, preset, 0.85 * expected, 1.15 * expected)
+
+    # Take the neighbour too when the interpolation missed by over half a band
+    error = 1 / target - 1 / at_preset.frequency
+    neighbour = band + (1 if error > 0 else -1)
+    if abs(error) > step / 2 and 0 <= neighbour <= 31:
+        expected = 1 / (1 / at_preset.frequency + (neighbour - band) * step)
+        other = point(neighbour, preset, 0.85 * expected, 1.15 * expected)
+        if abs(other.frequency - target) < abs(at_preset.frequency - target):
+            band, at_preset = neighbour, other
+
+    # Estimate the lock point from a second point towards the target
+    towards = preset + math.copysign(SLOPE_STEP, target - at_preset.frequency)
+    second = point(band, towards, 0.75 * at_preset.frequency, 1.25 * at_preset.frequency)
+    slope = (second.frequency - at_preset.frequency) / (second.vctrl - at_preset.vctrl)
+    if not slope > 0:
+        fail(f"band {band} does not speed up with vctrl ({slope:.4g} Hz/V)")
+    v_lock = preset + (target - at_preset.frequency) / slope
+    if abs(v_lock - preset) > LOCK_REACH:
+        note(f"N*fref = {target / 1e6:.0f} MHz needs vctrl {v_lock:.3f} V in band {band}, "
+             f"over {LOCK_REACH} V from the preset, so it is out of the bands' reach here")
+        v_lock = preset + math.copysign(LOCK_REACH, v_lock - preset)
+
+    def expected_at(vctrl):
+        return max(100e6, at_preset.frequency + slope * (vctrl - preset))
+
+    # Measure the lock point with the divider and cover the proportional path's excursion around it
+    lock = point(band, v_lock, 0.85 * expected_at(v_lock), 1.15 * expected_at(v_lock), divider=True)
+    divider = divider_figures(folder / "divider.txt", vdd, N)
+    for offset in (-LOCK_SPAN, LOCK_SPAN):
+        vctrl = v_lock + offset
+        if min(abs(vctrl - p.vctrl) for (code, _), p in points.items() if code == band) > LOCK_SPAN / 2:
+            point(band, vctrl, 0.85 * expected_at(vctrl), 1.15 * expected_at(vctrl))
+    table = sorted((found for (code, _), found in points.items() if code == band), key=lambda p: p.vctrl)
+    return band, table, lock, divider, slope
+
+
+def interpolate(table, field, at, by="vctrl"):
+    """Linear interpolation in the tuning table, extrapolated from the end segments."""
+    x = np.array([getattr(p, by) for p in table])
+    y = np.array([getattr(p, field) for p in table])
+    index = int(np.clip(np.searchsorted(x, at) - 1, 0, x.size - 2))
+    return float(y[index] + (y[index + 1] - y[index]) * (at - x[index]) / (x[index + 1] - x[index]))
+
+
+# Block figures for the model and the regulator load
+
+class Blocks(NamedTuple):
+    """Transistor figures of pump, filter, regulator and PFD at this corner."""
+
+    preset_v: float
+    preset_r: float
+    filter_r: float
+    filter_c: float
+    filter_cp: float
+    icp_up: float
+    icp_dn: float
+    icp_up_static: float
+    icp_dn_static: float
+    icp_leak: float
+    charge_aligned: float
+    reg_tau: float
+    pfd_reset_delay: float
+    reference_delay: float
+
+
+def ring_load(table):
+    """Least-squares line of ring current against vreg: current at the mean vreg and the slope."""
+    vreg = np.array([p.vreg for p in table])
+    current = np.array([p.current for p in table])
+    conductance, offset = np.polyfit(vreg, current, 1)
+    centre = float(vreg.mean())
+    return float(offset + conductance * centre), float(conductance), centre
+
+
+def blocks_deck(header, vdd, code, v_lock, load):
+    current, conductance, centre = load
+    icp_nodes = " ".join(f"icp{index}" for index in range(6))
+    return f"""pump currents, filter values, regulator response and PFD reset delay for the loop model
+.include {header}
+.include {STDCELLS}
+.include cells.spice
+vdda vdda 0 {vdd}
+vhigh high 0 {vdd}
+vlock lock 0 {v_lock:.6f}
+{constant_sources("icp", code, 6, vdd)}
+
+* pump up, down and idle at the code, vctrl at the lock point
+xbiasup high ibup ibregup ibshiftup vdda 0 bias
+rregup ibregup 0 20k
+rshiftup ibshiftup 0 20k
+xpumpup high 0 0 high {icp_nodes} 0 ibup ctrlup vdda 0 pump
+vctrlup ctrlup 0 {v_lock:.6f}
+xbiasdn high ibdn ibregdn ibshiftdn vdda 0 bias
+rregdn ibregdn 0 20k
+rshiftdn ibshiftdn 0 20k
+xpumpdn 0 high high 0 {icp_nodes} 0 ibdn ctrldn vdda 0 pump
+vctrldn ctrldn 0 {v_lock:.6f}
+xbiasidle high ibidle ibregidle ibshiftidle vdda 0 bias
+rregidle ibregidle 0 20k
+rshiftidle ibshiftidle 0 20k
+xpumpidle 0 high 0 high {icp_nodes} 0 ibidle ctrlidle vdda 0 pump
+vctrlidle ctrlidle 0 {v_lock:.6f}
+
+* filter with the preset closed and open, driven by a unit AC current
+xfilteron presetnode high vdda 0 filter
+iacon 0 presetnode dc 0 ac 1
+xfilteroff opennode 0 vdda 0 filter
+iacoff 0 opennode dc 0 ac 1
+rkeep opennode lock 1g
+
+* regulator at the lock point, loaded by the ring's current line
+xbiasreg high ibpumpreg ibreg ibshiftreg vdda 0 bias
+rpumpreg ibpumpreg 0 30k
+rshiftreg ibshiftreg 0 30k
+vctrlreg ctrlreg 0 dc {v_lock:.6f} ac 1
+xregulator ctrlreg vregac high ibreg vdda 0 regulator
+iring vregac 0 dc {current - conductance * centre:.6g}
+rring vregac 0 {1 / conductance:.6g}
+
+* PFD and pump with real edges through the loop's reference buffer: ref ahead, aligned, fb ahead
+vrefsource refsource 0 {edge_pairs(vdd, [0, PUMP_OFFSET, 2 * PUMP_OFFSET])}
+vfbsource fbsource 0 {edge_pairs(vdd, [PUMP_OFFSET, PUMP_OFFSET, PUMP_OFFSET])}
+xrefa refmid refsource vdda 0 sg13g2_inv_2
+xrefb ref refmid vdda 0 sg13g2_inv_2
+xfba fbmid fbsource vdda 0 sg13g2_inv_2
+xfbb fb fbmid vdda 0 sg13g2_inv_2
+xpfd ref fb up upb dn dnb vdda 0 pfd
+xbiasload high ibload ibregload ibshiftload vdda 0 bias
+rregload ibregload 0 20k
+rshiftload ibshiftload 0 20k
+xpumpload up upb dn dnb {icp_nodes} 0 ibload ctrlload vdda 0 pump
+vctrlload ctrlload 0 {v_lock:.6f}
+
+.control
+set num_threads=1
+op
+let icp_up = i(vctrlup)
+let icp_dn = -i(vctrldn)
+let icp_leak = i(vctrlidle)
+let preset_voltage = v(presetnode)
+print icp_up icp_dn icp_leak preset_voltage
+ac dec 10 1 1e9
+meas ac preset_real find vr(presetnode) at=1
+meas ac low_real find vr(opennode) at=1e4
+meas ac low_imag find vi(opennode) at=1e4
+meas ac high_real find vr(opennode) at=1e8
+meas ac high_imag find vi(opennode) at=1e8
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata regulator.txt vm(vregac)
+tran 5p {3 * PAIR_SPACING:.4g} 0 20p
+meas tran up_rise when v(up)={vdd / 2} rise=1
+meas tran up_fall when v(up)={vdd / 2} fall=1
+meas tran dn_rise when v(dn)={vdd / 2} rise=1
+meas tran dn_fall when v(dn)={vdd / 2} fall=1
+meas tran up_rise3 when v(up)={vdd / 2} rise=3
+meas tran up_fall3 when v(up)={vdd / 2} fall=3
+meas tran dn_rise3 when v(dn)={vdd / 2} rise=3
+meas tran dn_fall3 when v(dn)={vdd / 2} fall=3
+let up_lead = up_fall - up_rise
+let dn_lag = dn_fall - dn_rise
+let up_lag = up_fall3 - up_rise3
+let dn_lead = dn_fall3 - dn_rise3
+meas tran charge_up integ i(vctrlload) from=0 to={PAIR_SPACING:.4g}
+meas tran charge_aligned integ i(vctrlload) from={PAIR_SPACING:.4g} to={2 * PAIR_SPACING:.4g}
+meas tran charge_dn integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_SPACING:.4g}
+meas tran reference_delay trig v(refsource) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
+print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
+.endc
+.end
+"""
+
+
+def edge_pairs(vdd, delays, ramp=60e-12):
+    """PWL of one rising edge in each pair slot, delayed within the slot, each high for a third of it."""
+    points = [(0.0, 0.0)]
+    for slot, delay in enumerate(delays):
+        edge = PAIR_START + slot * PAIR_SPACING + delay
+        fall = edge + PAIR_SPACING / 3
+        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def pump_currents(charge_up, charge_aligned, charge_dn, offset=PUMP_OFFSET):
+    """Up and down currents from the charge that a reference lead and a feedback lead add to a comparison."""
+    up = (charge_up - charge_aligned) / offset
+    dn = (charge_aligned - charge_dn) / offset
+    if not (up > 0 and dn > 0):
+        fail(f"the pump adds {up * offset:.3g} C for a reference lead and {-dn * offset:.3g} C for a feedback lead")
+    return up, dn
+
+
+def comparison_leak(blocks):
+    """Leakage that carries, spread over a period, what an aligned comparison adds beyond the pump currents."""
+    excess = (blocks.charge_aligned - blocks.icp_leak * PAIR_SPACING
+              - (blocks.icp_up - blocks.icp_dn) * blocks.pfd_reset_delay)
+    return blocks.icp_leak + excess / T_REF
+
+
+def filter_values(low, high, f_low=1e4, f_high=1e8):
+    """R, C and Cp of a series R-C with parallel Cp from its impedance at two frequencies."""
+    # At f_high the R-C branch is R alone, so Y = 1/R + jwCp
+    w_high = 2 * math.pi * f_high
+    admittance = 1 / high
+    resistance = 1 / admittance.real
+    cp = admittance.imag / w_high
+
+    # At f_low the rest of the admittance is the R-C branch
+    w_low = 2 * math.pi * f_low
+    branch = 1 / (1 / low - 1j * w_low * cp) - resistance
+    capacitance = -1 / (w_low * branch.imag)
+    return resistance, capacitance, cp
+
+
+def corner_frequency(path):
+    """-3 dB frequency of a low-pass magnitude recorded by wrdata, against its first point."""
+    data = measure.read_wrdata(path, ["vm(vregac)"])["vm(vregac)"]
+    frequency, magnitude = data
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < level)
+    if below.size == 0 or below[0] == 0:
+        fail(f"{path}: the regulator response does not fall 3 dB within {frequency[-1]:.3g} Hz")
+    index = below[0]
+    # Interpolate in log frequency
+    x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    y0, y1 = magnitude[index - 1], magnitude[index]
+    return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+def measure_blocks(folder, header, vdd, code, v_lock, load):
+    output = run_deck(folder, "blocks", blocks_deck(header, vdd, code, v_lock, load))
+    low = complex(value(output, "low_real"), value(output, "low_imag"))
+    high = complex(value(output, "high_real"), value(output, "high_imag"))
+    resistance, capacitance, cp = filter_values(low, high)
+    delays = [value(output, name) for name in ("dn_lag", "up_lag")]
+    leads = [value(output, name) for name in ("up_lead", "dn_lead")]
+    for lead, lag in zip(leads, delays):
+        if not 0.5 * PUMP_OFFSET < lead - lag < 1.5 * PUMP_OFFSET:
+            fail(f"the PFD pulses differ by {(lead - lag) * 1e12:.0f} ps for edges {PUMP_OFFSET * 1e12:.0f} ps apart")
+
+    aligned = value(output, "charge_aligned")
+    icp_up, icp_dn = pump_currents(value(output, "charge_up"), aligned, value(output, "charge_dn"))
+    blocks = Blocks(
+        preset_v=value(output, "preset_voltage"),
+        preset_r=value(output, "preset_real"),
+        filter_r=resistance,
+        filter_c=capacitance,
+        filter_cp=cp,
+        icp_up=icp_up,
+        icp_dn=icp_dn,
+        icp_up_static=value(output, "icp_up"),
+        icp_dn_static=value(output, "icp_dn"),
+        icp_leak=value(output, "icp_leak"),
+        charge_aligned=aligned,
+        reg_tau=1 / (2 * math.pi * corner_frequency(folder / "regulator.txt")),
+        pfd_reset_delay=float(np.mean(delays)),
+        reference_delay=value(output, "reference_delay"),
+    )
+    return blocks
+
+
+# Logic co-simulation
+
+def wrapper_ports(path):
+    """Ports of module loop_logic in declaration order, as (name, direction, width)."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
+    module = re.search(r"\bmodule\s+loop_logic\b(.*?)\);", text, re.S)
+    if not module:
+        fail(f"{path} holds no module loop_logic")
+    ports = []
+    for direction, msb, lsb, name in re.findall(
+            r"\b(input|output)\s+(?:logic|wire|reg)?\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(\w+)", module.group(1)):
+        width = int(msb) - int(lsb) + 1 if msb else 1
+        ports.append((name, direction, width))
+    expected = {**{name: ("input", width) for name, width in LOGIC_INPUTS.items()},
+                **{name: ("output", width) for name, width in LOGIC_OUTPUTS.items()}}
+    found = {name: (direction, width) for name, direction, width in ports}
+    if found != expected:
+        fail(f"{path}: ports {found} do not match the loop bench's {expected}")
+    return ports
+
+
+def port_bits(name, width):
+    """Pin names of one port, most significant bit first as d_cosim maps them."""
+    return [name] if width == 1 else [f"{name}{index}" for index in reversed(range(width))]
+
+
+def compile_logic(folder, name, start, band, code, t_counter, t_release, wrapper=WRAPPER):
+    """Compile the wrapper and the RTL for Icarus with this run's presets."""
+    listing = ROOT / "rtl" / "sim.f"
+    if not listing.is_file():
+        fail(f"the simulation file list {listing} is missing")
+    # The wrapper imports the logic's package, so it comes after the list
+    sources = [str(ROOT / line.strip()) for line in listing.read_text().splitlines()
+               if line.strip() and not line.strip().startswith("//")] + [str(wrapper)]
+    parameters = {"START": start, "BAND": band, "ICP_CODE": code, "N": N,
+                  "T_COUNTER_NS": f"{t_counter * 1e9:.4f}", "T_RELEASE_NS": f"{t_release * 1e9:.4f}"}
+    command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", f"{name}.vvp"]
+    command += [f"-Ploop_logic.{key}={setting}" for key, setting in parameters.items()] + sources
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.iverilog.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"iverilog failed on the logic, see {folder / (name + '.iverilog.log')}")
+    return f"{name}.vvp"
+
+
+def parked_state(start, band, code):
+    """Pin levels that the wrapper drives before the release."""
+    levels = {"hold": 1, "preset": int(start == 0), "gate_en": 0, "gate_clr": 0, "bias_en": 1, "reg_en": 1,
+              "cnt_rstb": 0, "ref_lost": 0, "locked": 0}
+    for name, number, width in (("band", band, 5), ("icp", code, 6), ("n", N, 5)):
+        levels.update({f"{name}{index}": bit for index, bit in enumerate(bits(number, width))})
+    return levels
+
+
+def logic_lines(ports, vvp, parked, vdd, buffered):
+    """Bridges, the co-simulated logic, and kit inverters onto the analog pins that blocks use."""
+    inputs = [name for name, direction, _ in ports if direction == "input"]
+    outputs = [pin for name, direction, width in ports if direction == "output" for pin in port_bits(name, width)]
+    driven = [pin for pin in outputs if pin in buffered]
+    probed = [pin for pin in outputs if pin not in buffered]
+    lines = [
+        "* logic, co-simulated in Icarus",
+        f"alogicin [{' '.join(inputs)}] [{' '.join(f'{name}_logic' for name in inputs)}] logic_in",
+        f"alogic [{' '.join(f'{name}_logic' for name in inputs)}] [{' '.join(f'{pin}_logic' for pin in outputs)}]"
+        " logic",
+        f".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p)",
+        f".model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+        f".model logic_probe dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        "",
+        "* The bridge into each kit inverter is inverted, so that a two-device cell restores the level.",
+        f".model logic_drive dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)",
+        f"alogicdrive [{' '.join(f'{pin}_logic' for pin in driven)}] [{' '.join(f'{pin}_drive' for pin in driven)}]"
+        " logic_drive",
+        f"alogicprobe [{' '.join(f'{pin}_logic' for pin in probed)}] [{' '.join(probed)}] logic_probe",
+        "",
+        "* Hold the parked levels through the operating point, because d_cosim outputs are 0 until the",
+        "* first time step and the operating point does not converge with the bias and regulator off.",
+        "* The wrapper drives the same levels from the first step on.",
+        f"vpoweron poweron 0 pwl(0 {vdd} {T_POWER_ON:.4g} {vdd} {T_POWER_ON + 0.1e-9:.4g} 0)",
+    ]
+    for pin in driven:
+        drive = f"{pin}_drive"
+        if parked[pin]:
+            lines.append(f"bpoweron{pin} {pin}_held 0 v = min(v({drive}), {vdd} - v(poweron))")
+            drive = f"{pin}_held"
+        lines.append(f"xinverter{pin} {pin} {drive} vdrive 0 sg13g2_inv_1")
+    return "\n".join(lines)
+
+
+def pin_checks(checks, vdd):
+    """meas lines that read logic pins at given times, named pin_NAME_TAG."""
+    return "\n".join(f"meas tran pin_{pin}_{tag} find v({pin}) at={at:.6g}" for pin, tag, at in checks)
+
+
+def check_pins(output, checks, expected, vdd, run):
+    """Fail when a logic pin is not at its expected level."""
+    for pin, tag, _ in checks:
+        level = value(output, f"pin_{pin}_{tag}") > vdd / 2
+        if level != bool(expected[pin, tag]):
+            fail(f"{run}: logic pin {pin} is {int(level)} at {tag}, expected {expected[pin, tag]}")
+
+
+# Start timing
+
+def timing(fb, phase):
+    """Reference start, compare edge and pump release from the probed fb_clk edges, in source time.
+
+    The compare edge leads an fb_clk edge by phase, and the reference starts one period before the first
+    fb_clk edge so that the PFD pairs every edge and is idle at the release.
+    """
+    fb = np.asarray(fb, dtype=float)
+    if fb.size < 2 or np.any(np.diff(fb) <= 0):
+        fail(f"the probe needs two or more rising fb_clk edges in order, got {fb.size}")
+    later = np.flatnonzero(fb[1:] - phase - RELEASE_LEAD >= T_RELEASE_MIN)
+    if later.size == 0:
+        fail(f"the probe saw no fb_clk edge late enough for a release after {T_RELEASE_MIN * 1e9:.0f} ns")
+    index = int(later[0]) + 1
+    t_compare = fb[index] - phase
+    return t_compare - index * T_REF, t_compare, t_compare - RELEASE_LEAD
+
+
+def reference_pwl(t_first, t_last, vdd, stop, ramp=60e-12):
+    """Reference with rising edges from t_first to t_last, then stopped high or low."""
+    points = [(0.0, 0.0)]
+    edge = t_first
+    while edge <= t_last + 1e-15:
+        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, vdd)]
+        if edge + 1e-15 < t_last or stop == "low":
+            fall = edge + T_REF / 2
+            points += [(fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+        edge += T_REF
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def refloss_cycles(ref_edges, t_flag, period=T_REF):
+    """Reference periods from the first missing reference edge to the ref_lost flag."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise ValueError("needs the reference edges before the stop")
+    if t_flag is None or not math.isfinite(t_flag):
+        raise ValueError("no ref_lost flag")
+    missing = ref_edges[-1] + period
+    if t_flag < ref_edges[-1]:
+        raise ValueError(f"ref_lost rose at {t_flag:.6e} s, before the last reference edge {ref_edges[-1]:.6e} s")
+    return (t_flag - missing) / period
+
+
+def judge_step(offsets, vc, vco_cycles, n, cycles):
+    """Run B holds when it counts exactly cycles*N ring edges and corrects the step with the right sign."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size != cycles + 1:
+        raise ValueError(f"{offsets.size} offsets, expected {cycles + 1}")
+    reasons = []
+    if vco_cycles != cycles * n:
+        reasons.append(f"{vco_cycles} ring cycles, expected {cycles * n}")
+    first, last = offsets[0], offsets[-1]
+    if first == 0:
+        raise ValueError("the step left no initial offset")
+    # A late fb_clk (positive offset) must pump vctrl up, and the offset must shrink
+    excursion = vc[-1] - vc[0]
+    if np.sign(excursion) != np.sign(first):
+        reasons.append(f"vc moved {excursion * 1e3:+.3f} mV for an offset of {first * 1e12:+.0f} ps")
+    if not abs(last) < abs(first):
+        reasons.append(f"offset grew from {first * 1e12:+.1f} ps to {last * 1e12:+.1f} ps")
+    return not reasons, "; ".join(reasons)
+
+
+# Loop decks
+
+BLOCK_LINES = """* blocks on transistors
+xbias bias_en ib_pump ib_reg ib_shift vdda 0 bias
+xpfd ref_clk fb_clk up upb dn dnb vdda 0 pfd
+xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hold ib_pump vctrl vdda 0 pump
+xfilter vctrl preset vdda 0 filter
+xregulator vctrl vreg reg_en ib_reg vdda 0 regulator
+
+* behavioural ring, shifter and dividers
+xoscillator vreg ib_shift divided 0 oscillator
+xdivider divided cnt_rstb_logic fb_clk vddd 0 divider"""
+
+TOP_LINES = """xtop ref_clk fb_clk clk_out band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5
++ hold preset gate_en gate_clr bias_en reg_en n0 n1 n2 n3 n4 cnt_rstb vdda vddd 0 shrike
+cload clk_out 0 100f
+
+* kick the ring out of its metastable operating point
+ikick 0 xtop.ring_out pulse(0 1m {kick:.4g} 20p 20p 200p 1)
+
+* Hold vctrl and the integrating capacitor at the start state through the operating point, with
+* switches that open at the first step. .ic on these nodes does not converge with the bridges present.
+vstartctrl startctrl 0 {vctrl:.6f}
+vstartcap startcap 0 {vc:.6f}
+vstarthold starthold 0 pwl(0 1 1p 1 2p 0)
+sstartctrl xtop.vctrl startctrl starthold 0 start_switch
+sstartcap xtop.xfilter.vcap startcap starthold 0 start_switch
+.model start_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)"""
+
+
+def behavioural_models(table, load, divider, delay, vdd):
+    """Model cards of the behavioural ring, shifter and dividers, fitted at this corner."""
+    current, conductance, centre = load
+    vreg = " ".join(f"{p.vreg:.6f}" for p in table)
+    divided = " ".join(f"{p.frequency / N:.6e}" for p in table)
+    return f""".include {HERE / 'behavioural' / 'oscillator.spice'}
+.include {HERE / 'behavioural' / 'divider.spice'}
+.param ring_current={current:.6g} ring_conductance={conductance:.6g} ring_vreg={centre:.6f}
+.model ring_tuning d_osc(cntl_array=[{vreg}] freq_array=[{divided}]
++ duty_cycle={divider.high_cycles / N:.4f} init_phase=0 rise_delay={GATE_DELAY:.4g} fall_delay={GATE_DELAY:.4g})
+.model divider_inverter d_inverter(rise_delay={GATE_DELAY:.4g} fall_delay={GATE_DELAY:.4g})
+.model divider_release d_dff(clk_delay={GATE_DELAY:.4g} set_delay={GATE_DELAY:.4g} reset_delay={GATE_DELAY:.4g}
++ rise_delay={GATE_DELAY:.4g} fall_delay={GATE_DELAY:.4g})
+.model divider_gate d_and(rise_delay={GATE_DELAY:.4g} fall_delay={GATE_DELAY:.4g})
+.model divider_delay d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})
+.model divider_bridge dac_bridge(out_low=0 out_high={vdd} t_rise={BRIDGE_RAMP:.4g} t_fall={BRIDGE_RAMP:.4g})"""
+
+
+def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop=""):
+    """A loop run: reference, logic, circuit, one transient and the records."""
+    return f"""{title}
+.include {header}
+.include {STDCELLS}
+.include cells.spice
+{circuit[0]}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vdrive vdrive 0 {vdd}
+
+* reference through kit inverters
+vref ref_source 0 {reference}
+xref1 ref_mid ref_source vdrive 0 sg13g2_inv_2
+xref2 ref_clk ref_mid vdrive 0 sg13g2_inv_2
+
+{logic}
+
+{circuit[1]}
+
+.tran {t_max:.4g} {t_stop:.6g} 0 {t_max:.4g}
+.control
+set num_threads=1
+* Keep ngspice's own trtol of 7, which XSPICE devices otherwise lower to 1 for the whole circuit;
+* that halves the time points without moving an edge by 0.1 ps.
+set xtrtol=7
+option method=trap
+save {" ".join(vectors)} {" ".join(f"v({pin})" for pin in sorted({pin for pin, _, _ in checks}))}
+{stop}
+run
+{pin_checks(checks, vdd)}
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata loop.txt {" ".join(vectors)}
+.endc
+.end
+"""
+
+
+def read_loop(folder, vectors, names):
+    return dict(zip(names, measure.read_wrdata(folder / "loop.txt", vectors).values()))
+
+
+def edges(waves, name, vdd, edge="rise"):
+    return measure.crossings(*waves[name], vdd / 2, edge)
+
+
+def at(waves, name, when):
+    t, v = waves[name]
+    return float(np.interp(when, t, v))
+
+
+# Run A, settling with the behavioural ring and dividers
+
+class Start(NamedTuple):
+    """Reference timing of one run from its probe."""
+
+    t_first: float
+    t_compare: float
+    t_release: float
+    buffer_delay: float
+
+
+def probe_start(waves, vdd, buffer_delay, phase, shift=0.0):
+    """Start of a run from the fb_clk edges of its probe, moved by shift, and the reference buffer's delay."""
+    fb = edges(waves, "fb", vdd)
+    fb = fb[fb > T_COUNTER] + shift
+    return Start(*timing(fb - buffer_delay, phase), buffer_delay), fb
+
+
+def settling_run(folder, header, vdd, ports, wrapper, band, code, table, load, divider, f_start, reference_delay):
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xfilter.vcap)", "v(vreg)", "v(locked)", "v(gate_en)",
+               "v(xdivider.fb_drive)"]
+    names = ["ref", "fb", "vctrl", "vc", "vreg", "locked", "gate_en", "fb_drive"]
+    parked = parked_state(0, band, code)
+    t_max = T_REF / 20
+
+    def deck(name, delay, reference, t_release, t_stop, checks):
+        vvp = compile_logic(folder, name, 0, band, code, T_COUNTER, t_release, wrapper)
+        models = behavioural_models(table, load, divider, delay, vdd)
+        circuit = (models, BLOCK_LINES)
+        title = f"SHRIKE settling run at N = {N}, behavioural ring, shifter and dividers, logic co-simulated"
+        lines = logic_lines(ports, vvp, parked, vdd, SETTLING_BUFFERED)
+        text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks)
+        return run_deck(folder, name, text)
+
+    # Probe the divider's first edges with the pump parked and no reference, so that the run itself
+    # matches the probe until its first reference edge
+    probe_stop = max(T_COUNTER + 2.6 * N / f_start, T_RELEASE_MIN + 1.6 * N / f_start) + 2e-9
+    checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
+    output = deck("settle_probe", divider.delay, "0", 1.0, probe_stop, checks)
+    check_pins(output, checks, {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked},
+               vdd, "settling probe")
+    probe = read_loop(folder, vectors, names)
+
+    # The divider's output passes a bridge ramp and a kit buffer, so take their delay off its own
+    probed = edges(probe, "fb", vdd)
+    drive = edges(probe, "fb_drive", vdd)
+    if probed.size == 0:
+        fail("the settling probe saw no fb_clk edge")
+    buffer_delay = float(np.mean([edge - drive[drive < edge][-1] for edge in probed]))
+    delay = divider.delay - 2 * GATE_DELAY - BRIDGE_RAMP / 2 - buffer_delay
+    if not delay > 0:
+        fail(f"the divider delay {divider.delay * 1e12:.0f} ps is shorter than its bridge and buffer")
+    start, _ = probe_start(probe, vdd, reference_delay, PHASE_ERROR, shift=delay - divider.delay)
+
+    # Settle from the preset
+    t_stop = start.t_release + SETTLE_CYCLES * T_REF
+    reference = reference_pwl(start.t_first, t_stop, vdd, "low")
+    note(f"settling run to {t_stop * 1e6:.2f} us, release at {start.t_release * 1e9:.2f} ns")
+    deck("settle", delay, reference, start.t_release, t_stop, [])
+    waves = read_loop(folder, vectors, names)
+    return start, waves
+
+
+def settling_figures(waves, start, vdd):
+    """Lock over the last cycles of run A; ring cycles are fb_clk edges times N, as the divider divides exactly."""
+    ref = edges(waves, "ref", vdd)
+    fb = edges(waves, "fb", vdd)
+    ref = ref[ref > start.t_release]
+    result = measure.lock(ref, fb, fb, 1, cycles=LOCK_CYCLES, tol=100e-12, t_end=ref[-1])
+    return ref, fb, result._replace(vco_cycles=result.vco_cycles * N)
+
+
+# Run B, ten cycles on transistors with a phase step and a reference stop
+
+def ring_frequency(waves, vdd, t_from, t_to):
+    """Mean ring frequency from the vco edges inside a window."""
+    vco = edges(waves, "vco", vdd)
+    vco = vco[(vco >= t_from) & (vco <= t_to)]
+    if vco.size < 3:
+        fail(f"{vco.size} ring edges from {t_from * 1e9:.1f} to {t_to * 1e9:.1f} ns, needs 3")
+    return (vco.size - 1) / (vco[-1] - vco[0])
+
+
+def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, divider, stop, reference_delay):
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
+               "v(xtop.vreg)", "i(vdda)", "i(vddd)", "v(ref_lost)"]
+    names = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "idda", "iddd", "ref_lost"]
+    parked = parked_state(1, band, code)
+    t_max = 1 / (50 * N * F_REF)
+    title = f"SHRIKE on transistors at N = {N} from lock with a {PHASE_STEP * 1e12:.0f} ps step, then a reference stop"
+    target = N * F_REF
+
+    def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when=""):
+        vvp = compile_logic(folder, name, 1, band, code, T_COUNTER, t_release, wrapper)
+        circuit = (f".include {ROOT / 'ip' / 'shrike.spice'}",
+                   TOP_LINES.format(kick=T_KICK, vctrl=start_vctrl, vc=start_vc))
+        lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
+        text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when)
+        return run_deck(folder, name, text)
+
+    # Probe the counter's edges and the ring's frequency with the pump parked and no reference
+    period = N / target
+    probe_stop = T_RELEASE_MIN + RELEASE_LEAD + PHASE_STEP + 1.05 * period + 2e-9
+    checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
+    output = deck("step_probe", vctrl, vc, "0", 1.0, probe_stop, checks)
+    check_pins(output, checks, {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked},
+               vdd, "step probe")
+    probe = read_loop(folder, vectors, names)
+
+    # Move the start to where the transistor ring runs at N*fref when the pump is released. The tuning
+    # table is a fit that misses it by some hundred kHz, which the loop would take as a phase ramp.
+    measured = ring_frequency(probe, vdd, T_RELEASE_MIN - FREQUENCY_WINDOW, probe_stop)
+    slope = (interpolate(table, "frequency", vctrl + 1e-3) - interpolate(table, "frequency", vctrl - 1e-3)) / 2e-3
+    shift = (target - measured) / slope
+    vctrl, vc = vctrl + shift, vc + shift
+
+    # The counter leaves reset before the ring starts, so its edges follow the ring's phase without a
+    # race against its first clock, and they move with the new frequency
+    ring_start = edges(probe, "vco", vdd)[0]
+    fb = edges(probe, "fb", vdd)
+    fb = ring_start + (fb - ring_start) * measured / target
+    start = Start(*timing(fb - reference_delay, PHASE_STEP), reference_delay)
+
+    # Ten cycles from the step, then the stop
+    t_last = start.t_compare + STEP_CYCLES * T_REF
+    t_missing = t_last + T_REF + start.buffer_delay
+    t_stop = t_missing + LOSS_PERIODS * T_REF
+    reference = reference_pwl(start.t_first, t_last, vdd, stop)
+    checks = [(pin, "parked", start.t_release - 1e-9) for pin in parked]
+    checks += [(pin, "window", t_last + start.buffer_delay - 1e-9) for pin in ("hold", "gate_en", "locked", "ref_lost")]
+    stop_when = f"stop when time > {t_missing:.6g} when v(ref_lost) > {vdd / 2}"
+    note(f"step run from vctrl {vctrl:.5f} V ({shift * 1e3:+.3f} mV for the ring's {measured / 1e6:.3f} MHz) "
+         f"to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, reference stops {stop}")
+    output = deck("step", vctrl, vc, reference, start.t_release, t_stop, checks, stop_when)
+    check_pins(output, [check for check in checks if check[1] == "parked"],
+               {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}, vdd, "step run")
+    pins = {pin: int(value(output, f"pin_{pin}_window") > vdd / 2) for pin, tag, _ in checks if tag == "window"}
+    waves = read_loop(folder, vectors, names)
+    return start, waves, pins, ring_frequency(waves, vdd, start.t_release - FREQUENCY_WINDOW, start.t_release)
+
+
+class Step(NamedTuple):
+    """Figures of run B."""
+
+    window: np.ndarray
+    offsets: np.ndarray
+    vc: np.ndarray
+    vco_cycles: int
+    held: bool
+    reason: str
+    spur: measure.SpurResult
+    power: float
+    refloss: float
+
+
+def step_figures(waves, start, pins, vdd):
+    ref = edges(waves, "ref", vdd)
+    fb = edges(waves, "fb", vdd)
+    vco = edges(waves, "vco", vdd)
+    first = int(np.argmin(np.abs(ref - start.t_compare - start.buffer_delay)))
+    window = ref[first:first + STEP_CYCLES + 1]
+    if window.size != STEP_CYCLES + 1 or ref.size != first + STEP_CYCLES + 1:
+        fail(f"run B saw {ref.size - first} reference edges from the step, expected {STEP_CYCLES + 1}")
+    offsets = measure.offsets(window, fb)
+    count = measure.lock(window, fb, vco, N, cycles=STEP_CYCLES, tol=1.0, t_end=window[-1]).vco_cycles
+    vc = np.interp(window, *waves["vc"])
+    held, reason = judge_step(offsets, vc, count, N, STEP_CYCLES)
+    if abs(offsets[0] - PHASE_STEP) > START_TOLERANCE:
+        held = False
+        reason = "; ".join(filter(None, [reason, f"the start missed its {PHASE_STEP * 1e12:.0f} ps step"]))
+    expected = {"hold": 0, "gate_en": 1, "locked": 1, "ref_lost": 0}
+    if pins != expected:
+        held = False
+        reason = "; ".join(filter(None, [reason, f"logic pins at the end of the window {pins}, expected {expected}"]))
+
+    spur = measure.spur_dbc(*waves["out"], window[STEP_CYCLES - SPUR_CYCLES], F_REF, N, cycles=SPUR_CYCLES)
+    power = sum(-vdd * measure.average(*waves[name], window[0], window[-1]) for name in ("idda", "iddd"))
+    flags = edges(waves, "ref_lost", vdd)
+    flags = flags[flags > window[-1]]
+    refloss = refloss_cycles(window, float(flags[0])) if flags.size else None
+    return Step(window, offsets, vc, count, held, reason, spur, power, refloss)
+
+
+# Model comparison
+
+def model_parameters(blocks, code, table, lock, divider, vdd):
+    # The model's pump has no charge of its own at a comparison, so the leakage carries it
+    scalars = {
+        "f_ref": F_REF,
+        "vdd": vdd,
+        "pfd_reset_delay": blocks.pfd_reset_delay,
+        "icp_unit_up": blocks.icp_up / code,
+        "icp_unit_dn": blocks.icp_dn / code,
+        "icp_leak": comparison_leak(blocks),
+        "filter_r": blocks.filter_r,
+        "filter_c": blocks.filter_c,
+        "filter_cp": blocks.filter_cp,
+        "preset_v": blocks.preset_v,
+        "preset_r": blocks.preset_r,
+        "reg_tau": blocks.reg_tau,
+        "reg_offset": lock.vreg - lock.vctrl,
+        "divider_delay": divider.delay,
+    }
+    return scalars, [p.vreg for p in table], [p.frequency for p in table]
+
+
+def compare_run(folder, mode, band, code, ref_edges, fb_edges, vc_wave, vctrl):
+    """Run the model from vctrl, with vc equal, and the run's first offset, and compare the two edge by edge."""
+    offsets = measure.offsets(ref_edges, fb_edges)
+    vc = np.interp(ref_edges, *vc_wave)
+    model = agreement.run_model(MODEL, mode, folder / "model.params", N, band, code, vctrl, vctrl, offsets[0],
+                                offsets.size, log=folder / f"model_{mode}.log")
+    if model.offset.size != offsets.size:
+        raise ValueError(f"the model printed {model.offset.size} reference edges, the run has {offsets.size}")
+    return agreement.compare(offsets, vc, model.offset, model.vc), model
+
+
+# Bench
+
+def main():
+    parser = argparse.ArgumentParser(description="SHRIKE loop bench in two runs")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--wrapper", default=str(WRAPPER), help="logic wrapper to co-simulate")
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir and args.corner) or math.isnan(args.vdd):
+        fail("header, netlist, run folder, corner and vdd are needed (from signoff or the options)")
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(netlist_text(args.netlist, []))
+    if not Path(args.wrapper).is_file():
+        fail(f"the logic wrapper {args.wrapper} is missing")
+    ports = wrapper_ports(args.wrapper)
+    stop = STOP_LEVEL.get(args.corner, "low")
+    vdd = args.vdd
+    started = time.monotonic()
+
+    # Measure the tuning near the lock point and the blocks for the model
+    with Timer("tuning"):
+        output = run_deck(folder, "preset", preset_deck(args.header, vdd))
+        preset = value(output, "preset_voltage")
+        note(f"preset {preset:.4f} V, tuning near the lock point")
+        band, table, lock, divider, slope = tune(folder, args.header, vdd, preset)
+    code = pump_code(N, band)
+    load = ring_load(table)
+    note(f"band {band}, pump code {code}, lock point {lock.vctrl:.4f} V at {lock.frequency / 1e6:.1f} MHz")
+    with Timer("blocks"):
+        blocks = measure_blocks(folder, args.header, vdd, code, lock.vctrl, load)
+    scalars, tune_vreg, tune_frequency = model_parameters(blocks, code, table, lock, divider, vdd)
+    agreement.write_params(folder / "model.params", scalars, tune_vreg, {band: tune_frequency})
+
+    # Run A from the preset with a phase error
+    with Timer("run A"):
+        start_a, waves_a = settling_run(folder, args.header, vdd, ports, args.wrapper, band, code, table, load,
+                                        divider, interpolate(table, "frequency", preset), blocks.reference_delay)
+    ref_a, fb_a, lock_a = settling_figures(waves_a, start_a, vdd)
+    end_a = ref_a[-1]
+    vctrl_b, vc_b = at(waves_a, "vctrl", end_a), at(waves_a, "vc", end_a)
+    note(f"run A: locked {lock_a.locked}, worst offset {lock_a.worst_offset * 1e12:.1f} ps, "
+         f"ends at vctrl {vctrl_b:.4f} V, vc {vc_b:.4f} V")
+
+    # Run B from the end of run A with a phase step
+    with Timer("run B"):
+        start_b, waves_b, pins_b, f_b = step_run(folder, args.header, vdd, ports, args.wrapper, band, code, table,
+                                                 vctrl_b, vc_b, divider, stop, blocks.reference_delay)
+    step = step_figures(waves_b, start_b, pins_b, vdd)
+    window, offsets_b, vc_window = step.window, step.offsets, step.vc
+
+    # Print the transistor figures
+    locked = int(lock_a.locked == 1 and step.held)
+    source_a = "run A (behavioural ring, shifter and dividers, the rest on transistors, logic co-simulated)"
+    source_b = "run B (every block on transistors, logic co-simulated)"
+    figure("band", band, "the tuning decks (transistors)")
+    figure("icp_code", code, "the ICP register's reset fields")
+    figure("preset_v", f"{blocks.preset_v:.4f}", "the blocks deck (filter, transistors)")
+    figure("icp_up_ua", f"{blocks.icp_up * 1e6:.3f}", "the blocks deck (PFD and pump, transistors), charge per ps of offset")
+    figure("icp_dn_ua", f"{blocks.icp_dn * 1e6:.3f}", "the blocks deck (PFD and pump, transistors), charge per ps of offset")
+    figure("f_lock_mhz", f"{lock.frequency / 1e6:.2f}", "the tuning decks (transistors)")
+    figure("kvco_mhz_per_v", f"{slope / 1e6:.1f}", "the tuning decks (transistors)")
+    figure("offset_max_ps_a", f"{lock_a.worst_offset * 1e12:.1f}", source_a)
+    figure("vco_cycles_a", lock_a.vco_cycles, source_a)
+    figure("locked_a", lock_a.locked, source_a)
+    figure("locked_pin_a", int(at(waves_a, "locked", end_a) > vdd / 2), source_a)
+    figure("f_start_mhz_b", f"{f_b / 1e6:.3f}", source_b + ", ring before the release")
+    figure("initial_offset_ps_b", f"{offsets_b[0] * 1e12:.1f}", source_b)
+    figure("final_offset_ps_b", f"{offsets_b[-1] * 1e12:.1f}", source_b)
+    figure("vc_excursion_mv_b", f"{(vc_window[-1] - vc_window[0]) * 1e3:.4f}", source_b)
+    figure("vco_cycles_b", step.vco_cycles, source_b)
+    figure("step_held_b", int(step.held), source_b)
+    figure("carrier_mhz", f"{step.spur.carrier_hz / 1e6:.2f}", source_b)
+    figure("spur_dbc", f"{step.spur.dbc:.1f}", source_b + f", last {SPUR_CYCLES} cycles of the window")
+    figure("power_mw", f"{step.power * 1e3:.3f}", source_b + ", both supplies, gate open into 100 fF")
+    if step.refloss is None:
+        note(f"ref_lost did not rise within {LOSS_PERIODS} reference periods of the first missing edge; "
+             f"refloss_cycles is printed as that bound")
+    figure("refloss_cycles", f"{LOSS_PERIODS if step.refloss is None else step.refloss:.2f}",
+           source_b + f", reference stopped {stop}")
+    figure("locked", locked, "run A lock and run B count and sign")
+    if not step.held:
+        note(f"run B does not hold: {step.reason}")
+
+    # Compare the model on the same starts
+    with Timer("model"):
+        try:
+            # Start the model where its own tuning gives the ring frequency that run B had before the release
+            vctrl_model = interpolate(table, "vctrl", f_b, by="frequency")
+            step_error, _ = compare_run(folder, "step", band, code, window, edges(waves_b, "fb", vdd),
+                                        waves_b["vc"], vctrl_model)
+        except FileNotFoundError as error:
+            fail(str(error))
+        except ValueError as error:
+            fail(f"model comparison of run B: {error}")
+        figure("step_error_pct", f"{step_error.error_pct:.1f}", f"the model's step mode against run B (phase "
+               f"{step_error.phase_pct:.1f}%, capacitor {step_error.vc_pct:.1f}%)")
+        try:
+            settle_window = ref_a[:SETTLE_CYCLES + 1]
+            settle, _ = compare_run(folder, "settle", band, code, settle_window, fb_a, waves_a["vc"],
+                                    at(waves_a, "vc", start_a.t_release))
+            figure("settle_error_pct", f"{settle.error_pct:.1f}", f"the model's settle mode against run A (phase "
+                   f"{settle.phase_pct:.1f}%, capacitor {settle.vc_pct:.1f}%)")
+        except ValueError as error:
+            note(f"settle_error_pct is not given: {error}")
+
+    TIMES["total"] = time.monotonic() - started
+    note("times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in TIMES.items()))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,328 @@
+# Two-run loop bench tests
+import cmath
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+SPEC = importlib.util.spec_from_file_location("loop_two_run", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+import measure  # noqa: E402
+
+T_REF = loop.T_REF
+N = loop.N
+VDD = 1.2
+PS = 1e-12
+
+
+def sampled(points, step=10e-12):
+    """Sample a PWL point list as ngspice would, keeping every corner."""
+    corner_t = np.array([t for t, _ in points])
+    corner_v = np.array([v for _, v in points])
+    t = np.union1d(np.arange(0.0, corner_t[-1] + 5 * T_REF, step), corner_t)
+    return t, np.interp(t, corner_t, corner_v)
+
+
+def pwl_points(text):
+    numbers = [float(word) for word in text[len("pwl("):-1].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+# Run B judge
+
+def decaying(first=300 * PS, ratio=0.7, cycles=10):
+    return first * ratio ** np.arange(cycles + 1)
+
+
+def test_step_that_settles_with_the_right_count_holds():
+    print("late fb_clk, vc rising, offset shrinking, 180 ring cycles")
+    offsets = decaying()
+    vc = 0.77 + np.linspace(0, 0.2e-3, 11)
+    held, reason = loop.judge_step(offsets, vc, 10 * N, N, 10)
+    assert held, reason
+
+
+def test_early_feedback_needs_vc_to_fall():
+    print("early fb_clk with vc falling holds, with vc rising fails")
+    offsets = -decaying()
+    falling = 0.77 - np.linspace(0, 0.2e-3, 11)
+    assert loop.judge_step(offsets, falling, 10 * N, N, 10)[0]
+    held, reason = loop.judge_step(offsets, falling[::-1], 10 * N, N, 10)
+    assert not held and "vc moved" in reason
+
+
+def test_wrong_sign_of_correction_fails():
+    print("late fb_clk with vc falling")
+    held, reason = loop.judge_step(decaying(), 0.77 - np.linspace(0, 0.2e-3, 11), 10 * N, N, 10)
+    assert not held and "vc moved" in reason
+
+
+@pytest.mark.parametrize("count", [10 * N - 1, 10 * N + 1, 10 * (N - 1)])
+def test_one_ring_cycle_off_fails(count):
+    print(f"{count} ring cycles in ten reference cycles")
+    held, reason = loop.judge_step(decaying(), 0.77 + np.linspace(0, 0.2e-3, 11), count, N, 10)
+    assert not held and "ring cycles" in reason
+
+
+def test_growing_offset_fails():
+    print("offset that grows over the window")
+    held, reason = loop.judge_step(decaying(ratio=1.05), 0.77 + np.linspace(0, 0.2e-3, 11), 10 * N, N, 10)
+    assert not held and "grew" in reason
+
+
+def test_judge_needs_every_cycle():
+    print("nine offsets for ten cycles")
+    with pytest.raises(ValueError):
+        loop.judge_step(decaying()[:-1], np.full(10, 0.77), 10 * N, N, 10)
+
+
+# Reference stop and the flag count
+
+@pytest.mark.parametrize("stop", ["high", "low"])
+def test_reference_stops_at_the_last_rising_edge(stop):
+    print(f"reference stopped {stop}")
+    t_first, t_last = 12.3e-9, 12.3e-9 + 10 * T_REF
+    t, v = sampled(pwl_points(loop.reference_pwl(t_first, t_last, VDD, stop)))
+    rises = measure.crossings(t, v, VDD / 2, "rise")
+    falls = measure.crossings(t, v, VDD / 2, "fall")
+    np.testing.assert_allclose(rises, t_first + T_REF * np.arange(11), atol=1 * PS)
+    assert falls.size == (11 if stop == "low" else 10)
+    assert (v[-1] > VDD / 2) == (stop == "high")
+
+
+@pytest.mark.parametrize("stop", ["high", "low"])
+def test_flag_counted_from_the_first_missing_edge(stop):
+    print(f"flag 2.5 periods after the first missing edge, reference stopped {stop}")
+    t_first, t_last = 12.3e-9, 12.3e-9 + 10 * T_REF
+    t, v = sampled(pwl_points(loop.reference_pwl(t_first, t_last, VDD, stop)))
+    rises = measure.crossings(t, v, VDD / 2, "rise")
+    flag = t_last + T_REF + 2.5 * T_REF
+    assert loop.refloss_cycles(rises, flag) == pytest.approx(2.5, abs=1e-6)
+    assert loop.refloss_cycles(rises, t_last + T_REF + 0.4 * T_REF) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_flag_missing_or_early_fails():
+    print("no flag, and a flag before the last reference edge")
+    rises = 10e-9 + T_REF * np.arange(11)
+    with pytest.raises(ValueError):
+        loop.refloss_cycles(rises, None)
+    with pytest.raises(ValueError):
+        loop.refloss_cycles(rises, rises[-1] - 1e-9)
+    with pytest.raises(ValueError):
+        loop.refloss_cycles(rises[:1], rises[0] + 3 * T_REF)
+
+
+# Start timing
+
+def test_compare_edge_leads_the_second_fb_edge():
+    print("start timing with a 300 ps lead, second edge late enough")
+    fb = np.array([27.4, 47.6, 67.8]) * 1e-9
+    t_first, t_compare, t_release = loop.timing(fb, 300 * PS)
+    assert t_compare == pytest.approx(47.3e-9, abs=1e-15)
+    assert t_first == pytest.approx(27.3e-9, abs=1e-15)
+    assert t_release == pytest.approx(t_compare - loop.RELEASE_LEAD, abs=1e-15)
+    # the reference starts before the first fb_clk edge, so that the PFD is idle at the release
+    assert t_first < fb[0]
+
+
+def test_release_waits_for_the_logic_reset():
+    print("second fb_clk edge too early for the release, so the third is compared")
+    fb = np.array([20.1, 40.2, 60.3]) * 1e-9
+    t_first, t_compare, t_release = loop.timing(fb, 2e-9)
+    assert t_compare == pytest.approx(58.3e-9, abs=1e-15)
+    assert t_release >= loop.T_RELEASE_MIN
+    periods = (t_compare - t_first) / T_REF
+    assert periods == pytest.approx(2, abs=1e-9)
+    assert t_first < fb[0]
+
+
+def test_swapped_or_early_probe_edges_fail():
+    print("fb_clk edges out of order, and edges that all come before the release")
+    with pytest.raises(SystemExit):
+        loop.timing(np.array([37.6e-9, 17.4e-9]), 300 * PS)
+    with pytest.raises(SystemExit):
+        loop.timing(np.array([12e-9, 32e-9]), 300 * PS)
+    with pytest.raises(SystemExit):
+        loop.timing(np.array([52e-9]), 300 * PS)
+
+
+# Logic wrapper ports
+
+WRAPPER = """module loop_logic #(parameter int START = 0, parameter real T_RELEASE_NS = 1.0) (
+  input  logic       ref_clk,
+  input  logic       fb_clk,
+  output logic [4:0] band,   // ring band
+  output logic [5:0] icp,
+  output logic       hold,
+  output logic       preset,
+  output logic       gate_en,
+  output logic       gate_clr,
+  output logic       bias_en,
+  output logic       reg_en,
+  output logic [4:0] n,
+  output logic       cnt_rstb,
+  output logic       ref_lost,
+  output logic       locked
+);
+endmodule
+"""
+
+
+def test_wrapper_ports_are_read_in_order(tmp_path):
+    print("wrapper ports and their bits, MSB first")
+    path = tmp_path / "loop_logic.sv"
+    path.write_text(WRAPPER)
+    ports = loop.wrapper_ports(path)
+    assert [name for name, _, _ in ports][:4] == ["ref_clk", "fb_clk", "band", "icp"]
+    assert loop.port_bits("band", 5) == ["band4", "band3", "band2", "band1", "band0"]
+    assert loop.port_bits("hold", 1) == ["hold"]
+
+
+@pytest.mark.parametrize("change", [("[4:0] band", "[3:0] band"), ("output logic       locked", "input logic locked"),
+                                    ("ref_lost", "lost")])
+def test_wrapper_with_other_ports_fails(tmp_path, change):
+    print(f"wrapper changed: {change}")
+    path = tmp_path / "loop_logic.sv"
+    path.write_text(WRAPPER.replace(*change))
+    with pytest.raises(SystemExit):
+        loop.wrapper_ports(path)
+
+
+def test_logic_lines_hold_the_parked_pins_through_the_operating_point(tmp_path):
+    print("power-on hold on the driven pins that are high when parked, probes for the rest")
+    path = tmp_path / "loop_logic.sv"
+    path.write_text(WRAPPER)
+    parked = loop.parked_state(0, 5, 13)
+    text = loop.logic_lines(loop.wrapper_ports(path), "logic.vvp", parked, VDD, loop.SETTLING_BUFFERED)
+    outputs = text.split("alogic [ref_clk_logic fb_clk_logic] [")[1].split("]")[0].split()
+    assert outputs[:5] == ["band4_logic", "band3_logic", "band2_logic", "band1_logic", "band0_logic"]
+    held = {line.split()[0][len("bpoweron"):] for line in text.splitlines() if line.startswith("bpoweron")}
+    assert held == {"icp0", "icp2", "icp3", "hold", "preset", "bias_en", "reg_en"}
+    inverters = {line.split()[1] for line in text.splitlines() if line.startswith("xinverter")}
+    assert inverters == loop.SETTLING_BUFFERED
+    probes = text.split("alogicprobe [")[1].split("] [")[1].split("]")[0].split()
+    assert set(probes) == {pin for pin in parked if pin not in loop.SETTLING_BUFFERED}
+    assert "delay=10p" in text
+
+
+# Block figures
+
+def test_filter_values_from_two_frequencies():
+    print("R, C and Cp back from the impedance of a known filter")
+    resistance, capacitance, cp = 4.0e3, 100e-12, 2e-12
+
+    def impedance(f):
+        s = 2j * math.pi * f
+        return 1 / (s * cp + 1 / (resistance + 1 / (s * capacitance)))
+
+    found = loop.filter_values(impedance(1e4), impedance(1e8))
+    assert found[0] == pytest.approx(resistance, rel=2e-3)
+    assert found[1] == pytest.approx(capacitance, rel=2e-3)
+    assert found[2] == pytest.approx(cp, rel=2e-3)
+
+
+def test_corner_frequency_of_one_pole(tmp_path):
+    print("-3 dB point of a 150 MHz pole")
+    frequency = np.logspace(0, 9, 91)
+    magnitude = 0.98 / np.abs(1 + 1j * frequency / 150e6)
+    path = tmp_path / "regulator.txt"
+    rows = ["frequency vm(vregac)"] + [f"{f:.9e} {m:.9e}" for f, m in zip(frequency, magnitude)]
+    path.write_text("\n".join(rows) + "\n")
+    assert loop.corner_frequency(path) == pytest.approx(150e6, rel=0.03)
+
+
+def write_divider(path, delay, n=N, skip=None):
+    period = 1 / 900e6
+    vco = 1e-9 + period * np.arange(int(60e-9 / period))
+    fb = [edge + delay for index, edge in enumerate(vco) if index % n == 7 and edge > loop.T_DIVIDER_RESET]
+    if skip is not None:
+        fb = [edge if index < skip else edge + period for index, edge in enumerate(fb)]
+    t, v_vco = sampled([(0.0, 0.0)] + [p for edge in vco for p in ((edge - 15 * PS, 0.0), (edge + 15 * PS, VDD),
+                                                                   (edge + period / 2 - 15 * PS, VDD),
+                                                                   (edge + period / 2 + 15 * PS, 0.0))], step=5e-12)
+    fb_points = [(0.0, 0.0)] + [p for edge in fb for p in ((edge - 15 * PS, 0.0), (edge + 15 * PS, VDD),
+                                                          (edge + 9 * period - 15 * PS, VDD),
+                                                          (edge + 9 * period + 15 * PS, 0.0))]
+    v_fb = np.interp(t, [p[0] for p in fb_points], [p[1] for p in fb_points])
+    rows = ["time v(vco) v(fb_clk)"] + [f"{float(a)!r} {b:.6e} {c:.6e}" for a, b, c in zip(t, v_vco, v_fb)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_divider_delay_and_high_time(tmp_path):
+    print("fb_clk 230 ps after the ring edge, high for 9 ring cycles")
+    path = tmp_path / "divider.txt"
+    write_divider(path, 230 * PS)
+    divider = loop.divider_figures(path, VDD, N)
+    assert divider.delay == pytest.approx(230 * PS, abs=2 * PS)
+    assert divider.high_cycles == 9
+
+
+def test_divider_that_slips_an_edge_fails(tmp_path):
+    print("fb_clk one ring cycle late once")
+    path = tmp_path / "divider.txt"
+    write_divider(path, 230 * PS, skip=2)
+    with pytest.raises(SystemExit):
+        loop.divider_figures(path, VDD, N)
+
+
+def test_interpolate_in_the_tuning_table():
+    print("linear tuning table, inside and beyond")
+    table = [loop.TunePoint(v, 900e6 + 3.6e9 * (v - 0.77), v + 0.001, 2e-3) for v in (0.745, 0.77, 0.795)]
+    assert loop.interpolate(table, "frequency", 0.76) == pytest.approx(900e6 - 36e6, rel=1e-9)
+    assert loop.interpolate(table, "frequency", 0.80) == pytest.approx(900e6 + 108e6, rel=1e-9)
+    assert loop.interpolate(table, "vctrl", 0.771, by="vreg") == pytest.approx(0.770, rel=1e-9)
+
+
+def test_ring_load_line():
+    print("ring current line through known points")
+    table = [loop.TunePoint(v, 9e8, v, (v - 0.605) / 85) for v in (0.745, 0.77, 0.795)]
+    current, conductance, centre = loop.ring_load(table)
+    assert conductance == pytest.approx(1 / 85, rel=1e-6)
+    assert current == pytest.approx((centre - 0.605) / 85, rel=1e-6)
+
+
+def test_pump_currents_from_the_added_charge():
+    print("15 uA up and 14 uA down over a 300 ps lead, with 0.4 fC at an aligned comparison")
+    offset = loop.PUMP_OFFSET
+    up, dn = loop.pump_currents(0.4e-15 + 15e-6 * offset, 0.4e-15, 0.4e-15 - 14e-6 * offset)
+    assert up == pytest.approx(15e-6, rel=1e-9)
+    assert dn == pytest.approx(14e-6, rel=1e-9)
+
+
+def test_pump_currents_of_the_wrong_sign_fail():
+    print("reference lead that takes charge away")
+    offset = loop.PUMP_OFFSET
+    with pytest.raises(SystemExit):
+        loop.pump_currents(-15e-6 * offset, 0.0, -14e-6 * offset)
+
+
+def blocks(**changes):
+    values = dict(preset_v=0.77, preset_r=4e3, filter_r=4e3, filter_c=100e-12, filter_cp=2e-12, icp_up=15e-6,
+                  icp_dn=14e-6, icp_up_static=13e-6, icp_dn_static=13e-6, icp_leak=-3e-12,
+                  charge_aligned=0.0, reg_tau=0.6e-9, pfd_reset_delay=450e-12, reference_delay=45e-12)
+    values.update(changes)
+    return loop.Blocks(**values)
+
+
+def test_comparison_leak_carries_the_excess_charge():
+    print("aligned comparison that adds exactly the up-down mismatch, and 0.2 fC more")
+    mismatch = 1e-6 * 450e-12
+    static = -3e-12 * loop.PAIR_SPACING
+    assert loop.comparison_leak(blocks(charge_aligned=mismatch + static)) == pytest.approx(-3e-12, rel=1e-6)
+    assert loop.comparison_leak(blocks(charge_aligned=mismatch + static + 0.2e-15)) == pytest.approx(
+        -3e-12 + 0.2e-15 / T_REF, rel=1e-6)
+
+
+def test_edge_pairs_put_the_edges_in_their_slots():
+    print("reference edges at 0, 300 and 600 ps into their slots")
+    text = loop.edge_pairs(VDD, [0, 300 * PS, 600 * PS])
+    t, v = sampled(pwl_points(text), step=5e-12)
+    rises = measure.crossings(t, v, VDD / 2, "rise")
+    expected = loop.PAIR_START + loop.PAIR_SPACING * np.arange(3) + np.array([0, 300, 600]) * PS
+    np.testing.assert_allclose(rises, expected, atol=0.5 * PS)
