@@ -943,6 +943,7 @@ class Step(NamedTuple):
 
 
 def step_figures(waves, start, pins, vdd):
+    """Figures of run B; a figure that cannot be measured is None and its reason is kept."""
     ref = edges(waves, "ref", vdd)
     fb = edges(waves, "fb", vdd)
     vco = edges(waves, "vco", vdd)
@@ -950,24 +951,34 @@ def step_figures(waves, start, pins, vdd):
     window = ref[first:first + STEP_CYCLES + 1]
     if window.size != STEP_CYCLES + 1 or ref.size != first + STEP_CYCLES + 1:
         fail(f"run B saw {ref.size - first} reference edges from the step, expected {STEP_CYCLES + 1}")
-    offsets = measure.offsets(window, fb)
     count = measure.lock(window, fb, vco, N, cycles=STEP_CYCLES, tol=1.0, t_end=window[-1]).vco_cycles
     vc = np.interp(window, *waves["vc"])
-    held, reason = judge_step(offsets, vc, count, N, STEP_CYCLES)
-    if abs(offsets[0] - PHASE_STEP) > START_TOLERANCE:
-        held = False
-        reason = "; ".join(filter(None, [reason, f"the start missed its {PHASE_STEP * 1e12:.0f} ps step"]))
+    reasons = []
+    try:
+        offsets = measure.offsets(window, fb)
+    except ValueError as error:
+        offsets = None
+        reasons.append(f"no phase offset in every cycle ({error})")
+    else:
+        held, reason = judge_step(offsets, vc, count, N, STEP_CYCLES)
+        reasons.append(reason)
+        if abs(offsets[0] - PHASE_STEP) > START_TOLERANCE:
+            reasons.append(f"the start missed its {PHASE_STEP * 1e12:.0f} ps step")
     expected = {"hold": 0, "gate_en": 1, "locked": 1, "ref_lost": 0}
     if pins != expected:
-        held = False
-        reason = "; ".join(filter(None, [reason, f"logic pins at the end of the window {pins}, expected {expected}"]))
+        reasons.append(f"logic pins at the end of the window {pins}, expected {expected}")
+    reason = "; ".join(filter(None, reasons))
 
-    spur = measure.spur_dbc(*waves["out"], window[STEP_CYCLES - SPUR_CYCLES], F_REF, N, cycles=SPUR_CYCLES)
+    try:
+        spur = measure.spur_dbc(*waves["out"], window[STEP_CYCLES - SPUR_CYCLES], F_REF, N, cycles=SPUR_CYCLES)
+    except ValueError as error:
+        spur = None
+        note(f"run B has no spur figure: {error}")
     power = sum(-vdd * measure.average(*waves[name], window[0], window[-1]) for name in ("idda", "iddd"))
     flags = edges(waves, "ref_lost", vdd)
     flags = flags[flags > window[-1]]
     refloss = refloss_cycles(window, float(flags[0])) if flags.size else None
-    return Step(window, offsets, vc, count, held, reason, spur, power, refloss)
+    return Step(window, offsets, vc, count, not reason, reason, spur, power, refloss)
 
 
 # Model comparison
@@ -1056,7 +1067,6 @@ def main():
         start_b, waves_b, pins_b, f_b = step_run(folder, args.header, vdd, ports, args.wrapper, band, code, table,
                                                  vctrl_b, vc_b, divider, stop, blocks.reference_delay)
     step = step_figures(waves_b, start_b, pins_b, vdd)
-    window, offsets_b, vc_window = step.window, step.offsets, step.vc
 
     # Print the transistor figures
     locked = int(lock_a.locked == 1 and step.held)
@@ -1069,18 +1079,23 @@ def main():
     figure("icp_dn_ua", f"{blocks.icp_dn * 1e6:.3f}", "the blocks deck (PFD and pump, transistors), charge per ps of offset")
     figure("f_lock_mhz", f"{lock.frequency / 1e6:.2f}", "the tuning decks (transistors)")
     figure("kvco_mhz_per_v", f"{slope / 1e6:.1f}", "the tuning decks (transistors)")
-    figure("offset_max_ps_a", f"{lock_a.worst_offset * 1e12:.1f}", source_a)
-    figure("vco_cycles_a", lock_a.vco_cycles, source_a)
+    if math.isfinite(lock_a.worst_offset):
+        figure("offset_max_ps_a", f"{lock_a.worst_offset * 1e12:.1f}", source_a)
+    else:
+        note("run A has a reference cycle with no feedback edge within half a period in its lock window")
+    figure("vco_cycles_a", lock_a.vco_cycles, source_a + ", fb_clk edges times N")
     figure("locked_a", lock_a.locked, source_a)
     figure("locked_pin_a", int(at(waves_a, "locked", end_a) > vdd / 2), source_a)
     figure("f_start_mhz_b", f"{f_b / 1e6:.3f}", source_b + ", ring before the release")
-    figure("initial_offset_ps_b", f"{offsets_b[0] * 1e12:.1f}", source_b)
-    figure("final_offset_ps_b", f"{offsets_b[-1] * 1e12:.1f}", source_b)
-    figure("vc_excursion_mv_b", f"{(vc_window[-1] - vc_window[0]) * 1e3:.4f}", source_b)
+    if step.offsets is not None:
+        figure("initial_offset_ps_b", f"{step.offsets[0] * 1e12:.1f}", source_b)
+        figure("final_offset_ps_b", f"{step.offsets[-1] * 1e12:.1f}", source_b)
+    figure("vc_excursion_mv_b", f"{(step.vc[-1] - step.vc[0]) * 1e3:.4f}", source_b)
     figure("vco_cycles_b", step.vco_cycles, source_b)
     figure("step_held_b", int(step.held), source_b)
-    figure("carrier_mhz", f"{step.spur.carrier_hz / 1e6:.2f}", source_b)
-    figure("spur_dbc", f"{step.spur.dbc:.1f}", source_b + f", last {SPUR_CYCLES} cycles of the window")
+    if step.spur is not None:
+        figure("carrier_mhz", f"{step.spur.carrier_hz / 1e6:.2f}", source_b)
+        figure("spur_dbc", f"{step.spur.dbc:.1f}", source_b + f", last {SPUR_CYCLES} cycles of the window")
     figure("power_mw", f"{step.power * 1e3:.3f}", source_b + ", both supplies, gate open into 100 fF")
     if step.refloss is None:
         note(f"ref_lost did not rise within {LOSS_PERIODS} reference periods of the first missing edge; "
@@ -1092,18 +1107,18 @@ def main():
         note(f"run B does not hold: {step.reason}")
 
     # Compare the model on the same starts
+    if not MODEL.is_file():
+        fail(f"the loop model {MODEL} is missing; build it with make model")
     with Timer("model"):
         try:
             # Start the model where its own tuning gives the ring frequency that run B had before the release
             vctrl_model = interpolate(table, "vctrl", f_b, by="frequency")
-            step_error, _ = compare_run(folder, "step", band, code, window, edges(waves_b, "fb", vdd),
+            step_error, _ = compare_run(folder, "step", band, code, step.window, edges(waves_b, "fb", vdd),
                                         waves_b["vc"], vctrl_model)
-        except FileNotFoundError as error:
-            fail(str(error))
+            figure("step_error_pct", f"{step_error.error_pct:.1f}", f"the model's step mode against run B (phase "
+                   f"{step_error.phase_pct:.1f}%, capacitor {step_error.vc_pct:.1f}%)")
         except ValueError as error:
-            fail(f"model comparison of run B: {error}")
-        figure("step_error_pct", f"{step_error.error_pct:.1f}", f"the model's step mode against run B (phase "
-               f"{step_error.phase_pct:.1f}%, capacitor {step_error.vc_pct:.1f}%)")
+            note(f"step_error_pct is not given: {error}")
         try:
             settle_window = ref_a[:SETTLE_CYCLES + 1]
             settle, _ = compare_run(folder, "settle", band, code, settle_window, fb_a, waves_a["vc"],
