@@ -790,19 +790,12 @@ def at(waves, name, when):
 # Run A, settling with the behavioural ring and dividers
 
 class Start(NamedTuple):
-    """Reference timing of one run from its probe."""
+    """Reference timing of one run, in the source's time, and the reference buffer's delay."""
 
     t_first: float
     t_compare: float
     t_release: float
-    buffer_delay: float
-
-
-def probe_start(waves, vdd, buffer_delay, phase, shift=0.0):
-    """Start of a run from the fb_clk edges of its probe, moved by shift, and the reference buffer's delay."""
-    fb = edges(waves, "fb", vdd)
-    fb = fb[fb > T_COUNTER] + shift
-    return Start(*timing(fb - buffer_delay, phase), buffer_delay), fb
+    reference_delay: float
 
 
 def settling_run(folder, header, vdd, ports, wrapper, band, code, table, load, divider, f_start, reference_delay):
@@ -839,7 +832,8 @@ def settling_run(folder, header, vdd, ports, wrapper, band, code, table, load, d
     delay = divider.delay - 2 * GATE_DELAY - BRIDGE_RAMP / 2 - buffer_delay
     if not delay > 0:
         fail(f"the divider delay {divider.delay * 1e12:.0f} ps is shorter than its bridge and buffer")
-    start, _ = probe_start(probe, vdd, reference_delay, PHASE_ERROR, shift=delay - divider.delay)
+    fb = probed + delay - divider.delay
+    start = Start(*timing(fb - reference_delay, PHASE_ERROR), reference_delay)
 
     # Settle from the preset
     t_stop = start.t_release + SETTLE_CYCLES * T_REF
@@ -912,11 +906,11 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
 
     # Ten cycles from the step, then the stop
     t_last = start.t_compare + STEP_CYCLES * T_REF
-    t_missing = t_last + T_REF + start.buffer_delay
+    t_missing = t_last + T_REF + start.reference_delay
     t_stop = t_missing + LOSS_PERIODS * T_REF
     reference = reference_pwl(start.t_first, t_last, vdd, stop)
     checks = [(pin, "parked", start.t_release - 1e-9) for pin in parked]
-    checks += [(pin, "window", t_last + start.buffer_delay - 1e-9) for pin in ("hold", "gate_en", "locked", "ref_lost")]
+    checks += [(pin, "window", t_last + start.reference_delay - 1e-9) for pin in ("hold", "gate_en", "locked", "ref_lost")]
     stop_when = f"stop when time > {t_missing:.6g} when v(ref_lost) > {vdd / 2}"
     note(f"step run from vctrl {vctrl:.5f} V ({shift * 1e3:+.3f} mV for the ring's {measured / 1e6:.3f} MHz) "
          f"to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, reference stops {stop}")
@@ -947,7 +941,7 @@ def step_figures(waves, start, pins, vdd):
     ref = edges(waves, "ref", vdd)
     fb = edges(waves, "fb", vdd)
     vco = edges(waves, "vco", vdd)
-    first = int(np.argmin(np.abs(ref - start.t_compare - start.buffer_delay)))
+    first = int(np.argmin(np.abs(ref - start.t_compare - start.reference_delay)))
     window = ref[first:first + STEP_CYCLES + 1]
     if window.size != STEP_CYCLES + 1 or ref.size != first + STEP_CYCLES + 1:
         fail(f"run B saw {ref.size - first} reference edges from the step, expected {STEP_CYCLES + 1}")
