@@ -37,8 +37,8 @@ LOCK_CYCLES = 64
 LOSS_PERIODS = 6
 T_COUNTER = 0.05e-9
 T_RELEASE_MIN = 45e-9
+T_RING_START = 1e-9
 RELEASE_LEAD = 0.5e-9
-T_KICK = 1e-9
 FREQUENCY_WINDOW = 15e-9
 T_POWER_ON = 1e-9
 GATE_DELAY = 1e-12
@@ -104,6 +104,20 @@ class Timer:
     def __exit__(self, *exc):
         TIMES[self.name] = time.monotonic() - self.start
         note(f"{self.name} took {TIMES[self.name]:.0f} s")
+
+
+# Where the first iteration, gmin stepping and source stepping all fail, ngspice finds the operating
+# point by a transient from rest. Its default runs 10 us at up to 100 ns steps, which stalls when
+# the ring oscillates; with the ring held, 1 us at 1 ns steps lets the bias start and settle.
+OPTRAN = "optran 1 1 1 1n 1u 0"
+
+# In the tuning, blocks and run B decks: 1 Tohm from every node to ground, 1 pA/V and below the
+# devices' own leakage, gives the floating nodes of the TSPC prescaler and the bias start-up's weak
+# pull-up a DC path. Without it gmin and source stepping fail at ss and ff when cold, and the
+# transient operating point that follows stalls or fails. Run A's deck runs without it: with it,
+# run A at fast stopped on a time step too small at 3.1 us.
+SHUNT = """* 1 Tohm from every node to ground gives floating nodes a DC path
+.option rshunt=1e12"""
 
 
 def run_deck(folder, name, text):
@@ -184,13 +198,19 @@ xshifter ring_out vco ib_shift vreg vddd 0 shifter
 xprescaler vco mod prescaled vddd 0 prescaler
 cgate vco 0 10f
 {counter}
+{SHUNT}
 
-* kick the ring out of its metastable operating point
-ikick 0 ring_out pulse(0 1m 0.1n 20p 20p 200p 1)
+* Hold the ring's output at 0 through the operating point, so that the odd ring has one DC state
+* and not its metastable one, which gmin and source stepping miss at ff and ss when cold. The
+* switch opens at the first step and the ring starts from there.
+vringhold ringhold 0 pwl(0 1 1p 1 2p 0)
+sringstart ring_out 0 ringhold 0 ring_start
+.model ring_start sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 
 .tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}
 .control
 set num_threads=1
+{OPTRAN}
 option method=trap
 run
 meas tran tfirst when v(vco)={vdd / 2} rise=2 td={SETTLE:.4g}
@@ -389,9 +409,11 @@ rregload ibregload 0 20k
 rshiftload ibshiftload 0 20k
 xpumpload up upb dn dnb {icp_nodes} 0 ibload ctrlload vdda 0 pump
 vctrlload ctrlload 0 {v_lock:.6f}
+{SHUNT}
 
 .control
 set num_threads=1
+{OPTRAN}
 op
 let icp_up = i(vctrlup)
 let icp_dn = -i(vctrldn)
@@ -702,9 +724,15 @@ xdivider divided cnt_rstb_logic fb_clk vddd 0 divider"""
 TOP_LINES = """xtop ref_clk fb_clk clk_out band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5
 + hold preset gate_en gate_clr bias_en reg_en n0 n1 n2 n3 n4 cnt_rstb vdda vddd 0 shrike
 cload clk_out 0 100f
+""" + SHUNT + """
 
-* kick the ring out of its metastable operating point
-ikick 0 xtop.ring_out pulse(0 1m {kick:.4g} 20p 20p 200p 1)
+* Hold the ring's output at 0 through the operating point, so that the odd ring has one DC state
+* and not its metastable one, which gmin and source stepping miss at ff when cold. The switch opens
+* at {ring_start:.4g} s, after the counter has left reset, and the ring starts from there. Until then
+* the ring's running current is drawn from vreg, so that the regulator starts at its load.
+vringhold ringhold 0 pwl(0 1 {ring_start:.4g} 1 {ring_open:.4g} 0)
+sringstart xtop.ring_out 0 ringhold 0 start_switch
+bringload xtop.vreg 0 i = {ring_current:.4e} * v(ringhold)
 
 * Hold vctrl and the integrating capacitor at the start state through the operating point, with
 * switches that open at the first step. .ic on these nodes does not converge with the bridges present.
@@ -757,6 +785,7 @@ xref2 ref_clk ref_mid vdrive 0 sg13g2_inv_2
 .tran {t_max:.4g} {t_stop:.6g} 0 {t_max:.4g}
 .control
 set num_threads=1
+{OPTRAN}
 * Keep ngspice's own trtol of 7, which XSPICE devices otherwise lower to 1 for the whole circuit;
 * that halves the time points without moving an edge by 0.1 ps.
 set xtrtol=7
@@ -876,7 +905,8 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when=""):
         vvp = compile_logic(folder, name, 1, band, code, T_COUNTER, t_release, wrapper)
         circuit = (f".include {ROOT / 'ip' / 'shrike.spice'}",
-                   TOP_LINES.format(kick=T_KICK, vctrl=start_vctrl, vc=start_vc))
+                   TOP_LINES.format(ring_start=T_RING_START, ring_open=T_RING_START + 2e-12,
+                                    ring_current=ring_load(table)[0], vctrl=start_vctrl, vc=start_vc))
         lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
         text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when)
         return run_deck(folder, name, text)
@@ -897,11 +927,14 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     shift = (target - measured) / slope
     vctrl, vc = vctrl + shift, vc + shift
 
-    # The counter leaves reset before the ring starts, so its edges follow the ring's phase without a
-    # race against its first clock, and they move with the new frequency
-    ring_start = edges(probe, "vco", vdd)[0]
-    fb = edges(probe, "fb", vdd)
-    fb = ring_start + (fb - ring_start) * measured / target
+    # Probe again from the moved start. Up to the release this deck and run B's differ only in the
+    # reference, which is 0 at the operating point, so they start alike and run B's fb_clk edges are
+    # these. Scaling the first probe's edges by the frequency missed the step at fast and fast_hot, as the
+    # ring's start moved with its operating point.
+    output = deck("step_probe_moved", vctrl, vc, "0", 1.0, probe_stop, checks)
+    check_pins(output, checks, {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked},
+               vdd, "step probe from the moved start")
+    fb = edges(read_loop(folder, vectors, names), "fb", vdd)
     start = Start(*timing(fb - reference_delay, PHASE_STEP), reference_delay)
 
     # Ten cycles from the step, then the stop

@@ -64,7 +64,7 @@ Findings of the first review
      - The first loop bench would take 25 to 60 minutes a corner.
      - serious
      - One transistor run of about 3.5 µs a corner from a manual band and the preset, lock window 16.
-     - Loop bench in the two-run form with the logic co-simulated, timed at each corner (times in the README). The one-run loop is the make target loop-full.
+     - Loop bench in the two-run form with the logic co-simulated: 386 to 394 s a corner when run alone on this machine (tt, fast, slow_cold, fast_hot; times in the README). The one-run loop is the make target loop-full. Built.
    * - M1
      - The jitter lines added to 6.2 ps and the resistor alone could give 5.5 ps.
      - minor

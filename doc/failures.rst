@@ -36,6 +36,15 @@ Tuning at a voltage the filter never presets
 Loop still settling at the end of the run
    At tt the ring runs 2% fast at the preset in the nearest band, and the offset after the frequency pull-in decays with the filter zero (about 400 ns), so a 115-cycle run ended at −197 ps. Fix: 130 cycles after the release, which puts the lock window after the tail. The run then takes over 30 minutes a corner.
 
+Two-run bench stuck in its operating point at fast
+   In a CI run of the two-run loop bench, the fast corner had not finished after 30 minutes. Run by hand at fast, the deck of run B's frequency probe failed the first iteration, gmin stepping and source stepping, and was still in ngspice's transient operating point after 14 minutes. At slow_cold the tuning deck failed the same way ("Transient op failed, timestep too small"). Cause: a three-stage ring has only a metastable DC solution, which the steppings miss at ff and ss when cold, and ngspice's transient operating point then integrates the oscillating ring for 10 µs. Holding the ring's output at 0 through the operating point let the fast probe converge, but run B's own deck then failed at fast with every node NaN, and gmin stepping still failed at slow_cold with the bias alone. Fix, in three parts: a switch holds the ring's output at 0 through the operating point and opens at the first step (tuning decks) or at 1 ns (run B, after the counter leaves reset), in place of the current kick; 1 TΩ from every node to ground (``rshunt``, 1 pA/V) gives the prescaler's floating nodes and the bias start-up a DC path in the tuning, blocks and run B decks; and where the steppings still fail, the transient operating point runs 1 µs at 1 ns steps with the ring held.
+
+Ring started from no load
+   With the ring's output held at 0, run B at tt disagreed with the model by 25.7% (phase) and at slow by 26.1%, against 18.1% and 9.1% before with the kick, which had started the ring from its metastable point and its crowbar current. Cause: the regulator started unloaded, and the ring's edges moved against the model through the ten cycles. Holding the output at half the control voltage gave 19.0% at tt, but from there the ring grows out of its metastable point, so its start, and with it the probed timing of run B, hung on the last microvolt: at fast_hot run B began 910 ps from its step, and at slow_cold the ring of the tuning deck did not start. Fix: the output is held at 0, and a source draws the ring's running current from vreg until the ring is released.
+
+Run B's start timed from a scaled probe
+   Run B's reference edges were placed from a probe deck's fb_clk edges, scaled by the frequency that the moved start was to give. Once the ring started from a held output, run B at fast made 178 ring cycles against 180 and missed its 200 ps step. Cause: the probe and run B started from different control voltages, so their operating points and the ring's start differed, and the scaling could not follow. Fix: a second probe from the moved start, whose deck differs from run B's only in the reference, which is 0 at the operating point, gives run B's fb_clk edges directly.
+
 Bias
 ----
 
