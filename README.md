@@ -15,38 +15,40 @@ SHRIKE is an integer-N clock PLL on IHP SG13G2 that clocks the sampling front en
 
 ## Results
 
-Every figure below comes from a schematic simulation with junction areas and estimated wire loads, because no layout is drawn yet. All of them were printed by the whole sign-off run (`signoff run signoff/shrike.toml`, as CI makes it) of commit df04eca on a clean clone, by the bench named in the last column. Its verdict is SIGNOFF OPEN, because the rows on the pending list are still open. Figures of the model, the logic and the layout do not exist yet.
+Every figure below comes from a schematic simulation with junction areas and estimated wire loads, because no layout is drawn yet. All of them were printed by the whole sign-off run of commit e3cf377 (`bash .ci/run` on a clean clone, as CI makes it, 17 minutes on 8 cores), by the bench named in the last column. Its verdict is SIGNOFF OPEN, because the rows on the pending list are still open. "none" means that the bench gave no value there. The model's rows and the flow's rows have no bench yet.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 192.6 | 153.2 | 278.0 | osc |
-| range_high | ≥ 900 MHz | 1975 | 1520 | 2613 | osc |
-| band_overlap | ≥ 3% | 214 | 189 | 206 | osc |
-| preset_low (own) | ≤ 580 MHz | 396.6 | 300.1 | 560.7 | osc |
-| preset_high (own) | ≥ 930 MHz | 1219 | 966.4 | 1627 | osc |
-| preset_step (own) | ≤ 6% | 6.06 (open) | 6.48 (open) | 5.73 | osc |
-| runt_free_gate | ≥ 35% | 49.85 | 49.73 | 49.82 | gate |
-| gate_start_clean (own) | 0 pulses | 0 | 0 | 0 | gate |
-| regulator_bandwidth (own) | ≥ 80 MHz | 177.5 | 91.8 | 303.8 | regulator |
-| regulator_phase_margin (own) | ≥ 60° | 70.2 | 75.0 | 64.0 | regulator |
-| lock_typical | locked | 1 | | | loop |
-| lock_every_corner | locked | 1 | 0 (open) | 1 | loop |
-| reference_spur | ≤ −35 dBc | −51.2 | −50.7 | −54.6 | loop |
-| power | ≤ 20 mW at tt | 3.33 | | | loop |
-| worst offset, last 64 cycles (own figure) | within ±100 ps | −77.1 ps | 472 ps | −46.8 ps | loop |
-| bandwidth, phase margin, jitter, relock | model | not built | | | model |
-| reference_loss_flag, model_agreement | loop | not built | | | loop |
-| logic and flow rows | | not built | | | logic, flow |
+| Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| range_low | ≤ 600 MHz | 192.6 | 153.2 | 278.0 | none (open) | 456.6 | osc |
+| range_high | ≥ 900 MHz | 1975 | 1520 | 2613 | none (open) | 2893 | osc |
+| band_overlap | ≥ 3% | 214 | 189 | 206 | none (open) | 112 | osc |
+| preset_low (own) | ≤ 580 MHz | 396.6 | 300.1 | 560.7 | none (open) | 723.7 (open) | osc |
+| preset_high (own) | ≥ 930 MHz | 1219 | 966.4 | 1627 | none (open) | 2078 | osc |
+| preset_step (own) | ≤ 6% | 6.06 (open) | 6.48 (open) | 5.73 | none (open) | 5.78 | osc |
+| runt_free_gate | ≥ 35% | 49.85 | 49.73 | 49.82 | 49.78 | 49.74 | gate |
+| gate_start_clean (own) | 0 pulses | 0 | 0 | 0 | 0 | 0 | gate |
+| regulator_bandwidth (own) | ≥ 80 MHz | 177.5 | 91.8 | 303.8 | 218.5 | 115.3 | regulator |
+| regulator_phase_margin (own) | ≥ 60° | 70.2 | 75.0 | 64.0 | 71.7 | 68.5 | regulator |
+| lock_typical | locked | 1 | | | | | loop |
+| lock_every_corner | locked | 1 | 1 | 1 | 0 (open) | 1 | loop |
+| reference_spur | ≤ −35 dBc | −39.1 | −40.0 | −35.3 | −45.7 | −37.4 | loop |
+| power | ≤ 20 mW at tt | 3.33 | | | | | loop |
+| reference_loss_flag | ≤ 4 cycles | 3.02 | 3.10 | 3.00 | 2.88 | 3.24 | loop |
+| model_agreement | ≤ 20% | 22.7 (open) | 19.0 | 6.7 | 237 (open) | 14.9 | loop |
+| run A worst offset (own figure) | within ±100 ps | −35.7 ps | 37.3 ps | −31.4 ps | 974 ps | −52.7 ps | loop |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 43, 0 | | | | | logic |
+| bandwidth, phase margin, jitter, relock | model | no bench yet | | | | | model |
+| route_violations, setup_slack, hold_slack | flow | no bench yet | | | | | flow |
 
-The osc rows hold the bands at vctrl = 0.775 V and the window ends. The ring tunes at 3.6 to 4.3 GHz/V near 900 MHz (osc and loop benches), well above the 1.5 to 2.7 GHz/V that the loop was first budgeted for, so the pump code at N = 18 is 12 to 17 rather than about 30.
+The osc rows hold the bands at vctrl = 0.775 V and the window ends. At slow_cold the osc bench finds no operating point. The loop bench, whose decks hold the ring's output through the operating point, finds band 0, the fastest, at 494.7 MHz at the 0.733 V preset there, so run A starts 45% slow and is still pulling in at its end. At fast_hot the slowest band at the preset runs at 723.7 MHz. Both are the next issue's work (T6, T7). The model misses the transistor loop's response to a 200 ps step by 22.7% at tt: it corrects the step faster and undershoots (signoff/pending has the attempts).
 
 ![Band frequencies at the preset](doc/tuning.png)
 
 ![Lock transient at tt](doc/lock.png)
 
-Both plots are made by doc/plots.py (`make plots`) from the osc and loop benches of the same run, on the schematic. In the lock transient the pump is released just before a reference edge that leads its feedback edge by 2 ns. The ring at the preset runs 2% fast in band 5, so the phase swings to −2 ns while vctrl moves 4.6 mV, and the tail that follows settles with the filter zero.
+Both plots were made by doc/plots.py (`make plots`) from the osc bench and the one-run loop bench of the sign-off run of commit df04eca, on the schematic, and were not remade for this run. In the lock transient the pump is released just before a reference edge that leads its feedback edge by 2 ns. The ring at the preset runs 2% fast in band 5, so the phase swings to −2 ns while vctrl moves 4.6 mV, and the tail that follows settles with the filter zero.
 
-The transistor loop takes 34 to 37 minutes a corner in that run and 30 to 32 minutes in a second CI run of a later commit (one ngspice thread each, all benches side by side on 8 cores). That is over the 30 minutes for which one run may serve, so the two-run form is on the pending list.
+The two-run loop bench took 508 to 686 s a corner in that run (tuning 39 to 58 s, blocks 15 to 27 s, run A 90 to 119 s, run B 357 to 521 s; one ngspice thread each, all benches side by side on 8 cores), against 30 to 37 minutes for the one-run loop.
 
 ## Commands
 
@@ -134,13 +136,15 @@ On this machine a 20 µs cold start with the logic at N = 18 takes 0.061 to 0.06
 
 The loop gain is Icp·R·Kvco/(2πN). After the band search the ring runs at N·fref with vctrl near the preset, so the band measures the ring's speed. The pump code is set from N and that band as icp_scale·N·(band_offset + band)/1024, clamped to 1 to 63, with icp_scale = 13 and band_offset = 56. The loop bench computes the code with this formula from the band it finds at the preset, and the table shows what that gives at N = 18.
 
-| Corner | Band | Pump code | Icp (µA) | Kvco (GHz/V) | Icp·Kvco/N (µA·GHz/V) | fc with R = 4 kΩ (MHz) |
+| Corner | Band | Pump code | Icp up (µA) | Kvco (GHz/V) | Icp·Kvco/N (µA·GHz/V) | fc with R = 4 kΩ (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 5 | 13 | 13.1 | 4.31 | 3.14 | 2.00 |
-| slow | 0 | 12 | 14.4 | 3.91 | 3.12 | 1.99 |
-| fast | 19 | 17 | 16.0 | 3.65 | 3.24 | 2.06 |
+| tt | 5 | 13 | 15.10 | 4.25 | 3.57 | 2.27 |
+| slow | 0 | 12 | 16.46 | 4.01 | 3.67 | 2.34 |
+| fast | 19 | 17 | 17.95 | 3.60 | 3.59 | 2.29 |
+| slow_cold | 0 | 12 | 7.99 | 4.13 | 1.83 | 1.17 |
+| fast_hot | 18 | 16 | 29.88 | 3.06 | 5.08 | 3.24 |
 
-Band, pump code and Kvco (from ±25 mV about the filter's preset at that band) are printed by the loop bench of the sign-off run above. Icp is the code times the pump's unit current from the pump bench at the same corner (`make pump CORNER=...`, code 28: 28.21, 33.53 and 26.36 µA up). At slow the unit current is 19% above tt. The band found there lowers the code by one step and Kvco is 9% lower, so Icp·Kvco/N stays within 4% over the three corners. The fc column takes R at its nominal value. Note that the slow corner locks from band 0 at 790 MHz because of the preset's supply dependence (see the open items).
+Band, pump code, Icp up and Kvco are printed by the loop bench of the sign-off run above. Icp up is the charge per picosecond of phase offset that the PFD and pump deliver at the code (blocks deck), and Kvco comes from ±25 mV about the filter's preset in the band found. The fc column is Icp·R·Kvco/(2πN) with R at its nominal value, an estimate by hand, not a model figure. Over tt, slow and fast Icp·Kvco/N stays within 3%. At fast_hot the pump's unit current is 1.87 µA against 1.16 µA at tt and the estimate reaches 3.2 MHz, and at slow_cold, where the loop does not lock, the unit current is 0.67 µA and the estimate falls to 1.2 MHz. Fitting icp_base, icp_scale and band_offset over the five corners is the next issue's work (T1), and the model bench will give the bandwidth rows.
 
 ## Benches
 
