@@ -45,6 +45,9 @@ Ring started from no load
 Run B's start timed from a scaled probe
    Run B's reference edges were placed from a probe deck's fb_clk edges, scaled by the frequency that the moved start was to give. Once the ring started from a held output, run B at fast made 178 ring cycles against 180 and missed its 200 ps step. Cause: the probe and run B started from different control voltages, so their operating points and the ring's start differed, and the scaling could not follow. Fix: a second probe from the moved start, whose deck differs from run B's only in the reference, which is 0 at the operating point, gives run B's fb_clk edges directly.
 
+Model's step response faster than run B at tt
+   In the CI run of commit e3cf377 the model's phase after the 200 ps step undershoots to -54 ps where run B's ends near -6 ps, so step_error_pct is 22.7% at tt against at most 20. Cause, as far as it is known: run B's filter takes 2.69 fC in the first cycle where the blocks deck's pump gives 3.44 fC for the same pair of edges. Hand reruns of that run's decks showed the PFD pulses in run B differing by the offset plus 7 ps, the pump alone giving 3.43 fC a pair from the first pair after hold falls, and the bias nodes in the loop equal to the blocks deck's within 0.1 mV, so where the rest of the charge goes is not found yet. Not mended; the row is on the pending list with its attempts.
+
 Bias
 ----
 
