@@ -898,6 +898,8 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
                "v(xtop.vreg)", "i(vdda)", "i(vddd)", "v(ref_lost)"]
     names = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "idda", "iddd", "ref_lost"]
     parked = parked_state(1, band, code)
+    expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
+    ring_current = ring_load(table)[0]
     t_max = 1 / (50 * N * F_REF)
     title = f"SHRIKE on transistors at N = {N} from lock with a {PHASE_STEP * 1e12:.0f} ps step, then a reference stop"
     target = N * F_REF
@@ -906,7 +908,7 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
         vvp = compile_logic(folder, name, 1, band, code, T_COUNTER, t_release, wrapper)
         circuit = (f".include {ROOT / 'ip' / 'shrike.spice'}",
                    TOP_LINES.format(ring_start=T_RING_START, ring_open=T_RING_START + 2e-12,
-                                    ring_current=ring_load(table)[0], vctrl=start_vctrl, vc=start_vc))
+                                    ring_current=ring_current, vctrl=start_vctrl, vc=start_vc))
         lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
         text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when)
         return run_deck(folder, name, text)
@@ -916,8 +918,7 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     probe_stop = T_RELEASE_MIN + RELEASE_LEAD + PHASE_STEP + 1.05 * period + 2e-9
     checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
     output = deck("step_probe", vctrl, vc, "0", 1.0, probe_stop, checks)
-    check_pins(output, checks, {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked},
-               vdd, "step probe")
+    check_pins(output, checks, expected_parked, vdd, "step probe")
     probe = read_loop(folder, vectors, names)
 
     # Move the start to where the transistor ring runs at N*fref when the pump is released. The tuning
@@ -932,8 +933,7 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     # these. Scaling the first probe's edges by the frequency missed the step at fast and fast_hot, as the
     # ring's start moved with its operating point.
     output = deck("step_probe_moved", vctrl, vc, "0", 1.0, probe_stop, checks)
-    check_pins(output, checks, {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked},
-               vdd, "step probe from the moved start")
+    check_pins(output, checks, expected_parked, vdd, "step probe from the moved start")
     fb = edges(read_loop(folder, vectors, names), "fb", vdd)
     start = Start(*timing(fb - reference_delay, PHASE_STEP), reference_delay)
 
@@ -948,8 +948,7 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     note(f"step run from vctrl {vctrl:.5f} V ({shift * 1e3:+.3f} mV for the ring's {measured / 1e6:.3f} MHz) "
          f"to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, reference stops {stop}")
     output = deck("step", vctrl, vc, reference, start.t_release, t_stop, checks, stop_when)
-    check_pins(output, [check for check in checks if check[1] == "parked"],
-               {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}, vdd, "step run")
+    check_pins(output, [check for check in checks if check[1] == "parked"], expected_parked, vdd, "step run")
     pins = {pin: int(value(output, f"pin_{pin}_window") > vdd / 2) for pin, tag, _ in checks if tag == "window"}
     waves = read_loop(folder, vectors, names)
     return start, waves, pins, ring_frequency(waves, vdd, start.t_release - FREQUENCY_WINDOW, start.t_release)
