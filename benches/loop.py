@@ -17,6 +17,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import agreement  # noqa: E402
 import measure  # noqa: E402
+from bench import Bench  # noqa: E402
 from loop_full import bits, netlist_text, preset_deck, pump_code  # noqa: E402
 
 F_REF = 50e6
@@ -69,41 +70,9 @@ SETTLING_BUFFERED = {"icp0", "icp1", "icp2", "icp3", "icp4", "icp5", "hold", "pr
 STEP_BUFFERED = SETTLING_BUFFERED | {"band0", "band1", "band2", "band3", "band4", "n0", "n1", "n2", "n3", "n4",
                                      "cnt_rstb", "gate_en", "gate_clr"}
 
-FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small"
-                    r"|no such command|Unable to open input file|is not a valid|mismatched XSPICE/co-simulator"
-                    r"|d_cosim failed|Cannot open shared library|time reversal|Icarus shim failed", re.M)
-
-TIMES = {}
-
-
-def fail(message):
-    print(f"loop bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def note(message):
-    print(f"loop bench: {message}", file=sys.stderr, flush=True)
-
-
-def figure(name, number, source):
-    """Print one figure and, on stderr, the run that made it."""
-    print(f"{name} = {number}", flush=True)
-    print(f"info: {name} from {source}", file=sys.stderr, flush=True)
-
-
-class Timer:
-    """Wall time of one part of the bench."""
-
-    def __init__(self, name):
-        self.name = name
-
-    def __enter__(self):
-        self.start = time.monotonic()
-        return self
-
-    def __exit__(self, *exc):
-        TIMES[self.name] = time.monotonic() - self.start
-        note(f"{self.name} took {TIMES[self.name]:.0f} s")
+BENCH = Bench("loop")
+fail, note, figure, run_deck = BENCH.fail, BENCH.note, BENCH.figure, BENCH.run_deck
+Timer = BENCH.timer
 
 
 # Where the first iteration, gmin stepping and source stepping all fail, ngspice finds the operating
@@ -118,19 +87,6 @@ OPTRAN = "optran 1 1 1 1n 1u 0"
 # run A at fast stopped on a time step too small at 3.1 us.
 SHUNT = """* 1 Tohm from every node to ground gives floating nodes a DC path
 .option rshunt=1e12"""
-
-
-def run_deck(folder, name, text):
-    """Run one deck in batch mode; any ngspice or co-simulation error ends the bench."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or FAILED.search(output):
-        fail(f"ngspice failed on {deck}, see {log}")
-    return output
 
 
 def value(output, name):
@@ -1155,8 +1111,7 @@ def main():
         except ValueError as error:
             note(f"settle_error_pct is not given: {error}")
 
-    TIMES["total"] = time.monotonic() - started
-    note("times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in TIMES.items()))
+    BENCH.report_times(started)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
+from bench import Bench  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1.0 / F_REF
@@ -30,8 +30,8 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 
 REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "shrike_pkg.sv"
 
-FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small"
-                    r"|no such command|Unable to open input file|is not a valid", re.M)
+BENCH = Bench("loop_full")
+fail, run_deck = BENCH.fail, BENCH.run_deck
 
 
 def icp_reset_fields(path=REGISTERS):
@@ -65,11 +65,6 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def fail(message):
-    print(f"loop bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 def netlist_text(netlist, standins):
     """The corner's netlist, with the named blocks swapped for their behavioural stand-ins."""
     text = Path(netlist).read_text()
@@ -79,19 +74,6 @@ def netlist_text(netlist, standins):
             fail(f"block {name} is not in {netlist}, so its stand-in cannot replace it")
         text += "\n" + (HERE / "standins" / f"{name}.spice").read_text()
     return text
-
-
-def run_deck(folder, name, text):
-    """Run one deck in batch mode; any ngspice error ends the bench."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or FAILED.search(output):
-        fail(f"ngspice failed on {deck}, see {log}")
-    return output
 
 
 def value(output, name):

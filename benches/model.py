@@ -18,6 +18,7 @@ sys.path.insert(0, str(HERE))
 import loop  # noqa: E402
 import measure  # noqa: E402
 import model_noise  # noqa: E402
+from bench import Bench  # noqa: E402
 from loop_full import icp_reset_fields, netlist_text, preset_deck  # noqa: E402
 
 F_REF = loop.F_REF
@@ -71,35 +72,9 @@ NOISE_CYCLES = 65536
 OFFSETS = [1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2.5e7]
 SOURCES = ["ref", "pump", "resistor", "regulator", "ring"]
 
-TIMES = {}
-
-
-def fail(message):
-    print(f"model bench: {message}", file=sys.stderr, flush=True)
-    sys.exit(1)
-
-
-def note(message):
-    print(f"model bench: {message}", file=sys.stderr, flush=True)
-
-
-def figure(name, number, source):
-    print(f"{name} = {number}", flush=True)
-    print(f"info: {name} from {source}", file=sys.stderr, flush=True)
-
-
-class Timer:
-    def __init__(self, name):
-        self.name = name
-
-    def __enter__(self):
-        self.start = time.monotonic()
-        note(f"{self.name} ...")
-        return self
-
-    def __exit__(self, *exc):
-        TIMES[self.name] = time.monotonic() - self.start
-        note(f"{self.name} took {TIMES[self.name]:.0f} s")
+BENCH = Bench("model")
+fail, note, figure, run_deck = BENCH.fail, BENCH.note, BENCH.figure, BENCH.run_deck
+Timer = BENCH.timer
 
 
 def deck_values(output, names):
@@ -206,7 +181,7 @@ def sweep_deck(header, vdd, points):
 
 def run_sweep(folder, name, header, vdd, points):
     """Run a sweep deck and return TunePoints in the order of the points."""
-    output = loop.run_deck(folder, name, sweep_deck(header, vdd, points))
+    output = run_deck(folder, name, sweep_deck(header, vdd, points))
     found = []
     for index, (band, vctrl, f_low, f_high, _, _) in enumerate(points):
         frequency, vreg, current = deck_values(output, [f"frequency_{index}", f"vreg_{index}", f"current_{index}"])
@@ -409,7 +384,7 @@ wrdata isf.txt v(ring_out) v(xring.{gate}) v(ring_supply)
 
 def isf_run(folder, name, header, vdd, band, vctrl, period, charge, kicks, gate, t_stop):
     """Run one ISF deck; the ring's current, its waveforms and its rising edges after the settling."""
-    output = loop.run_deck(folder, name, isf_deck(header, vdd, band, vctrl, period, charge, kicks, gate, t_stop))
+    output = run_deck(folder, name, isf_deck(header, vdd, band, vctrl, period, charge, kicks, gate, t_stop))
     current, = deck_values(output, ["ring_current"])
     names = ["v(ring_out)", f"v(xring.{gate})", "v(ring_supply)"]
     try:
@@ -591,14 +566,14 @@ def fit(path, name, what, f_max=None):
 
 
 def measure_noise(folder, header, vdd, band, isf, biases, gate, code, v_lock, load):
-    loop.run_deck(folder, "ring_noise", ring_noise_deck(header, vdd, band, biases, gate))
+    run_deck(folder, "ring_noise", ring_noise_deck(header, vdd, band, biases, gate))
     ring = [fit(folder / f"ring_noise_{index}.txt", "onoise_spectrum", f"ring noise at bias point {index}")
             for index in range(len(biases))]
     fm_white, fm_flicker = model_noise.ring_frequency_noise(isf, [w for w, _ in ring], [k for _, k in ring],
                                                             RING_NODES)
-    loop.run_deck(folder, "regulator_noise", regulator_noise_deck(header, vdd, v_lock, load))
+    run_deck(folder, "regulator_noise", regulator_noise_deck(header, vdd, v_lock, load))
     reg_white, reg_flicker = fit(folder / "regulator_noise.txt", "inoise_spectrum", "regulator noise", REG_FIT_MAX)
-    loop.run_deck(folder, "pump_noise", pump_noise_deck(header, vdd, code, v_lock))
+    run_deck(folder, "pump_noise", pump_noise_deck(header, vdd, code, v_lock))
     pump_white, pump_flicker = fit(folder / "pump_noise.txt", "onoise_spectrum", "pump noise")
     return {"ring_fm_white": fm_white, "ring_fm_flicker": fm_flicker,
             "reg_noise_white": reg_white, "reg_noise_flicker": reg_flicker,
@@ -768,8 +743,8 @@ def main():
 
     # Measure every band at the preset, at both temperatures
     with Timer("preset sweeps"):
-        preset = deck_values(loop.run_deck(folder, "preset", preset_deck(args.header, vdd)), ["preset_voltage"])[0]
-        preset_other = deck_values(loop.run_deck(other, "preset", preset_deck(other_header, vdd)),
+        preset = deck_values(run_deck(folder, "preset", preset_deck(args.header, vdd)), ["preset_voltage"])[0]
+        preset_other = deck_values(run_deck(other, "preset", preset_deck(other_header, vdd)),
                                    ["preset_voltage"])[0]
         at_preset = preset_sweep(folder, "tune_preset", args.header, vdd, preset)
         at_preset_other = preset_sweep(other, "tune_preset", other_header, vdd, preset_other)
@@ -808,7 +783,7 @@ def main():
             note(f"band {band_top} does not reach 900 MHz inside the window; the divider deck runs at the preset")
         f_top = loop.interpolate(rows[band_top], "frequency", v_top)
         deck = loop.tuning_deck(args.header, band_top, v_top, vdd, 0.85 * f_top, 1.15 * f_top, True, False)
-        loop.run_deck(folder, "divider", deck)
+        run_deck(folder, "divider", deck)
         divider = loop.divider_figures(folder / "divider.txt", vdd, loop.N)
         blocks = loop.measure_blocks(folder, args.header, vdd, code_mid, v_mid, load)
         band_other = chosen_other[max(N_DRIFT)]
@@ -849,8 +824,8 @@ def main():
             write_params(path, title, entries, vreg, bands, band_note)
         except ValueError as error:
             fail(str(error))
-    TIMES["measurements"] = time.monotonic() - started
-    note(f"measurements took {TIMES['measurements']:.0f} s")
+    BENCH.times["measurements"] = time.monotonic() - started
+    note(f"measurements took {BENCH.times['measurements']:.0f} s")
 
     figure("gamma_rms", f"{isf.rms:.4f}", "the isf deck (transistors), Gamma_rms over the kick phases")
     figure("gamma_dc", f"{isf.dc:.4f}", "the isf deck (transistors)")
@@ -861,8 +836,7 @@ def main():
     full = {band for band, row in rows.items() if len(row) == len(vctrls)}
     full &= {band for band, row in rows_other.items() if len(row) == len(vctrls_other)}
     run_the_model(folder, resets, args.corner, other_temp, set(rows), full)
-    TIMES["total"] = time.monotonic() - started
-    note("times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in TIMES.items()))
+    BENCH.report_times(started)
 
 
 def params_entries(blocks, vdd, code, v_lock, divider, table, temp, f_isf, noise, where):

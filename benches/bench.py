@@ -1,0 +1,63 @@
+# Bench reporting and deck runs
+import re
+import subprocess
+import sys
+import time
+
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small"
+                    r"|no such command|Unable to open input file|is not a valid|mismatched XSPICE/co-simulator"
+                    r"|d_cosim failed|Cannot open shared library|time reversal|Icarus shim failed", re.M)
+
+
+class Bench:
+    """Messages, figures, part times and ngspice runs of one bench, labelled with its name."""
+
+    def __init__(self, name):
+        self.name = name
+        self.times = {}
+
+    def fail(self, message):
+        print(f"{self.name} bench: {message}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+    def note(self, message):
+        print(f"{self.name} bench: {message}", file=sys.stderr, flush=True)
+
+    def figure(self, name, number, source):
+        """Print one figure and, on stderr, the run that made it."""
+        print(f"{name} = {number}", flush=True)
+        print(f"info: {name} from {source}", file=sys.stderr, flush=True)
+
+    def timer(self, part):
+        return _Timer(self, part)
+
+    def report_times(self, started):
+        self.times["total"] = time.monotonic() - started
+        self.note("times: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in self.times.items()))
+
+    def run_deck(self, folder, name, text):
+        """Run one deck in batch mode; any ngspice or co-simulation error ends the bench."""
+        deck = folder / f"{name}.sp"
+        log = folder / f"{name}.log"
+        deck.write_text(text)
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace")
+        if result.returncode != 0 or FAILED.search(output):
+            self.fail(f"ngspice failed on {deck}, see {log}")
+        return output
+
+
+class _Timer:
+    def __init__(self, bench, part):
+        self.bench = bench
+        self.part = part
+
+    def __enter__(self):
+        self.start = time.monotonic()
+        self.bench.note(f"{self.part} ...")
+        return self
+
+    def __exit__(self, *exc):
+        self.bench.times[self.part] = time.monotonic() - self.start
+        self.bench.note(f"{self.part} took {self.bench.times[self.part]:.0f} s")
