@@ -230,6 +230,10 @@ Clstartearly startearly_out 0 100f
 .ic v(xstartearly.xlatch.qint)={vdd} v(xstartearly.xlatch.qint_b)=0 v(xstartearly.xlatch.qintn_b)={vdd}
 .ic v(xstartearly.enable)={vdd} v(xstartearly.enable_n)=0
 
+* Solve with KLU, because the default sparse solver's pivots fill this 22-gate matrix in at slow_cold
+* (115 thousand fill-ins against 1.5 thousand), which took 361 of 489 s in factoring alone.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
