@@ -88,6 +88,13 @@ OPTRAN = "optran 1 1 1 1n 1u 0"
 SHUNT = """* 1 Tohm from every node to ground gives floating nodes a DC path
 .option rshunt=1e12"""
 
+# Run B keeps ngspice's own trtol of 7, which XSPICE devices otherwise lower to 1 for the whole
+# circuit; at its 22 ps steps a trtol of 1 moved its offsets by under 3 ps at slow_cold. Run A steps
+# up to 1 ns and keeps the trtol of 1, because at 7 its PFD pulses came out 100 ps too wide at
+# slow_cold and the loop settled at -115 ps in place of -12 ps.
+LOOSE_TRTOL = """* ngspice's own trtol, kept with XSPICE devices present
+set xtrtol=7"""
+
 
 def value(output, name):
     """The last 'name = number' that a deck printed."""
@@ -719,7 +726,7 @@ def behavioural_models(table, load, divider, delay, vdd):
 .model divider_bridge dac_bridge(out_low=0 out_high={vdd} t_rise={BRIDGE_RAMP:.4g} t_fall={BRIDGE_RAMP:.4g})"""
 
 
-def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop=""):
+def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop="", trtol=""):
     """A loop run: reference, logic, circuit, one transient and the records."""
     return f"""{title}
 .include {header}
@@ -743,9 +750,7 @@ xref2 ref_clk ref_mid vdrive 0 sg13g2_inv_2
 .control
 set num_threads=1
 {OPTRAN}
-* Keep ngspice's own trtol of 7, which XSPICE devices otherwise lower to 1 for the whole circuit;
-* that halves the time points without moving an edge by 0.1 ps.
-set xtrtol=7
+{trtol}
 option method=trap
 save {" ".join(vectors)} {" ".join(f"v({pin})" for pin in sorted({pin for pin, _, _ in checks}))}
 {stop}
@@ -867,7 +872,8 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
                    TOP_LINES.format(ring_start=T_RING_START, ring_open=T_RING_START + 2e-12,
                                     ring_current=ring_current, vctrl=start_vctrl, vc=start_vc))
         lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
-        text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when)
+        text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when,
+                         LOOSE_TRTOL)
         return run_deck(folder, name, text)
 
     # Probe the counter's edges and the ring's frequency with the pump parked and no reference

@@ -95,6 +95,39 @@ Run B's start timed from a scaled probe
 Model's step response faster than run B at tt
    In the CI run of commit e3cf377 the model's phase after the 200 ps step undershoots to -54 ps where run B's ends near -6 ps, so step_error_pct is 22.7% at tt against at most 20. Cause, as far as it is known: run B's filter takes 2.69 fC in the first cycle where the blocks deck's pump gives 3.44 fC for the same pair of edges. Hand reruns of that run's decks showed the PFD pulses in run B differing by the offset plus 7 ps, the pump alone giving 3.43 fC a pair from the first pair after hold falls, and the bias nodes in the loop equal to the blocks deck's within 0.1 mV, so where the rest of the charge goes is not found yet. Not mended; the row is on the pending list with its attempts.
 
+Run A off lock at slow_cold from a loose time-step tolerance
+   In the sign-off run of commit ec06035, run A at slow_cold ended with its worst offset at −124.3 ps in the 64-cycle lock window, against ±100 ps, while the model on the same start settled to −22.8 ps and run B held. Rerun by hand with up, dn and the logic's pins recorded (/work/runs/coldlock_a1, the sign-off's own settle deck), the offset settled to about −25 ps by cycle 40 and held there, with ±10 ps from cycle to cycle, until cycle 105. It then walked to −115 ps by cycle 136 and stayed there to the end, while vctrl and the integrating capacitor moved by less than 0.1 mV. There was no second search and no slip: hold, preset and the recorded pump code bits stayed put after the release, and no feedback period after cycle 10 left 20 ns by more than 56 ps. The rerun gives the same −124.3 ps as the sign-off. Up and dn were 729 and 830 ps wide at the end. The same PFD and pump on a 5 ps step with vctrl held at 0.8735 V give 612 ps for the shorter pulse, and their charge a comparison crosses zero at −26 ps (/work/runs/coldlock_qphi, 25.5 µA, +0.61 fC at aligned edges), so no static offset in the circuit reaches −115 ps.
+
+   Cause: the loop deck set ngspice's truncation tolerance back to trtol = 7 (``set xtrtol=7``), which the XSPICE devices otherwise lower to 1, and run A steps up to 1 ns. The PFD's reset path and the pump's switching edges then got steps of 82 to 145 ps while a pulse was on, so the pulses came out about 100 ps too wide and their charge error depended on where the time points fell, which drifts with the edges. The earlier attempts on this row (the tracking preset, the rebuilt idle follower, the flat pump current with the fitted code) changed the circuit and could not remove an error of the simulation.
+
+   Fix: run A keeps the XSPICE trtol of 1. Run B keeps 7, because its 22 ps steps already resolve the PFD: rerun by hand at slow_cold with trtol 1, its offsets and pulse widths moved by less than 3 ps and its capacitor voltage by less than 1 µV (/work/runs/coldlock_b7 against coldlock_b1). The table gives run A's figures at slow_cold (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run A setting
+        - Worst offset, last 64 cycles
+        - Up and dn at the end
+        - Run time
+        - Run folder
+      * - trtol 7, 1 ns step (as signed off)
+        - −124.3 ps
+        - 729, 830 ps
+        - 133 s
+        - /work/runs/coldlock_a1
+      * - trtol 1, 1 ns step
+        - −12.1 ps
+        - 626, 635 ps
+        - 199 s
+        - /work/runs/coldlock_a2
+      * - trtol 1, 100 ps step
+        - −12.2 ps
+        - 626, 635 ps
+        - 300 s
+        - /work/runs/coldlock_a3
+
+   With the fix, ``signoff sim signoff/shrike.toml loop --corner slow_cold -j 1`` (/work/runs/coldlock_loop_slow_cold) gives locked 1, run A's worst offset −12.1 ps, run B's step corrected from +200.3 to +3.9 ps, step_error_pct 16.1% and settle_error_pct 11.8%. Run A takes 206 s there, against 133 s before.
+
 Bias
 ----
 

@@ -326,3 +326,17 @@ def test_edge_pairs_put_the_edges_in_their_slots():
     rises = measure.crossings(t, v, VDD / 2, "rise")
     expected = loop.PAIR_START + loop.PAIR_SPACING * np.arange(3) + np.array([0, 300, 600]) * PS
     np.testing.assert_allclose(rises, expected, atol=0.5 * PS)
+
+
+def loop_control(trtol):
+    text = loop.loop_deck("title", "header.spice", VDD, ("", ""), "", "0", 1e-6, 1e-9, ["v(ref_clk)"], [],
+                          trtol=trtol)
+    return text[text.index(".control"):text.index(".endc")]
+
+
+def test_loop_deck_loosens_the_time_step_tolerance_only_when_asked():
+    print("no xtrtol by default, and trtol 7 ahead of the transient when asked")
+    assert "xtrtol" not in loop_control("")
+    control = loop_control(loop.LOOSE_TRTOL)
+    assert "set xtrtol=7" in control
+    assert control.index("set xtrtol=7") < control.index("\nrun\n")
