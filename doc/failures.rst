@@ -126,7 +126,61 @@ Run A off lock at slow_cold from a loose time-step tolerance
         - 300 s
         - /work/runs/coldlock_a3
 
-   With the fix, ``signoff sim signoff/shrike.toml loop --corner slow_cold -j 1`` (/work/runs/coldlock_loop_slow_cold) gives locked 1, run A's worst offset −12.1 ps, run B's step corrected from +200.3 to +3.9 ps, step_error_pct 16.1% and settle_error_pct 11.8%. Run A takes 206 s there, against 133 s before.
+   With the fix the loop locks at every corner. The table gives ``signoff sim signoff/shrike.toml loop --corner C -j 1`` with the fix (run folders /work/runs/coldlock_loop_C, schematic) against the sign-off run of commit ec06035. step_error_pct still misses at tt and fast_hot, as before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - slow_cold
+        - fast_hot
+      * - locked
+        - 1
+        - 1
+        - 1
+        - 1
+        - 1
+      * - run A worst offset, ec06035
+        - −54.8 ps
+        - −90.3 ps
+        - 17.7 ps
+        - −124.3 ps
+        - −26.3 ps
+      * - run A worst offset, fix
+        - 6.2 ps
+        - −27.7 ps
+        - 20.2 ps
+        - −12.1 ps
+        - −2.4 ps
+      * - run B final offset, fix
+        - 5.2 ps
+        - −16.5 ps
+        - 0.4 ps
+        - 3.9 ps
+        - 1.8 ps
+      * - step_error_pct, fix
+        - 24.9%
+        - 10.6%
+        - 18.7%
+        - 16.1%
+        - 34.8%
+      * - settle_error_pct, fix
+        - 11.9%
+        - 3.7%
+        - 26.8%
+        - 11.8%
+        - 19.7%
+      * - run A time, fix
+        - 215 s
+        - 178 s
+        - 203 s
+        - 206 s
+        - 175 s
+
+   Run A took 133 s at slow_cold before the fix. settle_error_pct there went from 9.3% to 11.8%.
 
 Bias
 ----
