@@ -9,6 +9,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -38,10 +39,29 @@ CYCLES_WINDOW = 4
 STEPS_PRESET = 25
 STEPS_WINDOW = 45
 
+# The last measured edge comes at most cycles + 2 periods after SETTLE. A record runs STOP_EDGES
+# periods beyond that at the lowest frequency a point is given, and a point that still stops short
+# runs again longer, at most RERUNS times.
+STOP_EDGES = 0.2
+RERUNS = 2
+
+# Lowest likely frequencies of the end bands at the preset (0.84 and 0.28 GHz at slow_cold)
+END_GUESS = {0: 0.8e9, 31: 0.27e9}
+
+# Margins under the estimate: the inner bands from the ends (within 2% at ec06035), the first window row
+# from the slope guesses, the other window rows from the first row's shape
+MARGIN_BANDS = 0.06
+MARGIN_GUESS_BELOW = 0.25
+MARGIN_GUESS_ABOVE = 0.2
+MARGIN_SHAPE = 0.06
+
 # Brackets of the window points assume d ln f / dV near 5 per volt, as measured on the first cut
 SLOPE_GUESS = 5.0
 # Below the preset the ring nears its threshold, and d ln f/dV reaches 7.5/V at slow_cold
 SLOPE_BELOW = 6.5
+
+# The divider deck's lowest frequency against the table's at the N = 18 lock point
+DIVIDER_LOW = 0.95
 
 # Impulse sensitivity transient
 KICKS = 24
@@ -153,25 +173,39 @@ def oscillator(header, vdd, band, vctrl):
                              bands=sources("band", band, 5, vdd), shunt=loop.SHUNT)
 
 
-def sweep_deck(header, vdd, points):
-    """One deck that runs a transient for each (band, vctrl, f_low, f_high, cycles, steps) point."""
-    lines = ["set num_threads=1", loop.OPTRAN, "option method=trap", "save v(vco) v(vreg) i(vring)"]
-    for index, (band, vctrl, f_low, f_high, cycles, steps) in enumerate(points):
-        t_max = 1 / (steps * f_high)
-        t_stop = SETTLE + (cycles + 3) / f_low
-        lines.append(f"alter vctrl dc = {vctrl:.6f}")
-        lines += [f"alter vband{bit} dc = {level * vdd}" for bit, level in enumerate(loop.bits(band, 5))]
-        lines.append(f"tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}")
-        lines.append(f"meas tran first_{index} when v(vco)={vdd / 2} rise=2 td={SETTLE:.4g}")
-        lines.append(f"meas tran last_{index} when v(vco)={vdd / 2} rise={cycles + 2} td={SETTLE:.4g}")
-        lines.append(f"meas tran vreg_{index} avg v(vreg) from=first_{index} to=last_{index}")
-        lines.append(f"meas tran current_{index} avg i(vring) from=first_{index} to=last_{index}")
-        lines.append(f"let frequency_{index} = {cycles}/(last_{index} - first_{index})")
-        lines.append(f"print frequency_{index} vreg_{index} current_{index}")
+class SweepPoint(NamedTuple):
+    """One transient of a sweep deck: its band, control voltage, steps, stop time and plausible range."""
+
+    band: int
+    vctrl: float
+    t_max: float
+    t_stop: float
+    f_low: float
+    f_high: float
+
+
+def sweep_point(band, vctrl, expected, f_low, f_high, steps, cycles, margin):
+    """A point whose stop time covers the measured edges at down to (1 - margin) of the expected frequency.
+
+    The time step stays tied to f_high as before, so a point runs on exactly the steps it always had.
+    """
+    t_stop = SETTLE + (cycles + 2 + STOP_EDGES) / ((1 - margin) * expected)
+    return SweepPoint(band, vctrl, 1 / (steps * f_high), t_stop, f_low, f_high)
+
+
+def sweep_deck(header, vdd, points, name):
+    """One deck that runs a transient for each point and writes the ring's output, vreg and current."""
+    lines = ["set num_threads=1", loop.OPTRAN, "option method=trap", "set wr_singlescale", "set wr_vecnames",
+             "set numdgt=12", "save v(vco) v(vreg) i(vring)"]
+    for index, point in enumerate(points):
+        lines.append(f"alter vctrl dc = {point.vctrl:.6f}")
+        lines += [f"alter vband{bit} dc = {level * vdd}" for bit, level in enumerate(loop.bits(point.band, 5))]
+        lines.append(f"tran {point.t_max:.4g} {point.t_stop:.4g} 0 {point.t_max:.4g}")
+        lines.append(f"wrdata {name}_{index}.txt v(vco) v(vreg) i(vring)")
         lines.append("destroy all")
     control = "\n".join(lines)
     return f"""ring frequency, vreg and ring current over bands and control voltages
-{oscillator(header, vdd, points[0][0], points[0][1])}
+{oscillator(header, vdd, points[0].band, points[0].vctrl)}
 .control
 {control}
 .endc
@@ -179,24 +213,67 @@ def sweep_deck(header, vdd, points):
 """
 
 
-def run_sweep(folder, name, header, vdd, points):
-    """Run a sweep deck and return TunePoints in the order of the points."""
-    output = run_deck(folder, name, sweep_deck(header, vdd, points))
-    found = []
-    for index, (band, vctrl, f_low, f_high, _, _) in enumerate(points):
-        frequency, vreg, current = deck_values(output, [f"frequency_{index}", f"vreg_{index}", f"current_{index}"])
-        if not 0.8 * f_low < frequency < 1.2 * f_high:
-            fail(f"{name}: band {band} at {vctrl:.4f} V runs at {frequency / 1e6:.1f} MHz, outside the deck's "
-                 f"{f_low / 1e6:.0f} to {f_high / 1e6:.0f} MHz")
-        found.append(loop.TunePoint(vctrl, frequency, vreg, current))
-    return found
+def ring_figures(path, level, settle, cycles):
+    """Frequency, mean vreg and mean ring current over cycles periods from the second rising edge after settle.
+
+    Returns (frequency, vreg, current, None) when the record holds the edges, and (None, None, None,
+    period) when it stops short, with the period of the edges it holds (None for fewer than two).
+    """
+    waves = measure.read_wrdata(path, ["v(vco)", "v(vreg)", "i(vring)"])
+    edges = measure.crossings(*waves["v(vco)"], level, "rise")
+    edges = edges[edges > settle]
+    if edges.size < cycles + 2:
+        period = float(np.mean(np.diff(edges))) if edges.size >= 2 else None
+        return None, None, None, period
+    first, last = float(edges[1]), float(edges[cycles + 1])
+    return (cycles / (last - first), measure.average(*waves["v(vreg)"], first, last),
+            measure.average(*waves["i(vring)"], first, last), None)
+
+
+def run_sweep(folder, name, header, vdd, points, cycles):
+    """Run a sweep deck and return TunePoints in the order of the points.
+
+    A point whose record stops before its last edge runs again in a deck of its own, with a stop time
+    from the period it did show (or twice its old one), up to RERUNS times.
+    """
+    found = [None] * len(points)
+    waiting = list(range(len(points)))
+    current = list(points)
+    for attempt in range(RERUNS + 1):
+        deck = name if attempt == 0 else f"{name}_rerun{attempt}"
+        run_deck(folder, deck, sweep_deck(header, vdd, [current[index] for index in waiting], deck))
+        short = []
+        for slot, index in enumerate(waiting):
+            try:
+                frequency, vreg, ring_current, period = ring_figures(folder / f"{deck}_{slot}.txt", vdd / 2, SETTLE,
+                                                                     cycles)
+            except ValueError as error:
+                fail(f"{deck}: {error}")
+            if frequency is None:
+                stop = current[index].t_stop
+                longer = SETTLE + (cycles + 2 + STOP_EDGES) * period / 0.9 if period else 2 * stop
+                current[index] = current[index]._replace(t_stop=max(longer, 1.5 * stop))
+                short.append(index)
+                continue
+            point = current[index]
+            if not 0.8 * point.f_low < frequency < 1.2 * point.f_high:
+                fail(f"{deck}: band {point.band} at {point.vctrl:.4f} V runs at {frequency / 1e6:.1f} MHz, outside "
+                     f"the deck's {point.f_low / 1e6:.0f} to {point.f_high / 1e6:.0f} MHz")
+            found[index] = loop.TunePoint(point.vctrl, frequency, vreg, ring_current)
+        if short:
+            note(f"{deck}: {len(short)} of {len(waiting)} points stopped before their last edge, run again longer")
+        waiting = short
+        if not waiting:
+            return found
+    fail(f"{name}: {len(waiting)} points still stop before their last edge after {RERUNS} longer runs")
 
 
 def preset_sweep(folder, name, header, vdd, preset):
     """Every band at the filter's preset: the ends first, then the others bracketed from them."""
     ends = run_sweep(folder, f"{name}_ends", header, vdd,
-                     [(0, preset, 0.3e9, 3.0e9, CYCLES_PRESET, STEPS_PRESET),
-                      (31, preset, 0.08e9, 1.5e9, CYCLES_PRESET, STEPS_PRESET)])
+                     [sweep_point(0, preset, END_GUESS[0], 0.3e9, 3.0e9, STEPS_PRESET, CYCLES_PRESET, 0),
+                      sweep_point(31, preset, END_GUESS[31], 0.08e9, 1.5e9, STEPS_PRESET, CYCLES_PRESET, 0)],
+                     CYCLES_PRESET)
     fastest, slowest = ends[0].frequency, ends[1].frequency
     if not fastest > slowest:
         fail(f"{name}: band 0 ({fastest / 1e6:.1f} MHz) is not faster than band 31 ({slowest / 1e6:.1f} MHz)")
@@ -204,8 +281,9 @@ def preset_sweep(folder, name, header, vdd, preset):
     points = []
     for band in range(1, 31):
         expected = 1 / (1 / fastest + band * step)
-        points.append((band, preset, 0.85 * expected, 1.2 * expected, CYCLES_PRESET, STEPS_PRESET))
-    inner = run_sweep(folder, f"{name}_bands", header, vdd, points)
+        points.append(sweep_point(band, preset, expected, 0.85 * expected, 1.2 * expected, STEPS_PRESET,
+                                  CYCLES_PRESET, MARGIN_BANDS))
+    inner = run_sweep(folder, f"{name}_bands", header, vdd, points, CYCLES_PRESET)
     return {0: ends[0], 31: ends[1], **{band: found for band, found in zip(range(1, 31), inner)}}
 
 
@@ -244,25 +322,49 @@ def candidate_bands(at_preset, n, margin=0.01):
     return {band for band in sides if distance[band] - distance[nearest] < margin * target}
 
 
+def window_guess(at_preset, band, vctrl, preset):
+    """Expected frequency and plausible range of a window point from the slope guesses."""
+    f_preset = at_preset[band].frequency
+    if vctrl < preset:
+        expected = f_preset * math.exp(SLOPE_BELOW * (vctrl - preset))
+        return expected, 0.45 * expected, 1.6 * expected
+    expected = f_preset * math.exp(SLOPE_GUESS * (vctrl - preset))
+    return expected, 0.7 * expected, 1.45 * expected
+
+
 def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands=()):
-    """Rows of the tuning table: every window point for bands, the points next to the preset for near_bands."""
+    """Rows of the tuning table: every window point for bands, the points next to the preset for near_bands.
+
+    One full row runs first on the slope guesses. Rows of bands scale with their frequency at the preset,
+    so that row then gives every other point a close estimate, which sets its stop time.
+    """
     vctrls = window_points(preset)
     index = vctrls.index(preset)
     near = vctrls[max(0, index - 1):index + 2]
-    points = []
-    for band in sorted(set(bands) | set(near_bands)):
-        f_preset = at_preset[band].frequency
+    reference = sorted(bands)[len(bands) // 2]
+
+    # Run the reference row on the slope guesses
+    first = []
+    for vctrl in vctrls:
+        expected, f_low, f_high = window_guess(at_preset, reference, vctrl, preset)
+        margin = MARGIN_GUESS_BELOW if vctrl < preset else MARGIN_GUESS_ABOVE
+        first.append(sweep_point(reference, vctrl, expected, f_low, f_high, STEPS_WINDOW, CYCLES_WINDOW, margin))
+    rows = {reference: run_sweep(folder, f"{name}_first", header, vdd, first, CYCLES_WINDOW)}
+    shape = {vctrl: point.frequency / at_preset[reference].frequency for vctrl, point in zip(vctrls, rows[reference])}
+
+    # Run every other point on the reference row's shape
+    others = []
+    for band in sorted((set(bands) | set(near_bands)) - {reference}):
         for vctrl in vctrls if band in bands else near:
-            if vctrl < preset:
-                expected = f_preset * math.exp(SLOPE_BELOW * (vctrl - preset))
-                points.append((band, vctrl, 0.45 * expected, 1.6 * expected, CYCLES_WINDOW, STEPS_WINDOW))
-            else:
-                expected = f_preset * math.exp(SLOPE_GUESS * (vctrl - preset))
-                points.append((band, vctrl, 0.7 * expected, 1.45 * expected, CYCLES_WINDOW, STEPS_WINDOW))
-    found = run_sweep(folder, name, header, vdd, points)
-    rows = {}
-    for (band, vctrl, *_), point in zip(points, found):
-        rows.setdefault(band, []).append(point)
+            _, f_low, f_high = window_guess(at_preset, band, vctrl, preset)
+            expected = at_preset[band].frequency * shape[vctrl]
+            others.append(sweep_point(band, vctrl, expected, f_low, f_high, STEPS_WINDOW, CYCLES_WINDOW,
+                                      MARGIN_SHAPE))
+    found = run_sweep(folder, name, header, vdd, others, CYCLES_WINDOW) if others else []
+    for point, result in zip(others, found):
+        rows.setdefault(point.band, []).append(result)
+    rows = dict(sorted(rows.items()))
+
     for band, row in rows.items():
         if band not in bands and len(row) < 3:
             fail(f"{name}: band {band} has {len(row)} points about the preset, needs 3")
@@ -782,7 +884,8 @@ def main():
             v_top = preset
             note(f"band {band_top} does not reach 900 MHz inside the window; the divider deck runs at the preset")
         f_top = loop.interpolate(rows[band_top], "frequency", v_top)
-        deck = loop.tuning_deck(args.header, band_top, v_top, vdd, 0.85 * f_top, 1.15 * f_top, True, False)
+        # Only the divider's delay is kept from this deck, so it runs on the coarse steps and a close bracket
+        deck = loop.tuning_deck(args.header, band_top, v_top, vdd, DIVIDER_LOW * f_top, 1.15 * f_top, True, True)
         run_deck(folder, "divider", deck)
         divider = loop.divider_figures(folder / "divider.txt", vdd, loop.N)
         blocks = loop.measure_blocks(folder, args.header, vdd, code_mid, v_mid, load)

@@ -307,3 +307,66 @@ def test_table_scales_bands_measured_at_the_preset_alone():
     assert lines[4] == pytest.approx([500e6, 800e6, 1000e6])
     assert lines[3] == pytest.approx([525e6, 840e6, 1050e6])
     assert scaled == [(3, 4)]
+
+
+def write_ring_record(path, frequency, t_stop, vreg=0.8, current=2e-3, step=2e-12, delay=0.3e-9):
+    """A wrdata file of a sine at the ring's output that starts delay late, with vreg and a current ramp."""
+    t = np.arange(0, t_stop, step)
+    vco = 0.6 + 0.5 * np.sin(2 * math.pi * frequency * (t - delay))
+    ramp = current * (1 + 0.1 * t / t_stop)
+    rows = ["time v(vco) v(vreg) i(vring)"]
+    rows += [f"{a:.12e} {b:.12e} {vreg:.12e} {c:.12e}" for a, b, c in zip(t, vco, ramp)]
+    path.write_text("\n".join(rows) + "\n")
+    return t_stop
+
+
+def test_ring_figures_of_a_known_record(tmp_path):
+    print("ring frequency, vreg and current from a record")
+    path = tmp_path / "ring.txt"
+    write_ring_record(path, 800e6, 20e-9)
+    frequency, vreg, current, period = bench.ring_figures(path, 0.6, 5e-9, 4)
+    assert frequency == pytest.approx(800e6, rel=1e-4)
+    assert vreg == pytest.approx(0.8, rel=1e-9)
+    assert period is None
+
+    # Rising edges after 5 ns sit at 0.3 ns + k / 800 MHz; the mean runs from the second to the sixth
+    first, last = 0.3e-9 + 5 / 800e6, 0.3e-9 + 9 / 800e6
+    assert current == pytest.approx(2e-3 * (1 + 0.1 * (first + last) / 2 / 20e-9), rel=1e-4)
+
+
+def test_ring_figures_of_a_short_record(tmp_path):
+    print("ring record that stops before its last edge")
+    path = tmp_path / "ring.txt"
+    write_ring_record(path, 800e6, 9e-9)
+    frequency, vreg, current, period = bench.ring_figures(path, 0.6, 5e-9, 4)
+    assert frequency is None and vreg is None and current is None
+    assert period == pytest.approx(1.25e-9, rel=1e-4)
+
+    # No edge after the settling leaves no period either
+    write_ring_record(path, 800e6, 5.5e-9)
+    assert bench.ring_figures(path, 0.6, 5e-9, 4)[3] is None
+
+
+def test_ring_figures_fail_on_a_missing_or_garbled_record(tmp_path):
+    print("ring record missing or garbled")
+    with pytest.raises(ValueError):
+        bench.ring_figures(tmp_path / "missing.txt", 0.6, 5e-9, 4)
+    path = tmp_path / "ring.txt"
+    write_ring_record(path, 800e6, 20e-9)
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        bench.ring_figures(path, 0.6, 5e-9, 4)
+    path.write_text("time v(vco) v(vreg)\n0 0 0\n1e-12 1 1\n")
+    with pytest.raises(ValueError):
+        bench.ring_figures(path, 0.6, 5e-9, 4)
+
+
+def test_sweep_point_stops_after_the_last_edge_at_its_lowest_frequency():
+    print("stop time and step of a sweep point")
+    point = bench.sweep_point(3, 0.79, 1e9, 0.85e9, 1.2e9, 25, 4, 0.1)
+    assert point.t_max == pytest.approx(1 / (25 * 1.2e9))
+    assert point.t_stop == pytest.approx(bench.SETTLE + (6 + bench.STOP_EDGES) / 0.9e9)
+    assert (point.band, point.vctrl, point.f_low, point.f_high) == (3, 0.79, 0.85e9, 1.2e9)
+    assert bench.sweep_point(3, 0.79, 2e9, 0.85e9, 1.2e9, 25, 4, 0.1).t_stop < point.t_stop
