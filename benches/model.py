@@ -213,21 +213,55 @@ def sweep_deck(header, vdd, points, name):
 """
 
 
+def meas_rises(t, v, level, td):
+    """Rising crossings of level as ngspice's meas ... when ... rise=k td=td counts them.
+
+    Counting starts on the segment that leaves the first sample at or after td, so a crossing inside
+    the segment across td is not counted, and a sample on the level counts as crossed.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(t) & np.isfinite(v)):
+        raise ValueError("a record needs matching finite time and value arrays of two samples or more")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("record time does not increase")
+    start = int(np.searchsorted(t, td))
+    rises = []
+    above = v[start] >= level if start < t.size else False
+    for index in range(start + 1, t.size):
+        if not above and v[index] >= level:
+            t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
+            rises.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+            above = True
+        elif above and v[index] <= level:
+            above = False
+    return np.array(rises)
+
+
+def meas_average(t, v, t_from, t_to):
+    """Mean of v as ngspice's meas ... avg from= to= gives it: the trapezoids of the samples inside."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples from {t_from:.6e} to {t_to:.6e} s")
+    t, v = t[inside], v[inside]
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
 def ring_figures(path, level, settle, cycles):
     """Frequency, mean vreg and mean ring current over cycles periods from the second rising edge after settle.
 
+    The edges and means follow ngspice's meas, so a point reads as it did when its deck measured it.
     Returns (frequency, vreg, current, None) when the record holds the edges, and (None, None, None,
     period) when it stops short, with the period of the edges it holds (None for fewer than two).
     """
     waves = measure.read_wrdata(path, ["v(vco)", "v(vreg)", "i(vring)"])
-    edges = measure.crossings(*waves["v(vco)"], level, "rise")
-    edges = edges[edges > settle]
+    edges = meas_rises(*waves["v(vco)"], level, settle)
     if edges.size < cycles + 2:
         period = float(np.mean(np.diff(edges))) if edges.size >= 2 else None
         return None, None, None, period
     first, last = float(edges[1]), float(edges[cycles + 1])
-    return (cycles / (last - first), measure.average(*waves["v(vreg)"], first, last),
-            measure.average(*waves["i(vring)"], first, last), None)
+    return (cycles / (last - first), meas_average(*waves["v(vreg)"], first, last),
+            meas_average(*waves["i(vring)"], first, last), None)
 
 
 def run_sweep(folder, name, header, vdd, points, cycles):

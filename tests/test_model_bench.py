@@ -370,3 +370,38 @@ def test_sweep_point_stops_after_the_last_edge_at_its_lowest_frequency():
     assert point.t_stop == pytest.approx(bench.SETTLE + (6 + bench.STOP_EDGES) / 0.9e9)
     assert (point.band, point.vctrl, point.f_low, point.f_high) == (3, 0.79, 0.85e9, 1.2e9)
     assert bench.sweep_point(3, 0.79, 2e9, 0.85e9, 1.2e9, 25, 4, 0.1).t_stop < point.t_stop
+
+
+def test_meas_rises_count_as_ngspice_does():
+    print("rising edges after td as ngspice's meas counts them")
+    t = np.arange(0, 10.0)
+    v = np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1], dtype=float)
+    assert bench.meas_rises(t, v, 0.5, 0) == pytest.approx([0.5, 2.5, 4.5, 6.5, 8.5])
+
+    # The segment from 4 to 5 crosses after td = 4.2 but starts before it, so it is not counted
+    assert bench.meas_rises(t, v, 0.5, 4.2) == pytest.approx([6.5, 8.5])
+    assert bench.meas_rises(t, v, 0.5, 4.0) == pytest.approx([4.5, 6.5, 8.5])
+
+    # A sample on the level counts as crossed, in either direction
+    assert bench.meas_rises(t, np.array([0, 0.5, 1, 0, 0.5, 0.5, 1, 0, 0, 0]), 0.5, 0) == pytest.approx([1, 4, 5])
+
+
+def test_meas_rises_refuse_a_garbled_record():
+    print("edges of a garbled record")
+    with pytest.raises(ValueError):
+        bench.meas_rises([0, 1, 2], [0, 1], 0.5, 0)
+    with pytest.raises(ValueError):
+        bench.meas_rises([0, 2, 1], [0, 1, 0], 0.5, 0)
+    with pytest.raises(ValueError):
+        bench.meas_rises([0, 1, 2], [0, float("nan"), 0], 0.5, 0)
+
+
+def test_meas_average_takes_the_samples_inside_only():
+    print("mean between two times as ngspice's meas avg takes it")
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 2.0, 4.0, 0.0])
+    assert bench.meas_average(t, v, 0.5, 2.5) == pytest.approx(2.0)
+    assert bench.meas_average(t, v, 1.0, 3.0) == pytest.approx(2.5)
+    assert bench.meas_average(t, v, 0.0, 4.0) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        bench.meas_average(t, v, 1.5, 1.9)

@@ -174,7 +174,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | osc | regulator, ring and shifter with the prescaler as load, every band at vctrl = 0.65 V, at the filter's own preset and at 0.90 V, with the ring held through the operating point | f_low_mhz, f_high_mhz, overlap_min_pct, preset_low_mhz, preset_high_mhz, preset_step_max_pct, preset_v, kvco_ghz_per_v, duty |
 | gate | 16 phases of gate_en opening and closing, the clock stopping 2 ns after gate_en falls, a start with the flops at 1, a band change after gate_en falls | min_phase_pct, start_pulses |
 | regulator | AC response at the lock-point load over the window | reg_bw_mhz, reg_pm_deg, reg_error_mv |
-| model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 30 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
+| model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, 200 reference cycles from the preset with a 2 ns phase error. Run B: every block on transistors from the end of run A, a 200 ps phase step, ten cycles, then the reference stops. The loop model is run on both starts and compared | locked, spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
 | logic | 43 self-checking cases of the logic closed around the loop model (tt parameter file), and the Icarus reset test | failures, cases, reset_unknowns |
 | loop_full | the whole loop on transistors in one run, 130 cycles from the preset (outside CI, over 30 minutes a corner) | as loop, from one run |
@@ -184,7 +184,7 @@ In the CI run of commit e3cf377 (17 minutes in all on 8 cores), each bench took,
 
 In the loop bench, locked = 1 needs both runs. Over the last 64 reference cycles of run A every reference-to-feedback offset is within 100 ps and the behavioural VCO made exactly 64·N cycles. In run B the transistor VCO makes exactly 10·N cycles over the ten cycles after the step, the offset shrinks, the integrating capacitor moves with the sign of the step, and at the end of the window the logic shows the pump released, the gate open, locked high and ref_lost low. The spur is read from an FFT of clk_out over the last 8 reference periods of run B, and power is the mean supply power over run B's window with the gate open into 100 fF. refloss_cycles counts reference periods from the first missing edge to ref_lost. step_error_pct is the larger of the model's phase error over run B's ten cycles and its error in the integrating capacitor's excursion, each relative to run B's own.
 
-The model bench writes model.params at the corner and model_other.params at the other temperature end of the same process and supply, each line with the deck that gave it, and then runs the model. The model's own search picks the band at every N, so the bench measures every band at the preset and the bands that the search can keep over the window, and it fails if the model keeps a band that it has not measured there. The tuning table is tabulated against vctrl plus the regulator's offset, so the model's vreg maps back to the measured vctrl. Gamma is normalised to q_max, the charge a node swings through a cycle, taken from the ring's supply current over three nodes. The ring's white and flicker frequency noise follow from Gamma / q_max and the output stage's short-circuit current noise at the kick phases, with the three stages taken as equal, so q_max itself does not enter them. The reference noise is assumed (−150 dBc/Hz), not measured, and every jitter figure is an estimate of the phase-domain model. When the model does not lock at some N, the bench prints lock_failures and each locked N's band, code and fc, and it leaves out the figures over every N, so those rows fail. The same holds for the drift rows when a drift run does not lock. `python3 benches/model.py --measure-only` with --header, --netlist, --dir, --vdd, --temp and --corner stops after the parameter files, for hand runs.
+The model bench writes model.params at the corner and model_other.params at the other temperature end of the same process and supply, each line with the deck that gave it, and then runs the model. The model's own search picks the band at every N, so the bench measures every band at the preset and the bands that the search can keep over the window, and it fails if the model keeps a band that it has not measured there. The tuning table is tabulated against vctrl plus the regulator's offset, so the model's vreg maps back to the measured vctrl. Every tuning point runs from its own operating point with the ring held through it, settles for 5 ns and is measured over four cycles. Its transient stops a fifth of a period after its last measured edge would come at the lowest frequency expected for it, and a point that stops short runs again longer. Bands 1 to 30 are expected from bands 0 and 31, and the window rows other than the first from the first row's shape. Gamma is normalised to q_max, the charge a node swings through a cycle, taken from the ring's supply current over three nodes. The ring's white and flicker frequency noise follow from Gamma / q_max and the output stage's short-circuit current noise at the kick phases, with the three stages taken as equal, so q_max itself does not enter them. The reference noise is assumed (−150 dBc/Hz), not measured, and every jitter figure is an estimate of the phase-domain model. When the model does not lock at some N, the bench prints lock_failures and each locked N's band, code and fc, and it leaves out the figures over every N, so those rows fail. The same holds for the drift rows when a drift run does not lock. `python3 benches/model.py --measure-only` with --header, --netlist, --dir, --vdd, --temp and --corner stops after the parameter files, for hand runs.
 
 ## Open items
 
