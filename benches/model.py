@@ -45,11 +45,13 @@ STEPS_WINDOW = 45
 STOP_EDGES = 0.2
 RERUNS = 2
 
-# Lowest likely frequencies of the end bands at the preset (0.84 and 0.28 GHz at slow_cold)
+# Lowest likely frequencies of the end bands at the preset, where the model bench of ec06035 gave 0.84
+# and 0.28 GHz at slow_cold, its slowest corner
 END_GUESS = {0: 0.8e9, 31: 0.27e9}
 
-# Margins under the estimate: the inner bands from the ends (within 2% at ec06035), the first window row
-# from the slope guesses, the other window rows from the first row's shape
+# Margins under the estimate: the inner bands from the ends (within 1.7% at tt and fast_hot, run folders
+# /work/runs/speedmodel_chain and speedmodel_v2_fast_hot), the first window row from the slope guesses,
+# the other window rows from the first row's shape
 MARGIN_BANDS = 0.06
 MARGIN_GUESS_BELOW = 0.25
 MARGIN_GUESS_ABOVE = 0.2
@@ -187,7 +189,7 @@ class SweepPoint(NamedTuple):
 def sweep_point(band, vctrl, expected, f_low, f_high, steps, cycles, margin):
     """A point whose stop time covers the measured edges at down to (1 - margin) of the expected frequency.
 
-    The time step stays tied to f_high as before, so a point runs on exactly the steps it always had.
+    The time step is tied to f_high, the top of the point's plausible range.
     """
     t_stop = SETTLE + (cycles + 2 + STOP_EDGES) / ((1 - margin) * expected)
     return SweepPoint(band, vctrl, 1 / (steps * f_high), t_stop, f_low, f_high)
@@ -267,8 +269,8 @@ def ring_figures(path, level, settle, cycles):
 def run_sweep(folder, name, header, vdd, points, cycles):
     """Run a sweep deck and return TunePoints in the order of the points.
 
-    A point whose record stops before its last edge runs again in a deck of its own, with a stop time
-    from the period it did show (or twice its old one), up to RERUNS times.
+    Points whose records stop before their last edge run again in a rerun deck, with a stop time from
+    the period they did show (or twice the old one), up to RERUNS times.
     """
     found = [None] * len(points)
     waiting = list(range(len(points)))
