@@ -68,6 +68,8 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 
 In that run each bench took, a corner, from the first to the last file of its run folder (one ngspice thread each, all benches side by side on 8 cores): osc 254 to 361 s, gate 96 to 120 s and 456 s at slow_cold, regulator about 1 s, model 474 to 658 s, loop 593 to 691 s, logic 28 s, pump_match 30 s and duty 4 s at tt with their samples. The spec check took 1294 s and the faults check 1715 s (each circuit fault reruns its bench at all five corners), 50 minutes for the whole run, over the 30 minutes aimed at.
 
+The model bench's tuning transients now stop soon after their last measured edge, with the same figures at tt, fast_hot and slow_cold (`signoff sim signoff/shrike.toml model --corner C -j 1`, run folders /work/runs/speedmodel_final_C against the ec06035 sign-off run). That cuts their transient time points from 88,333 to 60,531 at tt, from 110,038 to 81,839 at fast_hot and from 88,673 to 57,982 at slow_cold, and the divider deck's from 2,425 to 1,255 at tt. Run one after the other on one core, the decks of tt at its own temperature took 146 s before and 100 s after for the window, 26 and 11 s for the end bands, 72 s both times for the inner bands and 29 and 21 s for the divider (/work/runs/speedmodel_paired). The whole bench at tt took 498 to 554 s of CPU time before and 463 to 507 s after, on a machine shared with other runs (speedmodel_base_tt, speedmodel_base2_tt, speedmodel_v1_tt, speedmodel_final_tt). The rest is fixed by the operating point of each of the 112 tuning points (about 1 s each, found by gmin stepping in about 2,000 iterations), the blocks, ISF and noise decks, and the 5 ns of settling before each point's cycles.
+
 ## Commands
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim library, Icarus Verilog, Verilator 5 with `--timing`, g++ with C++20 coroutines, Python 3 and the sign-off command `signoff`, which is installed on the design machines. `make test` installs the Python packages that it needs (requirements.txt). The project writes no checks of its own for what `signoff` judges. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
