@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -846,6 +847,16 @@ def drift_runs(folder, corner_params, other_params, resets, corner, other_label)
 
 # Bench
 
+def side_by_side(*jobs):
+    """Run independent groups of decks at once, one thread and one ngspice process each, in order of results.
+
+    The two temperature ends and the blocks, ISF and noise decks share no files, so the bench takes the
+    time of its longest chain rather than of all its decks."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
 def main():
     parser = argparse.ArgumentParser(description="SHRIKE model bench")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -880,12 +891,13 @@ def main():
     note(f"corner {args.corner} at {temp:g} C, other end {other_temp:g} C, ICP resets {resets}")
 
     # Measure every band at the preset, at both temperatures
+    def presets(where, header):
+        found = deck_values(run_deck(where, "preset", preset_deck(header, vdd)), ["preset_voltage"])[0]
+        return found, preset_sweep(where, "tune_preset", header, vdd, found)
+
     with Timer("preset sweeps"):
-        preset = deck_values(run_deck(folder, "preset", preset_deck(args.header, vdd)), ["preset_voltage"])[0]
-        preset_other = deck_values(run_deck(other, "preset", preset_deck(other_header, vdd)),
-                                   ["preset_voltage"])[0]
-        at_preset = preset_sweep(folder, "tune_preset", args.header, vdd, preset)
-        at_preset_other = preset_sweep(other, "tune_preset", other_header, vdd, preset_other)
+        (preset, at_preset), (preset_other, at_preset_other) = side_by_side(
+            lambda: presets(folder, args.header), lambda: presets(other, other_header))
     chosen = {n: nearest_band(at_preset, n) for n in N_VALUES}
     chosen_other = {n: nearest_band(at_preset_other, n) for n in N_DRIFT}
     candidates = {n: candidate_bands(at_preset, n) for n in N_VALUES}
@@ -896,10 +908,11 @@ def main():
     # Measure full rows over the window for the bands that lock
     with Timer("window sweeps"):
         drift_bands = set().union(*(candidates[n] for n in N_DRIFT), *candidates_other.values())
-        vctrls, rows = window_sweep(folder, "tune_window", args.header, vdd, preset, at_preset, drift_bands,
-                                    set().union(*candidates.values()))
-        vctrls_other, rows_other = window_sweep(other, "tune_window", other_header, vdd, preset_other,
-                                                at_preset_other, drift_bands)
+        (vctrls, rows), (vctrls_other, rows_other) = side_by_side(
+            lambda: window_sweep(folder, "tune_window", args.header, vdd, preset, at_preset, drift_bands,
+                                 set().union(*candidates.values())),
+            lambda: window_sweep(other, "tune_window", other_header, vdd, preset_other, at_preset_other,
+                                 drift_bands))
     table = Table(preset, at_preset, vctrls, rows)
     table_other = Table(preset_other, at_preset_other, vctrls_other, rows_other)
 
@@ -911,34 +924,39 @@ def main():
     code_mid = register_code(N_ISF, band_mid, resets)
     load = loop.ring_load(rows[band_mid])
     note(f"N = {N_ISF}: band {band_mid}, lock point {v_mid:.4f} V, pump code {code_mid}")
+    band_top = chosen[18]
+    v_top = lock_point(rows[band_top], 18)
+    if v_top is None:
+        v_top = preset
+        note(f"band {band_top} does not reach 900 MHz inside the window; the divider deck runs at the preset")
+    band_other = chosen_other[max(N_DRIFT)]
+    v_other = lock_point(rows_other[band_other], max(N_DRIFT)) or preset_other
 
-    # Measure the divider, pump, filter and regulator at both temperatures
-    with Timer("blocks"):
-        band_top = chosen[18]
-        v_top = lock_point(rows[band_top], 18)
-        if v_top is None:
-            v_top = preset
-            note(f"band {band_top} does not reach 900 MHz inside the window; the divider deck runs at the preset")
+    # Measure the divider, pump, filter and regulator at both temperatures, and the ring's ISF and noise
+    def corner_blocks():
         f_top = loop.interpolate(rows[band_top], "frequency", v_top)
         # Only the divider's delay is kept from this deck, so it runs on the coarse steps and a close bracket
         deck = loop.tuning_deck(args.header, band_top, v_top, vdd, DIVIDER_LOW * f_top, 1.15 * f_top, True, True)
         run_deck(folder, "divider", deck)
         divider = loop.divider_figures(folder / "divider.txt", vdd, loop.N)
-        blocks = loop.measure_blocks(folder, args.header, vdd, code_mid, v_mid, load)
-        band_other = chosen_other[max(N_DRIFT)]
-        v_other = lock_point(rows_other[band_other], max(N_DRIFT)) or preset_other
-        blocks_other = loop.measure_blocks(other, other_header, vdd, code_mid, v_other,
-                                           loop.ring_load(rows_other[band_other]))
+        return divider, loop.measure_blocks(folder, args.header, vdd, code_mid, v_mid, load)
 
-    # Impulse sensitivity and noise at the middle lock point
-    with Timer("ISF"):
+    def other_blocks():
+        return loop.measure_blocks(other, other_header, vdd, code_mid, v_other,
+                                   loop.ring_load(rows_other[band_other]))
+
+    def ring():
         point = loop.TunePoint(v_mid, N_ISF * F_REF, loop.interpolate(rows[band_mid], "vreg", v_mid),
                                loop.interpolate(rows[band_mid], "current", v_mid))
         isf, biases, f_isf, charge = measure_isf(folder, args.header, vdd, band_mid, point, gate)
+        noise = measure_noise(folder, args.header, vdd, band_mid, isf, biases, gate, code_mid, v_mid, load)
+        return isf, f_isf, charge, noise
+
+    with Timer("blocks, ISF and noise"):
+        (divider, blocks), blocks_other, (isf, f_isf, charge, noise) = side_by_side(corner_blocks, other_blocks,
+                                                                                    ring)
     note(f"ISF from {isf.phase.size} kicks of {charge * 1e15:.2f} fC at {f_isf / 1e6:.1f} MHz: "
          f"Gamma_rms {isf.rms:.4f}, Gamma_dc {isf.dc:+.4f}, q_max {isf.q_max * 1e15:.1f} fC")
-    with Timer("noise"):
-        noise = measure_noise(folder, args.header, vdd, band_mid, isf, biases, gate, code_mid, v_mid, load)
     for key, found in noise.items():
         note(f"{key} = {found:.4e}")
 

@@ -405,3 +405,17 @@ def test_meas_average_takes_the_samples_inside_only():
     assert bench.meas_average(t, v, 0.0, 4.0) == pytest.approx(2.0)
     with pytest.raises(ValueError):
         bench.meas_average(t, v, 1.5, 1.9)
+
+
+def test_side_by_side_keeps_the_order_of_results():
+    import time as clock
+    results = bench.side_by_side(lambda: (clock.sleep(0.05), "first")[1], lambda: "second")
+    assert results == ["first", "second"]
+
+
+def test_side_by_side_passes_a_failure_on():
+    def broken():
+        bench.fail("a deck failed")
+
+    with pytest.raises(SystemExit):
+        bench.side_by_side(lambda: 1, broken)
