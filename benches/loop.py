@@ -41,9 +41,14 @@ T_RELEASE_MIN = 45e-9
 T_RING_START = 1e-9
 RELEASE_LEAD = 0.5e-9
 FREQUENCY_WINDOW = 15e-9
+PROBE_MARGIN = 2e-9
 T_POWER_ON = 1e-9
 GATE_DELAY = 1e-12
 BRIDGE_RAMP = 30e-12
+
+# Run B's time steps in a 900 MHz period. At 30 and 40 the final offset moved by 3.5 and 8 ps and
+# step_error_pct by 4 points (design failures, Run B at a coarser time step).
+STEP_POINTS = 50
 
 # Reference level after it stops, fixed by corner so that both levels are run
 STOP_LEVEL = {"tt": "low", "slow": "high", "fast": "low", "slow_cold": "high", "fast_hot": "low"}
@@ -370,11 +375,6 @@ vctrlload ctrlload 0 {v_lock:.6f}
 .control
 set num_threads=1
 {OPTRAN}
-op
-let icp_up = i(vctrlup)
-let icp_dn = -i(vctrldn)
-let preset_voltage = v(presetnode)
-print icp_up icp_dn preset_voltage
 ac dec 10 1 1e9
 meas ac preset_real find vr(presetnode) at=1
 meas ac low_real find vr(opennode) at=1e4
@@ -404,6 +404,13 @@ meas tran charge_dn integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_
 meas tran reference_delay trig v(refsource) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
 meas tran idle_current avg i(vctrlidle) from={PAIR_SPACING:.4g} to={3 * PAIR_SPACING:.4g}
 print idle_current
+
+* Read the static figures at the transient's first point, which is the operating point. A separate
+* op went through gmin and source stepping once more, 7.7 s at tt (/work/runs/speedloop_klu, schematic).
+let icp_up = i(vctrlup)[0]
+let icp_dn = -i(vctrldn)[0]
+let preset_voltage = v(presetnode)[0]
+print icp_up icp_dn preset_voltage
 print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
 .endc
 .end
@@ -617,6 +624,17 @@ def timing(fb, phase):
     index = int(later[0]) + 1
     t_compare = fb[index] - phase
     return t_compare - index * T_REF, t_compare, t_compare - RELEASE_LEAD
+
+
+def compare_edge(fb, period, phase):
+    """The fb_clk edge that timing() compares at, extrapolated by the period past the probed edges."""
+    fb = list(np.asarray(fb, dtype=float))
+    if not fb or not period > 0 or np.any(np.diff(fb) <= 0):
+        fail(f"the probe needs rising fb_clk edges in order and a positive period, got {len(fb)} edges "
+             f"and {period:.4g} s")
+    while len(fb) < 2 or fb[-1] - phase - RELEASE_LEAD < T_RELEASE_MIN:
+        fb.append(fb[-1] + period)
+    return next(edge for edge in fb[1:] if edge - phase - RELEASE_LEAD >= T_RELEASE_MIN)
 
 
 def reference_pwl(t_first, t_last, vdd, stop, ramp=60e-12):
@@ -857,7 +875,7 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     parked = parked_state(1, band, code)
     expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
     ring_current = ring_load(table)[0]
-    t_max = 1 / (50 * N * F_REF)
+    t_max = 1 / (STEP_POINTS * N * F_REF)
     title = f"SHRIKE on transistors at N = {N} from lock with a {PHASE_STEP * 1e12:.0f} ps step, then a reference stop"
     target = N * F_REF
 
@@ -885,13 +903,25 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     shift = (target - measured) / slope
     vctrl, vc = vctrl + shift, vc + shift
 
-    # Probe again from the moved start. Up to the release this deck and run B's differ only in the
-    # reference, which is 0 at the operating point, so they start alike and run B's fb_clk edges are
-    # these. Scaling the first probe's edges by the frequency missed the step at fast and fast_hot, as the
-    # ring's start moved with its operating point.
+    # Probe again from the moved start, up to just past the fb_clk edge that the step is compared at.
+    # Up to the release this deck and run B's differ only in the reference, which is 0 at the operating
+    # point, so they start alike and run B's fb_clk edges are these. Scaling the first probe's edges by
+    # the frequency missed the step at fast and fast_hot, as the ring's start moved with its operating
+    # point, so the first probe only sets where this one stops.
+    probe_stop = compare_edge(edges(probe, "fb", vdd) - reference_delay, N / measured, PHASE_STEP)
+    probe_stop += reference_delay + PROBE_MARGIN
+    checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
     output = deck("step_probe_moved", vctrl, vc, "0", 1.0, probe_stop, checks)
-    check_pins(output, checks, expected_parked, vdd, "step probe from the moved start")
     fb = edges(read_loop(folder, vectors, names), "fb", vdd)
+
+    # Run it one period longer when the moved start put that edge past the margin
+    if compare_edge(fb - reference_delay, N / target, PHASE_STEP) + reference_delay > probe_stop:
+        note(f"the compare edge moved past {probe_stop * 1e9:.2f} ns, so the moved probe runs one period longer")
+        probe_stop += N / target
+        checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
+        output = deck("step_probe_moved", vctrl, vc, "0", 1.0, probe_stop, checks)
+        fb = edges(read_loop(folder, vectors, names), "fb", vdd)
+    check_pins(output, checks, expected_parked, vdd, "step probe from the moved start")
     start = Start(*timing(fb - reference_delay, PHASE_STEP), reference_delay)
 
     # Ten cycles from the step, then the stop

@@ -117,15 +117,18 @@ foreach vc 0.90 $preset_v $kvco_minus $kvco_plus 0.65
     * so it gets a wider window and a second run sized from the first when it holds
     * too few cycles.
     * The first 10 ns are left for the regulator to settle from the ring's held start.
+    * Five periods at 40 steps a period are measured after it. Against ten periods at
+    * 55 steps, every row moved by 0.16% or less at tt and the sweep took 0.68 of the
+    * time (/work/runs/speedloop_oscexp/v3, schematic).
     if $period = 0
       let tmax = 8p
       let tstop = 40n
     else
-      let tmax = $period/55
+      let tmax = $period/40
       if $first = 1
-        let tstop = 10n + 12*$first_factor*$period
+        let tstop = 10n + 7*$first_factor*$period
       else
-        let tstop = 10n + 12*1.12*$period
+        let tstop = 10n + 7*1.12*$period
       end
     end
     set first = 0
@@ -169,14 +172,14 @@ foreach vc 0.90 $preset_v $kvco_minus $kvco_plus 0.65
       * Rerun once, sized from the first cycle, when the window holds too few. The
       * count comes first because signoff fails a run whose log has a measurement
       * that found nothing.
-      if cycles > 0 and cycles < 10.5 and $attempt = 0
+      if cycles > 0 and cycles < 5.5 and $attempt = 0
         set attempt = 1
         set done = 0
         let tmax = $run_tmax
-        if first_period/55 < tmax
-          let tmax = first_period/55
+        if first_period/40 < tmax
+          let tmax = first_period/40
         end
-        let tstop = 10n + 12*1.12*first_period
+        let tstop = 10n + 7*1.12*first_period
         set run_tmax = "$&tmax"
         set run_tstop = "$&tstop"
         echo "osc: band $b at vctrl $vc V rerun for $run_tstop s"
@@ -188,17 +191,17 @@ foreach vc 0.90 $preset_v $kvco_minus $kvco_plus 0.65
     let fall_a = 0
     let rise_b = 0
     let fall_b = 0
-    meas tran tp TRIG v(clk) VAL=$&half TD=10n RISE=1 TARG v(clk) VAL=$&half TD=10n RISE=11 > /dev/null
+    meas tran tp TRIG v(clk) VAL=$&half TD=10n RISE=1 TARG v(clk) VAL=$&half TD=10n RISE=6 > /dev/null
     meas tran rise_a WHEN v(clk)=$&half TD=10n RISE=1 > /dev/null
     meas tran fall_a WHEN v(clk)=$&half FALL=1 TD=$&rise_a > /dev/null
-    meas tran rise_b WHEN v(clk)=$&half TD=10n RISE=10 > /dev/null
+    meas tran rise_b WHEN v(clk)=$&half TD=10n RISE=5 > /dev/null
     meas tran fall_b WHEN v(clk)=$&half FALL=1 TD=$&rise_b > /dev/null
 
     * record the case, zero when the ring or shifter failed
     if tp > 0 and fall_a > rise_a and fall_b > rise_b
-      let freq_mhz = 10/tp/1e6
-      let duty_pct = 100*((fall_a - rise_a) + (fall_b - rise_b))/(2*tp/10)
-      let period_now = tp/10
+      let freq_mhz = 5/tp/1e6
+      let duty_pct = 100*((fall_a - rise_a) + (fall_b - rise_b))/(2*tp/5)
+      let period_now = tp/5
       set period = "$&period_now"
     else
       let freq_mhz = 0

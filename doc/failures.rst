@@ -95,6 +95,9 @@ Run B's start timed from a scaled probe
 Model's step response faster than run B at tt
    In the CI run of commit e3cf377 the model's phase after the 200 ps step undershoots to -54 ps where run B's ends near -6 ps, so step_error_pct is 22.7% at tt against at most 20. Cause, as far as it is known: run B's filter takes 2.69 fC in the first cycle where the blocks deck's pump gives 3.44 fC for the same pair of edges. Hand reruns of that run's decks showed the PFD pulses in run B differing by the offset plus 7 ps, the pump alone giving 3.43 fC a pair from the first pair after hold falls, and the bias nodes in the loop equal to the blocks deck's within 0.1 mV, so where the rest of the charge goes is not found yet. Not mended; the row is on the pending list with its attempts.
 
+Run B at a coarser time step
+   To shorten the loop bench, run B was tried at 30 and 40 time steps a 900 MHz period in place of 50 (benches/loop.py with the tuning, blocks and run A decks of /work/runs/speedloop_base_loop_tt reused, tt, schematic). The run at 30 steps (/work/runs/speedloop_exp1_tt) stopped with "time reversal in Icarus Shim VPI" at the logic's release. Cause: a step rejected just after Icarus had run to the release went back 20 ps, and d_cosim cannot take a step back. Time points on both picoseconds around the release removed it (/work/runs/speedloop_exp2_tt). The figures still moved. final_offset_ps_b went from 5.7 ps to 9.2 ps at 30 steps (with the first probe cut to 46 ns) and to −2.3 ps at 40 (/work/runs/speedloop_exp3_tt), and step_error_pct from 25.1% to 21.5% and 21.2%. Fix: run B stays at 50 steps, so its decks are unchanged, and only the second probe was shortened, to 2 ns past the fb_clk edge that the step is compared at. The first probe keeps its 30 to 68.7 ns window. In a hand run of the 30-step probe to 70 ns (/work/runs/speedloop_klu/probe2) a 30 to 45 ns window read the ring 72 kHz faster than the whole window, and the start frequency carries such a difference into the final offset.
+
 Bias
 ----
 

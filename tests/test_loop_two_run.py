@@ -152,6 +152,39 @@ def test_swapped_or_early_probe_edges_fail():
         loop.timing(np.array([52e-9]), 300 * PS)
 
 
+
+def test_compare_edge_extrapolates_past_a_short_probe():
+    print("two probed edges, the compare edge one period after the second")
+    fb = np.array([8.44, 28.45]) * 1e-9
+    assert loop.compare_edge(fb, 20.01e-9, 200 * PS) == pytest.approx(48.46e-9, abs=1e-15)
+
+
+def test_compare_edge_agrees_with_timing_on_a_long_probe():
+    print("with the edge inside the probe, the same edge as the start timing compares at")
+    for fb in (np.array([8.44, 28.45, 48.46, 68.47]) * 1e-9, np.array([20.1, 40.2, 60.3]) * 1e-9):
+        for phase in (200 * PS, 2e-9):
+            t_compare = loop.timing(fb, phase)[1]
+            assert loop.compare_edge(fb, 20e-9, phase) == pytest.approx(t_compare + phase, abs=1e-15)
+
+
+def test_compare_edge_skips_an_edge_just_before_the_release():
+    print("an edge 0.1 ns short of the earliest release is passed over")
+    fb = np.array([25.6, 45.6]) * 1e-9
+    assert loop.compare_edge(fb, 20e-9, 200 * PS) == pytest.approx(65.6e-9, abs=1e-15)
+    print("a lone late edge is not compared, as the reference needs the edge before it")
+    assert loop.compare_edge(np.array([50e-9]), 20e-9, 200 * PS) == pytest.approx(70e-9, abs=1e-15)
+
+
+def test_compare_edge_fails_without_edges_period_or_order():
+    print("no edges, no period, and edges out of order")
+    with pytest.raises(SystemExit):
+        loop.compare_edge(np.array([]), 20e-9, 200 * PS)
+    with pytest.raises(SystemExit):
+        loop.compare_edge(np.array([8.44e-9]), 0.0, 200 * PS)
+    with pytest.raises(SystemExit):
+        loop.compare_edge(np.array([28.45e-9, 8.44e-9]), 20e-9, 200 * PS)
+
+
 # Logic wrapper ports
 
 WRAPPER = """module loop_logic #(parameter int START = 0, parameter real T_RELEASE_NS = 1.0) (
