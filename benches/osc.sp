@@ -117,14 +117,17 @@ foreach vc 0.90 $preset_v $kvco_minus $kvco_plus 0.65
     * so it gets a wider window and a second run sized from the first when it holds
     * too few cycles.
     * The first 10 ns are left for the regulator to settle from the ring's held start.
-    * Five periods at 40 steps a period are measured after it. Against ten periods at
-    * 55 steps, every row moved by 0.16% or less at tt and the sweep took 0.68 of the
-    * time (/work/runs/speedloop_oscexp/v3, schematic).
+    * Five periods are measured after it. Against ten, every row moved by 0.21% or less
+    * at tt and slow_cold and the bench took 0.74 and 0.81 of the time, while the duty,
+    * read at the first and fifth periods, moved by up to 7 points as it still settles
+    * (/work/runs/speedloop_final2_osc_CORNER against speedloop_base_osc_CORNER, schematic).
+    * The step stays at 55 a period, because at 40 band 18 at 0.65 V stopped on a time
+    * step too small at slow_cold (/work/runs/speedloop_final_osc_slow_cold).
     if $period = 0
       let tmax = 8p
       let tstop = 40n
     else
-      let tmax = $period/40
+      let tmax = $period/55
       if $first = 1
         let tstop = 10n + 7*$first_factor*$period
       else
@@ -176,8 +179,8 @@ foreach vc 0.90 $preset_v $kvco_minus $kvco_plus 0.65
         set attempt = 1
         set done = 0
         let tmax = $run_tmax
-        if first_period/40 < tmax
-          let tmax = first_period/40
+        if first_period/55 < tmax
+          let tmax = first_period/55
         end
         let tstop = 10n + 7*1.12*first_period
         set run_tmax = "$&tmax"
