@@ -68,7 +68,7 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 
 In that run each bench took, a corner, from the first to the last file of its run folder (one ngspice thread each, all benches side by side on 8 cores): osc 254 to 361 s, gate 96 to 120 s and 456 s at slow_cold, regulator about 1 s, model 474 to 658 s, loop 593 to 691 s, logic 28 s, pump_match 30 s and duty 4 s at tt with their samples. The spec check took 1294 s and the faults check 1715 s (each circuit fault reruns its bench at all five corners), 50 minutes for the whole run, over the 30 minutes aimed at.
 
-After that run the osc bench measures five periods after its settling in place of ten, the loop bench's second probe of run B stops 2 ns past the fb_clk edge that the step is compared at, and its blocks deck reads the static pump currents and the preset from its transient's operating point. Each bench was then run alone with `signoff sim signoff/shrike.toml BENCH --corner C -j 1` on a machine shared with other benches (schematic). The osc bench took 215 s at tt against 291 s before (/work/runs/speedloop_final2_osc_tt and speedloop_base_osc_tt) and 228 s at slow_cold against 281 s (speedloop_final2_osc_slow_cold and speedloop_base_osc_slow_cold), with every row within 0.21% of before. The duty figures moved more, because the second duty cycle is now the fifth, while the shifter's duty still settles: duty_min_pct reads 45.01% against 45.78% at tt, and duty_max_pct 52.52% against 59.52% at slow_cold (band 5 at 0.65 V, whose frequency also moved most, by 0.51%). The loop bench took 645 s at tt against 652 s (speedloop_final_loop_tt and speedloop_base_loop_tt), and 708 s at fast_hot and 584 s at slow_cold (speedloop_final_loop_fast_hot and speedloop_final_loop_slow_cold) against 648 s and 593 s in the sign-off run, where every bench ran side by side. Every loop figure at the three corners equals the sign-off run's, except preset_v at fast_hot, 0.6778 V against 0.6776 V, which now agrees with the preset deck. A coarser time step in run B or in the osc sweep did not keep the figures or every corner (design failures, Run B at a coarser time step and Osc sweep at 40 steps a period).
+After that run the osc bench measures five periods after its settling in place of ten, the loop bench's second probe of run B stops 2 ns past the fb_clk edge that the step is compared at, and its blocks deck reads the static pump currents and the preset from its transient's operating point. Each bench was then run alone with `signoff sim signoff/shrike.toml BENCH --corner C -j 1` on a machine shared with other benches (schematic). The osc bench took 215 s at tt against 291 s before (/work/runs/speedloop_final2_osc_tt and speedloop_base_osc_tt) and 228 s at slow_cold against 281 s (speedloop_final2_osc_slow_cold and speedloop_base_osc_slow_cold), with every row within 0.21% of before, and it gave every row at fast_hot, slow and fast as well in 318 s, 194 s and 243 s (speedloop_final2_osc_CORNER). The duty figures moved more, because the second duty cycle is now the fifth, while the shifter's duty still settles: duty_min_pct reads 45.01% against 45.78% at tt, and duty_max_pct 52.52% against 59.52% at slow_cold (band 5 at 0.65 V, whose frequency also moved most, by 0.51%). The loop bench took 645 s at tt against 652 s (speedloop_final_loop_tt and speedloop_base_loop_tt), and 708 s at fast_hot and 584 s at slow_cold (speedloop_final_loop_fast_hot and speedloop_final_loop_slow_cold) against 648 s and 593 s in the sign-off run, where every bench ran side by side. Every loop figure at the three corners equals the sign-off run's, except preset_v at fast_hot, 0.6778 V against 0.6776 V, which now agrees with the preset deck. A coarser time step in run B or in the osc sweep did not keep the figures or every corner (design failures, Run B at a coarser time step and Osc sweep at 40 steps a period).
 
 ## Commands
 
