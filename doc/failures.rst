@@ -182,6 +182,9 @@ Run A off lock at slow_cold from a loose time-step tolerance
 
    Run A took 133 s at slow_cold before the fix. settle_error_pct there went from 9.3% to 11.8%.
 
+Run B at a coarser time step
+   To shorten the loop bench, run B was tried at 30 and 40 time steps a 900 MHz period in place of 50 (benches/loop.py with the tuning, blocks and run A decks of /work/runs/speedloop_base_loop_tt reused, tt, schematic). The run at 30 steps (/work/runs/speedloop_exp1_tt) stopped with "time reversal in Icarus Shim VPI" at the logic's release. Cause: a step rejected just after Icarus had run to the release went back 20 ps, and d_cosim cannot take a step back. Time points on both picoseconds around the release removed it (/work/runs/speedloop_exp2_tt). The figures still moved. final_offset_ps_b went from 5.7 ps to 9.2 ps at 30 steps (with the first probe cut to 46 ns) and to −2.3 ps at 40 (/work/runs/speedloop_exp3_tt), and step_error_pct from 25.1% to 21.5% and 21.2%. Fix: run B stays at 50 steps, so its decks are unchanged, and only the second probe was shortened, to 2 ns past the fb_clk edge that the step is compared at. The first probe keeps its 30 to 68.7 ns window. In a hand run of the 30-step probe to 70 ns (/work/runs/speedloop_klu/probe2) a 30 to 45 ns window read the ring 72 kHz faster than the whole window, and the start frequency carries such a difference into the final offset.
+
 Bias
 ----
 
@@ -268,6 +271,9 @@ Osc bench operating point lost at fast
 
 Osc bench over ten minutes a corner
    The bench took 6 to 10 minutes a corner (/work/runs/osc_*_2), most of it in transient operating points after failed gmin stepping and in band 0's first run at 0.65 V, 90 ns at an 8 ps step. A shorter settling time was tried and dropped: hand runs (/work/runs/osc2_hand, schematic) read band 0 at 0.90 V at fast_hot 2.6% fast from 6 ns and 0.1% fast from 10 ns, against 14 ns. Fix: with the filter switched off and the 1 GΩ shunt, every operating point of the sweep converges at the first gmin step at all five corners (/work/runs/osc2_osc_CORNER_e, schematic), and the sweep runs from 0.90 V down, so every band's run is sized from a faster one. The first band at a lower voltage gets a window of 30 of the previous periods and one rerun sized from its first cycle when that holds fewer than 11 cycles (band 0 and band 5 at 0.65 V at slow_cold). The bench then took 242 to 354 s a corner in those runs.
+
+Osc sweep at 40 steps a period
+   To shorten the osc bench, its sweep was run with five periods at 40 time steps a period after the 10 ns of settling, in place of ten periods at 55. At tt every row moved by 0.16% or less and the bench took 203 s against 291 s (`signoff sim signoff/shrike.toml osc --corner tt -j 1`, /work/runs/speedloop_final_osc_tt against speedloop_base_osc_tt, schematic), but at slow_cold band 18 at 0.65 V stopped at 6.2 ns with "Timestep too small" on vdda, so no row was given (/work/runs/speedloop_final_osc_slow_cold). Five periods at 55 steps then gave every row within 0.21% at tt and slow_cold in 215 s and 228 s (speedloop_final2_osc_tt and speedloop_final2_osc_slow_cold), but the duty figures moved by up to 7 points, because the second duty cycle is then the fifth while the shifter's duty still settles (duty_max_pct 52.52% against 59.52% at slow_cold). Not taken: the sweep stays at ten periods and 55 steps a period, and the bench keeps its time.
 
 PFD, pump and filter
 --------------------
