@@ -66,6 +66,9 @@ SLOPE_BELOW = 6.5
 # The divider deck's lowest frequency against the table's at the N = 18 lock point
 DIVIDER_LOW = 0.95
 
+# Each temperature end runs its inner bands and its window points as two decks side by side
+SWEEP_PARTS = 2
+
 # Impulse sensitivity transient
 KICKS = 24
 
@@ -305,6 +308,16 @@ def run_sweep(folder, name, header, vdd, points, cycles):
     fail(f"{name}: {len(waiting)} points still stop before their last edge after {RERUNS} longer runs")
 
 
+def run_sweeps(folder, name, header, vdd, points, cycles, parts=SWEEP_PARTS):
+    """run_sweep on contiguous parts of the points side by side; every point has its own operating point."""
+    size = math.ceil(len(points) / parts)
+    chunks = [points[start:start + size] for start in range(0, len(points), size)]
+    names = [name] + [f"{name}_part{part + 1}" for part in range(1, len(chunks))]
+    found = side_by_side(*(lambda chunk=chunk, deck=deck: run_sweep(folder, deck, header, vdd, chunk, cycles)
+                           for chunk, deck in zip(chunks, names)))
+    return [point for part in found for point in part]
+
+
 def preset_sweep(folder, name, header, vdd, preset):
     """Every band at the filter's preset: the ends first, then the others bracketed from them."""
     ends = run_sweep(folder, f"{name}_ends", header, vdd,
@@ -320,7 +333,7 @@ def preset_sweep(folder, name, header, vdd, preset):
         expected = 1 / (1 / fastest + band * step)
         points.append(sweep_point(band, preset, expected, 0.85 * expected, 1.2 * expected, STEPS_PRESET,
                                   CYCLES_PRESET, MARGIN_BANDS))
-    inner = run_sweep(folder, f"{name}_bands", header, vdd, points, CYCLES_PRESET)
+    inner = run_sweeps(folder, f"{name}_bands", header, vdd, points, CYCLES_PRESET)
     return {0: ends[0], 31: ends[1], **{band: found for band, found in zip(range(1, 31), inner)}}
 
 
@@ -397,7 +410,7 @@ def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands
             expected = at_preset[band].frequency * shape[vctrl]
             others.append(sweep_point(band, vctrl, expected, f_low, f_high, STEPS_WINDOW, CYCLES_WINDOW,
                                       MARGIN_SHAPE))
-    found = run_sweep(folder, name, header, vdd, others, CYCLES_WINDOW) if others else []
+    found = run_sweeps(folder, name, header, vdd, others, CYCLES_WINDOW) if others else []
     for point, result in zip(others, found):
         rows.setdefault(point.band, []).append(result)
     rows = dict(sorted(rows.items()))
@@ -971,8 +984,9 @@ def main():
              f"SHRIKE loop model parameters at {args.corner} process and supply, {other_temp:g} C", write_other,
              table_other)):
         where = "other/" if tuning is table_other else ""
-        band_note = (f"tune decks {where}tune_preset_ends.sp and {where}tune_preset_bands.sp (every band at the "
-                     f"preset, {tuning.preset:.4f} V) and {where}tune_window.sp (bands {sorted(tuning.rows)} at "
+        band_note = (f"tune decks {where}tune_preset_ends.sp and {where}tune_preset_bands.sp with its second part "
+                     f"(every band at the preset, {tuning.preset:.4f} V) and {where}tune_window_first.sp, "
+                     f"{where}tune_window.sp and its second part (bands {sorted(tuning.rows)} at "
                      f"vctrl {', '.join(f'{v:.4f}' for v in tuning.vctrls)} V or at the three points about the "
                      f"preset); tune_vreg is vctrl plus reg_offset. Points not measured take the shape of the "
                      f"nearest full row, scaled to the band's nearest measured point.")

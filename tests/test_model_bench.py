@@ -419,3 +419,15 @@ def test_side_by_side_passes_a_failure_on():
 
     with pytest.raises(SystemExit):
         bench.side_by_side(lambda: 1, broken)
+
+
+def test_run_sweeps_keeps_the_points_in_order(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_sweep(folder, name, header, vdd, points, cycles):
+        decks.append((name, list(points)))
+        return [point * 10 for point in points]
+
+    monkeypatch.setattr(bench, "run_sweep", fake_sweep)
+    assert bench.run_sweeps(tmp_path, "tune", "h", 1.2, [1, 2, 3, 4, 5], 4, parts=2) == [10, 20, 30, 40, 50]
+    assert sorted(decks) == [("tune", [1, 2, 3]), ("tune_part2", [4, 5])]
