@@ -807,10 +807,14 @@ class Start(NamedTuple):
     reference_delay: float
 
 
+# Waves that run A records
+SETTLE_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xfilter.vcap)", "v(vreg)", "v(locked)", "v(gate_en)",
+                  "v(xdivider.fb_drive)"]
+SETTLE_NAMES = ["ref", "fb", "vctrl", "vc", "vreg", "locked", "gate_en", "fb_drive"]
+
+
 def settling_run(folder, header, vdd, ports, wrapper, band, code, table, load, divider, f_start, reference_delay):
-    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xfilter.vcap)", "v(vreg)", "v(locked)", "v(gate_en)",
-               "v(xdivider.fb_drive)"]
-    names = ["ref", "fb", "vctrl", "vc", "vreg", "locked", "gate_en", "fb_drive"]
+    vectors, names = SETTLE_VECTORS, SETTLE_NAMES
     parked = parked_state(0, band, code)
     t_max = T_REF / 20
 
@@ -850,6 +854,9 @@ def settling_run(folder, header, vdd, ports, wrapper, band, code, table, load, d
     note(f"settling run to {t_stop * 1e6:.2f} us, release at {start.t_release * 1e9:.2f} ns")
     deck("settle", delay, reference, start.t_release, t_stop, [])
     waves = read_loop(folder, vectors, names)
+
+    # Keep run A's waves for the lock plot, as run B's decks write loop.txt again
+    os.replace(folder / "loop.txt", folder / "settle.txt")
     return start, waves
 
 

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from loop_full import NAMES, VECTORS  # noqa: E402
+from loop import SETTLE_NAMES, SETTLE_VECTORS  # noqa: E402
 from osc_figures import preset_voltage, read_table, sweep  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot")
@@ -60,16 +60,20 @@ def phase_noise(spec, corner, out):
 
 
 def lock(spec, out):
-    """Reference-to-feedback offset and vctrl of the closed loop at tt."""
-    waves = dict(zip(NAMES, measure.read_wrdata(spec / "loop_full" / "tt" / "loop.txt", VECTORS).values()))
+    """Reference-to-feedback offset and vctrl of the loop bench's run A at tt, from the preset with a 2 ns error."""
+    path = spec / "loop" / "tt" / "settle.txt"
+    waves = dict(zip(SETTLE_NAMES, measure.read_wrdata(path, SETTLE_VECTORS).values()))
     ref = measure.crossings(*waves["ref"], 0.6, "rise")
     fb = measure.crossings(*waves["fb"], 0.6, "rise")
+    if ref.size < 2 or fb.size < 2:
+        raise SystemExit(f"plots: {path} holds too few reference or feedback edges")
     offset = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref])
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100)
     top.plot(ref * 1e6, offset * 1e9, marker=".", linewidth=0.8)
     top.axhspan(-0.1, 0.1, color="0.85")
     top.set_ylabel("fb - ref (ns)")
     top.set_ylim(-3, 3)
+    top.set_title("loop bench, run A at tt (behavioural ring, shifter and dividers)", fontsize=9)
     top.grid(alpha=0.3)
     time, vctrl = waves["vctrl"]
     bottom.plot(time * 1e6, vctrl, linewidth=0.8)
@@ -89,10 +93,7 @@ def main():
     spec = Path(args.run)
     tuning(spec, ROOT / "doc" / "tuning.png")
     phase_noise(spec, args.corner, ROOT / "doc" / "phase_noise.png")
-    if (spec / "loop_full" / "tt" / "loop.txt").is_file():
-        lock(spec, ROOT / "doc" / "lock.png")
-    else:
-        print("plots: no one-run loop at tt in this run, so doc/lock.png is left as it is")
+    lock(spec, ROOT / "doc" / "lock.png")
 
 
 if __name__ == "__main__":
