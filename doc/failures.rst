@@ -182,6 +182,47 @@ Osc bench operating point lost at fast
 Osc bench over ten minutes a corner
    The bench took 6 to 10 minutes a corner (/work/runs/osc_*_2), most of it in transient operating points after failed gmin stepping and in band 0's first run at 0.65 V, 90 ns at an 8 ps step. A shorter settling time was tried and dropped: hand runs (/work/runs/osc2_hand, schematic) read band 0 at 0.90 V at fast_hot 2.6% fast from 6 ns and 0.1% fast from 10 ns, against 14 ns. Fix: with the filter switched off and the 1 GΩ shunt, every operating point of the sweep converges at the first gmin step at all five corners (/work/runs/osc2_osc_CORNER_e, schematic), and the sweep runs from 0.90 V down, so every band's run is sized from a faster one. The first band at a lower voltage gets a window of 30 of the previous periods and one rerun sized from its first cycle when that holds fewer than 11 cycles (band 0 and band 5 at 0.65 V at slow_cold). The bench then took 242 to 354 s a corner in those runs.
 
+Regulator noise through the bias at fast_hot
+   In the model the regulator gave 4.30 ps of jitter at fast_hot (N = 18) against 2.35 ps at slow, over the 4 ps a source (second attempt on the jitter budget). Its input-referred noise was 7.5 nV/√Hz at 1 MHz and 4.9 at 10 MHz, against 2.9 and 2.2 at tt. Cause: at fast_hot the constant-gm bias delivers 16.2 µA instead of 10, so the cascode bias resistor's drop put the folding nodes at 0.67 and 0.76 V, while the pass gate sits at 0.71 V. xcp2 was left with 45 mV and ran in triode, the OTA's DC loop gain fell to about 24 (vreg/vctrl 0.960), and the tail and folding currents no longer cancelled in the mirror. The bias block's mirror (xp4, xp3, xoreg) and the regulator's own bias devices then gave 68% of the noise weighted by 1/(f² + fc²) at fc = 2 MHz. Fix: the folding sources are twice as wide (224 µm, with xbp1 and xbp3 widened so the currents stay), the PMOS cascodes twice as wide (80 µm, with xbp2), and the cascode bias resistor is cut from 34 to 23 kΩ, which puts the folding nodes about 0.25 V below vdda. At fast_hot xcp2 then has 0.10 V, vreg/vctrl is 0.985, the bias devices give 14% of the weighted noise, and its white equivalent falls from 8.09 to 4.23 nV/√Hz (3.38 to 3.30 at tt, 4.77 to 4.45 at slow). The OTA's currents are unchanged. The table gives the model's jitter by source and the regulator bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before
+        - After
+      * - jitter_regulator_ps (model)
+        - fast_hot, slow
+        - 4.30, 2.35 ps
+        - 2.34, 2.31 ps
+      * - jitter_resistor_ps (model)
+        - fast_hot, slow
+        - 4.03, 4.24 ps
+        - 4.26, 4.21 ps
+      * - jitter_ps (model)
+        - fast_hot, slow
+        - 6.18, 5.22 ps
+        - 5.20, 5.23 ps
+      * - reg_bw_mhz, lowest
+        - slow
+        - 98.3 MHz
+        - 106.1 MHz
+      * - reg_pm_deg, lowest
+        - fast
+        - 67.1°
+        - 67.2°
+      * - reg_error_mv, 30 samples
+        - tt
+        - 0.64 to 2.25 mV
+        - 0.35 to 1.93 mV
+      * - reg_error_mv, nominal
+        - fast_hot
+        - 8.37 mV
+        - 4.20 mV
+
+   The resistor's figure at fast_hot rose because the model's worst N moved and the fitted pump code now gives 1.71 to 1.90 MHz there (1.76 to 1.84 before). The weighted noise figures come from hand .noise runs of the model bench's regulator deck with a contribution per device (/work/runs/noise2_hand, schematic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` (before: the sign-off run of commit ec06035; after: /work/runs/noise2_a2_model_C), and the regulator bench from ``signoff sim signoff/shrike.toml regulator --corner C`` at all five corners (/work/runs/noise2_reg_base_C and noise2_reg_a2_C).
+
 PFD, pump and filter
 --------------------
 

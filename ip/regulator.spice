@@ -16,16 +16,17 @@ xpoff pbias en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * bias the folding sources
 xbn1 pbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 1:1 with xdiode
-xbp1 pbias pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; unit of xsrc1/xsrc2
+xbp1 pbias pbias vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; unit of xsrc1/xsrc2, 2.5 uA/um
 
 * Set the PMOS cascode gate one resistor drop below vdda, so the folding nodes sit about
-* 0.35 V under vdda and the sources stay saturated at 1.14 V with vctrl at 0.90 V.
+* 0.25 V under vdda. At fast_hot the bias current is 1.6 times nominal and the pass gate sits
+* at 0.71 V, so a larger drop puts xcp2 in triode, and the tail and bias noise then reach vreg.
 xbn2 pcasc nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 1:1 with xdiode
-xrp vdda pres vss rppd w=0.5u l=67u b=0                                                          ; 34 kOhm, 0.34 V at 10 uA
-xbp2 pcasc pcasc pres vdda sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; same current density as xcp1/xcp2
+xrp vdda pres vss rppd w=0.5u l=45u b=0                                                          ; 23 kOhm, 0.23 V at 10 uA
+xbp2 pcasc pcasc pres vdda sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u     ; same current density as xcp1/xcp2
 
 * Set the NMOS cascode gate one resistor drop above a diode, giving the mirror about 0.25 V.
-xbp3 ncasc pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; 1:1 with xbp1
+xbp3 ncasc pbias vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 1:1 with xbp1
 xrn ncasc nres vss rppd w=0.5u l=48u b=0                                                         ; 24.5 kOhm, 0.25 V at 10 uA
 xbn3 nres nres vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; same current density as xcn1/xcn2
 
@@ -35,10 +36,10 @@ xin1 fold1 vreg tail vss sg13_lv_nmos w=640u l=0.5u ng=128 as=110.5p ad=108.8p p
 xin2 fold2 vctrl tail vss sg13_lv_nmos w=640u l=0.5u ng=128 as=110.5p ad=108.8p ps=694.2u pd=683.52u ; matches xin1
 
 * fold into the cascode mirror
-xsrc1 fold1 pbias vdda vdda sg13_lv_pmos w=112u l=1u ng=16 as=21.42p ad=19.04p ps=132.12u pd=117.44u ; 56 units, 560 uA, gm/ID = 5.9 keeps its noise low (gmid_pmos table, L=1u)
-xsrc2 fold2 pbias vdda vdda sg13_lv_pmos w=112u l=1u ng=16 as=21.42p ad=19.04p ps=132.12u pd=117.44u ; matches xsrc1
-xcp1 mirror pcasc fold1 vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u  ; 160 uA, minimum length for a high folding pole
-xcp2 gate pcasc fold2 vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u   ; matches xcp1
+xsrc1 fold1 pbias vdda vdda sg13_lv_pmos w=224u l=1u ng=32 as=40.46p ad=38.08p ps=249.56u pd=234.88u ; 56 units, 560 uA, twice the first cut's width for 0.1 V less saturation voltage
+xsrc2 fold2 pbias vdda vdda sg13_lv_pmos w=224u l=1u ng=32 as=40.46p ad=38.08p ps=249.56u pd=234.88u ; matches xsrc1
+xcp1 mirror pcasc fold1 vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u ; 160 uA, minimum length for a high folding pole, 2 uA/um for a low saturation voltage
+xcp2 gate pcasc fold2 vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u  ; matches xcp1
 xcn1 mirror ncasc low1 vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u ; 10 uA/um, gm/ID = 11 (gmid_nmos table, L=0.26u)
 xcn2 gate ncasc low2 vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u  ; matches xcn1
 xmn1 low1 mirror vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u     ; L=1u rather than 2u keeps the mirror pole above 600 MHz, gm/ID = 7.5 (gmid_nmos table, L=1u)
