@@ -221,7 +221,7 @@ Regulator noise through the bias at fast_hot
         - 8.37 mV
         - 4.20 mV
 
-   The resistor's figure at fast_hot rose because the model's worst N moved and the fitted pump code now gives 1.71 to 1.90 MHz there (1.76 to 1.84 before). The weighted noise figures come from hand .noise runs of the model bench's regulator deck with a contribution per device (/work/runs/noise2_hand, schematic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` (before: the sign-off run of commit ec06035; after: /work/runs/noise2_a2_model_C), and the regulator bench from ``signoff sim signoff/shrike.toml regulator --corner C`` at all five corners (/work/runs/noise2_reg_base_C and noise2_reg_a2_C).
+   The resistor's figure at fast_hot rose because the search there now keeps a band one code lower at every N, so the pump code is 13 where it was 14, and fc is 1.71 to 1.90 MHz (1.76 to 1.84 before). The weighted noise figures come from hand .noise runs of the model bench's regulator deck with a contribution per device (/work/runs/noise2_hand, schematic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` (before: the sign-off run of commit ec06035; after: /work/runs/noise2_a2_model_C), and the regulator bench from ``signoff sim signoff/shrike.toml regulator --corner C`` at all five corners (/work/runs/noise2_reg_base_C and noise2_reg_a2_C).
 
 PFD, pump and filter
 --------------------
