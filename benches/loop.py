@@ -80,6 +80,10 @@ Timer = BENCH.timer
 # the ring oscillates; with the ring held, 1 us at 1 ns steps lets the bias start and settle.
 OPTRAN = "optran 1 1 1 1n 1u 0"
 
+# The blocks deck holds the filter with its preset closed. Where its operating point falls back to
+# the transient, 1 us leaves the 250 pF preset up to 5 mV short, so that deck runs 3 us.
+OPTRAN_BLOCKS = "optran 1 1 1 1n 3u 0"
+
 # In the tuning, blocks and run B decks: 1 Tohm from every node to ground, 1 pA/V and below the
 # devices' own leakage, gives the floating nodes of the TSPC prescaler and the bias start-up's weak
 # pull-up a DC path. Without it gmin and source stepping fail at ss and ff when cold, and the
@@ -369,7 +373,7 @@ vctrlload ctrlload 0 {v_lock:.6f}
 
 .control
 set num_threads=1
-{OPTRAN}
+{OPTRAN_BLOCKS}
 op
 let icp_up = i(vctrlup)
 let icp_dn = -i(vctrldn)

@@ -337,6 +337,9 @@ Kicks bunched in a fifth of the cycle
 Search kept a band measured at the preset alone
    At tt the model's search kept band 9 for N = 15 where the bench had measured band 10 about the preset (765.4 and 735.2 MHz against 750 MHz at the preset), and a drift run at 125 °C kept band 22 for N = 12 where the bench had picked band 21. Cause: near ties, which the search's 256-cycle count and the window sweep's own preset point can tip either way. Fix: both bands across N·fref are measured when they are within 1% of a tie, and the bench fails when the model keeps a band that it has not measured about the preset, or a drift run one that it has not measured over the window at both ends.
 
+Blocks deck read an unsettled preset
+   With the 250 pF filter and the regulator of the second jitter attempt, the model bench at slow_cold stopped with "the model's search keeps band 13 at N = 12, which the bench measured at the preset alone" (/work/runs/noise2_a3p_model_slow_cold). Cause: the blocks deck's operating point failed gmin and source stepping and fell back to the 1 µs transient, which left the preset at 0.8675 V against 0.8723 V from the preset deck, so the model searched from another voltage than the bench had swept. At tt it left the preset 0.9 mV short. Fix: the blocks deck runs its fallback transient for 3 µs, which gives 0.87232 V at slow_cold and 0.79103 V at tt (/work/runs/noise2_a3q_model_C).
+
 Progress lines of the model read as figures
    The lock command prints its progress as "shrike_model: ..." lines on stdout, and the strict reader stopped on the first one. Fix: the reader skips lines with that prefix and still refuses every other line that is not `name = value`.
 
