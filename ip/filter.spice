@@ -4,9 +4,9 @@
 * takes (ng+1)/2 strips, so as = ad = (ng+1)/2 * (w/ng) * 0.34 um.
 
 * zero resistor
-xrzero vctrl vcap vss rppd w=4u l=30.6u b=0 ; 7.65 squares at 260 ohm/sq plus 10 ohm of ends give 2.0 kOhm, half the first cut for half its noise
+xrzero vctrl vcap vss rppd w=4u l=24.5u b=0 ; 6.125 squares at 260 ohm/sq plus 10 ohm of ends give 1.6 kOhm, which keeps its jitter under 4 ps at the same bandwidth
 
-* integrating capacitor (200 pF)
+* integrating capacitor (250 pF)
 xcmain0 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
 xcmain1 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
 xcmain2 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
@@ -23,9 +23,13 @@ xcmain12 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
 xcmain13 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
 xcmain14 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
 xcmain15 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
+xcmain16 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
+xcmain17 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
+xcmain18 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
+xcmain19 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
 
 * pole capacitor
-xcpole vctrl vss cap_cmim w=51.6u l=51.6u ; 2663 um^2, 4.0 pF, C/Cp = 50
+xcpole vctrl vss cap_cmim w=57.75u l=57.75u ; 3335 um^2, 5.0 pF, C/Cp = 50
 
 * preset reference
 * vctrl is preset to the source-gate voltage of a PMOS replica of the ring at 50 uA/um, which
@@ -51,7 +55,7 @@ xotaloadd otamirror otamirror vdda vdda sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p 
 xotaload pgate otamirror vdda vdda sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xotaloadd
 
 * preset replica
-xmirout tap pgate vdda vdda sg13_lv_pmos w=200u l=0.26u ng=40 as=34.85p ad=34.85p ps=218.9u pd=218.9u ; 10 units, 500 uA charges 100 pF by 0.8 V in 160 ns
+xmirout tap pgate vdda vdda sg13_lv_pmos w=200u l=0.26u ng=40 as=34.85p ad=34.85p ps=218.9u pd=218.9u ; 10 units, 500 uA charges 250 pF by 0.8 V in 400 ns
 xreplica vss vss tap tap sg13_lv_pmos w=11.2u l=0.13u ng=2 as=2.856p ad=2.856p ps=17.82u pd=17.82u ; ring PMOS length, 49 uA/um sets the preset level
 cwtap tap vss 10f ; wire estimate: 80 um Metal2 at 0.13 fF/um
 
