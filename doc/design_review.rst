@@ -147,7 +147,7 @@ Findings of the third review
      - The pump code does not cancel N. The period is linear in band with an offset of about 15 codes, so N·(15 + band) is constant over N and N·(56 + band) is not, and fc runs from 1.5 to 2.5 MHz over N and corners.
      - serious
      - The ICP register holds icp_base, icp_scale and band_offset, and the code is icp_base + icp_scale·N·(band_offset + band)/1024, to be fitted so that Icp·Kvco/N is flat over the five corners.
-     - tables/fit_pump_code.py fits the fields to the model bench's parameter files of the five corners (icp_base 10, icp_scale 8, band_offset 17, fc 1.76 to 2.40 MHz over corners and N in the model). Model bench bandwidth rows at five corners, and tests of the fit and of the code product.
+     - tables/fit_pump_code.py fits the fields to the model bench's parameter files of the five corners (icp_base 10, icp_scale 16, band_offset 17, fc 1.69 to 2.36 MHz over corners and N in the model, with the 1.6 kΩ filter). Model bench bandwidth rows at five corners, and tests of the fit and of the code product.
    * - T2
      - The jitter budget was not redone for the measured Kvco. The 4 kΩ resistor and the OTA give up to 7.3 and 6.2 ps by hand, and slow N = 12 reaches 10.0 ps.
      - serious

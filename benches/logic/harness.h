@@ -28,7 +28,7 @@ constexpr uint32_t kCfgError = 1u << 4;
 
 // ICP register fields at reset
 constexpr int kIcpBase = 10;
-constexpr int kIcpScale = 8;
+constexpr int kIcpScale = 16;
 constexpr int kBandOffset = 17;
 
 // Tuning speeds of the slowest and fastest corners against tt

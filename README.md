@@ -99,7 +99,7 @@ Each block is one hand-written SPICE subcircuit in ip/, sized from the gm/ID and
 | bias | en ib_pump ib_reg ib_shift vdda vss | ib_pump is 10 µA from an NMOS's Vgs forced across rppd by an amplifier, at a current density where it stays flat over process, temperature and supply. ib_reg and ib_shift are 10 µA from a beta-multiplier constant-gm reference on rppd. Both references have their own start-up, and everything is parked while en is low |
 | pfd | ref fb up upb dn dnb vdda vss | Tri-state PFD of two kit flip-flops, about 200 ps of delay in the reset |
 | pump | up upb dn dnb icp0..icp5 hold ib_pump vctrl vdda vss | Current-steering pump, 2 µA unit, 6-bit code, idle branch held at vctrl by a follower, hold parks both branches |
-| filter | vctrl preset vdda vss | R = 2 kΩ, C = 200 pF, Cp = 4 pF, preset switch to a PMOS replica of the ring at 49 µA/µm, which follows the ring's speed and not vdda |
+| filter | vctrl preset vdda vss | R = 1.6 kΩ, C = 250 pF, Cp = 5 pF, preset switch to a PMOS replica of the ring at 49 µA/µm, which follows the ring's speed and not vdda |
 | regulator | vctrl vreg en ib_reg vdda vss | Folded-cascode OTA and PMOS pass device, unity gain |
 | ring | vreg band0..band4 out vss | Three-stage inverter ring on vreg with a 5-bit MIM bank on each stage |
 | shifter | in out ib_shift vreg vddd vss | AC-coupled level shifter to full vddd swing |
@@ -139,7 +139,7 @@ The control logic (rtl/, SystemVerilog, one module a file) runs in three clock d
 |---|---|---|---|
 | CTRL | 0x00 | [0] enable, [1] gate_request, [2] band_override, [4:3] lock_window (0 or 3: 64 cycles, 1: 32, 2: 16) | 0 |
 | DIV | 0x04 | [4:0] n. A write outside 12 to 18 is refused and sets cfg_error | 16 |
-| ICP | 0x08 | [5:0] icp_base, [15:8] icp_scale, [21:16] band_offset | 10, 8, 17 |
+| ICP | 0x08 | [5:0] icp_base, [15:8] icp_scale, [21:16] band_offset | 10, 16, 17 |
 | BAND | 0x0C | [4:0] band. Reads the band in use, and a write sets the override value | 16 |
 | STATUS | 0x10 | [0] locked (live, low while ref_lost), [1] ref_lost, [2] freq_error, [3] cal_failed, [4] cfg_error. Bits 1 to 4 are sticky, write 1 to clear | 0 |
 
@@ -155,7 +155,7 @@ On this machine a 20 µs cold start with the logic at N = 18 takes 0.061 to 0.06
 
 ## Loop gain from the calibration
 
-The loop gain is Icp·R·Kvco/(2πN). The pump's unit current comes from a reference that is flat over process, temperature and supply (2.05 to 2.09 µA at code 16 over the five corners, pump bench), and the filter presets vctrl where a replica of the ring carries a set current, so the ring runs near the same speed at the preset at every corner. After the band search the ring runs at N·fref, and the band tells the lock point within the bank. The pump code is icp_base + icp_scale·N·(band_offset + band)/1024, clamped to 1 to 63. band_offset = 17 is the ring period's offset in band codes at the preset (15.4 to 18.2 over the corners), and icp_base = 10 and icp_scale = 8 are fitted so that the model's unity-gain frequency stays nearest 2 MHz over the five corners and N = 12 to 18. `python3 tables/fit_pump_code.py` makes the fit from the model bench's parameter files in tables/pump_code (copied from `signoff sim signoff/shrike.toml model --corner C` on commit 7508d6c, schematic) and writes tables/pump_code/fit.txt. The RTL's reset values live in rtl/shrike_pkg.sv, and the loop and model benches read them from there.
+The loop gain is Icp·R·Kvco/(2πN). The pump's unit current comes from a reference that is flat over process, temperature and supply (2.05 to 2.09 µA at code 16 over the five corners, pump bench), and the filter presets vctrl where a replica of the ring carries a set current, so the ring runs near the same speed at the preset at every corner. After the band search the ring runs at N·fref, and the band tells the lock point within the bank. The pump code is icp_base + icp_scale·N·(band_offset + band)/1024, clamped to 1 to 63. band_offset = 17 is the ring period's offset in band codes at the preset (15.4 to 18.2 over the corners), and icp_base = 10 and icp_scale = 16 are fitted so that the model's unity-gain frequency stays nearest 2 MHz over the five corners and N = 12 to 18. `python3 tables/fit_pump_code.py` makes the fit from the model bench's parameter files in tables/pump_code (copied from `signoff sim signoff/shrike.toml model --corner C` on commit 7f9e7d5, schematic) and writes tables/pump_code/fit.txt. The RTL's reset values live in rtl/shrike_pkg.sv, and the loop and model benches read them from there.
 
 | Corner | Bands, N = 12 to 18 | Pump codes | fc (MHz), model |
 |---|---|---|---|
