@@ -356,10 +356,11 @@ xregulator ctrlreg vregac high ibreg vdda 0 regulator
 iring vregac 0 dc {current - conductance * centre:.6g}
 rring vregac 0 {1 / conductance:.6g}
 
-* PFD and pump with real edges through the loop's reference buffer: an aligned pair that clears
-* whatever state the operating point left in the PFD's flops, then ref ahead, aligned, fb ahead
-vrefsource refsource 0 {edge_pairs(vdd, [PUMP_OFFSET, 0, PUMP_OFFSET, 2 * PUMP_OFFSET])}
-vfbsource fbsource 0 {edge_pairs(vdd, [PUMP_OFFSET, PUMP_OFFSET, PUMP_OFFSET, PUMP_OFFSET])}
+* PFD and pump with real edges through the loop's reference buffer: two aligned pairs, then ref
+* ahead, aligned, fb ahead. The first pair clears whatever state the operating point left in the
+* PFD's flops, and the second lets the pump recover from it, which takes up to 30 ns at ss, 125 C.
+vrefsource refsource 0 {edge_pairs(vdd, [PUMP_OFFSET, PUMP_OFFSET, 0, PUMP_OFFSET, 2 * PUMP_OFFSET])}
+vfbsource fbsource 0 {edge_pairs(vdd, [PUMP_OFFSET] * 5)}
 xrefa refmid refsource vdda 0 sg13g2_inv_2
 xrefb ref refmid vdda 0 sg13g2_inv_2
 xfba fbmid fbsource vdda 0 sg13g2_inv_2
@@ -390,24 +391,24 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata regulator.txt vm(vregac)
-tran 5p {4 * PAIR_SPACING:.4g} 0 20p
-meas tran up_rise when v(up)={vdd / 2} rise=1 td={PAIR_SPACING:.4g}
-meas tran up_fall when v(up)={vdd / 2} fall=1 td={PAIR_SPACING:.4g}
-meas tran dn_rise when v(dn)={vdd / 2} rise=1 td={PAIR_SPACING:.4g}
-meas tran dn_fall when v(dn)={vdd / 2} fall=1 td={PAIR_SPACING:.4g}
-meas tran up_rise3 when v(up)={vdd / 2} rise=3 td={PAIR_SPACING:.4g}
-meas tran up_fall3 when v(up)={vdd / 2} fall=3 td={PAIR_SPACING:.4g}
-meas tran dn_rise3 when v(dn)={vdd / 2} rise=3 td={PAIR_SPACING:.4g}
-meas tran dn_fall3 when v(dn)={vdd / 2} fall=3 td={PAIR_SPACING:.4g}
+tran 5p {5 * PAIR_SPACING:.4g} 0 20p
+meas tran up_rise when v(up)={vdd / 2} rise=1 td={2 * PAIR_SPACING:.4g}
+meas tran up_fall when v(up)={vdd / 2} fall=1 td={2 * PAIR_SPACING:.4g}
+meas tran dn_rise when v(dn)={vdd / 2} rise=1 td={2 * PAIR_SPACING:.4g}
+meas tran dn_fall when v(dn)={vdd / 2} fall=1 td={2 * PAIR_SPACING:.4g}
+meas tran up_rise3 when v(up)={vdd / 2} rise=3 td={2 * PAIR_SPACING:.4g}
+meas tran up_fall3 when v(up)={vdd / 2} fall=3 td={2 * PAIR_SPACING:.4g}
+meas tran dn_rise3 when v(dn)={vdd / 2} rise=3 td={2 * PAIR_SPACING:.4g}
+meas tran dn_fall3 when v(dn)={vdd / 2} fall=3 td={2 * PAIR_SPACING:.4g}
 let up_lead = up_fall - up_rise
 let dn_lag = dn_fall - dn_rise
 let up_lag = up_fall3 - up_rise3
 let dn_lead = dn_fall3 - dn_rise3
-meas tran charge_up integ i(vctrlload) from={PAIR_SPACING:.4g} to={2 * PAIR_SPACING:.4g}
-meas tran charge_aligned integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_SPACING:.4g}
-meas tran charge_dn integ i(vctrlload) from={3 * PAIR_SPACING:.4g} to={4 * PAIR_SPACING:.4g}
+meas tran charge_up integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_SPACING:.4g}
+meas tran charge_aligned integ i(vctrlload) from={3 * PAIR_SPACING:.4g} to={4 * PAIR_SPACING:.4g}
+meas tran charge_dn integ i(vctrlload) from={4 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 meas tran reference_delay trig v(refsource) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
-meas tran idle_current avg i(vctrlidle) from={2 * PAIR_SPACING:.4g} to={4 * PAIR_SPACING:.4g}
+meas tran idle_current avg i(vctrlidle) from={3 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 print idle_current
 print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
 .endc
