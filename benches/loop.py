@@ -359,6 +359,8 @@ rring vregac 0 {1 / conductance:.6g}
 * PFD and pump with real edges through the loop's reference buffer: two aligned pairs, then ref
 * ahead, aligned, fb ahead. The first pair clears whatever state the operating point left in the
 * PFD's flops, and the second lets the pump recover from it, which takes up to 30 ns at ss, 125 C.
+* The transient's 10 ps limit is a workaround. At slow_cold with 20 ps, ngspice aborted on its
+* last step with timestep too small at vctrlload, whatever the stop time.
 vrefsource refsource 0 {edge_pairs(vdd, [PUMP_OFFSET, PUMP_OFFSET, 0, PUMP_OFFSET, 2 * PUMP_OFFSET])}
 vfbsource fbsource 0 {edge_pairs(vdd, [PUMP_OFFSET] * 5)}
 xrefa refmid refsource vdda 0 sg13g2_inv_2
@@ -391,7 +393,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata regulator.txt vm(vregac)
-tran 5p {5 * PAIR_SPACING:.4g} 0 20p
+tran 5p {5 * PAIR_SPACING:.4g} 0 10p
 meas tran up_rise when v(up)={vdd / 2} rise=1 td={2 * PAIR_SPACING:.4g}
 meas tran up_fall when v(up)={vdd / 2} fall=1 td={2 * PAIR_SPACING:.4g}
 meas tran dn_rise when v(dn)={vdd / 2} rise=1 td={2 * PAIR_SPACING:.4g}

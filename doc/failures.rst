@@ -341,7 +341,7 @@ Blocks deck read an unsettled preset
    With the 250 pF filter and the regulator of the second jitter attempt, the model bench at slow_cold stopped with "the model's search keeps band 13 at N = 12, which the bench measured at the preset alone" (/work/runs/noise2_a3p_model_slow_cold). Cause: the blocks deck's operating point failed gmin and source stepping and fell back to the 1 µs transient, which left the preset at 0.8675 V against 0.8723 V from the preset deck, so the model searched from another voltage than the bench had swept. At tt it left the preset 0.9 mV short. Fix: the blocks deck runs its fallback transient for 3 µs, which gives 0.87232 V at slow_cold and 0.79103 V at tt (/work/runs/noise2_a3q_model_C).
 
 PFD started from the operating point's state
-   After the pump code refit the model bench stopped at slow_cold on the blocks deck at 125 °C, where dn_rise3 was out of interval (/work/runs/noise2_a3_model_slow_cold). Cause: the operating point, found by source stepping, left the PFD's dn flop set, so dn rose only twice after t = 0 and the pump ran from the start into the reference-lead window (charge_up −85 fC). Which state the flops take depends on the path that the operating point search follows, and the pump code changed that path. A first fix with one aligned pair ahead of the measured pairs cleared the flops, but the pump had not recovered from its 3 ns of dn by the next slot, and the parameter file read 1.56 µA up, 1.99 µA down and 204 nA of leakage, so the drift run's fc fell to 1.405 MHz (/work/runs/noise2_a3_model_slow_cold2). Per-slot charges of the same deck (/work/runs/noise2_hand/pfdclear) settle within the second aligned slot. Fix: the deck starts with two aligned pairs, and every edge and charge is measured from the third pair slot on.
+   After the pump code refit the model bench stopped at slow_cold on the blocks deck at 125 °C, where dn_rise3 was out of interval (/work/runs/noise2_a3_model_slow_cold). Cause: the operating point, found by source stepping, left the PFD's dn flop set, so dn rose only twice after t = 0 and the pump ran from the start into the reference-lead window (charge_up −85 fC). Which state the flops take depends on the path that the operating point search follows, and the pump code changed that path. A first fix with one aligned pair ahead of the measured pairs cleared the flops, but the pump had not recovered from its 3 ns of dn by the next slot, and the parameter file read 1.56 µA up, 1.99 µA down and 204 nA of leakage, so the drift run's fc fell to 1.405 MHz (/work/runs/noise2_a3_model_slow_cold2). Per-slot charges of the same deck (/work/runs/noise2_hand/pfdclear) settle within the second aligned slot. Fix: the deck starts with two aligned pairs, and every edge and charge is measured from the third pair slot on. With five slots at slow_cold the transient then aborted on its last step (timestep too small at vctrlload) after every figure was measured, at 75 ns and again at 76.5 ns (/work/runs/noise2_final_model_slow_cold, /work/runs/noise2_hand/pfdclear). A 10 ps step limit instead of 20 ps runs to the end, moves charge_up by 1%, and adds about 25 s.
 
 Progress lines of the model read as figures
    The lock command prints its progress as "shrike_model: ..." lines on stdout, and the strict reader stopped on the first one. Fix: the reader skips lines with that prefix and still refuses every other line that is not `name = value`.
