@@ -253,6 +253,47 @@ Pump offset after the 2 µA unit
 Jitter budget of the first cut
    At the measured Kvco the first cut's 4 kΩ zero resistor and OTA were each above the 4 ps share of the 7 ps budget (10 kHz to 25 MHz). By the hand estimate sigma_phi^2 = Sv·Kvco^2·pi/(2·fc) at fc = 2 MHz, Kvco = 3.1 GHz/V and N = 12 at slow, the resistor (4.47 kΩ from the kit at that corner) gave 7.2 ps and the OTA 6.6 ps. The OTA figure uses the schematic's input-referred .noise spectrum, weighted by 1/(f^2 + fc^2) over 10 kHz to 25 MHz (9.0 nV/√Hz white equivalent, 8.0 nV/√Hz at 1 MHz). Cause: the budget was set for a Kvco of at most 2.7 GHz/V (design review, M1) and not redone for the measured 3.1 to 4.3 GHz/V. Fix: R halved to 2 kΩ with C, Cp and the pump unit doubled (200 pF, 4 pF, 2 µA), which keeps Icp·R, the zero and C/Cp. The OTA's first stage was scaled by four in width and current, with the Miller capacitor, so its bandwidth and margin hold. The same estimate then gives 5.1 ps for the resistor and 3.3 ps for the OTA (4.55 nV/√Hz weighted, 4.0 at 1 MHz). The resistor is still above 4 ps at slow N = 12, and only the model's jitter by source can settle that row. These are schematic figures from hand .noise runs in /work/runs/noise_hand (reg_before_slow, reg_after_slow) on the regulator bench's load.
 
+Resistor jitter over its share after the regulator fix
+   With the regulator's noise brought down, the filter resistor still gave 4.26 ps at fast_hot and 4.21 ps at slow in the model, over the 4 ps a source (third attempt on the jitter budget). At a fixed bandwidth its share goes as the square root of R, while the pump's own noise grows more slowly than its current. Fix: R lowered from 2.0 to 1.6 kΩ (rppd 4/24.5 µm), C raised from 200 to 250 pF (20 units of 12.5 pF) and Cp from 4 to 5 pF, so the zero and C/Cp = 50 stay. The pump current is raised by the code, not the unit: tables/fit_pump_code.py on the five corners' parameter files with this filter (/work/runs/noise2_a3q_model_C, commit 7f9e7d5) gives icp_base 10, icp_scale 16 (was 8), band_offset 17, codes 15 to 18 where they were 12 to 14, and fc 1.69 to 2.36 MHz (worst ratio 1.18 to 2 MHz, was 1.20). The capacitors grow from about 136 000 to 170 000 µm². The architecture's budgets hold no area figure for the filter. The table gives the model before (the second attempt's runs) and after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (model)
+        - Corner
+        - Before
+        - After
+      * - jitter_resistor_ps
+        - fast_hot, slow
+        - 4.26, 4.21 ps
+        - 3.75, 3.83 ps
+      * - jitter_regulator_ps
+        - fast_hot, slow
+        - 2.34, 2.31 ps
+        - 2.29, 2.31 ps
+      * - jitter_pump_ps
+        - fast_hot, slow
+        - 1.08, 1.36 ps
+        - 0.96, 1.24 ps
+      * - jitter_ps
+        - fast_hot, slow
+        - 5.20, 5.23 ps
+        - 4.73, 4.87 ps
+      * - bandwidth_low, bandwidth_high
+        - fast_hot, slow
+        - 1.71 to 1.90, 1.69 to 1.95 MHz
+        - 1.77 to 1.93, 1.68 to 1.91 MHz
+      * - phase_margin
+        - fast_hot, slow
+        - 63.8°, 66.2°
+        - 64.0°, 66.3°
+      * - drift_bandwidth_low, drift_bandwidth_high
+        - fast_hot, slow
+        - 1.75 to 2.16, 1.70 to 2.33 MHz
+        - 1.81 to 2.21, 1.69 to 2.25 MHz
+
+   At slow_cold the model gives 3.49 ps for the resistor, 1.89 ps for the regulator and 4.33 ps in all, with fc 2.00 to 2.30 MHz and the drift runs at 1.62 to 2.25 MHz. The loop bench at slow, the worst spur corner, gives −36.9 dBc (−36.9 before), lock in both runs and a model agreement of 11% (/work/runs/noise2_a3_loop_slow, run before the blocks deck's PFD clearing below). The logic bench passes with the new reset (0 failures in 43 cases, /work/runs/noise2_final_logic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` in /work/runs/noise2_final2_model_slow and noise2_final2_model_slow_cold (commit 6f4213a) and /work/runs/noise2_final_model_fast_hot (commit 2b9edce, whose blocks deck differs only in its 20 ps step limit).
+
 Output gate
 -----------
 
