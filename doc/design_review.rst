@@ -152,7 +152,7 @@ Findings of the third review
      - The jitter budget was not redone for the measured Kvco. The 4 kΩ resistor and the OTA give up to 7.3 and 6.2 ps by hand, and slow N = 12 reaches 10.0 ps.
      - serious
      - R and the OTA noise come down until the model's worst corner is at most 7 ps.
-     - R = 2 kΩ with C = 200 pF and Cp = 4 pF, a 2 µA pump unit, and the OTA's first stage scaled by four. Model bench jitter by source at every corner and N (jitter row, and each source printed as its own figure): at most 6.18 ps in all, but the resistor reaches 4.24 ps at slow and the regulator 4.30 ps at fast_hot, over 4 ps a source (open).
+     - R = 1.6 kΩ with C = 250 pF and Cp = 5 pF, a 2 µA pump unit with the code refitted (icp_scale 16), the OTA's first stage scaled by four, and its cascodes kept saturated at fast_hot. Model bench jitter by source at every corner and N (jitter row, and each source printed as its own figure), from one model bench run a corner: at most 4.87 ps in all (slow), the resistor at most 3.83 ps (slow) and the regulator at most 2.31 ps (slow). A whole sign-off run on these changes is still to be made (open).
    * - T3
      - Nothing on ref_clk can act on a lost reference, so the gate stayed open and the register block could not report the flag.
      - serious
