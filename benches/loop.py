@@ -85,6 +85,10 @@ Timer = BENCH.timer
 # the ring oscillates; with the ring held, 1 us at 1 ns steps lets the bias start and settle.
 OPTRAN = "optran 1 1 1 1n 1u 0"
 
+# The blocks deck holds the filter with its preset closed. Where its operating point falls back to
+# the transient, 1 us leaves the 250 pF preset up to 5 mV short, so that deck runs 3 us.
+OPTRAN_BLOCKS = "optran 1 1 1 1n 3u 0"
+
 # In the tuning, blocks and run B decks: 1 Tohm from every node to ground, 1 pA/V and below the
 # devices' own leakage, gives the floating nodes of the TSPC prescaler and the bias start-up's weak
 # pull-up a DC path. Without it gmin and source stepping fail at ss and ff when cold, and the
@@ -364,9 +368,13 @@ xregulator ctrlreg vregac high ibreg vdda 0 regulator
 iring vregac 0 dc {current - conductance * centre:.6g}
 rring vregac 0 {1 / conductance:.6g}
 
-* PFD and pump with real edges through the loop's reference buffer: ref ahead, aligned, fb ahead
-vrefsource refsource 0 {edge_pairs(vdd, [0, PUMP_OFFSET, 2 * PUMP_OFFSET])}
-vfbsource fbsource 0 {edge_pairs(vdd, [PUMP_OFFSET, PUMP_OFFSET, PUMP_OFFSET])}
+* PFD and pump with real edges through the loop's reference buffer: two aligned pairs, then ref
+* ahead, aligned, fb ahead. The first pair clears whatever state the operating point left in the
+* PFD's flops, and the second lets the pump recover from it, which takes up to 30 ns at ss, 125 C.
+* The transient's 10 ps limit is a workaround. At slow_cold with 20 ps, ngspice aborted on its
+* last step with timestep too small at vctrlload, whatever the stop time.
+vrefsource refsource 0 {edge_pairs(vdd, [PUMP_OFFSET, PUMP_OFFSET, 0, PUMP_OFFSET, 2 * PUMP_OFFSET])}
+vfbsource fbsource 0 {edge_pairs(vdd, [PUMP_OFFSET] * 5)}
 xrefa refmid refsource vdda 0 sg13g2_inv_2
 xrefb ref refmid vdda 0 sg13g2_inv_2
 xfba fbmid fbsource vdda 0 sg13g2_inv_2
@@ -381,7 +389,7 @@ vctrlload ctrlload 0 {v_lock:.6f}
 
 .control
 set num_threads=1
-{OPTRAN}
+{OPTRAN_BLOCKS}
 ac dec 10 1 1e9
 meas ac preset_real find vr(presetnode) at=1
 meas ac low_real find vr(opennode) at=1e4
@@ -392,24 +400,24 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata regulator.txt vm(vregac)
-tran 5p {3 * PAIR_SPACING:.4g} 0 20p
-meas tran up_rise when v(up)={vdd / 2} rise=1
-meas tran up_fall when v(up)={vdd / 2} fall=1
-meas tran dn_rise when v(dn)={vdd / 2} rise=1
-meas tran dn_fall when v(dn)={vdd / 2} fall=1
-meas tran up_rise3 when v(up)={vdd / 2} rise=3
-meas tran up_fall3 when v(up)={vdd / 2} fall=3
-meas tran dn_rise3 when v(dn)={vdd / 2} rise=3
-meas tran dn_fall3 when v(dn)={vdd / 2} fall=3
+tran 5p {5 * PAIR_SPACING:.4g} 0 10p
+meas tran up_rise when v(up)={vdd / 2} rise=1 td={2 * PAIR_SPACING:.4g}
+meas tran up_fall when v(up)={vdd / 2} fall=1 td={2 * PAIR_SPACING:.4g}
+meas tran dn_rise when v(dn)={vdd / 2} rise=1 td={2 * PAIR_SPACING:.4g}
+meas tran dn_fall when v(dn)={vdd / 2} fall=1 td={2 * PAIR_SPACING:.4g}
+meas tran up_rise3 when v(up)={vdd / 2} rise=3 td={2 * PAIR_SPACING:.4g}
+meas tran up_fall3 when v(up)={vdd / 2} fall=3 td={2 * PAIR_SPACING:.4g}
+meas tran dn_rise3 when v(dn)={vdd / 2} rise=3 td={2 * PAIR_SPACING:.4g}
+meas tran dn_fall3 when v(dn)={vdd / 2} fall=3 td={2 * PAIR_SPACING:.4g}
 let up_lead = up_fall - up_rise
 let dn_lag = dn_fall - dn_rise
 let up_lag = up_fall3 - up_rise3
 let dn_lead = dn_fall3 - dn_rise3
-meas tran charge_up integ i(vctrlload) from=0 to={PAIR_SPACING:.4g}
-meas tran charge_aligned integ i(vctrlload) from={PAIR_SPACING:.4g} to={2 * PAIR_SPACING:.4g}
-meas tran charge_dn integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_SPACING:.4g}
+meas tran charge_up integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_SPACING:.4g}
+meas tran charge_aligned integ i(vctrlload) from={3 * PAIR_SPACING:.4g} to={4 * PAIR_SPACING:.4g}
+meas tran charge_dn integ i(vctrlload) from={4 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 meas tran reference_delay trig v(refsource) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
-meas tran idle_current avg i(vctrlidle) from={PAIR_SPACING:.4g} to={3 * PAIR_SPACING:.4g}
+meas tran idle_current avg i(vctrlidle) from={3 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 print idle_current
 
 * Read the static figures at the transient's first point, which is the operating point. A separate

@@ -275,6 +275,47 @@ Osc bench over ten minutes a corner
 Osc sweep at 40 steps a period
    To shorten the osc bench, its sweep was run with five periods at 40 time steps a period after the 10 ns of settling, in place of ten periods at 55. At tt every row moved by 0.16% or less and the bench took 203 s against 291 s (`signoff sim signoff/shrike.toml osc --corner tt -j 1`, /work/runs/speedloop_final_osc_tt against speedloop_base_osc_tt, schematic), but at slow_cold band 18 at 0.65 V stopped at 6.2 ns with "Timestep too small" on vdda, so no row was given (/work/runs/speedloop_final_osc_slow_cold). Five periods at 55 steps then gave every row within 0.21% at tt and slow_cold in 215 s and 228 s (speedloop_final2_osc_tt and speedloop_final2_osc_slow_cold), but the duty figures moved by up to 7 points, because the second duty cycle is then the fifth while the shifter's duty still settles (duty_max_pct 52.52% against 59.52% at slow_cold). Not taken: the sweep stays at ten periods and 55 steps a period, and the bench keeps its time.
 
+Regulator noise through the bias at fast_hot
+   In the model the regulator gave 4.30 ps of jitter at fast_hot (N = 18) against 2.35 ps at slow, over the 4 ps a source (second attempt on the jitter budget). Its input-referred noise was 7.5 nV/√Hz at 1 MHz and 4.9 at 10 MHz, against 2.9 and 2.2 at tt. Cause: at fast_hot the constant-gm bias delivers 16.2 µA instead of 10, so the cascode bias resistor's drop put the folding nodes at 0.67 and 0.76 V, while the pass gate sits at 0.71 V. xcp2 was left with 45 mV and ran in triode, the OTA's DC loop gain fell to about 24 (vreg/vctrl 0.960), and the tail and folding currents no longer cancelled in the mirror. The bias block's mirror (xp4, xp3, xoreg) and the regulator's own bias devices then gave 68% of the noise weighted by 1/(f² + fc²) at fc = 2 MHz. Fix: the folding sources are twice as wide (224 µm, with xbp1 and xbp3 widened so the currents stay), the PMOS cascodes twice as wide (80 µm, with xbp2), and the cascode bias resistor is cut from 34 to 23 kΩ, which puts the folding nodes about 0.25 V below vdda. At fast_hot xcp2 then has 0.10 V, vreg/vctrl is 0.985, the bias devices give 14% of the weighted noise, and its white equivalent falls from 8.09 to 4.23 nV/√Hz (3.38 to 3.30 at tt, 4.77 to 4.45 at slow). The OTA's currents are unchanged. The table gives the model's jitter by source and the regulator bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before
+        - After
+      * - jitter_regulator_ps (model)
+        - fast_hot, slow
+        - 4.30, 2.35 ps
+        - 2.34, 2.31 ps
+      * - jitter_resistor_ps (model)
+        - fast_hot, slow
+        - 4.03, 4.24 ps
+        - 4.26, 4.21 ps
+      * - jitter_ps (model)
+        - fast_hot, slow
+        - 6.18, 5.22 ps
+        - 5.20, 5.23 ps
+      * - reg_bw_mhz, lowest
+        - slow
+        - 98.3 MHz
+        - 106.1 MHz
+      * - reg_pm_deg, lowest
+        - fast
+        - 67.1°
+        - 67.2°
+      * - reg_error_mv, 30 samples
+        - tt
+        - 0.64 to 2.25 mV
+        - 0.35 to 1.93 mV
+      * - reg_error_mv, nominal
+        - fast_hot
+        - 8.37 mV
+        - 4.20 mV
+
+   The resistor's figure at fast_hot rose because the search there now keeps a band one code lower at every N, so the pump code is 13 where it was 14, and fc is 1.71 to 1.90 MHz (1.76 to 1.84 before). The weighted noise figures come from hand .noise runs of the model bench's regulator deck with a contribution per device (/work/runs/noise2_hand, schematic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` (before: the sign-off run of commit ec06035; after: /work/runs/noise2_a2_model_C), and the regulator bench from ``signoff sim signoff/shrike.toml regulator --corner C`` at all five corners (/work/runs/noise2_reg_base_C and noise2_reg_a2_C).
+
 PFD, pump and filter
 --------------------
 
@@ -304,6 +345,47 @@ Pump offset after the 2 µA unit
 
 Jitter budget of the first cut
    At the measured Kvco the first cut's 4 kΩ zero resistor and OTA were each above the 4 ps share of the 7 ps budget (10 kHz to 25 MHz). By the hand estimate sigma_phi^2 = Sv·Kvco^2·pi/(2·fc) at fc = 2 MHz, Kvco = 3.1 GHz/V and N = 12 at slow, the resistor (4.47 kΩ from the kit at that corner) gave 7.2 ps and the OTA 6.6 ps. The OTA figure uses the schematic's input-referred .noise spectrum, weighted by 1/(f^2 + fc^2) over 10 kHz to 25 MHz (9.0 nV/√Hz white equivalent, 8.0 nV/√Hz at 1 MHz). Cause: the budget was set for a Kvco of at most 2.7 GHz/V (design review, M1) and not redone for the measured 3.1 to 4.3 GHz/V. Fix: R halved to 2 kΩ with C, Cp and the pump unit doubled (200 pF, 4 pF, 2 µA), which keeps Icp·R, the zero and C/Cp. The OTA's first stage was scaled by four in width and current, with the Miller capacitor, so its bandwidth and margin hold. The same estimate then gives 5.1 ps for the resistor and 3.3 ps for the OTA (4.55 nV/√Hz weighted, 4.0 at 1 MHz). The resistor is still above 4 ps at slow N = 12, and only the model's jitter by source can settle that row. These are schematic figures from hand .noise runs in /work/runs/noise_hand (reg_before_slow, reg_after_slow) on the regulator bench's load.
+
+Resistor jitter over its share after the regulator fix
+   With the regulator's noise brought down, the filter resistor still gave 4.26 ps at fast_hot and 4.21 ps at slow in the model, over the 4 ps a source (third attempt on the jitter budget). At a fixed bandwidth its share goes as the square root of R, while the pump's own noise grows more slowly than its current. Fix: R lowered from 2.0 to 1.6 kΩ (rppd 4/24.5 µm), C raised from 200 to 250 pF (20 units of 12.5 pF) and Cp from 4 to 5 pF, so the zero and C/Cp = 50 stay. The pump current is raised by the code, not the unit: tables/fit_pump_code.py on the five corners' parameter files with this filter (/work/runs/noise2_a3q_model_C, commit 7f9e7d5) gives icp_base 10, icp_scale 16 (was 8), band_offset 17, codes 15 to 18 where they were 12 to 14, and fc 1.69 to 2.36 MHz (worst ratio 1.18 to 2 MHz, was 1.20). The capacitors grow from about 136 000 to 170 000 µm². The architecture's budgets hold no area figure for the filter. The table gives the model before (the second attempt's runs) and after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (model)
+        - Corner
+        - Before
+        - After
+      * - jitter_resistor_ps
+        - fast_hot, slow
+        - 4.26, 4.21 ps
+        - 3.75, 3.83 ps
+      * - jitter_regulator_ps
+        - fast_hot, slow
+        - 2.34, 2.31 ps
+        - 2.29, 2.31 ps
+      * - jitter_pump_ps
+        - fast_hot, slow
+        - 1.08, 1.36 ps
+        - 0.96, 1.24 ps
+      * - jitter_ps
+        - fast_hot, slow
+        - 5.20, 5.23 ps
+        - 4.73, 4.87 ps
+      * - bandwidth_low, bandwidth_high
+        - fast_hot, slow
+        - 1.71 to 1.90, 1.69 to 1.95 MHz
+        - 1.77 to 1.93, 1.68 to 1.91 MHz
+      * - phase_margin
+        - fast_hot, slow
+        - 63.8°, 66.2°
+        - 64.0°, 66.3°
+      * - drift_bandwidth_low, drift_bandwidth_high
+        - fast_hot, slow
+        - 1.75 to 2.16, 1.70 to 2.33 MHz
+        - 1.81 to 2.21, 1.69 to 2.25 MHz
+
+   At the other corners the model gives 3.58, 3.26 and 3.49 ps for the resistor, 1.95, 1.69 and 1.89 ps for the regulator and 4.41, 3.94 and 4.33 ps in all (tt, fast, slow_cold), with fc 1.89 to 2.30 MHz and the drift runs at 1.62 to 2.30 MHz. The loop bench at slow, the worst spur corner, gives −36.9 dBc (−36.9 before), lock in both runs and a model agreement of 11% (/work/runs/noise2_a3_loop_slow, run before the blocks deck's PFD clearing below). The logic bench passes with the new reset (0 failures in 43 cases, /work/runs/noise2_final_logic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` in /work/runs/noise2_final2_model_C (commit 6f4213a) and /work/runs/noise2_final_model_fast_hot (commit 2b9edce, whose blocks deck differs only in its 20 ps step limit).
 
 Output gate
 -----------
@@ -388,6 +470,12 @@ Kicks bunched in a fifth of the cycle
 
 Search kept a band measured at the preset alone
    At tt the model's search kept band 9 for N = 15 where the bench had measured band 10 about the preset (765.4 and 735.2 MHz against 750 MHz at the preset), and a drift run at 125 °C kept band 22 for N = 12 where the bench had picked band 21. Cause: near ties, which the search's 256-cycle count and the window sweep's own preset point can tip either way. Fix: both bands across N·fref are measured when they are within 1% of a tie, and the bench fails when the model keeps a band that it has not measured about the preset, or a drift run one that it has not measured over the window at both ends.
+
+Blocks deck read an unsettled preset
+   With the 250 pF filter and the regulator of the second jitter attempt, the model bench at slow_cold stopped with "the model's search keeps band 13 at N = 12, which the bench measured at the preset alone" (/work/runs/noise2_a3p_model_slow_cold). Cause: the blocks deck's operating point failed gmin and source stepping and fell back to the 1 µs transient, which left the preset at 0.8675 V against 0.8723 V from the preset deck, so the model searched from another voltage than the bench had swept. At tt it left the preset 0.9 mV short. Fix: the blocks deck runs its fallback transient for 3 µs, which gives 0.87232 V at slow_cold and 0.79103 V at tt (/work/runs/noise2_a3q_model_C).
+
+PFD started from the operating point's state
+   After the pump code refit the model bench stopped at slow_cold on the blocks deck at 125 °C, where dn_rise3 was out of interval (/work/runs/noise2_a3_model_slow_cold). Cause: the operating point, found by source stepping, left the PFD's dn flop set, so dn rose only twice after t = 0 and the pump ran from the start into the reference-lead window (charge_up −85 fC). Which state the flops take depends on the path that the operating point search follows, and the pump code changed that path. A first fix with one aligned pair ahead of the measured pairs cleared the flops, but the pump had not recovered from its 3 ns of dn by the next slot, and the parameter file read 1.56 µA up, 1.99 µA down and 204 nA of leakage, so the drift run's fc fell to 1.405 MHz (/work/runs/noise2_a3_model_slow_cold2). Per-slot charges of the same deck (/work/runs/noise2_hand/pfdclear) settle within the second aligned slot. Fix: the deck starts with two aligned pairs, and every edge and charge is measured from the third pair slot on. With five slots at slow_cold the transient then aborted on its last step (timestep too small at vctrlload) after every figure was measured, at 75 ns and again at 76.5 ns (/work/runs/noise2_final_model_slow_cold, /work/runs/noise2_hand/pfdclear). A 10 ps step limit instead of 20 ps runs to the end, moves charge_up by 1%, and adds about 25 s.
 
 Progress lines of the model read as figures
    The lock command prints its progress as "shrike_model: ..." lines on stdout, and the strict reader stopped on the first one. Fix: the reader skips lines with that prefix and still refuses every other line that is not `name = value`.
