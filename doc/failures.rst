@@ -95,6 +95,12 @@ Run B's start timed from a scaled probe
 Model's step response faster than run B at tt
    In the CI run of commit e3cf377 the model's phase after the 200 ps step undershoots to -54 ps where run B's ends near -6 ps, so step_error_pct is 22.7% at tt against at most 20. Cause, as far as it is known: run B's filter takes 2.69 fC in the first cycle where the blocks deck's pump gives 3.44 fC for the same pair of edges. Hand reruns of that run's decks showed the PFD pulses in run B differing by the offset plus 7 ps, the pump alone giving 3.43 fC a pair from the first pair after hold falls, and the bias nodes in the loop equal to the blocks deck's within 0.1 mV, so where the rest of the charge goes is not found yet. Not mended; the row is on the pending list with its attempts.
 
+Pump charge read into an ideal source
+   In the sign-off run of ec06035 the model corrected run B's 200 ps step faster than the transistors, by 25.1% at tt and 36.2% at fast_hot. Read from the capacitor voltages, run B's filter took about 0.6 fC (tt) and 1.0 fC (fast_hot) less for each comparison than the blocks deck's pump currents and aligned charge gave. Cause: the blocks deck drives the pump into an ideal source at the lock point, and the PFD's fb input through inverters. A hand deck with one PFD and pump for each load, fed run B's offsets (schematic, /work/runs/agree_cp), gave at tt 29.1 µA of charge per offset and 0.71 fC at aligned edges into the source, but 26.9 µA and 0.11 fC into the filter with the regulator, and at fast_hot 34.0 µA and 1.11 fC against 31.1 µA and 0.34 fC. The counter's flop also gives fb a slower edge than the inverters (53 ps from 10 to 90% against 22 ps), the open filter's leakage at the lock point (14 nA at fast_hot) is not read, and the loop bench indexes the model's tuning table by vreg where the regulator's gain is 0.962 at fast_hot. A blocks deck that drives the pump into the filter and the regulator through a sense source, with fb from the counter's flop, the filter's leakage in icp_leak and the table indexed by vctrl plus the regulator's offset, gave 15.0% at tt and 23.0% at fast_hot in the loop bench on the ec06035 circuits (/work/runs/agree_tt3 and agree_fh2, schematic). Its operating point is fragile: it fell to ngspice's transient operating point at tt until the vctrl node was held through an inductor, and with a nodeset that clears the PFD's flops fast_hot read 31.1% (/work/runs/agree_fh4), because the three measured comparisons still depend on the state that the operating point leaves in the pump. That deck was not taken, because it was not run at slow, fast and slow_cold nor with the 1.6 kΩ filter. Comparisons run before the measured ones, as the loop runs them, are the next step. The pump delivering about 7% less into the loop's own node than the present deck reads also means that the model's bandwidth figures are about 7% high.
+
+Run B's ring slows after its start
+   Run B's capacitor rises 0.145 mV in the ten cycles after the step at fast_hot where the model's peaks at 0.115 mV. Cause, as far as it is known: the bottom plates of the switched-off band capacitors are held by keepers of 0.15/2 µm, so after the ring starts from its held output they settle over some hundred ns and the ring slows through run B. The lock-point tuning deck run for 300 ns (schematic, /work/runs/agree_drift) gave 898.07 MHz from 42 to 62 ns and 897.72 MHz from 262 to 282 ns at fast_hot, and 897.56 and 897.02 MHz at tt. Holding the plates at vreg through the operating point cut the drift at fast_hot only from 0.35 to 0.27 MHz, because the keepers settle the large plates well below vreg when hot. Not mended: run B would have to start some µs earlier, or the plates' running levels be measured for each corner and band.
+
 Run A off lock at slow_cold from a loose time-step tolerance
    In the sign-off run of commit ec06035, run A at slow_cold ended with its worst offset at −124.3 ps in the 64-cycle lock window, against ±100 ps, while the model on the same start settled to −22.8 ps and run B held. Rerun by hand with up, dn and the logic's pins recorded (/work/runs/coldlock_a1, the sign-off's own settle deck), the offset settled to about −25 ps by cycle 40 and held there, with ±10 ps from cycle to cycle, until cycle 105. It then walked to −115 ps by cycle 136 and stayed there to the end, while vctrl and the integrating capacitor moved by less than 0.1 mV. There was no second search and no slip: hold, preset and the recorded pump code bits stayed put after the release, and no feedback period after cycle 10 left 20 ns by more than 56 ps. The rerun gives the same −124.3 ps as the sign-off. Up and dn were 729 and 830 ps wide at the end. The same PFD and pump on a 5 ps step with vctrl held at 0.8735 V give 612 ps for the shorter pulse, and their charge a comparison crosses zero at −26 ps (/work/runs/coldlock_qphi, 25.5 µA, +0.61 fC at aligned edges), so no static offset in the circuit reaches −115 ps.
 
