@@ -223,7 +223,8 @@ print icp_up16_ua icp_dn16_ua icp_up_ua icp_dn_ua icp_up63_ua icp_dn63_ua icp_mi
 print mismatch16at650_pct mismatch16at775_pct mismatch16at900_pct mismatch28at650_pct mismatch28at775_pct mismatch28at900_pct mismatch63at650_pct mismatch63at775_pct mismatch63at900_pct
 
 * net charge of the third reference cycle
-tran 20p 62n
+* Keep the step at 10 ps. At 20 ps the net charge at tt came out 0.8 fC high, 25 ps of offset.
+tran 10p 62n
 let qearly = -1
 let qlate = -1
 meas tran qearly integ i(vmeterearly) from=42n to=62n

@@ -133,7 +133,8 @@ print icp_mismatch_pct
 reset
 
 * net charge of the third reference cycle, feedback 50 ps early
-tran 20p 62n
+* Keep the step at 10 ps. At 20 ps the net charge at tt came out 0.8 fC high, 25 ps of offset.
+tran 10p 62n
 let qearly = 1
 let overlap_s = -1
 meas tran vdd_now avg v(vdda) from=1n to=2n
@@ -146,7 +147,7 @@ set overlap_value = "$&overlap_s"
 * again with the feedback 50 ps late
 alterparam tfb = 4.05n
 reset
-tran 20p 62n
+tran 10p 62n
 let qlate = 1
 meas tran qlate integ i(vmeter) from=42n to=62n
 let qearly = $qearly_value

@@ -334,3 +334,40 @@ Regulator bandwidth at ff with wcs passives, hot
 
 Pump offset at the crossings
    The pump bench's static offset reaches 109.6 ps at ss_bcs_cold, −82.9 ps at fast_hot_high, −45.9 ps at ff_wcs_hot, 41.2 ps at slow_cold_high and 36.7 ps at ss_bcs_hot, on nominal devices, against the ±30 ps that keeps the −50 dBc spur budget. Not mended.
+
+Offset read with too coarse a time step
+   The pump and pump_match benches integrated the net charge of a cycle at a 20 ps step. On the pump_match circuit at tt on nominal devices, with the follower pair of the next entry, the charge was −0.33 fC at 20 ps, −1.09 fC at 10 ps and 5 ps, and −1.10 fC at 2 ps, so the offset read 11.6 ps where the converged figure is 35.5 to 36.0 ps. The pump as it was reads 42.1 ps at 10 ps. At 20 ps the pump bench's early run at tt also read −47 fC with a 485 fC/ns gain on the pump as it was (/work/runs/pumpmatch_base_pump_tt), where the follower pair of the next entry at 10 ps reads −2.0 fC (/work/runs/pumpmatch_final2_pump_tt). Fix: both benches integrate at 10 ps. Hand decks of the pump_match circuit in /work/runs/pumpmatch_hand (c_C_tt, c_C_t*), schematic.
+
+Pump static offset under mismatch
+   Sample 2 of pump_match at tt gave +47.6 ps (charge −1.40 fC a cycle) against ±30 ps. Reruns of that sample's deck with the mismatch of chosen devices set back to nominal (delvto, factuo, w and l altered on the same seed, /work/runs/pumpmatch_hand, d_off_* and d_off2_*, 20 ps step) found the idle follower. Its output sat 3.1 mV below vctrl (0.4 mV nominal), 2.3 mV of it from the input pair, and every switch of nup and ndn from idle to vctrl took about 0.30 fC per mV from vctrl, mostly into the drain of the up source. Without the follower's mismatch the sample read 19.6 ps. The up against down current differed by only 0.23% at code 14 in that sample. The bench's own multiplexers added −0.43 fC. Attempt 1, a trim of every steering gate to 13 µm NMOS and 7 µm PMOS, is kept in the pending list. The later attempts, with the figures of the pump_match rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Step
+        - Samples 1, 2, 3
+        - Nominal at tt
+      * - 2
+        - follower pair from 20/0.5 µm to 80/2 µm
+        - 20 ps
+        - −17.3, +25.8, −1.1 ps
+        - 11.6 ps
+      * - 2
+        - the same
+        - 10 ps
+        - +15.5, +59.4, +0.2 ps
+        - 35.5 ps
+      * - 3
+        - attempt 2 and the idle NMOS of both branches from 21 to 20 µm
+        - 10 ps
+        - −15.9, +27.6, −34.8 ps
+        - 4.2 ps
+      * - 4
+        - attempt 3 and the follower loads at 80/1 µm, its drive at 320/1 µm and its Miller capacitor at 4.7 pF
+        - 10 ps
+        - −13.4, +25.7, −30.7 ps
+        - 4.2 ps
+
+   The idle NMOS couples its gate edge into nup while the output gate is on, so each micrometre of it moves about 1 fC a cycle, nearly the same at every corner. On nominal devices at 10 ps attempt 3 gives 4.2, −12.4, 9.1, 6.2 and 5.4 ps at tt, slow, fast, slow_cold and fast_hot on the pump_match circuit (hand decks c_I20_*), against 35.5 ps at tt, 43.9 ps at fast and 35.1 ps at slow_cold with attempt 2 alone. The pump bench, where the PFD drives the pump directly as in the loop, disagrees. With attempt 3 it reads −15.0, −26.2, −16.9, −0.9 and −36.3 ps at the same corners (/work/runs/pumpmatch_final_pump_C), and the pump as it was reads −1.4 ps at fast_hot at 10 ps (hand rerun base_fast_hot_t10). The benches differ by 0.6 fC at tt and 1.3 fC at fast_hot, most likely through the multiplexers of pump_match, which the loop does not have. Attempt 3 centres the row's bench and not the loop, so it is not taken. Attempt 4 narrows sample 3 only by 4 ps and slows the follower (a 20 mV step settles to 0.2 mV in 63 ns at tt and 67 ns at fast_hot, against 47 and 54 ns), so it is not taken either. Attempt 2 is kept. From the measured sensitivities of idle to each device's threshold, it brings the follower's spread from about 1.8 to 0.7 mV at one sigma, and its step response at tt, slow, fast, slow_cold and fast_hot settles within 6 ns of the old one (s_C_* against s_base_*). The loop bench was not rerun. With attempt 2 at 10 ps its charge sat 1.08 fC above nominal, and taking out one group's mismatch at a time (d_C3t_off_*) moved it by 0.58 fC for the PFD, 0.34 fC for the follower (its loads), 0.26 fC for the bench's multiplexers and 0.23 fC for the pump's NOR and NAND drivers. Most of it is edge timing ahead of the steering gates, which the pump alone cannot take out. Runs: ``signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3`` in /work/runs/pumpmatch_base (before), /work/runs/pumpmatch_C (attempt 2, 20 ps step), /work/runs/pumpmatch_final (attempt 3) and /work/runs/pumpmatch_final2 (attempt 2, 10 ps step, the state kept), and the hand decks c_*, d_* and s_* in /work/runs/pumpmatch_hand. All figures are from the schematic.

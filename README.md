@@ -47,12 +47,12 @@ Every figure below comes from a schematic simulation with junction areas and est
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 43, 0 | | | | | logic |
 | route_violations, setup_slack, hold_slack | flow | no bench yet | | | | | flow |
 
-The mismatch rows run at tt on the kit's mismatch models with a fixed seed for each sample. Every sample holds except one of the pump's static offset.
+The mismatch rows run at tt on the kit's mismatch models with a fixed seed for each sample. Every sample holds except one of the pump's static offset. The two pump rows come from a later `signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3` on the schematic, after the follower pair and the bench's 10 ps step were changed (design failures, Pump static offset under mismatch).
 
 | Row (own) | Limit | Samples | Worst sample | Bench |
 |---|---|---|---|---|
 | pump_current_mismatch | ≤ 6.5% | 3 | 2.64% | pump_match |
-| pump_static_offset | ±30 ps | 3 | +47.6 ps (open), others −14.2 and +7.7 | pump_match |
+| pump_static_offset | ±30 ps | 3 | +59.4 ps (open), others +15.5 and +0.2 | pump_match |
 | regulator_offset | ±5 mV | 30 | 2.25 mV | regulator |
 | ring_duty | 42 to 58% | 4 | 46.3% | duty |
 
