@@ -81,7 +81,7 @@ Cwndn ndn vss 2f ; 20 um of Metal2 at 0.1 fF/um
 * because the output PMOS runs at the loads' current density, so the first stage has no
 * systematic offset.
 xfoltail tail ib_pump vss vss sg13_lv_nmos w=40u l=2u ng=40 as=6.97p ad=6.97p ps=54.94u pd=54.94u ; 40 units, 40 uA
-xfolinp folout vctrl tail vss sg13_lv_nmos w=80u l=2u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u ; 0.25 uA/um at the old W/L keeps gm/ID near 20, 160 um^2 for 0.3 mV of Vth spread
+xfolinp folout vctrl tail vss sg13_lv_nmos w=80u l=2u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u ; the old W/L at sixteen times the area, 160 um^2 for 0.3 mV of Vth spread against 1.2 mV
 xfolinn folmirror idle tail vss sg13_lv_nmos w=80u l=2u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u ; matches xfolinp, takes the feedback so the output PMOS inverts back
 xfolloadd folmirror folmirror vdda vdda sg13_lv_pmos w=40u l=0.5u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u ; 0.5 uA/um keeps the pair's drains high enough for vctrl at 0.9 V at fast_hot
 xfolload folout folmirror vdda vdda sg13_lv_pmos w=40u l=0.5u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u ; matches xfolloadd
