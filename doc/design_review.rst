@@ -147,12 +147,12 @@ Findings of the third review
      - The pump code does not cancel N. The period is linear in band with an offset of about 15 codes, so N·(15 + band) is constant over N and N·(56 + band) is not, and fc runs from 1.5 to 2.5 MHz over N and corners.
      - serious
      - The ICP register holds icp_base, icp_scale and band_offset, and the code is icp_base + icp_scale·N·(band_offset + band)/1024, to be fitted so that Icp·Kvco/N is flat over the five corners.
-     - tables/fit_pump_code.py fits the fields to the model bench's parameter files of the five corners (icp_base 10, icp_scale 16, band_offset 17, fc 1.69 to 2.36 MHz over corners and N in the model, with the 1.6 kΩ filter). Model bench bandwidth rows at five corners, and tests of the fit and of the code product.
+     - tables/fit_pump_code.py fits the fields to the model bench's parameter files of the five corners (icp_base 11, icp_scale 14, band_offset 17, fc 1.78 to 2.33 MHz over corners and N in the model, with the 1.6 kΩ filter, from model bench runs of commit f1df0b6). Model bench bandwidth rows at five corners, and tests of the fit and of the code product.
    * - T2
      - The jitter budget was not redone for the measured Kvco. The 4 kΩ resistor and the OTA give up to 7.3 and 6.2 ps by hand, and slow N = 12 reaches 10.0 ps.
      - serious
      - R and the OTA noise come down until the model's worst corner is at most 7 ps.
-     - R = 1.6 kΩ with C = 250 pF and Cp = 5 pF, a 2 µA pump unit with the code refitted (icp_scale 16), the OTA's first stage scaled by four, and its cascodes kept saturated at fast_hot. Model bench jitter by source at every corner and N (jitter row, and each source printed as its own figure), from one model bench run a corner: at most 4.87 ps in all (slow), the resistor at most 3.83 ps (slow) and the regulator at most 2.31 ps (slow). A whole sign-off run on these changes is still to be made (open).
+     - R = 1.6 kΩ with C = 250 pF and Cp = 5 pF, a 2 µA pump unit with the code refitted (icp_base 11, icp_scale 14), the OTA's first stage scaled by four, and its cascodes kept saturated at fast_hot. Model bench jitter by source at every corner and N (jitter row, and each source printed as its own figure), from one model bench run a corner: at most 4.87 ps in all (slow), the resistor at most 3.83 ps (slow) and the regulator at most 2.31 ps (slow). A whole sign-off run on these changes is still to be made (open).
    * - T3
      - Nothing on ref_clk can act on a lost reference, so the gate stayed open and the register block could not report the flag.
      - serious

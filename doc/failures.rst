@@ -353,7 +353,7 @@ Jitter budget of the first cut
    At the measured Kvco the first cut's 4 kΩ zero resistor and OTA were each above the 4 ps share of the 7 ps budget (10 kHz to 25 MHz). By the hand estimate sigma_phi^2 = Sv·Kvco^2·pi/(2·fc) at fc = 2 MHz, Kvco = 3.1 GHz/V and N = 12 at slow, the resistor (4.47 kΩ from the kit at that corner) gave 7.2 ps and the OTA 6.6 ps. The OTA figure uses the schematic's input-referred .noise spectrum, weighted by 1/(f^2 + fc^2) over 10 kHz to 25 MHz (9.0 nV/√Hz white equivalent, 8.0 nV/√Hz at 1 MHz). Cause: the budget was set for a Kvco of at most 2.7 GHz/V (design review, M1) and not redone for the measured 3.1 to 4.3 GHz/V. Fix: R halved to 2 kΩ with C, Cp and the pump unit doubled (200 pF, 4 pF, 2 µA), which keeps Icp·R, the zero and C/Cp. The OTA's first stage was scaled by four in width and current, with the Miller capacitor, so its bandwidth and margin hold. The same estimate then gives 5.1 ps for the resistor and 3.3 ps for the OTA (4.55 nV/√Hz weighted, 4.0 at 1 MHz). The resistor is still above 4 ps at slow N = 12, and only the model's jitter by source can settle that row. These are schematic figures from hand .noise runs in /work/runs/noise_hand (reg_before_slow, reg_after_slow) on the regulator bench's load.
 
 Resistor jitter over its share after the regulator fix
-   With the regulator's noise brought down, the filter resistor still gave 4.26 ps at fast_hot and 4.21 ps at slow in the model, over the 4 ps a source (third attempt on the jitter budget). At a fixed bandwidth its share goes as the square root of R, while the pump's own noise grows more slowly than its current. Fix: R lowered from 2.0 to 1.6 kΩ (rppd 4/24.5 µm), C raised from 200 to 250 pF (20 units of 12.5 pF) and Cp from 4 to 5 pF, so the zero and C/Cp = 50 stay. The pump current is raised by the code, not the unit: tables/fit_pump_code.py on the five corners' parameter files with this filter (/work/runs/noise2_a3q_model_C, commit 7f9e7d5) gives icp_base 10, icp_scale 16 (was 8), band_offset 17, codes 15 to 18 where they were 12 to 14, and fc 1.69 to 2.36 MHz (worst ratio 1.18 to 2 MHz, was 1.20). The capacitors grow from about 136 000 to 170 000 µm². The architecture's budgets hold no area figure for the filter. The table gives the model before (the second attempt's runs) and after.
+   With the regulator's noise brought down, the filter resistor still gave 4.26 ps at fast_hot and 4.21 ps at slow in the model, over the 4 ps a source (third attempt on the jitter budget). At a fixed bandwidth its share goes as the square root of R, while the pump's own noise grows more slowly than its current. Fix: R lowered from 2.0 to 1.6 kΩ (rppd 4/24.5 µm), C raised from 200 to 250 pF (20 units of 12.5 pF) and Cp from 4 to 5 pF, so the zero and C/Cp = 50 stay. The pump current is raised by the code, not the unit: tables/fit_pump_code.py on the five corners' parameter files with this filter (/work/runs/noise2_a3q_model_C, commit 7f9e7d5) gives icp_base 10, icp_scale 16 (was 8), band_offset 17, codes 15 to 18 where they were 12 to 14, and fc 1.69 to 2.36 MHz (worst ratio 1.18 to 2 MHz, was 1.20). The capacitors grow from about 136 000 to 170 000 µm². The architecture's budgets hold no area figure for the filter. The table gives the model before (the second attempt's runs) and after. A refit on the model bench's parameter files of commit f1df0b6, after the blocks deck's fixes below and the pump's wider follower pair, gives icp_base 11, icp_scale 14 and band_offset 17 (worst ratio 1.16), which the logic's package now holds.
 
    .. list-table::
       :header-rows: 1

@@ -4,8 +4,8 @@
 package shrike_pkg;
 
   // ICP register reset, fitted over five corners (tables/fit_pump_code.py)
-  localparam logic [5:0] IcpBaseReset    = 6'd10;
-  localparam logic [7:0] IcpScaleReset   = 8'd16;
+  localparam logic [5:0] IcpBaseReset    = 6'd11;
+  localparam logic [7:0] IcpScaleReset   = 8'd14;
   localparam logic [5:0] BandOffsetReset = 6'd17;
 
   typedef enum logic [3:0] {

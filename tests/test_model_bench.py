@@ -246,7 +246,7 @@ def test_parameter_file_round_trip_and_refusals(tmp_path):
 
 def test_register_resets_from_the_rtl(tmp_path):
     print("ICP reset values from the register block")
-    assert bench.register_resets() == {"icp_base": 10, "icp_scale": 16, "band_offset": 17}
+    assert bench.register_resets() == {"icp_base": 11, "icp_scale": 14, "band_offset": 17}
     path = tmp_path / "pkg.sv"
     path.write_text("  localparam logic [5:0] IcpBaseReset = 6'd10;\n  localparam logic [7:0] IcpScaleReset = 8'd8;\n")
     with pytest.raises(ValueError):

@@ -27,8 +27,8 @@ constexpr uint32_t kCalFailed = 1u << 3;
 constexpr uint32_t kCfgError = 1u << 4;
 
 // ICP register fields at reset
-constexpr int kIcpBase = 10;
-constexpr int kIcpScale = 16;
+constexpr int kIcpBase = 11;
+constexpr int kIcpScale = 14;
 constexpr int kBandOffset = 17;
 
 // Tuning speeds of the slowest and fastest corners against tt

@@ -140,7 +140,7 @@ The control logic (rtl/, SystemVerilog, one module a file) runs in three clock d
 |---|---|---|---|
 | CTRL | 0x00 | [0] enable, [1] gate_request, [2] band_override, [4:3] lock_window (0 or 3: 64 cycles, 1: 32, 2: 16) | 0 |
 | DIV | 0x04 | [4:0] n. A write outside 12 to 18 is refused and sets cfg_error | 16 |
-| ICP | 0x08 | [5:0] icp_base, [15:8] icp_scale, [21:16] band_offset | 10, 16, 17 |
+| ICP | 0x08 | [5:0] icp_base, [15:8] icp_scale, [21:16] band_offset | 11, 14, 17 |
 | BAND | 0x0C | [4:0] band. Reads the band in use, and a write sets the override value | 16 |
 | STATUS | 0x10 | [0] locked (live, low while ref_lost), [1] ref_lost, [2] freq_error, [3] cal_failed, [4] cfg_error. Bits 1 to 4 are sticky, write 1 to clear | 0 |
 
@@ -156,17 +156,17 @@ On this machine a 20 µs cold start with the logic at N = 18 takes 0.061 to 0.06
 
 ## Loop gain from the calibration
 
-The loop gain is Icp·R·Kvco/(2πN). The pump's unit current comes from a reference that is flat over process, temperature and supply (2.05 to 2.09 µA at code 16 over the five corners, pump bench), and the filter presets vctrl where a replica of the ring carries a set current, so the ring runs near the same speed at the preset at every corner. After the band search the ring runs at N·fref, and the band tells the lock point within the bank. The pump code is icp_base + icp_scale·N·(band_offset + band)/1024, clamped to 1 to 63. band_offset = 17 is the ring period's offset in band codes at the preset (15.4 to 18.2 over the corners), and icp_base = 10 and icp_scale = 16 are fitted so that the model's unity-gain frequency stays nearest 2 MHz over the five corners and N = 12 to 18. `python3 tables/fit_pump_code.py` makes the fit from the model bench's parameter files in tables/pump_code (copied from `signoff sim signoff/shrike.toml model --corner C` on commit 7f9e7d5, schematic) and writes tables/pump_code/fit.txt. The RTL's reset values live in rtl/shrike_pkg.sv, and the loop and model benches read them from there.
+The loop gain is Icp·R·Kvco/(2πN). The pump's unit current comes from a reference that is flat over process, temperature and supply (2.05 to 2.09 µA at code 16 over the five corners, pump bench), and the filter presets vctrl where a replica of the ring carries a set current, so the ring runs near the same speed at the preset at every corner. After the band search the ring runs at N·fref, and the band tells the lock point within the bank. The pump code is icp_base + icp_scale·N·(band_offset + band)/1024, clamped to 1 to 63. band_offset = 17 is the ring period's offset in band codes at the preset (15.4 to 18.2 over the corners), and icp_base = 11 and icp_scale = 14 are fitted so that the model's unity-gain frequency stays nearest 2 MHz over the five corners and N = 12 to 18. `python3 tables/fit_pump_code.py` makes the fit from the model bench's parameter files in tables/pump_code (copied from `signoff sim signoff/shrike.toml model --corner C` on commit f1df0b6, schematic) and writes tables/pump_code/fit.txt. The RTL's reset values live in rtl/shrike_pkg.sv, and the loop and model benches read them from there.
 
 | Corner | Bands, N = 12 to 18 | Pump codes | fc (MHz), model |
 |---|---|---|---|
-| tt | 19 to 7 | 13 | 1.94 to 2.07 |
-| slow | 15 to 5 | 13 | 1.80 to 1.96 |
-| fast | 24 to 10 | 13 | 1.95 to 2.25 |
-| slow_cold | 14 to 4 | 12 to 13 | 2.06 to 2.40 |
-| fast_hot | 27 to 12 | 14 | 1.76 to 1.84 |
+| tt | 19 to 7 | 16 | 1.90 to 2.03 |
+| slow | 15 to 5 | 16 | 1.79 to 1.93 |
+| fast | 24 to 10 | 17 | 1.99 to 2.29 |
+| slow_cold | 14 to 4 | 16 | 2.14 to 2.33 |
+| fast_hot | 25 to 11 | 17 to 18 | 1.78 to 1.87 |
 
-The fc column is the phase-domain model's unity-gain frequency at the lock point that the model's own search finds, with the fitted fields, as fit.txt lists it (worst ratio to 2 MHz 1.20). The whole sign-off run gives the rows from the model bench with the same fields (Results above).
+The fc column is the phase-domain model's unity-gain frequency at the lock point that the model's own search finds, with the fitted fields, as fit.txt lists it (worst ratio to 2 MHz 1.16). The whole sign-off run gives the rows from the model bench with the same fields (Results above).
 
 ## Benches
 
