@@ -19,7 +19,7 @@ Findings of the first review
      - Band search counts at the preset, but only the window ends were budgeted. With a 1.9 times speed spread and a 4-bit bank, N = 18 at slow and N = 12 at fast fall outside 6% of every band, so calibration fails while the range rows pass.
      - serious
      - 5-bit bank with a capacitance ratio near 2.8, and a budget at the preset: slowest band at most 580 MHz, fastest at least 930 MHz, step at most 6%.
-     - osc bench rows preset_low, preset_high and preset_step (built; missed at slow_cold and fast_hot, pending). Logic bench cold starts at N = 12 and 18 with the tt table and with it scaled by 0.70 and 1.45 (built, passing).
+     - osc bench rows preset_low, preset_high and preset_step (built, met at all five corners on the schematic). Logic bench cold starts at N = 12 and 18 with the tt table and with it scaled by 0.70 and 1.45 (built, passing).
    * - R2
      - The top of the range does not survive extraction if the ring slows like an unloaded one.
      - serious
@@ -44,7 +44,7 @@ Findings of the first review
      - Sampling delay and regulator took 13 to 15 degrees at 2.6 MHz, against 10 budgeted, so phase margin failed at slow.
      - serious
      - C/Cp = 50, one-pole regulator with at least 80 MHz bandwidth, fc held to 2 MHz ±15%.
-     - Regulator bench rows regulator_bandwidth and regulator_phase_margin (built, met at all five corners). Model phase margin (pending).
+     - Regulator bench rows regulator_bandwidth and regulator_phase_margin (built, met at all five corners). Model bench phase_margin row (built, met at all five corners).
    * - R7
      - A watchdog armed only in lock missed a loss during search, and its flag came after more than 4 reference cycles.
      - serious
@@ -152,7 +152,7 @@ Findings of the third review
      - The jitter budget was not redone for the measured Kvco. The 4 kΩ resistor and the OTA give up to 7.3 and 6.2 ps by hand, and slow N = 12 reaches 10.0 ps.
      - serious
      - R and the OTA noise come down until the model's worst corner is at most 7 ps.
-     - R = 1.6 kΩ with C = 250 pF and Cp = 5 pF, a 2 µA pump unit with the code refitted (icp_base 11, icp_scale 14), the OTA's first stage scaled by four, and its cascodes kept saturated at fast_hot. Model bench jitter by source at every corner and N (jitter row, and each source printed as its own figure), from one model bench run a corner: at most 4.87 ps in all (slow), the resistor at most 3.83 ps (slow) and the regulator at most 2.31 ps (slow). A whole sign-off run on these changes is still to be made (open).
+     - R = 1.6 kΩ with C = 250 pF and Cp = 5 pF, a 2 µA pump unit with the code refitted (icp_base 11, icp_scale 14), the OTA's first stage scaled by four, and its cascodes kept saturated at fast_hot. Model bench jitter by source at every corner and N (jitter row, and each source printed as its own figure), from one model bench run a corner on commit f1df0b6: at most 4.85 ps in all (slow), the resistor at most 3.81 ps (slow) and the regulator at most 2.30 ps (slow), with the whole sign-off run's figures in the README.
    * - T3
      - Nothing on ref_clk can act on a lost reference, so the gate stayed open and the register block could not report the flag.
      - serious
