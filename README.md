@@ -15,59 +15,58 @@ SHRIKE is an integer-N clock PLL on IHP SG13G2 that clocks the sampling front en
 
 ## Results
 
-Every figure below comes from a schematic simulation with junction areas and estimated wire loads, because no layout is drawn yet, or from the loop model on parameters measured on that schematic (rows marked model). All of them were printed by a whole `signoff run signoff/shrike.toml` of commit ec06035 on the design machine (8 cores), by the bench named in the last column. The closing CI run on a clean clone is recorded in the closing note of this work. The rows on signoff/pending are still open, so the verdict is SIGNOFF OPEN. Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
+Every figure below comes from a schematic simulation with junction areas and estimated wire loads, because no layout is drawn yet, or from the loop model on parameters measured on that schematic (rows marked model). All of them were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit ab1aae8 (8 cores, empty HOME), by the bench named in the last column. Commit 2f7ae92 after it changes only the filter fault's patch, which no longer applied to the 1.6 kΩ filter. In that run the faults check stopped on that patch, so its verdict was SIGNOFF FAIL. The spec check was SIGNOFF OPEN, with only the rows on signoff/pending failing. Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 201.9 | 160.8 | 291.0 | 71.6 | 478.0 | osc |
-| range_high | ≥ 900 MHz | 1877 | 1440 | 2494 | 1251 | 2754 | osc |
-| band_overlap | ≥ 3% | 217 | 191 | 209 | 469 | 112 | osc |
-| preset_low (own) | ≤ 580 MHz | 447.7 | 389.1 | 512.8 | 379.2 | 536.5 | osc |
-| preset_high (own) | ≥ 930 MHz | 1245 | 1127 | 1357 | 1103 | 1416 | osc |
-| preset_step (own) | ≤ 6% | 5.51 | 5.71 | 5.33 | 5.61 | 5.38 | osc |
+| range_low | ≤ 600 MHz | 201.6 | 160.1 | 290.8 | 71.5 | 475.5 | osc |
+| range_high | ≥ 900 MHz | 1876 | 1440 | 2492 | 1251 | 2752 | osc |
+| band_overlap | ≥ 3% | 217 | 192 | 209 | 469 | 113 | osc |
+| preset_low (own) | ≤ 580 MHz | 447.2 | 388.5 | 512.2 | 378.7 | 534.4 | osc |
+| preset_high (own) | ≥ 930 MHz | 1244 | 1126 | 1357 | 1103 | 1411 | osc |
+| preset_step (own) | ≤ 6% | 5.51 | 5.72 | 5.34 | 5.61 | 5.37 | osc |
 | runt_free_gate | ≥ 35% | 49.85 | 49.73 | 49.82 | 49.78 | 49.74 | gate |
 | gate_start_clean (own) | 0 pulses | 0 | 0 | 0 | 0 | 0 | gate |
-| regulator_bandwidth (own) | ≥ 80 MHz | 186.7 | 98.3 | 319.6 | 219.6 | 123.0 | regulator |
-| regulator_phase_margin (own) | ≥ 60° | 72.9 | 77.6 | 67.1 | 78.9 | 75.3 | regulator |
-| bandwidth_low | ≥ 1.4 MHz | 1.936 | 1.790 | 1.953 | 2.060 | 1.764 | model |
-| bandwidth_high | ≤ 2.6 MHz | 2.065 | 1.951 | 2.248 | 2.402 | 1.837 | model |
-| phase_margin | ≥ 55° | 65.4 | 66.1 | 64.1 | 64.7 | 63.9 | model |
-| jitter | ≤ 10 ps | 4.72 | 5.22 | 4.27 | 4.60 | 6.18 | model |
-| jitter_stretch (printed) | ≤ 8 ps | 4.72 | 5.22 | 4.27 | 4.60 | 6.18 | model |
+| regulator_bandwidth (own) | ≥ 80 MHz | 199.0 | 106.1 | 341.1 | 234.9 | 143.6 | regulator |
+| regulator_phase_margin (own) | ≥ 60° | 72.6 | 76.5 | 67.2 | 79.1 | 70.1 | regulator |
+| bandwidth_low | ≥ 1.4 MHz | 1.903 | 1.793 | 1.986 | 2.138 | 1.784 | model |
+| bandwidth_high | ≤ 2.6 MHz | 2.026 | 1.931 | 2.286 | 2.321 | 1.866 | model |
+| phase_margin | ≥ 55° | 65.5 | 66.2 | 64.2 | 65.0 | 64.0 | model |
+| jitter | ≤ 10 ps | 4.39 | 4.85 | 3.93 | 4.22 | 4.71 | model |
+| jitter_stretch (printed) | ≤ 8 ps | 4.39 | 4.85 | 3.93 | 4.22 | 4.71 | model |
+| worst jitter source (own figure) | ≤ 4 ps a source | resistor 3.56 | resistor 3.81 | resistor 3.26 | resistor 3.39 | resistor 3.74 | model |
 | relock | ≤ 20 µs | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | model |
-| drift_bandwidth_low, drift_bandwidth_high (own) | 1.4 to 2.6 MHz | 1.85 to 2.06 | 1.70 to 2.34 | 1.67 to 2.26 | 1.71 to 2.35 | 1.72 to 2.12 | model |
-| drift_vctrl_low, drift_vctrl_high (own) | 0.65 to 0.90 V | 0.743 to 0.793 | 0.817 to 0.881 | 0.657 to 0.761 | 0.817 to 0.881 | 0.660 to 0.761 | model |
+| drift_bandwidth_low, drift_bandwidth_high (own) | 1.4 to 2.6 MHz | 1.88 to 2.02 | 1.82 to 2.26 | 1.78 to 2.31 | 1.82 to 2.26 | 1.83 to 2.15 | model |
+| drift_vctrl_low, drift_vctrl_high (own) | 0.65 to 0.90 V | 0.745 to 0.793 | 0.818 to 0.881 | 0.666 to 0.757 | 0.818 to 0.881 | 0.667 to 0.753 | model |
 | lock_typical | locked | 1 | | | | | loop |
-| lock_every_corner | locked | 1 | 1 | 1 | 0 (open) | 1 | loop |
-| reference_spur | ≤ −35 dBc | −40.2 | −36.9 | −40.8 | −38.8 | −38.8 | loop |
-| power | ≤ 20 mW at tt | 4.78 | | | | | loop |
-| reference_loss_flag | ≤ 4 cycles | 2.99 | 2.92 | 3.00 | 3.01 | 2.93 | loop |
-| model_agreement | ≤ 20% | 25.1 (open) | 9.5 | 17.4 | 16.0 | 36.2 (open) | loop |
-| run A worst offset (own figure) | within ±100 ps | −54.8 ps | −90.3 ps | 17.7 ps | −124.3 ps | −26.3 ps | loop |
+| lock_every_corner | locked | 1 | 1 | 1 | 1 | 1 | loop |
+| reference_spur | ≤ −35 dBc | −39.1 | −36.7 | −40.1 | −38.4 | −37.4 | loop |
+| power | ≤ 20 mW at tt | 4.86 | | | | | loop |
+| reference_loss_flag | ≤ 4 cycles | 2.98 | 2.95 | 3.03 | 3.05 | 2.93 | loop |
+| model_agreement | ≤ 20% | 16.0 | 8.3 | 18.7 | 15.3 | 11.8 | loop |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 43, 0 | | | | | logic |
 | route_violations, setup_slack, hold_slack | flow | no bench yet | | | | | flow |
 
-The mismatch rows run at tt on the kit's mismatch models with a fixed seed for each sample. Every sample holds except one of the pump's static offset. The two pump rows come from a later `signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3` on the schematic, after the follower pair and the bench's 10 ps step were changed (design failures, Pump static offset under mismatch).
+The mismatch rows run at tt on the kit's mismatch models with a fixed seed for each sample. Every sample holds except one of the pump's static offset.
 
 | Row (own) | Limit | Samples | Worst sample | Bench |
 |---|---|---|---|---|
 | pump_current_mismatch | ≤ 6.5% | 3 | 2.64% | pump_match |
-| pump_static_offset | ±30 ps | 3 | +59.4 ps (open), others +15.5 and +0.2 | pump_match |
-| regulator_offset | ±5 mV | 30 | 2.25 mV | regulator |
-| ring_duty | 42 to 58% | 4 | 46.3% | duty |
+| pump_static_offset | ±30 ps | 3 | +55.0 ps (open), others +11.3 and −4.1 | pump_match |
+| regulator_offset | ±5 mV | 30 | 1.93 mV | regulator |
+| ring_duty | 42 to 58% | 4 | 45.6% | duty |
 
-The faults check plants two logic faults and two circuit faults (the gate's latch transparent while the clock is high, caught by runt_free_gate, and the filter resistor drawn at half its length, caught by bandwidth_low) in copies of the project. The model's worst jitter is at fast_hot, N = 12 to 18, with the filter resistor at 4.03 ps and the regulator at 4.30 ps, over the architecture's 4 ps a source (signoff/pending). At slow_cold run A of the loop bench ends 124 ps off with its own settling, so the loop there is not counted as locked, although run B holds and corrects its step. The model misses run B's step response by 25.1% at tt and 36.2% at fast_hot.
+The regulator's largest jitter share is 2.30 ps (slow). The faults check plants two logic faults and two circuit faults (the gate's latch transparent while the clock is high, caught by runt_free_gate, and the filter resistor drawn at half its length, caught by bandwidth_low) in copies of the project. In the CI run of commit ab1aae8 the three faults whose patches applied were caught, and the filter fault's patch was then redrawn for the 1.6 kΩ resistor (commit 2f7ae92). The model's agreement with run B is closest to its limit at fast (18.7%). A deck that reads the pump's charge into the loop's own vctrl node, rather than into an ideal source, moves the model's pump charge by several percent (doc/failures.rst, Pump charge read into an ideal source), and it is not taken yet.
 
 ![Band frequencies at each corner's preset](doc/tuning.png)
 
-![Phase noise by source at fast_hot](doc/phase_noise.png)
+![Phase noise by source at slow](doc/phase_noise.png)
 
 ![Lock transient at tt](doc/lock.png)
 
-`make plots` made the tuning and phase-noise plots from that run (osc bench at every corner, and the model bench's phase noise at fast_hot, the corner of the worst jitter, an estimate). The lock transient comes from the one-run loop bench of the sign-off run of commit df04eca, on the first cut's schematic, and was not remade.
+`make plots` made the three plots from that run: the osc bench's tuning at every corner, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run each bench took, a corner, from the first to the last file of its run folder (one ngspice thread each, all benches side by side on 8 cores): osc 254 to 361 s, gate 96 to 120 s and 456 s at slow_cold, regulator about 1 s, model 474 to 658 s, loop 593 to 691 s, logic 28 s, pump_match 30 s and duty 4 s at tt with their samples. The spec check took 1294 s and the faults check 1715 s (each circuit fault reruns its bench at all five corners), 50 minutes for the whole run, over the 30 minutes aimed at.
-
+In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 437 to 529 s, gate 79 to 99 s, regulator about 2 s, model 243 to 392 s (in up to four ngspice processes), loop 667 to 724 s, logic 33 s, and pump_match 108 s, duty 17 s and regulator 67 s at tt with all their samples. `make test` took 43 s, the spec check 1199 s and the faults check 221 s without the filter fault, 24.5 minutes for the whole `.ci/run`. The filter fault reruns the model bench at five corners two at a time, which adds about 10 minutes, so the whole run is near 35 minutes, over the 30 minutes aimed at. The model bench alone takes 215 s at fast_hot and 278 s at tt of wall time when nothing else runs (commits 83a1d45 and 387ac86), against 494 s and 507 s before its decks ran side by side.
 
 ## Commands
 
@@ -191,4 +190,4 @@ The model bench writes model.params at the corner and model_other.params at the 
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: lock at slow_cold (run A's settling), the model's agreement with the transistor loop at tt and fast_hot, one mismatch sample of the pump's static offset, the flow bench on the logic, the ring layout and its fault, the bring-up routine, the two jitter sources over 4 ps, and three findings of the crossing runs (doc/crossings.rst). doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
+signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the flow bench on the logic, the ring layout and its fault, the bring-up routine, and three findings of the crossing runs (doc/crossings.rst). doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
