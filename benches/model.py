@@ -948,8 +948,11 @@ def main():
     # Measure the divider, pump, filter and regulator at both temperatures, and the ring's ISF and noise
     def corner_blocks():
         f_top = loop.interpolate(rows[band_top], "frequency", v_top)
-        # Only the divider's delay is kept from this deck, so it runs on the coarse steps and a close bracket
-        deck = loop.tuning_deck(args.header, band_top, v_top, vdd, DIVIDER_LOW * f_top, 1.15 * f_top, True, True)
+        # Only the divider's delay is kept from this deck, so it runs on the coarse steps and a close bracket.
+        # Run it at the lock point rounded to 0.1 mV, because this deck's operating point converged at
+        # 0.788794 V and failed at 0.788795 V at tt, and every corner converges on the rounded points.
+        v_divider = round(v_top, 4)
+        deck = loop.tuning_deck(args.header, band_top, v_divider, vdd, DIVIDER_LOW * f_top, 1.15 * f_top, True, True)
         run_deck(folder, "divider", deck)
         divider = loop.divider_figures(folder / "divider.txt", vdd, loop.N)
         return divider, loop.measure_blocks(folder, args.header, vdd, code_mid, v_mid, load)

@@ -393,6 +393,9 @@ Resistor jitter over its share after the regulator fix
 
    At the other corners the model gives 3.58, 3.26 and 3.49 ps for the resistor, 1.95, 1.69 and 1.89 ps for the regulator and 4.41, 3.94 and 4.33 ps in all (tt, fast, slow_cold), with fc 1.89 to 2.30 MHz and the drift runs at 1.62 to 2.30 MHz. The loop bench at slow, the worst spur corner, gives −36.9 dBc (−36.9 before), lock in both runs and a model agreement of 11% (/work/runs/noise2_a3_loop_slow, run before the blocks deck's PFD clearing below). The logic bench passes with the new reset (0 failures in 43 cases, /work/runs/noise2_final_logic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` in /work/runs/noise2_final2_model_C (commit 6f4213a) and /work/runs/noise2_final_model_fast_hot (commit 2b9edce, whose blocks deck differs only in its 20 ps step limit).
 
+Divider deck's operating point lost under the filter fault
+   In the CI run of commit 2f7ae92 the faulted copy's model bench stopped at tt on its divider deck ("Transient op failed, timestep too small"), so bandwidth_low gave no value there and the faults check did not count the fault as caught, although bw_min_mhz fell to 1.05 to 1.24 MHz at the other four corners. The deck's lock point was 0.788795 V against 0.788794 V in the clean run, and by hand the deck converges at the second and fails at the first. Fix: the divider deck runs at the lock point rounded to 0.1 mV, and by hand all ten decks of that run (five corners, clean and faulted) converge on their rounded points (/tmp hand runs of the run's own decks, schematic). Only the divider's delay is read from this deck.
+
 Filter fault left on the old resistor
    In the CI run of commit ab1aae8 the faults check stopped on tests/faults/filter_resistor_half_length.patch ("1 out of 1 hunk FAILED"), because the patch still changed the 2.0 kΩ resistor's line (l=30.6u) after the filter had moved to 1.6 kΩ (l=24.5u). Fix: the patch draws the 1.6 kΩ resistor at 12.25 µm (commit 2f7ae92), and its header gives the new values.
 
