@@ -66,7 +66,7 @@ The regulator's largest jitter share is 2.30 ps (slow). The faults check plants 
 
 `make plots` made the three plots from that run: the osc bench's tuning at every corner, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 437 to 529 s, gate 79 to 99 s, regulator about 2 s, model 243 to 392 s (in up to four ngspice processes), loop 667 to 724 s, logic 33 s, and pump_match 108 s, duty 17 s and regulator 67 s at tt with all their samples. `make test` took 43 s, the spec check 1199 s and the faults check 221 s without the filter fault, 24.5 minutes for the whole `.ci/run`. The filter fault reruns the model bench at five corners two at a time, which adds about 10 minutes, so the whole run is near 35 minutes, over the 30 minutes aimed at. The model bench alone takes 215 s at fast_hot and 278 s at tt of wall time when nothing else runs (commits 83a1d45 and 387ac86), against 494 s and 507 s before its decks ran side by side.
+In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 437 to 529 s, gate 79 to 99 s, regulator about 2 s, model 243 to 392 s (in up to four ngspice processes), loop 667 to 724 s, logic 33 s, and pump_match 108 s, duty 17 s and regulator 67 s at tt with all their samples. `make test` took 43 s, the spec check 1199 s and the faults check 221 s without the filter fault, 24.5 minutes for the whole `.ci/run`. In the CI run of commit 2f7ae92, with the filter fault's patch redrawn, the spec check took 1157 s and the faults check 568 s (the filter fault reruns the model bench at five corners two at a time), 29.5 minutes for the whole `.ci/run`, at the 30 minutes aimed at. That run's faults check failed on a lost operating point of the divider deck in the faulted copy at tt (doc/failures.rst), which commit f0fb82e mends. The model bench alone takes 215 s at fast_hot and 278 s at tt of wall time when nothing else runs (commits 83a1d45 and 387ac86), against 494 s and 507 s before its decks ran side by side.
 
 ## Commands
 
