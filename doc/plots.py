@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Datasheet plots from a sign-off run
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -37,6 +38,18 @@ def tuning(spec, out):
     figure.tight_layout()
     figure.savefig(out)
     print(f"plots: wrote {out}")
+
+
+def worst_jitter_corner(spec):
+    """Corner of the largest jitter figure in the run's values.csv."""
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing")
+    with open(path, newline="") as handle:
+        jitter = {row["where"]: float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "jitter"}
+    if not jitter:
+        raise SystemExit(f"plots: {path} holds no jitter row")
+    return max(jitter, key=lambda corner: (jitter[corner], corner))
 
 
 def phase_noise(spec, corner, out):
@@ -88,11 +101,11 @@ def lock(spec, out):
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run")
     parser.add_argument("run", help="the run's spec folder, for example build/signoff/shrike/spec")
-    parser.add_argument("--corner", default="tt", help="corner of the phase-noise plot")
+    parser.add_argument("--corner", help="corner of the phase-noise plot (default: the corner of the worst jitter)")
     args = parser.parse_args()
     spec = Path(args.run)
     tuning(spec, ROOT / "doc" / "tuning.png")
-    phase_noise(spec, args.corner, ROOT / "doc" / "phase_noise.png")
+    phase_noise(spec, args.corner or worst_jitter_corner(spec), ROOT / "doc" / "phase_noise.png")
     lock(spec, ROOT / "doc" / "lock.png")
 
 

@@ -180,8 +180,6 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | loop_full | the whole loop on transistors in one run, 130 cycles from the preset (outside CI, over 30 minutes a corner) | as loop, from one run |
 | bias, pump, divider | block benches with no row, which `signoff run` skips, so you run them with make | output currents, pump currents, mismatch and static offset, division |
 
-In the CI run of commit e3cf377 (17 minutes in all on 8 cores), each bench took, a corner, from the first to the last file of its run folder: osc 193 to 400 s, gate 93 to 100 s and 480 s at slow_cold, regulator under 2 s, loop 509 to 687 s and logic 34 s. The faults check took 46 s and `make test` 35 s.
-
 In the loop bench, locked = 1 needs both runs. Over the last 64 reference cycles of run A every reference-to-feedback offset is within 100 ps and the behavioural VCO made exactly 64·N cycles. In run B the transistor VCO makes exactly 10·N cycles over the ten cycles after the step, the offset shrinks, the integrating capacitor moves with the sign of the step, and at the end of the window the logic shows the pump released, the gate open, locked high and ref_lost low. The spur is read from an FFT of clk_out over the last 8 reference periods of run B, and power is the mean supply power over run B's window with the gate open into 100 fF. refloss_cycles counts reference periods from the first missing edge to ref_lost. step_error_pct is the larger of the model's phase error over run B's ten cycles and its error in the integrating capacitor's excursion, each relative to run B's own.
 
 The model bench runs its decks in up to four ngspice processes at once, one thread each: the two temperature ends side by side, each end's inner bands and window points as two decks, and then the divider and blocks, the other end's blocks, and the ISF and noise decks. Every tuning point has its own operating point, so the split gives the same figures as one deck, and each tuning transient stops soon after its last measured edge, with a longer rerun for a point that stops short.
