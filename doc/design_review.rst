@@ -19,7 +19,7 @@ Findings of the first review
      - Band search counts at the preset, but only the window ends were budgeted. With a 1.9 times speed spread and a 4-bit bank, N = 18 at slow and N = 12 at fast fall outside 6% of every band, so calibration fails while the range rows pass.
      - serious
      - 5-bit bank with a capacitance ratio near 2.8, and a budget at the preset: slowest band at most 580 MHz, fastest at least 930 MHz, step at most 6%.
-     - osc bench rows preset_low, preset_high and preset_step (built, met at all five corners on the schematic). Logic bench cold starts at N = 12 and 18 with the tt table and with it scaled by 0.70 and 1.45 (built, passing).
+     - osc bench rows preset_low, preset_high and preset_step (built, met at all five corners on the schematic). Logic bench cold starts at N = 12 and 18 on the parameter files of tt, slow_cold and fast_hot, made from model-bench runs on commit f6d2d0f (built, passing).
    * - R2
      - The top of the range does not survive extraction if the ring slows like an unloaded one.
      - serious

@@ -190,3 +190,53 @@ def test_hung_program_times_out(tmp_path):
     hung = fake_program(tmp_path, "hung.py", "time.sleep(30)\n")
     with pytest.raises(run.RunError, match="did not finish"):
         run.run_streamed(hung, 1)
+
+
+# Corner parameter files
+
+ARGUMENTS_PROGRAM = """
+names = ["cold_n12_tt", "cal_impossible", "loss_lock_low"]
+if "--list" in sys.argv:
+    print("\\n".join(names))
+    sys.exit(0)
+print("  arguments: " + " ".join(sys.argv[1:]))
+for name in names:
+    print(f"case {name} PASS")
+"""
+
+
+def test_corner_files_reach_the_case_program(tmp_path, capsys):
+    print("the slow_cold and fast_hot files are passed as --corner")
+    cases = fake_program(tmp_path, "cases.py", ARGUMENTS_PROGRAM)
+    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
+    files = {name: tmp_path / f"{name}.params" for name in ("tt", "slow_cold", "fast_hot")}
+    for path in files.values():
+        path.write_text("f_ref = 50e6\n")
+    corners = {"slow_cold": files["slow_cold"], "fast_hot": files["fast_hot"]}
+    assert run.bench(cases, reset, files["tt"], corners) == 0
+    out = capsys.readouterr().out
+    assert (f"arguments: --params {files['tt']} --corner slow_cold={files['slow_cold']} "
+            f"--corner fast_hot={files['fast_hot']}") in out
+    assert figures(out) == ["failures = 0", "cases = 3", "reset_unknowns = 2"]
+
+
+def test_missing_corner_file_fails(tmp_path, capsys):
+    print("a missing fast_hot file fails without case figures")
+    cases = fake_program(tmp_path, "cases.py", ARGUMENTS_PROGRAM)
+    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
+    tt = tmp_path / "tt.params"
+    tt.write_text("f_ref = 50e6\n")
+    assert run.bench(cases, reset, tt, {"fast_hot": tmp_path / "absent.params"}) == 1
+    out = capsys.readouterr().out
+    assert "absent.params is missing" in out
+    assert figures(out) == ["reset_unknowns = 2"]
+
+
+def test_the_bench_reads_the_logic_files_and_not_the_first_cut():
+    print("default parameter files of the runner")
+    assert run.PARAMS == Path("tests/cases/logic_tt.params")
+    assert run.CORNER_PARAMS == {"slow_cold": Path("tests/cases/logic_slow_cold.params"),
+                                 "fast_hot": Path("tests/cases/logic_fast_hot.params")}
+    for path in (run.PARAMS, *run.CORNER_PARAMS.values()):
+        assert (run.ROOT / path).is_file()
+    assert "model_tt" not in RUNNER.read_text()

@@ -4,10 +4,12 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <map>
 #include <memory>
 #include <set>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "harness.h"
@@ -48,12 +50,11 @@ bool visited(const std::vector<shrike::Change>& changes, int band)
 }
 
 // Cold start and checks common to every cold start
-void cold_start(Case& c, int n, double scale)
+void cold_start(Case& c, int n)
 {
-    c.scale_tuning(scale);
     int nearest = c.nearest_band(n);
-    c.note(format("cold start at N = %d, tuning x%.2f, nearest band at the preset %d (%+.2f%%)", n, scale, nearest,
-                  c.band_error(nearest, n) * 100));
+    c.note(format("cold start at N = %d on %s, nearest band at the preset %d (%+.2f%%)", n, c.p.name.c_str(),
+                  nearest, c.band_error(nearest, n) * 100));
     c.power_up();
     c.enable(n);
     double enabled = c.now();
@@ -339,21 +340,27 @@ double poll_status(Case& c, uint32_t bit, double within, double every = 0.5e-6)
 
 // Cases
 
+// A case runs on the tt parameter file unless it names another corner's
 struct Entry {
+    Entry(std::string name_, std::function<void(Case&)> run_, std::string corner_ = {})
+        : name(std::move(name_)), run(std::move(run_)), corner(std::move(corner_))
+    {
+    }
+
     std::string name;
     std::function<void(Case&)> run;
+    std::string corner;
 };
 
 std::vector<Entry> cases()
 {
     std::vector<Entry> list;
 
-    // Cold starts with the tt table and with it scaled to the corners
-    for (auto corner : {std::make_pair("tt", 1.0), std::make_pair("slow", kSlowScale),
-                        std::make_pair("fast", kFastScale)}) {
+    // Cold starts on the parameter files of tt and of the slowest and fastest corners
+    for (std::string corner : {"", "slow_cold", "fast_hot"}) {
         for (int n : {12, 18}) {
-            double scale = corner.second;
-            list.push_back({format("cold_n%d_%s", n, corner.first), [n, scale](Case& c) { cold_start(c, n, scale); }});
+            list.push_back({format("cold_n%d_%s", n, corner.empty() ? "tt" : corner.c_str()),
+                            [n](Case& c) { cold_start(c, n); }, corner});
         }
     }
 
@@ -836,7 +843,8 @@ std::string one_line(std::string text)
 
 void usage()
 {
-    std::fprintf(stderr, "usage: logic_cases --params FILE [--only NAME,NAME] [--skip NAME,NAME] [--list]\n");
+    std::fprintf(stderr, "usage: logic_cases --params FILE [--corner NAME=FILE ...] [--only NAME,NAME] "
+                         "[--skip NAME,NAME] [--list]\n");
 }
 
 std::set<std::string> split(const std::string& text)
@@ -855,6 +863,7 @@ std::set<std::string> split(const std::string& text)
 int main(int argc, char** argv)
 {
     std::string path;
+    std::map<std::string, std::string> corner_paths;
     std::set<std::string> only;
     std::set<std::string> skip;
     bool list_only = false;
@@ -864,6 +873,15 @@ int main(int argc, char** argv)
             list_only = true;
         } else if (i + 1 < argc && option == "--params") {
             path = argv[++i];
+        } else if (i + 1 < argc && option == "--corner") {
+            std::string given = argv[++i];
+            size_t equals = given.find('=');
+            if (equals == 0 || equals == std::string::npos || equals + 1 == given.size() ||
+                corner_paths.count(given.substr(0, equals))) {
+                usage();
+                return 2;
+            }
+            corner_paths[given.substr(0, equals)] = given.substr(equals + 1);
         } else if (i + 1 < argc && option == "--only") {
             only = split(argv[++i]);
         } else if (i + 1 < argc && option == "--skip") {
@@ -894,10 +912,22 @@ int main(int argc, char** argv)
         return 2;
     }
 
-    // Parameters
+    // Parameters of tt and of every corner that a case names
     Parameters loaded;
+    std::map<std::string, Parameters> corners;
     try {
         loaded = shrike::read_parameters(path);
+        for (const Entry& entry : all) {
+            if (entry.corner.empty() || corners.count(entry.corner)) continue;
+            auto given = corner_paths.find(entry.corner);
+            if (given == corner_paths.end()) {
+                throw std::runtime_error("case " + entry.name + " needs --corner " + entry.corner + "=FILE");
+            }
+            corners[entry.corner] = shrike::read_parameters(given->second);
+        }
+        for (const auto& given : corner_paths) {
+            if (!corners.count(given.first)) throw std::runtime_error("no case runs at corner " + given.first);
+        }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_cases: %s\n", error.what());
         return 2;
@@ -906,6 +936,9 @@ int main(int argc, char** argv)
 
     // Run every case on a loop of its own
     std::printf("logic bench: model parameters %s\n", path.c_str());
+    for (const auto& corner : corners) {
+        std::printf("logic bench: model parameters at %s %s\n", corner.first.c_str(), corner.second.name.c_str());
+    }
     std::fflush(stdout);
     for (const Entry& entry : all) {
         if ((!only.empty() && !only.count(entry.name)) || skip.count(entry.name)) continue;
@@ -913,7 +946,7 @@ int main(int argc, char** argv)
         std::unique_ptr<Case> c;
         std::string stopped;
         try {
-            c = std::make_unique<Case>(loaded);
+            c = std::make_unique<Case>(entry.corner.empty() ? loaded : corners.at(entry.corner));
             entry.run(*c);
         } catch (const Stop& stop) {
             stopped = stop.what();

@@ -31,10 +31,6 @@ constexpr int kIcpBase = 11;
 constexpr int kIcpScale = 14;
 constexpr int kBandOffset = 17;
 
-// Tuning speeds of the slowest and fastest corners against tt
-constexpr double kSlowScale = 0.70;
-constexpr double kFastScale = 1.45;
-
 // A failed requirement that ends the case
 struct Stop : std::runtime_error {
     using std::runtime_error::runtime_error;

@@ -10,7 +10,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-PARAMS = Path("tests/cases/model_tt.params")
+PARAMS = Path("tests/cases/logic_tt.params")
+CORNER_PARAMS = {"slow_cold": Path("tests/cases/logic_slow_cold.params"),
+                 "fast_hot": Path("tests/cases/logic_fast_hot.params")}
 CASES = Path("build/logic/logic_cases")
 RESET = Path("benches/logic/reset.sh")
 
@@ -122,21 +124,25 @@ def build():
         say(f"built the {what} in {time.monotonic() - start:.1f} s")
 
 
-def bench(cases_command, reset_command, params):
+def bench(cases_command, reset_command, params, corner_params=None):
     """Run the cases and the reset test, print the figures, and return the exit status."""
     problems = []
     figures = []
+    corner_params = corner_params or {}
 
     # Cases around the model
     try:
-        if not (ROOT / params).is_file():
-            raise RunError(f"the model parameter file {params} is missing")
+        for path in (params, *corner_params.values()):
+            if not (ROOT / path).is_file():
+                raise RunError(f"the model parameter file {path} is missing")
         listed = run_streamed([*cases_command, "--list"], 60)
         if not listed:
             raise RunError("the case program lists no cases")
-        say(f"running {len(listed)} cases with {params}")
+        corners = "".join(f", {corner} cold starts with {path}" for corner, path in corner_params.items())
+        say(f"running {len(listed)} cases with {params}{corners}")
         start = time.monotonic()
-        lines = run_streamed([*cases_command, "--params", str(params)], CASES_SECONDS, "")
+        options = [word for corner, path in corner_params.items() for word in ("--corner", f"{corner}={path}")]
+        lines = run_streamed([*cases_command, "--params", str(params), *options], CASES_SECONDS, "")
         failures, count = tally(lines, listed)
         say(f"{count} cases in {time.monotonic() - start:.1f} s, {failures} failed")
         figures += [f"failures = {failures}", f"cases = {count}"]
@@ -161,14 +167,18 @@ def bench(cases_command, reset_command, params):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build and run the SHRIKE logic bench from the project root.")
-    parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
+    parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file at tt")
+    for corner, path in CORNER_PARAMS.items():
+        parser.add_argument(f"--{corner.replace('_', '-')}", type=Path, default=path, dest=corner,
+                            help=f"model parameter file at {corner}, for its cold starts")
     args = parser.parse_args(argv)
     try:
         build()
     except RunError as error:
         say(f"could not run: {error}")
         return 1
-    return bench([str(CASES)], ["bash", str(RESET)], args.params)
+    corner_params = {corner: getattr(args, corner) for corner in CORNER_PARAMS}
+    return bench([str(CASES)], ["bash", str(RESET)], args.params, corner_params)
 
 
 if __name__ == "__main__":
