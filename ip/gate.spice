@@ -5,7 +5,7 @@
 xclear reset_n clr vddd vss sg13g2_inv_1
 
 * synchronise gate_en on rising clk
-* Two flops give a full clock period (about 550 ps at 1.8 GHz) to resolve metastability.
+* Two flops give a full period of the output clock (1.1 ns or more, at 900 MHz or below) to resolve metastability.
 xsync1 sync1 sync1_n clk gate_en reset_n vddd vss sg13g2_dfrbp_1
 xsync2 sync2 sync2_n clk sync1 reset_n vddd vss sg13g2_dfrbp_1
 

@@ -11,7 +11,7 @@
 
 * stage 1
 Xmn1 n1 out vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.16p ad=6.8p ps=20.08u pd=3.4u  ; 40u sets about 2 mA from vreg at 0.775 V tt (inverter_delay table: 167 ps for 1u/2u into 20 fF at 0.775 V); L=0.13u since 0.26u puts band 0 below 1 GHz
-Xmp1 n1 out vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS for equal rise and fall at 0.775 V (gmid tables, L=0.13u: 43 against 74 uA/um at 0.775 V)
+Xmp1 n1 out vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS pulls up 1.46 times harder than the NMOS pulls down at 0.775 V tt (gmid tables, L=0.13u: 43 against 74 uA/um), so the rise is the shorter edge at every corner of the tables (1.43 at slow, 1.60 at fast); equal edges would take 1.71x
 Cwn1 n1 vss 8f  ; wire estimate: 60 um Metal2/Metal3 ring and bank feed at 0.13 fF/um
 Xcf1 n1 vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.1 GHz at the preset at slow_cold; shrink it as layout parasitics appear
 Xc1_0 n1 b1_0 cap_cmim w=6u l=4.562u  ; 42 fF LSB, 5.8% of the band 0 load at slow_cold
@@ -37,7 +37,7 @@ Cwb1_4 b1_4 vss 1f  ; wire estimate: 8 um Metal1 at 0.12 fF/um
 
 * stage 2
 Xmn2 n2 n1 vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.16p ad=6.8p ps=20.08u pd=3.4u  ; 40u sets about 2 mA from vreg at 0.775 V tt (inverter_delay table: 167 ps for 1u/2u into 20 fF at 0.775 V); L=0.13u since 0.26u puts band 0 below 1 GHz
-Xmp2 n2 n1 vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS for equal rise and fall at 0.775 V (gmid tables, L=0.13u: 43 against 74 uA/um at 0.775 V)
+Xmp2 n2 n1 vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS pulls up 1.46 times harder than the NMOS pulls down at 0.775 V tt (gmid tables, L=0.13u: 43 against 74 uA/um), so the rise is the shorter edge at every corner of the tables (1.43 at slow, 1.60 at fast); equal edges would take 1.71x
 Cwn2 n2 vss 8f  ; wire estimate: 60 um Metal2/Metal3 ring and bank feed at 0.13 fF/um
 Xcf2 n2 vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.1 GHz at the preset at slow_cold; shrink it as layout parasitics appear
 Xc2_0 n2 b2_0 cap_cmim w=6u l=4.562u  ; 42 fF LSB, 5.8% of the band 0 load at slow_cold
@@ -63,7 +63,7 @@ Cwb2_4 b2_4 vss 1f  ; wire estimate: 8 um Metal1 at 0.12 fF/um
 
 * stage 3
 Xmn3 out n2 vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.16p ad=6.8p ps=20.08u pd=3.4u  ; 40u sets about 2 mA from vreg at 0.775 V tt (inverter_delay table: 167 ps for 1u/2u into 20 fF at 0.775 V); L=0.13u since 0.26u puts band 0 below 1 GHz
-Xmp3 out n2 vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS for equal rise and fall at 0.775 V (gmid tables, L=0.13u: 43 against 74 uA/um at 0.775 V)
+Xmp3 out n2 vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS pulls up 1.46 times harder than the NMOS pulls down at 0.775 V tt (gmid tables, L=0.13u: 43 against 74 uA/um), so the rise is the shorter edge at every corner of the tables (1.43 at slow, 1.60 at fast); equal edges would take 1.71x
 Cwout out vss 8f  ; wire estimate: 60 um Metal2/Metal3 ring and bank feed at 0.13 fF/um
 Xcf3 out vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.1 GHz at the preset at slow_cold; shrink it as layout parasitics appear
 Xc3_0 out b3_0 cap_cmim w=6u l=4.562u  ; 42 fF LSB, 5.8% of the band 0 load at slow_cold

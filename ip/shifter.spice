@@ -18,7 +18,7 @@ Xmpreplica vm vm vddd vddd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p 
 Xcvm vm vss cap_cmim w=8u l=8u  ; 100 fF keeps vm quiet against kickback through the resistor
 
 * input inverter
-Xmn1 x1 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; smallest that switches cleanly at 2 GHz
+Xmn1 x1 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; follows the fastest band, 2.75 GHz at 0.90 V at fast_hot (osc bench)
 Xmp1 x1 g vddd vddd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u  ; trip point near vddd/2
 Cwx1 x1 vss 2f  ; wire estimate: 15 um Metal1 at 0.12 fF/um
 
