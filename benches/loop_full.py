@@ -306,19 +306,27 @@ def main():
         time, current = waves[name]
         power += -args.vdd * measure.average(time, current, window_start, end)
 
-    print(f"band = {band}")
-    print(f"icp_code = {code}")
-    print(f"preset_v = {preset:.4f}")
-    print(f"f_preset_mhz = {f_preset / 1e6:.2f}")
-    print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
-    print(f"initial_error_ns = {initial * 1e9:.3f}")
-    print(f"offset_max_ps = {result.worst_offset * 1e12:.1f}")
-    print(f"vco_cycles = {result.vco_cycles}")
-    print(f"carrier_mhz = {carrier / 1e6:.2f}")
-    print(f"spur_dbc = {spur:.1f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"locked = {int(result.locked)}")
+    figures = [("band", f"{band}"), ("icp_code", f"{code}"), ("preset_v", f"{preset:.4f}"),
+               ("f_preset_mhz", f"{f_preset / 1e6:.2f}"), ("kvco_mhz_per_v", f"{slope / 1e6:.1f}"),
+               ("initial_error_ns", f"{initial * 1e9:.3f}"), ("offset_max_ps", f"{result.worst_offset * 1e12:.1f}"),
+               ("vco_cycles", f"{result.vco_cycles}"), ("carrier_mhz", f"{carrier / 1e6:.2f}"),
+               ("spur_dbc", f"{spur:.1f}"), ("power_mw", f"{power * 1e3:.3f}"), ("locked", f"{int(result.locked)}")]
+    if standins:
+        print(f"loop bench: {', '.join(standins)} ran as behavioural stand-ins, so every figure is a stand-in figure "
+              "named standin_*", file=sys.stderr)
+    for line in figure_lines(figures, standins):
+        print(line, file=sys.stderr if line.startswith("info: ") else sys.stdout, flush=True)
 
+
+def figure_lines(figures, standins):
+    """The bench's figure lines. With stand-ins every name takes the prefix standin_ and a source line."""
+    if not standins:
+        return [f"{name} = {number}" for name, number in figures]
+    source = f"the one-run loop with behavioural stand-ins for {', '.join(standins)}, not a transistor figure"
+    lines = []
+    for name, number in figures:
+        lines += [f"standin_{name} = {number}", f"info: standin_{name} from {source}"]
+    return lines
 
 if __name__ == "__main__":
     main()

@@ -84,3 +84,19 @@ def test_value_reads_the_last_print_and_fails_without_one():
     assert loop.value("frequency = 1e9\nfrequency = 9.0e+08\n", "frequency") == 9.0e8
     with pytest.raises(SystemExit):
         loop.value("tfirst = 1e-9\n", "frequency")
+
+
+def test_transistor_figures_keep_their_names():
+    print("figure names of the transistor run")
+    figures = [("locked", "1"), ("spur_dbc", "-39.1")]
+    assert loop.figure_lines(figures, []) == ["locked = 1", "spur_dbc = -39.1"]
+
+
+def test_stand_in_figures_are_named_as_such():
+    print("figure names of the stand-in run")
+    lines = loop.figure_lines([("locked", "1"), ("power_mw", "4.860")], ["ring", "pump"])
+    printed = [line for line in lines if not line.startswith("info: ")]
+    assert printed == ["standin_locked = 1", "standin_power_mw = 4.860"]
+    sources = [line for line in lines if line.startswith("info: ")]
+    assert len(sources) == 2
+    assert all("behavioural stand-ins for ring, pump, not a transistor figure" in line for line in sources)
