@@ -3,17 +3,26 @@ CONFIG := signoff/shrike.toml
 CORNER ?= tt
 BLOCKS := bias pfd pump filter regulator ring shifter prescaler counter gate
 PYTHON ?= python3
+RUNS ?= build/runs
 
 .PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic \
 	loop-full loop-standins tables plots model-bench crossings crossings-all
 
+# Run a bench at CORNER into $(RUNS)/TARGET_CORNER and print its log (command.log or run.log) as it grows.
+# signoff sim shows the bench's own lines only when it ends, and the recipe keeps signoff's exit status.
+define bench_run
+	rm -rf $(RUNS)/$@_$(CORNER)
+	$(3) $(PYTHON) benches/follow.py --log $(RUNS)/$@_$(CORNER)/spec/$(1)/$(CORNER)/$(2) -- \
+	  signoff sim $(CONFIG) $(1) --corner $(CORNER) --out $(RUNS)/$@_$(CORNER)
+endef
+
 # the loop bench in its two runs at one corner (the main job)
 loop: model
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(call bench_run,loop,command.log)
 
 # block measurements and the loop model over N = 12 to 18 at one corner
 model-bench: model
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(call bench_run,model,command.log)
 
 # Python packages that the tests and benches import
 python-packages:
@@ -33,7 +42,7 @@ signoff: model
 
 # one bench at one corner: make osc CORNER=slow
 osc gate regulator bias pump divider:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	$(call bench_run,$@,run.log)
 
 # the logic bench around the model, with the Icarus reset test
 logic: model
@@ -41,11 +50,11 @@ logic: model
 
 # the whole loop on transistors in one run, over 30 minutes a corner
 loop-full:
-	signoff sim $(CONFIG) loop_full --corner $(CORNER)
+	$(call bench_run,loop_full,command.log)
 
-# the one-run loop with every block as its behavioural stand-in
+# the one-run loop with every block as its behavioural stand-in, whose figures are named standin_*
 loop-standins:
-	SHRIKE_STANDINS="$(BLOCKS)" signoff sim $(CONFIG) loop_full --corner $(CORNER)
+	$(call bench_run,loop_full,command.log,SHRIKE_STANDINS="$(BLOCKS)")
 
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_wcs_cold_high slow_cold_high fast_hot_high
