@@ -57,6 +57,47 @@ Results
 
 Every figure below comes from the schematic (junction areas and estimated wire loads, no layout). Each was printed by ``make crossings BENCH=B CROSSING=C CROSSING_OUT=/work/runs/crossmis_x`` with the blocks and benches of commit a67acb6 (osc at commit 126d54e, whose osc bench and blocks are the same), one ngspice thread a run. The run folder is /work/runs/crossmis_x/B_C. A limit in brackets is a bound of the mismatch rows below, which signoff judges at tt only.
 
+These runs describe the blocks of commit a67acb6, and four blocks have been redesigned since:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change since the crossing runs
+     - Commits
+   * - bias
+     - ib_pump from a flat Vgs/R reference
+     - 2b7cac0
+   * - filter
+     - 1.6 kΩ, 250 pF and 5 pF
+     - 7f9e7d5
+   * - pump
+     - two-stage idle follower, its input pair at 80/2 µm
+     - 2debda6, 0ae6dab
+   * - regulator
+     - PMOS cascode kept saturated at fast_hot
+     - f5d8cd6
+
+The ring, shifter, PFD, prescaler, counter and gate are unchanged, apart from comments. The osc, gate, pump and divider benches have changed as well (the divider bench now runs at 2.8 GHz). The crossings are to be rerun on the final blocks once the ring is extracted, because the extracted ring moves every tuning figure. Until then every miss and every lost operating point of these runs stands on signoff/pending:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Crossings
+   * - Preset outside the 0.65 to 0.90 V window, so the osc figures were not printed
+     - ss_bcs_cold (0.927 V), ff_wcs_hot (0.628 V)
+   * - Osc runs that lost their operating point
+     - ff_wcs_cold (5 runs), ff_wcs_cold_high (3), slow_cold_high (1)
+   * - Regulator bandwidth under 80 MHz
+     - ff_wcs_hot (76.3 MHz)
+   * - Regulator's systematic vreg − vctrl over the 5 mV offset bound
+     - ff_wcs_hot (10.90 mV), fast_hot_high (9.35 mV)
+   * - Pump's up/down mismatch over the 6.5% bound
+     - ss_bcs_hot (7.93%)
+   * - Pump's static offset outside ±30 ps
+     - ss_bcs_cold, ss_bcs_hot, ff_wcs_hot, slow_cold_high, fast_hot_high
+
 Oscillator
 ~~~~~~~~~~
 

@@ -82,13 +82,16 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim libra
 | Block measurements and the loop model over N = 12 to 18 at one corner | `make model-bench CORNER=tt` |
 | One bench at one corner | `make osc CORNER=slow` (also `gate`, `regulator`, `bias`, `pump`, `divider`) |
 | The whole loop on transistors in one run, over 30 minutes a corner | `make loop-full CORNER=tt` |
-| The one-run loop with behavioural stand-ins for every block | `make loop-standins` |
+| The one-run loop with behavioural stand-ins for every block, whose figures are named standin_* | `make loop-standins` |
 | One block bench at one crossing outside the locked corners (see Crossings and mismatch) | `make crossings BENCH=osc CROSSING=ss_bcs_cold` |
 | Every block bench at every crossing, one after another | `make crossings-all` |
 | Regenerate the gm/ID and delay tables | `make tables` |
+| Regenerate the logic bench's parameter files from model-bench runs (see Loop model) | `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` |
 | Datasheet plots from the last whole sign-off run (needs matplotlib) | `make plots` |
 
-CI (`.ci/run`) installs what it uses, runs `make test`, builds the model, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+The bench targets (loop, model-bench, loop-full, loop-standins and the block benches) run into build/runs/TARGET_CORNER (or under `RUNS`) and print the bench's log as it grows, because `signoff sim` shows the bench's own lines only when it ends. Their exit status is that of `signoff sim`.
+
+CI (`.ci/run`) installs what it uses (with python3 and python3-pip), refuses a Verilator before 5, runs `make test`, builds the model, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## Blocks
 
@@ -149,7 +152,9 @@ In lock the monitor adds up the count error of every window and raises freq_erro
 
 ## Loop model
 
-model/ holds a C++17 event-driven simulator of the loop around the Verilated logic (model/README.md). Between events it solves the R–C–Cp filter and the regulator's pole in closed form and integrates the ring phase from a tuning table f(band, vreg). Its parameters come from one plain file a corner, and tests/cases/model_tt.params holds the tt figures of the schematic sign-off benches, each naming its run.
+model/ holds a C++17 event-driven simulator of the loop around the Verilated logic (model/README.md). Between events it solves the R–C–Cp filter and the regulator's pole in closed form and integrates the ring phase from a tuning table f(band, vreg). Its parameters come from one plain file a corner, and tests/cases/model_tt.params holds the tt figures of the first-cut blocks, each naming its run, which the model's own tests use.
+
+The logic bench runs on tests/cases/logic_tt.params, logic_slow_cold.params and logic_fast_hot.params. `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` writes them from the model.params that `signoff sim signoff/shrike.toml model --corner CORNER --out DIR` leaves in DIR/spec/model/CORNER, and names the run (folder and commit) above every key. The files in the tree come from the model bench on commit f6d2d0f (schematic): the tt run in /work/runs/base/model and the slow_cold and fast_hot runs in /work/runs/misc_model_slow_cold and /work/runs/misc_model_fast_hot. tests/test_logic_params.py fails when their filter keys differ by more than 1% from the values that ip/filter.spice's rppd and cap_cmim geometry gives with the kit's sheet resistance, end resistance and MIM density at the file's corner, or when their pump unit keys differ by more than 25% from the pump's design unit of 2 µA.
 
 On this machine a 20 µs cold start with the logic at N = 18 takes 0.061 to 0.067 s of wall time (three runs of `build/model/shrike_model bench --params tests/cases/model_tt.params`), or 15 000 to 16 400 reference cycles a second. The one-run transistor loop took 2305 s for the 2.77 µs of its closed-loop deck at tt (doc/loop_full.rst), which is about 16 600 s for 20 µs. The model is therefore about 2.6·10⁵ times faster, from one run of each on one machine with other simulations running beside them.
 
@@ -176,7 +181,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | regulator | AC response at the lock-point load over the window | reg_bw_mhz, reg_pm_deg, reg_error_mv |
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, 200 reference cycles from the preset with a 2 ns phase error. Run B: every block on transistors from the end of run A, a 200 ps phase step, ten cycles, then the reference stops. The loop model is run on both starts and compared | locked, spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
-| logic | 43 self-checking cases of the logic closed around the loop model (tt parameter file), and the Icarus reset test | failures, cases, reset_unknowns |
+| logic | 43 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
 | loop_full | the whole loop on transistors in one run, 130 cycles from the preset (outside CI, over 30 minutes a corner) | as loop, from one run |
 | bias, pump, divider | block benches with no row, which `signoff run` skips, so you run them with make | output currents, pump currents, mismatch and static offset, division |
 
@@ -188,4 +193,4 @@ The model bench writes model.params at the corner and model_other.params at the 
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the flow bench on the logic, the ring layout and its fault, the bring-up routine, and three findings of the crossing runs (doc/crossings.rst). doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
+signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the flow bench on the logic, the ring layout and its fault, the bring-up routine, and the findings of the crossing runs, which were made on earlier blocks and are to be rerun once the ring is extracted (doc/crossings.rst). doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
