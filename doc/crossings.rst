@@ -332,7 +332,7 @@ Mismatch rows
 
 signoff/shrike.toml has four rows with ``samples``, which signoff runs at tt with the kit's mismatch libraries (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch), one fixed seed a sample, and every sample must hold. Their bounds come from the architecture's Budgets:
 
-- The spur budget is −50 dBc. A net charge Icp·t that reaches the filter once a reference cycle gives a sideband of Kvco·Icp·t·|Z| (with |Z| = 738 Ω, the filter's impedance at 50 MHz), and the pump code keeps Icp·Kvco = 2π·N·fc/R. At N = 18, fc = 2.3 MHz and R = 2 kΩ this is −50 dBc at t = 33 ps, so the static offset must stay within ±30 ps.
+- The spur budget is −50 dBc. A net charge Icp·t that reaches the filter once a reference cycle gives a sideband of Kvco·Icp·t·\|Z\| (with \|Z\| = 738 Ω, the filter's impedance at 50 MHz), and the pump code keeps Icp·Kvco = 2π·N·fc/R. At N = 18, fc = 2.3 MHz and R = 2 kΩ this is −50 dBc at t = 33 ps, so the static offset must stay within ±30 ps.
 - In lock, up and down flow together for the PFD's reset overlap, 446 ps at tt in the pump matching bench. A mismatch ΔI/I alone gives an offset of ΔI/I times that overlap, so it must stay under 6.7% to keep within 30 ps.
 - The preset sits 28 mV inside the window at slow_cold and fast_hot, and lock may move vctrl by 11 mV from it (5.86% at d ln f/dV = 5.4/V). A third of the 17 mV left goes to the OTA's offset, which gives ±5 mV.
 - The output duty budget is 50 ± 8%.
