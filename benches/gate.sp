@@ -1,8 +1,14 @@
-Gate bench: clk_out phases while the gate opens, closes, stops, starts and changes band
+Gate bench: clk_out phases while the gate opens, closes, resets, stops, restarts, starts and changes band
 
 * timing
 .param period={1/900e6}
-.param t_open=3n t_close=10n t_clear=17n
+.param t_open=3n t_close=10n
+* gate_clr follows rst_n through the logic's chain of kit delay cells. The fast corner's delay is used at
+* every corner, because an earlier clr is the harder case.
+.param t_chain=12n
+.param t_reset=0.8n t_pulse=8n
+.param t_end={max(t_reset+t_chain+t_pulse+2.5n, t_close+t_chain+1n)}
+.csparam t_end={t_end}
 * steepness of the behavioural clocks, about 60 ps from 10 to 90% at 900 MHz before the inverters
 .param slope=6
 
@@ -10,8 +16,10 @@ Gate bench: clk_out phases while the gate opens, closes, stops, starts and chang
 Vddd vddd 0 {vdd}
 Vramp vramp 0 pwl(0 0 1n 0 9n {vdd})
 
-* clear, released at 1.5 ns and asserted again once every gate has closed
-Vclr clr_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_clear} 0 {t_clear+50p} {vdd})
+* clear, released at 1.5 ns and raised a chain delay after t_close
+* In the phase cases gate_en falls as rst_n does, at (k+0.5)/16 of a period after t_close, so this shared
+* clr comes up to a period earlier than the logic would raise it in each of them.
+Vclr clr_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+t_chain} 0 {t_close+t_chain+50p} {vdd})
 xclrb clr_b clr_src vddd 0 sg13g2_inv_1
 xclr clr clr_b vddd 0 sg13g2_inv_2
 
@@ -19,8 +27,9 @@ xclr clr clr_b vddd 0 sg13g2_inv_2
 * Every gate has its own pair of kit inverters from this source, as the shifter output would drive it.
 Vclk clk_src 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
 
-* open and close at 16 phases each
+* open, then reset at 16 phases each
 * gate_en rises at k/16 of a period and falls at (k+0.5)/16, so opening and closing see 32 phases between them.
+* The fall stands for rst_n, which clears gate_en at once. A close by the sequencer is the same without clr.
 Ven00 en00_src 0 pulse(0 {vdd} {t_open+0*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen00b en00_b en00_src vddd 0 sg13g2_inv_1
 xen00 en00 en00_b vddd 0 sg13g2_inv_1
@@ -195,6 +204,48 @@ xband_ck band_ck band_ck_b vddd 0 sg13g2_inv_2
 xband band_ck band_en clr band_out vddd 0 gate
 Clband band_out 0 100f
 
+* reset pulse, with the gate open from the start
+* rst_n falls for t_pulse at t_reset, in the first low phase of clk_src. gate_en falls at once and stays low,
+* and clr rises a chain delay later and stays high for the pulse width, as the delayed reset does.
+Vpulse_en pulse_en_src 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+50p} 0)
+xpulse_enb pulse_en_b pulse_en_src vddd 0 sg13g2_inv_1
+xpulse_en pulse_en pulse_en_b vddd 0 sg13g2_inv_1
+Vpulse_clr pulse_clr_src 0 pwl(0 0 {t_reset+t_chain} 0 {t_reset+t_chain+50p} {vdd} {t_reset+t_chain+t_pulse} {vdd} {t_reset+t_chain+t_pulse+50p} 0)
+xpulse_clrb pulse_clr_b pulse_clr_src vddd 0 sg13g2_inv_1
+xpulse_clr pulse_clr pulse_clr_b vddd 0 sg13g2_inv_1
+xpulse_ckb pulse_ck_b clk_src vddd 0 sg13g2_inv_2
+xpulse_ck pulse_ck pulse_ck_b vddd 0 sg13g2_inv_2
+xpulse pulse_ck pulse_en pulse_clr pulse_out vddd 0 gate
+Clpulse pulse_out 0 100f
+
+* ring stopped with the gate open, then restarted
+* The ring stops while gate_en is high. gate_en then falls and clr rises while it is stopped, as the logic's
+* watchdog does some pclk cycles later (shortened here). restart_high freezes in a high phase and restarts under
+* clr, restart_low freezes in a low phase and restarts after clr is released, so both levels and both orders of
+* restart and release are run. Both cases share gate_en and clr, and both open from the start.
+* Their phases count in runt_free_gate, and their clk_out pulses with gate_en low in gate_start_clean.
+.param t_freeze_high={1.5*period} t_freeze_low={2*period}
+.param t_stop_en=2.5n t_stop_clr=3.5n t_stop_release=8n
+.param t_restart_high=5.5n t_restart_low=8.5n
+Vrestart_en restart_en_src 0 pwl(0 {vdd} {t_stop_en} {vdd} {t_stop_en+50p} 0)
+xrestart_enb restart_en_b restart_en_src vddd 0 sg13g2_inv_1
+xrestart_en restart_en restart_en_b vddd 0 sg13g2_inv_1
+Vrestart_clr restart_clr_src 0 pwl(0 0 {t_stop_clr} 0 {t_stop_clr+50p} {vdd} {t_stop_release} {vdd} {t_stop_release+50p} 0)
+xrestart_clrb restart_clr_b restart_clr_src vddd 0 sg13g2_inv_1
+xrestart_clr restart_clr restart_clr_b vddd 0 sg13g2_inv_1
+
+Brestarthigh restarthigh_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*((min(time,{t_freeze_high})+max(time-{t_restart_high},0))/{period}-0.25))))
+xrestarthigh_ckb restarthigh_ck_b restarthigh_src vddd 0 sg13g2_inv_2
+xrestarthigh_ck restarthigh_ck restarthigh_ck_b vddd 0 sg13g2_inv_2
+xrestarthigh restarthigh_ck restart_en restart_clr restarthigh_out vddd 0 gate
+Clrestarthigh restarthigh_out 0 100f
+
+Brestartlow restartlow_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*((min(time,{t_freeze_low})+max(time-{t_restart_low},0))/{period}-0.25))))
+xrestartlow_ckb restartlow_ck_b restartlow_src vddd 0 sg13g2_inv_2
+xrestartlow_ck restartlow_ck restartlow_ck_b vddd 0 sg13g2_inv_2
+xrestartlow restartlow_ck restart_en restart_clr restartlow_out vddd 0 gate
+Clrestartlow restartlow_out 0 100f
+
 * power-up with the flops and latch holding 1
 * The clock drivers sit on a ramped supply, so the clock grows from nothing to full swing over 8 ns.
 * clr falls after the clock is at full swing in the first case, and before it starts in the second.
@@ -230,7 +281,27 @@ Clstartearly startearly_out 0 100f
 .ic v(xstartearly.xlatch.qint)={vdd} v(xstartearly.xlatch.qint_b)=0 v(xstartearly.xlatch.qintn_b)={vdd}
 .ic v(xstartearly.enable)={vdd} v(xstartearly.enable_n)=0
 
-* Solve with KLU, because the default sparse solver's pivots fill this 22-gate matrix in at slow_cold
+* open the reset pulse and stopped-ring gates from the start (gate_en high, clk low)
+.ic v(xpulse.xsync1.net5)={vdd} v(xpulse.xsync1.net4)={vdd} v(xpulse.xsync1.net6)=0
+.ic v(xpulse.xsync1.net1)=0 v(xpulse.sync1)={vdd} v(xpulse.sync1_n)=0
+.ic v(xpulse.xsync2.net5)={vdd} v(xpulse.xsync2.net4)={vdd} v(xpulse.xsync2.net6)=0
+.ic v(xpulse.xsync2.net1)=0 v(xpulse.sync2)={vdd} v(xpulse.sync2_n)=0
+.ic v(xpulse.xlatch.qint)={vdd} v(xpulse.xlatch.qint_b)=0 v(xpulse.xlatch.qintn_b)={vdd}
+.ic v(xpulse.enable)={vdd} v(xpulse.enable_n)=0
+.ic v(xrestarthigh.xsync1.net5)={vdd} v(xrestarthigh.xsync1.net4)={vdd} v(xrestarthigh.xsync1.net6)=0
+.ic v(xrestarthigh.xsync1.net1)=0 v(xrestarthigh.sync1)={vdd} v(xrestarthigh.sync1_n)=0
+.ic v(xrestarthigh.xsync2.net5)={vdd} v(xrestarthigh.xsync2.net4)={vdd} v(xrestarthigh.xsync2.net6)=0
+.ic v(xrestarthigh.xsync2.net1)=0 v(xrestarthigh.sync2)={vdd} v(xrestarthigh.sync2_n)=0
+.ic v(xrestarthigh.xlatch.qint)={vdd} v(xrestarthigh.xlatch.qint_b)=0 v(xrestarthigh.xlatch.qintn_b)={vdd}
+.ic v(xrestarthigh.enable)={vdd} v(xrestarthigh.enable_n)=0
+.ic v(xrestartlow.xsync1.net5)={vdd} v(xrestartlow.xsync1.net4)={vdd} v(xrestartlow.xsync1.net6)=0
+.ic v(xrestartlow.xsync1.net1)=0 v(xrestartlow.sync1)={vdd} v(xrestartlow.sync1_n)=0
+.ic v(xrestartlow.xsync2.net5)={vdd} v(xrestartlow.xsync2.net4)={vdd} v(xrestartlow.xsync2.net6)=0
+.ic v(xrestartlow.xsync2.net1)=0 v(xrestartlow.sync2)={vdd} v(xrestartlow.sync2_n)=0
+.ic v(xrestartlow.xlatch.qint)={vdd} v(xrestartlow.xlatch.qint_b)=0 v(xrestartlow.xlatch.qintn_b)={vdd}
+.ic v(xrestartlow.enable)={vdd} v(xrestartlow.enable_n)=0
+
+* Solve with KLU, because the default sparse solver's pivots filled the matrix of 22 gates in at slow_cold
 * (115 thousand fill-ins against 1.5 thousand), which took 361 of 489 s in factoring alone.
 .option klu
 
@@ -238,7 +309,7 @@ Clstartearly startearly_out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 18n 0 20p
+tran 1p $&t_end 0 20p
 
 * write every case for gate_figures.py
 wrdata gate_phase00.txt v(vddd) v(ck00) v(en00) v(out00)
@@ -261,6 +332,9 @@ wrdata gate_stop_low.txt v(vddd) v(stoplow_ck) v(stoplow_en) v(stoplow_out)
 wrdata gate_stop_high.txt v(vddd) v(stophigh_ck) v(stophigh_en) v(stophigh_out)
 wrdata gate_stop_collapse.txt v(vddd) v(collapse_ck) v(collapse_en) v(collapse_out)
 wrdata gate_band_change.txt v(vddd) v(band_ck) v(band_en) v(band_out)
+wrdata gate_reset_pulse.txt v(vddd) v(pulse_ck) v(pulse_en) v(pulse_out)
+wrdata gate_restart_high.txt v(vddd) v(restarthigh_ck) v(restart_en) v(restarthigh_out)
+wrdata gate_restart_low.txt v(vddd) v(restartlow_ck) v(restart_en) v(restartlow_out)
 wrdata gate_start_late_clear.txt v(vddd) v(startlate_ck) v(start_en) v(startlate_out)
 wrdata gate_start_early_clear.txt v(vddd) v(startearly_ck) v(start_en) v(startearly_out)
 

@@ -7,8 +7,10 @@ import sys
 import numpy as np
 
 PHASE_CASES = [f"gate_phase{k:02d}" for k in range(16)]
+RESET_CASES = ["gate_reset_pulse"]
 STOP_CASES = ["gate_stop_low", "gate_stop_high", "gate_stop_collapse"]
 BAND_CASES = ["gate_band_change"]
+RESTART_CASES = ["gate_restart_high", "gate_restart_low"]
 START_CASES = ["gate_start_late_clear", "gate_start_early_clear"]
 COLUMNS = ("time", "vddd", "clk", "gate_en", "clk_out")
 
@@ -115,17 +117,44 @@ def start_pulses(name, data):
     return count
 
 
+def check_restart(name, data):
+    """The clock must stop with gate_en high and restart with gate_en low."""
+    level = 0.5 * data["vddd"]
+    period = shortest_cycle(data["time"], data["clk"], level)
+    times, directions = crossings(data["time"], data["clk"], level)
+    gaps = np.diff(times)
+    stop = int(np.argmax(gaps))
+    if gaps[stop] < 2 * period:
+        raise CaseError(f"{name}: clk never stops (longest half cycle {gaps[stop] * 1e12:.1f} ps)")
+    stopped, restarted = times[stop], times[stop + 1]
+    supply = np.interp([stopped, restarted], data["time"], data["vddd"])
+    enable = np.interp([stopped, restarted], data["time"], data["gate_en"])
+    if enable[0] < 0.5 * supply[0]:
+        raise CaseError(f"{name}: gate_en is already low when clk stops")
+    if enable[1] >= 0.5 * supply[1]:
+        raise CaseError(f"{name}: gate_en is high when clk restarts")
+    if np.count_nonzero(directions[stop + 1:] > 0) < 2:
+        raise CaseError(f"{name}: clk has fewer than two rising edges after the restart")
+    print(f"{name}: clk stops at {stopped * 1e9:.2f} ns and restarts at {restarted * 1e9:.2f} ns")
+
+
 def main(folder):
     # measure every gated case
+    # The stopped-ring cases need not close on gate_en, because their clock is stopped when it falls.
     results = {}
-    for name in PHASE_CASES + STOP_CASES + BAND_CASES:
+    for name in PHASE_CASES + RESET_CASES + STOP_CASES + BAND_CASES + RESTART_CASES:
         data = read_case(os.path.join(folder, name + ".txt"))
-        results[name] = case_min_phase_pct(name, data, must_close=name not in STOP_CASES)
+        must_close = name not in STOP_CASES + RESTART_CASES
+        results[name] = case_min_phase_pct(name, data, must_close=must_close)
 
-    # count pulses at start-up
+    # count pulses at start-up and after a stopped ring restarts
     pulses = 0
     for name in START_CASES:
         data = read_case(os.path.join(folder, name + ".txt"))
+        pulses += start_pulses(name, data)
+    for name in RESTART_CASES:
+        data = read_case(os.path.join(folder, name + ".txt"))
+        check_restart(name, data)
         pulses += start_pulses(name, data)
 
     # report the worst case

@@ -1,5 +1,7 @@
 # Gate bench figure tests
 
+import functools
+import io
 import subprocess
 import sys
 from pathlib import Path
@@ -49,21 +51,48 @@ def gated_edges(first=4, count=6, period=PERIOD, high=None):
     return edges
 
 
-def write_case(path, clk_edges, out_edges, enable_edges=(2e-9, 9e-9), out_start_high=False):
+@functools.lru_cache(maxsize=None)
+def case_text(clk_edges, out_edges, enable_edges, out_start_high):
     time, clk = square(clk_edges)
-    _, enable = square(list(enable_edges))
+    _, enable = square(enable_edges)
     _, out = square(out_edges, start_high=out_start_high)
     table = np.column_stack([time, np.full_like(time, VDD), clk, enable, out])
-    header = " time v(vddd) v(ck) v(en) v(out)"
-    np.savetxt(path, table, fmt="%.8e", header=header, comments="")
+    buffer = io.StringIO()
+    np.savetxt(buffer, table, fmt="%.8e", header=" time v(vddd) v(ck) v(en) v(out)", comments="")
+    return buffer.getvalue()
 
 
-def write_all(folder, special=None, start_out=()):
+def write_case(path, clk_edges, out_edges, enable_edges=(2e-9, 9e-9), out_start_high=False):
+    # reuse the text of a case already written, as most files are the same clean case
+    text = case_text(tuple(clk_edges), tuple(out_edges), tuple(enable_edges), out_start_high)
+    Path(path).write_text(text)
+
+
+def restart_clock(stop=4.5e-9, restart=12.5e-9):
+    """Clock frozen high from its rising edge at 4.25 ns, running again from 12.75 ns."""
+    return [edge for edge in clock_edges() if edge < stop or edge > restart]
+
+
+# Gate open from the start, clk_out held high from 4.25 ns until clr pulls it low at 8 ns.
+RESTART_ENABLE = (0.1e-9, 6e-9)
+RESTART_OUT = [0.25e-9 + k * 0.5e-9 for k in range(9)] + [8e-9]
+
+
+def write_restart(path, out_edges=RESTART_OUT, clk_edges=None, enable_edges=RESTART_ENABLE):
+    write_case(path, clk_edges or restart_clock(), list(out_edges), enable_edges=enable_edges)
+
+
+def write_all(folder, special=None, start_out=(), restart_out=None):
     """Every case file with clean pulses, and optional replacements by name."""
     special = special or {}
-    for name in gate_figures.PHASE_CASES + gate_figures.STOP_CASES + gate_figures.BAND_CASES:
+    restart_out = restart_out or {}
+    gated = (gate_figures.PHASE_CASES + gate_figures.RESET_CASES + gate_figures.STOP_CASES
+             + gate_figures.BAND_CASES)
+    for name in gated:
         out = special.get(name, gated_edges())
         write_case(folder / f"{name}.txt", clock_edges(), out)
+    for name in gate_figures.RESTART_CASES:
+        write_restart(folder / f"{name}.txt", special.get(name, RESTART_OUT) + restart_out.get(name, []))
     for name in gate_figures.START_CASES:
         write_case(folder / f"{name}.txt", clock_edges(), list(start_out), enable_edges=())
 
@@ -143,17 +172,85 @@ def test_gate_that_never_closes_reads_zero(tmp_path):
     assert case_pct(tmp_path, gated_edges(first=2, count=16)) == 0
 
 
-@pytest.mark.parametrize("runt_case", ["gate_phase00", "gate_band_change"])
-def test_worst_case_wins_wherever_it_is(tmp_path, runt_case):
-    print(f"runt of 30% in {runt_case}, 40% in the other end")
-    edges_runt = gated_edges()
-    edges_runt[5] = edges_runt[4] + 0.3 * PERIOD
-    other = "gate_band_change" if runt_case == "gate_phase00" else "gate_phase00"
-    write_all(tmp_path, {runt_case: edges_runt, other: gated_edges(high=0.4 * PERIOD)})
+@pytest.mark.parametrize("runt_case, other", [
+    ("gate_phase00", "gate_band_change"),
+    ("gate_band_change", "gate_phase00"),
+    ("gate_reset_pulse", "gate_restart_low"),
+    ("gate_restart_low", "gate_reset_pulse"),
+])
+def test_worst_case_wins_wherever_it_is(tmp_path, runt_case, other):
+    print(f"runt of 30% in {runt_case}, 40% in {other}")
+    special = {}
+    for name, share in ((runt_case, 0.3), (other, 0.4)):
+        if name in gate_figures.RESTART_CASES:
+            edges = list(RESTART_OUT)
+            edges[3] = edges[2] + share * PERIOD
+        else:
+            edges = gated_edges()
+            edges[5] = edges[4] + share * PERIOD
+        special[name] = edges
+    write_all(tmp_path, special)
     code, figures, log = run_script(tmp_path)
     assert code == 0, log
     assert figures["min_phase_pct"] == pytest.approx(30, abs=1)
     assert figures["start_pulses"] == 0
+
+
+def test_clean_restart_reads_fifty_and_no_pulses(tmp_path):
+    print("ring stopped high with the gate open, cleared, restarted with gate_en low")
+    path = tmp_path / "case.txt"
+    write_restart(path)
+    data = gate_figures.read_case(path)
+    gate_figures.check_restart("case", data)
+    assert gate_figures.case_min_phase_pct("case", data, must_close=False) == pytest.approx(50, abs=1)
+    assert gate_figures.start_pulses("case", data) == 0
+
+
+def test_restart_pulses_add_to_start_pulses(tmp_path):
+    print("one pulse after the restart in one case, two in the other, one in each start case")
+    write_all(tmp_path, start_out=[5.25e-9, 5.75e-9], restart_out={
+        "gate_restart_high": [13.25e-9, 13.75e-9],
+        "gate_restart_low": [13.25e-9, 13.75e-9, 15.25e-9, 15.75e-9],
+    })
+    code, figures, log = run_script(tmp_path)
+    assert code == 0, log
+    assert figures["start_pulses"] == 5
+
+
+def test_stuck_high_phase_is_not_a_runt(tmp_path):
+    print("clk_out held high through the stop reads as a long phase")
+    write_all(tmp_path)
+    code, figures, log = run_script(tmp_path)
+    assert code == 0, log
+    assert figures["min_phase_pct"] == pytest.approx(50, abs=1)
+
+
+def test_reset_pulse_that_reopens_reads_zero(tmp_path):
+    print("gate passes pulses again after the reset pulse while gate_en stays low")
+    edges = gated_edges() + gated_edges(first=15, count=2)
+    write_all(tmp_path, {"gate_reset_pulse": edges})
+    code, figures, log = run_script(tmp_path)
+    assert code == 0, log
+    assert figures["min_phase_pct"] == 0
+
+
+@pytest.mark.parametrize("fault", ["never_stops", "never_restarts", "enable_high_at_restart",
+                                   "enable_low_at_stop"])
+def test_restart_case_that_is_not_a_restart_fails(tmp_path, fault):
+    print(f"stopped-ring case damaged: {fault}")
+    write_all(tmp_path)
+    path = tmp_path / "gate_restart_high.txt"
+    if fault == "never_stops":
+        write_restart(path, clk_edges=clock_edges())
+    elif fault == "never_restarts":
+        write_restart(path, clk_edges=[edge for edge in clock_edges() if edge < 4.5e-9])
+    elif fault == "enable_high_at_restart":
+        write_restart(path, enable_edges=(0.1e-9, 14e-9))
+    elif fault == "enable_low_at_stop":
+        write_restart(path, enable_edges=(0.1e-9, 3e-9))
+    code, figures, log = run_script(tmp_path)
+    assert code != 0, log
+    assert "start_pulses" not in figures
 
 
 def test_start_pulse_is_counted(tmp_path):
@@ -164,21 +261,23 @@ def test_start_pulse_is_counted(tmp_path):
     assert figures["start_pulses"] == 2
 
 
-def test_missing_file_fails(tmp_path):
-    print("one case file removed")
+@pytest.mark.parametrize("name", ["gate_stop_high", "gate_reset_pulse", "gate_restart_low"])
+def test_missing_file_fails(tmp_path, name):
+    print(f"case file {name} removed")
     write_all(tmp_path)
-    (tmp_path / "gate_stop_high.txt").unlink()
+    (tmp_path / f"{name}.txt").unlink()
     code, figures, log = run_script(tmp_path)
     assert code != 0
     assert "min_phase_pct" not in figures
     assert "missing" in log
 
 
+@pytest.mark.parametrize("name", ["gate_phase07", "gate_restart_high"])
 @pytest.mark.parametrize("damage", ["text", "short_row", "nan", "header", "empty", "time"])
-def test_garbled_file_fails(tmp_path, damage):
-    print(f"case file damaged: {damage}")
+def test_garbled_file_fails(tmp_path, damage, name):
+    print(f"case file {name} damaged: {damage}")
     write_all(tmp_path)
-    path = tmp_path / "gate_phase07.txt"
+    path = tmp_path / f"{name}.txt"
     lines = path.read_text().splitlines()
     if damage == "text":
         lines[100] = lines[100].replace("e", "x", 1)
