@@ -2,12 +2,12 @@ Gate bench: clk_out phases while the gate opens, closes, resets, stops, restarts
 
 * timing
 .param period={1/900e6}
-.param t_open=3n t_close=10n
+.param t_open=3n t_close=9.5n
 * gate_clr follows rst_n through the logic's chain of kit delay cells. The fast corner's delay is used at
 * every corner, because an earlier clr is the harder case.
 .param t_chain=12n
 .param t_reset=0.8n t_pulse=8n
-.param t_end={max(t_reset+t_chain+t_pulse+2.5n, t_close+t_chain+1n)}
+.param t_end={max(t_reset+t_chain+t_pulse+2.5n, t_close+period+t_chain+1n)}
 .csparam t_end={t_end}
 * steepness of the behavioural clocks, about 60 ps from 10 to 90% at 900 MHz before the inverters
 .param slope=6
@@ -16,9 +16,7 @@ Gate bench: clk_out phases while the gate opens, closes, resets, stops, restarts
 Vddd vddd 0 {vdd}
 Vramp vramp 0 pwl(0 0 1n 0 9n {vdd})
 
-* clear, released at 1.5 ns and raised a chain delay after t_close
-* In the phase cases gate_en falls as rst_n does, at (k+0.5)/16 of a period after t_close, so this shared
-* clr comes up to a period earlier than the logic would raise it in each of them.
+* clear of the stop and band cases, released at 1.5 ns and raised a chain delay after t_close
 Vclr clr_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+t_chain} 0 {t_close+t_chain+50p} {vdd})
 xclrb clr_b clr_src vddd 0 sg13g2_inv_1
 xclr clr clr_b vddd 0 sg13g2_inv_2
@@ -29,133 +27,182 @@ Vclk clk_src 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
 
 * open, then reset at 16 phases each
 * gate_en rises at k/16 of a period and falls at (k+0.5)/16, so opening and closing see 32 phases between them.
-* The fall stands for rst_n, which clears gate_en at once. A close by the sequencer is the same without clr.
+* The fall stands for rst_n, which clears gate_en at once, and each case's clr rises a chain delay after it,
+* so clr too meets the clock at 16 phases. A close by the sequencer is the same without clr.
 Ven00 en00_src 0 pulse(0 {vdd} {t_open+0*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen00b en00_b en00_src vddd 0 sg13g2_inv_1
 xen00 en00 en00_b vddd 0 sg13g2_inv_1
+Vclr00 clr00_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+0.5*period/16+t_chain} 0 {t_close+0.5*period/16+t_chain+50p} {vdd})
+xclr00b clr00_b clr00_src vddd 0 sg13g2_inv_1
+xclr00 clr00 clr00_b vddd 0 sg13g2_inv_1
 xck00b ck00_b clk_src vddd 0 sg13g2_inv_2
 xck00 ck00 ck00_b vddd 0 sg13g2_inv_2
-xg00 ck00 en00 clr out00 vddd 0 gate
+xg00 ck00 en00 clr00 out00 vddd 0 gate
 Cl00 out00 0 100f
 
 Ven01 en01_src 0 pulse(0 {vdd} {t_open+1*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen01b en01_b en01_src vddd 0 sg13g2_inv_1
 xen01 en01 en01_b vddd 0 sg13g2_inv_1
+Vclr01 clr01_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+1.5*period/16+t_chain} 0 {t_close+1.5*period/16+t_chain+50p} {vdd})
+xclr01b clr01_b clr01_src vddd 0 sg13g2_inv_1
+xclr01 clr01 clr01_b vddd 0 sg13g2_inv_1
 xck01b ck01_b clk_src vddd 0 sg13g2_inv_2
 xck01 ck01 ck01_b vddd 0 sg13g2_inv_2
-xg01 ck01 en01 clr out01 vddd 0 gate
+xg01 ck01 en01 clr01 out01 vddd 0 gate
 Cl01 out01 0 100f
 
 Ven02 en02_src 0 pulse(0 {vdd} {t_open+2*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen02b en02_b en02_src vddd 0 sg13g2_inv_1
 xen02 en02 en02_b vddd 0 sg13g2_inv_1
+Vclr02 clr02_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+2.5*period/16+t_chain} 0 {t_close+2.5*period/16+t_chain+50p} {vdd})
+xclr02b clr02_b clr02_src vddd 0 sg13g2_inv_1
+xclr02 clr02 clr02_b vddd 0 sg13g2_inv_1
 xck02b ck02_b clk_src vddd 0 sg13g2_inv_2
 xck02 ck02 ck02_b vddd 0 sg13g2_inv_2
-xg02 ck02 en02 clr out02 vddd 0 gate
+xg02 ck02 en02 clr02 out02 vddd 0 gate
 Cl02 out02 0 100f
 
 Ven03 en03_src 0 pulse(0 {vdd} {t_open+3*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen03b en03_b en03_src vddd 0 sg13g2_inv_1
 xen03 en03 en03_b vddd 0 sg13g2_inv_1
+Vclr03 clr03_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+3.5*period/16+t_chain} 0 {t_close+3.5*period/16+t_chain+50p} {vdd})
+xclr03b clr03_b clr03_src vddd 0 sg13g2_inv_1
+xclr03 clr03 clr03_b vddd 0 sg13g2_inv_1
 xck03b ck03_b clk_src vddd 0 sg13g2_inv_2
 xck03 ck03 ck03_b vddd 0 sg13g2_inv_2
-xg03 ck03 en03 clr out03 vddd 0 gate
+xg03 ck03 en03 clr03 out03 vddd 0 gate
 Cl03 out03 0 100f
 
 Ven04 en04_src 0 pulse(0 {vdd} {t_open+4*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen04b en04_b en04_src vddd 0 sg13g2_inv_1
 xen04 en04 en04_b vddd 0 sg13g2_inv_1
+Vclr04 clr04_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+4.5*period/16+t_chain} 0 {t_close+4.5*period/16+t_chain+50p} {vdd})
+xclr04b clr04_b clr04_src vddd 0 sg13g2_inv_1
+xclr04 clr04 clr04_b vddd 0 sg13g2_inv_1
 xck04b ck04_b clk_src vddd 0 sg13g2_inv_2
 xck04 ck04 ck04_b vddd 0 sg13g2_inv_2
-xg04 ck04 en04 clr out04 vddd 0 gate
+xg04 ck04 en04 clr04 out04 vddd 0 gate
 Cl04 out04 0 100f
 
 Ven05 en05_src 0 pulse(0 {vdd} {t_open+5*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen05b en05_b en05_src vddd 0 sg13g2_inv_1
 xen05 en05 en05_b vddd 0 sg13g2_inv_1
+Vclr05 clr05_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+5.5*period/16+t_chain} 0 {t_close+5.5*period/16+t_chain+50p} {vdd})
+xclr05b clr05_b clr05_src vddd 0 sg13g2_inv_1
+xclr05 clr05 clr05_b vddd 0 sg13g2_inv_1
 xck05b ck05_b clk_src vddd 0 sg13g2_inv_2
 xck05 ck05 ck05_b vddd 0 sg13g2_inv_2
-xg05 ck05 en05 clr out05 vddd 0 gate
+xg05 ck05 en05 clr05 out05 vddd 0 gate
 Cl05 out05 0 100f
 
 Ven06 en06_src 0 pulse(0 {vdd} {t_open+6*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen06b en06_b en06_src vddd 0 sg13g2_inv_1
 xen06 en06 en06_b vddd 0 sg13g2_inv_1
+Vclr06 clr06_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+6.5*period/16+t_chain} 0 {t_close+6.5*period/16+t_chain+50p} {vdd})
+xclr06b clr06_b clr06_src vddd 0 sg13g2_inv_1
+xclr06 clr06 clr06_b vddd 0 sg13g2_inv_1
 xck06b ck06_b clk_src vddd 0 sg13g2_inv_2
 xck06 ck06 ck06_b vddd 0 sg13g2_inv_2
-xg06 ck06 en06 clr out06 vddd 0 gate
+xg06 ck06 en06 clr06 out06 vddd 0 gate
 Cl06 out06 0 100f
 
 Ven07 en07_src 0 pulse(0 {vdd} {t_open+7*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen07b en07_b en07_src vddd 0 sg13g2_inv_1
 xen07 en07 en07_b vddd 0 sg13g2_inv_1
+Vclr07 clr07_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+7.5*period/16+t_chain} 0 {t_close+7.5*period/16+t_chain+50p} {vdd})
+xclr07b clr07_b clr07_src vddd 0 sg13g2_inv_1
+xclr07 clr07 clr07_b vddd 0 sg13g2_inv_1
 xck07b ck07_b clk_src vddd 0 sg13g2_inv_2
 xck07 ck07 ck07_b vddd 0 sg13g2_inv_2
-xg07 ck07 en07 clr out07 vddd 0 gate
+xg07 ck07 en07 clr07 out07 vddd 0 gate
 Cl07 out07 0 100f
 
 Ven08 en08_src 0 pulse(0 {vdd} {t_open+8*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen08b en08_b en08_src vddd 0 sg13g2_inv_1
 xen08 en08 en08_b vddd 0 sg13g2_inv_1
+Vclr08 clr08_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+8.5*period/16+t_chain} 0 {t_close+8.5*period/16+t_chain+50p} {vdd})
+xclr08b clr08_b clr08_src vddd 0 sg13g2_inv_1
+xclr08 clr08 clr08_b vddd 0 sg13g2_inv_1
 xck08b ck08_b clk_src vddd 0 sg13g2_inv_2
 xck08 ck08 ck08_b vddd 0 sg13g2_inv_2
-xg08 ck08 en08 clr out08 vddd 0 gate
+xg08 ck08 en08 clr08 out08 vddd 0 gate
 Cl08 out08 0 100f
 
 Ven09 en09_src 0 pulse(0 {vdd} {t_open+9*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen09b en09_b en09_src vddd 0 sg13g2_inv_1
 xen09 en09 en09_b vddd 0 sg13g2_inv_1
+Vclr09 clr09_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+9.5*period/16+t_chain} 0 {t_close+9.5*period/16+t_chain+50p} {vdd})
+xclr09b clr09_b clr09_src vddd 0 sg13g2_inv_1
+xclr09 clr09 clr09_b vddd 0 sg13g2_inv_1
 xck09b ck09_b clk_src vddd 0 sg13g2_inv_2
 xck09 ck09 ck09_b vddd 0 sg13g2_inv_2
-xg09 ck09 en09 clr out09 vddd 0 gate
+xg09 ck09 en09 clr09 out09 vddd 0 gate
 Cl09 out09 0 100f
 
 Ven10 en10_src 0 pulse(0 {vdd} {t_open+10*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen10b en10_b en10_src vddd 0 sg13g2_inv_1
 xen10 en10 en10_b vddd 0 sg13g2_inv_1
+Vclr10 clr10_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+10.5*period/16+t_chain} 0 {t_close+10.5*period/16+t_chain+50p} {vdd})
+xclr10b clr10_b clr10_src vddd 0 sg13g2_inv_1
+xclr10 clr10 clr10_b vddd 0 sg13g2_inv_1
 xck10b ck10_b clk_src vddd 0 sg13g2_inv_2
 xck10 ck10 ck10_b vddd 0 sg13g2_inv_2
-xg10 ck10 en10 clr out10 vddd 0 gate
+xg10 ck10 en10 clr10 out10 vddd 0 gate
 Cl10 out10 0 100f
 
 Ven11 en11_src 0 pulse(0 {vdd} {t_open+11*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen11b en11_b en11_src vddd 0 sg13g2_inv_1
 xen11 en11 en11_b vddd 0 sg13g2_inv_1
+Vclr11 clr11_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+11.5*period/16+t_chain} 0 {t_close+11.5*period/16+t_chain+50p} {vdd})
+xclr11b clr11_b clr11_src vddd 0 sg13g2_inv_1
+xclr11 clr11 clr11_b vddd 0 sg13g2_inv_1
 xck11b ck11_b clk_src vddd 0 sg13g2_inv_2
 xck11 ck11 ck11_b vddd 0 sg13g2_inv_2
-xg11 ck11 en11 clr out11 vddd 0 gate
+xg11 ck11 en11 clr11 out11 vddd 0 gate
 Cl11 out11 0 100f
 
 Ven12 en12_src 0 pulse(0 {vdd} {t_open+12*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen12b en12_b en12_src vddd 0 sg13g2_inv_1
 xen12 en12 en12_b vddd 0 sg13g2_inv_1
+Vclr12 clr12_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+12.5*period/16+t_chain} 0 {t_close+12.5*period/16+t_chain+50p} {vdd})
+xclr12b clr12_b clr12_src vddd 0 sg13g2_inv_1
+xclr12 clr12 clr12_b vddd 0 sg13g2_inv_1
 xck12b ck12_b clk_src vddd 0 sg13g2_inv_2
 xck12 ck12 ck12_b vddd 0 sg13g2_inv_2
-xg12 ck12 en12 clr out12 vddd 0 gate
+xg12 ck12 en12 clr12 out12 vddd 0 gate
 Cl12 out12 0 100f
 
 Ven13 en13_src 0 pulse(0 {vdd} {t_open+13*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen13b en13_b en13_src vddd 0 sg13g2_inv_1
 xen13 en13 en13_b vddd 0 sg13g2_inv_1
+Vclr13 clr13_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+13.5*period/16+t_chain} 0 {t_close+13.5*period/16+t_chain+50p} {vdd})
+xclr13b clr13_b clr13_src vddd 0 sg13g2_inv_1
+xclr13 clr13 clr13_b vddd 0 sg13g2_inv_1
 xck13b ck13_b clk_src vddd 0 sg13g2_inv_2
 xck13 ck13 ck13_b vddd 0 sg13g2_inv_2
-xg13 ck13 en13 clr out13 vddd 0 gate
+xg13 ck13 en13 clr13 out13 vddd 0 gate
 Cl13 out13 0 100f
 
 Ven14 en14_src 0 pulse(0 {vdd} {t_open+14*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen14b en14_b en14_src vddd 0 sg13g2_inv_1
 xen14 en14 en14_b vddd 0 sg13g2_inv_1
+Vclr14 clr14_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+14.5*period/16+t_chain} 0 {t_close+14.5*period/16+t_chain+50p} {vdd})
+xclr14b clr14_b clr14_src vddd 0 sg13g2_inv_1
+xclr14 clr14 clr14_b vddd 0 sg13g2_inv_1
 xck14b ck14_b clk_src vddd 0 sg13g2_inv_2
 xck14 ck14 ck14_b vddd 0 sg13g2_inv_2
-xg14 ck14 en14 clr out14 vddd 0 gate
+xg14 ck14 en14 clr14 out14 vddd 0 gate
 Cl14 out14 0 100f
 
 Ven15 en15_src 0 pulse(0 {vdd} {t_open+15*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen15b en15_b en15_src vddd 0 sg13g2_inv_1
 xen15 en15 en15_b vddd 0 sg13g2_inv_1
+Vclr15 clr15_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+15.5*period/16+t_chain} 0 {t_close+15.5*period/16+t_chain+50p} {vdd})
+xclr15b clr15_b clr15_src vddd 0 sg13g2_inv_1
+xclr15 clr15 clr15_b vddd 0 sg13g2_inv_1
 xck15b ck15_b clk_src vddd 0 sg13g2_inv_2
 xck15 ck15 ck15_b vddd 0 sg13g2_inv_2
-xg15 ck15 en15 clr out15 vddd 0 gate
+xg15 ck15 en15 clr15 out15 vddd 0 gate
 Cl15 out15 0 100f
 
 * stop 2 ns after gate_en falls
