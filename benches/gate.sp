@@ -2,12 +2,12 @@ Gate bench: clk_out phases while the gate opens, closes, resets, stops, restarts
 
 * timing
 .param period={1/900e6}
-.param t_open=3n t_close=9.5n
+.param t_release=1n t_open=1.5n t_close=8n
 * gate_clr follows rst_n through the logic's chain of kit delay cells. The fast corner's delay is used at
 * every corner, because an earlier clr is the harder case.
 .param t_chain=12n
-.param t_reset=0.8n t_pulse=8n
-.param t_end={max(t_reset+t_chain+t_pulse+2.5n, t_close+period+t_chain+1n)}
+.param t_reset=0.3n t_pulse=8n
+.param t_end={max(t_reset+t_chain+t_pulse+2n, t_close+period+t_chain+1n)}
 .csparam t_end={t_end}
 * steepness of the behavioural clocks, about 60 ps from 10 to 90% at 900 MHz before the inverters
 .param slope=6
@@ -16,8 +16,8 @@ Gate bench: clk_out phases while the gate opens, closes, resets, stops, restarts
 Vddd vddd 0 {vdd}
 Vramp vramp 0 pwl(0 0 1n 0 9n {vdd})
 
-* clear of the stop and band cases, released at 1.5 ns and raised a chain delay after t_close
-Vclr clr_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+t_chain} 0 {t_close+t_chain+50p} {vdd})
+* clear of the stop and band cases, released at t_release and raised a chain delay after t_close
+Vclr clr_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0 {t_close+t_chain} 0 {t_close+t_chain+50p} {vdd})
 xclrb clr_b clr_src vddd 0 sg13g2_inv_1
 xclr clr clr_b vddd 0 sg13g2_inv_2
 
@@ -32,8 +32,7 @@ Vclk clk_src 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
 Ven00 en00_src 0 pulse(0 {vdd} {t_open+0*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen00b en00_b en00_src vddd 0 sg13g2_inv_1
 xen00 en00 en00_b vddd 0 sg13g2_inv_1
-Vclr00 clr00_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+0.5*period/16+t_chain} 0 {t_close+0.5*period/16+t_chain+50p} {vdd})
-xclr00b clr00_b clr00_src vddd 0 sg13g2_inv_1
+Vclr00 clr00_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+0.5*period/16+t_chain} {vdd} {t_close+0.5*period/16+t_chain+50p} 0)
 xclr00 clr00 clr00_b vddd 0 sg13g2_inv_1
 xck00b ck00_b clk_src vddd 0 sg13g2_inv_2
 xck00 ck00 ck00_b vddd 0 sg13g2_inv_2
@@ -43,8 +42,7 @@ Cl00 out00 0 100f
 Ven01 en01_src 0 pulse(0 {vdd} {t_open+1*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen01b en01_b en01_src vddd 0 sg13g2_inv_1
 xen01 en01 en01_b vddd 0 sg13g2_inv_1
-Vclr01 clr01_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+1.5*period/16+t_chain} 0 {t_close+1.5*period/16+t_chain+50p} {vdd})
-xclr01b clr01_b clr01_src vddd 0 sg13g2_inv_1
+Vclr01 clr01_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+1.5*period/16+t_chain} {vdd} {t_close+1.5*period/16+t_chain+50p} 0)
 xclr01 clr01 clr01_b vddd 0 sg13g2_inv_1
 xck01b ck01_b clk_src vddd 0 sg13g2_inv_2
 xck01 ck01 ck01_b vddd 0 sg13g2_inv_2
@@ -54,8 +52,7 @@ Cl01 out01 0 100f
 Ven02 en02_src 0 pulse(0 {vdd} {t_open+2*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen02b en02_b en02_src vddd 0 sg13g2_inv_1
 xen02 en02 en02_b vddd 0 sg13g2_inv_1
-Vclr02 clr02_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+2.5*period/16+t_chain} 0 {t_close+2.5*period/16+t_chain+50p} {vdd})
-xclr02b clr02_b clr02_src vddd 0 sg13g2_inv_1
+Vclr02 clr02_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+2.5*period/16+t_chain} {vdd} {t_close+2.5*period/16+t_chain+50p} 0)
 xclr02 clr02 clr02_b vddd 0 sg13g2_inv_1
 xck02b ck02_b clk_src vddd 0 sg13g2_inv_2
 xck02 ck02 ck02_b vddd 0 sg13g2_inv_2
@@ -65,8 +62,7 @@ Cl02 out02 0 100f
 Ven03 en03_src 0 pulse(0 {vdd} {t_open+3*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen03b en03_b en03_src vddd 0 sg13g2_inv_1
 xen03 en03 en03_b vddd 0 sg13g2_inv_1
-Vclr03 clr03_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+3.5*period/16+t_chain} 0 {t_close+3.5*period/16+t_chain+50p} {vdd})
-xclr03b clr03_b clr03_src vddd 0 sg13g2_inv_1
+Vclr03 clr03_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+3.5*period/16+t_chain} {vdd} {t_close+3.5*period/16+t_chain+50p} 0)
 xclr03 clr03 clr03_b vddd 0 sg13g2_inv_1
 xck03b ck03_b clk_src vddd 0 sg13g2_inv_2
 xck03 ck03 ck03_b vddd 0 sg13g2_inv_2
@@ -76,8 +72,7 @@ Cl03 out03 0 100f
 Ven04 en04_src 0 pulse(0 {vdd} {t_open+4*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen04b en04_b en04_src vddd 0 sg13g2_inv_1
 xen04 en04 en04_b vddd 0 sg13g2_inv_1
-Vclr04 clr04_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+4.5*period/16+t_chain} 0 {t_close+4.5*period/16+t_chain+50p} {vdd})
-xclr04b clr04_b clr04_src vddd 0 sg13g2_inv_1
+Vclr04 clr04_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+4.5*period/16+t_chain} {vdd} {t_close+4.5*period/16+t_chain+50p} 0)
 xclr04 clr04 clr04_b vddd 0 sg13g2_inv_1
 xck04b ck04_b clk_src vddd 0 sg13g2_inv_2
 xck04 ck04 ck04_b vddd 0 sg13g2_inv_2
@@ -87,8 +82,7 @@ Cl04 out04 0 100f
 Ven05 en05_src 0 pulse(0 {vdd} {t_open+5*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen05b en05_b en05_src vddd 0 sg13g2_inv_1
 xen05 en05 en05_b vddd 0 sg13g2_inv_1
-Vclr05 clr05_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+5.5*period/16+t_chain} 0 {t_close+5.5*period/16+t_chain+50p} {vdd})
-xclr05b clr05_b clr05_src vddd 0 sg13g2_inv_1
+Vclr05 clr05_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+5.5*period/16+t_chain} {vdd} {t_close+5.5*period/16+t_chain+50p} 0)
 xclr05 clr05 clr05_b vddd 0 sg13g2_inv_1
 xck05b ck05_b clk_src vddd 0 sg13g2_inv_2
 xck05 ck05 ck05_b vddd 0 sg13g2_inv_2
@@ -98,8 +92,7 @@ Cl05 out05 0 100f
 Ven06 en06_src 0 pulse(0 {vdd} {t_open+6*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen06b en06_b en06_src vddd 0 sg13g2_inv_1
 xen06 en06 en06_b vddd 0 sg13g2_inv_1
-Vclr06 clr06_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+6.5*period/16+t_chain} 0 {t_close+6.5*period/16+t_chain+50p} {vdd})
-xclr06b clr06_b clr06_src vddd 0 sg13g2_inv_1
+Vclr06 clr06_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+6.5*period/16+t_chain} {vdd} {t_close+6.5*period/16+t_chain+50p} 0)
 xclr06 clr06 clr06_b vddd 0 sg13g2_inv_1
 xck06b ck06_b clk_src vddd 0 sg13g2_inv_2
 xck06 ck06 ck06_b vddd 0 sg13g2_inv_2
@@ -109,8 +102,7 @@ Cl06 out06 0 100f
 Ven07 en07_src 0 pulse(0 {vdd} {t_open+7*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen07b en07_b en07_src vddd 0 sg13g2_inv_1
 xen07 en07 en07_b vddd 0 sg13g2_inv_1
-Vclr07 clr07_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+7.5*period/16+t_chain} 0 {t_close+7.5*period/16+t_chain+50p} {vdd})
-xclr07b clr07_b clr07_src vddd 0 sg13g2_inv_1
+Vclr07 clr07_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+7.5*period/16+t_chain} {vdd} {t_close+7.5*period/16+t_chain+50p} 0)
 xclr07 clr07 clr07_b vddd 0 sg13g2_inv_1
 xck07b ck07_b clk_src vddd 0 sg13g2_inv_2
 xck07 ck07 ck07_b vddd 0 sg13g2_inv_2
@@ -120,8 +112,7 @@ Cl07 out07 0 100f
 Ven08 en08_src 0 pulse(0 {vdd} {t_open+8*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen08b en08_b en08_src vddd 0 sg13g2_inv_1
 xen08 en08 en08_b vddd 0 sg13g2_inv_1
-Vclr08 clr08_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+8.5*period/16+t_chain} 0 {t_close+8.5*period/16+t_chain+50p} {vdd})
-xclr08b clr08_b clr08_src vddd 0 sg13g2_inv_1
+Vclr08 clr08_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+8.5*period/16+t_chain} {vdd} {t_close+8.5*period/16+t_chain+50p} 0)
 xclr08 clr08 clr08_b vddd 0 sg13g2_inv_1
 xck08b ck08_b clk_src vddd 0 sg13g2_inv_2
 xck08 ck08 ck08_b vddd 0 sg13g2_inv_2
@@ -131,8 +122,7 @@ Cl08 out08 0 100f
 Ven09 en09_src 0 pulse(0 {vdd} {t_open+9*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen09b en09_b en09_src vddd 0 sg13g2_inv_1
 xen09 en09 en09_b vddd 0 sg13g2_inv_1
-Vclr09 clr09_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+9.5*period/16+t_chain} 0 {t_close+9.5*period/16+t_chain+50p} {vdd})
-xclr09b clr09_b clr09_src vddd 0 sg13g2_inv_1
+Vclr09 clr09_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+9.5*period/16+t_chain} {vdd} {t_close+9.5*period/16+t_chain+50p} 0)
 xclr09 clr09 clr09_b vddd 0 sg13g2_inv_1
 xck09b ck09_b clk_src vddd 0 sg13g2_inv_2
 xck09 ck09 ck09_b vddd 0 sg13g2_inv_2
@@ -142,8 +132,7 @@ Cl09 out09 0 100f
 Ven10 en10_src 0 pulse(0 {vdd} {t_open+10*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen10b en10_b en10_src vddd 0 sg13g2_inv_1
 xen10 en10 en10_b vddd 0 sg13g2_inv_1
-Vclr10 clr10_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+10.5*period/16+t_chain} 0 {t_close+10.5*period/16+t_chain+50p} {vdd})
-xclr10b clr10_b clr10_src vddd 0 sg13g2_inv_1
+Vclr10 clr10_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+10.5*period/16+t_chain} {vdd} {t_close+10.5*period/16+t_chain+50p} 0)
 xclr10 clr10 clr10_b vddd 0 sg13g2_inv_1
 xck10b ck10_b clk_src vddd 0 sg13g2_inv_2
 xck10 ck10 ck10_b vddd 0 sg13g2_inv_2
@@ -153,8 +142,7 @@ Cl10 out10 0 100f
 Ven11 en11_src 0 pulse(0 {vdd} {t_open+11*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen11b en11_b en11_src vddd 0 sg13g2_inv_1
 xen11 en11 en11_b vddd 0 sg13g2_inv_1
-Vclr11 clr11_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+11.5*period/16+t_chain} 0 {t_close+11.5*period/16+t_chain+50p} {vdd})
-xclr11b clr11_b clr11_src vddd 0 sg13g2_inv_1
+Vclr11 clr11_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+11.5*period/16+t_chain} {vdd} {t_close+11.5*period/16+t_chain+50p} 0)
 xclr11 clr11 clr11_b vddd 0 sg13g2_inv_1
 xck11b ck11_b clk_src vddd 0 sg13g2_inv_2
 xck11 ck11 ck11_b vddd 0 sg13g2_inv_2
@@ -164,8 +152,7 @@ Cl11 out11 0 100f
 Ven12 en12_src 0 pulse(0 {vdd} {t_open+12*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen12b en12_b en12_src vddd 0 sg13g2_inv_1
 xen12 en12 en12_b vddd 0 sg13g2_inv_1
-Vclr12 clr12_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+12.5*period/16+t_chain} 0 {t_close+12.5*period/16+t_chain+50p} {vdd})
-xclr12b clr12_b clr12_src vddd 0 sg13g2_inv_1
+Vclr12 clr12_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+12.5*period/16+t_chain} {vdd} {t_close+12.5*period/16+t_chain+50p} 0)
 xclr12 clr12 clr12_b vddd 0 sg13g2_inv_1
 xck12b ck12_b clk_src vddd 0 sg13g2_inv_2
 xck12 ck12 ck12_b vddd 0 sg13g2_inv_2
@@ -175,8 +162,7 @@ Cl12 out12 0 100f
 Ven13 en13_src 0 pulse(0 {vdd} {t_open+13*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen13b en13_b en13_src vddd 0 sg13g2_inv_1
 xen13 en13 en13_b vddd 0 sg13g2_inv_1
-Vclr13 clr13_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+13.5*period/16+t_chain} 0 {t_close+13.5*period/16+t_chain+50p} {vdd})
-xclr13b clr13_b clr13_src vddd 0 sg13g2_inv_1
+Vclr13 clr13_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+13.5*period/16+t_chain} {vdd} {t_close+13.5*period/16+t_chain+50p} 0)
 xclr13 clr13 clr13_b vddd 0 sg13g2_inv_1
 xck13b ck13_b clk_src vddd 0 sg13g2_inv_2
 xck13 ck13 ck13_b vddd 0 sg13g2_inv_2
@@ -186,8 +172,7 @@ Cl13 out13 0 100f
 Ven14 en14_src 0 pulse(0 {vdd} {t_open+14*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen14b en14_b en14_src vddd 0 sg13g2_inv_1
 xen14 en14 en14_b vddd 0 sg13g2_inv_1
-Vclr14 clr14_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+14.5*period/16+t_chain} 0 {t_close+14.5*period/16+t_chain+50p} {vdd})
-xclr14b clr14_b clr14_src vddd 0 sg13g2_inv_1
+Vclr14 clr14_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+14.5*period/16+t_chain} {vdd} {t_close+14.5*period/16+t_chain+50p} 0)
 xclr14 clr14 clr14_b vddd 0 sg13g2_inv_1
 xck14b ck14_b clk_src vddd 0 sg13g2_inv_2
 xck14 ck14 ck14_b vddd 0 sg13g2_inv_2
@@ -197,8 +182,7 @@ Cl14 out14 0 100f
 Ven15 en15_src 0 pulse(0 {vdd} {t_open+15*period/16} 50p 50p {t_close-t_open+period/32} 1u)
 xen15b en15_b en15_src vddd 0 sg13g2_inv_1
 xen15 en15 en15_b vddd 0 sg13g2_inv_1
-Vclr15 clr15_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 {t_close+15.5*period/16+t_chain} 0 {t_close+15.5*period/16+t_chain+50p} {vdd})
-xclr15b clr15_b clr15_src vddd 0 sg13g2_inv_1
+Vclr15 clr15_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+15.5*period/16+t_chain} {vdd} {t_close+15.5*period/16+t_chain+50p} 0)
 xclr15 clr15 clr15_b vddd 0 sg13g2_inv_1
 xck15b ck15_b clk_src vddd 0 sg13g2_inv_2
 xck15 ck15 ck15_b vddd 0 sg13g2_inv_2
@@ -252,7 +236,7 @@ xband band_ck band_en clr band_out vddd 0 gate
 Clband band_out 0 100f
 
 * reset pulse, with the gate open from the start
-* rst_n falls for t_pulse at t_reset, in the first low phase of clk_src. gate_en falls at once and stays low,
+* rst_n falls for t_pulse at t_reset, in the first high phase of clk_src. gate_en falls at once and stays low,
 * and clr rises a chain delay later and stays high for the pulse width, as the delayed reset does.
 Vpulse_en pulse_en_src 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+50p} 0)
 xpulse_enb pulse_en_b pulse_en_src vddd 0 sg13g2_inv_1
@@ -271,9 +255,11 @@ Clpulse pulse_out 0 100f
 * clr, restart_low freezes in a low phase and restarts after clr is released, so both levels and both orders of
 * restart and release are run. Both cases share gate_en and clr, and both open from the start.
 * Their phases count in runt_free_gate, and their clk_out pulses with gate_en low in gate_start_clean.
-.param t_freeze_high={1.5*period} t_freeze_low={2*period}
-.param t_stop_en=2.5n t_stop_clr=3.5n t_stop_release=8n
-.param t_restart_high=5.5n t_restart_low=8.5n
+* The clocks stay low until their first edge at one period, so the open gates start from a clean level. Every
+* edge, also after the restart, falls on one of clk_src's, which keeps the time steps of the other cases.
+.param t_freeze_high={2.25*period} t_freeze_low={2.75*period}
+.param t_stop_en=3.5n t_stop_clr=4.5n t_stop_release=8n
+.param t_restart_high={t_freeze_high+4*period} t_restart_low={t_freeze_low+6*period}
 Vrestart_en restart_en_src 0 pwl(0 {vdd} {t_stop_en} {vdd} {t_stop_en+50p} 0)
 xrestart_enb restart_en_b restart_en_src vddd 0 sg13g2_inv_1
 xrestart_en restart_en restart_en_b vddd 0 sg13g2_inv_1
@@ -281,13 +267,13 @@ Vrestart_clr restart_clr_src 0 pwl(0 0 {t_stop_clr} 0 {t_stop_clr+50p} {vdd} {t_
 xrestart_clrb restart_clr_b restart_clr_src vddd 0 sg13g2_inv_1
 xrestart_clr restart_clr restart_clr_b vddd 0 sg13g2_inv_1
 
-Brestarthigh restarthigh_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*((min(time,{t_freeze_high})+max(time-{t_restart_high},0))/{period}-0.25))))
+Brestarthigh restarthigh_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*(max(min(time,{t_freeze_high}),0.75*{period})+max(time-{t_restart_high},0))/{period})))
 xrestarthigh_ckb restarthigh_ck_b restarthigh_src vddd 0 sg13g2_inv_2
 xrestarthigh_ck restarthigh_ck restarthigh_ck_b vddd 0 sg13g2_inv_2
 xrestarthigh restarthigh_ck restart_en restart_clr restarthigh_out vddd 0 gate
 Clrestarthigh restarthigh_out 0 100f
 
-Brestartlow restartlow_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*((min(time,{t_freeze_low})+max(time-{t_restart_low},0))/{period}-0.25))))
+Brestartlow restartlow_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*(max(min(time,{t_freeze_low}),0.75*{period})+max(time-{t_restart_low},0))/{period})))
 xrestartlow_ckb restartlow_ck_b restartlow_src vddd 0 sg13g2_inv_2
 xrestartlow_ck restartlow_ck restartlow_ck_b vddd 0 sg13g2_inv_2
 xrestartlow restartlow_ck restart_en restart_clr restartlow_out vddd 0 gate
