@@ -565,3 +565,12 @@ Pump static offset under mismatch
         - 4.2 ps
 
    The idle NMOS couples its gate edge into nup while the output gate is on, so each micrometre of it moves about 1 fC a cycle, nearly the same at every corner. On nominal devices at 10 ps attempt 3 gives 4.2, −12.4, 9.1, 6.2 and 5.4 ps at tt, slow, fast, slow_cold and fast_hot on the pump_match circuit (hand decks c_I20_*), against 35.5 ps at tt, 43.9 ps at fast and 35.1 ps at slow_cold with attempt 2 alone. The pump bench, where the PFD drives the pump directly as in the loop, disagrees. With attempt 3 it reads −15.0, −26.2, −16.9, −0.9 and −36.3 ps at the same corners (/work/runs/pumpmatch_final_pump_C), and the pump as it was reads −1.4 ps at fast_hot at 10 ps (hand rerun base_fast_hot_t10). The benches differ by 0.6 fC at tt and 1.3 fC at fast_hot, most likely through the multiplexers of pump_match, which the loop does not have. Attempt 3 centres the row's bench and not the loop, so it is not taken. Attempt 4 narrows sample 3 only by 4 ps and slows the follower (a 20 mV step settles to 0.2 mV in 63 ns at tt and 67 ns at fast_hot, against 47 and 54 ns), so it is not taken either. Attempt 2 is kept. From the measured sensitivities of idle to each device's threshold, it brings the follower's spread from about 1.8 to 0.7 mV at one sigma, and its step response at tt, slow, fast, slow_cold and fast_hot settles within 6 ns of the old one (s_C_* against s_base_*). The loop bench was not rerun. With attempt 2 at 10 ps the pump bench reads 15.0, 1.5, 17.5, 26.2 and −7.2 ps at tt, slow, fast, slow_cold and fast_hot (/work/runs/pumpmatch_final2_pump_C), and its currents by code and its mismatch are those of the pump as it was to within 0.01% at those corners. With attempt 2 at 10 ps its charge sat 1.08 fC above nominal, and taking out one group's mismatch at a time (d_C3t_off_*) moved it by 0.58 fC for the PFD, 0.34 fC for the follower (its loads), 0.26 fC for the bench's multiplexers and 0.23 fC for the pump's NOR and NAND drivers. Most of it is edge timing ahead of the steering gates, which the pump alone cannot take out. Runs: ``signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3`` in /work/runs/pumpmatch_base (before), /work/runs/pumpmatch_C (attempt 2, 20 ps step), /work/runs/pumpmatch_final (attempt 3) and /work/runs/pumpmatch_final2 (attempt 2, 10 ps step, the state kept), and the hand decks c_*, d_* and s_* in /work/runs/pumpmatch_hand. All figures are from the schematic.
+
+Gate reset and stopped ring
+---------------------------
+
+Reset clear cut an output phase
+   With gate_clr following rst_n at once, clr cleared the gate's latch with no clock, so clk_out fell in the middle of a high phase. The gate bench with clr 0.1 ns after each reset case's rst_n read a shortest high of 125.9 ps at tt (11.3% of the period) over the 16 phases. With one clr shared by the 16 cases it met the clock at a single phase and read 36.9%, which passes, so each case now has its own clr. Fix: gate_clr follows the delayed reset, a chain delay (12 ns at the fast corner) after rst_n, when the gate has long closed, and the reset cases then read 50.0% at tt (/work/runs/gate_final3_tt, commit 8f3b650). Hand runs of the gate bench at tt on the schematic, with t_chain set to 0.1 ns: /work/runs/gate_oldlogic_tt (shared clr, deck of commit e75d304) and /work/runs/gate_oldlogic2_tt (one clr a case, commit 8a4bcca).
+
+Stopped ring restarted through an open gate
+   A ring that stops with the gate open leaves the flops at 1, and gate_en falling cannot clear them without a clock. With clr held low in the bench's two stopped-ring cases, each passed two pulses after the restart with gate_en low (start_pulses = 4 at tt, the same two hand runs). Fix: the logic asserts gate_clr while the ring is stopped, and both cases then read no pulses.
