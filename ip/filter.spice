@@ -7,32 +7,46 @@
 xrzero vctrl vcap vss rppd w=4u l=24.5u b=0 ; 6.125 squares at 260 ohm/sq plus 10 ohm of ends give 1.6 kOhm, which keeps its jitter under 4 ps at the same bandwidth
 
 * integrating capacitor (250 pF)
-xcmain0 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain1 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain2 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain3 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain4 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain5 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain6 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain7 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain8 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain9 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain10 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain11 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain12 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain13 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain14 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain15 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain16 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain17 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain18 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
-xcmain19 vcap vss cap_cmim w=91.25u l=91.25u ; 8327 um^2, 12.5 pF at 1.5 fF/um^2
+* 32 equal devices, each under the kit's largest MIM device (5625 um^2). With the kit's
+* area and edge terms they add up to 250.10 pF, against 250.09 pF for the 20 devices before.
+xcmain0 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain1 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain2 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain3 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain4 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain5 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain6 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain7 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain8 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain9 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain10 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain11 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain12 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain13 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain14 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain15 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain16 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain17 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain18 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain19 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain20 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain21 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain22 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain23 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain24 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain25 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain26 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain27 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain28 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain29 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain30 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
+xcmain31 vcap vss cap_cmim w=72.13u l=72.13u ; 5203 um^2, 7.82 pF
 
 * pole capacitor
 xcpole vctrl vss cap_cmim w=57.75u l=57.75u ; 3335 um^2, 5.0 pF, C/Cp = 50
 
 * preset reference
-* vctrl is preset to the source-gate voltage of a PMOS replica of the ring at 50 uA/um, which
+* vctrl is preset to the source-gate voltage of a PMOS replica of the ring at 45 uA/um, which
 * follows the ring's speed over process and temperature and not the supply. Its 500 uA is a
 * mirror of Vgs/R, an NMOS at 100 uA/um across rppd, which stays within 5% over the corners
 * because the gate voltage and the resistor rise together at ss and fall together at ff.
@@ -56,7 +70,7 @@ xotaload pgate otamirror vdda vdda sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.
 
 * preset replica
 xmirout tap pgate vdda vdda sg13_lv_pmos w=200u l=0.26u ng=40 as=34.85p ad=34.85p ps=218.9u pd=218.9u ; 10 units, 500 uA charges 250 pF by 0.8 V in 400 ns
-xreplica vss vss tap tap sg13_lv_pmos w=11.2u l=0.13u ng=2 as=2.856p ad=2.856p ps=17.82u pd=17.82u ; ring PMOS length, 49 uA/um sets the preset level
+xreplica vss vss tap tap sg13_lv_pmos w=11.2u l=0.13u ng=2 as=2.856p ad=2.856p ps=17.82u pd=17.82u ; ring PMOS length, 500 uA in 11.2 um (44.6 uA/um) sets the preset level
 cwtap tap vss 10f ; wire estimate: 80 um Metal2 at 0.13 fF/um
 
 * preset switches
