@@ -50,6 +50,10 @@ xpass vreg gate vdda vdda sg13_lv_pmos w=250u l=0.13u ng=50 as=44.2p ad=42.5p ps
 xup gate en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; holds the pass gate at vdda while disabled
 xdown vreg enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; discharges vreg within 20 ns while disabled
 
+* Hold a minimum load on vreg. At slow_cold and vctrl 0.65 V the ring draws only 0.3 mA, and the
+* pass device's pole then falls close enough to the crossing to leave 59.8 degrees of margin.
+xbleed vreg nbias vss vss sg13_lv_nmos w=60u l=1u ng=30 as=10.88p ad=10.2p ps=74.88u pd=70.2u ; 30 units, 300 uA, margin 67.6 degrees there
+
 * Miller compensation with a series resistor, which turns the zero of the pass stage into a
 * left-half-plane zero near 500 MHz and adds about 14 degrees at the fast corner.
 xrz gate zero vss rppd w=4u l=3u b=0                                                             ; 212 Ohm, keeps the zero low enough with the larger capacitor
