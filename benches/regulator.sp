@@ -91,7 +91,7 @@ foreach b 0 31
   if $b = 31
     let estimate = 3.2 * $period_0
   end
-  let level = $b * $vdd_now
+  let level = $b/31 * $vdd_now
   alter vband0 dc = $&level
   alter vband1 dc = $&level
   alter vband2 dc = $&level
@@ -150,7 +150,6 @@ alter vband2 dc = $&level2
 alter vband3 dc = $&level3
 alter vband4 dc = $&level4
 echo "regulator: band $&code for 900 MHz at the preset $preset_v V"
-set band = "$&code"
 
 * Fit the ring at each window level, from the ceiling down so that each run is sized from a
 * faster one. Values that outlive a run are kept as variables, since each run makes a new plot.
@@ -236,8 +235,8 @@ foreach level 0.90 0.775 0.65
       if $attempt = 0
         set attempt = 1
         set done = 0
-        let estimate = 1.5*$estimate
-        if $period_1 > estimate
+        let estimate = 2*$estimate
+        if 1.2*$period_1 > estimate
           let estimate = 1.2*$period_1
         end
         set estimate = "$&estimate"
