@@ -344,4 +344,6 @@ The pump rows use benches/pump_match.sp, which measures up against down current 
 
 The set adds about 2.2 minutes of CPU time to a sign-off run (3 × 23 s, 30 × 1 s and 4 × 10 s, with signoff's own time). The samples were run with ``signoff sim signoff/shrike.toml BENCH --corner tt --samples N -j 1`` on the schematic, with the benches of commit 7feefd4, in /work/runs/crossmis_pump_match_mux2 (3 samples), crossmis_regulator_mismatch (30), and crossmis_duty_tt (6, from 46.30 to 49.05%), and the nominal runs with ``--samples 0`` in crossmis_pump_match_mux_nominal and crossmis_duty_nominal. The nominal regulator figure is from the same run as its samples. Sample k runs with seed k, so the first samples of a longer run are those that the row takes.
 
+The regulator bench now biases the OTA from ip/bias and fits the ring's load in each run, which takes about 20 s of CPU time a run at tt. Its 30 samples and nominal run took 629 s of CPU time, 5.4 minutes on two cores (``signoff sim signoff/shrike.toml regulator --corner tt -j 2``, /work/runs/filtreg_reg_tt, schematic), so the set now adds about 12 minutes of CPU time to a sign-off run.
+
 The pump's static offset in sample 1 is −40.2 ps, with the currents' mismatch at only 1.86% in the same sample, so most of that offset comes from the switching charge of the steering gates and not from the DC currents. The row stays at ±30 ps and is on the pending list.

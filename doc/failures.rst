@@ -565,3 +565,12 @@ Pump static offset under mismatch
         - 4.2 ps
 
    The idle NMOS couples its gate edge into nup while the output gate is on, so each micrometre of it moves about 1 fC a cycle, nearly the same at every corner. On nominal devices at 10 ps attempt 3 gives 4.2, −12.4, 9.1, 6.2 and 5.4 ps at tt, slow, fast, slow_cold and fast_hot on the pump_match circuit (hand decks c_I20_*), against 35.5 ps at tt, 43.9 ps at fast and 35.1 ps at slow_cold with attempt 2 alone. The pump bench, where the PFD drives the pump directly as in the loop, disagrees. With attempt 3 it reads −15.0, −26.2, −16.9, −0.9 and −36.3 ps at the same corners (/work/runs/pumpmatch_final_pump_C), and the pump as it was reads −1.4 ps at fast_hot at 10 ps (hand rerun base_fast_hot_t10). The benches differ by 0.6 fC at tt and 1.3 fC at fast_hot, most likely through the multiplexers of pump_match, which the loop does not have. Attempt 3 centres the row's bench and not the loop, so it is not taken. Attempt 4 narrows sample 3 only by 4 ps and slows the follower (a 20 mV step settles to 0.2 mV in 63 ns at tt and 67 ns at fast_hot, against 47 and 54 ns), so it is not taken either. Attempt 2 is kept. From the measured sensitivities of idle to each device's threshold, it brings the follower's spread from about 1.8 to 0.7 mV at one sigma, and its step response at tt, slow, fast, slow_cold and fast_hot settles within 6 ns of the old one (s_C_* against s_base_*). The loop bench was not rerun. With attempt 2 at 10 ps the pump bench reads 15.0, 1.5, 17.5, 26.2 and −7.2 ps at tt, slow, fast, slow_cold and fast_hot (/work/runs/pumpmatch_final2_pump_C), and its currents by code and its mismatch are those of the pump as it was to within 0.01% at those corners. With attempt 2 at 10 ps its charge sat 1.08 fC above nominal, and taking out one group's mismatch at a time (d_C3t_off_*) moved it by 0.58 fC for the PFD, 0.34 fC for the follower (its loads), 0.26 fC for the bench's multiplexers and 0.23 fC for the pump's NOR and NAND drivers. Most of it is edge timing ahead of the steering gates, which the pump alone cannot take out. Runs: ``signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3`` in /work/runs/pumpmatch_base (before), /work/runs/pumpmatch_C (attempt 2, 20 ps step), /work/runs/pumpmatch_final (attempt 3) and /work/runs/pumpmatch_final2 (attempt 2, 10 ps step, the state kept), and the hand decks c_*, d_* and s_* in /work/runs/pumpmatch_hand. All figures are from the schematic.
+
+Filter and regulator against the kit and the real bias
+------------------------------------------------------
+
+Filter capacitor over the kit's MIM device
+   The 250 pF was 20 cap_cmim of 91.25 µm square (8327 µm², 12.5 pF each), over the kit's largest MIM device (5625 µm², DRC rule MIM.g) and the cmim pycell's 8 pF, so it could not be drawn. Fix: 32 devices of 72.13 µm square (5203 µm², 7.82 pF), which with the kit model's area and edge terms give 250.10 pF against 250.09 pF before. tests/test_ip_devices.py checks every cap_cmim in ip/ against both limits.
+
+Regulator margin at light load
+   The regulator bench fed the OTA an ideal 10 µA and loaded vreg with the ring's tt line at every corner. With the bias from ip/bias and the ring measured at each corner, the margin at slow_cold and vctrl = 0.65 V was 59.8°, against at least 60 (/work/runs/filtreg_prebleed_reg_slow_cold, schematic). Cause: the ring draws only 0.3 mA there, so the pass device's pole falls towards the loop's crossing near 130 MHz. Fix: a 300 µA minimum load on vreg from the regulator's NMOS bias, which gives 67.6° there and leaves the bandwidths as they were (/work/runs/filtreg_reg_slow_cold). It costs 0.36 mW at tt. Hand AC runs on the same fitted loads (/work/runs/filtreg_hand/ac) also tried a Miller capacitor of 52 µm square (65.7°, but 118 MHz at slow), a 300 Ω zero resistor (71.0°, with the -3 dB point moving past 1 GHz at fast) and a decoupling capacitor of 45 µm square (64.8°), and none of them was taken.

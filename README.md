@@ -99,13 +99,35 @@ Each block is one hand-written SPICE subcircuit in ip/, sized from the gm/ID and
 | bias | en ib_pump ib_reg ib_shift vdda vss | ib_pump is 10 µA from an NMOS's Vgs forced across rppd by an amplifier, at a current density where it stays flat over process, temperature and supply. ib_reg and ib_shift are 10 µA from a beta-multiplier constant-gm reference on rppd. Both references have their own start-up, and everything is parked while en is low |
 | pfd | ref fb up upb dn dnb vdda vss | Tri-state PFD of two kit flip-flops, about 200 ps of delay in the reset |
 | pump | up upb dn dnb icp0..icp5 hold ib_pump vctrl vdda vss | Current-steering pump, 2 µA unit, 6-bit code, idle branch held at vctrl by a follower, hold parks both branches |
-| filter | vctrl preset vdda vss | R = 1.6 kΩ, C = 250 pF, Cp = 5 pF, preset switch to a PMOS replica of the ring at 49 µA/µm, which follows the ring's speed and not vdda |
-| regulator | vctrl vreg en ib_reg vdda vss | Folded-cascode OTA and PMOS pass device, unity gain |
+| filter | vctrl preset vdda vss | R = 1.6 kΩ, C = 250 pF in 32 MIM devices, Cp = 5 pF, preset switch to a PMOS replica of the ring at 44.6 µA/µm, which follows the ring's speed and not vdda |
+| regulator | vctrl vreg en ib_reg vdda vss | Folded-cascode OTA and PMOS pass device, unity gain, with a 300 µA minimum load on vreg |
 | ring | vreg band0..band4 out vss | Three-stage inverter ring on vreg with a 5-bit MIM bank on each stage |
 | shifter | in out ib_shift vreg vddd vss | AC-coupled level shifter to full vddd swing |
 | prescaler | clk mod out vddd vss | TSPC ÷4/5 (mod = 1 divides by 5) |
 | counter | clk n0..n4 rstb mod fb_clk vddd vss | Pulse-swallow counter, N = 4P + S, kit cells |
 | gate | clk gate_en clr clk_out vddd vss | Two-flop synchroniser, latch and AND, driver for 100 fF, clr clears the flops and latch |
+
+## Area
+
+No block is drawn yet, so the table gives the area of the devices as the netlists size them. It counts W·L of every MOS, the body of every resistor, the plate of every MIM capacitor and the footprint of every kit cell (from the kit's LEF). Spacing, wells, guard rings and routing come on top, so every block will be larger once it is drawn. `python3 tables/block_area.py` makes the table from ip/ and writes it to tables/block_area.md. The script stops on any cap_cmim larger than the kit's largest MIM device (5625 µm², DRC rule MIM.g) or above the cmim pycell's 8 pF, and `make test` runs the same check on ip/.
+
+| Block | MOS W·L (µm²) | Resistor body (µm²) | MIM (µm²) | Kit cells (µm²) | Sum (µm²) |
+|---|---|---|---|---|---|
+| bias | 299 | 277 | 1,600 | 0 | 2,176 |
+| counter | 0 | 0 | 0 | 383 | 383 |
+| filter | 102 | 158 | 169,823 | 5 | 170,087 |
+| gate | 3 | 0 | 0 | 174 | 177 |
+| pfd | 0 | 0 | 0 | 167 | 167 |
+| prescaler | 5 | 0 | 0 | 0 | 5 |
+| pump | 3,215 | 6 | 4,626 | 49 | 7,896 |
+| regulator | 1,418 | 58 | 5,329 | 0 | 6,806 |
+| ring | 92 | 0 | 3,347 | 0 | 3,439 |
+| shifter | 4 | 75 | 100 | 0 | 179 |
+| total | 5,137 | 574 | 184,825 | 778 | 191,315 |
+
+The filter holds 89% of the device area. Its 250 pF is 32 MIM devices of 72.13 µm square (7.82 pF each) and its 5 pF pole capacitor is one more. The design holds 184,825 µm² of MIM in all, 1.06 times the kit's recommended MIM area for a whole chip (rule MIM.gR, 174,800 µm²).
+
+The filter is this large because of its resistor's noise. In the whole run of commit ab1aae8, the model bench gives the resistor's jitter as 3.81 ps at slow, its worst corner, with 1.6 kΩ and 250 pF, in a total of 4.85 ps (model estimates). Halving R while doubling C and Cp keeps the zero and C/Cp, and doubling the pump current keeps the bandwidth. The resistor's noise power then halves, so its share falls by 1/√2 to about 2.7 ps, and the total to about 4.0 ps if the other sources stay as they are. That doubles the filter's MIM to 339,646 µm² and brings the design to 354,648 µm², about twice the recommended chip total. The present filter already meets the jitter limit (10 ps) and keeps every source within 4 ps, so it stays at 250 pF.
 
 ## Logic
 
@@ -173,7 +195,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 |---|---|---|
 | osc | regulator, ring and shifter with the prescaler as load, every band at vctrl = 0.65 V, at the filter's own preset and at 0.90 V, with the ring held through the operating point | f_low_mhz, f_high_mhz, overlap_min_pct, preset_low_mhz, preset_high_mhz, preset_step_max_pct, preset_v, kvco_ghz_per_v, duty |
 | gate | 16 phases of gate_en opening and closing, the clock stopping 2 ns after gate_en falls, a start with the flops at 1, a band change after gate_en falls | min_phase_pct, start_pulses |
-| regulator | AC response at the lock-point load over the window | reg_bw_mhz, reg_pm_deg, reg_error_mv |
+| regulator | the regulator on ip/bias at vctrl = 0.65, 0.775 and 0.90 V, each loaded by a line fitted to the ring's own current there in the band nearest 900 MHz at the filter's preset (interpolated from bands 0 and 31), with current and slope from two plateaus 25 mV apart in one short transient; AC response and DC error on that line | reg_bw_mhz, reg_pm_deg, reg_error_mv |
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, 200 reference cycles from the preset with a 2 ns phase error. Run B: every block on transistors from the end of run A, a 200 ps phase step, ten cycles, then the reference stops. The loop model is run on both starts and compared | locked, spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
 | logic | 43 self-checking cases of the logic closed around the loop model (tt parameter file), and the Icarus reset test | failures, cases, reset_unknowns |
