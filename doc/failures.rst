@@ -574,3 +574,12 @@ Reset clear cut an output phase
 
 Stopped ring restarted through an open gate
    A ring that stops with the gate open leaves the flops at 1, and gate_en falling cannot clear them without a clock. With clr held low in the bench's two stopped-ring cases, each passed two pulses after the restart with gate_en low (start_pulses = 4 at tt, the same two hand runs). Fix: the logic asserts gate_clr while the ring is stopped, and both cases then read no pulses.
+
+Filter and regulator against the kit and the real bias
+------------------------------------------------------
+
+Filter capacitor over the kit's MIM device
+   The 250 pF was 20 cap_cmim of 91.25 µm square (8327 µm², 12.5 pF each), over the kit's largest MIM device (5625 µm², DRC rule MIM.g) and the cmim pycell's 8 pF, so it could not be drawn. Fix: 32 devices of 72.13 µm square (5203 µm², 7.82 pF), which with the kit model's area and edge terms give 250.10 pF against 250.09 pF before. tests/test_ip_devices.py checks every cap_cmim in ip/ against both limits.
+
+Regulator margin at light load
+   The regulator bench fed the OTA an ideal 10 µA and loaded vreg with the ring's tt line at every corner. With the bias from ip/bias and the ring measured at each corner, the margin at slow_cold and vctrl = 0.65 V was 59.8°, against at least 60 (/work/runs/filtreg_prebleed_reg_slow_cold, schematic). Cause: the ring draws only 0.3 mA there, so the pass device's pole falls towards the loop's crossing near 130 MHz. Fix: a 300 µA minimum load on vreg from the regulator's NMOS bias, which gives 67.6° there and leaves the bandwidths as they were (/work/runs/filtreg_reg_slow_cold). It costs 0.36 mW at tt. Hand AC runs on the same fitted loads (/work/runs/filtreg_hand/ac) also tried a Miller capacitor of 52 µm square (65.7°, but 118 MHz at slow), a 300 Ω zero resistor (71.0°, with the -3 dB point moving past 1 GHz at fast) and a decoupling capacitor of 45 µm square (64.8°), and none of them was taken.
