@@ -1,10 +1,12 @@
 // Delay line of kit delay cells
 `timescale 1ns / 1ps
 
-// Each sg13g2_dlygate4sd3_1 gives about 0.35 to 0.4 ns at the typical corner,
-// so 50 stages delay both edges by about 20 ns with no clock.
+// The chain must reach the flow as it is written: mark every u_cell dont_touch, so that
+// repair_timing neither removes nor resizes it. rst_ni through the chain is not a timed path,
+// because every domain releases the delayed reset through its own shrike_reset_sync, so set
+// it false (set_false_path) rather than let the flow fix it as a 20 to 50 ns path.
 module shrike_delay_line #(
-  parameter int unsigned Stages = 50
+  parameter int unsigned Stages = 84
 ) (
   input  logic in_i,
   output logic out_o
@@ -15,6 +17,7 @@ module shrike_delay_line #(
   assign tap[0] = in_i;
 
   for (genvar i = 0; i < Stages; i++) begin : g_stage
+    (* keep, dont_touch = "true" *)
     sg13g2_dlygate4sd3_1 u_cell (
       .A (tap[i]),
       .X (tap[i+1])

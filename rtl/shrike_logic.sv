@@ -38,6 +38,7 @@ module shrike_logic (
   };
 
   logic rst_late_n;
+  logic reset_quiet;
   logic rst_ref_n;
   logic rst_fb_n;
   logic rst_pclk_n;
@@ -78,13 +79,22 @@ module shrike_logic (
   logic       seq_locked;
   logic       locked_pclk;
   logic       ref_lost_pclk;
+  logic       enable_pclk;
+  logic       ack_pclk;
+  logic       ref_stalled;
+  logic       unused_ref_clear;
+  logic       fb_stalled;
+  logic       fb_stall_clear;
+  logic [1:0] stalled_ref;
+  logic       lost_ref;
 
   // Delayed reset
   // The analog controls must not move until the gate has closed, so the reset
-  // reaches every register about 20 ns after rst_ni falls, with no clock.
-  shrike_delay_line u_reset_delay (
-    .in_i  (rst_ni),
-    .out_o (rst_late_n)
+  // reaches every register a chain's delay after rst_ni falls, with no clock.
+  shrike_reset_delay u_reset_delay (
+    .rst_ni      (rst_ni),
+    .rst_late_no (rst_late_n),
+    .quiet_o     (reset_quiet)
   );
 
   shrike_reset_sync u_ref_reset_sync (
@@ -122,7 +132,7 @@ module shrike_logic (
     .cfg_write_div_o     (cfg_src[37]),
     .cfg_write_icp_o     (cfg_src[36]),
     .cfg_write_band_o    (cfg_src[35]),
-    .cfg_enable_o        (cfg_src[34]),
+    .cfg_enable_o        (enable_pclk),
     .cfg_gate_request_o  (cfg_src[33]),
     .cfg_band_override_o (cfg_src[32]),
     .cfg_lock_window_o   (cfg_src[31:30]),
@@ -135,9 +145,11 @@ module shrike_logic (
     .status_band_i       (status[6:2]),
     .status_freq_error_i (status[1]),
     .status_cal_failed_i (status[0]),
-    .locked_i            (locked_pclk && !ref_lost_pclk),
-    .ref_lost_i          (ref_lost_pclk)
+    .locked_i            (locked_pclk && !ref_lost_pclk && !ref_stalled && !fb_stalled),
+    .ref_lost_i          (ref_lost_pclk || ref_stalled)
   );
+
+  assign cfg_src[34] = enable_pclk;
 
   // Crossings between pclk and ref_clk
   shrike_handshake #(
@@ -227,6 +239,43 @@ module shrike_logic (
     .q_o    (ref_lost_ref)
   );
 
+  // Both clocks watched from the host clock, which runs when neither does
+  shrike_clock_monitor #(.Width(3)) u_ref_monitor (
+    .clk_i     (pclk_i),
+    .rst_ni    (rst_pclk_n),
+    .gray_i    (ref_gray),
+    .enable_i  (enable_pclk),
+    .ack_i     (ack_pclk),
+    .stalled_o (ref_stalled),
+    .clear_o   (unused_ref_clear)
+  );
+
+  shrike_clock_monitor #(.Width(7)) u_fb_monitor (
+    .clk_i     (pclk_i),
+    .rst_ni    (rst_pclk_n),
+    .gray_i    (fb_gray),
+    .enable_i  (enable_pclk),
+    .ack_i     (ack_pclk),
+    .stalled_o (fb_stalled),
+    .clear_o   (fb_stall_clear)
+  );
+
+  shrike_sync2 u_ack_sync (
+    .clk_i  (pclk_i),
+    .rst_ni (rst_pclk_n),
+    .d_i    (watchdog_ack),
+    .q_o    (ack_pclk)
+  );
+
+  shrike_sync2 #(.Width(2)) u_stalled_sync (
+    .clk_i  (ref_clk_i),
+    .rst_ni (rst_ref_n),
+    .d_i    ({ref_stalled, fb_stalled}),
+    .q_o    (stalled_ref)
+  );
+
+  assign lost_ref = ref_lost_ref || (|stalled_ref);
+
   // N into the fb_clk domain, loaded just after a rising edge
   shrike_handshake #(
     .Width      (5),
@@ -261,7 +310,7 @@ module shrike_logic (
     .cfg_band_offset_i   (cfg[10:5]),
     .cfg_band_i          (cfg[4:0]),
     .fb_count_i          (fb_count),
-    .ref_lost_i          (ref_lost_ref),
+    .ref_lost_i          (lost_ref),
     .watchdog_arm_o      (watchdog_arm),
     .watchdog_ack_o      (watchdog_ack),
     .status_send_o       (status_send),
@@ -283,16 +332,19 @@ module shrike_logic (
   );
 
   // Outputs
-  // rst_ni and ref_lost close the gate directly, because neither the delayed
-  // reset nor a sequencer without a reference clock can act in time.
-  assign gate_en_o  = rst_ni && seq_gate_en && !watchdog_lost;
-  assign gate_clr_o = !rst_ni || seq_gate_clr;
-  assign hold_o     = seq_hold || watchdog_park || watchdog_lost;
+  // A reset and the clock flags close the gate directly, because neither the
+  // delayed reset nor a sequencer without a reference clock can act in time.
+  // gate_clr clears the gate's latch with no clock, so it follows only the
+  // delayed reset, the sequencer and a stopped fb_clk, each well after gate_en
+  // has fallen. A stopped ring has no phase left to cut.
+  assign gate_en_o  = reset_quiet && seq_gate_en && !watchdog_lost && !ref_stalled && !fb_stalled;
+  assign gate_clr_o = !rst_late_n || seq_gate_clr || fb_stall_clear;
+  assign hold_o     = seq_hold || watchdog_park || watchdog_lost || ref_stalled || fb_stalled;
   assign preset_o   = seq_preset || holdover_preset;
   assign bias_en_o  = seq_analog_en;
   assign reg_en_o   = seq_analog_en;
   assign cnt_rstb_o = seq_analog_en;
-  assign ref_lost_o = watchdog_lost;
-  assign locked_o   = seq_locked && !watchdog_lost;
+  assign ref_lost_o = watchdog_lost || ref_stalled;
+  assign locked_o   = seq_locked && !watchdog_lost && !ref_stalled && !fb_stalled;
 
 endmodule

@@ -43,7 +43,9 @@ module shrike_ref_watchdog (
 
   assign empty = ref_gray == last_q;
 
-  // Park on the first empty sample, flag on the second
+  // Park on the first empty sample, flag on the second. Detection goes on while the flag is
+  // acknowledged, so a reference that stops again within the acknowledge is flagged at once,
+  // and the flag clears only on an acknowledge with the reference running.
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       last_q <= '0;
@@ -51,13 +53,8 @@ module shrike_ref_watchdog (
       lost_q <= 1'b0;
     end else begin
       last_q <= ref_gray;
-      if (!arm || ack) begin
-        miss_q <= 1'b0;
-        lost_q <= 1'b0;
-      end else begin
-        miss_q <= empty;
-        lost_q <= lost_q || (miss_q && empty);
-      end
+      miss_q <= arm && empty;
+      lost_q <= arm && ((miss_q && empty) || (lost_q && !ack));
     end
   end
 

@@ -181,7 +181,6 @@ module shrike_sequencer
     relock_next_d   = relock_next_q;
     change_full_d   = change_full_now;
     change_icp_d    = change_icp_q || (cfg_valid_i && cfg_write_icp_i);
-    ack_d           = ack_q;
     freq_error_d    = 1'b0;
     cal_failed_d    = 1'b0;
     window_start    = 1'b0;
@@ -238,7 +237,6 @@ module shrike_sequencer
         if (ref_lost_i) begin
           state_d  = StLost;
           resume_d = ResumeSearch;
-          ack_d    = 1'b1;
           if (state_q == StRetry) begin
             resume_d = ResumeRetry;
           end
@@ -335,7 +333,6 @@ module shrike_sequencer
         if (ref_lost_i) begin
           state_d  = StLost;
           resume_d = ResumeRelock;
-          ack_d    = 1'b1;
         end else if (change_full_q || change_icp_q) begin
           state_d       = StClose;
           timer_d       = CloseCycles - 1'b1;
@@ -353,7 +350,6 @@ module shrike_sequencer
         if (ref_lost_i) begin
           state_d  = StLost;
           resume_d = ResumeRelock;
-          ack_d    = 1'b1;
         end else if (change_full_q || change_icp_q) begin
           // An ICP write alone relocks on the band in use, since the band
           // does not depend on the pump code. Any other change searches.
@@ -394,7 +390,6 @@ module shrike_sequencer
         if (ref_lost_i) begin
           state_d  = StLost;
           resume_d = ResumeClose;
-          ack_d    = 1'b1;
         end else if (timer_q == '0) begin
           if (state_q == StClose) begin
             state_d = StPark;
@@ -418,7 +413,6 @@ module shrike_sequencer
 
       StLost: begin
         if (!ref_lost_i) begin
-          ack_d = 1'b0;
           case (resume_q)
             ResumeSearch: begin
               state_d = StSettle;
@@ -442,6 +436,9 @@ module shrike_sequencer
 
       default: state_d = StOff;
     endcase
+
+    // Acknowledge a lost clock in the lost state, and at once while off or waking
+    ack_d = state_d == StLost || ((state_q == StOff || state_q == StWake) && ref_lost_i);
 
     // Run the count window
     if (window_start) begin

@@ -1,4 +1,5 @@
 rtl/sim/sg13g2_dlygate4sd3_1.sv
+rtl/sim/sg13g2_dllrq_1.sv
 rtl/shrike_pkg.sv
 rtl/shrike_sync2.sv
 rtl/shrike_sync2_half_cycle.sv
@@ -7,8 +8,10 @@ rtl/shrike_gray_counter.sv
 rtl/shrike_gray_decode.sv
 rtl/shrike_handshake.sv
 rtl/shrike_delay_line.sv
+rtl/shrike_reset_delay.sv
 rtl/shrike_apb_regs.sv
 rtl/shrike_ref_watchdog.sv
+rtl/shrike_clock_monitor.sv
 rtl/shrike_holdover.sv
 rtl/shrike_pump_code.sv
 rtl/shrike_sequencer.sv
