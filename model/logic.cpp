@@ -15,8 +15,12 @@ struct Logic::Model {
     double tick = 1e-12;
 };
 
-Logic::Logic() : model_(new Model)
+Logic::Logic(const std::string& cell_corner) : model_(new Model)
 {
+    // The delay cell model reads its corner at time 0
+    std::string argument = cell_corner.empty() ? "" : "+dlygate=" + cell_corner;
+    const char* arguments[] = {"shrike_logic", argument.c_str()};
+    model_->context.commandArgs(cell_corner.empty() ? 1 : 2, arguments);
     model_->top.reset(new Vshrike_logic(&model_->context, "shrike_logic"));
     model_->tick = std::pow(10.0, model_->context.timeprecision());
 }

@@ -3,6 +3,7 @@
 
 #include <cstdint>
 #include <memory>
+#include <string>
 
 namespace shrike {
 
@@ -39,7 +40,8 @@ struct LogicOutputs {
 // shrike_logic behind a plain interface, so that only logic.cpp sees the Verilated headers
 class Logic {
 public:
-    Logic();
+    // cell_corner picks the delay cells' timing (fast, typical or slow), empty for typical
+    explicit Logic(const std::string& cell_corner = "");
     ~Logic();
 
     LogicInputs in;

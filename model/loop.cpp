@@ -138,7 +138,7 @@ struct ApbTransfer {
 };
 
 struct Loop::State {
-    explicit State(const Parameters& parameters);
+    State(const Parameters& parameters, const std::string& cell_corner);
 
     Parameters p;
     Parameters start;
@@ -214,7 +214,7 @@ struct Loop::State {
     long transfer(bool write, uint32_t address, uint32_t data);
 };
 
-Loop::State::State(const Parameters& parameters)
+Loop::State::State(const Parameters& parameters, const std::string& cell_corner)
     : p(parameters),
       start(parameters),
       filter(p.filter_r, p.filter_c, p.filter_cp, p.preset_v, p.preset_r),
@@ -223,6 +223,7 @@ Loop::State::State(const Parameters& parameters)
       pfd(p.pfd_reset_delay),
       reference(p.f_ref),
       divider(p.divider_delay),
+      logic(cell_corner),
       icp_leak(p.icp_leak)
 {
     controls.cnt_rstb = false;
@@ -511,9 +512,16 @@ long Loop::State::transfer(bool write, uint32_t address, uint32_t data)
 
 // Loop
 
-Loop::Loop(const Parameters& parameters) : state_(new State(parameters)) {}
+Loop::Loop(const Parameters& parameters, const std::string& cell_corner)
+    : state_(new State(parameters, cell_corner))
+{
+}
 
 Loop::~Loop() = default;
+
+Loop::Loop(Loop&&) noexcept = default;
+
+Loop& Loop::operator=(Loop&&) noexcept = default;
 
 double Loop::now() const { return state_->now; }
 

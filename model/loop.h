@@ -94,10 +94,13 @@ struct ReferenceEdge {
 
 class Loop {
 public:
-    explicit Loop(const Parameters& parameters);
+    // cell_corner sets the logic's delay cells to fast, typical or slow timing, empty for typical
+    explicit Loop(const Parameters& parameters, const std::string& cell_corner = "");
     ~Loop();
     Loop(const Loop&) = delete;
     Loop& operator=(const Loop&) = delete;
+    Loop(Loop&&) noexcept;
+    Loop& operator=(Loop&&) noexcept;
 
     // Time
     double now() const;
