@@ -1,12 +1,16 @@
 # Logic bench runner tests
 
 import importlib.util
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-RUNNER = Path(__file__).resolve().parents[1] / "benches" / "logic" / "run.py"
+ROOT = Path(__file__).resolve().parents[1]
+RUNNER = ROOT / "benches" / "logic" / "run.py"
 spec = importlib.util.spec_from_file_location("logic_run", RUNNER)
 run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
@@ -190,3 +194,36 @@ def test_hung_program_times_out(tmp_path):
     hung = fake_program(tmp_path, "hung.py", "time.sleep(30)\n")
     with pytest.raises(run.RunError, match="did not finish"):
         run.run_streamed(hung, 1)
+
+
+# Reset test in Icarus, on the RTL and on deliberate test bugs
+
+def reset_test(folder, patch=None):
+    """Run benches/logic/reset.sh on a copy of the RTL, with a patch from tests/cases applied."""
+    for part in ("rtl", "benches/logic"):
+        shutil.copytree(ROOT / part, folder / part)
+    if patch:
+        subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "cases" / patch)], cwd=folder,
+                       check=True)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run(["sh", "benches/logic/reset.sh"], cwd=folder, env=environment, capture_output=True,
+                            text=True, timeout=300)
+    return result.returncode, result.stdout.splitlines()
+
+
+def test_reset_test_passes_at_both_cell_figures(tmp_path):
+    print("reset test on the RTL with the fast and the slow delay cells")
+    status, lines = reset_test(tmp_path)
+    assert status == 0
+    assert lines[-1] == "reset_unknowns = 0"
+    assert any("asserts 20.50 ns" in line for line in lines)
+    assert any("asserts 50.32 ns" in line for line in lines)
+    assert run.reset_unknowns(lines) == 0
+
+
+@pytest.mark.parametrize("patch", ["reset_n_twelve.patch", "reset_gate_en_short_pulse.patch"])
+def test_reset_test_counts_a_planted_bug(tmp_path, patch):
+    print(f"reset test with {patch}: a count above 0")
+    status, lines = reset_test(tmp_path, patch)
+    assert status == 0
+    assert run.reset_unknowns(lines) > 0

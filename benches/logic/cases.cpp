@@ -337,6 +337,245 @@ double poll_status(Case& c, uint32_t bit, double within, double every = 0.5e-6)
     return NAN;
 }
 
+// Delayed reset of rtl/shrike_reset_delay.sv, 84 cells at the figures of the delay cell's
+// simulation model: asserting on the falling delay, releasing on the rising one
+struct Cells {
+    const char* corner;
+    double asserts;
+    double releases;
+};
+
+constexpr Cells kFastCells{"fast", 84 * 0.244e-9, 84 * 0.240e-9};
+constexpr Cells kSlowCells{"slow", 84 * 0.599e-9, 84 * 0.567e-9};
+
+// A clock counted from the host clock is flagged 12 host cycles after its last edge at most:
+// two flops, the compare, 8 cycles without a change and the flag's own flop
+constexpr double kHostFlag = 12 * 20e-9 + 1e-9;
+
+// gate_en at once, then gate_clr and the analog controls together after the chain's delay
+double reset_sequence(Case& c, const Cells& cells, double asserted)
+{
+    double closed = c.trace(Signal::gate_en).next_fall(asserted - 1e-12);
+    c.require(!std::isnan(closed), "gate_en never fell");
+    c.check(closed - asserted < 0.1e-9, format("gate_en fell %s after rst_n", ns(closed - asserted).c_str()));
+    c.check(c.at(Signal::gate_clr, asserted) == 0, "gate_clr already high when rst_n fell");
+    double cleared = c.trace(Signal::gate_clr).next_rise(asserted - 1e-12);
+    c.require(!std::isnan(cleared), "gate_clr never rose");
+    c.note(format("%s cells: gate_en fell %s and gate_clr rose %s after rst_n", cells.corner,
+                  ns(closed - asserted).c_str(), ns(cleared - asserted).c_str()));
+    c.check(std::fabs(cleared - asserted - cells.asserts) < 0.5e-9,
+            format("gate_clr rose %s after rst_n, the chain gives %s", ns(cleared - asserted).c_str(),
+                   ns(cells.asserts).c_str()));
+    c.check(cleared - closed >= kGateClosing, format("gate_clr rose %s after gate_en fell",
+                                                     ns(cleared - closed).c_str()));
+    for (Signal signal : {Signal::band, Signal::bias_en, Signal::reg_en, Signal::icp, Signal::preset}) {
+        double moved = c.first_change(signal, asserted - 1e-12);
+        const char* name = shrike::signal_name(signal);
+        if (std::isnan(moved)) {
+            c.check(false, format("%s never took its reset", name));
+            continue;
+        }
+        c.check(moved >= cleared - 1e-12 && moved - closed >= kGateClosing,
+                format("%s moved %s after gate_en fell, gate_clr %s", name, ns(moved - closed).c_str(),
+                       ns(cleared - closed).c_str()));
+        c.check(moved - closed <= 100e-9, format("%s took its reset %s late", name, ns(moved - closed).c_str()));
+    }
+    c.check(band_now(c) == 16 && c.trace(Signal::icp).value() == 1 && c.trace(Signal::preset).value() == 1,
+            "band, pump code or preset not at its reset value");
+    return closed;
+}
+
+void reset_in_lock(Case& c, const Cells& cells)
+{
+    c.use_cells(cells.corner);
+    c.lock(18);
+    c.loop.run_for(5e-6);
+    double asserted = c.now();
+    c.loop.drive_rst_n(false);
+    c.loop.run_for(1e-6);
+    double closed = reset_sequence(c, cells, asserted);
+
+    // Released, the part stays off until enabled
+    c.loop.drive_rst_n(true);
+    c.loop.run_for(10e-6);
+    c.check(c.trace(Signal::bias_en).value() == 0 && c.trace(Signal::gate_clr).value() == 1,
+            "analog blocks on or gate_clr low after the reset");
+    c.check(c.trace(Signal::gate_en).count_changes(closed, c.now()) == 0, "gate_en rose after the reset");
+    uint32_t status = c.status();
+    uint32_t ctrl = c.loop.apb_read(kCtrl);
+    c.check(status == 0 && ctrl == 0, format("STATUS 0x%02x and CTRL 0x%02x after the reset", status, ctrl));
+}
+
+// An 8 ns pulse on rst_n runs the whole sequence, then the host enables again at once
+void reset_pulse(Case& c, const Cells& cells)
+{
+    c.use_cells(cells.corner);
+    c.lock(18);
+    c.loop.run_for(5e-6);
+    double asserted = c.now();
+    c.loop.drive_rst_n(false);
+    c.loop.run_for(8e-9);
+    c.loop.drive_rst_n(true);
+    c.loop.run_for(1e-6);
+    double closed = reset_sequence(c, cells, asserted);
+    c.check(c.trace(Signal::gate_en).count_changes(closed, c.now()) == 0, "gate_en rose after the pulse");
+    uint32_t status = c.status();
+    uint32_t ctrl = c.loop.apb_read(kCtrl);
+    c.check(status == 0 && ctrl == 0, format("STATUS 0x%02x and CTRL 0x%02x after the pulse", status, ctrl));
+
+    double enabled = c.now();
+    c.enable(18);
+    double open = c.wait_for(Signal::gate_en, 1, 80e-6, "gate open after the pulse");
+    double released = c.trace(Signal::gate_clr).next_fall(asserted);
+    c.note(format("enabled %.2f us after the pulse, gate_clr fell %.2f us and gate_en rose %.2f us after it",
+                  (enabled - asserted) * 1e6, (released - enabled) * 1e6, (open - enabled) * 1e6));
+    c.check(released > enabled && released < open, "gate_clr did not fall between the enable and the open gate");
+    c.check(open - asserted > cells.asserts + cells.releases, "gate_en rose before the delayed reset released");
+    std::string where;
+    c.check(c.gate_opened_only_in_lock(asserted, where), where);
+    LockPoint point = c.settle_point(20e-6);
+    c.check_lock_point(point, 18, Icp(), "after the pulse");
+}
+
+// Flags of the host-clock check while a clock is stopped, from the stop to now
+void check_stopped(Case& c, double stop, bool reference, bool ring)
+{
+    double now = c.now();
+    double last_fb = c.trace(Signal::fb_clk).last_rise(now);
+    double last_ref = c.last_reference_rise(now);
+    double deadline = std::min(ring ? last_fb : INFINITY, reference ? last_ref : INFINITY) + kHostFlag;
+    double closed = c.trace(Signal::gate_en).next_fall(stop);
+    c.require(!std::isnan(closed), "gate_en never fell");
+    c.note(format("gate_en fell %s after the stop", ns(closed - stop).c_str()));
+    c.check(closed <= deadline, format("gate_en fell %s after the stop, %s after the last edge",
+                                       ns(closed - stop).c_str(), ns(closed - deadline + kHostFlag).c_str()));
+    c.check(c.trace(Signal::gate_en).count_changes(closed, now) == 0, "gate_en moved while stopped");
+    c.check(c.trace(Signal::locked).value() == 0, "locked high while stopped");
+    c.check(c.trace(Signal::hold).value() == 1, "pump not parked while stopped");
+    c.check(c.trace(Signal::band).count_changes(stop, now) == 0, "band changed while stopped");
+
+    double flagged = c.trace(Signal::ref_lost).next_rise(stop);
+    if (reference) {
+        c.require(!std::isnan(flagged), "ref_lost never raised");
+        c.note(format("ref_lost raised %s after the last reference rise", ns(flagged - last_ref).c_str()));
+        c.check(flagged <= last_ref + kHostFlag, format("ref_lost raised %s after the last reference rise",
+                                                        ns(flagged - last_ref).c_str()));
+        c.check(c.trace(Signal::ref_lost).count_changes(flagged, now) == 0, "ref_lost fell while stopped");
+    } else {
+        c.check(std::isnan(flagged), "ref_lost raised with the reference running");
+    }
+
+    // A stopped ring gets gate_clr once gate_en has been low for the gate to close
+    double last_edge = c.trace(Signal::fb_clk).last_change(now);
+    double cleared = c.trace(Signal::gate_clr).next_rise(stop);
+    if (ring) {
+        c.require(!std::isnan(cleared), "gate_clr never rose with the ring stopped");
+        c.note(format("gate_clr rose %s after gate_en fell, %s after the last fb_clk edge",
+                      ns(cleared - closed).c_str(), ns(cleared - last_edge).c_str()));
+        c.check(cleared > last_edge && cleared - closed >= kGateClosing && cleared <= last_fb + kHostFlag + 20e-9,
+                format("gate_clr rose %s after gate_en fell and %s after the last fb_clk edge",
+                       ns(cleared - closed).c_str(), ns(cleared - last_edge).c_str()));
+        c.check(c.trace(Signal::gate_clr).count_changes(cleared, now) == 0, "gate_clr fell with the ring stopped");
+    } else {
+        c.check(std::isnan(cleared), "gate_clr raised with the ring running");
+    }
+
+    uint32_t status = c.status();
+    uint32_t expected = reference ? kRefLost : 0;
+    c.check((status & (kLocked | kRefLost)) == expected,
+            format("STATUS reads 0x%02x while stopped, expected locked clear and ref_lost %s", status,
+                   reference ? "set" : "clear"));
+}
+
+// Relock on the same band once every clock runs again, the gate open only in lock
+void check_return(Case& c, double stop, double back, int band, bool reference, bool ring)
+{
+    double open = c.wait_for(Signal::gate_en, 1, 100e-6, "gate open after the return");
+    c.note(format("gate open %.2f us after the return", (open - back) * 1e6));
+    std::string where;
+    c.check(c.gate_opened_only_in_lock(stop, where), where);
+    if (ring) {
+        c.check(c.at(Signal::gate_clr, back) == 1, "gate_clr released before the ring ran again");
+        c.note(format("gate_clr fell %s after the return", ns(c.trace(Signal::gate_clr).next_fall(back) - back).c_str()));
+    }
+    c.check(c.trace(Signal::gate_clr).value() == 0, "gate_clr high in lock");
+    c.check(c.trace(Signal::ref_lost).value() == 0, "ref_lost still high after the return");
+    c.check(band_now(c) == band, format("relocked on band %d, the loss left band %d", band_now(c), band));
+    LockPoint point = c.settle_point(20e-6);
+    c.check_lock_point(point, 18, Icp(), "after the return");
+    uint32_t status = c.status();
+    c.check((status & kLocked) != 0, format("STATUS reads 0x%02x after the return, locked clear", status));
+    c.check(((status & kRefLost) != 0) == reference,
+            format("STATUS reads 0x%02x after the return, expected ref_lost %s", status, reference ? "set" : "clear"));
+    c.check((status & kCalFailed) == 0, format("STATUS reads 0x%02x after the return, cal_failed set", status));
+
+    // A stopped ring may end a lock window with a count error first, which is a true freq_error
+    c.check(ring || (status & kFreqError) == 0,
+            format("STATUS reads 0x%02x after the return, freq_error set", status));
+    c.clear_status(kRefLost | kFreqError);
+    c.check(c.status() == kLocked, "STATUS not 0x01 after clearing");
+}
+
+// A reference that stops again a few edges after ref_lost clears, with the filter leaking
+void intermittent_reference(Case& c, int edges)
+{
+    double T = c.period();
+    LockPoint before = c.lock(18);
+    c.loop.set_leakage(-50e-9);
+    c.loop.run_for(5e-6);
+    double first = c.now();
+    c.loop.stop_reference(false);
+    c.loop.run_for(5e-6);
+    double back = c.now();
+    c.loop.resume_reference();
+    double cleared = c.wait_for(Signal::ref_lost, 0, 2e-6, "ref_lost cleared after the return");
+
+    // Stop after the given count of rising edges since the flag cleared
+    for (int k = 0; k < edges; ++k) {
+        if (c.trace(Signal::ref_clk).value() != 0) c.wait_for(Signal::ref_clk, 0, 2 * T, "reference low");
+        c.wait_for(Signal::ref_clk, 1, 2 * T, "reference rise");
+    }
+    c.loop.stop_reference(false);
+    c.loop.run_for(4 * T);
+    int passed = c.rises(Signal::ref_clk, cleared, c.now());
+    double missing = c.last_reference_rise(c.now()) + T;
+    c.note(format("ref_lost cleared %.2f us after the return, %d rising edges before the second stop",
+                  (cleared - back) * 1e6, passed));
+    c.require(passed == edges, format("%d reference rises after ref_lost cleared, expected %d", passed, edges));
+
+    // Flagged again, parked and held over
+    c.loop.run_for(25e-6);
+    double flag = c.trace(Signal::ref_lost).next_rise(cleared);
+    c.require(!std::isnan(flag), "ref_lost not raised by the second stop");
+    double cycles = (flag - missing) / T;
+    c.note(format("second stop: ref_lost %.2f periods after the first missing edge", cycles));
+    c.check(cycles <= 4, format("ref_lost %.2f periods after the first missing edge", cycles));
+    c.check(c.trace(Signal::ref_lost).count_changes(flag, c.now()) == 0, "ref_lost fell during the second stop");
+    c.check(c.at(Signal::gate_en, missing + 4 * T) == 0 && c.trace(Signal::gate_en).count_changes(missing + 4 * T,
+                                                                                               c.now()) == 0,
+            "gate open during the second stop");
+    c.check(c.at(Signal::hold, missing + 4 * T) == 1 && c.trace(Signal::hold).count_changes(missing + 4 * T,
+                                                                                           c.now()) == 0,
+            "pump not parked through the second stop");
+    double held = c.trace(Signal::preset).next_rise(flag);
+    c.require(!std::isnan(held), "no holdover during the second stop");
+    int fb_cycles = c.feedback_rises(flag, held);
+    c.note(format("preset closed %d fb_clk cycles after ref_lost, vctrl %.4f V, %.4f V in lock, preset %.4f V",
+                  fb_cycles, c.loop.vctrl(), before.vctrl, c.p.preset_v));
+    c.check(fb_cycles >= 1020 && fb_cycles <= 1030, format("preset closed after %d fb_clk cycles", fb_cycles));
+    double low = std::min(before.vctrl, c.p.preset_v) - 10e-3;
+    double high = std::max(before.vctrl, c.p.preset_v) + 10e-3;
+    c.check(c.loop.vctrl() > low && c.loop.vctrl() < high,
+            format("vctrl %.4f V after the holdover, %.4f V in lock and %.4f V at the preset", c.loop.vctrl(),
+                   before.vctrl, c.p.preset_v));
+    c.clear_status(kRefLost);
+    c.check((c.status() & kRefLost) != 0, "STATUS.ref_lost cleared while the reference is still missing");
+
+    double returned = c.now();
+    c.loop.resume_reference();
+    check_return(c, first, returned, before.band, true, false);
+}
+
 // Cases
 
 struct Entry {
@@ -589,40 +828,94 @@ std::vector<Entry> cases()
         c.check(point.icp == Icp().code(18, override), format("pump code %d with the override", point.icp));
     }});
 
-    // Reset in lock
-    list.push_back({"reset_in_lock", [](Case& c) {
+    // Reset in lock and an 8 ns reset pulse, with the delay cells at the kit's fast and slow figures
+    for (const Cells& cells : {kFastCells, kSlowCells}) {
+        list.push_back({format("reset_in_lock_%s", cells.corner), [cells](Case& c) { reset_in_lock(c, cells); }});
+        list.push_back({format("reset_pulse_8ns_%s", cells.corner), [cells](Case& c) { reset_pulse(c, cells); }});
+    }
+
+    // DIV at its reset value
+    list.push_back({"div_reset_value", [](Case& c) {
+        c.power_up();
+        c.loop.apb_write(kCtrl, kEnable | kGateRequest);
+        c.wait_for(Signal::gate_en, 1, 80e-6, "gate open without a DIV write");
+        LockPoint point = c.settle_point(20e-6);
+        uint32_t div = c.loop.apb_read(kDiv);
+        int edges = c.feedback_rises(c.now() - 64 * c.period(), c.now());
+        double ratio = c.loop.ring_frequency() / c.p.f_ref;
+        c.note(format("DIV reads %u, n = %u, %d fb_clk rises in 64 reference periods, ring at %.3f fref", div,
+                      c.trace(Signal::n).value(), edges, ratio));
+        c.check(div == 16 && c.trace(Signal::n).value() == 16, format("DIV reads %u, n is %u", div,
+                                                                       c.trace(Signal::n).value()));
+        c.check(std::abs(edges - 64) <= 1, format("%d fb_clk rises in 64 reference periods", edges));
+        c.check(std::fabs(ratio / 16 - 1) < 0.005, format("ring at %.3f fref, expected 16", ratio));
+        c.check_lock_point(point, 16, Icp(), "without a DIV write");
+    }});
+
+    // Clocks lost where only the host clock sees them
+    list.push_back({"no_reference_from_enable", [](Case& c) {
+        c.loop.stop_reference(false);
+        c.power_up();
+        double stop = c.now();
+        c.enable(18);
+        double enabled = c.now();
+        c.loop.run_for(5e-6);
+        double flagged = c.trace(Signal::ref_lost).next_rise(stop);
+        c.require(!std::isnan(flagged), "ref_lost never raised");
+        c.note(format("ref_lost raised %s after the enable", ns(flagged - enabled).c_str()));
+        c.check(flagged - enabled <= kHostFlag, format("ref_lost raised %s after the enable",
+                                                        ns(flagged - enabled).c_str()));
+        uint32_t status = c.status();
+        c.check(status == kRefLost, format("STATUS reads 0x%02x with no reference, expected 0x02", status));
+        c.check(c.trace(Signal::gate_en).count_changes(0, c.now()) == 0 && c.trace(Signal::bias_en).value() == 0,
+                "gate or analog blocks moved with no reference");
+
+        double back = c.now();
+        c.loop.resume_reference();
+        double cleared = c.wait_for(Signal::ref_lost, 0, 2e-6, "ref_lost cleared after the reference came");
+        c.note(format("ref_lost cleared %s after the reference came", ns(cleared - back).c_str()));
+        double open = c.wait_for(Signal::gate_en, 1, 80e-6, "gate open after the reference came");
+        c.note(format("gate open %.2f us after the reference came", (open - back) * 1e6));
+        std::string where;
+        c.check(c.gate_opened_only_in_lock(0, where), where);
+        LockPoint point = c.settle_point(20e-6);
+        c.check_lock_point(point, 18, Icp(), "after the reference came");
+        status = c.status();
+        c.check(status == (kLocked | kRefLost), format("STATUS reads 0x%02x in lock, expected 0x03", status));
+        c.clear_status(kRefLost);
+        c.check(c.status() == kLocked, "STATUS.ref_lost not cleared by writing 1");
+    }});
+    list.push_back({"ring_stop_lock", [](Case& c) {
         c.lock(18);
         c.loop.run_for(5e-6);
-        double asserted = c.now();
-        c.loop.drive_rst_n(false);
-        c.loop.run_for(1e-6);
-        double closed = c.trace(Signal::gate_en).next_fall(asserted - 1e-12);
-        c.require(!std::isnan(closed), "gate_en never fell");
-        c.check(closed - asserted < 0.1e-9, format("gate_en fell %s after rst_n", ns(closed - asserted).c_str()));
-        for (Signal signal : {Signal::band, Signal::bias_en, Signal::reg_en, Signal::icp, Signal::preset}) {
-            double moved = c.first_change(signal, asserted - 1e-12);
-            const char* name = shrike::signal_name(signal);
-            if (std::isnan(moved)) {
-                c.check(false, format("%s never took its reset", name));
-                continue;
-            }
-            c.note(format("%s moved %s after gate_en fell", name, ns(moved - closed).c_str()));
-            c.check(moved - closed >= kGateClosing,
-                    format("%s moved %s after gate_en fell", name, ns(moved - closed).c_str()));
-            c.check(moved - closed <= 100e-9, format("%s took its reset %s late", name, ns(moved - closed).c_str()));
-        }
-        c.check(band_now(c) == 16 && c.trace(Signal::icp).value() == 1 && c.trace(Signal::preset).value() == 1,
-                "band, pump code or preset not at its reset value");
-
-        // Released, the part stays off until enabled
-        c.loop.drive_rst_n(true);
-        c.loop.run_for(10e-6);
-        c.check(c.trace(Signal::bias_en).value() == 0 && c.trace(Signal::gate_en).value() == 0,
-                "analog blocks or gate on after the reset");
-        uint32_t status = c.status();
-        uint32_t ctrl = c.loop.apb_read(kCtrl);
-        c.check(status == 0 && ctrl == 0, format("STATUS 0x%02x and CTRL 0x%02x after the reset", status, ctrl));
+        int band = band_now(c);
+        double stop = c.now();
+        c.loop.slip_ring(0);
+        c.loop.run_for(5e-6);
+        check_stopped(c, stop, false, true);
+        double back = c.now();
+        c.loop.slip_ring(1);
+        check_return(c, stop, back, band, false, true);
     }});
+    list.push_back({"ring_and_reference_stop", [](Case& c) {
+        c.lock(18);
+        c.loop.run_for(5e-6);
+        int band = band_now(c);
+        double stop = c.now();
+        c.loop.slip_ring(0);
+        c.loop.stop_reference(false);
+        c.loop.run_for(5e-6);
+        check_stopped(c, stop, true, true);
+        double back = c.now();
+        c.loop.slip_ring(1);
+        c.loop.resume_reference();
+        check_return(c, stop, back, band, true, true);
+    }});
+
+    // A reference that stops again 0 to 3 edges after ref_lost clears
+    for (int edges = 0; edges <= 3; ++edges) {
+        list.push_back({format("ref_again_%d_edges", edges), [edges](Case& c) { intermittent_reference(c, edges); }});
+    }
 
     // Frequency monitor in lock
     list.push_back({"slip_1pct", [](Case& c) {

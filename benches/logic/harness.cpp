@@ -38,6 +38,13 @@ int Icp::code(int n, int band) const
 
 Case::Case(const Parameters& parameters) : p(parameters), loop(parameters) { band_scale_.fill(1.0); }
 
+void Case::use_cells(const std::string& corner)
+{
+    loop = Loop(p, corner);
+    loop.scale_tuning(tuning_scale_);
+    for (int band = 0; band < 32; ++band) loop.scale_band(band, band_scale_[band]);
+}
+
 // Tuning
 
 void Case::scale_tuning(double factor)

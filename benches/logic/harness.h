@@ -70,6 +70,9 @@ public:
     std::vector<std::string> misses;
 
     double period() const { return 1 / p.f_ref; }
+
+    // A new loop whose logic has the delay cells at a corner (fast, typical or slow), before anything runs
+    void use_cells(const std::string& corner);
     double now() const { return loop.now(); }
 
     // Tuning changes, mirrored so that the bench knows the ring's speed at the preset

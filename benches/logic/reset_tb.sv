@@ -1,14 +1,17 @@
 // Reset test of the control logic
 `timescale 1ns / 1ps
 
-// The first 20.5 ns after rst_ni first falls are not checked, because the
-// delayed reset has not reached the registers yet. APB reads are made in the
-// phases where pclk runs. Every other output sample that holds an X or Z bit
-// counts in reset_unknowns.
+// Outputs are not checked until the delayed reset has reached the registers
+// at power-up, the chain's stages times the cell's falling delay. APB reads
+// are made in the phases where pclk runs. Every other output sample that holds
+// an X or Z bit counts as an unknown, and so do an output or register off its
+// reset value and gate_en high where a reset holds it low, so that the reset
+// row fails on each. Run with +dlygate=fast or slow.
 module reset_tb;
 
-  localparam real SampleNs   = 1.0;
-  localparam real ResetArrNs = 20.5;
+  localparam real SampleNs = 1.0;
+  localparam real MarginNs = 0.5;
+  localparam real PulseNs  = 8.0;
 
   logic        ref_clk;
   logic        fb_clk;
@@ -46,6 +49,10 @@ module reset_tb;
   int          samples;
   int          value_errors;
   int          reads;
+  real         assert_ns;
+  real         release_ns;
+  bit          gate_held;
+  int          gate_openings;
 
   shrike_logic u_dut (
     .ref_clk_i  (ref_clk),
@@ -135,8 +142,26 @@ module reset_tb;
     return k;
   endfunction
 
+  // Chain delays of this run's delay cells
   initial begin
-    #(ResetArrNs);
+    #0.001;
+    assert_ns  = u_dut.u_reset_delay.Stages * u_dut.u_reset_delay.u_chain.g_stage[0].u_cell.fall_delay;
+    release_ns = u_dut.u_reset_delay.Stages * u_dut.u_reset_delay.u_chain.g_stage[0].u_cell.rise_delay;
+    $display("  delayed reset asserts %0.2f ns and releases %0.2f ns after its input",
+             assert_ns, release_ns);
+  end
+
+  // gate_en must stay low wherever gate_held is set
+  always @(gate_en or gate_held) begin
+    if (gate_held && gate_en === 1'b1) begin
+      gate_openings++;
+      $display("  gate_en %b at %0.3f ns while it must stay low", gate_en, $realtime);
+    end
+  end
+
+  initial begin
+    #0.002;
+    #(assert_ns + MarginNs);
     forever begin
       if (checking) begin
         int k;
@@ -204,6 +229,74 @@ module reset_tb;
     end
   endtask
 
+  // Registers at their reset values, with the ICP fields from the package
+  task automatic expect_registers(input string where);
+    logic [31:0] data;
+    logic [31:0] want [5];
+    want[0] = 32'd0;
+    want[1] = 32'd16;
+    want[2] = {10'd0, shrike_pkg::BandOffsetReset, shrike_pkg::IcpScaleReset, 2'b00, shrike_pkg::IcpBaseReset};
+    want[3] = 32'd16;
+    want[4] = 32'd0;
+    for (int i = 0; i < 5; i++) begin
+      apb_read(5'(4 * i), data);
+      if (data !== want[i]) begin
+        value_errors++;
+        $display("  %s: 0x%02h reads %h, reset value %h", where, 5'(4 * i), data, want[i]);
+      end
+    end
+  endtask
+
+  // Lock from a cleared part
+  task automatic lock(input string where);
+    gate_held = 1'b0;
+    apb_write(5'h00, 32'h0000_0013);
+    fork
+      wait (locked === 1'b1);
+      #40000;
+    join_any
+    disable fork;
+    $display("  %s: locked = %b, gate_en = %b, band = %0d, icp = %0d at %0.1f ns",
+             where, locked, gate_en, band, icp, $realtime);
+    if (locked !== 1'b1) begin
+      value_errors++;
+      $display("  %s: no lock within 40 us", where);
+    end
+    #1000;
+  endtask
+
+  // rst_ni falls in lock: gate_en at once, gate_clr and the analog controls
+  // only with the delayed reset
+  task automatic reset_in_lock(input string where, input real width_ns);
+    logic [4:0] band_before;
+    logic [5:0] icp_before;
+    @(posedge ref_clk);
+    #3;
+    band_before = band;
+    icp_before  = icp;
+    rst_n = 1'b0;
+    #0.01;
+    if (gate_en !== 1'b0 || gate_clr !== 1'b0) begin
+      value_errors++;
+      $display("  %s: gate_en %b gate_clr %b just after rst_ni fell", where, gate_en, gate_clr);
+    end
+    gate_held = 1'b1;
+    if (width_ns < assert_ns) begin
+      #(width_ns - 0.01);
+      rst_n = 1'b1;
+      #(assert_ns - width_ns - MarginNs);
+    end else begin
+      #(assert_ns - MarginNs - 0.01);
+    end
+    if (gate_clr !== 1'b0 || band !== band_before || icp !== icp_before || bias_en !== 1'b1 ||
+        preset !== 1'b0) begin
+      value_errors++;
+      $display("  %s: gate_clr or the analog controls moved before the delayed reset", where);
+    end
+    #(2 * MarginNs);
+    expect_reset({where, ", delayed reset asserted"});
+  endtask
+
   task automatic begin_phase(input string name);
     phase          = name;
     phase_unknowns = 0;
@@ -214,10 +307,6 @@ module reset_tb;
   endtask
 
   initial begin
-    logic [31:0] data;
-    logic [4:0]  band_before;
-    logic [5:0]  icp_before;
-
     rst_n     = 1'b0;
     psel      = 1'b0;
     penable   = 1'b0;
@@ -229,6 +318,7 @@ module reset_tb;
     pclk_run  = 1'b0;
     fb_follow = 1'b0;
     checking  = 1'b1;
+    gate_held = 1'b1;
 
     begin_phase("reset, no clock");
     #200;
@@ -250,6 +340,7 @@ module reset_tb;
     begin_phase("reset, pclk alone, reads");
     pclk_run = 1'b1;
     read_all();
+    expect_registers("reset, pclk alone");
     #100;
     pclk_run = 1'b0;
     expect_reset("reset, after each clock alone");
@@ -258,13 +349,14 @@ module reset_tb;
     begin_phase("released, no clock");
     #50;
     rst_n = 1'b1;
-    #200;
+    #(release_ns + 200);
     end_phase();
 
     begin_phase("released, pclk alone, reads");
     pclk_run = 1'b1;
     #100;
     read_all();
+    expect_registers("released, pclk alone");
     pclk_run = 1'b0;
     #50;
     end_phase();
@@ -288,41 +380,35 @@ module reset_tb;
     pclk_run  = 1'b1;
     fb_run    = 1'b1;
     fb_follow = 1'b1;
-    apb_write(5'h00, 32'h0000_0013);
-    fork
-      wait (locked === 1'b1);
-      #40000;
-    join_any
-    disable fork;
-    $display("  locked = %b, gate_en = %b, band = %0d, icp = %0d at %0.1f ns",
-             locked, gate_en, band, icp, $realtime);
+    lock("first lock");
     read_all();
     end_phase();
 
     begin_phase("reset in lock");
-    @(posedge ref_clk);
-    #3;
-    band_before = band;
-    icp_before  = icp;
-    rst_n = 1'b0;
-    #0.01;
-    if (gate_en !== 1'b0 || gate_clr !== 1'b1) begin
-      value_errors++;
-      $display("  gate_en %b gate_clr %b just after rst_ni fell", gate_en, gate_clr);
-    end
-    #15;
-    if (band !== band_before || icp !== icp_before || bias_en !== 1'b1 || preset !== 1'b0) begin
-      value_errors++;
-      $display("  analog controls moved within 15 ns of rst_ni falling");
-    end
-    #10;
-    expect_reset("25 ns after rst_ni fell in lock");
-    read_all();
+    reset_in_lock("reset in lock", 1000.0);
+    expect_registers("reset in lock");
     #200;
     end_phase();
 
-    begin_phase("released again, running");
+    begin_phase("released, off");
     rst_n = 1'b1;
+    #(release_ns + 200);
+    expect_reset("released after a reset in lock");
+    expect_registers("released after a reset in lock");
+    end_phase();
+
+    begin_phase("relock");
+    lock("relock");
+    end_phase();
+
+    begin_phase("8 ns reset pulse in lock");
+    reset_in_lock("8 ns reset pulse", PulseNs);
+    #(release_ns + 200);
+    expect_reset("after the delayed reset released");
+    expect_registers("after the delayed reset released");
+    end_phase();
+
+    begin_phase("released, running");
     #2000;
     read_all();
     end_phase();
@@ -330,8 +416,9 @@ module reset_tb;
     checking = 1'b0;
     $display("reset_samples = %0d", samples);
     $display("reset_reads = %0d", reads);
+    $display("reset_gate_openings = %0d", gate_openings);
     $display("reset_value_errors = %0d", value_errors);
-    $display("reset_unknowns = %0d", unknowns);
+    $display("unknowns = %0d", unknowns + value_errors + gate_openings);
     $finish(0);
   end
 
