@@ -37,7 +37,8 @@ SPUR_CYCLES = 8
 LOCK_CYCLES = 64
 LOSS_PERIODS = 6
 T_COUNTER = 0.05e-9
-T_RELEASE_MIN = 45e-9
+# The logic's power-up reset runs through its delay chain twice, 61 ns with the typical delay cells
+T_RELEASE_MIN = 70e-9
 T_RING_START = 1e-9
 RELEASE_LEAD = 0.5e-9
 FREQUENCY_WINDOW = 15e-9

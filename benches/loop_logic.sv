@@ -4,8 +4,11 @@
 // The bench compiles this with rtl/sim.f and sets the parameters with
 // iverilog -P loop_logic.NAME=value. The logic is reset at power-up, then its
 // registers are preset at T_RELEASE_NS to the start state of the run, as .ic
-// presets the analog nodes. T_RELEASE_NS must lie at least 40 ns after time 0,
-// so that the delayed reset has come and gone, and away from a clock edge.
+// presets the analog nodes. T_RELEASE_NS must lie away from a clock edge and
+// after the delayed reset has asserted and released. A power-up pulse shorter
+// than the chain is held until the chain has passed it, so this takes twice
+// the chain's delay, 61 ns with the typical delay cells, which the preset
+// checks.
 module loop_logic
   import shrike_pkg::*;
 #(
@@ -39,6 +42,7 @@ module loop_logic
 
   logic        pclk;
   logic        rst_n;
+  logic        reset_arrived;
   logic        counter_run;
   logic        released;
   logic [31:0] prdata;
@@ -98,6 +102,9 @@ module loop_logic
     #5 rst_n = 1'b1;
   end
 
+  initial reset_arrived = 1'b0;
+  always @(negedge u_logic.rst_late_n) reset_arrived = 1'b1;
+
   initial begin
     counter_run = 1'b0;
     #(T_COUNTER_NS) counter_run = 1'b1;
@@ -106,10 +113,10 @@ module loop_logic
   // Preset the logic to the start state
   initial begin
     released = 1'b0;
-    if (T_RELEASE_NS < 40.0) begin
+    #(T_RELEASE_NS);
+    if (!reset_arrived || u_logic.reset_quiet !== 1'b1) begin
       $fatal(1, "loop_logic: T_RELEASE_NS = %0.3f is inside the power-up reset", T_RELEASE_NS);
     end
-    #(T_RELEASE_NS);
     $display("loop_logic: preset at %0.3f ns, START = %0d, BAND = %0d, ICP_CODE = %0d, N = %0d",
              $realtime, START, BAND, ICP_CODE, N);
 

@@ -119,13 +119,16 @@ def test_flag_missing_or_early_fails():
 
 
 # Start timing
+# The edges are written for an earliest release at 45 ns and move with the bench's own
+SHIFT = loop.T_RELEASE_MIN - 45e-9
+
 
 def test_compare_edge_leads_the_second_fb_edge():
     print("start timing with a 300 ps lead, second edge late enough")
-    fb = np.array([27.4, 47.6, 67.8]) * 1e-9
+    fb = np.array([27.4, 47.6, 67.8]) * 1e-9 + SHIFT
     t_first, t_compare, t_release = loop.timing(fb, 300 * PS)
-    assert t_compare == pytest.approx(47.3e-9, abs=1e-15)
-    assert t_first == pytest.approx(27.3e-9, abs=1e-15)
+    assert t_compare == pytest.approx(47.3e-9 + SHIFT, abs=1e-15)
+    assert t_first == pytest.approx(27.3e-9 + SHIFT, abs=1e-15)
     assert t_release == pytest.approx(t_compare - loop.RELEASE_LEAD, abs=1e-15)
     # the reference starts before the first fb_clk edge, so that the PFD is idle at the release
     assert t_first < fb[0]
@@ -133,9 +136,9 @@ def test_compare_edge_leads_the_second_fb_edge():
 
 def test_release_waits_for_the_logic_reset():
     print("second fb_clk edge too early for the release, so the third is compared")
-    fb = np.array([20.1, 40.2, 60.3]) * 1e-9
+    fb = np.array([20.1, 40.2, 60.3]) * 1e-9 + SHIFT
     t_first, t_compare, t_release = loop.timing(fb, 2e-9)
-    assert t_compare == pytest.approx(58.3e-9, abs=1e-15)
+    assert t_compare == pytest.approx(58.3e-9 + SHIFT, abs=1e-15)
     assert t_release >= loop.T_RELEASE_MIN
     periods = (t_compare - t_first) / T_REF
     assert periods == pytest.approx(2, abs=1e-9)
@@ -145,23 +148,23 @@ def test_release_waits_for_the_logic_reset():
 def test_swapped_or_early_probe_edges_fail():
     print("fb_clk edges out of order, and edges that all come before the release")
     with pytest.raises(SystemExit):
-        loop.timing(np.array([37.6e-9, 17.4e-9]), 300 * PS)
+        loop.timing(np.array([37.6e-9, 17.4e-9]) + SHIFT, 300 * PS)
     with pytest.raises(SystemExit):
-        loop.timing(np.array([12e-9, 32e-9]), 300 * PS)
+        loop.timing(np.array([12e-9, 32e-9]) + SHIFT, 300 * PS)
     with pytest.raises(SystemExit):
-        loop.timing(np.array([52e-9]), 300 * PS)
+        loop.timing(np.array([52e-9]) + SHIFT, 300 * PS)
 
 
 
 def test_compare_edge_extrapolates_past_a_short_probe():
     print("two probed edges, the compare edge one period after the second")
-    fb = np.array([8.44, 28.45]) * 1e-9
-    assert loop.compare_edge(fb, 20.01e-9, 200 * PS) == pytest.approx(48.46e-9, abs=1e-15)
+    fb = np.array([8.44, 28.45]) * 1e-9 + SHIFT
+    assert loop.compare_edge(fb, 20.01e-9, 200 * PS) == pytest.approx(48.46e-9 + SHIFT, abs=1e-15)
 
 
 def test_compare_edge_agrees_with_timing_on_a_long_probe():
     print("with the edge inside the probe, the same edge as the start timing compares at")
-    for fb in (np.array([8.44, 28.45, 48.46, 68.47]) * 1e-9, np.array([20.1, 40.2, 60.3]) * 1e-9):
+    for fb in (np.array([8.44, 28.45, 48.46, 68.47]) * 1e-9 + SHIFT, np.array([20.1, 40.2, 60.3]) * 1e-9 + SHIFT):
         for phase in (200 * PS, 2e-9):
             t_compare = loop.timing(fb, phase)[1]
             assert loop.compare_edge(fb, 20e-9, phase) == pytest.approx(t_compare + phase, abs=1e-15)
@@ -169,10 +172,10 @@ def test_compare_edge_agrees_with_timing_on_a_long_probe():
 
 def test_compare_edge_skips_an_edge_just_before_the_release():
     print("an edge 0.1 ns short of the earliest release is passed over")
-    fb = np.array([25.6, 45.6]) * 1e-9
-    assert loop.compare_edge(fb, 20e-9, 200 * PS) == pytest.approx(65.6e-9, abs=1e-15)
+    fb = np.array([25.6, 45.6]) * 1e-9 + SHIFT
+    assert loop.compare_edge(fb, 20e-9, 200 * PS) == pytest.approx(65.6e-9 + SHIFT, abs=1e-15)
     print("a lone late edge is not compared, as the reference needs the edge before it")
-    assert loop.compare_edge(np.array([50e-9]), 20e-9, 200 * PS) == pytest.approx(70e-9, abs=1e-15)
+    assert loop.compare_edge(np.array([50e-9]) + SHIFT, 20e-9, 200 * PS) == pytest.approx(70e-9 + SHIFT, abs=1e-15)
 
 
 def test_compare_edge_fails_without_edges_period_or_order():
