@@ -430,6 +430,12 @@ Gray decode read as a loop
 Icarus traps in the reset test
    In Icarus 13 ``$isunknown`` of a concatenation wider than 32 bits returns 1 for known values, ``inside`` and ``unique`` are not supported, an enum in a ternary needs a cast, and comparing a string parameter with a literal stops elaboration. Fix: the reset test checks each signal on its own, and the RTL keeps to the subset that all three tools read.
 
+Verilated logic stopped on the cell corner
+   With the delay cell model reading +dlygate at time 0, every logic bench case stopped with "Verilog called $value$plusargs without testbench C first calling Verilated::commandArgs". Fix: the model's Logic class always passes its command arguments, with +dlygate only when a corner is asked for.
+
+Release of the loop bench inside the power-up reset
+   With 84 delay cells the wrapper's 5 ns power-up pulse is held at the chain's input until it has passed, so the delayed reset releases 61 ns after time 0 at the typical cell delay, after the old earliest release of 45 ns. Fix: the loop bench releases no earlier than 70 ns, and the wrapper stops when the delayed reset has not come and gone at the release.
+
 Loop model
 ----------
 
@@ -465,6 +471,9 @@ Forced feedback opened the loop
 
 Step grid of the band search
    After the final count went to 256 cycles, five cold-start cases failed the bench's check that every band change lies on the 80-cycle step grid. Fix: the check takes the five binary steps on the 80-cycle grid and the final code and its neighbour on a 272-cycle grid.
+
+A stopped ring read as a false freq_error
+   ring_stop_lock failed on freq_error after the return. The lock window that ends while the ring is stopped counts too few fb_clk edges and can close the gate before the host clock's check does, which is a true frequency error. Fix: the cases that stop the ring accept freq_error, and the reference-only cases still refuse it.
 
 Model bench
 -----------
