@@ -3,8 +3,8 @@ Gate bench: clk_out phases while the gate opens, closes, resets, stops, restarts
 * timing
 .param period={1/900e6}
 .param t_release=1n t_open=1.5n t_close=8n
-* gate_clr follows rst_n through the logic's chain of kit delay cells. The fast corner's delay is used at
-* every corner, because an earlier clr is the harder case.
+* gate_clr follows rst_n through the logic's chain of kit delay cells, 20.5 ns at the fast corner's cell
+* delay (84 cells). A shorter 12 ns is used at every corner, because an earlier clr is the harder case.
 .param t_chain=12n
 .param t_reset=0.3n t_pulse=8n
 .param t_end={max(t_reset+t_chain+t_pulse+2n, t_close+period+t_chain+1n)}
