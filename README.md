@@ -170,7 +170,9 @@ The control logic (rtl/, SystemVerilog, one module a file) runs in three clock d
 
 After you set CTRL.enable the sequencer enables the bias and the regulator, holds vctrl at the preset with the pump parked, and waits 2 µs. The band search then makes five binary steps from the MSB, each waiting 16 reference cycles and counting fb_clk edges over 64. The final code and its neighbour towards the target are counted over 256 cycles each and the nearer is kept, so band 0 and band 31 can both be chosen. A kept band more than 15 counts in 256 (5.9%) away sets cal_failed, keeps the gate closed and retries the search every 64 µs. Otherwise the pump code is set to icp_base + icp_scale·N·(band_offset + band)/1024, clamped to 1 to 63, the preset and the pump are released, and lock is declared after two consecutive windows within ±1 count. Only then, and with CTRL.gate_request set, does gate_en rise. A cold start at tt takes 23.6 µs from enable to the open gate (logic bench).
 
-In lock the monitor adds up the count error of every window and raises freq_error at ±2. The watchdog parks the pump at the first fb_clk sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. After 1024 fb_clk cycles of loss the holdover timer closes the preset. When the reference returns the loop relocks on the same band and reopens the gate after lock. An acquisition or relock that fails within 40 µs raises freq_error and reruns the search. A write to DIV or ICP, a BAND write while band_override is set, a change of band_override or clearing enable first closes the gate and parks the pump. An ICP write in lock relocks on the same band without a new search. rst_n clears gate_en at once, and the analog enables, BAND, the pump code and the preset follow through a reset delayed 20 ns by 50 kit delay cells, so the gate has closed before the ring's speed changes.
+In lock the monitor adds up the count error of every window and raises freq_error at ±2. The watchdog parks the pump at the first fb_clk sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. After 1024 fb_clk cycles of loss the holdover timer closes the preset. When the reference returns the loop relocks on the same band and reopens the gate after lock. An acquisition or relock that fails within 40 µs raises freq_error and reruns the search. A write to DIV or ICP, a BAND write while band_override is set, a change of band_override or clearing enable first closes the gate and parks the pump. An ICP write in lock relocks on the same band without a new search. rst_n clears gate_en at once, and the analog enables, BAND, the pump code, the preset and gate_clr follow through a reset delayed by 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and clr never cuts an output phase short. A latch holds a short rst_n pulse at the chain's input until the chain has passed it, so a reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released.
+
+The host clock pclk also watches both clocks. While CTRL.enable is set, a reference count that has not moved for 8 pclk cycles sets ref_lost, and an fb_clk count that has not moved clears locked. Either closes the gate, so a reference missing from power-up or a ring that stops together with the reference is flagged too, and a stopped ring gets gate_clr before it can restart. On a lost reference the tri-state PFD keeps its down output on until the watchdog parks the pump, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. No output phase is cut short by it (loop bench run B at all five corners, schematic).
 
 ## Loop model
 
@@ -203,7 +205,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | regulator | the regulator on ip/bias at vctrl = 0.65, 0.775 and 0.90 V, each loaded by a line fitted to the ring's own current there in the band nearest 900 MHz at the filter's preset (interpolated from bands 0 and 31), with current and slope from two plateaus 25 mV apart in one short transient; AC response and DC error on that line | reg_bw_mhz, reg_pm_deg, reg_error_mv |
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, 200 reference cycles from the preset with a 2 ns phase error. Run B: every block on transistors from the end of run A, a 200 ps phase step, ten cycles, then the reference stops. The loop model is run on both starts and compared | locked, spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
-| logic | 43 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
+| logic | 54 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
 | loop_full | the whole loop on transistors in one run, 130 cycles from the preset (outside CI, over 30 minutes a corner) | as loop, from one run |
 | bias, pump, divider | block benches with no row, which `signoff run` skips, so you run them with make | output currents, pump currents, mismatch and static offset, division |
 
