@@ -172,7 +172,7 @@ After you set CTRL.enable the sequencer enables the bias and the regulator, hold
 
 In lock the monitor adds up the count error of every window and raises freq_error at ±2. The watchdog parks the pump at the first fb_clk sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. After 1024 fb_clk cycles of loss the holdover timer closes the preset. When the reference returns the loop relocks on the same band and reopens the gate after lock. An acquisition or relock that fails within 40 µs raises freq_error and reruns the search. A write to DIV or ICP, a BAND write while band_override is set, a change of band_override or clearing enable first closes the gate and parks the pump. An ICP write in lock relocks on the same band without a new search. rst_n clears gate_en at once, and the analog enables, BAND, the pump code, the preset and gate_clr follow through a reset delayed by 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and clr never cuts an output phase short. A latch holds a short rst_n pulse at the chain's input until the chain has passed it, so a reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released.
 
-The host clock pclk also watches both clocks. While CTRL.enable is set, a reference count that has not moved for 8 pclk cycles sets ref_lost, and an fb_clk count that has not moved clears locked. Either closes the gate, so a reference missing from power-up or a ring that stops together with the reference is flagged too, and a stopped ring gets gate_clr before it can restart. On a lost reference the tri-state PFD keeps its down output on until the watchdog parks the pump, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. No output phase is cut short by it (loop bench run B at all five corners, schematic).
+The host clock pclk also watches both clocks. While CTRL.enable is set, a reference count that has not moved for 8 pclk cycles sets ref_lost, and an fb_clk count that has not moved clears locked. Either closes the gate, so a reference missing from power-up or a ring that stops together with the reference is flagged too, and a stopped ring gets gate_clr before it can restart. On a lost reference the tri-state PFD keeps its down output on until the watchdog parks the pump, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic and found no output phase cut short, and this project has not measured them again.
 
 ## Loop model
 
