@@ -1,4 +1,5 @@
 # Bench reporting and deck runs
+import os
 import re
 import subprocess
 import sys
@@ -15,6 +16,7 @@ class Bench:
     def __init__(self, name):
         self.name = name
         self.times = {}
+        self.decks = {}
 
     def fail(self, message):
         print(f"{self.name} bench: {message}", file=sys.stderr, flush=True)
@@ -36,14 +38,21 @@ class Bench:
         self.note("times: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in self.times.items()))
 
     def run_deck(self, folder, name, text):
-        """Run one deck in batch mode; any ngspice or co-simulation error ends the bench."""
+        """Run one deck in batch mode; any ngspice or co-simulation error ends the bench.
+
+        The deck's wall and CPU seconds are kept in decks by its name."""
         deck = folder / f"{name}.sp"
         log = folder / f"{name}.log"
         deck.write_text(text)
+        started = time.monotonic()
         with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+            # Reap it with wait4 for this process's own CPU time, as decks may run side by side
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.decks[name] = (time.monotonic() - started, usage.ru_utime + usage.ru_stime)
         output = log.read_text(errors="replace")
-        if result.returncode != 0 or FAILED.search(output):
+        if process.returncode != 0 or FAILED.search(output):
             self.fail(f"ngspice failed on {deck}, see {log}")
         return output
 

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -33,7 +34,10 @@ PHASE_STEP = 200e-12
 START_TOLERANCE = 100e-12
 SETTLE_CYCLES = 200
 STEP_CYCLES = 10
-SPUR_CYCLES = 8
+STEP_SPUR_CYCLES = 8
+SPUR_SETTLE_CYCLES = 10
+SPUR_CYCLES = 16
+SPUR_MARGIN = 0.5e-9
 LOCK_CYCLES = 64
 LOSS_PERIODS = 6
 T_COUNTER = 0.05e-9
@@ -227,8 +231,11 @@ def tune(folder, header, vdd, preset):
     """Band nearest N*fref at the preset, and a table of the ring around the lock point."""
     points = {}
 
+    # Round every point to 0.1 mV, because an operating point near the lock point converged at 0.788794 V
+    # and failed at 0.788795 V (the model bench's divider deck at tt under the filter fault)
     def point(band, vctrl, f_low, f_high, divider=False, coarse=False):
-        key = (band, round(vctrl, 4))
+        vctrl = round(vctrl, 4)
+        key = (band, vctrl)
         if key not in points or divider:
             deck = tuning_deck(header, band, vctrl, vdd, f_low, f_high, divider, coarse)
             output = run_deck(folder, f"tune_b{band}_{vctrl * 1000:.0f}", deck)
@@ -752,7 +759,8 @@ def behavioural_models(table, load, divider, delay, vdd):
 .model divider_bridge dac_bridge(out_low=0 out_high={vdd} t_rise={BRIDGE_RAMP:.4g} t_fall={BRIDGE_RAMP:.4g})"""
 
 
-def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop="", trtol=""):
+def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop="", trtol="",
+              record="loop.txt"):
     """A loop run: reference, logic, circuit, one transient and the records."""
     return f"""{title}
 .include {header}
@@ -785,14 +793,14 @@ run
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata loop.txt {" ".join(vectors)}
+wrdata {record} {" ".join(vectors)}
 .endc
 .end
 """
 
 
-def read_loop(folder, vectors, names):
-    return dict(zip(names, measure.read_wrdata(folder / "loop.txt", vectors).values()))
+def read_loop(folder, vectors, names, record="loop.txt"):
+    return dict(zip(names, measure.read_wrdata(folder / record, vectors).values()))
 
 
 def edges(waves, name, vdd, edge="rise"):
@@ -892,21 +900,30 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
                "v(xtop.vreg)", "i(vdda)", "i(vddd)", "v(ref_lost)"]
     names = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "idda", "iddd", "ref_lost"]
+    spur_vectors = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
+                    "v(xtop.vreg)", "v(xtop.up)", "v(xtop.dn)", "i(vdda)", "i(vddd)"]
+    spur_names = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "up", "dn", "idda", "iddd"]
     parked = parked_state(1, band, code)
     expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
     ring_current = ring_load(table)[0]
     t_max = 1 / (STEP_POINTS * N * F_REF)
     title = f"SHRIKE on transistors at N = {N} from lock with a {PHASE_STEP * 1e12:.0f} ps step, then a reference stop"
+    spur_title = (f"SHRIKE on transistors at N = {N} from lock with no step, reference spur over {SPUR_CYCLES} "
+                  f"reference periods after {SPUR_SETTLE_CYCLES}")
     target = N * F_REF
 
-    def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when=""):
+    def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when="", spur=False):
         vvp = compile_logic(folder, name, 1, band, code, T_COUNTER, t_release, wrapper)
         circuit = (f".include {ROOT / 'ip' / 'shrike.spice'}",
                    TOP_LINES.format(ring_start=T_RING_START, ring_open=T_RING_START + 2e-12,
                                     ring_current=ring_current, vctrl=start_vctrl, vc=start_vc))
         lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
-        text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when,
-                         LOOSE_TRTOL)
+        if spur:
+            text = loop_deck(spur_title, header, vdd, circuit, lines, reference, t_stop, t_max, spur_vectors, checks,
+                             "", LOOSE_TRTOL, record="spur.txt")
+        else:
+            text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when,
+                             LOOSE_TRTOL)
         return run_deck(folder, name, text)
 
     # Probe the counter's edges and the ring's frequency with the pump parked and no reference
@@ -955,11 +972,47 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     stop_when = f"stop when time > {t_missing:.6g} when v(ref_lost) > {vdd / 2}"
     note(f"step run from vctrl {vctrl:.5f} V ({shift * 1e3:+.3f} mV for the ring's {measured / 1e6:.3f} MHz) "
          f"to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, reference stops {stop}")
-    output = deck("step", vctrl, vc, reference, start.t_release, t_stop, checks, stop_when)
+
+    # The spur deck starts alike with no step, then settles, reads the spur and stops
+    spur_first, spur_last, spur_stop = spur_schedule(start)
+    spur_reference = reference_pwl(spur_first, spur_last, vdd, "low")
+    spur_checks = [(pin, "parked", start.t_release - 1e-9) for pin in parked]
+    spur_checks += [(pin, "window", spur_stop - 0.2e-9) for pin in ("hold", "gate_en", "locked", "ref_lost")]
+    note(f"spur deck from the same start with no step to {spur_stop * 1e9:.1f} ns, beside the step run")
+
+    # Run the two decks side by side, one ngspice process each
+    output, spur_output = side_by_side(
+        lambda: deck("step", vctrl, vc, reference, start.t_release, t_stop, checks, stop_when),
+        lambda: deck("spur", vctrl, vc, spur_reference, start.t_release, spur_stop, spur_checks, spur=True))
+    for name in ("step", "spur"):
+        wall, cpu = BENCH.decks[name]
+        note(f"{name} deck took {wall:.0f} s, {cpu:.0f} s of CPU")
     check_pins(output, [check for check in checks if check[1] == "parked"], expected_parked, vdd, "step run")
+    check_pins(spur_output, [check for check in spur_checks if check[1] == "parked"], expected_parked, vdd, "spur deck")
     pins = {pin: int(value(output, f"pin_{pin}_window") > vdd / 2) for pin, tag, _ in checks if tag == "window"}
+    spur_pins = {pin: int(value(spur_output, f"pin_{pin}_window") > vdd / 2)
+                 for pin, tag, _ in spur_checks if tag == "window"}
     waves = read_loop(folder, vectors, names)
-    return start, waves, pins, ring_frequency(waves, vdd, start.t_release - FREQUENCY_WINDOW, start.t_release)
+    spur_waves = read_loop(folder, spur_vectors, spur_names, "spur.txt")
+    f_start = ring_frequency(waves, vdd, start.t_release - FREQUENCY_WINDOW, start.t_release)
+    return start, waves, pins, f_start, spur_waves, spur_pins
+
+
+def spur_schedule(start):
+    """First and last reference edges of the spur deck and its stop, in source time.
+
+    Its reference edges sit on the probed fb_clk edges, where run B's lead them by the step, and run
+    on through the settling and the spur window."""
+    aligned = start.t_compare + PHASE_STEP
+    last = aligned + (SPUR_SETTLE_CYCLES + SPUR_CYCLES) * T_REF
+    return start.t_first + PHASE_STEP, last, last + start.reference_delay + SPUR_MARGIN
+
+
+def side_by_side(*jobs):
+    """Run independent decks at once, one thread and one ngspice process each, and return their results in order."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 class Step(NamedTuple):
@@ -1004,7 +1057,8 @@ def step_figures(waves, start, pins, vdd):
     reason = "; ".join(filter(None, reasons))
 
     try:
-        spur = measure.spur_dbc(*waves["out"], window[STEP_CYCLES - SPUR_CYCLES], F_REF, N, cycles=SPUR_CYCLES)
+        spur = measure.spur_dbc(*waves["out"], window[STEP_CYCLES - STEP_SPUR_CYCLES], F_REF, N,
+                                cycles=STEP_SPUR_CYCLES)
     except ValueError as error:
         spur = None
         note(f"run B has no spur figure: {error}")
@@ -1013,6 +1067,42 @@ def step_figures(waves, start, pins, vdd):
     flags = flags[flags > window[-1]]
     refloss = refloss_cycles(window, float(flags[0])) if flags.size else None
     return Step(window, offsets, vc, count, not reason, reason, spur, power, refloss)
+
+
+class Settled(NamedTuple):
+    """Figures of the spur deck; the spur is None when the loop was not in lock over the window."""
+
+    window: np.ndarray
+    offsets: np.ndarray
+    spur: measure.SpurResult
+    reason: str
+
+
+def spur_figures(waves, start, pins, vdd):
+    """Spur over SPUR_CYCLES reference periods, SPUR_SETTLE_CYCLES after the first aligned edge of the spur deck."""
+    ref = edges(waves, "ref", vdd)
+    fb = edges(waves, "fb", vdd)
+    first = int(np.argmin(np.abs(ref - start.t_compare - PHASE_STEP - start.reference_delay)))
+    window = ref[first + SPUR_SETTLE_CYCLES:first + SPUR_SETTLE_CYCLES + SPUR_CYCLES + 1]
+    if window.size != SPUR_CYCLES + 1:
+        fail(f"the spur deck saw {ref.size - first} reference edges from the aligned one, "
+             f"expected {SPUR_SETTLE_CYCLES + SPUR_CYCLES + 1}")
+    reasons = []
+    offsets = None
+    try:
+        offsets = measure.offsets(window, fb)
+    except ValueError as error:
+        reasons.append(f"no phase offset in every cycle of the window ({error})")
+    expected = {"hold": 0, "gate_en": 1, "locked": 1, "ref_lost": 0}
+    if pins != expected:
+        reasons.append(f"logic pins at the end of the window {pins}, expected {expected}")
+    spur = None
+    if not reasons:
+        try:
+            spur = measure.windowed_spur_dbc(*waves["out"], window[0], F_REF, N, cycles=SPUR_CYCLES)
+        except ValueError as error:
+            reasons.append(str(error))
+    return Settled(window, offsets, spur, "; ".join(reasons))
 
 
 # Model comparison
@@ -1098,14 +1188,17 @@ def main():
 
     # Run B from the end of run A with a phase step
     with Timer("run B"):
-        start_b, waves_b, pins_b, f_b = step_run(folder, args.header, vdd, ports, args.wrapper, band, code, table,
-                                                 vctrl_b, vc_b, divider, stop, blocks.reference_delay)
+        start_b, waves_b, pins_b, f_b, waves_s, pins_s = step_run(folder, args.header, vdd, ports, args.wrapper, band,
+                                                                  code, table, vctrl_b, vc_b, divider, stop,
+                                                                  blocks.reference_delay)
     step = step_figures(waves_b, start_b, pins_b, vdd)
+    settled = spur_figures(waves_s, start_b, pins_s, vdd)
 
     # Print the transistor figures
     locked = int(lock_a.locked == 1 and step.held)
     source_a = "run A (behavioural ring, shifter and dividers, the rest on transistors, logic co-simulated)"
     source_b = "run B (every block on transistors, logic co-simulated)"
+    source_s = "the spur deck (every block on transistors, logic co-simulated, run B's start with no step)"
     figure("band", band, "the tuning decks (transistors)")
     figure("icp_code", code, "the ICP register's reset fields")
     figure("preset_v", f"{blocks.preset_v:.4f}", "the blocks deck (filter, transistors)")
@@ -1127,9 +1220,16 @@ def main():
     figure("vc_excursion_mv_b", f"{(step.vc[-1] - step.vc[0]) * 1e3:.4f}", source_b)
     figure("vco_cycles_b", step.vco_cycles, source_b)
     figure("step_held_b", int(step.held), source_b)
+    if settled.spur is not None:
+        figure("carrier_mhz", f"{settled.spur.carrier_hz / 1e6:.3f}", source_s + ", rising edges over the window")
+        figure("spur_offset_ps", f"{np.mean(settled.offsets) * 1e12:.1f}", source_s + ", mean over the window")
+        figure("spur_dbc", f"{settled.spur.dbc:.1f}", source_s + f", Hann window over {SPUR_CYCLES} reference "
+               f"periods after {SPUR_SETTLE_CYCLES} to settle")
+    else:
+        note(f"the spur deck gives no spur figure: {settled.reason}")
     if step.spur is not None:
-        figure("carrier_mhz", f"{step.spur.carrier_hz / 1e6:.2f}", source_b)
-        figure("spur_dbc", f"{step.spur.dbc:.1f}", source_b + f", last {SPUR_CYCLES} cycles of the window")
+        figure("step_spur_dbc", f"{step.spur.dbc:.1f}", source_b + f", last {STEP_SPUR_CYCLES} cycles of the "
+               "window, no window function")
     figure("power_mw", f"{step.power * 1e3:.3f}", source_b + ", both supplies, gate open into 100 fF")
     if step.refloss is None:
         note(f"ref_lost did not rise within {LOSS_PERIODS} reference periods of the first missing edge; "

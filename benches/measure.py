@@ -18,7 +18,7 @@ class LockResult(NamedTuple):
 
 
 class SpurResult(NamedTuple):
-    """Reference spur of the output and the strongest bin's frequency."""
+    """Reference spur of the output in dBc and the output's frequency."""
 
     dbc: float
     carrier_hz: float
@@ -305,6 +305,73 @@ def spur_dbc(t, v, t0, f_ref, n, cycles=16):
         raise ValueError("reference sidebands are exactly zero")
     strongest = 1 + int(np.argmax(spectrum[1:]))
     return SpurResult(20.0 * math.log10(spur / carrier), strongest / span)
+
+
+def _fourier(t, v, t0, span, frequencies):
+    """Fourier integrals over t0 to t0 + span of the record taken as linear between its samples."""
+    inside = (t > t0) & (t < t0 + span)
+    times = np.concatenate([[t0], t[inside], [t0 + span]])
+    values = np.interp(times, t, v)
+    start = times[:-1] - t0
+    width = np.diff(times)
+    slope = np.diff(values) / width
+    lines = []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        turn = np.exp(-1j * omega * width)
+
+        # Integrals of exp(-jwt) and of t*exp(-jwt) over each segment, t from the segment's start
+        flat = (1 - turn) / (1j * omega)
+        ramp = (turn * (1 + 1j * omega * width) - 1) / omega**2
+        lines.append(np.sum(np.exp(-1j * omega * start) * (values[:-1] * flat + slope * ramp)))
+    return np.array(lines)
+
+
+def windowed_spur_dbc(t, v, t0, f_ref, n, cycles=16):
+    """Return the larger reference sideband in dBc over cycles reference periods from t0, and the output's frequency.
+
+    The record is windowed by a Hann window over exactly cycles reference periods and its lines are
+    the exact Fourier integrals of the record taken as linear between samples, so no resampling
+    aliases the output's harmonics onto the sidebands.
+    """
+    t, v = _trace(t, v)
+    n = _count(n, "n")
+    cycles = _count(cycles, "cycles")
+    if not f_ref > 0:
+        raise ValueError(f"f_ref must be positive, got {f_ref}")
+    if cycles < 2:
+        raise ValueError(f"needs at least 2 reference periods to part the sidebands from the carrier, got {cycles}")
+    span = cycles / f_ref
+    if t0 < t[0] or t0 + span > t[-1]:
+        raise ValueError(
+            f"record {t[0]:.6e} to {t[-1]:.6e} s does not hold {cycles} reference periods from {t0:.6e} s"
+        )
+
+    # The output must run at n*f_ref to within half a bin, or its lines miss the bins
+    inside = (t >= t0) & (t <= t0 + span)
+    level = 0.5 * (v[inside].max() + v[inside].min())
+    rises = crossings(t, v, level, "rise")
+    rises = rises[(rises >= t0) & (rises <= t0 + span)]
+    if rises.size < 2:
+        raise ValueError(f"no output carrier in the record: {rises.size} rising edges in the window")
+    carrier_hz = (rises.size - 1) / (rises[-1] - rises[0])
+    if abs(carrier_hz - n * f_ref) > 0.5 / span:
+        raise ValueError(f"the output runs at {carrier_hz:.6g} Hz, over half a bin from {n} x {f_ref:.6g} Hz")
+
+    # A Hann window over exactly cycles reference periods. In lock the output repeats every reference
+    # period, so its lines sit on bins, where the window reads carrier and sidebands alike; what is left
+    # of the settling does not, and it leaks into the sidebands as 1/k^3 rather than 1/k unwindowed.
+    carrier_bin = cycles * n
+    centres = [carrier_bin - cycles, carrier_bin, carrier_bin + cycles]
+    bins = [centre + offset for centre in centres for offset in (-1, 0, 1)]
+    raw = _fourier(t, v, t0, span, [b / span for b in bins]).reshape(3, 3)
+    lower, carrier, upper = np.abs(0.5 * raw[:, 1] - 0.25 * raw[:, 0] - 0.25 * raw[:, 2])
+    if not carrier > 0:
+        raise ValueError("no output carrier in the record")
+    spur = max(lower, upper)
+    if not spur > 0:
+        raise ValueError("reference sidebands are exactly zero")
+    return SpurResult(20.0 * math.log10(spur / carrier), float(carrier_hz))
 
 
 def settle_time(ref_edges, fb_edges, tol, t_end=None, hold=16):
