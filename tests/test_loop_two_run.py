@@ -185,6 +185,98 @@ def test_compare_edge_fails_without_edges_period_or_order():
         loop.compare_edge(np.array([28.45e-9, 8.44e-9]), 20e-9, 200 * PS)
 
 
+# Spur deck
+
+PROBED = 8.44e-9 + T_REF * np.arange(4)
+DELAY = 35 * PS
+
+
+def spur_start():
+    return loop.Start(*loop.timing(PROBED - DELAY, loop.PHASE_STEP), DELAY)
+
+
+def test_spur_reference_sits_on_the_probed_fb_edges():
+    print("spur deck edges on the probed fb_clk edges, run B's 200 ps ahead of them")
+    start = spur_start()
+    first, last, stop = loop.spur_schedule(start)
+    t, v = sampled(pwl_points(loop.reference_pwl(first, last, VDD, "low")))
+    rises = measure.crossings(t, v, VDD / 2, "rise")
+    probed = PROBED - DELAY
+    np.testing.assert_allclose(rises[:probed.size], probed, atol=0.5 * PS)
+    step = pwl_points(loop.reference_pwl(start.t_first, start.t_compare + 10 * T_REF, VDD, "low"))
+    step_rises = measure.crossings(*sampled(step), VDD / 2, "rise")
+    np.testing.assert_allclose(step_rises[:probed.size], probed - loop.PHASE_STEP, atol=0.5 * PS)
+
+    # Settling and window edges after the compare edge, and the stop past the window's end at ref_clk
+    compare = int(np.argmin(np.abs(rises - start.t_compare - loop.PHASE_STEP)))
+    assert rises.size - compare == loop.SPUR_SETTLE_CYCLES + loop.SPUR_CYCLES + 1
+    window_end = rises[compare + loop.SPUR_SETTLE_CYCLES] + DELAY + loop.SPUR_CYCLES * T_REF
+    assert window_end < stop < window_end + 1e-9
+    assert first < PROBED[0] - DELAY + PS
+
+
+def spur_waves(offset=5 * PS, beta=2 * 10 ** (-45 / 20), missing=None):
+    """Waves of a spur deck in lock: ref_clk through the buffer, fb_clk offset from it, and a modulated output."""
+    start = spur_start()
+    first, last, stop = loop.spur_schedule(start)
+    t, v = sampled(pwl_points(loop.reference_pwl(first, last, VDD, "low")), step=5 * PS)
+    ref = measure.crossings(t, v, VDD / 2, "rise") + DELAY
+    fb = ref + offset
+    if missing is not None:
+        fb = np.delete(fb, missing)
+    fb_points = [(0.0, 0.0)] + [point for edge in fb for point in
+                                ((edge - 30 * PS, 0.0), (edge + 30 * PS, VDD), (edge + T_REF / 2 - 30 * PS, VDD),
+                                 (edge + T_REF / 2 + 30 * PS, 0.0))]
+    time = np.arange(0.0, stop, 1 * PS)
+    phase = 2 * np.pi * N * loop.F_REF * time + beta * np.sin(2 * np.pi * loop.F_REF * time)
+    waves = {"ref": (t + DELAY, v), "fb": sampled(fb_points, step=5 * PS),
+             "out": (time, VDD / 2 + VDD / 2 * np.cos(phase))}
+    return start, waves
+
+
+LOCKED_PINS = {"hold": 0, "gate_en": 1, "locked": 1, "ref_lost": 0}
+
+
+@pytest.mark.parametrize("offset", [5 * PS, -12 * PS])
+def test_spur_read_over_the_settled_window(offset):
+    print(f"a -45 dBc spur with fb_clk {offset / PS:+.0f} ps from the reference")
+    start, waves = spur_waves(offset)
+    settled = loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+    assert settled.reason == ""
+    assert settled.spur.dbc == pytest.approx(-45.0, abs=0.05)
+    assert np.mean(settled.offsets) == pytest.approx(offset, abs=0.5 * PS)
+    ref = measure.crossings(*waves["ref"], VDD / 2, "rise")
+    compare = int(np.argmin(np.abs(ref - start.t_compare - loop.PHASE_STEP - DELAY)))
+    assert settled.window[0] == pytest.approx(ref[compare + loop.SPUR_SETTLE_CYCLES], abs=1e-15)
+    assert settled.window.size == loop.SPUR_CYCLES + 1
+
+
+@pytest.mark.parametrize("pin", sorted(LOCKED_PINS))
+def test_spur_not_read_out_of_lock(pin):
+    print(f"logic pin {pin} not in lock at the end of the window")
+    start, waves = spur_waves()
+    pins = dict(LOCKED_PINS, **{pin: 1 - LOCKED_PINS[pin]})
+    settled = loop.spur_figures(waves, start, pins, VDD)
+    assert settled.spur is None and "logic pins" in settled.reason
+
+
+def test_spur_not_read_with_a_missing_fb_edge():
+    print("fb_clk edge missing inside the window")
+    start, waves = spur_waves(missing=20)
+    settled = loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+    assert settled.spur is None and "no phase offset" in settled.reason
+
+
+def test_spur_deck_cut_short_fails():
+    print("spur deck ending before its window")
+    start, waves = spur_waves()
+    t, v = waves["ref"]
+    keep = t < measure.crossings(t, v, VDD / 2, "rise")[-1] - T_REF / 2
+    waves["ref"] = (t[keep], v[keep])
+    with pytest.raises(SystemExit):
+        loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+
+
 # Logic wrapper ports
 
 WRAPPER = """module loop_logic #(parameter int START = 0, parameter real T_RELEASE_NS = 1.0) (

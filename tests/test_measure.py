@@ -512,6 +512,105 @@ def test_spur_record_too_short():
         measure.spur_dbc(t, np.full(t.size, MID), 0.0, F_REF, N, cycles=4)
 
 
+# windowed spur
+
+def pm_square(beta, t_stop=500e-9, rate=F_REF, drift=None, ramp=40e-12):
+    """Return a 900 MHz trapezoid clock whose edges are phase modulated by beta at rate, and moved by drift(t)."""
+    carrier = N * F_REF
+
+    def edges(half):
+        ideal = (np.arange(int(t_stop * carrier) + 1) + half) / carrier + 50e-12
+        t = ideal
+        for _ in range(6):
+            t = ideal - beta / (2 * np.pi * carrier) * np.sin(2 * np.pi * rate * t)
+        if drift is not None:
+            t = t + drift(t)
+        return t[t < t_stop - ramp]
+
+    return clock(edges(0.0), edges(0.5), t_stop, ramp=ramp, step=7e-12)
+
+
+@pytest.mark.parametrize("level", [-60.0, -50.0, -35.0])
+@pytest.mark.parametrize("t0", [101e-9, 137.3e-9])
+def test_windowed_spur_of_a_modulated_square_wave(level, t0):
+    # Edges moved by beta/(2*pi*fc) peak give sidebands beta/2 below the carrier (1.12 ps peak at -50 dBc)
+    beta = 2 * 10 ** (level / 20)
+    t, v = pm_square(beta)
+    result = measure.windowed_spur_dbc(t, v, t0, F_REF, N)
+    report("windowed_spur_dbc", f"{result.dbc:.4f} (expected {level:.4f})")
+    assert result.dbc == pytest.approx(level, abs=0.05)
+    assert result.carrier_hz == pytest.approx(N * F_REF, rel=1e-4)
+
+
+@pytest.mark.parametrize("upper, lower", [(0.01, 0.003), (0.003, 0.01)])
+def test_windowed_spur_picks_larger_sideband(upper, lower):
+    t = np.linspace(0, 500e-9, 400001)
+    carrier = 2 * np.pi * N * F_REF * t
+    offset = 2 * np.pi * F_REF * t
+    v = MID + MID * (np.cos(carrier) + upper * np.cos(carrier + offset) + lower * np.cos(carrier - offset))
+    result = measure.windowed_spur_dbc(t, v, 37e-9, F_REF, N)
+    report("windowed_spur_dbc", result.dbc)
+    assert result.dbc == pytest.approx(-40.0, abs=0.01)
+
+
+def test_windowed_spur_reads_the_reference_and_not_its_harmonic():
+    t, v = pm_square(0.02, rate=2 * F_REF)
+    result = measure.windowed_spur_dbc(t, v, 101e-9, F_REF, N)
+    report("windowed_spur_dbc at 2 fref only", result.dbc)
+    assert result.dbc < -100
+
+
+def test_windowed_spur_through_a_settling_drift():
+    print("a 20 ps edge drift decaying over 150 ns under a -50 dBc spur")
+    t, v = pm_square(2 * 10 ** -2.5, drift=lambda time: 20e-12 * np.exp(-time / 150e-9))
+    result = measure.windowed_spur_dbc(t, v, 150e-9, F_REF, N)
+    report("windowed_spur_dbc", result.dbc)
+    assert result.dbc == pytest.approx(-50.0, abs=0.1)
+
+
+def test_windowed_spur_record_too_short():
+    t, v = pm_square(0.01, t_stop=400e-9)
+    with pytest.raises(ValueError, match="does not hold"):
+        measure.windowed_spur_dbc(t, v, 100e-9, F_REF, N)
+    with pytest.raises(ValueError, match="does not hold"):
+        measure.windowed_spur_dbc(t, v, -1e-9, F_REF, N, cycles=4)
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.windowed_spur_dbc(t, v, 100e-9, F_REF, N, cycles=1)
+    with pytest.raises(ValueError, match="whole number"):
+        measure.windowed_spur_dbc(t, v, 100e-9, F_REF, N, cycles=4.5)
+
+
+def test_windowed_spur_garbled_record():
+    t, v = pm_square(0.01)
+    garbled = v.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.windowed_spur_dbc(t, garbled, 100e-9, F_REF, N)
+    swapped = t.copy()
+    swapped[[5000, 5001]] = swapped[[5001, 5000]]
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        measure.windowed_spur_dbc(swapped, v, 100e-9, F_REF, N)
+    with pytest.raises(ValueError, match="equal length"):
+        measure.windowed_spur_dbc(t, v[:-1], 100e-9, F_REF, N)
+    with pytest.raises(ValueError, match="no output carrier"):
+        measure.windowed_spur_dbc(t, np.full(t.size, MID), 100e-9, F_REF, N)
+
+
+@pytest.mark.parametrize("n", [17, 19])
+def test_windowed_spur_fails_off_the_carrier(n):
+    t, v = pm_square(0.01)
+    with pytest.raises(ValueError, match="half a bin"):
+        measure.windowed_spur_dbc(t, v, 100e-9, F_REF, n)
+
+
+def test_windowed_spur_fails_a_carrier_between_bins():
+    print("a sine at N*fref + 2 MHz, over half a 3.125 MHz bin off")
+    t = np.linspace(0, 500e-9, 400001)
+    v = MID + MID * np.cos(2 * np.pi * (N * F_REF + 2e6) * t)
+    with pytest.raises(ValueError, match="half a bin"):
+        measure.windowed_spur_dbc(t, v, 100e-9, F_REF, N)
+
+
 # settling
 
 def test_settle_time_known():
