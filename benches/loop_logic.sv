@@ -160,8 +160,13 @@ module loop_logic
     u_logic.u_sequencer.ack_q           = 1'b0;
     u_logic.u_sequencer.arm_q           = 1'b1;
 
-    // Lock detector counting 16-cycle windows from now
-    u_logic.u_sequencer.base_q          = u_logic.fb_count;
+    // Lock detector counting 16-cycle windows from now. The fb_clk counter
+    // leaves reset here, so its first edge falls on the window's first
+    // reference edge, which reads it as not yet counted, and two sync stages
+    // follow. The base therefore sits three counts back, or the first window
+    // reads 13 edges and trips the monitor after lock (a fb_clk edge ahead of
+    // the reference reads 17, which the monitor takes).
+    u_logic.u_sequencer.base_q          = u_logic.fb_count - 7'd3;
     u_logic.u_sequencer.window_timer_q  = 7'd0;
     u_logic.u_sequencer.window_last_q   = 7'd15;
     u_logic.u_sequencer.good_q          = 2'd0;
