@@ -2,6 +2,8 @@
 import cmath
 import importlib.util
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -275,6 +277,50 @@ def test_spur_deck_cut_short_fails():
     waves["ref"] = (t[keep], v[keep])
     with pytest.raises(SystemExit):
         loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+
+
+# Locked start of the logic wrapper
+
+def run_locked_start(tmp_path, offset, period=T_REF, cycles=40):
+    """Run the wrapper from its locked start in Icarus with clean clocks, and return the pins at the end."""
+    events = []
+    for index in range(cycles):
+        edge = 10.78e-9 + index * T_REF
+        fb = 10.78e-9 + index * period + offset
+        events += [(edge, "ref_clk", 1), (edge + T_REF / 2, "ref_clk", 0), (fb, "fb_clk", 1), (fb + 6e-9, "fb_clk", 0)]
+    lines = ["`timescale 1ns / 1ps", "module locked_start_tb;", "  logic ref_clk = 0, fb_clk = 0;",
+             "  logic [4:0] band, n;", "  logic [5:0] icp;",
+             "  logic hold, preset, gate_en, gate_clr, bias_en, reg_en, cnt_rstb, ref_lost, locked;",
+             "  loop_logic #(.START(1), .BAND(7), .ICP_CODE(16), .N(18), .T_COUNTER_NS(0.05), .T_RELEASE_NS(50.04))",
+             "    u_wrapper (.*);", "  initial begin"]
+    last = 0.0
+    for time, name, level in sorted(events):
+        lines.append(f"    #({(time - last) * 1e9:.4f}) {name} = {level};")
+        last = time
+    lines += ['    $display("pins locked=%b gate_en=%b hold=%b", locked, gate_en, hold);', "    $finish;", "  end",
+              "endmodule"]
+    bench = tmp_path / "locked_start_tb.sv"
+    bench.write_text("\n".join(lines) + "\n")
+    sources = [str(ROOT / line.strip()) for line in (ROOT / "rtl" / "sim.f").read_text().splitlines()
+               if line.strip() and not line.strip().startswith("//")]
+    compiled = tmp_path / "locked_start.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "locked_start_tb", "-o", str(compiled), *sources,
+                    str(loop.WRAPPER), str(bench)], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    found = re.search(r"pins locked=(\d) gate_en=(\d) hold=(\d)", result.stdout)
+    assert found, result.stdout
+    return dict(zip(("locked", "gate_en", "hold"), map(int, found.groups())))
+
+
+@pytest.mark.parametrize("offset", [-30 * PS, -2 * PS, 2 * PS, 200 * PS])
+def test_locked_start_holds_over_two_lock_windows(tmp_path, offset):
+    print(f"fb_clk {offset / PS:+.0f} ps from the reference for 40 cycles from the locked start")
+    assert run_locked_start(tmp_path, offset) == {"locked": 1, "gate_en": 1, "hold": 0}
+
+
+def test_locked_start_drops_lock_on_a_slipping_feedback(tmp_path):
+    print("fb_clk 12.5% slow, 14 edges a 16-cycle window")
+    assert run_locked_start(tmp_path, 0.0, period=T_REF * 8 / 7)["locked"] == 0
 
 
 # Logic wrapper ports
