@@ -191,6 +191,15 @@ Run A off lock at slow_cold from a loose time-step tolerance
 Run B at a coarser time step
    To shorten the loop bench, run B was tried at 30 and 40 time steps a 900 MHz period in place of 50 (benches/loop.py with the tuning, blocks and run A decks of /work/runs/speedloop_base_loop_tt reused, tt, schematic). The run at 30 steps (/work/runs/speedloop_exp1_tt) stopped with "time reversal in Icarus Shim VPI" at the logic's release. Cause: a step rejected just after Icarus had run to the release went back 20 ps, and d_cosim cannot take a step back. Time points on both picoseconds around the release removed it (/work/runs/speedloop_exp2_tt). The figures still moved. final_offset_ps_b went from 5.7 ps to 9.2 ps at 30 steps (with the first probe cut to 46 ns) and to −2.3 ps at 40 (/work/runs/speedloop_exp3_tt), and step_error_pct from 25.1% to 21.5% and 21.2%. Fix: run B stays at 50 steps, so its decks are unchanged, and only the second probe was shortened, to 2 ns past the fb_clk edge that the step is compared at. The first probe keeps its 30 to 68.7 ns window. In a hand run of the 30-step probe to 70 ns (/work/runs/speedloop_klu/probe2) a 30 to 45 ns window read the ring 72 kHz faster than the whole window, and the start frequency carries such a difference into the final offset.
 
+Spur read during the step's correction
+   The reference_spur row read −39.1 dBc at tt and −36.7 dBc at slow in the CI run of commit ab1aae8, from an unwindowed FFT of clk_out over the last 8 of run B's ten cycles after the 200 ps step, against the −50 dBc design budget. Cause: in those cycles the loop is still correcting the step, and clk_out runs 0.6 MHz off N·fref, so the carrier leaks into the sideband bins of an unwindowed record. Read through a Hann window, the same 8 cycles give −49.6 dBc at tt (/work/runs/spur_loop_tt_hand2, schematic). The FFT also resampled the record at 64 points a carrier period, which reads a −50.0 dBc modulation of a clock with 40 ps edges as −51.2 dBc. Fix: a spur deck beside the step deck from the same start, at zero offset, reads spur_dbc over 16 reference periods after 10 to settle, through a Hann window, from the exact Fourier integrals of the record. The step deck's reading is kept as step_spur_dbc.
+
+Spur deck out of lock after its first lock window
+   The first spur deck at tt closed the gate 15 cycles after the release, parked the pump and began a new search (/work/runs/spur_loop_tt_hand, schematic). Cause: the loop wrapper presets the logic in lock with the lock window's base at the fb_clk count of the release, but the fb_clk counter leaves reset at the release and its count reaches the reference domain through two sync stages. The first 16-cycle window counted 13 edges and the monitor raised freq_error. Run B stops before the end of a window, so it never showed. Fix: the base is preset three counts back, so the first window counts 16 edges with fb_clk behind the reference and 17 with it ahead, which the monitor accepts.
+
+Reference spur at the design budget
+   The spur deck reads −50.1 dBc at tt and −52.4 dBc at slow against the −50 dBc budget (/work/runs/spur_loop_tt_hand2 and /work/runs/spur_loop_slow_hand, benches/loop.py run by hand on signoff's header and netlist, schematic). The spur is the control voltage's ripple. At tt the fref lines of vctrl (83 µV) and vreg (81 µV) alone give −49.7 and −49.9 dBc through Kvco = 3.94 GHz/V, and the ring's edges carry a 1.10 ps line at fref (−50.1 dBc). Leakage and the run's numerical floor are not the cause. Between comparisons the filter keeps its charge to within 0.1 fC, and the record's lines between the reference harmonics, over three bins from the carrier, lie 30 to 50 dB below the sidebands. Cause: each comparison moves charge into the filter and back. A hand deck of the bias, PFD, pump, filter and regulator, with a resistor for the ring and clean edges through kit inverters (/work/runs/spur_analysis/pfd_tt, tt), gives up and down pulses of 451 ps at aligned edges. The filter takes 7.4 fC from 0.2 to 0.6 ns after the reference edge and returns it from 0.6 to 1.0 ns, which puts a 65 µV line on vctrl (−51.8 dBc), as in the spur deck's first cycles at zero offset (64 µV). In the spur deck's window the ring still slows after its start (Run B's ring slows after its start), so the loop adds about 0.9 fC a cycle (vc climbs 3.6 µV a cycle at tt and 2.7 µV at slow), which brings tt to −50.1 dBc. Not mended. The charge moved at each comparison comes from the steering gates' switching, and either less of it or a third pole in the filter would give margin.
+
 Bias
 ----
 
