@@ -198,7 +198,7 @@ Spur deck out of lock after its first lock window
    The first spur deck at tt closed the gate 15 cycles after the release, parked the pump and began a new search (/work/runs/spur_loop_tt_hand, schematic). Cause: the loop wrapper presets the logic in lock with the lock window's base at the fb_clk count of the release, but the fb_clk counter leaves reset at the release and its count reaches the reference domain through two sync stages. The first 16-cycle window counted 13 edges and the monitor raised freq_error. Run B stops before the end of a window, so it never showed. Fix: the base is preset three counts back, so the first window counts 16 edges with fb_clk behind the reference and 17 with it ahead, which the monitor accepts.
 
 Reference spur at the design budget
-   The spur deck reads −50.1 dBc at tt, −52.4 dBc at slow and −49.8 dBc at fast against the −50 dBc budget (/work/runs/spur_loop_tt_hand2, spur_loop_slow_hand and spur_loop_fast_hand, benches/loop.py run by hand on signoff's header and netlist, schematic; slow_cold and fast_hot not run). The spur is the control voltage's ripple. At tt the fref lines of vctrl (83 µV) and vreg (81 µV) alone give −49.7 and −49.9 dBc through Kvco = 3.94 GHz/V, and the ring's edges carry a 1.10 ps line at fref (−50.1 dBc). Leakage and the run's numerical floor are not the cause. Between comparisons the filter keeps its charge to within 0.1 fC, and the record's lines between the reference harmonics, over three bins from the carrier, lie 30 to 50 dB below the sidebands. Cause: each comparison moves charge into the filter and back. A hand deck of the bias, PFD, pump, filter and regulator, with a resistor for the ring and clean edges through kit inverters (/work/runs/spur_analysis/pfd_tt, tt), gives up and down pulses of 451 ps at aligned edges. The filter takes 7.4 fC from 0.2 to 0.6 ns after the reference edge and returns it from 0.6 to 1.0 ns, which puts a 65 µV line on vctrl (−51.8 dBc), as in the spur deck's first cycles at zero offset (64 µV). In the spur deck's window the ring still slows after its start (Run B's ring slows after its start), so the loop adds about 0.9 fC a cycle (vc climbs 3.6 µV a cycle at tt and 2.7 µV at slow), which brings tt to −50.1 dBc. At fast, where Kvco is 4.55 GHz/V and the blocks deck's up and down currents differ by 13%, the first cycles at zero offset already read −50.8 dBc, and the window −49.8 dBc with vc climbing 2.5 µV a cycle. Not mended. The charge moved at each comparison comes from the steering gates' switching, and either less of it or a third pole in the filter would give margin.
+   The spur deck reads −50.1 dBc at tt, −52.4 dBc at slow and −49.8 dBc at fast against the −50 dBc budget (/work/runs/spur_loop_tt_hand2, spur_loop_slow_hand and spur_loop_fast_hand, benches/loop.py run by hand on signoff's header and netlist, schematic; slow_cold and fast_hot not run). The spur is the control voltage's ripple. At tt the fref lines of vctrl (83 µV) and vreg (81 µV) alone give −49.7 and −49.9 dBc through Kvco = 3.94 GHz/V, and the ring's edges carry a 1.10 ps line at fref (−50.1 dBc). Leakage and the run's numerical floor are not the cause. Between comparisons the filter keeps its charge to within 0.1 fC, and the record's lines between the reference harmonics, over three bins from the carrier, lie 30 to 50 dB below the sidebands. Cause: each comparison moves charge into the filter and back. A hand deck of the bias, PFD, pump, filter and regulator, with a resistor for the ring and clean edges through kit inverters (/work/runs/spur_analysis/pfd_tt, tt), gives up and down pulses of 451 ps at aligned edges. The filter takes 7.4 fC from 0.2 to 0.6 ns after the reference edge and returns it from 0.6 to 1.0 ns, which puts a 65 µV line on vctrl (−51.8 dBc), as in the spur deck's first cycles at zero offset (64 µV). In the spur deck's window the ring still slows after its start (Run B's ring slows after its start), so the loop adds about 0.9 fC a cycle (vc climbs 3.6 µV a cycle at tt and 2.7 µV at slow), which brings tt to −50.1 dBc. At fast, where Kvco is 4.55 GHz/V and the blocks deck's up current is 14% above the down current (40.5 against 35.5 µA), the first cycles at zero offset already read −50.8 dBc, and the window −49.8 dBc with vc climbing 2.5 µV a cycle. Not mended. The charge moved at each comparison comes from the steering gates' switching, and either less of it or a third pole in the filter would give margin.
 
 Bias
 ----
