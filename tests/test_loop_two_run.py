@@ -2,6 +2,8 @@
 import cmath
 import importlib.util
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -186,6 +188,142 @@ def test_compare_edge_fails_without_edges_period_or_order():
         loop.compare_edge(np.array([8.44e-9]), 0.0, 200 * PS)
     with pytest.raises(SystemExit):
         loop.compare_edge(np.array([28.45e-9, 8.44e-9]), 20e-9, 200 * PS)
+
+
+# Spur deck
+
+PROBED = 8.44e-9 + T_REF * np.arange(4)
+DELAY = 35 * PS
+
+
+def spur_start():
+    return loop.Start(*loop.timing(PROBED - DELAY, loop.PHASE_STEP), DELAY)
+
+
+def test_spur_reference_sits_on_the_probed_fb_edges():
+    print("spur deck edges on the probed fb_clk edges, run B's 200 ps ahead of them")
+    start = spur_start()
+    first, last, stop = loop.spur_schedule(start)
+    t, v = sampled(pwl_points(loop.reference_pwl(first, last, VDD, "low")))
+    rises = measure.crossings(t, v, VDD / 2, "rise")
+    probed = PROBED - DELAY
+    np.testing.assert_allclose(rises[:probed.size], probed, atol=0.5 * PS)
+    step = pwl_points(loop.reference_pwl(start.t_first, start.t_compare + 10 * T_REF, VDD, "low"))
+    step_rises = measure.crossings(*sampled(step), VDD / 2, "rise")
+    np.testing.assert_allclose(step_rises[:probed.size], probed - loop.PHASE_STEP, atol=0.5 * PS)
+
+    # Settling and window edges after the compare edge, and the stop past the window's end at ref_clk
+    compare = int(np.argmin(np.abs(rises - start.t_compare - loop.PHASE_STEP)))
+    assert rises.size - compare == loop.SPUR_SETTLE_CYCLES + loop.SPUR_CYCLES + 1
+    window_end = rises[compare + loop.SPUR_SETTLE_CYCLES] + DELAY + loop.SPUR_CYCLES * T_REF
+    assert window_end < stop < window_end + 1e-9
+    assert first < PROBED[0] - DELAY + PS
+
+
+def spur_waves(offset=5 * PS, beta=2 * 10 ** (-45 / 20), missing=None):
+    """Waves of a spur deck in lock: ref_clk through the buffer, fb_clk offset from it, and a modulated output."""
+    start = spur_start()
+    first, last, stop = loop.spur_schedule(start)
+    t, v = sampled(pwl_points(loop.reference_pwl(first, last, VDD, "low")), step=5 * PS)
+    ref = measure.crossings(t, v, VDD / 2, "rise") + DELAY
+    fb = ref + offset
+    if missing is not None:
+        fb = np.delete(fb, missing)
+    fb_points = [(0.0, 0.0)] + [point for edge in fb for point in
+                                ((edge - 30 * PS, 0.0), (edge + 30 * PS, VDD), (edge + T_REF / 2 - 30 * PS, VDD),
+                                 (edge + T_REF / 2 + 30 * PS, 0.0))]
+    time = np.arange(0.0, stop, 1 * PS)
+    phase = 2 * np.pi * N * loop.F_REF * time + beta * np.sin(2 * np.pi * loop.F_REF * time)
+    waves = {"ref": (t + DELAY, v), "fb": sampled(fb_points, step=5 * PS),
+             "out": (time, VDD / 2 + VDD / 2 * np.cos(phase))}
+    return start, waves
+
+
+LOCKED_PINS = {"hold": 0, "gate_en": 1, "locked": 1, "ref_lost": 0}
+
+
+@pytest.mark.parametrize("offset", [5 * PS, -12 * PS])
+def test_spur_read_over_the_settled_window(offset):
+    print(f"a -45 dBc spur with fb_clk {offset / PS:+.0f} ps from the reference")
+    start, waves = spur_waves(offset)
+    settled = loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+    assert settled.reason == ""
+    assert settled.spur.dbc == pytest.approx(-45.0, abs=0.05)
+    assert np.mean(settled.offsets) == pytest.approx(offset, abs=0.5 * PS)
+    ref = measure.crossings(*waves["ref"], VDD / 2, "rise")
+    compare = int(np.argmin(np.abs(ref - start.t_compare - loop.PHASE_STEP - DELAY)))
+    assert settled.window[0] == pytest.approx(ref[compare + loop.SPUR_SETTLE_CYCLES], abs=1e-15)
+    assert settled.window.size == loop.SPUR_CYCLES + 1
+
+
+@pytest.mark.parametrize("pin", sorted(LOCKED_PINS))
+def test_spur_not_read_out_of_lock(pin):
+    print(f"logic pin {pin} not in lock at the end of the window")
+    start, waves = spur_waves()
+    pins = dict(LOCKED_PINS, **{pin: 1 - LOCKED_PINS[pin]})
+    settled = loop.spur_figures(waves, start, pins, VDD)
+    assert settled.spur is None and "logic pins" in settled.reason
+
+
+def test_spur_not_read_with_a_missing_fb_edge():
+    print("fb_clk edge missing inside the window")
+    start, waves = spur_waves(missing=20)
+    settled = loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+    assert settled.spur is None and "no phase offset" in settled.reason
+
+
+def test_spur_deck_cut_short_fails():
+    print("spur deck ending before its window")
+    start, waves = spur_waves()
+    t, v = waves["ref"]
+    keep = t < measure.crossings(t, v, VDD / 2, "rise")[-1] - T_REF / 2
+    waves["ref"] = (t[keep], v[keep])
+    with pytest.raises(SystemExit):
+        loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+
+
+# Locked start of the logic wrapper
+
+def run_locked_start(tmp_path, offset, period=T_REF, cycles=40):
+    """Run the wrapper from its locked start in Icarus with clean clocks, and return the pins at the end."""
+    events = []
+    for index in range(cycles):
+        edge = 10.78e-9 + index * T_REF
+        fb = 10.78e-9 + index * period + offset
+        events += [(edge, "ref_clk", 1), (edge + T_REF / 2, "ref_clk", 0), (fb, "fb_clk", 1), (fb + 6e-9, "fb_clk", 0)]
+    lines = ["`timescale 1ns / 1ps", "module locked_start_tb;", "  logic ref_clk = 0, fb_clk = 0;",
+             "  logic [4:0] band, n;", "  logic [5:0] icp;",
+             "  logic hold, preset, gate_en, gate_clr, bias_en, reg_en, cnt_rstb, ref_lost, locked;",
+             "  loop_logic #(.START(1), .BAND(7), .ICP_CODE(16), .N(18), .T_COUNTER_NS(0.05), .T_RELEASE_NS(50.04))",
+             "    u_wrapper (.*);", "  initial begin"]
+    last = 0.0
+    for time, name, level in sorted(events):
+        lines.append(f"    #({(time - last) * 1e9:.4f}) {name} = {level};")
+        last = time
+    lines += ['    $display("pins locked=%b gate_en=%b hold=%b", locked, gate_en, hold);', "    $finish;", "  end",
+              "endmodule"]
+    bench = tmp_path / "locked_start_tb.sv"
+    bench.write_text("\n".join(lines) + "\n")
+    sources = [str(ROOT / line.strip()) for line in (ROOT / "rtl" / "sim.f").read_text().splitlines()
+               if line.strip() and not line.strip().startswith("//")]
+    compiled = tmp_path / "locked_start.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "locked_start_tb", "-o", str(compiled), *sources,
+                    str(loop.WRAPPER), str(bench)], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    found = re.search(r"pins locked=(\d) gate_en=(\d) hold=(\d)", result.stdout)
+    assert found, result.stdout
+    return dict(zip(("locked", "gate_en", "hold"), map(int, found.groups())))
+
+
+@pytest.mark.parametrize("offset", [-30 * PS, -2 * PS, 2 * PS, 200 * PS])
+def test_locked_start_holds_over_two_lock_windows(tmp_path, offset):
+    print(f"fb_clk {offset / PS:+.0f} ps from the reference for 40 cycles from the locked start")
+    assert run_locked_start(tmp_path, offset) == {"locked": 1, "gate_en": 1, "hold": 0}
+
+
+def test_locked_start_drops_lock_on_a_slipping_feedback(tmp_path):
+    print("fb_clk 12.5% slow, 14 edges a 16-cycle window")
+    assert run_locked_start(tmp_path, 0.0, period=T_REF * 8 / 7)["locked"] == 0
 
 
 # Logic wrapper ports
