@@ -192,7 +192,7 @@ def test_compare_edge_fails_without_edges_period_or_order():
 
 # Spur deck
 
-PROBED = 8.44e-9 + T_REF * np.arange(4)
+PROBED = 8.44e-9 + SHIFT + T_REF * np.arange(4)
 DELAY = 35 * PS
 
 
@@ -284,17 +284,22 @@ def test_spur_deck_cut_short_fails():
 
 # Locked start of the logic wrapper
 
+# Two reference periods later than the first cut's release, past the wrapper's power-up reset
+START_SHIFT = 2 * T_REF
+
+
 def run_locked_start(tmp_path, offset, period=T_REF, cycles=40):
     """Run the wrapper from its locked start in Icarus with clean clocks, and return the pins at the end."""
     events = []
     for index in range(cycles):
-        edge = 10.78e-9 + index * T_REF
-        fb = 10.78e-9 + index * period + offset
+        edge = START_SHIFT + 10.78e-9 + index * T_REF
+        fb = START_SHIFT + 10.78e-9 + index * period + offset
         events += [(edge, "ref_clk", 1), (edge + T_REF / 2, "ref_clk", 0), (fb, "fb_clk", 1), (fb + 6e-9, "fb_clk", 0)]
     lines = ["`timescale 1ns / 1ps", "module locked_start_tb;", "  logic ref_clk = 0, fb_clk = 0;",
              "  logic [4:0] band, n;", "  logic [5:0] icp;",
              "  logic hold, preset, gate_en, gate_clr, bias_en, reg_en, cnt_rstb, ref_lost, locked;",
-             "  loop_logic #(.START(1), .BAND(7), .ICP_CODE(16), .N(18), .T_COUNTER_NS(0.05), .T_RELEASE_NS(50.04))",
+             "  loop_logic #(.START(1), .BAND(7), .ICP_CODE(16), .N(18), .T_COUNTER_NS(0.05), "
+             f".T_RELEASE_NS({(START_SHIFT + 50.04e-9) * 1e9:.2f}))",
              "    u_wrapper (.*);", "  initial begin"]
     last = 0.0
     for time, name, level in sorted(events):
