@@ -65,6 +65,15 @@ SLOPE_STEP = 0.025
 LOCK_SPAN = 0.03
 LOCK_REACH = 0.15
 
+# Every tuning deck's operating point starts from nodesets taken at the bottom of the window in both end
+# bands. From the default start the first Newton iteration diverges, and gmin stepping then takes about
+# 1900 iterations a point, over half of a preset point's time. The nodesets are released before the
+# final iterations, so the operating point is the deck's own. A node whose guesses differ by more than
+# GUESS_AGREE between the two bands, a band switch's plate, gets none.
+GUESS_VCTRL = 0.65
+GUESS_BANDS = (0, 31)
+GUESS_AGREE = 0.01
+
 # Logic wrapper ports, mapped to d_cosim by name
 LOGIC_INPUTS = {"ref_clk": 1, "fb_clk": 1}
 LOGIC_OUTPUTS = {"band": 5, "icp": 6, "hold": 1, "preset": 1, "gate_en": 1, "gate_clr": 1, "bias_en": 1,
@@ -113,6 +122,10 @@ def value(output, name):
     return float(found[-1])
 
 
+UNLOADED = """vmod mod 0 0
+cprescaled prescaled 0 5f"""
+
+
 def constant_sources(prefix, number, width, level):
     return "\n".join(f"v{prefix}{index} {prefix}{index} 0 {bit * level}"
                      for index, bit in enumerate(bits(number, width)))
@@ -136,22 +149,8 @@ class Divider(NamedTuple):
     high_cycles: int
 
 
-def tuning_deck(header, band, vctrl, vdd, f_low, f_high, divider, coarse):
-    """Deck for the ring frequency, vreg and ring current at one band and control voltage."""
-    cycles = TUNE_CYCLES // 2 if coarse else TUNE_CYCLES
-    t_max = 1 / ((30 if coarse else 55) * f_high)
-    t_stop = SETTLE + (cycles + 3) / f_low
-    record = ""
-    if divider:
-        t_stop = max(t_stop, T_DIVIDER_RESET + DIVIDER_LATENCY + 1.15 * N / f_low)
-        record = "wrdata divider.txt v(vco) v(fb_clk)"
-        counter = f"""{constant_sources("n", N, 5, vdd)}
-vrstb rstb 0 pulse(0 {vdd} {T_DIVIDER_RESET:.4g} 100p 100p 1 2)
-xcounter prescaled n0 n1 n2 n3 n4 rstb mod fb_clk vddd 0 counter
-cpfd fb_clk 0 5f"""
-    else:
-        counter = """vmod mod 0 0
-cprescaled prescaled 0 5f"""
+def tuning_circuit(header, band, vctrl, vdd, counter):
+    """Regulator, ring, shifter and prescaler at one band and control voltage, with counter as the load lines."""
     return f"""tuning of regulator, ring and shifter at one band and control voltage
 .include {header}
 .include {STDCELLS}
@@ -178,7 +177,25 @@ cgate vco 0 10f
 vringhold ringhold 0 pwl(0 1 1p 1 2p 0)
 sringstart ring_out 0 ringhold 0 ring_start
 .model ring_start sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+"""
 
+
+def tuning_deck(header, band, vctrl, vdd, f_low, f_high, divider, coarse):
+    """Deck for the ring frequency, vreg and ring current at one band and control voltage."""
+    cycles = TUNE_CYCLES // 2 if coarse else TUNE_CYCLES
+    t_max = 1 / ((30 if coarse else 55) * f_high)
+    t_stop = SETTLE + (cycles + 3) / f_low
+    record = ""
+    if divider:
+        t_stop = max(t_stop, T_DIVIDER_RESET + DIVIDER_LATENCY + 1.15 * N / f_low)
+        record = "wrdata divider.txt v(vco) v(fb_clk)"
+        counter = f"""{constant_sources("n", N, 5, vdd)}
+vrstb rstb 0 pulse(0 {vdd} {T_DIVIDER_RESET:.4g} 100p 100p 1 2)
+xcounter prescaled n0 n1 n2 n3 n4 rstb mod fb_clk vddd 0 counter
+cpfd fb_clk 0 5f"""
+    else:
+        counter = UNLOADED
+    return f"""{tuning_circuit(header, band, vctrl, vdd, counter)}
 .tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}
 .control
 set num_threads=1
@@ -198,6 +215,74 @@ set numdgt=12
 .endc
 .end
 """
+
+
+# Operating-point guesses for the tuning decks
+
+def guess_deck(header, vdd):
+    """Operating points of the tuning circuit at GUESS_VCTRL in the two end bands, every vector written."""
+    lines = ["set num_threads=1", OPTRAN, "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for index, band in enumerate(GUESS_BANDS):
+        lines += [f"alter vband{bit} dc = {level * vdd}" for bit, level in enumerate(bits(band, 5))]
+        lines += ["op", f"wrdata guess_{index}.txt all", "destroy all"]
+    control = "\n".join(lines)
+    return f"""{tuning_circuit(header, GUESS_BANDS[0], GUESS_VCTRL, vdd, UNLOADED)}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def source_nodes(deck):
+    """Nodes that a voltage source of the deck drives against ground."""
+    found = re.findall(r"^v\S+\s+(\S+)\s+0\s", deck, re.M | re.I)
+    return {node.lower() for node in found}
+
+
+def op_record(path):
+    """Node voltages of one operating point written by wrdata all, without branch currents and device nodes."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) < 2:
+        raise ValueError(f"{path}: expected a header and one row of equal length")
+    names, fields = lines[0], lines[1]
+    if names[0].lower() in ("time", "v-sweep"):
+        names, fields = names[1:], fields[1:]
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric field in the operating point") from None
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"{path}: NaN or infinite value in the operating point")
+    return {name.lower(): v for name, v in zip(names, values) if "#" not in name and "(" not in name}
+
+
+def nodesets(records, excluded, agree=GUESS_AGREE):
+    """.nodeset lines for every node that all records hold within agree volts of each other, at their mean."""
+    if not records:
+        raise ValueError("no operating points to guess from")
+    common = set(records[0]).intersection(*records[1:]) - set(excluded)
+    chosen = sorted(node for node in common
+                    if max(r[node] for r in records) - min(r[node] for r in records) <= agree)
+    if not chosen:
+        raise ValueError("the operating points share no node to guess")
+    entries = [f"v({node})={sum(r[node] for r in records) / len(records):.6g}" for node in chosen]
+    return "\n".join(".nodeset " + " ".join(entries[start:start + 6]) for start in range(0, len(entries), 6))
+
+
+def tuning_header(folder, header, vdd):
+    """A copy of header with .nodeset lines for the tuning decks, from the guess deck's operating points."""
+    deck = guess_deck(header, vdd)
+    run_deck(folder, "guess", deck)
+    try:
+        records = [op_record(folder / f"guess_{index}.txt") for index in range(len(GUESS_BANDS))]
+        lines = nodesets(records, source_nodes(deck))
+    except ValueError as error:
+        fail(f"guess deck: {error}")
+    path = folder / "tune_header.spice"
+    path.write_text(Path(header).read_text().rstrip("\n") + "\n\n* operating-point guesses of deck guess.sp\n"
+                    + lines + "\n")
+    return str(path)
 
 
 def divider_figures(path, vdd, n):
@@ -225,6 +310,7 @@ def divider_figures(path, vdd, n):
 
 def tune(folder, header, vdd, preset):
     """Band nearest N*fref at the preset, and a table of the ring around the lock point."""
+    header = tuning_header(folder, header, vdd)
     points = {}
 
     def point(band, vctrl, f_low, f_high, divider=False, coarse=False):
@@ -324,9 +410,10 @@ def ring_load(table):
 
 
 def blocks_deck(header, vdd, code, v_lock, load):
+    """Static pump currents, the filter's impedance and preset, and the regulator's response, from one op and AC."""
     current, conductance, centre = load
     icp_nodes = " ".join(f"icp{index}" for index in range(6))
-    return f"""pump currents, filter values, regulator response and PFD reset delay for the loop model
+    return f"""pump currents, filter values and regulator response for the loop model
 .include {header}
 .include {STDCELLS}
 .include cells.spice
@@ -367,6 +454,46 @@ vctrlreg ctrlreg 0 dc {v_lock:.6f} ac 1
 xregulator ctrlreg vregac high ibreg vdda 0 regulator
 iring vregac 0 dc {current - conductance * centre:.6g}
 rring vregac 0 {1 / conductance:.6g}
+{SHUNT}
+
+.control
+set num_threads=1
+{OPTRAN_BLOCKS}
+* Keep the AC analysis's operating point, so that the static figures need no second one
+option keepopinfo
+ac dec 10 1 1e9
+meas ac preset_real find vr(presetnode) at=1
+meas ac low_real find vr(opennode) at=1e4
+meas ac low_imag find vi(opennode) at=1e4
+meas ac high_real find vr(opennode) at=1e8
+meas ac high_imag find vi(opennode) at=1e8
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata regulator.txt vm(vregac)
+
+* read the static figures from the operating point
+setplot op1
+let icp_up = i(vctrlup)
+let icp_dn = -i(vctrldn)
+let idle_current = i(vctrlidle)
+let preset_voltage = v(presetnode)
+print icp_up icp_dn idle_current preset_voltage
+.endc
+.end
+"""
+
+
+def blocks_pfd_deck(header, vdd, code, v_lock):
+    """PFD reset pulses and the pump's charge at real edges through the loop's reference buffer."""
+    icp_nodes = " ".join(f"icp{index}" for index in range(6))
+    return f"""PFD reset delay and pump charge per comparison for the loop model
+.include {header}
+.include {STDCELLS}
+.include cells.spice
+vdda vdda 0 {vdd}
+vhigh high 0 {vdd}
+{constant_sources("icp", code, 6, vdd)}
 
 * PFD and pump with real edges through the loop's reference buffer: two aligned pairs, then ref
 * ahead, aligned, fb ahead. The first pair clears whatever state the operating point left in the
@@ -390,16 +517,6 @@ vctrlload ctrlload 0 {v_lock:.6f}
 .control
 set num_threads=1
 {OPTRAN_BLOCKS}
-ac dec 10 1 1e9
-meas ac preset_real find vr(presetnode) at=1
-meas ac low_real find vr(opennode) at=1e4
-meas ac low_imag find vi(opennode) at=1e4
-meas ac high_real find vr(opennode) at=1e8
-meas ac high_imag find vi(opennode) at=1e8
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata regulator.txt vm(vregac)
 tran 5p {5 * PAIR_SPACING:.4g} 0 10p
 meas tran up_rise when v(up)={vdd / 2} rise=1 td={2 * PAIR_SPACING:.4g}
 meas tran up_fall when v(up)={vdd / 2} fall=1 td={2 * PAIR_SPACING:.4g}
@@ -417,15 +534,6 @@ meas tran charge_up integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_
 meas tran charge_aligned integ i(vctrlload) from={3 * PAIR_SPACING:.4g} to={4 * PAIR_SPACING:.4g}
 meas tran charge_dn integ i(vctrlload) from={4 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 meas tran reference_delay trig v(refsource) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
-meas tran idle_current avg i(vctrlidle) from={3 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
-print idle_current
-
-* Read the static figures at the transient's first point, which is the operating point. A separate
-* op went through gmin and source stepping once more, 7.7 s at tt (/work/runs/speedloop_klu, schematic).
-let icp_up = i(vctrlup)[0]
-let icp_dn = -i(vctrldn)[0]
-let preset_voltage = v(presetnode)[0]
-print icp_up icp_dn preset_voltage
 print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
 .endc
 .end
@@ -489,7 +597,13 @@ def corner_frequency(path):
 
 
 def measure_blocks(folder, header, vdd, code, v_lock, load):
+    """Blocks figures from two decks: op and AC of the static parts, and the transient of the PFD and its pump.
+
+    Only the PFD and its pump change in the transient, so the static pumps, filters and regulator stay
+    out of its time steps.
+    """
     output = run_deck(folder, "blocks", blocks_deck(header, vdd, code, v_lock, load))
+    output += run_deck(folder, "blocks_pfd", blocks_pfd_deck(header, vdd, code, v_lock))
     low = complex(value(output, "low_real"), value(output, "low_imag"))
     high = complex(value(output, "high_real"), value(output, "high_imag"))
     resistance, capacitance, cp = filter_values(low, high)

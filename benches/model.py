@@ -906,10 +906,11 @@ def main():
     # Measure every band at the preset, at both temperatures
     def presets(where, header):
         found = deck_values(run_deck(where, "preset", preset_deck(header, vdd)), ["preset_voltage"])[0]
-        return found, preset_sweep(where, "tune_preset", header, vdd, found)
+        tuning = loop.tuning_header(where, header, vdd)
+        return found, tuning, preset_sweep(where, "tune_preset", tuning, vdd, found)
 
     with Timer("preset sweeps"):
-        (preset, at_preset), (preset_other, at_preset_other) = side_by_side(
+        (preset, tuning, at_preset), (preset_other, tuning_other, at_preset_other) = side_by_side(
             lambda: presets(folder, args.header), lambda: presets(other, other_header))
     chosen = {n: nearest_band(at_preset, n) for n in N_VALUES}
     chosen_other = {n: nearest_band(at_preset_other, n) for n in N_DRIFT}
@@ -922,9 +923,9 @@ def main():
     with Timer("window sweeps"):
         drift_bands = set().union(*(candidates[n] for n in N_DRIFT), *candidates_other.values())
         (vctrls, rows), (vctrls_other, rows_other) = side_by_side(
-            lambda: window_sweep(folder, "tune_window", args.header, vdd, preset, at_preset, drift_bands,
+            lambda: window_sweep(folder, "tune_window", tuning, vdd, preset, at_preset, drift_bands,
                                  set().union(*candidates.values())),
-            lambda: window_sweep(other, "tune_window", other_header, vdd, preset_other, at_preset_other,
+            lambda: window_sweep(other, "tune_window", tuning_other, vdd, preset_other, at_preset_other,
                                  drift_bands))
     table = Table(preset, at_preset, vctrls, rows)
     table_other = Table(preset_other, at_preset_other, vctrls_other, rows_other)
@@ -952,7 +953,7 @@ def main():
         # Run it at the lock point rounded to 0.1 mV, because this deck's operating point converged at
         # 0.788794 V and failed at 0.788795 V at tt, and every corner converges on the rounded points.
         v_divider = round(v_top, 4)
-        deck = loop.tuning_deck(args.header, band_top, v_divider, vdd, DIVIDER_LOW * f_top, 1.15 * f_top, True, True)
+        deck = loop.tuning_deck(tuning, band_top, v_divider, vdd, DIVIDER_LOW * f_top, 1.15 * f_top, True, True)
         run_deck(folder, "divider", deck)
         divider = loop.divider_figures(folder / "divider.txt", vdd, loop.N)
         return divider, loop.measure_blocks(folder, args.header, vdd, code_mid, v_mid, load)
@@ -964,7 +965,7 @@ def main():
     def ring():
         point = loop.TunePoint(v_mid, N_ISF * F_REF, loop.interpolate(rows[band_mid], "vreg", v_mid),
                                loop.interpolate(rows[band_mid], "current", v_mid))
-        isf, biases, f_isf, charge = measure_isf(folder, args.header, vdd, band_mid, point, gate)
+        isf, biases, f_isf, charge = measure_isf(folder, tuning, vdd, band_mid, point, gate)
         noise = measure_noise(folder, args.header, vdd, band_mid, isf, biases, gate, code_mid, v_mid, load)
         return isf, f_isf, charge, noise
 
@@ -1016,15 +1017,17 @@ def main():
 def params_entries(blocks, vdd, code, v_lock, divider, table, temp, f_isf, noise, where):
     """Entries of one parameter file and the reg_offset that moves the tuning grid."""
     blocks_source = f"deck {where}blocks.sp at pump code {code}, vctrl {v_lock:.4f} V"
+    pfd_source = f"deck {where}blocks_pfd.sp at pump code {code}, vctrl {v_lock:.4f} V"
     offset = table.reg_offset()
     entries = [
         ("f_ref", F_REF, "specification, 50 MHz reference"),
         ("vdd", vdd, "the corner's supply"),
-        ("pfd_reset_delay", blocks.pfd_reset_delay, f"{blocks_source}: mean width of the PFD's reset pulses"),
-        ("icp_unit_up", blocks.icp_up / code, f"{blocks_source}: charge per offset of a reference lead, per unit"),
-        ("icp_unit_dn", blocks.icp_dn / code, f"{blocks_source}: charge per offset of a feedback lead, per unit"),
-        ("icp_leak", loop.comparison_leak(blocks), f"{blocks_source}: idle pump current plus the aligned "
-                                                   "comparison's charge spread over a reference period"),
+        ("pfd_reset_delay", blocks.pfd_reset_delay, f"{pfd_source}: mean width of the PFD's reset pulses"),
+        ("icp_unit_up", blocks.icp_up / code, f"{pfd_source}: charge per offset of a reference lead, per unit"),
+        ("icp_unit_dn", blocks.icp_dn / code, f"{pfd_source}: charge per offset of a feedback lead, per unit"),
+        ("icp_leak", loop.comparison_leak(blocks), f"{blocks_source}: idle pump current, plus the aligned "
+                                                   f"comparison's charge in deck {where}blocks_pfd.sp spread over "
+                                                   "a reference period"),
         ("filter_r", blocks.filter_r, f"{blocks_source}: AC of ip/filter.spice with preset low, 100 MHz"),
         ("filter_c", blocks.filter_c, f"{blocks_source}: AC of ip/filter.spice with preset low, 10 kHz"),
         ("filter_cp", blocks.filter_cp, f"{blocks_source}: AC of ip/filter.spice with preset low, 100 MHz"),
