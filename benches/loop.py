@@ -242,6 +242,8 @@ def source_nodes(deck):
 
 def op_record(path):
     """Node voltages of one operating point written by wrdata all, without branch currents and device nodes."""
+    if not Path(path).is_file():
+        raise ValueError(f"{path}: no such file")
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) < 2:
         raise ValueError(f"{path}: expected a header and one row of equal length")
@@ -410,7 +412,7 @@ def ring_load(table):
 
 
 def blocks_deck(header, vdd, code, v_lock, load):
-    """Static pump currents, the filter's impedance and preset, and the regulator's response, from one op and AC."""
+    """Static pump currents, the filter's impedance and preset, and the regulator's response, from one AC."""
     current, conductance, centre = load
     icp_nodes = " ".join(f"icp{index}" for index in range(6))
     return f"""pump currents, filter values and regulator response for the loop model
@@ -422,7 +424,7 @@ vhigh high 0 {vdd}
 vlock lock 0 {v_lock:.6f}
 {constant_sources("icp", code, 6, vdd)}
 
-* pump up, down and idle at the code, vctrl at the lock point
+* pump up and down at the code, vctrl at the lock point
 xbiasup high ibup ibregup ibshiftup vdda 0 bias
 rregup ibregup 0 20k
 rshiftup ibshiftup 0 20k
@@ -433,11 +435,6 @@ rregdn ibregdn 0 20k
 rshiftdn ibshiftdn 0 20k
 xpumpdn 0 high high 0 {icp_nodes} 0 ibdn ctrldn vdda 0 pump
 vctrldn ctrldn 0 {v_lock:.6f}
-xbiasidle high ibidle ibregidle ibshiftidle vdda 0 bias
-rregidle ibregidle 0 20k
-rshiftidle ibshiftidle 0 20k
-xpumpidle 0 high 0 high {icp_nodes} 0 ibidle ctrlidle vdda 0 pump
-vctrlidle ctrlidle 0 {v_lock:.6f}
 
 * filter with the preset closed and open, driven by a unit AC current
 xfilteron presetnode high vdda 0 filter
@@ -476,16 +473,15 @@ wrdata regulator.txt vm(vregac)
 setplot op1
 let icp_up = i(vctrlup)
 let icp_dn = -i(vctrldn)
-let idle_current = i(vctrlidle)
 let preset_voltage = v(presetnode)
-print icp_up icp_dn idle_current preset_voltage
+print icp_up icp_dn preset_voltage
 .endc
 .end
 """
 
 
 def blocks_pfd_deck(header, vdd, code, v_lock):
-    """PFD reset pulses and the pump's charge at real edges through the loop's reference buffer."""
+    """PFD reset pulses and the pump's charge at real edges through the loop's reference buffer, and the idle pump."""
     icp_nodes = " ".join(f"icp{index}" for index in range(6))
     return f"""PFD reset delay and pump charge per comparison for the loop model
 .include {header}
@@ -512,6 +508,14 @@ rregload ibregload 0 20k
 rshiftload ibshiftload 0 20k
 xpumpload up upb dn dnb {icp_nodes} 0 ibload ctrlload vdda 0 pump
 vctrlload ctrlload 0 {v_lock:.6f}
+
+* Idle pump, read from the transient: at slow_cold the operating point left tens of uA in its
+* vctrl source, which the transient settles to picoamperes.
+xbiasidle high ibidle ibregidle ibshiftidle vdda 0 bias
+rregidle ibregidle 0 20k
+rshiftidle ibshiftidle 0 20k
+xpumpidle 0 high 0 high {icp_nodes} 0 ibidle ctrlidle vdda 0 pump
+vctrlidle ctrlidle 0 {v_lock:.6f}
 {SHUNT}
 
 .control
@@ -534,6 +538,8 @@ meas tran charge_up integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_
 meas tran charge_aligned integ i(vctrlload) from={3 * PAIR_SPACING:.4g} to={4 * PAIR_SPACING:.4g}
 meas tran charge_dn integ i(vctrlload) from={4 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 meas tran reference_delay trig v(refsource) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
+meas tran idle_current avg i(vctrlidle) from={3 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
+print idle_current
 print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
 .endc
 .end
@@ -599,8 +605,8 @@ def corner_frequency(path):
 def measure_blocks(folder, header, vdd, code, v_lock, load):
     """Blocks figures from two decks: op and AC of the static parts, and the transient of the PFD and its pump.
 
-    Only the PFD and its pump change in the transient, so the static pumps, filters and regulator stay
-    out of its time steps.
+    Only the PFD, its pump and the idle pump are needed in the transient, so the static pumps, filters and
+    regulator stay out of its time steps.
     """
     output = run_deck(folder, "blocks", blocks_deck(header, vdd, code, v_lock, load))
     output += run_deck(folder, "blocks_pfd", blocks_pfd_deck(header, vdd, code, v_lock))

@@ -1,5 +1,6 @@
 # Two-run loop bench tests
 import cmath
+import re
 import importlib.util
 import math
 import sys
@@ -373,3 +374,188 @@ def test_loop_deck_loosens_the_time_step_tolerance_only_when_asked():
     control = loop_control(loop.LOOSE_TRTOL)
     assert "set xtrtol=7" in control
     assert control.index("set xtrtol=7") < control.index("\nrun\n")
+
+
+# Operating-point guesses of the tuning decks
+
+def write_op(path, names, values):
+    path.write_text(" ".join(f" {name}" for name in names) + "\n" + " ".join(f" {v:.12e}" for v in values) + "\n")
+    return path
+
+
+def test_op_record_keeps_node_voltages_only(tmp_path):
+    print("operating point with branch currents, device nodes and a current vector")
+    path = write_op(tmp_path / "op.txt", ["vreg", "xring.b1_0", "vdda#branch", "n.xmn1.nsg13_lv_nmos#GP", "i(vring)"],
+                    [0.79, 1e-8, -6e-3, 0.5, 2e-3])
+    assert loop.op_record(path) == {"vreg": 0.79, "xring.b1_0": 1e-8}
+
+
+@pytest.mark.parametrize("text", ["", "vreg vctrl\n0.79\n", "vreg\n0.79\n0.80\n", "vreg\nnan\n", "vreg\nabc\n"])
+def test_op_record_fails_on_a_missing_or_garbled_file(tmp_path, text):
+    print(f"garbled operating point {text!r}")
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        loop.op_record(path)
+    with pytest.raises(ValueError):
+        loop.op_record(tmp_path / "missing.txt")
+
+
+def test_nodesets_take_the_nodes_that_agree_at_their_mean():
+    print("a node that moves with the band gets no nodeset, in either order of the guesses")
+    band0 = {"vreg": 0.650, "xbias.p": 0.686, "xring.b1_0": 0.0, "vdda": 1.2, "only0": 0.3}
+    band31 = {"vreg": 0.652, "xbias.p": 0.686, "xring.b1_0": 0.649, "vdda": 1.2}
+    for records in ([band0, band31], [band31, band0]):
+        text = loop.nodesets(records, {"vdda"})
+        assert text.splitlines() == [".nodeset v(vreg)=0.651 v(xbias.p)=0.686"]
+    assert "vreg" not in loop.nodesets([band0, band31], {"vdda"}, agree=0.001)
+
+
+def test_nodesets_fail_without_a_shared_node():
+    print("no guesses, and guesses that share no node")
+    with pytest.raises(ValueError):
+        loop.nodesets([], set())
+    with pytest.raises(ValueError):
+        loop.nodesets([{"a": 0.1}, {"b": 0.1}], set())
+    with pytest.raises(ValueError):
+        loop.nodesets([{"a": 0.1}, {"a": 0.5}], set())
+
+
+def test_nodesets_split_long_lines():
+    print("fourteen nodes over three lines")
+    record = {f"n{index:02d}": index / 10 for index in range(14)}
+    lines = loop.nodesets([record], set()).splitlines()
+    assert [line.count("v(") for line in lines] == [6, 6, 2]
+    assert all(line.startswith(".nodeset ") for line in lines)
+
+
+def test_source_nodes_of_the_guess_deck():
+    print("nodes driven by the guess deck's sources")
+    deck = loop.guess_deck("header.spice", VDD)
+    assert loop.source_nodes(deck) == {"vdda", "vddd", "bias_en", "vctrl", "band0", "band1", "band2", "band3",
+                                       "band4", "ringhold", "mod"}
+
+
+def test_guess_deck_writes_both_end_bands_at_the_window_bottom():
+    print("guess deck's two operating points")
+    deck = loop.guess_deck("header.spice", VDD)
+    assert f"vctrl vctrl 0 {loop.GUESS_VCTRL:.6f}" in deck
+    assert deck.count("\nop\n") == 2
+    assert "wrdata guess_0.txt all" in deck and "wrdata guess_1.txt all" in deck
+    assert all(f"alter vband{bit} dc = {VDD}" in deck for bit in range(5))
+    assert ".tran" not in deck and "\ntran" not in deck
+
+
+def test_tuning_header_appends_the_nodesets(monkeypatch, tmp_path):
+    print("tuning header from two canned guesses")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+
+    def fake_run(folder, name, text):
+        write_op(folder / "guess_0.txt", ["vdda", "vreg", "xring.b1_0"], [1.2, 0.650, 0.0])
+        write_op(folder / "guess_1.txt", ["vdda", "vreg", "xring.b1_0"], [1.2, 0.652, 0.649])
+        return ""
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    path = Path(loop.tuning_header(tmp_path, str(header), VDD))
+    text = path.read_text()
+    assert text.startswith(".temp 27\n.param vdd=1.2\n")
+    assert ".nodeset v(vreg)=0.651\n" in text
+    assert "vdda" not in text.split("guesses")[1] and "b1_0" not in text
+
+
+def test_tuning_header_fails_on_a_garbled_guess(monkeypatch, tmp_path):
+    print("guess deck that wrote a NaN")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+
+    def fake_run(folder, name, text):
+        write_op(folder / "guess_0.txt", ["vreg"], [float("nan")])
+        write_op(folder / "guess_1.txt", ["vreg"], [0.65])
+        return ""
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    with pytest.raises(SystemExit):
+        loop.tuning_header(tmp_path, str(header), VDD)
+
+
+# Blocks decks
+
+BLOCKS_PRINTS = """preset_real = 1.818284e+03
+low_real = 1.547049e+03
+low_imag = -6.237883e+04
+high_real = 6.023565e+01
+high_imag = -3.049281e+02
+icp_up = 3.277765e-05
+icp_dn = 3.268784e-05
+preset_voltage = 7.910203e-01
+"""
+PFD_PRINTS = """up_lead = 7.4892e-10
+dn_lag = 4.4826e-10
+up_lag = 4.4194e-10
+dn_lead = 7.4261e-10
+charge_up = 1.099684e-14
+charge_aligned = 1.663103e-16
+charge_dn = -1.00222e-14
+reference_delay = 4.478965e-11
+idle_current = -3.0e-11
+"""
+
+
+def canned_blocks(monkeypatch, tmp_path, blocks_prints, pfd_prints):
+    frequency = np.logspace(0, 9, 91)
+    magnitude = 1 / np.sqrt(1 + (frequency / 300e6) ** 2)
+    (tmp_path / "regulator.txt").write_text(" frequency vm(vregac)\n" + "".join(
+        f" {f:.9e} {m:.9e}\n" for f, m in zip(frequency, magnitude)))
+    decks = {}
+
+    def fake_run(folder, name, text):
+        decks[name] = text
+        return {"blocks": blocks_prints, "blocks_pfd": pfd_prints}[name]
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    found = loop.measure_blocks(tmp_path, "header.spice", VDD, 16, 0.79, (2e-3, 0.0125, 0.79))
+    return found, decks
+
+
+def test_blocks_from_the_two_decks(monkeypatch, tmp_path):
+    print("blocks figures from the printed values of the static and the PFD deck")
+    found, decks = canned_blocks(monkeypatch, tmp_path, BLOCKS_PRINTS, PFD_PRINTS)
+    assert found.icp_up_static == pytest.approx(3.277765e-05)
+    assert found.icp_dn_static == pytest.approx(3.268784e-05)
+    assert found.icp_leak == pytest.approx(-3.0e-11)
+    assert found.preset_v == pytest.approx(0.7910203)
+    assert found.preset_r == pytest.approx(1818.284)
+    assert found.icp_up == pytest.approx((1.099684e-14 - 1.663103e-16) / loop.PUMP_OFFSET)
+    assert found.icp_dn == pytest.approx((1.663103e-16 + 1.00222e-14) / loop.PUMP_OFFSET)
+    assert found.pfd_reset_delay == pytest.approx((4.4826e-10 + 4.4194e-10) / 2)
+    assert found.reference_delay == pytest.approx(4.478965e-11)
+    assert found.reg_tau == pytest.approx(1 / (2 * math.pi * 300e6), rel=0.02)
+    assert found.filter_r == pytest.approx(1603.86, rel=1e-4)
+
+
+def test_blocks_decks_split_the_static_parts_from_the_transient(monkeypatch, tmp_path):
+    print("static pumps, filters and regulator in the AC deck, the PFD, its pump and the idle pump in the transient")
+    _, decks = canned_blocks(monkeypatch, tmp_path, BLOCKS_PRINTS, PFD_PRINTS)
+    static, pfd = decks["blocks"], decks["blocks_pfd"]
+    for name in ("xpumpup", "xpumpdn", "xfilteron", "xfilteroff", "xregulator"):
+        assert f"\n{name} " in static and f"\n{name} " not in pfd
+    for name in ("xpfd", "xpumpload", "xpumpidle", "xrefa", "xfbb"):
+        assert f"\n{name} " in pfd and f"\n{name} " not in static
+    assert "\ntran " in pfd and "\ntran " not in static and "\nac " in static and "\nac " not in pfd
+    printed = set(re.findall(r"^(\w+) =", BLOCKS_PRINTS + PFD_PRINTS, re.M))
+    for name in printed:
+        assert re.search(rf"\b{name}\b", static if name in BLOCKS_PRINTS else pfd)
+
+
+@pytest.mark.parametrize("deck, name", [("blocks_pfd", "idle_current"), ("blocks", "icp_up"),
+                                        ("blocks_pfd", "charge_aligned"), ("blocks_pfd", "reference_delay")])
+def test_blocks_fail_on_a_value_missing_from_either_deck(monkeypatch, tmp_path, deck, name):
+    print(f"{deck} deck without {name}")
+    blocks_prints, pfd_prints = BLOCKS_PRINTS, PFD_PRINTS
+    if deck == "blocks":
+        blocks_prints = re.sub(rf"^{name} = .*\n", "", blocks_prints, flags=re.M)
+    else:
+        pfd_prints = re.sub(rf"^{name} = .*\n", "", pfd_prints, flags=re.M)
+    with pytest.raises(SystemExit):
+        canned_blocks(monkeypatch, tmp_path, blocks_prints, pfd_prints)
