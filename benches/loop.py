@@ -98,6 +98,11 @@ OPTRAN = "optran 1 1 1 1n 1u 0"
 # the transient, 1 us leaves the 250 pF preset up to 5 mV short, so that deck runs 3 us.
 OPTRAN_BLOCKS = "optran 1 1 1 1n 3u 0"
 
+# The static blocks deck skips gmin stepping. On it both gmin methods failed at tt, fast and slow_cold,
+# 9 s of 12 at tt, and source stepping alone found the same operating point at all five corners, to
+# 2 uV where gmin stepping succeeded (slow and fast_hot).
+OPTRAN_STATIC = "optran 1 0 1 1n 3u 0"
+
 # In the tuning, blocks and run B decks: 1 Tohm from every node to ground, 1 pA/V and below the
 # devices' own leakage, gives the floating nodes of the TSPC prescaler and the bias start-up's weak
 # pull-up a DC path. Without it gmin and source stepping fail at ss and ff when cold, and the
@@ -455,7 +460,7 @@ rring vregac 0 {1 / conductance:.6g}
 
 .control
 set num_threads=1
-{OPTRAN_BLOCKS}
+{OPTRAN_STATIC}
 * Keep the AC analysis's operating point, so that the static figures need no second one
 option keepopinfo
 ac dec 10 1 1e9

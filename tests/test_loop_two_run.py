@@ -543,6 +543,7 @@ def test_blocks_decks_split_the_static_parts_from_the_transient(monkeypatch, tmp
     for name in ("xpfd", "xpumpload", "xpumpidle", "xrefa", "xfbb"):
         assert f"\n{name} " in pfd and f"\n{name} " not in static
     assert "\ntran " in pfd and "\ntran " not in static and "\nac " in static and "\nac " not in pfd
+    assert loop.OPTRAN_STATIC in static and loop.OPTRAN_BLOCKS in pfd
     printed = set(re.findall(r"^(\w+) =", BLOCKS_PRINTS + PFD_PRINTS, re.M))
     for name in printed:
         assert re.search(rf"\b{name}\b", static if name in BLOCKS_PRINTS else pfd)
