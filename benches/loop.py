@@ -65,6 +65,10 @@ SLOPE_STEP = 0.025
 LOCK_SPAN = 0.03
 LOCK_REACH = 0.15
 
+# The idle pump's transient reads the same current at 100 ps steps as at 10 ps, to 0.05% at tt and
+# slow_cold, in a seventh of the time
+IDLE_STEP = 100e-12
+
 # Every tuning deck's operating point starts from nodesets taken at the bottom of the window in both end
 # bands. From the default start the first Newton iteration diverges, and gmin stepping then takes about
 # 1900 iterations a point, over half of a preset point's time. The nodesets are released before the
@@ -486,7 +490,7 @@ print icp_up icp_dn preset_voltage
 
 
 def blocks_pfd_deck(header, vdd, code, v_lock):
-    """PFD reset pulses and the pump's charge at real edges through the loop's reference buffer, and the idle pump."""
+    """PFD reset pulses and the pump's charge at real edges through the loop's reference buffer."""
     icp_nodes = " ".join(f"icp{index}" for index in range(6))
     return f"""PFD reset delay and pump charge per comparison for the loop model
 .include {header}
@@ -514,13 +518,6 @@ rshiftload ibshiftload 0 20k
 xpumpload up upb dn dnb {icp_nodes} 0 ibload ctrlload vdda 0 pump
 vctrlload ctrlload 0 {v_lock:.6f}
 
-* Idle pump, read from the transient: at slow_cold the operating point left tens of uA in its
-* vctrl source, which the transient settles to picoamperes.
-xbiasidle high ibidle ibregidle ibshiftidle vdda 0 bias
-rregidle ibregidle 0 20k
-rshiftidle ibshiftidle 0 20k
-xpumpidle 0 high 0 high {icp_nodes} 0 ibidle ctrlidle vdda 0 pump
-vctrlidle ctrlidle 0 {v_lock:.6f}
 {SHUNT}
 
 .control
@@ -543,9 +540,38 @@ meas tran charge_up integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_
 meas tran charge_aligned integ i(vctrlload) from={3 * PAIR_SPACING:.4g} to={4 * PAIR_SPACING:.4g}
 meas tran charge_dn integ i(vctrlload) from={4 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 meas tran reference_delay trig v(refsource) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
+print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
+.endc
+.end
+"""
+
+
+def blocks_idle_deck(header, vdd, code, v_lock):
+    """Idle pump current at the lock point, averaged over the transient's aligned and down pair slots."""
+    icp_nodes = " ".join(f"icp{index}" for index in range(6))
+    return f"""idle pump current for the loop model
+.include {header}
+.include {STDCELLS}
+.include cells.spice
+vdda vdda 0 {vdd}
+vhigh high 0 {vdd}
+{constant_sources("icp", code, 6, vdd)}
+
+* Idle pump, read from a transient: at slow_cold an operating point left tens of uA in its vctrl
+* source, which the transient settles to picoamperes. Nothing switches, so it steps at 100 ps.
+xbiasidle high ibidle ibregidle ibshiftidle vdda 0 bias
+rregidle ibregidle 0 20k
+rshiftidle ibshiftidle 0 20k
+xpumpidle 0 high 0 high {icp_nodes} 0 ibidle ctrlidle vdda 0 pump
+vctrlidle ctrlidle 0 {v_lock:.6f}
+{SHUNT}
+
+.control
+set num_threads=1
+{OPTRAN_BLOCKS}
+tran 5p {5 * PAIR_SPACING:.4g} 0 {IDLE_STEP:.4g}
 meas tran idle_current avg i(vctrlidle) from={3 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 print idle_current
-print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
 .endc
 .end
 """
@@ -608,13 +634,14 @@ def corner_frequency(path):
 
 
 def measure_blocks(folder, header, vdd, code, v_lock, load):
-    """Blocks figures from two decks: op and AC of the static parts, and the transient of the PFD and its pump.
+    """Blocks figures from three decks: the static parts' AC, the PFD's transient and the idle pump's.
 
-    Only the PFD, its pump and the idle pump are needed in the transient, so the static pumps, filters and
-    regulator stay out of its time steps.
+    Each transient holds only what changes in it, so the static pumps, filters and regulator stay out
+    of the PFD's 10 ps steps.
     """
     output = run_deck(folder, "blocks", blocks_deck(header, vdd, code, v_lock, load))
     output += run_deck(folder, "blocks_pfd", blocks_pfd_deck(header, vdd, code, v_lock))
+    output += run_deck(folder, "blocks_idle", blocks_idle_deck(header, vdd, code, v_lock))
     low = complex(value(output, "low_real"), value(output, "low_imag"))
     high = complex(value(output, "high_real"), value(output, "high_imag"))
     resistance, capacitance, cp = filter_values(low, high)

@@ -565,3 +565,15 @@ Pump static offset under mismatch
         - 4.2 ps
 
    The idle NMOS couples its gate edge into nup while the output gate is on, so each micrometre of it moves about 1 fC a cycle, nearly the same at every corner. On nominal devices at 10 ps attempt 3 gives 4.2, −12.4, 9.1, 6.2 and 5.4 ps at tt, slow, fast, slow_cold and fast_hot on the pump_match circuit (hand decks c_I20_*), against 35.5 ps at tt, 43.9 ps at fast and 35.1 ps at slow_cold with attempt 2 alone. The pump bench, where the PFD drives the pump directly as in the loop, disagrees. With attempt 3 it reads −15.0, −26.2, −16.9, −0.9 and −36.3 ps at the same corners (/work/runs/pumpmatch_final_pump_C), and the pump as it was reads −1.4 ps at fast_hot at 10 ps (hand rerun base_fast_hot_t10). The benches differ by 0.6 fC at tt and 1.3 fC at fast_hot, most likely through the multiplexers of pump_match, which the loop does not have. Attempt 3 centres the row's bench and not the loop, so it is not taken. Attempt 4 narrows sample 3 only by 4 ps and slows the follower (a 20 mV step settles to 0.2 mV in 63 ns at tt and 67 ns at fast_hot, against 47 and 54 ns), so it is not taken either. Attempt 2 is kept. From the measured sensitivities of idle to each device's threshold, it brings the follower's spread from about 1.8 to 0.7 mV at one sigma, and its step response at tt, slow, fast, slow_cold and fast_hot settles within 6 ns of the old one (s_C_* against s_base_*). The loop bench was not rerun. With attempt 2 at 10 ps the pump bench reads 15.0, 1.5, 17.5, 26.2 and −7.2 ps at tt, slow, fast, slow_cold and fast_hot (/work/runs/pumpmatch_final2_pump_C), and its currents by code and its mismatch are those of the pump as it was to within 0.01% at those corners. With attempt 2 at 10 ps its charge sat 1.08 fC above nominal, and taking out one group's mismatch at a time (d_C3t_off_*) moved it by 0.58 fC for the PFD, 0.34 fC for the follower (its loads), 0.26 fC for the bench's multiplexers and 0.23 fC for the pump's NOR and NAND drivers. Most of it is edge timing ahead of the steering gates, which the pump alone cannot take out. Runs: ``signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3`` in /work/runs/pumpmatch_base (before), /work/runs/pumpmatch_C (attempt 2, 20 ps step), /work/runs/pumpmatch_final (attempt 3) and /work/runs/pumpmatch_final2 (attempt 2, 10 ps step, the state kept), and the hand decks c_*, d_* and s_* in /work/runs/pumpmatch_hand. All figures are from the schematic.
+
+Sign-off run time
+-----------------
+
+Tuning decks started from zero
+   Every tuning point of the model and loop benches solved its operating point from ngspice's default start, where the first Newton iteration diverges to NaN, so each point spent about 1900 iterations in dynamic gmin stepping (1.8 s at tt, as long as a preset point's transient). Fix: a guess deck solves the tuning circuit at 0.65 V in bands 0 and 31, and the tuning, divider and ISF decks start from .nodeset lines for every node that both guesses give within 10 mV (the band switches' plates differ, and the sources' nodes are left out). ngspice releases the nodesets before its last iterations, so each point still ends on its own operating point. At tt a point then converges in 10 to 20 iterations between 0.65 and 0.90 V, and its node voltages agree with the default start's to 2 µV, except a prescaler node on the 1 TΩ shunt (0.4 mV). Guesses taken at the preset did not converge at 0.65 V, and nodesets on the bias block alone made gmin stepping slower (3835 iterations), so neither is used. The divider deck gets no nodesets for the counter, whose guess would need the counter's own slow operating point, so it still steps gmin, in 1600 iterations where it used to fail source stepping and fall back to the transient (7600).
+
+Blocks deck's transient carried its static parts
+   The blocks deck ran its 75 ns PFD transient at a 10 ps step with every static part in the circuit, four pumps, six bias blocks, two filters and the regulator, and solved its operating point twice (136 s of the loop bench at tt). Fix: the static pumps, the filters and the regulator are read from one AC deck, whose operating point is kept (option keepopinfo), and the transient deck holds only the reference buffers, the PFD, its pump and the idle pump. The idle pump stays in the transient, because its current is read as the transient's average (see Idle follower offset at slow_cold and fast_hot above). The static deck skips gmin stepping, which failed on it at tt, fast and slow_cold, and source stepping finds the same operating point at all five corners (to 2 µV where gmin stepping succeeds). At slow_cold the old deck's operating point fell back to the transient and left the static pumps at −753 and +824 µA, which the bench did not use; the new static deck reads 32.5 and 33.3 µA.
+
+Faster solvers and shorter runs not taken
+   KLU made a preset tuning point slower (6.9 s against 6.3 s at tt) and the PFD transient no faster (30.5 s against 30.4 s), because the model evaluation of the PSP devices takes 90% of the time, not the factoring. Source stepping in place of gmin stepping in the osc bench saves about a third of the operating point's iterations at tt, but none at slow_cold (647 against 615 a point), so it is not taken. Settling the osc sweep for 7 ns in place of 10 ns reads band 0 at 0.90 V 0.15% fast at tt, and 5 ns 0.44% fast, as the ring is still settling (see Osc bench over ten minutes a corner). Fewer ISF kicks, a shorter kick spacing or a shorter ISF probe would move Gamma, so the ISF decks are kept. The ring noise deck's 24 operating points still step gmin, because its forced bias points move the shifter and prescaler between logic states, so one guess does not serve them all.

@@ -498,11 +498,12 @@ charge_up = 1.099684e-14
 charge_aligned = 1.663103e-16
 charge_dn = -1.00222e-14
 reference_delay = 4.478965e-11
-idle_current = -3.0e-11
+"""
+IDLE_PRINTS = """idle_current = -3.0e-11
 """
 
 
-def canned_blocks(monkeypatch, tmp_path, blocks_prints, pfd_prints):
+def canned_blocks(monkeypatch, tmp_path, blocks_prints, pfd_prints, idle_prints=IDLE_PRINTS):
     frequency = np.logspace(0, 9, 91)
     magnitude = 1 / np.sqrt(1 + (frequency / 300e6) ** 2)
     (tmp_path / "regulator.txt").write_text(" frequency vm(vregac)\n" + "".join(
@@ -511,7 +512,7 @@ def canned_blocks(monkeypatch, tmp_path, blocks_prints, pfd_prints):
 
     def fake_run(folder, name, text):
         decks[name] = text
-        return {"blocks": blocks_prints, "blocks_pfd": pfd_prints}[name]
+        return {"blocks": blocks_prints, "blocks_pfd": pfd_prints, "blocks_idle": idle_prints}[name]
 
     monkeypatch.setattr(loop, "run_deck", fake_run)
     found = loop.measure_blocks(tmp_path, "header.spice", VDD, 16, 0.79, (2e-3, 0.0125, 0.79))
@@ -535,28 +536,27 @@ def test_blocks_from_the_two_decks(monkeypatch, tmp_path):
 
 
 def test_blocks_decks_split_the_static_parts_from_the_transient(monkeypatch, tmp_path):
-    print("static pumps, filters and regulator in the AC deck, the PFD, its pump and the idle pump in the transient")
+    print("static pumps, filters and regulator in the AC deck, the PFD and its pump in one transient, the idle pump in another")
     _, decks = canned_blocks(monkeypatch, tmp_path, BLOCKS_PRINTS, PFD_PRINTS)
-    static, pfd = decks["blocks"], decks["blocks_pfd"]
+    static, pfd, idle = decks["blocks"], decks["blocks_pfd"], decks["blocks_idle"]
     for name in ("xpumpup", "xpumpdn", "xfilteron", "xfilteroff", "xregulator"):
-        assert f"\n{name} " in static and f"\n{name} " not in pfd
-    for name in ("xpfd", "xpumpload", "xpumpidle", "xrefa", "xfbb"):
-        assert f"\n{name} " in pfd and f"\n{name} " not in static
+        assert f"\n{name} " in static and f"\n{name} " not in pfd + idle
+    for name in ("xpfd", "xpumpload", "xrefa", "xfbb"):
+        assert f"\n{name} " in pfd and f"\n{name} " not in static + idle
+    assert "\nxpumpidle " in idle and "\nxpumpidle " not in static + pfd
+    assert "\ntran " in idle and "idle_current avg i(vctrlidle)" in idle
     assert "\ntran " in pfd and "\ntran " not in static and "\nac " in static and "\nac " not in pfd
     assert loop.OPTRAN_STATIC in static and loop.OPTRAN_BLOCKS in pfd
-    printed = set(re.findall(r"^(\w+) =", BLOCKS_PRINTS + PFD_PRINTS, re.M))
-    for name in printed:
-        assert re.search(rf"\b{name}\b", static if name in BLOCKS_PRINTS else pfd)
+    for prints, deck in ((BLOCKS_PRINTS, static), (PFD_PRINTS, pfd), (IDLE_PRINTS, idle)):
+        for name in re.findall(r"^(\w+) =", prints, re.M):
+            assert re.search(rf"\b{name}\b", deck)
 
 
-@pytest.mark.parametrize("deck, name", [("blocks_pfd", "idle_current"), ("blocks", "icp_up"),
+@pytest.mark.parametrize("deck, name", [("blocks_idle", "idle_current"), ("blocks", "icp_up"),
                                         ("blocks_pfd", "charge_aligned"), ("blocks_pfd", "reference_delay")])
-def test_blocks_fail_on_a_value_missing_from_either_deck(monkeypatch, tmp_path, deck, name):
+def test_blocks_fail_on_a_value_missing_from_any_deck(monkeypatch, tmp_path, deck, name):
     print(f"{deck} deck without {name}")
-    blocks_prints, pfd_prints = BLOCKS_PRINTS, PFD_PRINTS
-    if deck == "blocks":
-        blocks_prints = re.sub(rf"^{name} = .*\n", "", blocks_prints, flags=re.M)
-    else:
-        pfd_prints = re.sub(rf"^{name} = .*\n", "", pfd_prints, flags=re.M)
+    prints = {"blocks": BLOCKS_PRINTS, "blocks_pfd": PFD_PRINTS, "blocks_idle": IDLE_PRINTS}
+    prints[deck] = re.sub(rf"^{name} = .*\n", "", prints[deck], flags=re.M)
     with pytest.raises(SystemExit):
-        canned_blocks(monkeypatch, tmp_path, blocks_prints, pfd_prints)
+        canned_blocks(monkeypatch, tmp_path, prints["blocks"], prints["blocks_pfd"], prints["blocks_idle"])

@@ -431,3 +431,10 @@ def test_run_sweeps_keeps_the_points_in_order(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run_sweep", fake_sweep)
     assert bench.run_sweeps(tmp_path, "tune", "h", 1.2, [1, 2, 3, 4, 5], 4, parts=2) == [10, 20, 30, 40, 50]
     assert sorted(decks) == [("tune", [1, 2, 3]), ("tune_part2", [4, 5])]
+
+
+def test_ring_noise_deck_steps_the_sources_only():
+    print("ring noise deck's operating points by source stepping, one noise run a bias point")
+    deck = bench.ring_noise_deck("header.spice", 1.2, 7, [(0.1, 0.7, 0.79), (0.6, 0.2, 0.79)], "n2")
+    assert bench.RING_NOISE_OPTRAN in deck and bench.loop.OPTRAN not in deck
+    assert deck.count("\nnoise v(sense) vforceout") == 2
