@@ -131,6 +131,7 @@ def value(output, name):
     return float(found[-1])
 
 
+# Prescaler held at divide by 4 with the counter's input load
 UNLOADED = """vmod mod 0 0
 cprescaled prescaled 0 5f"""
 
