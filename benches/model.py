@@ -970,7 +970,9 @@ def main():
     def ring():
         point = loop.TunePoint(v_mid, N_ISF * F_REF, loop.interpolate(rows[band_mid], "vreg", v_mid),
                                loop.interpolate(rows[band_mid], "current", v_mid))
-        isf, biases, f_isf, charge = measure_isf(folder, tuning, vdd, band_mid, point, gate)
+        # The ISF decks keep ngspice's own start: from the nodesets Gamma_dc read -0.0370 against -0.0397
+        # at slow_cold with the kicks at the same phases, and their operating points take only 4 s.
+        isf, biases, f_isf, charge = measure_isf(folder, args.header, vdd, band_mid, point, gate)
         noise = measure_noise(folder, args.header, vdd, band_mid, isf, biases, gate, code_mid, v_mid, load)
         return isf, f_isf, charge, noise
 
