@@ -69,8 +69,8 @@ LOCK_REACH = 0.15
 # slow_cold, in a seventh of the time
 IDLE_STEP = 100e-12
 
-# Every tuning deck's operating point starts from nodesets taken at the bottom of the window in both end
-# bands. From the default start the first Newton iteration diverges, and gmin stepping then takes about
+# The model bench's tuning decks start their operating points from nodesets taken at the bottom of the
+# window in both end bands. From the default start the first Newton iteration diverges, and gmin stepping then takes about
 # 1900 iterations a point, over half of a preset point's time. The nodesets are released before the
 # final iterations, so the operating point is the deck's own. A node whose guesses differ by more than
 # GUESS_AGREE between the two bands, a band switch's plate, gets none.
@@ -322,7 +322,6 @@ def divider_figures(path, vdd, n):
 
 def tune(folder, header, vdd, preset):
     """Band nearest N*fref at the preset, and a table of the ring around the lock point."""
-    header = tuning_header(folder, header, vdd)
     points = {}
 
     def point(band, vctrl, f_low, f_high, divider=False, coarse=False):

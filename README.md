@@ -182,7 +182,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 
 In the loop bench, locked = 1 needs both runs. Over the last 64 reference cycles of run A every reference-to-feedback offset is within 100 ps and the behavioural VCO made exactly 64·N cycles. In run B the transistor VCO makes exactly 10·N cycles over the ten cycles after the step, the offset shrinks, the integrating capacitor moves with the sign of the step, and at the end of the window the logic shows the pump released, the gate open, locked high and ref_lost low. The spur is read from an FFT of clk_out over the last 8 reference periods of run B, and power is the mean supply power over run B's window with the gate open into 100 fF. refloss_cycles counts reference periods from the first missing edge to ref_lost. step_error_pct is the larger of the model's phase error over run B's ten cycles and its error in the integrating capacitor's excursion, each relative to run B's own.
 
-The model bench runs its decks in up to four ngspice processes at once, one thread each: the two temperature ends side by side, each end's inner bands and window points as two decks, and then the divider and blocks, the other end's blocks, and the ISF and noise decks. Every tuning point has its own operating point, so the split gives the same figures as one deck, and each tuning transient stops soon after its last measured edge, with a longer rerun for a point that stops short. The operating points of the tuning and divider decks, in this bench and in the loop bench, start from nodesets that a guess deck takes at 0.65 V in bands 0 and 31 (tune_header.spice in the run folder). ngspice releases them before its last iterations, so each point still ends on its own operating point, in about 15 Newton iterations where gmin stepping took about 1900. The blocks are measured in three decks: blocks.sp reads the static pumps, the filter and the regulator from one AC analysis and its operating point, blocks_pfd.sp runs the PFD and its pump through the edge pairs, and blocks_idle.sp reads the idle pump from a transient at 100 ps steps. The ring noise deck finds its operating points by source stepping alone.
+The model bench runs its decks in up to four ngspice processes at once, one thread each: the two temperature ends side by side, each end's inner bands and window points as two decks, and then the divider and blocks, the other end's blocks, and the ISF and noise decks. Every tuning point has its own operating point, so the split gives the same figures as one deck, and each tuning transient stops soon after its last measured edge, with a longer rerun for a point that stops short. The operating points of its tuning and divider decks start from nodesets that a guess deck takes at 0.65 V in bands 0 and 31 (tune_header.spice in the run folder). ngspice releases them before its last iterations, so each point still ends on its own operating point, in about 15 Newton iterations where gmin stepping took about 1900. Here and in the loop bench the blocks are measured in three decks: blocks.sp reads the static pumps, the filter and the regulator from one AC analysis and its operating point, blocks_pfd.sp runs the PFD and its pump through the edge pairs, and blocks_idle.sp reads the idle pump from a transient at 100 ps steps. The ring noise deck finds its operating points by source stepping alone.
 
 The model bench writes model.params at the corner and model_other.params at the other temperature end of the same process and supply, each line with the deck that gave it, and then runs the model. The model's own search picks the band at every N, so the bench measures every band at the preset and the bands that the search can keep over the window, and it fails if the model keeps a band that it has not measured there. The tuning table is tabulated against vctrl plus the regulator's offset, so the model's vreg maps back to the measured vctrl. Every tuning point runs from its own operating point with the ring held through it, settles for 5 ns and is measured over four cycles. Its transient stops a fifth of a period after its last measured edge would come at the lowest frequency expected for it, and a point that stops short runs again longer. Bands 1 to 30 are expected from bands 0 and 31, and the window rows other than the first from the first row's shape. Gamma is normalised to q_max, the charge a node swings through a cycle, taken from the ring's supply current over three nodes. The ring's white and flicker frequency noise follow from Gamma / q_max and the output stage's short-circuit current noise at the kick phases, with the three stages taken as equal, so q_max itself does not enter them. The reference noise is assumed (−150 dBc/Hz), not measured, and every jitter figure is an estimate of the phase-domain model. When the model does not lock at some N, the bench prints lock_failures and each locked N's band, code and fc, and it leaves out the figures over every N, so those rows fail. The same holds for the drift rows when a drift run does not lock. `python3 benches/model.py --measure-only` with --header, --netlist, --dir, --vdd, --temp and --corner stops after the parameter files, for hand runs.
 
