@@ -570,7 +570,7 @@ Sign-off run time
 -----------------
 
 Tuning decks started from zero
-   Every tuning point of the model and loop benches solved its operating point from ngspice's default start, where the first Newton iteration diverges to NaN, so each point spent about 1900 iterations in dynamic gmin stepping (1.8 s at tt, as long as a preset point's transient). Fix: a guess deck solves the tuning circuit at 0.65 V in bands 0 and 31, and the model bench's tuning and divider decks start from .nodeset lines for every node that both guesses give within 10 mV (the band switches' plates differ, and the sources' nodes are left out). ngspice releases the nodesets before its last iterations, so each point still ends on its own operating point. At tt a point then converges in 10 to 20 iterations between 0.65 and 0.90 V, and its node voltages agree with the default start's to 2 µV, except a prescaler node on the 1 TΩ shunt (0.4 mV). Guesses taken at the preset did not converge at 0.65 V, and nodesets on the bias block alone made gmin stepping slower (3835 iterations), so neither is used. The loop bench's six tuning decks keep ngspice's own start. With the nodesets its lock point moved by 1 µV and the divider's delay by 0.4 ps at tt, and run B's probe then started one ring cycle later, which moved step_error_pct from 16.0 to 16.6% and settle_error_pct from 13.2 to 23.5% (hand run of benches/loop.py, /work/runs/speed_loop_tt_after_hand), for 11 s saved. The divider deck gets no nodesets for the counter, whose guess would need the counter's own slow operating point, so it still steps gmin, in 1600 iterations where it used to fail source stepping and fall back to the transient (7600).
+   Every tuning point of the model and loop benches solved its operating point from ngspice's default start, where the first Newton iteration diverges to NaN, so each point spent about 1900 iterations in dynamic gmin stepping (1.8 s at tt, as long as a preset point's transient). Fix: a guess deck solves the tuning circuit at 0.65 V in bands 0 and 31, and the model bench's tuning and divider decks start from .nodeset lines for every node that both guesses give within 10 mV (the band switches' plates differ, and the sources' nodes are left out). ngspice releases the nodesets before its last iterations, so each point still ends on its own operating point. At tt a point then converges in 10 to 20 iterations between 0.65 and 0.90 V, and its node voltages agree with the default start's to 2 µV, except a prescaler node on the 1 TΩ shunt (0.4 mV). Guesses taken at the preset did not converge at 0.65 V, and nodesets on the bias block alone made gmin stepping slower (3835 iterations), so neither is used. The loop bench's six tuning decks keep ngspice's own start. With the nodesets its lock point moved by 1 µV and the divider's delay by 0.4 ps at tt, and runs A and B then released 0.4 ns earlier and one ring cycle later than before, which moved step_error_pct from 16.0 to 16.6% and settle_error_pct from 13.2 to 23.5% (hand run of benches/loop.py, /work/runs/speed_loop_tt_after_hand), for 11 s saved. The divider deck gets no nodesets for the counter, whose guess would need the counter's own slow operating point, so it still steps gmin, in 1600 iterations where it used to fail source stepping and fall back to the transient (7600).
 
 Blocks deck's transient carried its static parts
    The blocks deck ran its 75 ns PFD transient at a 10 ps step with every static part in the circuit, four pumps, six bias blocks, two filters and the regulator, and solved its operating point twice (136 s of the loop bench at tt). Fix: the static pumps, the filters and the regulator are read from one AC deck, whose operating point is kept (option keepopinfo), and the PFD's transient deck holds only the reference buffers, the PFD and its pump. The idle pump's current is still read as a transient's average (see Idle follower offset at slow_cold and fast_hot above), in a deck of its own at 100 ps steps, which reads it within 0.05% of the 10 ps steps at tt and slow_cold in a seventh of the time (hand decks, /work/runs/speed_scratch/idle). The static deck skips gmin stepping, which failed on it at tt, fast and slow_cold, and source stepping finds the same operating point at all five corners (to 2 µV where gmin stepping succeeds). At slow_cold the old deck's operating point fell back to the transient and left the static pumps at −753 and +824 µA, which the bench did not use; the new static deck reads 32.5 and 33.3 µA.
