@@ -428,29 +428,37 @@ def ring_load(table):
     return float(offset + conductance * centre), float(conductance), centre
 
 
-def blocks_deck(header, vdd, code, v_lock, load):
-    """Static pump currents, the filter's impedance and preset, and the regulator's response, from one AC."""
-    current, conductance, centre = load
-    icp_nodes = " ".join(f"icp{index}" for index in range(6))
-    return f"""pump currents, filter values and regulator response for the loop model
+ICP_NODES = " ".join(f"icp{index}" for index in range(6))
+
+
+def pump_deck_head(title, header, vdd, code):
+    """Title, includes, supplies and the pump code of the decks that hold pumps."""
+    return f"""{title}
 .include {header}
 .include {STDCELLS}
 .include cells.spice
 vdda vdda 0 {vdd}
 vhigh high 0 {vdd}
+{constant_sources("icp", code, 6, vdd)}"""
+
+
+def blocks_deck(header, vdd, code, v_lock, load):
+    """Static pump currents, the filter's impedance and preset, and the regulator's response, from one AC."""
+    current, conductance, centre = load
+    head = pump_deck_head("pump currents, filter values and regulator response for the loop model", header, vdd, code)
+    return f"""{head}
 vlock lock 0 {v_lock:.6f}
-{constant_sources("icp", code, 6, vdd)}
 
 * pump up and down at the code, vctrl at the lock point
 xbiasup high ibup ibregup ibshiftup vdda 0 bias
 rregup ibregup 0 20k
 rshiftup ibshiftup 0 20k
-xpumpup high 0 0 high {icp_nodes} 0 ibup ctrlup vdda 0 pump
+xpumpup high 0 0 high {ICP_NODES} 0 ibup ctrlup vdda 0 pump
 vctrlup ctrlup 0 {v_lock:.6f}
 xbiasdn high ibdn ibregdn ibshiftdn vdda 0 bias
 rregdn ibregdn 0 20k
 rshiftdn ibshiftdn 0 20k
-xpumpdn 0 high high 0 {icp_nodes} 0 ibdn ctrldn vdda 0 pump
+xpumpdn 0 high high 0 {ICP_NODES} 0 ibdn ctrldn vdda 0 pump
 vctrldn ctrldn 0 {v_lock:.6f}
 
 * filter with the preset closed and open, driven by a unit AC current
@@ -499,14 +507,8 @@ print icp_up icp_dn preset_voltage
 
 def blocks_pfd_deck(header, vdd, code, v_lock):
     """PFD reset pulses and the pump's charge at real edges through the loop's reference buffer."""
-    icp_nodes = " ".join(f"icp{index}" for index in range(6))
-    return f"""PFD reset delay and pump charge per comparison for the loop model
-.include {header}
-.include {STDCELLS}
-.include cells.spice
-vdda vdda 0 {vdd}
-vhigh high 0 {vdd}
-{constant_sources("icp", code, 6, vdd)}
+    head = pump_deck_head("PFD reset delay and pump charge per comparison for the loop model", header, vdd, code)
+    return f"""{head}
 
 * PFD and pump with real edges through the loop's reference buffer: two aligned pairs, then ref
 * ahead, aligned, fb ahead. The first pair clears whatever state the operating point left in the
@@ -523,7 +525,7 @@ xpfd ref fb up upb dn dnb vdda 0 pfd
 xbiasload high ibload ibregload ibshiftload vdda 0 bias
 rregload ibregload 0 20k
 rshiftload ibshiftload 0 20k
-xpumpload up upb dn dnb {icp_nodes} 0 ibload ctrlload vdda 0 pump
+xpumpload up upb dn dnb {ICP_NODES} 0 ibload ctrlload vdda 0 pump
 vctrlload ctrlload 0 {v_lock:.6f}
 
 {SHUNT}
@@ -556,21 +558,15 @@ print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference
 
 def blocks_idle_deck(header, vdd, code, v_lock):
     """Idle pump current at the lock point, averaged over the transient's aligned and down pair slots."""
-    icp_nodes = " ".join(f"icp{index}" for index in range(6))
-    return f"""idle pump current for the loop model
-.include {header}
-.include {STDCELLS}
-.include cells.spice
-vdda vdda 0 {vdd}
-vhigh high 0 {vdd}
-{constant_sources("icp", code, 6, vdd)}
+    head = pump_deck_head("idle pump current for the loop model", header, vdd, code)
+    return f"""{head}
 
 * Idle pump, read from a transient: at slow_cold an operating point left tens of uA in its vctrl
 * source, which the transient settles to picoamperes. Nothing switches, so it steps at 100 ps.
 xbiasidle high ibidle ibregidle ibshiftidle vdda 0 bias
 rregidle ibregidle 0 20k
 rshiftidle ibshiftidle 0 20k
-xpumpidle 0 high 0 high {icp_nodes} 0 ibidle ctrlidle vdda 0 pump
+xpumpidle 0 high 0 high {ICP_NODES} 0 ibidle ctrlidle vdda 0 pump
 vctrlidle ctrlidle 0 {v_lock:.6f}
 {SHUNT}
 
