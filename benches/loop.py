@@ -431,23 +431,23 @@ def ring_load(table):
 ICP_NODES = " ".join(f"icp{index}" for index in range(6))
 
 
-def pump_deck_head(title, header, vdd, code):
-    """Title, includes, supplies and the pump code of the decks that hold pumps."""
+def pump_deck_head(title, header, vdd, code, sources=""):
+    """Title, includes, supplies, any further sources and the pump code of the decks that hold pumps."""
     return f"""{title}
 .include {header}
 .include {STDCELLS}
 .include cells.spice
 vdda vdda 0 {vdd}
 vhigh high 0 {vdd}
-{constant_sources("icp", code, 6, vdd)}"""
+{sources}{constant_sources("icp", code, 6, vdd)}"""
 
 
 def blocks_deck(header, vdd, code, v_lock, load):
     """Static pump currents, the filter's impedance and preset, and the regulator's response, from one AC."""
     current, conductance, centre = load
-    head = pump_deck_head("pump currents, filter values and regulator response for the loop model", header, vdd, code)
+    head = pump_deck_head("pump currents, filter values and regulator response for the loop model", header, vdd, code,
+                          f"vlock lock 0 {v_lock:.6f}\n")
     return f"""{head}
-vlock lock 0 {v_lock:.6f}
 
 * pump up and down at the code, vctrl at the lock point
 xbiasup high ibup ibregup ibshiftup vdda 0 bias
