@@ -15,36 +15,37 @@ SHRIKE is an integer-N clock PLL on IHP SG13G2 that clocks the sampling front en
 
 ## Results
 
-Every figure below comes from a schematic simulation with junction areas and estimated wire loads, because no layout is drawn yet, or from the loop model on parameters measured on that schematic (rows marked model). All of them were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit ab1aae8 (8 cores, empty HOME), by the bench named in the last column. Commit 2f7ae92 after it changes only the filter fault's patch, which no longer applied to the 1.6 kΩ filter. In that run the faults check stopped on that patch, so its verdict was SIGNOFF FAIL. The spec check was SIGNOFF OPEN, with only the rows on signoff/pending failing. Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
+Every figure below comes from a schematic simulation with junction areas and estimated wire loads, because no layout is in the loop yet, or from the loop model on parameters measured on that schematic (rows marked model). All of them were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit 6aa5277 (8 cores, empty HOME, a copy of the shared documents beside it), by the bench named in the last column. Its spec check was SIGNOFF OPEN, 31 of 35 items passed, and the four that failed are the rows on signoff/pending (pump_static_offset and the three flow rows). Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 201.6 | 160.1 | 290.8 | 71.5 | 475.5 | osc |
-| range_high | ≥ 900 MHz | 1876 | 1440 | 2492 | 1251 | 2752 | osc |
+| range_low | ≤ 600 MHz | 201.7 | 160.0 | 291.1 | 72.1 | 475.3 | osc |
+| range_high | ≥ 900 MHz | 1875 | 1439 | 2492 | 1250 | 2752 | osc |
 | band_overlap | ≥ 3% | 217 | 192 | 209 | 469 | 113 | osc |
-| preset_low (own) | ≤ 580 MHz | 447.2 | 388.5 | 512.2 | 378.7 | 534.4 | osc |
-| preset_high (own) | ≥ 930 MHz | 1244 | 1126 | 1357 | 1103 | 1411 | osc |
-| preset_step (own) | ≤ 6% | 5.51 | 5.72 | 5.34 | 5.61 | 5.37 | osc |
-| runt_free_gate | ≥ 35% | 49.85 | 49.73 | 49.82 | 49.78 | 49.74 | gate |
+| preset_low (own) | ≤ 580 MHz | 447.2 | 388.3 | 512.3 | 378.8 | 534.3 | osc |
+| preset_high (own) | ≥ 930 MHz | 1244 | 1125 | 1356 | 1102 | 1411 | osc |
+| preset_step (own) | ≤ 6% | 5.51 | 5.72 | 5.33 | 5.61 | 5.37 | osc |
+| runt_free_gate | ≥ 35% | 49.88 | 49.72 | 49.75 | 49.79 | 49.91 | gate |
 | gate_start_clean (own) | 0 pulses | 0 | 0 | 0 | 0 | 0 | gate |
-| regulator_bandwidth (own) | ≥ 80 MHz | 199.0 | 106.1 | 341.1 | 234.9 | 143.6 | regulator |
-| regulator_phase_margin (own) | ≥ 60° | 72.6 | 76.5 | 67.2 | 79.1 | 70.1 | regulator |
-| bandwidth_low | ≥ 1.4 MHz | 1.903 | 1.793 | 1.986 | 2.138 | 1.784 | model |
-| bandwidth_high | ≤ 2.6 MHz | 2.026 | 1.931 | 2.286 | 2.321 | 1.866 | model |
-| phase_margin | ≥ 55° | 65.5 | 66.2 | 64.2 | 65.0 | 64.0 | model |
-| jitter | ≤ 10 ps | 4.39 | 4.85 | 3.93 | 4.22 | 4.71 | model |
-| jitter_stretch (printed) | ≤ 8 ps | 4.39 | 4.85 | 3.93 | 4.22 | 4.71 | model |
-| worst jitter source (own figure) | ≤ 4 ps a source | resistor 3.56 | resistor 3.81 | resistor 3.26 | resistor 3.39 | resistor 3.74 | model |
+| regulator_bandwidth (own) | ≥ 80 MHz | 239.9 | 148.0 | 583.6 | 176.3 | 206.6 | regulator |
+| regulator_phase_margin (own) | ≥ 60° | 72.8 | 73.9 | 71.1 | 67.6 | 74.2 | regulator |
+| bandwidth_low | ≥ 1.4 MHz | 1.902 | 1.794 | 1.985 | 2.141 | 1.789 | model |
+| bandwidth_high | ≤ 2.6 MHz | 2.029 | 1.931 | 2.287 | 2.320 | 1.876 | model |
+| phase_margin | ≥ 55° | 65.5 | 66.3 | 64.2 | 65.0 | 64.1 | model |
+| jitter | ≤ 10 ps | 4.37 | 4.87 | 3.93 | 4.23 | 4.63 | model |
+| jitter_stretch (printed) | ≤ 8 ps | 4.37 | 4.87 | 3.93 | 4.23 | 4.63 | model |
+| worst jitter source (own figure) | ≤ 4 ps a source | resistor 3.57 | resistor 3.81 | resistor 3.26 | resistor 3.39 | resistor 3.75 | model |
 | relock | ≤ 20 µs | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | model |
-| drift_bandwidth_low, drift_bandwidth_high (own) | 1.4 to 2.6 MHz | 1.88 to 2.02 | 1.82 to 2.26 | 1.78 to 2.31 | 1.82 to 2.26 | 1.83 to 2.15 | model |
-| drift_vctrl_low, drift_vctrl_high (own) | 0.65 to 0.90 V | 0.745 to 0.793 | 0.818 to 0.881 | 0.666 to 0.757 | 0.818 to 0.881 | 0.667 to 0.753 | model |
-| lock_typical | locked | 1 | | | | | loop |
+| drift_bandwidth_low, drift_bandwidth_high (own) | 1.4 to 2.6 MHz | 1.89 to 2.02 | 1.82 to 2.26 | 1.79 to 2.23 | 1.82 to 2.26 | 1.83 to 2.15 | model |
+| drift_vctrl_low, drift_vctrl_high (own) | 0.65 to 0.90 V | 0.745 to 0.793 | 0.818 to 0.881 | 0.667 to 0.753 | 0.818 to 0.881 | 0.667 to 0.753 | model |
+| lock_typical | locked | 1 |  |  |  |  | loop |
 | lock_every_corner | locked | 1 | 1 | 1 | 1 | 1 | loop |
-| reference_spur | ≤ −35 dBc | −39.1 | −36.7 | −40.1 | −38.4 | −37.4 | loop |
-| power | ≤ 20 mW at tt | 4.86 | | | | | loop |
-| reference_loss_flag | ≤ 4 cycles | 2.98 | 2.95 | 3.03 | 3.05 | 2.93 | loop |
-| model_agreement | ≤ 20% | 16.0 | 8.3 | 18.7 | 15.3 | 11.8 | loop |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 43, 0 | | | | | logic |
+| reference_spur (settled) | ≤ −35 dBc | −50.2 | −52.6 | −49.8 | −48.8 | −51.4 | loop |
+| step_spur_dbc (own figure, read during the step's correction) | printed | −38.7 | −36.7 | −39.8 | −38.0 | −37.3 | loop |
+| power | ≤ 20 mW at tt | 5.27 |  |  |  |  | loop |
+| reference_loss_flag | ≤ 4 cycles | 2.98 | 2.95 | 3.03 | 3.05 | 2.94 | loop |
+| model_agreement | ≤ 20% | 11.4 | 12.1 | 16.6 | 15.5 | 10.9 | loop |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 54, 0 | | | | | logic |
 | route_violations, setup_slack, hold_slack | flow | no bench yet | | | | | flow |
 
 The mismatch rows run at tt on the kit's mismatch models with a fixed seed for each sample. Every sample holds except one of the pump's static offset.
@@ -52,11 +53,13 @@ The mismatch rows run at tt on the kit's mismatch models with a fixed seed for e
 | Row (own) | Limit | Samples | Worst sample | Bench |
 |---|---|---|---|---|
 | pump_current_mismatch | ≤ 6.5% | 3 | 2.64% | pump_match |
-| pump_static_offset | ±30 ps | 3 | +55.0 ps (open), others +11.3 and −4.1 | pump_match |
-| regulator_offset | ±5 mV | 30 | 1.93 mV | regulator |
-| ring_duty | 42 to 58% | 4 | 45.6% | duty |
+| pump_static_offset | ±30 ps | 3 | +55.0 ps (open), others +11.3 and +19.1 | pump_match |
+| regulator_offset | ±5 mV | 30 | 2.53 mV | regulator |
+| ring_duty | 42 to 58% | 4 | 46.3% | duty |
 
-The regulator's largest jitter share is 2.30 ps (slow). The faults check plants two logic faults and two circuit faults (the gate's latch transparent while the clock is high, caught by runt_free_gate, and the filter resistor drawn at half its length, caught by bandwidth_low) in copies of the project. In the CI run of commit ab1aae8 the three faults whose patches applied were caught, and the filter fault's patch was then redrawn for the 1.6 kΩ resistor (commit 2f7ae92). The model's agreement with run B is closest to its limit at fast (18.7%). A deck that reads the pump's charge into the loop's own vctrl node, rather than into an ideal source, moves the model's pump charge by several percent (doc/failures.rst, Pump charge read into an ideal source), and it is not taken yet.
+The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 16 through a Hann window. It meets the row's −35 dBc at every corner with 13.8 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.8 dBc) and slow_cold (−48.8 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step, which is what the row took before.
+
+The faults check plants two logic faults and two circuit faults (the gate's latch transparent while the clock is high, caught by runt_free_gate, and the filter resistor drawn at half its length, caught by bandwidth_low) in copies of the project. In that run the faults check caught all four (PASS, 4 of 4, in 894 s). Power rose from 4.86 to 5.27 mW at tt with the regulator's 300 µA minimum load (0.36 mW) and the bias and logic around it.
 
 ![Band frequencies at each corner's preset](doc/tuning.png)
 
@@ -66,7 +69,7 @@ The regulator's largest jitter share is 2.30 ps (slow). The faults check plants 
 
 `make plots` made the three plots from that run: the osc bench's tuning at every corner, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 437 to 529 s, gate 79 to 99 s, regulator about 2 s, model 243 to 392 s (in up to four ngspice processes), loop 667 to 724 s, logic 33 s, and pump_match 108 s, duty 17 s and regulator 67 s at tt with all their samples. `make test` took 43 s, the spec check 1199 s and the faults check 221 s without the filter fault, 24.5 minutes for the whole `.ci/run`. In the CI run of commit 2f7ae92, with the filter fault's patch redrawn, the spec check took 1157 s and the faults check 568 s (the filter fault reruns the model bench at five corners two at a time), 29.5 minutes for the whole `.ci/run`, at the 30 minutes aimed at. That run's faults check failed on a lost operating point of the divider deck in the faulted copy at tt (doc/failures.rst), which commit f0fb82e mends. The model bench alone takes 215 s at fast_hot and 278 s at tt of wall time when nothing else runs (commits 83a1d45 and 387ac86), against 494 s and 507 s before its decks ran side by side.
+In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 753 to 944 s, gate 205 to 245 s, regulator about 26 s, model 311 to 480 s (in up to four ngspice processes), loop 1961 to 2314 s, logic 101 s, and pump_match 166 s, duty 51 s and the regulator's 30 samples 366 s at tt. `make test` took 119 s and the spec check 3065 s. The faults check took 894 s (the filter fault reruns the model bench at five corners), and the whole `.ci/run` 4090 s (68 minutes). The loop bench is the longest chain. Its spur deck runs beside run B's step deck and costs about 800 s of CPU a corner (hand runs on a loaded machine, doc/failures.rst), the gate bench's reset and stopped-ring cases cost about half its earlier time, and the regulator bench's ring fit about 20 s a run (600 s of CPU for the 30 samples). The model bench's nodesets and the split blocks deck took 43 to 52% off the model bench's CPU time and about 100 s off each loop bench (doc/failures.rst, Sign-off run time). The whole run is therefore well over the 30 minutes aimed at, and on a machine with 2 cores it would take about three times as long.
 
 ## Commands
 
