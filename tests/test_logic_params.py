@@ -2,12 +2,16 @@
 import math
 import os
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tables"))
+from block_area import number  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 LOGIC_FILES = [CASES / f"logic_{corner}.params" for corner in ("tt", "slow_cold", "fast_hot")]
 OFF_FILE = CASES / "logic_keys_off.params"
@@ -51,18 +55,10 @@ IB_PUMP = 10e-6
 PUMP_TOLERANCE = 0.25
 
 TITLE = re.compile(r"^# SHRIKE loop model parameters at ([a-z_]+) \(")
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 CHECKED = ("filter_r", "filter_c", "filter_cp", "icp_unit_up", "icp_unit_dn")
 
 
 # Netlist reading
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SI.get(match.group(2) or "", 1.0)
-
 
 def devices(path, subckt):
     """Every instance of one subcircuit: (name, nodes, model, parameters); a plain C has model 'c'."""
@@ -83,14 +79,14 @@ def devices(path, subckt):
             continue
         name = words[0]
         if name[0] in "cC":
-            found.append((name, words[1:3], "c", {"value": number(words[3])}))
+            found.append((name, words[1:3], "c", {"value": number(words[3], path)}))
         elif name[0] in "xX":
             positional = [word for word in words[1:] if "=" not in word]
             parameters = {}
             for word in words[1:]:
                 if "=" in word:
                     key, value = word.split("=", 1)
-                    parameters[key.lower()] = number(value)
+                    parameters[key.lower()] = number(value, path)
             found.append((name, positional[:-1], positional[-1], parameters))
     if not found:
         raise ValueError(f"no devices in subcircuit {subckt} of {path}")
