@@ -4,9 +4,10 @@ CORNER ?= tt
 BLOCKS := bias pfd pump filter regulator ring shifter prescaler counter gate
 PYTHON ?= python3
 RUNS ?= build/runs
+SPEC ?= build/signoff/shrike/spec
 
 .PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic \
-	loop-full loop-standins tables plots model-bench crossings crossings-all
+	loop-full loop-standins tables plots results model-bench crossings crossings-all
 
 # Run a bench at CORNER into $(RUNS)/TARGET_CORNER and print its log (command.log or run.log) as it grows.
 # signoff sim shows the bench's own lines only when it ends, and the recipe keeps signoff's exit status.
@@ -83,4 +84,9 @@ tables:
 
 # datasheet plots from the last whole sign-off run
 plots:
-	$(PYTHON) doc/plots.py build/signoff/shrike/spec
+	$(PYTHON) doc/plots.py $(SPEC)
+
+# datasheet results table from a sign-off run: make results RUN="CI run of commit C" [SPEC=DIR/spec]
+results:
+	@test -n "$(RUN)" || { echo 'results: give RUN, for example RUN="CI run of commit 6aa5277"'; exit 1; }
+	$(PYTHON) tables/results_table.py $(SPEC) --run "$(RUN)" --config $(CONFIG)
