@@ -2,6 +2,8 @@
 
 SHRIKE is an integer-N clock PLL on IHP SG13G2 that clocks the sampling front end of a data converter. It multiplies a 50 MHz reference by N = 12 to 18, giving 600 to 900 MHz, from 1.2 V ±5% over −40 to 125 °C. The loop is a charge-pump PLL whose three-stage ring runs from a regulated supply, and the control voltage sets that supply directly. The ring's range is set by a 5-bit bank of switched MIM capacitors, and the pump current is derived from N and the calibrated band so that the loop bandwidth holds near 2 MHz over corners.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide for placing and running SHRIKE: its pins and registers, the start-up sequence, reference loss and calibration failure, and the results at the five corners.
+
 ```
  ref_clk ─►┌─────┐ up/dn ┌──────┐     ┌────────┐ vctrl ┌───────────┐ vreg ┌──────┐ ┌─────────┐ ┌──────┐
            │ pfd ├──────►│ pump ├────►│ filter ├──────►│ regulator ├─────►│ ring ├►│ shifter ├►│ gate ├─► clk_out
@@ -91,6 +93,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim libra
 | Regenerate the gm/ID and delay tables | `make tables` |
 | Regenerate the logic bench's parameter files from model-bench runs (see Loop model) | `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` |
 | Datasheet plots from the last whole sign-off run (needs matplotlib) | `make plots` |
+| Datasheet results table (doc/results.rst) from the last whole sign-off run | `make results RUN="CI run of commit C"` |
 
 The bench targets (loop, model-bench, loop-full, loop-standins and the block benches) run into build/runs/TARGET_CORNER (or under `RUNS`) and print the bench's log as it grows, because `signoff sim` shows the bench's own lines only when it ends. Their exit status is that of `signoff sim`.
 
