@@ -17,7 +17,7 @@ SHRIKE is an integer-N clock PLL on IHP SG13G2 for the sampling clock of a data 
      - N · 50 MHz, 600 to 900 MHz, into 100 fF
    * - Supplies vdda and vddd
      - 1.2 V ±5%
-   * - Junction temperature
+   * - Temperature
      - −40 to 125 °C
    * - Host clock pclk
      - 50 MHz, asynchronous to ref_clk
@@ -47,7 +47,7 @@ You need the tools listed in the README under Commands. From a clean clone, two 
    make test
    make loop CORNER=tt
 
-``make test`` runs the project's own tests. ``make loop CORNER=tt`` builds the loop model around the Verilated logic, then runs the loop bench at tt into build/runs/loop_tt and prints its log as it grows. The bench closes the loop at N = 18 with the logic co-simulated. Run A starts from the filter's preset with a 2 ns phase error (behavioural ring, shifter and dividers, the rest on transistors). Run B continues on transistors alone with a 200 ps phase step and then stops the reference. The bench ends with its figures as ``name = value`` lines. In the CI run of commit 6aa5277 the tt run ended with these lines (schematic):
+``make test`` runs the project's own tests. ``make loop CORNER=tt`` builds the loop model around the Verilated logic, then runs the loop bench at tt into build/runs/loop_tt and prints its log as it grows. The bench closes the loop at N = 18 with the logic co-simulated. Run A starts from the filter's preset with a 2 ns phase error (behavioural ring, shifter and dividers, the rest on transistors). Run B continues on transistors alone with a 200 ps phase step and then stops the reference. The bench ends with its figures as ``name = value`` lines. In the CI run of commit 6aa5277 the tt run printed, among others, these lines (schematic):
 
 .. code-block:: text
 
@@ -314,7 +314,7 @@ and the reset values of ICP are fitted so that the loop's unity-gain frequency s
 Start-up
 --------
 
-At power-up, hold rst_ni low until both supplies are within range. With rst_ni low every output of the logic takes its reset value without a clock, so the gate is closed and cleared, the pump is parked, the preset switch is closed and the bias and regulator are off. After rst_ni rises, the delayed reset releases 20.5 to 50.3 ns later (84 kit delay cells with the kit's fast and slow timing libraries), and the register block leaves reset two pclk edges after that. Wait at least 100 ns after rst_ni rises before the first write, because an earlier write can fall inside the reset.
+At power-up, hold rst_ni low until both supplies are within range. With rst_ni low every output of the logic takes its reset value without a clock, so the gate is closed and cleared, the pump is parked, the preset switch is closed and the bias and regulator are off. After rst_ni rises, the delayed reset releases one chain delay later (see Reset in operation), and the register block leaves reset two pclk edges after that. Wait at least 100 ns after rst_ni rises before the first write, because an earlier write can fall inside the reset.
 
 Keep ref_clk and pclk running, then bring the loop up as follows:
 
@@ -348,7 +348,7 @@ After enable the sequencer turns the bias and the regulator on, holds vctrl at t
      - 128
      - 2.6 µs
 
-In the CI run of commit 6aa5277, the logic bench (the RTL closed around the loop model) released the preset 21.06 µs after the enable and opened the gate at 23.62 µs, for N = 12 and N = 18 on the parameter files of tt, slow_cold and fast_hot. The search itself does not depend on the corner, because the band search counts a fixed number of cycles.
+In the CI run of commit 6aa5277, the logic bench (the RTL closed around the loop model) released the preset 21.06 µs after the enable and opened the gate at 23.62 µs, for N = 12 and N = 18 on the parameter files of tt, slow_cold and fast_hot. The search takes a fixed number of reference cycles at every corner.
 
 Normal operation
 ----------------
@@ -356,6 +356,22 @@ Normal operation
 In lock the gate stays open and clk_out runs at N · fref. The lock detector keeps counting fb_clk edges over every window and adds up the count errors since lock. A sum that reaches ±2 counts sets STATUS.freq_error, closes the gate and relocks on the same band. If this happens within 40 µs of a relock, a full search runs instead. Temperature drift after the search is taken up by vctrl alone. The drift rows in Results give the loop's bandwidth and vctrl after a search at one temperature end and a run at the other (model).
 
 You can clear CTRL.gate_request at any time to stop clk_out without disturbing the loop. The gate closes through its own synchroniser and never cuts an output phase short. Setting gate_request again reopens it while the loop is locked. STATUS.locked and locked_o follow the loop live, and you can read STATUS while the reference is missing, because the register block runs on pclk.
+
+Reference loss
+--------------
+
+The reference is watched from two clocks. On fb_clk, the watchdog parks the pump at the first sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. The reference_loss_flag row in Results gives the delay from the first missing edge on the transistor loop. On pclk, a reference count that has not moved for 8 pclk cycles while enable is set raises ref_lost too, which covers a reference missing from power-up. An fb_clk count that has not moved for 8 pclk cycles clears locked and closes the gate, and gate_clr follows one pclk cycle later so that a stopped ring cannot restart through an open gate.
+
+Note that the output slows before the gate closes. The tri-state PFD keeps its down output on until the pump is parked, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic and found no output phase cut short. This project has not measured them again. A converter clocked by SHRIKE must therefore accept output periods up to 26% long for up to three reference periods before clk_out stops.
+
+While ref_lost stands, vctrl is held on the filter. After 1024 fb_clk cycles of loss (21.11 µs in the logic bench) the holdover timer closes the preset switch, so a loss of any length leaves the ring near its preset speed. When the reference returns, the sequencer relocks on the same band and reopens the gate after lock. The relock row in Results gives the time after a 10 µs loss (model). A loss during the band search freezes the step in progress and repeats it. STATUS.ref_lost stays set until you clear it, and ref_lost_o follows the flag live.
+
+Calibration failure
+-------------------
+
+A kept band more than 15 counts in 256 (5.9%) from N · fref sets STATUS.cal_failed and keeps the gate closed. The search is retried every 64 µs for as long as enable is set, so a reference that comes right later still leads to lock. In the logic bench's case with a ring too slow for every band, the searches started every 77.46 µs (64 µs of wait and the search itself), and the gate stayed closed. An acquisition or a relock that does not lock within 40 µs sets STATUS.freq_error and reruns the search.
+
+If cal_failed stays set, check the reference frequency and the value in DIV. You can also set CTRL.band_override with a band in BAND to skip the search, which is useful while bringing up a board, but the loop then locks only if that band reaches N · fref within the control window (0.65 to 0.90 V).
 
 Register writes in lock
 -----------------------
@@ -366,26 +382,10 @@ In the logic bench of the same CI run, gate_en fell 180 ns before the band chang
 
 A write is passed from pclk to the ref_clk domain by a handshake, so a write made while the reference is missing waits until ref_clk runs again. Reading the register back returns the new value at once, except BAND, which returns the band in use.
 
-Reference loss
---------------
-
-The reference is watched from two clocks. On fb_clk, the watchdog parks the pump at the first sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. The reference_loss_flag row in Results gives the delay from the first missing edge on the transistor loop. On pclk, a reference count that has not moved for 8 pclk cycles while enable is set raises ref_lost too, which covers a reference missing from power-up. An fb_clk count that has not moved for 8 pclk cycles clears locked and closes the gate, and gate_clr follows one pclk cycle later so that a stopped ring cannot restart through an open gate.
-
-Note that the output slows before the gate closes. The tri-state PFD keeps its down output on until the pump is parked, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic and found no output phase cut short. This project has not measured them again. A converter clocked by SHRIKE must therefore tolerate up to three slow periods before clk_out stops.
-
-While ref_lost stands, vctrl is held on the filter. After 1024 fb_clk cycles of loss (21.11 µs in the logic bench) the holdover timer closes the preset switch, so a loss of any length leaves the ring near its preset speed. When the reference returns, the sequencer relocks on the same band and reopens the gate after lock. The relock row in Results gives the time after a 10 µs loss (model). A loss during the band search freezes the step in progress and repeats it, and a relock that fails within 40 µs falls back to a full search. STATUS.ref_lost stays set until you clear it, and ref_lost_o follows the flag live.
-
-Calibration failure
--------------------
-
-A kept band more than 15 counts in 256 (5.9%) from N · fref sets STATUS.cal_failed and keeps the gate closed. The search is retried every 64 µs for as long as enable is set, so a reference that comes right later still leads to lock. In the logic bench's case with a ring too slow for every band, the searches started every 77.46 µs (64 µs of wait and the search itself), and the gate stayed closed. An acquisition that does not lock within 40 µs sets STATUS.freq_error and reruns the search.
-
-If cal_failed stays set, check the reference frequency and the value in DIV. You can also set CTRL.band_override with a band in BAND to skip the search, which is useful while bringing up a board, but the loop then locks only if that band reaches N · fref within the control window (0.65 to 0.90 V).
-
 Reset in operation
 ------------------
 
-rst_ni clears gate_en at once. The analog enables, BAND, the pump code, the preset and gate_clr follow through the delayed reset, so the gate has closed before the ring's speed changes and gate_clr never cuts an output phase short. A reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released. Every register returns to its reset value, so you must enable the loop again. In the logic bench of the same CI run, a reset in lock dropped gate_en at once and raised gate_clr 20.5 ns later with the fast cell delay and 50.3 ns later with the slow one, and an 8 ns rst_ni pulse gave the same.
+rst_ni clears gate_en at once. The analog enables, BAND, the pump code, the preset and gate_clr follow through the delayed reset, a chain of 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and gate_clr never cuts an output phase short. A reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released. Every register returns to its reset value, so you must enable the loop again. In the logic bench of the same CI run, a reset in lock dropped gate_en at once and raised gate_clr one chain delay later with either cell delay, and an 8 ns rst_ni pulse gave the same.
 
 Results
 -------
@@ -394,7 +394,7 @@ The table below is doc/results.rst, which ``make results`` writes from a sign-of
 
 .. include:: results.rst
 
-The reference spur is read over 16 settled reference periods with no phase step. It meets the row at every corner, but it misses the design budget of −50 dBc at fast and slow_cold, which signoff/pending lists as spur_design_budget with its cause.
+In that run the reference spur was read over 16 settled reference periods with no phase step. It met the row at every corner, but it missed the design budget of −50 dBc at fast and slow_cold, which signoff/pending lists as spur_design_budget with its cause.
 
 Plots
 -----
