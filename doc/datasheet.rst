@@ -364,12 +364,12 @@ The reference is watched from two clocks. On fb_clk, the watchdog parks the pump
 
 Note that the output slows before the gate closes. The tri-state PFD keeps its down output on until the pump is parked, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic and found no output phase cut short. This project has not measured them again. A converter clocked by SHRIKE must therefore accept output periods up to 26% long for up to three reference periods before clk_out stops.
 
-While ref_lost stands, vctrl is held on the filter. After 1024 fb_clk cycles of loss (21.11 µs in the logic bench) the holdover timer closes the preset switch, so a loss of any length leaves the ring near its preset speed. When the reference returns, the sequencer relocks on the same band and reopens the gate after lock. The relock row in Results gives the time after a 10 µs loss (model). A loss during the band search freezes the step in progress and repeats it. STATUS.ref_lost stays set until you clear it, and ref_lost_o follows the flag live.
+While ref_lost stands, vctrl is held on the filter. After 1024 fb_clk cycles of loss (21.11 µs in the logic bench of the CI run of commit 6aa5277, on the loop model) the holdover timer closes the preset switch, so a loss of any length leaves the ring near its preset speed. When the reference returns, the sequencer relocks on the same band and reopens the gate after lock. The relock row in Results gives the time after a 10 µs loss (model). A loss during the band search freezes the step in progress and repeats it. STATUS.ref_lost stays set until you clear it, and ref_lost_o follows the flag live.
 
 Calibration failure
 -------------------
 
-A kept band more than 15 counts in 256 (5.9%) from N · fref sets STATUS.cal_failed and keeps the gate closed. The search is retried every 64 µs for as long as enable is set, so a reference that comes right later still leads to lock. In the logic bench's case with a ring too slow for every band, the searches started every 77.46 µs (64 µs of wait and the search itself), and the gate stayed closed. An acquisition or a relock that does not lock within 40 µs sets STATUS.freq_error and reruns the search.
+A kept band more than 15 counts in 256 (5.9%) from N · fref sets STATUS.cal_failed and keeps the gate closed. The search is retried every 64 µs for as long as enable is set, so a reference that comes right later still leads to lock. In the logic bench of the CI run of commit 6aa5277, in its case with the ring's tuning halved on the loop model so that no band reaches 900 MHz, the searches started every 77.46 µs (64 µs of wait and the search itself), and the gate stayed closed. An acquisition or a relock that does not lock within 40 µs sets STATUS.freq_error and reruns the search.
 
 If cal_failed stays set, check the reference frequency and the value in DIV. You can also set CTRL.band_override with a band in BAND to skip the search, which is useful while bringing up a board, but the loop then locks only if that band reaches N · fref within the control window (0.65 to 0.90 V).
 
@@ -378,14 +378,14 @@ Register writes in lock
 
 A write to DIV, a write to BAND while band_override is set, a change of band_override, or clearing enable first closes the gate and parks the pump, then applies the change and runs a new search, or turns the analog blocks off when enable was cleared. A write to ICP also closes the gate and parks the pump, but then relocks on the same band with the new pump code and no search. Writes to STATUS, to CTRL.gate_request and to CTRL.lock_window take effect without closing the gate. A BAND write with band_override clear only stores the override value.
 
-In the logic bench of the same CI run, gate_en fell 180 ns before the band changed after a DIV write, and the gate reopened 21.78 µs after the write. After an ICP write it reopened 2.90 µs after the write.
+In the logic bench of the CI run of commit 6aa5277 (loop model), gate_en fell 180 ns before the band changed after a DIV write, and the gate reopened 21.78 µs after the write. After an ICP write it reopened 2.90 µs after the write.
 
 A write is passed from pclk to the ref_clk domain by a handshake, so a write made while the reference is missing waits until ref_clk runs again. Reading the register back returns the new value at once, except BAND, which returns the band in use.
 
 Reset in operation
 ------------------
 
-rst_ni clears gate_en at once. The analog enables, BAND, the pump code, the preset and gate_clr follow through the delayed reset, a chain of 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and gate_clr never cuts an output phase short. A reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released. Every register returns to its reset value, so you must enable the loop again. In the logic bench of the same CI run, a reset in lock dropped gate_en at once and raised gate_clr one chain delay later with either cell delay, and an 8 ns rst_ni pulse gave the same.
+rst_ni clears gate_en at once. The analog enables, BAND, the pump code, the preset and gate_clr follow through the delayed reset, a chain of 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and gate_clr never cuts an output phase short. A reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released. Every register returns to its reset value, so you must enable the loop again. In the logic bench of the CI run of commit 6aa5277 (loop model), a reset in lock dropped gate_en at once and raised gate_clr one chain delay later with either cell delay, and an 8 ns rst_ni pulse gave the same.
 
 Results
 -------

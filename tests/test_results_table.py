@@ -161,3 +161,12 @@ def test_missing_configuration_fails(tmp_path):
     print("a configuration that is not there")
     with pytest.raises(results.ResultsError, match="is missing"):
         results.read_config(tmp_path / "nothing.toml")
+
+
+def test_project_configuration_is_read():
+    print("the project's own configuration: five corners, every row with a bench")
+    corners, rows = results.read_config(ROOT / "signoff" / "shrike.toml")
+    assert corners == ["tt", "slow", "fast", "slow_cold", "fast_hot"]
+    assert rows["range_low"]["bench"] == "osc" and not rows["range_low"]["own"]
+    assert rows["preset_low"]["own"]
+    assert all(spec["bench"] for spec in rows.values())
