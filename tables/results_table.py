@@ -241,8 +241,9 @@ def render(run, corners, rows, figures):
     lines.append(f"Every figure below was printed by the {run}, by the bench in the last column. "
                  "The source column tells whether it comes from the schematic, from the loop model "
                  "(the model bench, on block parameters measured at the same corner), from an extracted "
-                 "layout, or from the logic's RTL. Values are in the limit's unit, and an empty cell is "
-                 "a corner at which the row is not held.")
+                 "layout, or from the logic's RTL. Rows marked own are the project's own, beyond the "
+                 "specification's. Values are in the limit's unit, and an empty cell is a corner at which "
+                 "the row is not held.")
     lines.append("")
     header = ["Row", "Limit"] + corners + ["Worst", "Source", "Bench"]
     lines += list_table(f"Results of the {run}", header, corner_rows(corners, rows, figures),
