@@ -6,7 +6,7 @@ PYTHON ?= python3
 RUNS ?= build/runs
 
 .PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic \
-	loop-full loop-standins tables plots model-bench crossings crossings-all
+	loop-full loop-standins tables plots model-bench crossings crossings-all bringup
 
 # Run a bench at CORNER into $(RUNS)/TARGET_CORNER and print its log (command.log or run.log) as it grows.
 # signoff sim shows the bench's own lines only when it ends, and the recipe keeps signoff's exit status.
@@ -35,6 +35,10 @@ test: python-packages
 # the C++ loop model around the Verilated logic
 model:
 	$(MAKE) -f model/Makefile
+
+# the C bring-up routine and its cases against the model
+bringup: model
+	$(MAKE) -f sw/Makefile
 
 # the whole sign-off
 signoff: model

@@ -23,12 +23,12 @@ RTL_FILES := $(wildcard $(ROOT)/rtl/*.sv $(ROOT)/rtl/sim/*.sv)
 RTL_ARGS := $(RTL_FILES)
 endif
 
-MODEL_SOURCES := parameters filter regulator ring loop phase spectrum
+MODEL_SOURCES := parameters filter regulator ring loop phase spectrum hal
 MODEL_OBJECTS := $(addprefix $(BUILD)/,$(addsuffix .o,$(MODEL_SOURCES)))
 LOGIC_OBJECT := $(BUILD)/logic.o
 LOGIC_ARCHIVES := $(VERILATED)/libVshrike_logic.a $(VERILATED)/libverilated.a
 LIBRARY := $(BUILD)/libshrike_loop.a
-INCLUDES := -I$(SOURCE)
+INCLUDES := -I$(SOURCE) -I$(ROOT)/sw
 LOGIC_INCLUDES := -I$(SOURCE) -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 LIBS := $(LIBRARY) $(LOGIC_ARCHIVES) -pthread -latomic
 
@@ -54,6 +54,9 @@ $(LOGIC_OBJECT): $(SOURCE)/logic.cpp $(SOURCE)/logic.h $(LOGIC_ARCHIVES)
 $(BUILD)/%.o: $(SOURCE)/%.cpp $(wildcard $(SOURCE)/*.h)
 	@mkdir -p $(BUILD)
 	$(CXX) $(CXXFLAGS) $(INCLUDES) -c -o $@ $<
+
+# The bring-up HAL's C side
+$(BUILD)/hal.o: $(ROOT)/sw/shrike_hal.h
 
 $(LIBRARY): $(MODEL_OBJECTS) $(LOGIC_OBJECT)
 	rm -f $@
