@@ -159,9 +159,15 @@ struct Case {
         figure("status", status, "%.0f");
     }
 
-    // gate_en rises only after the routine's gate request and while locked is high
+    // gate_en rises only after the routine's gate request and while locked is high, and the routine
+    // raises gate_request only in lock
     void check_gate_follows_request(double from, const char* when)
     {
+        for (const shrike::HalWrite& write : shrike::hal_writes()) {
+            if (write.time < from || write.address != SHRIKE_CTRL || !(write.data & SHRIKE_CTRL_GATE_REQUEST)) continue;
+            check(loop.trace(Signal::locked).at(write.time) != 0,
+                  format("%s: gate_request raised at %.3f us with locked low", when, write.time * 1e6));
+        }
         for (const shrike::Change& change : loop.trace(Signal::gate_en).changes()) {
             if (change.time < from || change.value == 0) continue;
             double request = last_gate_request(change.time);
