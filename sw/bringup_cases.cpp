@@ -186,6 +186,8 @@ void cold(Case& c, unsigned n, unsigned expected)
     c.power_up();
     int result = shrike_bringup(&c.pll, n);
     c.check(result == SHRIKE_OK, format("bring-up returned %s", shrike_result_name(result)));
+    double enabled = c.enable_time();
+    c.figure("hardware_lock_us", (c.loop.trace(Signal::locked).next_rise(enabled) - enabled) * 1e6, "%.2f");
     c.figure("lock_us", c.pll.lock_ns * 1e-3, "%.2f");
     c.service(10e-6);
     c.check_gate_follows_request(0, "cold start");
@@ -285,20 +287,26 @@ void div_change(Case& c)
     c.check(result == SHRIKE_OK, format("bring-up returned %s", shrike_result_name(result)));
     c.service(10e-6);
     unsigned band = c.pll.band;
-    double written = c.loop.now();
+    double called = c.loop.now();
     result = shrike_set_div(&c.pll, 18);
     c.check(result == SHRIKE_OK, format("DIV change returned %s", shrike_result_name(result)));
     c.service(10e-6);
 
     // N changes only with the gate closed
-    double changed = c.loop.trace(Signal::n).next_change(written);
-    double closed = c.loop.trace(Signal::gate_en).next_fall(written);
+    double written = NAN;
+    for (const shrike::HalWrite& write : shrike::hal_writes()) {
+        if (write.address == SHRIKE_DIV && write.data == 18) written = write.time;
+    }
+    c.check(!std::isnan(written) && written >= called, "no DIV write of 18 after the call");
+    double changed = c.loop.trace(Signal::n).next_change(called);
+    double closed = c.loop.trace(Signal::gate_en).next_fall(called);
     c.check(!std::isnan(changed) && c.loop.trace(Signal::gate_en).at(changed) == 0,
             "the counter's N changed with the gate open");
-    c.check_gate_follows_request(written, "after the DIV change");
+    c.check_gate_follows_request(called, "after the DIV change");
     c.check(c.pll.band != band, format("band %u kept at N = 18, the band of N = 12", band));
-    c.note(format("harness: gate closed %.2f us and N changed %.2f us after the DIV write, band %u to %u",
-                  (closed - written) * 1e6, (changed - written) * 1e6, band, c.pll.band));
+    c.note(format("harness: gate closed %.2f us after the call, N changed %.2f us after the DIV write, band %u to %u",
+                  (closed - called) * 1e6, (changed - written) * 1e6, band, c.pll.band));
+    c.figure("hardware_relock_us", (c.loop.trace(Signal::locked).next_rise(written) - written) * 1e6, "%.2f");
     c.figure("relock_us", c.pll.lock_ns * 1e-3, "%.2f");
     c.check_running(18, "after the DIV change");
 }

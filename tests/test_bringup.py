@@ -92,7 +92,8 @@ def test_bringup_locks_at_n(built, n, corner):
         position = run.index(pattern, position) + 1
     assert position == len(run.firmware)
     check_lock(run, n, "enable")
-    assert 20 <= run.figures["lock_us"] <= 30
+    assert 20 <= run.figures["hardware_lock_us"] <= 30
+    assert 0 <= run.figures["lock_us"] - run.figures["hardware_lock_us"] <= 1.5
 
 
 def test_wrong_n_fails(built):
@@ -144,6 +145,7 @@ def test_div_change_relocks_at_the_new_n(built):
     run.index(r"^locked \d+ us after the DIV write: N = 18, ", released)
     bands = [int(lock.group(4)) for lock in run.locks()]
     check_lock(run, 18, "the DIV write")
+    assert 0 <= run.figures["relock_us"] - run.figures["hardware_relock_us"] <= 1.5
     assert bands[0] != bands[1]
 
 
