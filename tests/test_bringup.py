@@ -60,6 +60,10 @@ class Run:
         return [LOCKED.search(text) for text in self.steps() if LOCKED.search(text)]
 
 
+def params(corner):
+    return ROOT / "tests" / "cases" / f"logic_{corner}.params"
+
+
 def pump_code(n, band, base=11, scale=14, offset=17):
     return min(63, max(1, base + (scale * n * (offset + band) >> 10)))
 
@@ -82,7 +86,7 @@ def check_lock(run, n, event):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("n", [12, 18])
 def test_bringup_locks_at_n(built, n, corner):
-    run = Run(built, f"n{n}", ROOT / "tests" / "cases" / f"logic_{corner}.params")
+    run = Run(built, f"n{n}", params(corner))
     assert run.returncode == 0 and run.verdict == f"case n{n} PASS"
     order = [rf"^bring-up at N = {n}$", r"^reset: CTRL = 0, sticky flags cleared, STATUS 0x00$",
              rf"^DIV = {n} \({n * 50} MHz", r"^ICP = 0x110e0b ", r"^enable: CTRL = 0x01, gate_request low$",
@@ -106,8 +110,9 @@ def test_wrong_n_fails(built):
 
 # Reference loss in lock
 
-def test_reference_loss_relocks_after_the_return(built):
-    run = Run(built, "reference_loss")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reference_loss_relocks_after_the_return(built, corner):
+    run = Run(built, "reference_loss", params(corner))
     assert run.returncode == 0 and run.verdict == "case reference_loss PASS"
     lost = run.index(r"^ref_lost: STATUS 0x02, gate_request dropped")
     back = run.index(r"^reference back \d+ us after ref_lost, STATUS 0x00$", lost)
@@ -121,8 +126,9 @@ def test_reference_loss_relocks_after_the_return(built):
 
 # Calibration that cannot succeed
 
-def test_cal_failed_is_reported_and_the_routine_times_out(built):
-    run = Run(built, "cal_impossible")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_cal_failed_is_reported_and_the_routine_times_out(built, corner):
+    run = Run(built, "cal_impossible", params(corner))
     assert run.returncode == 0 and run.verdict == "case cal_impossible PASS"
     failures = [time for time, text in run.firmware if re.match(r"cal_failed \d+: best band", text)]
     assert len(failures) >= 2 and run.figures["cal_failed"] == len(failures)
@@ -136,8 +142,9 @@ def test_cal_failed_is_reported_and_the_routine_times_out(built):
 
 # DIV change in lock
 
-def test_div_change_relocks_at_the_new_n(built):
-    run = Run(built, "div_change")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_div_change_relocks_at_the_new_n(built, corner):
+    run = Run(built, "div_change", params(corner))
     assert run.returncode == 0 and run.verdict == "case div_change PASS"
     first = run.index(r"^locked \d+ us after enable: N = 12, ")
     change = run.index(r"^DIV change from N = 12 to 18: gate_request dropped$", first)

@@ -81,6 +81,14 @@ A logic bench includes model/loop.h and links build/model/libshrike_loop.a with 
 
 A model error is thrown as `shrike::ModelError`.
 
+model/hal.h binds the C bring-up routine's HAL (sw/shrike_hal.h, doc/bringup_routine.rst) to a loop. `shrike_hal_read` and `shrike_hal_write` are `apb_read` and `apb_write`, `shrike_hal_wait_us` runs the loop, and `shrike_hal_time_ns` reads `now()`.
+
+| Call | Effect |
+|---|---|
+| `hal_attach(&loop)` | route the HAL to this loop, forgetting earlier actions and writes |
+| `hal_at(t, action)` | run `action(loop)` when the HAL's time passes t, for a stopped reference or another disturbance |
+| `hal_writes()` | every register write through the HAL, with its time |
+
 ## Parameter file
 
 One file a corner, read by a strict reader. Comment lines start with `#`, and the header lists every key with its unit. Data lines are `key = value [value ...]` in SI units. A missing, unknown, repeated or unparsable key is an error that names the key, and a line that is not `key = value` is named by its number. There are no defaults.
