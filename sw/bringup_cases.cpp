@@ -244,6 +244,42 @@ void reference_loss(Case& c)
     c.check_running(18, "after the return");
 }
 
+// Ring 30% slower in lock at N = 18, which the loop cannot follow on its band
+void ring_step(Case& c)
+{
+    c.power_up();
+    int result = shrike_bringup(&c.pll, 18);
+    c.check(result == SHRIKE_OK, format("bring-up returned %s", shrike_result_name(result)));
+    c.service(5e-6);
+    unsigned band = c.pll.band;
+    double before = c.loop.vctrl();
+
+    double step = c.loop.now() + 0.5e-6;
+    shrike::hal_at(step, [](Loop& loop) {
+        loop.slip_ring(0.7);
+        std::printf("  harness: ring 30%% slower at %.3f us\n", loop.now() * 1e6);
+    });
+    c.service(250e-6, [&c, step]() { return c.loop.now() > step && c.pll.state == SHRIKE_STATE_RUNNING &&
+                                            c.pll.freq_errors > 0; });
+    c.service(5e-6);
+
+    double fell = c.loop.trace(Signal::locked).next_fall(step);
+    double open = c.loop.trace(Signal::gate_en).next_rise(step);
+    c.check(c.pll.freq_errors >= 1, "routine reports no freq_error");
+    c.check(c.logged("in lock: STATUS") && c.logged("after the lock was lost"),
+            "routine printed no loss of lock or relock line");
+    c.check(!std::isnan(fell) && c.loop.trace(Signal::gate_en).at(fell) == 0, "gate_en high when locked fell");
+    c.check(!std::isnan(open), "gate never reopened after the step");
+    c.check_gate_follows_request(step, "after the ring step");
+    c.note(format("harness: locked fell %.2f us after the step, gate open again %.2f us after it, band %u to %u, "
+                  "vctrl %.3f to %.3f V", (fell - step) * 1e6, (open - step) * 1e6, band, c.pll.band, before,
+                  c.loop.vctrl()));
+    c.figure("freq_errors", c.pll.freq_errors, "%.0f");
+    c.figure("unlock_us", (fell - step) * 1e6, "%.2f");
+    c.figure("gate_open_us", (open - step) * 1e6, "%.2f");
+    c.check_running(18, "after the ring step");
+}
+
 // Every band at half speed, so no band comes within 6% of 900 MHz
 void cal_impossible(Case& c)
 {
@@ -314,7 +350,7 @@ void div_change(Case& c)
 int usage()
 {
     std::fprintf(stderr, "usage: bringup_cases --params FILE CASE [--expect-n N]\n"
-                         "       cases: n12 n18 reference_loss cal_impossible div_change\n");
+                         "       cases: n12 n18 reference_loss ring_step cal_impossible div_change\n");
     return 2;
 }
 
@@ -345,6 +381,7 @@ int main(int argc, char** argv)
         {"reference_loss", reference_loss},
         {"cal_impossible", cal_impossible},
         {"div_change", div_change},
+        {"ring_step", ring_step},
     };
     auto found = cases.find(name);
     if (found == cases.end()) return usage();

@@ -137,7 +137,7 @@ static int wait_lock(struct shrike_pll *pll, uint64_t since, const char *event)
 
         if (status & SHRIKE_STATUS_FREQ_ERROR) {
             pll->freq_errors++;
-            say(pll, "freq_error: no lock within 40 us, the hardware searches again");
+            say(pll, "freq_error %u: the hardware relocks or searches again", pll->freq_errors);
             clear_status(SHRIKE_STATUS_FREQ_ERROR);
         }
 

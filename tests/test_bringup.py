@@ -124,6 +124,21 @@ def test_reference_loss_relocks_after_the_return(built, corner):
     assert run.figures["relock_us"] < run.figures["gate_open_us"] < 10
 
 
+# Ring step in lock
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_freq_error_in_lock_relocks(built, corner):
+    run = Run(built, "ring_step", params(corner))
+    assert run.returncode == 0 and run.verdict == "case ring_step PASS"
+    first = run.index(r"^locked \d+ us after enable: N = 18, ")
+    error = run.index(r"^freq_error in lock: STATUS 0x0[46], gate_request dropped$", first)
+    locked = run.index(r"^locked \d+ us after the lock was lost: N = 18, ", error)
+    assert run.index(r"^gate_request raised, STATUS 0x01$", locked) == locked + 1
+    check_lock(run, 18, "the lock was lost")
+    assert run.figures["freq_errors"] >= 1
+    assert 0 < run.figures["unlock_us"] < run.figures["gate_open_us"]
+
+
 # Calibration that cannot succeed
 
 @pytest.mark.parametrize("corner", CORNERS)
