@@ -63,7 +63,7 @@ Events in lock
 
 ``shrike_service`` reads STATUS once.
 
-* ref_lost: the hardware has already closed the gate and parked the pump. The routine reports it and clears gate_request, so the gate stays closed after the reference returns until the routine has seen the new lock. On every later call it writes 1 to STATUS.ref_lost and reads it back. The bit stays set while the reference is missing, because a set wins over the clear, so the first read that shows it clear means the reference is back. The routine then runs the bring-up again from step 5, which takes the hardware's own relock on the same band, and falls back to the whole sequence if no lock comes within 200 µs.
+* ref_lost: the hardware has already closed the gate and parked the pump. The routine reports it and clears gate_request, so the gate stays closed after the reference returns until the routine has seen the new lock. On every later call it writes 1 to STATUS.ref_lost and reads it back. The bit stays set while the reference is missing, because a set wins over the clear, so the first read that shows it clear means the reference is back. The routine then runs the bring-up again from step 5, which takes the hardware's own relock on the same band, and falls back to the whole sequence if no lock comes within 200 µs. It waits for the reference without a limit, with the gate closed, so your application decides from ``pll->state`` how long to go on.
 * freq_error or locked clear without ref_lost: the routine reports it, clears gate_request and freq_error, and runs the bring-up again from step 5 as above.
 
 Timeouts
@@ -103,7 +103,7 @@ tests/test_bringup.py runs every case in ``make test`` and checks the lines that
 Results
 -------
 
-The table gives what the cases printed on tests/cases/logic_tt.params at commit 75c4f9d. These are model figures, on block parameters measured on the schematic (with no layout). Times are from enable unless the row says otherwise. Each case took 0.3 to 1.4 s of wall time.
+The table gives what the cases printed on tests/cases/logic_tt.params at commit 2e62383. These are model figures, on block parameters measured on the schematic (with no layout). Times are from enable unless the row says otherwise. Each case took 0.25 to 1.4 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +117,13 @@ The table gives what the cases printed on tests/cases/logic_tt.params at commit 
      - as n12 on band 7, pump code 16, with the ring at 18.000 fref
    * - reference_loss
      - at N = 18, the reference stopped low 5.7 µs after gate_request was raised. The ref_lost pin rose 3.03 reference periods after the stop, and the routine printed ref_lost with STATUS 0x02 at its next poll, 0.6 µs after the stop. The reference came back 10 µs later, the routine saw STATUS clear 0.33 µs after that, the logic relocked on band 7 2.72 µs after the return, and the routine raised gate_request, so the gate opened 3.68 µs after the return
+   * - ring_step
+     - at N = 18, the ring was made 30% slower 5.7 µs after gate_request was raised. The logic's locked fell 0.20 µs later with the gate closed, the routine printed freq_error in lock with STATUS 0x04 at its next poll, and the logic relocked on band 7 with vctrl moved from 0.789 to 0.879 V. The routine saw the lock 3 µs after its first report and raised gate_request, so the gate opened 3.98 µs after the step
    * - cal_impossible
      - every band at half speed (no band within 6% of 900 MHz). The routine printed cal_failed at 16.7, 93.8 and 170.8 µs with band 0 kept, since the hardware retried twice, then the timeout 201 µs after enable, cleared CTRL, and bias_en fell. The gate never opened
    * - div_change
      - locked at N = 12 on band 19, then DIV 18. The gate closed 0.12 µs after the call, the counter's N changed 0.42 µs after the DIV write, and the logic locked on band 7 21.84 µs after the write, which is a whole search. The routine saw the lock at 21.92 µs and raised gate_request
 
 The test runs every case on tests/cases/logic_slow_cold.params and logic_fast_hot.params as well. There the bands at N = 12 and 18 are 14 and 4 (pump code 16) and 25 and 11 (pump code 17), and every case passes with the same lock and relock times as at tt, because the logic counts them in reference cycles.
+
+Note that in ring_step the logic relocks on the band it had, because it cannot see vctrl. At slow_cold that put vctrl at 0.959 V (from 0.871 V), above the 0.65 to 0.90 V control window, and at fast_hot at 0.775 V. The model's pump has no compliance limit, so on silicon such a relock can instead fail within 40 µs and be followed by a new search, which the routine's 200 µs wait covers. A 30% step of the ring in lock is far beyond what temperature drift gives.
