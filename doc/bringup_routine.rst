@@ -45,7 +45,7 @@ If you want other ICP fields, set ``pll->icp`` after ``shrike_init``. The pump c
 Sequence
 --------
 
-``shrike_bringup`` runs these steps and prints one line for each:
+The routine expects rst_n to have been released by your board's power-on reset. It resets the block through CTRL and never needs the pin. ``shrike_bringup`` runs these steps and prints one line for each:
 
 1. Clear CTRL, which closes the gate and parks the pump, wait 2 µs and clear the sticky STATUS bits.
 2. Write DIV and read it back, with STATUS.cfg_error checked.

@@ -81,6 +81,46 @@ def check_lock(run, n, event):
     return band
 
 
+# Register map against the RTL
+
+def defines():
+    text = (ROOT / "sw" / "shrike_bringup.h").read_text()
+    values = {}
+    for name, value in re.findall(r"#define (SHRIKE_\w+) +(.+)", text):
+        plain = re.fullmatch(r"(0x[0-9A-Fa-f]+|\d+)u", value.strip())
+        bit = re.fullmatch(r"\(1u << (\d+)\)", value.strip())
+        if plain:
+            values[name] = int(plain.group(1), 0)
+        elif bit:
+            values[name] = 1 << int(bit.group(1))
+    return values
+
+
+def test_register_map_matches_the_rtl():
+    print("bringup: register defines against rtl/shrike_apb_regs.sv and rtl/shrike_pkg.sv")
+    sw = defines()
+    regs = (ROOT / "rtl" / "shrike_apb_regs.sv").read_text()
+    package = (ROOT / "rtl" / "shrike_pkg.sv").read_text()
+    addresses = dict(re.findall(r"localparam logic \[4:0\] Addr(\w+) += 5'h([0-9A-F]+);", regs))
+    assert len(addresses) == 5
+    for name, address in addresses.items():
+        assert sw[f"SHRIKE_{name.upper()}"] == int(address, 16), name
+    resets = dict(re.findall(r"localparam logic \[\d+:0\] (\w+)Reset += \d+'d(\d+);", package))
+    assert sw["SHRIKE_ICP_BASE_RESET"] == int(resets["IcpBase"])
+    assert sw["SHRIKE_ICP_SCALE_RESET"] == int(resets["IcpScale"])
+    assert sw["SHRIKE_ICP_OFFSET_RESET"] == int(resets["BandOffset"])
+    status = re.search(r"AddrStatus: prdata_o\[4:0\] = \{([^}]*)\};", regs).group(1).split(", ")
+    names = ["CFG_ERROR", "CAL_FAILED", "FREQ_ERROR", "REF_LOST", "LOCKED"]
+    assert [field.removesuffix("_q").removesuffix("_i").upper() for field in status] == names
+    for position, name in enumerate(reversed(names)):
+        assert sw[f"SHRIKE_STATUS_{name}"] == 1 << position, name
+    ctrl = re.search(r"AddrCtrl: +prdata_o\[4:0\] = \{([^}]*)\};", regs).group(1).split(", ")
+    assert ctrl == ["lock_window_q", "band_override_q", "gate_request_q", "enable_q"]
+    assert (sw["SHRIKE_CTRL_ENABLE"], sw["SHRIKE_CTRL_GATE_REQUEST"], sw["SHRIKE_CTRL_BAND_OVERRIDE"]) == (1, 2, 4)
+    assert re.search(r"div_legal = \(pwdata_i\[4:0\] >= 5'd12\) && \(pwdata_i\[4:0\] <= 5'd18\);", regs)
+    assert (sw["SHRIKE_N_MIN"], sw["SHRIKE_N_MAX"]) == (12, 18)
+
+
 # Cold bring-up
 
 @pytest.mark.parametrize("corner", CORNERS)
