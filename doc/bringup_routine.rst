@@ -56,7 +56,7 @@ The routine expects rst_n to have been released by your board's power-on reset. 
 
 If no lock comes within 200 µs, the routine prints the timeout, clears CTRL so that the block is off with the gate closed, and returns ``SHRIKE_ERR_TIMEOUT``. You can call it again once the cause is removed.
 
-``shrike_set_div`` clears gate_request, writes DIV and then waits for STATUS.locked to fall before it polls for the new lock. This wait is needed because the write reaches the reference domain through a synchroniser, and STATUS.locked still shows the old lock until the sequencer has taken it (about 1 µs in the test). It then raises gate_request again.
+``shrike_set_div`` clears gate_request, writes DIV and then waits for STATUS.locked to fall before it polls for the new lock. This wait is needed because the write reaches the reference domain through a synchroniser, and STATUS.locked still shows the old lock until the sequencer has taken it. In the test it was still set at the read just after the write and clear at the next poll, 1.1 µs later. It then raises gate_request again.
 
 Events in lock
 --------------
@@ -92,7 +92,7 @@ Timeouts
 Running it against the model
 ----------------------------
 
-``make bringup`` builds the routine with build/bringup/bringup_cases, which links it against the loop model (model/README.md). model/hal.cpp implements the HAL on the model: reads and writes are APB transfers on pclk through the Verilated logic, and a wait runs the loop's events. The cases stop the reference, slow the ring or call ``shrike_set_div`` through the model's own C++ API, never through the HAL. Run one case as
+``make bringup`` builds the routine with build/bringup/bringup_cases, which links it against the loop model (model/README.md). model/hal.cpp implements the HAL on the model: reads and writes are APB transfers on pclk through the Verilated logic, and a wait runs the loop's events. The cases call the routine's functions directly, and they stop the reference or slow the ring through the model's own C++ API, never through the HAL. Run one case as
 
 .. code-block:: none
 
