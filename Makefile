@@ -6,7 +6,7 @@ PYTHON ?= python3
 RUNS ?= build/runs
 
 .PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic \
-	loop-full loop-standins tables plots model-bench crossings crossings-all
+	loop-full loop-standins tables plots model-bench crossings crossings-all flow flow-image
 
 # Run a bench at CORNER into $(RUNS)/TARGET_CORNER and print its log (command.log or run.log) as it grows.
 # signoff sim shows the bench's own lines only when it ends, and the recipe keeps signoff's exit status.
@@ -47,6 +47,14 @@ osc gate regulator bias pump divider:
 # the logic bench around the model, with the Icarus reset test
 logic: model
 	signoff sim $(CONFIG) logic
+
+# the logic through the stock OpenROAD flow with 2 threads, timed at slow and fast after routing
+flow:
+	$(PYTHON) flow/run.py --work build/flow
+
+# the routed layout's picture for doc/flow.png, from the last make flow
+flow-image:
+	$(PYTHON) flow/image.py --results build/flow/orfs/results/ihp-sg13g2/shrike_logic/base --png doc/flow.png
 
 # the whole loop on transistors in one run, over 30 minutes a corner
 loop-full:

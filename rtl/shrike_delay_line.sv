@@ -5,6 +5,8 @@
 // repair_timing neither removes nor resizes it. rst_ni through the chain is not a timed path,
 // because every domain releases the delayed reset through its own shrike_reset_sync, so set
 // it false (set_false_path) rather than let the flow fix it as a 20 to 50 ns path.
+//
+// OpenROAD reads the dont_touch attribute as a number and stops at "true", so it is "1".
 module shrike_delay_line #(
   parameter int unsigned Stages = 84
 ) (
@@ -17,7 +19,7 @@ module shrike_delay_line #(
   assign tap[0] = in_i;
 
   for (genvar i = 0; i < Stages; i++) begin : g_stage
-    (* keep, dont_touch = "true" *)
+    (* keep, dont_touch = "1" *)
     sg13g2_dlygate4sd3_1 u_cell (
       .A (tap[i]),
       .X (tap[i+1])

@@ -26,7 +26,11 @@ module shrike_reset_delay #(
   // Remember that the delayed reset has asserted since rst_ni fell. A latch with a clear answers
   // a pulse of any width, where a flop clocked by the chain would miss a release that comes
   // after the chain's output is already low.
-  (* keep, dont_touch = "true" *)
+  //
+  // The latch is not dont_touch. OpenROAD's resizer stops with an error when it buffers the
+  // chain's output and one of its loads may not be moved, and the kit has no other cell with
+  // this latch's footprint, so the flow can neither resize nor remove it.
+  (* keep *)
   sg13g2_dllrq_1 u_arrived (
     .D       (1'b1),
     .GATE_N  (rst_late_no),
