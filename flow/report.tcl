@@ -15,6 +15,10 @@ read_sdc $::env(SHRIKE_SDC)
 read_spef $results/6_final.spef
 puts "shrike corner $corner liberty [file tail $::env(SHRIKE_LIBERTY)]"
 
+# Stop unless the reset delay line came through whole
+source [file join [file dirname [info script]] reset_delay.tcl]
+reset_delay_instances
+
 # Worst paths for the record
 report_checks -path_delay max -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -fields {slew cap fanout} -digits 3
