@@ -613,3 +613,18 @@ Blocks deck's transient carried its static parts
 
 Faster solvers and shorter runs not taken
    KLU made a preset tuning point slower (6.9 s against 6.3 s at tt) and the PFD transient no faster (30.5 s against 30.4 s), because the model evaluation of the PSP devices takes 90% of the time, not the factoring. Source stepping in place of gmin stepping in the osc bench saves about a third of the operating point's iterations at tt, but none at slow_cold (647 against 615 a point), so it is not taken. Settling the osc sweep for 7 ns in place of 10 ns reads band 0 at 0.90 V 0.15% fast at tt, and 5 ns 0.44% fast, as the ring is still settling (see Osc bench over ten minutes a corner). Fewer ISF kicks, a shorter kick spacing or a shorter ISF probe would move Gamma, so the ISF decks are kept. They also keep ngspice's own start for their operating points: started from the nodesets, the ISF read Gamma_dc −0.0370 against −0.0397 at slow_cold with its kicks at the same phases (hand rerun, /work/runs/speed_scratch/isf_sc), and the ring's jitter share 1.1% higher. The ring noise deck's forced bias points move the shifter and prescaler between logic states, so one guess does not serve them all. Its 24 operating points are found by source stepping alone instead, which at tt, slow, fast and fast_hot takes a fifth of gmin stepping's iterations (8848 against 47112 at tt) and at slow_cold 5877 against 4200, with the same spectra to 2 ppm at all five corners (hand decks, /work/runs/speed_scratch/rn).
+
+Flow bench
+----------
+
+dont_touch read as a number
+   OpenROAD stopped at link with "stoi" on the synthesised netlist. Cause: its Verilog reader takes the value of a dont_touch attribute as an integer, and the RTL gave "true". Fix: the attribute is "1", which OpenROAD reads and marks the delay cells dont_touch at link.
+
+Resizer stopped on the latch of the reset delay
+   Global placement stopped with RSZ-3006 while it buffered rst_late_n (nine loads). Cause: the latch on that net was dont_touch too, and the resizer does not skip a load that may not be moved. Fix: the latch is not dont_touch. The kit has no other cell with its footprint, so the flow can neither resize nor remove it, and the flow checks after routing that all 84 delay cells and the latch are still there.
+
+Delay cells left without supply
+   global_connect skips dont_touch instances, so the delay cells' VDD and VSS pins stayed open after the power grid was built (warning ODB-0383). Fix: the flow clears dont_touch on the chain before the power grid step and sets it again after it, and the bench counts open supply pins as violations.
+
+Timing-driven placement stopped on a timer assertion
+   With the timing-driven global placer, the flow stopped on an assertion in sta::BfsIterator::enqueue during the placer's repair of rst_late_n, which sits in the loop that the latch closes through the chain. Cutting the loop at the latch's enable (set_disable_timing) did not help. Fix: the placement is not timing-driven (GPL_TIMING_DRIVEN = 0), which costs nothing at 50 MHz, and the timing repair after placement and after the clock tree runs as usual.

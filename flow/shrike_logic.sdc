@@ -21,12 +21,9 @@ set_load 0.01 [all_outputs]
 
 # Reset through the delay line
 # rst_ni is asynchronous and every domain releases the delayed reset through its own
-# reset synchroniser, so no path from it is timed.
+# reset synchroniser, so no path from it is timed. The latch that holds a short reset closes
+# a loop through the chain, which the timer cuts at the AND gate ahead of the chain.
 set_false_path -from [get_ports rst_ni]
-
-# The latch that holds a short reset closes a loop through the chain. Cut it at the latch's
-# enable, which no clock reaches, so that the loop is broken at a fixed arc.
-set_disable_timing -from GATE_N -to Q [get_cells u_reset_delay.u_arrived]
 
 # Host bus on pclk
 source /opt/signoff/sdc.tcl
