@@ -16,7 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the routed logic's GDS from the stock flow as a PNG.")
     parser.add_argument("--results", type=Path, required=True, help="the flow's results folder")
     parser.add_argument("--png", type=Path, required=True)
-    parser.add_argument("--pixels", type=int, default=900)
+    parser.add_argument("--pixels", type=int, default=500)
     args = parser.parse_args()
 
     gds = args.results / "6_final.gds"
