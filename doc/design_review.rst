@@ -237,7 +237,7 @@ The built five-corner design was read for faults in the analog blocks and their 
      - The delayed reset assumed 0.4 ns a cell, while the kit's fast timing gives about 0.24 ns, and the flow could resize or remove the chain.
      - serious
      - 84 cells, 20.5 ns with the kit's fast library (1.32 V, −40 °C, 0.240 and 0.244 ns a cell) and 50.3 ns with its slow one, four times the gate's closing time at 600 MHz. rtl/ says the flow must keep the chain and not time rst_n through it.
-     - Logic bench reset cases at the fast and slow cell figures. The flow bench is not built yet (pending).
+     - Logic bench reset cases at the fast and slow cell figures. The flow bench keeps the 84 delay cells dont_touch through the stock flow (the latch is kept by its footprint, doc/flow.rst), times no path from rst_ni, and stops unless the chain and its latch are whole after routing. Built, passing.
    * - U10, V5
      - The README quoted no whole run of the current main, the crossing runs predated the redesigned blocks and three lost operating points were not listed, and CI did not install pip or check Verilator's version.
      - moderate

@@ -23,7 +23,7 @@ export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES = $(TYP_LIB_FILES)
 
 # Floorplan
-export CORE_UTILIZATION = 55
+export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # Timing-driven global placement stops on an assertion in the timer (sta::BfsIterator::enqueue)
