@@ -52,9 +52,9 @@ logic: model
 flow:
 	$(PYTHON) flow/run.py --work build/flow
 
-# the routed layout's picture for doc/flow.png, from the last make flow
+# the routed layout's picture for doc/flow.png, from the last make flow, with KLayout's Python module
 flow-image:
-	$(PYTHON) flow/image.py --results build/flow/orfs/results/ihp-sg13g2/shrike_logic/base --png doc/flow.png
+	$(or $(PYTHON_EXE),$(PYTHON)) flow/image.py --results build/flow/orfs/results/ihp-sg13g2/shrike_logic/base --png doc/flow.png
 
 # the whole loop on transistors in one run, over 30 minutes a corner
 loop-full:

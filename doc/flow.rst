@@ -73,29 +73,29 @@ The bench prints these figures. violations adds the DRC violations left by detai
      - fast
      - Bench
    * - DRC violations after routing
-     - RUN_DRC
+     - 0 (one routing)
      -
-     - RUN_DRC
+     - 0
    * - Antenna violations (nets)
-     - RUN_ANT
-     - RUN_ANT
-     - RUN_ANT
+     - 0
+     - 0
+     - 0
    * - Unrouted nets, open supply pins
-     - RUN_OPEN
-     - RUN_OPEN
-     - RUN_OPEN
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Worst setup slack (ns)
-     - RUN_SETUP_SLOW
-     - RUN_SETUP_FAST
-     - RUN_SETUP
+     - 4.404
+     - 5.348
+     - 4.404
    * - Worst hold slack (ns)
-     - RUN_HOLD_SLOW
-     - RUN_HOLD_FAST
-     - RUN_HOLD
+     - 0.244
+     - 0.100
+     - 0.100
 
-RUN_TEXT
+The figures come from the routed and extracted layout of the flow bench run by ``signoff sim signoff/shrike.toml flow --out /work/runs/flow_bench_final`` on commit 3b1e7b0, and the picture above from its GDS. The three rows are met. The worst setup path is the fb_clk watchdog flag, launched on the falling edge, to gate_en_o against its 4 ns output budget, and the worst hold path is a synchroniser's second stage at fast. The flow's own final report, which holds both corners in one session, reads the same setup slack and 0.102 ns of hold slack. The logic is 3983 cells (434 of them sequential) in 60996 µm², 46% of a 132379 µm² core, and the run took 1028 s of wall time with 2 threads, of which detailed routing took 703 s, on a machine shared with other simulations.
 
 Running it
 ----------
 
-``make flow`` runs the flow into build/flow and prints the figures. ``make flow-image`` draws doc/flow.png from the GDS of the last ``make flow`` with KLayout's Python module, which $PYTHON_EXE has (``make flow-image PYTHON=$PYTHON_EXE``). The flow's own ``make lvs`` fails as installed and is not used.
+``make flow`` runs the flow into build/flow and prints the figures. ``make flow-image`` draws doc/flow.png from the GDS of the last ``make flow`` with KLayout's Python module, through $PYTHON_EXE, which has it. CI does not draw it. The flow's own ``make lvs`` fails as installed and is not used.
