@@ -1045,49 +1045,82 @@ def ring_frequency(waves, vdd, t_from, t_to):
     return (vco.size - 1) / (vco[-1] - vco[0])
 
 
-def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, divider, stop, reference_delay):
-    vectors = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
-               "v(xtop.vreg)", "i(vdda)", "i(vddd)", "v(ref_lost)"]
-    names = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "idda", "iddd", "ref_lost"]
-    spur_vectors = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
-                    "v(xtop.vreg)", "v(xtop.up)", "v(xtop.dn)", "i(vdda)", "i(vddd)"]
-    spur_names = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "up", "dn", "idda", "iddd"]
+# Waves that run B's decks and probes record
+STEP_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
+                "v(xtop.vreg)", "i(vdda)", "i(vddd)", "v(ref_lost)"]
+STEP_NAMES = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "idda", "iddd", "ref_lost"]
+SPUR_VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
+                "v(xtop.vreg)", "v(xtop.up)", "v(xtop.dn)", "i(vdda)", "i(vddd)"]
+SPUR_NAMES = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "up", "dn", "idda", "iddd"]
+
+
+def transistor_decks(folder, header, vdd, ports, wrapper, band, code, table):
+    """A runner of run B's decks on transistors, all with the same logic, parked pins and ring start."""
     parked = parked_state(1, band, code)
-    expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
     ring_current = ring_load(table)[0]
     t_max = 1 / (STEP_POINTS * N * F_REF)
     title = f"SHRIKE on transistors at N = {N} from lock with a {PHASE_STEP * 1e12:.0f} ps step, then a reference stop"
     spur_title = (f"SHRIKE on transistors at N = {N} from lock with no step, reference spur over {SPUR_CYCLES} "
                   f"reference periods after {SPUR_SETTLE_CYCLES}")
-    target = N * F_REF
 
-    def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when="", spur=False):
+    def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when="", spur=False,
+             record="loop.txt"):
         vvp = compile_logic(folder, name, 1, band, code, T_COUNTER, t_release, wrapper)
         circuit = (f".include {ROOT / 'ip' / 'shrike.spice'}",
                    TOP_LINES.format(ring_start=T_RING_START, ring_open=T_RING_START + 2e-12,
                                     ring_current=ring_current, vctrl=start_vctrl, vc=start_vc))
         lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
         if spur:
-            text = loop_deck(spur_title, header, vdd, circuit, lines, reference, t_stop, t_max, spur_vectors, checks,
+            text = loop_deck(spur_title, header, vdd, circuit, lines, reference, t_stop, t_max, SPUR_VECTORS, checks,
                              "", LOOSE_TRTOL, record="spur.txt")
         else:
-            text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when,
-                             LOOSE_TRTOL)
+            text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, STEP_VECTORS, checks,
+                             stop_when, LOOSE_TRTOL, record=record)
         return run_deck(folder, name, text)
 
-    # Probe the counter's edges and the ring's frequency with the pump parked and no reference
-    period = N / target
+    return deck, parked
+
+
+class Probe(NamedTuple):
+    """Ring frequency and fb_clk edges of the first step probe, and the control voltage it ran at."""
+
+    vctrl: float
+    frequency: float
+    fb: np.ndarray
+
+
+def step_probe(folder, header, vdd, ports, wrapper, band, code, table, vctrl):
+    """Probe the counter's edges and the ring's frequency with the pump parked and no reference.
+
+    The probe starts at the tuning's lock point with vc equal to vctrl, so that it needs nothing from
+    run A and runs beside it. It keeps its own record, as run A writes loop.txt at the same time."""
+    deck, parked = transistor_decks(folder, header, vdd, ports, wrapper, band, code, table)
+    expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
+    period = N / (N * F_REF)
     probe_stop = T_RELEASE_MIN + RELEASE_LEAD + PHASE_STEP + 1.05 * period + 2e-9
     checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
-    output = deck("step_probe", vctrl, vc, "0", 1.0, probe_stop, checks)
+    output = deck("step_probe", vctrl, vctrl, "0", 1.0, probe_stop, checks, record="step_probe.txt")
     check_pins(output, checks, expected_parked, vdd, "step probe")
-    probe = read_loop(folder, vectors, names)
+    probe = read_loop(folder, STEP_VECTORS, STEP_NAMES, "step_probe.txt")
+    measured = ring_frequency(probe, vdd, T_RELEASE_MIN - FREQUENCY_WINDOW, probe_stop)
+    return Probe(vctrl, measured, edges(probe, "fb", vdd))
+
+
+def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, divider, stop, reference_delay, probe):
+    vectors, names = STEP_VECTORS, STEP_NAMES
+    spur_vectors, spur_names = SPUR_VECTORS, SPUR_NAMES
+    deck, parked = transistor_decks(folder, header, vdd, ports, wrapper, band, code, table)
+    expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
+    target = N * F_REF
 
     # Move the start to where the transistor ring runs at N*fref when the pump is released. The tuning
     # table is a fit that misses it by some hundred kHz, which the loop would take as a phase ramp.
-    measured = ring_frequency(probe, vdd, T_RELEASE_MIN - FREQUENCY_WINDOW, probe_stop)
-    slope = (interpolate(table, "frequency", vctrl + 1e-3) - interpolate(table, "frequency", vctrl - 1e-3)) / 2e-3
-    shift = (target - measured) / slope
+    # The probe ran at the tuning's lock point, so the shift is taken from there, and vc keeps its
+    # offset from vctrl at the end of run A.
+    measured = probe.frequency
+    slope = (interpolate(table, "frequency", probe.vctrl + 1e-3) -
+             interpolate(table, "frequency", probe.vctrl - 1e-3)) / 2e-3
+    shift = probe.vctrl + (target - measured) / slope - vctrl
     vctrl, vc = vctrl + shift, vc + shift
 
     # Probe again from the moved start, up to just past the fb_clk edge that the step is compared at.
@@ -1095,7 +1128,7 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     # point, so they start alike and run B's fb_clk edges are these. Scaling the first probe's edges by
     # the frequency missed the step at fast and fast_hot, as the ring's start moved with its operating
     # point, so the first probe only sets where this one stops.
-    probe_stop = compare_edge(edges(probe, "fb", vdd) - reference_delay, N / measured, PHASE_STEP)
+    probe_stop = compare_edge(probe.fb - reference_delay, N / measured, PHASE_STEP)
     probe_stop += reference_delay + PROBE_MARGIN
     checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
     output = deck("step_probe_moved", vctrl, vc, "0", 1.0, probe_stop, checks)
@@ -1325,10 +1358,15 @@ def main():
     scalars, tune_vreg, tune_frequency = model_parameters(blocks, code, table, lock, divider, vdd)
     agreement.write_params(folder / "model.params", scalars, tune_vreg, {band: tune_frequency})
 
-    # Run A from the preset with a phase error
-    with Timer("run A"):
-        start_a, waves_a = settling_run(folder, args.header, vdd, ports, args.wrapper, band, code, table, load,
-                                        divider, interpolate(table, "frequency", preset), blocks.reference_delay)
+    # Run A from the preset with a phase error, beside run B's first probe at the lock point
+    with Timer("run A and the step probe"):
+        (start_a, waves_a), probe_b = side_by_side(
+            lambda: settling_run(folder, args.header, vdd, ports, args.wrapper, band, code, table, load, divider,
+                                 interpolate(table, "frequency", preset), blocks.reference_delay),
+            lambda: step_probe(folder, args.header, vdd, ports, args.wrapper, band, code, table, lock.vctrl))
+    for name in ("settle_probe", "settle", "step_probe"):
+        wall, cpu = BENCH.decks[name]
+        note(f"{name} deck took {wall:.0f} s, {cpu:.0f} s of CPU")
     ref_a, fb_a, lock_a = settling_figures(waves_a, start_a, vdd)
     end_a = ref_a[-1]
     vctrl_b, vc_b = at(waves_a, "vctrl", end_a), at(waves_a, "vc", end_a)
@@ -1339,7 +1377,7 @@ def main():
     with Timer("run B"):
         start_b, waves_b, pins_b, f_b, waves_s, pins_s = step_run(folder, args.header, vdd, ports, args.wrapper, band,
                                                                   code, table, vctrl_b, vc_b, divider, stop,
-                                                                  blocks.reference_delay)
+                                                                  blocks.reference_delay, probe_b)
     step = step_figures(waves_b, start_b, pins_b, vdd)
     settled = spur_figures(waves_s, start_b, pins_s, vdd)
 
