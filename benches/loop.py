@@ -1092,8 +1092,7 @@ class Probe(NamedTuple):
 def step_probe(folder, header, vdd, ports, wrapper, band, code, table, vctrl):
     """Probe the counter's edges and the ring's frequency with the pump parked and no reference.
 
-    The probe starts at the tuning's lock point with vc equal to vctrl, so that it needs nothing from
-    run A and runs beside it. It keeps its own record, as run A writes loop.txt at the same time."""
+    The probe keeps its own record, as run A writes loop.txt at the same time."""
     deck, parked = transistor_decks(folder, header, vdd, ports, wrapper, band, code, table)
     expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
     period = N / (N * F_REF)
@@ -1106,22 +1105,30 @@ def step_probe(folder, header, vdd, ports, wrapper, band, code, table, vctrl):
     return Probe(vctrl, measured, edges(probe, "fb", vdd))
 
 
-def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, divider, stop, reference_delay, probe):
-    vectors, names = STEP_VECTORS, STEP_NAMES
-    spur_vectors, spur_names = SPUR_VECTORS, SPUR_NAMES
+class StepStart(NamedTuple):
+    """Where run B's decks start: control voltage, its shift from the lock point, the probed ring, and timing."""
+
+    vctrl: float
+    shift: float
+    measured: float
+    start: Start
+
+
+def step_start(folder, header, vdd, ports, wrapper, band, code, table, vctrl, reference_delay):
+    """Run B's start from two probes at the tuning's lock point, with vc equal to vctrl.
+
+    The probes need nothing from run A, so they run beside it."""
     deck, parked = transistor_decks(folder, header, vdd, ports, wrapper, band, code, table)
     expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
     target = N * F_REF
+    probe = step_probe(folder, header, vdd, ports, wrapper, band, code, table, vctrl)
 
     # Move the start to where the transistor ring runs at N*fref when the pump is released. The tuning
     # table is a fit that misses it by some hundred kHz, which the loop would take as a phase ramp.
-    # The probe ran at the tuning's lock point, so the shift is taken from there, and vc keeps its
-    # offset from vctrl at the end of run A.
     measured = probe.frequency
-    slope = (interpolate(table, "frequency", probe.vctrl + 1e-3) -
-             interpolate(table, "frequency", probe.vctrl - 1e-3)) / 2e-3
-    shift = probe.vctrl + (target - measured) / slope - vctrl
-    vctrl, vc = vctrl + shift, vc + shift
+    slope = (interpolate(table, "frequency", vctrl + 1e-3) - interpolate(table, "frequency", vctrl - 1e-3)) / 2e-3
+    shift = (target - measured) / slope
+    vctrl = vctrl + shift
 
     # Probe again from the moved start, up to just past the fb_clk edge that the step is compared at.
     # Up to the release this deck and run B's differ only in the reference, which is 0 at the operating
@@ -1131,18 +1138,28 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     probe_stop = compare_edge(probe.fb - reference_delay, N / measured, PHASE_STEP)
     probe_stop += reference_delay + PROBE_MARGIN
     checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
-    output = deck("step_probe_moved", vctrl, vc, "0", 1.0, probe_stop, checks)
-    fb = edges(read_loop(folder, vectors, names), "fb", vdd)
+    record = "step_probe_moved.txt"
+    output = deck("step_probe_moved", vctrl, vctrl, "0", 1.0, probe_stop, checks, record=record)
+    fb = edges(read_loop(folder, STEP_VECTORS, STEP_NAMES, record), "fb", vdd)
 
     # Run it one period longer when the moved start put that edge past the margin
     if compare_edge(fb - reference_delay, N / target, PHASE_STEP) + reference_delay > probe_stop:
         note(f"the compare edge moved past {probe_stop * 1e9:.2f} ns, so the moved probe runs one period longer")
         probe_stop += N / target
         checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
-        output = deck("step_probe_moved", vctrl, vc, "0", 1.0, probe_stop, checks)
-        fb = edges(read_loop(folder, vectors, names), "fb", vdd)
+        output = deck("step_probe_moved", vctrl, vctrl, "0", 1.0, probe_stop, checks, record=record)
+        fb = edges(read_loop(folder, STEP_VECTORS, STEP_NAMES, record), "fb", vdd)
     check_pins(output, checks, expected_parked, vdd, "step probe from the moved start")
-    start = Start(*timing(fb - reference_delay, PHASE_STEP), reference_delay)
+    return StepStart(vctrl, shift, measured, Start(*timing(fb - reference_delay, PHASE_STEP), reference_delay))
+
+
+def step_run(folder, header, vdd, ports, wrapper, band, code, table, stop, begin):
+    vectors, names = STEP_VECTORS, STEP_NAMES
+    spur_vectors, spur_names = SPUR_VECTORS, SPUR_NAMES
+    deck, parked = transistor_decks(folder, header, vdd, ports, wrapper, band, code, table)
+    expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
+    vctrl = vc = begin.vctrl
+    start = begin.start
 
     # Ten cycles from the step, then the stop
     t_last = start.t_compare + STEP_CYCLES * T_REF
@@ -1152,8 +1169,8 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     checks = [(pin, "parked", start.t_release - 1e-9) for pin in parked]
     checks += [(pin, "window", t_last + start.reference_delay - 1e-9) for pin in ("hold", "gate_en", "locked", "ref_lost")]
     stop_when = f"stop when time > {t_missing:.6g} when v(ref_lost) > {vdd / 2}"
-    note(f"step run from vctrl {vctrl:.5f} V ({shift * 1e3:+.3f} mV for the ring's {measured / 1e6:.3f} MHz) "
-         f"to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, reference stops {stop}")
+    note(f"step run from vctrl {vctrl:.5f} V ({begin.shift * 1e3:+.3f} mV from the lock point for the ring's "
+         f"{begin.measured / 1e6:.3f} MHz) to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, reference stops {stop}")
 
     # The spur deck starts alike with no step, then settles, reads the spur and stops
     spur_first, spur_last, spur_stop = spur_schedule(start)
@@ -1358,26 +1375,25 @@ def main():
     scalars, tune_vreg, tune_frequency = model_parameters(blocks, code, table, lock, divider, vdd)
     agreement.write_params(folder / "model.params", scalars, tune_vreg, {band: tune_frequency})
 
-    # Run A from the preset with a phase error, beside run B's first probe at the lock point
-    with Timer("run A and the step probe"):
-        (start_a, waves_a), probe_b = side_by_side(
+    # Run A from the preset with a phase error, beside run B's probes at the lock point
+    with Timer("run A and the step probes"):
+        (start_a, waves_a), begin_b = side_by_side(
             lambda: settling_run(folder, args.header, vdd, ports, args.wrapper, band, code, table, load, divider,
                                  interpolate(table, "frequency", preset), blocks.reference_delay),
-            lambda: step_probe(folder, args.header, vdd, ports, args.wrapper, band, code, table, lock.vctrl))
-    for name in ("settle_probe", "settle", "step_probe"):
+            lambda: step_start(folder, args.header, vdd, ports, args.wrapper, band, code, table, lock.vctrl,
+                               blocks.reference_delay))
+    for name in ("settle_probe", "settle", "step_probe", "step_probe_moved"):
         wall, cpu = BENCH.decks[name]
         note(f"{name} deck took {wall:.0f} s, {cpu:.0f} s of CPU")
     ref_a, fb_a, lock_a = settling_figures(waves_a, start_a, vdd)
     end_a = ref_a[-1]
-    vctrl_b, vc_b = at(waves_a, "vctrl", end_a), at(waves_a, "vc", end_a)
     note(f"run A: locked {lock_a.locked}, worst offset {lock_a.worst_offset * 1e12:.1f} ps, "
-         f"ends at vctrl {vctrl_b:.4f} V, vc {vc_b:.4f} V")
+         f"ends at vctrl {at(waves_a, 'vctrl', end_a):.4f} V, vc {at(waves_a, 'vc', end_a):.4f} V")
 
-    # Run B from the end of run A with a phase step
+    # Run B from the lock point with a phase step
     with Timer("run B"):
         start_b, waves_b, pins_b, f_b, waves_s, pins_s = step_run(folder, args.header, vdd, ports, args.wrapper, band,
-                                                                  code, table, vctrl_b, vc_b, divider, stop,
-                                                                  blocks.reference_delay, probe_b)
+                                                                  code, table, stop, begin_b)
     step = step_figures(waves_b, start_b, pins_b, vdd)
     settled = spur_figures(waves_s, start_b, pins_s, vdd)
 
