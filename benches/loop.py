@@ -1153,7 +1153,9 @@ def step_start(folder, header, vdd, ports, wrapper, band, code, table, vctrl, re
     return StepStart(vctrl, shift, measured, Start(*timing(fb - reference_delay, PHASE_STEP), reference_delay))
 
 
-def step_run(folder, header, vdd, ports, wrapper, band, code, table, stop, begin):
+def step_run(folder, header, vdd, ports, wrapper, band, code, table, stop, begin, step_after):
+    """Run B's step deck and its spur deck. The spur deck starts at once and the step deck once
+    step_after has returned, so that run A can still be running beside the spur deck."""
     vectors, names = STEP_VECTORS, STEP_NAMES
     spur_vectors, spur_names = SPUR_VECTORS, SPUR_NAMES
     deck, parked = transistor_decks(folder, header, vdd, ports, wrapper, band, code, table)
@@ -1180,8 +1182,12 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, stop, begin
     note(f"spur deck from the same start with no step to {spur_stop * 1e9:.1f} ns, beside the step run")
 
     # Run the two decks side by side, one ngspice process each
+    def step_deck():
+        step_after()
+        return deck("step", vctrl, vc, reference, start.t_release, t_stop, checks, stop_when)
+
     output, spur_output = side_by_side(
-        lambda: deck("step", vctrl, vc, reference, start.t_release, t_stop, checks, stop_when),
+        step_deck,
         lambda: deck("spur", vctrl, vc, spur_reference, start.t_release, spur_stop, spur_checks, spur=True))
     for name in ("step", "spur"):
         wall, cpu = BENCH.decks[name]
@@ -1375,13 +1381,16 @@ def main():
     scalars, tune_vreg, tune_frequency = model_parameters(blocks, code, table, lock, divider, vdd)
     agreement.write_params(folder / "model.params", scalars, tune_vreg, {band: tune_frequency})
 
-    # Run A from the preset with a phase error, beside run B's probes at the lock point
-    with Timer("run A and the step probes"):
-        (start_a, waves_a), begin_b = side_by_side(
-            lambda: settling_run(folder, args.header, vdd, ports, args.wrapper, band, code, table, load, divider,
-                                 interpolate(table, "frequency", preset), blocks.reference_delay),
-            lambda: step_start(folder, args.header, vdd, ports, args.wrapper, band, code, table, lock.vctrl,
-                               blocks.reference_delay))
+    # Run A from the preset with a phase error. Beside it run B's probes find its start at the lock point,
+    # and then its spur deck starts, while its step deck waits for run A, so that two decks run at a time.
+    with Timer("runs A and B"), ThreadPoolExecutor(max_workers=1) as pool:
+        run_a = pool.submit(settling_run, folder, args.header, vdd, ports, args.wrapper, band, code, table, load,
+                            divider, interpolate(table, "frequency", preset), blocks.reference_delay)
+        begin_b = step_start(folder, args.header, vdd, ports, args.wrapper, band, code, table, lock.vctrl,
+                             blocks.reference_delay)
+        start_b, waves_b, pins_b, f_b, waves_s, pins_s = step_run(folder, args.header, vdd, ports, args.wrapper, band,
+                                                                  code, table, stop, begin_b, run_a.result)
+        start_a, waves_a = run_a.result()
     for name in ("settle_probe", "settle", "step_probe", "step_probe_moved"):
         wall, cpu = BENCH.decks[name]
         note(f"{name} deck took {wall:.0f} s, {cpu:.0f} s of CPU")
@@ -1389,11 +1398,6 @@ def main():
     end_a = ref_a[-1]
     note(f"run A: locked {lock_a.locked}, worst offset {lock_a.worst_offset * 1e12:.1f} ps, "
          f"ends at vctrl {at(waves_a, 'vctrl', end_a):.4f} V, vc {at(waves_a, 'vc', end_a):.4f} V")
-
-    # Run B from the lock point with a phase step
-    with Timer("run B"):
-        start_b, waves_b, pins_b, f_b, waves_s, pins_s = step_run(folder, args.header, vdd, ports, args.wrapper, band,
-                                                                  code, table, stop, begin_b)
     step = step_figures(waves_b, start_b, pins_b, vdd)
     settled = spur_figures(waves_s, start_b, pins_s, vdd)
 
