@@ -1,4 +1,6 @@
 * osc: ring tuning over every band at the window ends and the preset, with shifter duty
+* Run by benches/osc.py, which reads the filter's preset in a deck of its own and gives it as the
+* parameter preset.
 
 * supplies
 Vdda vdda_src 0 {vdd}
@@ -44,15 +46,6 @@ Xpre clk 0 pre_out vddd 0 prescaler
 Cgate clk 0 10f
 Cwire clk 0 10f
 
-* filter with its preset held on, read through the operating point
-* The filter has its own supply, which is switched off once the preset is read. Its
-* self-biased preset reference made gmin and source stepping fail at random bands
-* (tt band 28 and fast_hot band 21 at 0.90 V lost their operating point in
-* /work/runs/osc_tt_2 and /work/runs/osc_fast_hot_2).
-Vddf vddf 0 {vdd}
-Vpreset preset_on 0 {vdd}
-Xfilter vpreset preset_on vddf 0 filter
-
 * Hold the ring's output at 0 through the operating point, so the odd ring has one DC state
 * and not its metastable one, which gmin and source stepping miss at ss and ff when cold.
 * The switch opens at the first step and the ring starts from there.
@@ -72,23 +65,14 @@ set noinit
 optran 1 1 1 1n 1u 0
 echo "band vctrl freq_mhz duty_pct" > osc_table.txt
 
-* read the filter's preset
-op
-let preset_v = v(vpreset)
-if preset_v < 0.5 or preset_v > 1.0
-  echo "osc: preset $&preset_v V is outside any control voltage"
-  quit 1
-end
+* take the filter's preset from the bench's own deck
+let preset_v = preset
 set preset_v = "$&preset_v"
 let kvco_minus = preset_v - 0.025
 let kvco_plus = preset_v + 0.025
 set kvco_minus = "$&kvco_minus"
 set kvco_plus = "$&kvco_plus"
-destroy all
 
-* switch the filter off for the sweep
-alter vddf dc = 0
-alter vpreset dc = 0
 set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 set best_band = 0
 set best_error = 1e9
