@@ -615,4 +615,4 @@ Faster solvers and shorter runs not taken
    KLU made a preset tuning point slower (6.9 s against 6.3 s at tt) and the PFD transient no faster (30.5 s against 30.4 s), because the model evaluation of the PSP devices takes 90% of the time, not the factoring. Source stepping in place of gmin stepping in the osc bench saves about a third of the operating point's iterations at tt, but none at slow_cold (647 against 615 a point), so it is not taken. Settling the osc sweep for 7 ns in place of 10 ns reads band 0 at 0.90 V 0.15% fast at tt, and 5 ns 0.44% fast, as the ring is still settling (see Osc bench over ten minutes a corner). Fewer ISF kicks, a shorter kick spacing or a shorter ISF probe would move Gamma, so the ISF decks are kept. They also keep ngspice's own start for their operating points: started from the nodesets, the ISF read Gamma_dc −0.0370 against −0.0397 at slow_cold with its kicks at the same phases (hand rerun, /work/runs/speed_scratch/isf_sc), and the ring's jitter share 1.1% higher. The ring noise deck's forced bias points move the shifter and prescaler between logic states, so one guess does not serve them all. Its 24 operating points are found by source stepping alone instead, which at tt, slow, fast and fast_hot takes a fifth of gmin stepping's iterations (8848 against 47112 at tt) and at slow_cold 5877 against 4200, with the same spectra to 2 ppm at all five corners (hand decks, /work/runs/speed_scratch/rn).
 
 Osc band stepping read the bands at different points of the ring's settling
-   To cut the osc bench's CPU time, its bands were run in groups of eight in one transient each, with the band code stepped on 50 ps edges after the first band's 10 ns, 2.5 ns of settling after each step and six periods read a band, and the preset read in a deck of its own without the oscillator (/work/runs/speed2_osc2_tt and /work/runs/speed2_osc_slow_cold, schematic). The bench took 279 s of CPU at tt against 611 s for the single-band runs (/work/runs/speed2_osc_base_tt), and every frequency stayed within 0.25% at tt and 0.38% at slow_cold. preset_step_max_pct, however, moved from 5.61% to 5.95% at slow_cold, against its limit of 6%. Cause: after the held start the ring's frequency still falls for tens of nanoseconds (band 0 at 0.90 V at slow_cold reads 1254 MHz at 10 ns and 1247 MHz at 19 ns), so the first band of each group, read 10 ns after the start, ran 0.3 to 0.45% faster than the stepped bands beside it, which are read later. The shifter's duty settles the same way, from 46.8% at 10 ns to 49.5% at 24 ns (band 0 at 0.90 V at tt, hand deck in /work/runs/speed2_scratch). Not taken: the bench keeps one run a band, so that every band is read at the same time after its start.
+   To cut the osc bench's CPU time, its bands were run in groups of eight in one transient each, with the band code stepped on 50 ps edges after the first band's 10 ns, 2.5 ns of settling after each step and six periods read a band, and the preset read in a deck of its own without the oscillator (/work/runs/speed2_osc2_tt and /work/runs/speed2_osc_slow_cold, schematic). The bench took 279 s of CPU at tt against 611 s for the single-band runs (/work/runs/speed2_osc_base_tt), and every frequency stayed within 0.25% at tt and 0.38% at slow_cold. preset_step_max_pct, however, moved from 5.61% to 5.95% at slow_cold, against its limit of 6%. Cause: after the held start the ring's frequency still falls for tens of nanoseconds (band 0 at 0.90 V at slow_cold reads 1254 MHz at 10 ns and 1247 MHz at 19 ns), so the first band of each group, read 10 ns after the start, ran 0.3 to 0.45% faster than the stepped bands beside it, which are read later. The shifter's duty settles the same way, from 46.8% at 10 ns to 49.5% at 24 ns (band 0 at 0.90 V at tt, hand deck in /work/runs/speed2_scratch). Not taken: the bench keeps one run a band, so that every band is read at the same time after its start. Its sweep now runs without the filter, whose switched-off devices took about a third of each transient's time (20 ns of band 0 at 0.90 V at tt took 8.6 s with it and 5.5 s without, hand decks in /work/runs/speed2_scratch), and the preset is read in a deck of its own. At tt the bench then printed the same figures to every digit in 522 s of CPU against 611 s (/work/runs/speed2_osc3_tt, schematic, on a loaded machine).
