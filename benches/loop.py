@@ -1179,7 +1179,8 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, stop, begin
     spur_reference = reference_pwl(spur_first, spur_last, vdd, "low")
     spur_checks = [(pin, "parked", start.t_release - 1e-9) for pin in parked]
     spur_checks += [(pin, "window", spur_stop - 0.2e-9) for pin in ("hold", "gate_en", "locked", "ref_lost")]
-    note(f"spur deck from the same start with no step to {spur_stop * 1e9:.1f} ns, beside run A and then the step run")
+    note(f"spur deck from the same start with no step to {spur_stop * 1e9:.1f} ns, "
+         "beside run A and then the step run")
 
     # Run the two decks side by side, one ngspice process each
     def step_deck():
