@@ -1172,7 +1172,8 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, stop, begin
     checks += [(pin, "window", t_last + start.reference_delay - 1e-9) for pin in ("hold", "gate_en", "locked", "ref_lost")]
     stop_when = f"stop when time > {t_missing:.6g} when v(ref_lost) > {vdd / 2}"
     note(f"step run from vctrl {vctrl:.5f} V ({begin.shift * 1e3:+.3f} mV from the lock point for the ring's "
-         f"{begin.measured / 1e6:.3f} MHz) to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, reference stops {stop}")
+         f"{begin.measured / 1e6:.3f} MHz) to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, "
+         f"reference stops {stop}")
 
     # The spur deck starts alike with no step, then settles, reads the spur and stops
     spur_first, spur_last, spur_stop = spur_schedule(start)
