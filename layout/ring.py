@@ -93,6 +93,21 @@ def parse_ring(path):
     return ports, devices
 
 
+def write_drawn_schematic(netlist, path):
+    """Copy the netlist without its wire estimates (Cw...), which the layout replaces."""
+    kept = []
+    dropped = 0
+    with open(netlist) as source:
+        for line in source:
+            if re.match(r"\s*Cw\w*\s", line):
+                dropped += 1
+                continue
+            kept.append(line)
+    with open(path, "w") as target:
+        target.write("".join(kept))
+    print(f"ring layout: wrote {path} without {dropped} wire estimates")
+
+
 def micron(value):
     """Convert a SPICE size such as 40u or 0.13u to um."""
     match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", value)
@@ -366,6 +381,8 @@ def main():
     parser = argparse.ArgumentParser(description="draw the ring of ip/ring.spice")
     parser.add_argument("--netlist", default="ip/ring.spice")
     parser.add_argument("--out", default="build/layout/ring.gds")
+    parser.add_argument("--schematic", default="build/layout/ring.spice",
+                        help="copy of the netlist without the wire estimates, for LVS")
     args = parser.parse_args()
 
     print(f"ring layout: reading {args.netlist}")
@@ -384,6 +401,7 @@ def main():
     library = gdstk.Library("shrike", unit=1e-6, precision=1e-9)
     library.add(top)
     library.write_gds(args.out)
+    write_drawn_schematic(args.netlist, args.schematic)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"ring layout: wrote {args.out}, {x1 - x0:.1f} x {y1 - y0:.1f} um, "
           f"{len(ring.placements)} devices")
