@@ -5,7 +5,7 @@ BLOCKS := bias pfd pump filter regulator ring shifter prescaler counter gate
 PYTHON ?= python3
 RUNS ?= build/runs
 
-.PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic \
+.PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic layout layout-plot \
 	loop-full loop-standins tables plots model-bench crossings crossings-all
 
 # Run a bench at CORNER into $(RUNS)/TARGET_CORNER and print its log (command.log or run.log) as it grows.
@@ -36,8 +36,16 @@ test: python-packages
 model:
 	$(MAKE) -f model/Makefile
 
+# the drawn ring (build/layout/ring.gds) and the netlist that LVS holds it to
+layout: python-packages
+	$(PYTHON) layout/ring.py
+
+# the datasheet's plot of the drawn ring
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/ring.gds -rd png=doc/ring_layout.png -r layout/plot_ring.py
+
 # the whole sign-off
-signoff: model
+signoff: model layout
 	signoff run $(CONFIG)
 
 # one bench at one corner: make osc CORNER=slow

@@ -188,8 +188,13 @@ class Ring:
     def place(self, key, x, y):
         self.placements.append((key, x, y))
 
+    def device(self, name):
+        if name not in self.devices:
+            raise SystemExit(f"ring layout: no device {name} in the netlist")
+        return self.devices[name]
+
     def mos(self, name, x, y):
-        params = self.devices[name]
+        params = self.device(name)
         width = micron(params["w"])
         length = micron(params["l"])
         fingers = int(params.get("ng", "1"))
@@ -200,7 +205,7 @@ class Ring:
         return width / fingers, fingers
 
     def cap(self, name, x, y):
-        params = self.devices[name]
+        params = self.device(name)
         # The MIM edges must lie on the 5 nm grid, so sizes go to 10 nm (0.1% on the LSB).
         width = round(micron(params["w"]) * 100) / 100
         length = round(micron(params["l"]) * 100) / 100
