@@ -592,3 +592,12 @@ Filter capacitor over the kit's MIM device
 
 Regulator margin at light load
    The regulator bench fed the OTA an ideal 10 µA and loaded vreg with the ring's tt line at every corner. With the bias from ip/bias and the ring measured at each corner, the margin at slow_cold and vctrl = 0.65 V was 59.8°, against at least 60 (/work/runs/filtreg_prebleed_reg_slow_cold, schematic). Cause: the ring draws only 0.3 mA there, so the pass device's pole falls towards the loop's crossing near 130 MHz. Fix: a 300 µA minimum load on vreg from the regulator's NMOS bias, which gives 67.6° there and leaves the bandwidths as they were (/work/runs/filtreg_reg_slow_cold). It costs 0.36 mW at tt. Hand AC runs on the same fitted loads (/work/runs/filtreg_hand/ac) also tried a Miller capacitor of 52 µm square (65.7°, but 118 MHz at slow), a 300 Ω zero resistor (71.0°, with the -3 dB point moving past 1 GHz at fast) and a decoupling capacitor of 45 µm square (64.8°), and none of them was taken.
+
+Ring layout
+-----------
+
+MIM edges off the 5 nm grid (DRC round 1)
+   The first GDS of layout/ring.py broke 3.1 mim_drw_Offgrid and 3.1 metal5_drw_Offgrid with 24 markers each, all at the tops of the bank capacitors (/work/runs/layout_drc1). Cause: ip/ring.spice sizes the bank in lengths such as 4.562 µm, and the cmim PCell draws the MIM and its Metal5 plate at that length, off the kit's 5 nm grid. Fix: the script rounds every MIM length to 10 nm, which moves the LSB by 0.04% and the largest capacitor by 0.005%. The second round passed with no marker (/work/runs/layout_drc2).
+
+Wire estimates in the schematic held against the layout (LVS round 1)
+   LVS refused ip/ring.spice because its 18 wire estimates (Cw...) are ideal capacitors, which cannot be drawn (/work/runs/layout_lvs1). Fix: layout/ring.py also writes build/layout/ring.spice, the netlist without those capacitors, and signoff/ring.toml holds the layout to it. Until the other benches simulate the extracted ring, ip/ring.spice keeps its estimates. The next round matched uniquely, 62 devices and 25 nets on each side (/work/runs/layout_lvs2).

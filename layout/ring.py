@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
 # Ring oscillator layout
-"""Draws the three-stage band-switched ring of ip/ring.spice for IHP SG13G2.
-
-Run from the project root: python3 layout/ring.py [--out build/layout/ring.gds]
-"""
 import argparse
 import os
 import re
@@ -113,8 +109,11 @@ def micron(value):
     match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", value)
     if not match:
         raise SystemExit(f"ring layout: cannot read size {value}")
-    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}[match.group(2).lower()[:1]]
-    return float(match.group(1)) * scale
+    scales = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    suffix = match.group(2).lower()[:1]
+    if suffix not in scales:
+        raise SystemExit(f"ring layout: cannot read size {value}")
+    return float(match.group(1)) * scales[suffix]
 
 
 class DeviceMaker:
@@ -124,6 +123,8 @@ class DeviceMaker:
         sys.path.append(KLAYOUT_PYTHON)
         sys.path.append(os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python"))
         import klayout.db as db
+
+        # The kit's PCell library imports pya, which the standalone module names klayout.db.
         sys.modules.setdefault("pya", db)
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
         self.db = db
@@ -206,7 +207,7 @@ class Ring:
 
     def cap(self, name, x, y):
         params = self.device(name)
-        # The MIM edges must lie on the 5 nm grid, so sizes go to 10 nm (0.1% on the LSB).
+        # The MIM edges must lie on the 5 nm grid, so sizes go to 10 nm (0.04% on the LSB).
         width = round(micron(params["w"]) * 100) / 100
         length = round(micron(params["l"]) * 100) / 100
         key = ("cmim", tuple(sorted({"w": width * 1e-6, "l": length * 1e-6}.items())))
@@ -216,14 +217,11 @@ class Ring:
 
     # Transistors with their gate and strap wiring
 
-    def fingers_with_bar(self, x, y, finger_width, fingers, bar, pad_side):
-        """Join the gates by a poly bar below (or above) the channel, with a contact at the left."""
+    def fingers_with_bar(self, x, y, finger_width, fingers, bar):
+        """Join the gates by a poly bar below the channel, with a contact at the left."""
         for finger in range(fingers):
             gate_x = x + 0.34 + 0.51 * finger
-            if bar[1] < y:
-                self.rect(GATPOLY, gate_x, bar[0], gate_x + 0.13, y - 0.1)
-            else:
-                self.rect(GATPOLY, gate_x, y + finger_width + 0.1, gate_x + 0.13, bar[1])
+            self.rect(GATPOLY, gate_x, bar[0], gate_x + 0.13, y - 0.1)
         last = x + 0.34 + 0.51 * (fingers - 1) + 0.13
         self.rect(GATPOLY, x - 0.85, bar[0], last, bar[1])
         middle = (bar[0] + bar[1]) / 2
@@ -242,8 +240,9 @@ class Ring:
         """Switch, keeper and bank capacitor of one bit."""
         switch_x = column_x + SWITCH_X
         finger_width, fingers = self.mos(f"Xms{stage}_{bit}", switch_x, NMOS_Y)
-        gate_x, gate_y = self.fingers_with_bar(switch_x, NMOS_Y, finger_width, fingers,
-                                               NMOS_POLY_BAR, "left")
+        if 0.51 * fingers + 0.3 > COLUMN_PITCH - 1.2:
+            raise SystemExit(f"ring layout: Xms{stage}_{bit} with {fingers} fingers does not fit its column")
+        gate_x, _ = self.fingers_with_bar(switch_x, NMOS_Y, finger_width, fingers, NMOS_POLY_BAR)
         self.strips(switch_x, fingers, 0, VSS_RAIL[0], NMOS_Y + 0.1)
         self.strips(switch_x, fingers, 1, NMOS_Y + finger_width - 0.1, NMOS_DRAIN_BAR[1])
         trunk_x = column_x + TRUNK_X
@@ -289,20 +288,21 @@ class Ring:
         """Inverter of one stage; returns the x of its gate trunk and of its output trunk."""
         nmos_x = inverter_x + 1.0
         finger_width, fingers = self.mos(f"Xmn{stage}", nmos_x, NMOS_Y)
-        gate_x, _ = self.fingers_with_bar(nmos_x, NMOS_Y, finger_width, fingers,
-                                          NMOS_POLY_BAR, "left")
+        gate_x, _ = self.fingers_with_bar(nmos_x, NMOS_Y, finger_width, fingers, NMOS_POLY_BAR)
         self.strips(nmos_x, fingers, 0, VSS_RAIL[0], NMOS_Y + 0.1)
         self.strips(nmos_x, fingers, 1, NMOS_Y + finger_width - 0.1, NMOS_DRAIN_BAR[1])
         nmos_right = nmos_x + 0.51 * fingers + 0.3
 
         pmos_finger, pmos_fingers = self.mos(f"Xmp{stage}", nmos_x, PMOS_Y)
-        self.fingers_with_bar(nmos_x, PMOS_Y, pmos_finger, pmos_fingers, PMOS_POLY_BAR, "left")
+        self.fingers_with_bar(nmos_x, PMOS_Y, pmos_finger, pmos_fingers, PMOS_POLY_BAR)
         self.strips(nmos_x, pmos_fingers, 0, PMOS_Y + pmos_finger - 0.1, VREG_RAIL[0] + 0.1)
         self.strips(nmos_x, pmos_fingers, 1, PMOS_DRAIN_BAR[0], PMOS_Y + 0.1)
         pmos_right = nmos_x + 0.51 * pmos_fingers + 0.3
 
         # join the drains and take the output up to the top plates
         output_x = pmos_right + 0.8
+        if output_x + 0.6 > inverter_x + INVERTER_WIDTH:
+            raise SystemExit(f"ring layout: Xmp{stage} with {pmos_fingers} fingers does not fit its column")
         self.rect(METAL1, nmos_x + 0.58, NMOS_DRAIN_BAR[0], nmos_right + 0.5, NMOS_DRAIN_BAR[1])
         self.rect(METAL1, nmos_right + 0.1, NMOS_DRAIN_BAR[0], nmos_right + 0.5, PMOS_DRAIN_BAR[1])
         self.rect(METAL1, nmos_x + 0.58, PMOS_DRAIN_BAR[0], output_x + 0.2, PMOS_DRAIN_BAR[1])

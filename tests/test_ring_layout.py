@@ -87,3 +87,16 @@ def test_missing_device_fails(tmp_path):
     result, _ = draw(tmp_path, netlist)
     assert result.returncode != 0
     assert "no device Xmh2_3" in result.stderr
+
+
+def test_switch_too_wide_for_its_column_fails(tmp_path):
+    netlist = tmp_path / "ring_wide_switch.spice"
+    lines = []
+    for line in NETLIST.read_text().splitlines():
+        if line.startswith("Xms1_4 "):
+            line = line.replace("ng=12", "ng=20")
+        lines.append(line)
+    netlist.write_text("\n".join(lines) + "\n")
+    result, _ = draw(tmp_path, netlist)
+    assert result.returncode != 0
+    assert "Xms1_4 with 20 fingers does not fit its column" in result.stderr

@@ -1,0 +1,137 @@
+Ring layout
+===========
+
+The ring and its band switches are drawn by layout/ring.py, a gdstk script that reads the device sizes of ip/ring.spice and places the kit's own nmos, pmos and cmim PCells (built through KLayout's Python module) with the wiring between them. ``make layout`` writes build/layout/ring.gds and build/layout/ring.spice, the netlist that LVS holds the layout to. The GDS is never committed. ``make layout-plot`` draws doc/ring_layout.png from it.
+
+.. image:: ring_layout.png
+
+Floorplan
+---------
+
+The block is 227.3 by 102.8 µm. The three stages sit side by side, and each holds an inverter column, a column for its fixed capacitor and one column for each bank bit. From the bottom up, every column has the same rows:
+
+- the five band lines on Metal3, running under the whole block,
+- the vss rail on Metal1 over a substrate tap,
+- the NMOS row: the inverter's NMOS and the bank switches, each with its gates joined by a poly bar under the channel and its drains joined by a Metal1 bar above it,
+- one NWell holding the inverter's PMOS, the keepers and an n-tap under the vreg rail,
+- the MIM capacitors, with their bottom plates (Metal5) fed from below by a Metal2 trunk and a via stack, and their top plates joined by one TopMetal1 bar for each stage.
+
+Each band line reaches the switch and keeper of its bit by one Metal2 line. Each stage output climbs on Metal2 to a stack up to TopMetal1, and reaches the next stage's gates on Metal3. The ring's output returns to the first stage on a Metal3 line along the whole block.
+
+Every port is labelled on a pin shape in the top cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vreg
+     - Metal1
+     - rail across the top of the NWell
+   * - band0 to band4
+     - Metal3
+     - left ends of the band lines
+   * - out
+     - Metal2
+     - output trunk of the third stage
+   * - vss
+     - Metal1
+     - rail under the NMOS row
+
+The cmim PCell draws the MIM at the length asked, so the script rounds every MIM length to 10 nm to keep the plates on the 5 nm grid. The largest change is 0.04%, on the LSB.
+
+Checks
+------
+
+``signoff run signoff/ring.toml --only drc,lvs,pex`` was run on the GDS of this branch. DRC (the kit's main and extra rules) found no marker, and LVS matched uniquely, with 62 devices and 25 nets on each side (/work/runs/layout_checks3, first passes in /work/runs/layout_drc2 and /work/runs/layout_lvs2). Extraction (capacitance only) gives 422.3 fF of wiring (/work/runs/layout_pex1), which adds to each node as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted wiring (fF)
+     - Estimate in ip/ring.spice (fF)
+   * - n1, n2
+     - 58.8
+     - 8
+   * - out
+     - 68.6
+     - 8
+   * - b1_4 (bit 4)
+     - 19.2
+     - 1
+   * - b1_0 (bit 0)
+     - 4.7
+     - 1
+
+The output carries the 150 µm return line, so it is the most loaded of the three nodes.
+
+Ring bench
+----------
+
+The ring bench of signoff/ring.toml runs the ring alone, every band at the window's ceiling (vreg = 0.90 V) and at the filter's own preset, loaded by the shifter (whose output drives 20 fF) and fed from a source through the regulator's output impedance. That impedance was measured by an AC current into vreg at slow_cold, vctrl = 0.90 V and a 2.6 mA load, on the regulator of this branch (hand deck and fit in /work/runs/layout_zout_slow_cold). The network of the bench fits it within 15% from 1 MHz to 10 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Stands for
+   * - Rzout + Lzout
+     - 1.19 Ω, 22.4 nH
+     - the regulator's loop, whose gain falls above 10 MHz
+   * - Rzpass
+     - 38.4 Ω
+     - the pass device, diode-connected by its Miller capacitor near 1 GHz
+   * - Czpass
+     - 5.46 pF
+     - the pass device's drain and the Miller capacitor
+
+The impedance is 1.1 Ω at 1 MHz, 13.5 Ω at 100 MHz, 30 Ω at 1 GHz and 8.8 Ω at 3 GHz. The bench uses the one network at every corner. The filter and the shifter are simulated as schematics, since they are not drawn.
+
+Extraction slowdown
+-------------------
+
+The table compares the extracted ring with the schematic of ip/ring.spice, which carries the estimated wire loads, in the same ring bench. The extracted runs are ``signoff sim signoff/ring.toml ring --corner X -j 1`` on the tree of commit 746f1a3 (/work/runs/layout_ring_slow_cold and /work/runs/layout_ring_tt). The schematic runs are the same decks with the extracted ring replaced by ip/ring.spice (/work/runs/layout_ringest_slow_cold and /work/runs/layout_ringest_tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold schematic
+     - slow_cold extracted
+     - ratio
+     - tt schematic
+     - tt extracted
+     - ratio
+   * - f_high_mhz (band 0, 0.90 V)
+     - 1246.1
+     - 1150.3
+     - 0.923
+     - 1856.4
+     - 1730.0
+     - 0.932
+   * - preset_high_mhz (band 0)
+     - 1100.2
+     - 1014.4
+     - 0.922
+     - 1233.0
+     - 1142.7
+     - 0.927
+   * - preset_low_mhz (band 31)
+     - 376.9
+     - 370.8
+     - 0.984
+     - 442.7
+     - 436.1
+     - 0.985
+   * - preset_step_max_pct
+     - 5.73
+     - 5.44
+     -
+     - 5.55
+     - 5.22
+     -
+
+The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, the netlist that LVS compares, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (``--schematic``, /work/runs/layout_ringbare_slow_cold). The fast bands slow by 7 to 8% against the estimated schematic, far less than the 0.45 to 0.8 that an unloaded ring would show, because the fixed 350 fF and the bank dominate every node's load. The slowest band moves by 1.5%. ring_range_high holds at both corners with 250 MHz to spare at slow_cold. The other corners have not been run on the extracted ring.
