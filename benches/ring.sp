@@ -86,8 +86,8 @@ foreach vc 0.90 $preset_v
   set first = 1
   set period = $band0_period
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    * Size the run. The first band at the preset may run up to 3 times slower than at
-    * the ceiling, so it gets a wider window, and a run with too few cycles is rerun.
+    * Size the run. The first band at the preset gets three times the window, and a run
+    * with too few cycles is rerun once, sized from its first cycle.
     if $period = 0
       let tmax = 8p
       let tstop = 30n
