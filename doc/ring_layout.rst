@@ -88,7 +88,7 @@ The ring bench of signoff/ring.toml runs the ring alone, every band at the windo
      - 5.46 pF
      - the pass device's drain and the Miller capacitor
 
-The impedance is 1.1 Ω at 1 MHz, 13.5 Ω at 100 MHz, 30 Ω at 1 GHz and 8.8 Ω at 3 GHz. The bench uses the one network at every corner. The filter and the shifter are simulated as schematics, since they are not drawn.
+The impedance is 1.1 Ω at 1 MHz, 13.5 Ω at 100 MHz, 30 Ω at 1 GHz and 8.8 Ω at 3 GHz. The same measurement at tt (3.8 mA) and fast_hot (5.4 mA) reads 1.2 and 1.3 Ω at 1 MHz, 9.7 and 9.2 Ω at 100 MHz, 35 and 30 Ω at 1 GHz, and 9.9 and 10.2 Ω at 3 GHz (/work/runs/layout_zout_tt and /work/runs/layout_zout_fast_hot). The slow_cold loop is the slowest, so its larger inductance is kept, and the bench uses that one network at every corner. The filter and the shifter are simulated as schematics, since they are not drawn.
 
 Extraction slowdown
 -------------------
@@ -134,4 +134,56 @@ The table compares the extracted ring with the schematic of ip/ring.spice, which
      - 5.22
      -
 
-The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, the netlist that LVS compares, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (``--schematic``, /work/runs/layout_ringbare_slow_cold). The fast bands slow by 7 to 8% against the estimated schematic, far less than the 0.45 to 0.8 that an unloaded ring would show, because the fixed 350 fF and the bank dominate every node's load. The slowest band moves by 1.5%. ring_range_high holds at both corners with 250 MHz to spare at slow_cold. The other corners have not been run on the extracted ring.
+The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, the netlist that LVS compares, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (``--schematic``, /work/runs/layout_ringbare_slow_cold). The fast bands slow by 7 to 8% against the estimated schematic, far less than the 0.45 to 0.8 that an unloaded ring would show, because the fixed 350 fF and the bank dominate every node's load. The slowest band moves by 1.5%. 
+Every corner
+------------
+
+The ring bench ran on the extracted ring at every corner, one corner at a time (``signoff sim signoff/ring.toml ring --corner X -j 1``, run folders /work/runs/layout_ring_X). ring_range_high (at least 900 MHz) holds at all five, with the least margin at slow_cold. The preset figures are the ring bench's own, on the fitted supply, and not the osc bench's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot
+   * - f_high_mhz (band 0, 0.90 V)
+     - 1730.0
+     - 1327.3
+     - 2304.0
+     - 1150.3
+     - 2558.5
+   * - slowest band at 0.90 V (MHz)
+     - 661.8
+     - 488.7
+     - 923.9
+     - 420.8
+     - 1040.2
+   * - preset (V)
+     - 0.7912
+     - 0.8267
+     - 0.7466
+     - 0.8724
+     - 0.6778
+   * - preset_low_mhz
+     - 436.1
+     - 379.9
+     - 498.6
+     - 370.8
+     - 519.0
+   * - preset_high_mhz
+     - 1142.7
+     - 1034.2
+     - 1247.8
+     - 1014.4
+     - 1296.3
+   * - preset_step_max_pct
+     - 5.22
+     - 5.43
+     - 5.05
+     - 5.44
+     - 5.05
+
+One corner of the bench takes 6.3 to 7.7 minutes of wall time on the extracted ring, against 2.1 to 2.8 minutes on the schematic, because the extraction gives every finger its own device.
