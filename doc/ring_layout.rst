@@ -138,7 +138,7 @@ The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schemat
 Every corner
 ------------
 
-The ring bench ran on the extracted ring at every corner, one corner at a time (``signoff sim signoff/ring.toml ring --corner X -j 1``, run folders /work/runs/layout_ring_X). ring_range_high (at least 900 MHz) holds at all five, with the least margin at slow_cold. The preset figures are the ring bench's own, on the fitted supply, and not the osc bench's rows.
+The ring bench ran on the extracted ring at every corner, one corner at a time (``signoff sim signoff/ring.toml ring --corner X -j 1``, run folders /work/runs/layout_ring_X, on the trees of commits 746f1a3 to 408306e, whose benches differ only in one comment). ring_range_high (at least 900 MHz) holds at all five, with the least margin at slow_cold. The preset figures are the ring bench's own, on the fitted supply, and not the osc bench's rows.
 
 .. list-table::
    :header-rows: 1
