@@ -134,7 +134,8 @@ The table compares the extracted ring with the schematic of ip/ring.spice, which
      - 5.22
      -
 
-The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, the netlist that LVS compares, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (``--schematic``, /work/runs/layout_ringbare_slow_cold). The fast bands slow by 7 to 8% against the estimated schematic, far less than the 0.45 to 0.8 that an unloaded ring would show, because the fixed 350 fF and the bank dominate every node's load. The slowest band moves by 1.5%. 
+The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, the netlist that LVS compares, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (``--schematic``, /work/runs/layout_ringbare_slow_cold). The fast bands slow by 7 to 8% against the estimated schematic, far less than the 0.45 to 0.8 expected of a lightly loaded ring, because the fixed 350 fF and the bank dominate every node's load. The slowest band moves by 1.5%.
+
 Every corner
 ------------
 
