@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -33,7 +34,10 @@ PHASE_STEP = 200e-12
 START_TOLERANCE = 100e-12
 SETTLE_CYCLES = 200
 STEP_CYCLES = 10
-SPUR_CYCLES = 8
+STEP_SPUR_CYCLES = 8
+SPUR_SETTLE_CYCLES = 10
+SPUR_CYCLES = 16
+SPUR_MARGIN = 0.5e-9
 LOCK_CYCLES = 64
 LOSS_PERIODS = 6
 T_COUNTER = 0.05e-9
@@ -66,6 +70,19 @@ SLOPE_STEP = 0.025
 LOCK_SPAN = 0.03
 LOCK_REACH = 0.15
 
+# The idle pump's transient reads the same current at 100 ps steps as at 10 ps, to 0.05% at tt and
+# slow_cold, in a seventh of the time
+IDLE_STEP = 100e-12
+
+# The model bench's tuning decks start their operating points from nodesets taken at the bottom of the
+# window in both end bands. From the default start the first Newton iteration diverges, and gmin stepping then takes about
+# 1900 iterations a point, over half of a preset point's time. The nodesets are released before the
+# final iterations, so the operating point is the deck's own. A node whose guesses differ by more than
+# GUESS_AGREE between the two bands, a band switch's plate, gets none.
+GUESS_VCTRL = 0.65
+GUESS_BANDS = (0, 31)
+GUESS_AGREE = 0.01
+
 # Logic wrapper ports, mapped to d_cosim by name
 LOGIC_INPUTS = {"ref_clk": 1, "fb_clk": 1}
 LOGIC_OUTPUTS = {"band": 5, "icp": 6, "hold": 1, "preset": 1, "gate_en": 1, "gate_clr": 1, "bias_en": 1,
@@ -89,6 +106,11 @@ OPTRAN = "optran 1 1 1 1n 1u 0"
 # The blocks deck holds the filter with its preset closed. Where its operating point falls back to
 # the transient, 1 us leaves the 250 pF preset up to 5 mV short, so that deck runs 3 us.
 OPTRAN_BLOCKS = "optran 1 1 1 1n 3u 0"
+
+# The static blocks deck skips gmin stepping. On it both gmin methods failed at tt, fast and slow_cold,
+# 9 s of 12 at tt, and source stepping alone found the same operating point at all five corners, to
+# 2 uV where gmin stepping succeeded (slow and fast_hot).
+OPTRAN_STATIC = "optran 1 0 1 1n 3u 0"
 
 # In the tuning, blocks and run B decks: 1 Tohm from every node to ground, 1 pA/V and below the
 # devices' own leakage, gives the floating nodes of the TSPC prescaler and the bias start-up's weak
@@ -114,6 +136,11 @@ def value(output, name):
     return float(found[-1])
 
 
+# Prescaler held at divide by 4 with the counter's input load
+UNLOADED = """vmod mod 0 0
+cprescaled prescaled 0 5f"""
+
+
 def constant_sources(prefix, number, width, level):
     return "\n".join(f"v{prefix}{index} {prefix}{index} 0 {bit * level}"
                      for index, bit in enumerate(bits(number, width)))
@@ -137,22 +164,8 @@ class Divider(NamedTuple):
     high_cycles: int
 
 
-def tuning_deck(header, band, vctrl, vdd, f_low, f_high, divider, coarse):
-    """Deck for the ring frequency, vreg and ring current at one band and control voltage."""
-    cycles = TUNE_CYCLES // 2 if coarse else TUNE_CYCLES
-    t_max = 1 / ((30 if coarse else 55) * f_high)
-    t_stop = SETTLE + (cycles + 3) / f_low
-    record = ""
-    if divider:
-        t_stop = max(t_stop, T_DIVIDER_RESET + DIVIDER_LATENCY + 1.15 * N / f_low)
-        record = "wrdata divider.txt v(vco) v(fb_clk)"
-        counter = f"""{constant_sources("n", N, 5, vdd)}
-vrstb rstb 0 pulse(0 {vdd} {T_DIVIDER_RESET:.4g} 100p 100p 1 2)
-xcounter prescaled n0 n1 n2 n3 n4 rstb mod fb_clk vddd 0 counter
-cpfd fb_clk 0 5f"""
-    else:
-        counter = """vmod mod 0 0
-cprescaled prescaled 0 5f"""
+def tuning_circuit(header, band, vctrl, vdd, counter):
+    """Regulator, ring, shifter and prescaler at one band and control voltage, with counter as the load lines."""
     return f"""tuning of regulator, ring and shifter at one band and control voltage
 .include {header}
 .include {STDCELLS}
@@ -179,7 +192,25 @@ cgate vco 0 10f
 vringhold ringhold 0 pwl(0 1 1p 1 2p 0)
 sringstart ring_out 0 ringhold 0 ring_start
 .model ring_start sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+"""
 
+
+def tuning_deck(header, band, vctrl, vdd, f_low, f_high, divider, coarse):
+    """Deck for the ring frequency, vreg and ring current at one band and control voltage."""
+    cycles = TUNE_CYCLES // 2 if coarse else TUNE_CYCLES
+    t_max = 1 / ((30 if coarse else 55) * f_high)
+    t_stop = SETTLE + (cycles + 3) / f_low
+    record = ""
+    if divider:
+        t_stop = max(t_stop, T_DIVIDER_RESET + DIVIDER_LATENCY + 1.15 * N / f_low)
+        record = "wrdata divider.txt v(vco) v(fb_clk)"
+        counter = f"""{constant_sources("n", N, 5, vdd)}
+vrstb rstb 0 pulse(0 {vdd} {T_DIVIDER_RESET:.4g} 100p 100p 1 2)
+xcounter prescaled n0 n1 n2 n3 n4 rstb mod fb_clk vddd 0 counter
+cpfd fb_clk 0 5f"""
+    else:
+        counter = UNLOADED
+    return f"""{tuning_circuit(header, band, vctrl, vdd, counter)}
 .tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}
 .control
 set num_threads=1
@@ -199,6 +230,76 @@ set numdgt=12
 .endc
 .end
 """
+
+
+# Operating-point guesses for the tuning decks
+
+def guess_deck(header, vdd):
+    """Operating points of the tuning circuit at GUESS_VCTRL in the two end bands, every vector written."""
+    lines = ["set num_threads=1", OPTRAN, "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for index, band in enumerate(GUESS_BANDS):
+        lines += [f"alter vband{bit} dc = {level * vdd}" for bit, level in enumerate(bits(band, 5))]
+        lines += ["op", f"wrdata guess_{index}.txt all", "destroy all"]
+    control = "\n".join(lines)
+    return f"""{tuning_circuit(header, GUESS_BANDS[0], GUESS_VCTRL, vdd, UNLOADED)}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def source_nodes(deck):
+    """Nodes that a voltage source of the deck drives against ground."""
+    found = re.findall(r"^v\S+\s+(\S+)\s+0\s", deck, re.M | re.I)
+    return {node.lower() for node in found}
+
+
+def op_record(path):
+    """Node voltages of one operating point written by wrdata all, without branch currents and device nodes."""
+    if not Path(path).is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) < 2:
+        raise ValueError(f"{path}: expected a header and one row of equal length")
+    names, fields = lines[0], lines[1]
+    if names[0].lower() in ("time", "v-sweep"):
+        names, fields = names[1:], fields[1:]
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric field in the operating point") from None
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"{path}: NaN or infinite value in the operating point")
+    return {name.lower(): v for name, v in zip(names, values) if "#" not in name and "(" not in name}
+
+
+def nodesets(records, excluded, agree=GUESS_AGREE):
+    """.nodeset lines for every node that all records hold within agree volts of each other, at their mean."""
+    if not records:
+        raise ValueError("no operating points to guess from")
+    common = set(records[0]).intersection(*records[1:]) - set(excluded)
+    chosen = sorted(node for node in common
+                    if max(r[node] for r in records) - min(r[node] for r in records) <= agree)
+    if not chosen:
+        raise ValueError("the operating points share no node to guess")
+    entries = [f"v({node})={sum(r[node] for r in records) / len(records):.6g}" for node in chosen]
+    return "\n".join(".nodeset " + " ".join(entries[start:start + 6]) for start in range(0, len(entries), 6))
+
+
+def tuning_header(folder, header, vdd):
+    """A copy of header with .nodeset lines for the tuning decks, from the guess deck's operating points."""
+    deck = guess_deck(header, vdd)
+    run_deck(folder, "guess", deck)
+    try:
+        records = [op_record(folder / f"guess_{index}.txt") for index in range(len(GUESS_BANDS))]
+        lines = nodesets(records, source_nodes(deck))
+    except ValueError as error:
+        fail(f"guess deck: {error}")
+    path = folder / "tune_header.spice"
+    path.write_text(Path(header).read_text().rstrip("\n") + "\n\n* operating-point guesses of deck guess.sp\n"
+                    + lines + "\n")
+    return str(path)
 
 
 def divider_figures(path, vdd, n):
@@ -228,8 +329,11 @@ def tune(folder, header, vdd, preset):
     """Band nearest N*fref at the preset, and a table of the ring around the lock point."""
     points = {}
 
+    # Round every point to 0.1 mV, because an operating point near the lock point converged at 0.788794 V
+    # and failed at 0.788795 V (the model bench's divider deck at tt under the filter fault)
     def point(band, vctrl, f_low, f_high, divider=False, coarse=False):
-        key = (band, round(vctrl, 4))
+        vctrl = round(vctrl, 4)
+        key = (band, vctrl)
         if key not in points or divider:
             deck = tuning_deck(header, band, vctrl, vdd, f_low, f_high, divider, coarse)
             output = run_deck(folder, f"tune_b{band}_{vctrl * 1000:.0f}", deck)
@@ -324,34 +428,38 @@ def ring_load(table):
     return float(offset + conductance * centre), float(conductance), centre
 
 
-def blocks_deck(header, vdd, code, v_lock, load):
-    current, conductance, centre = load
-    icp_nodes = " ".join(f"icp{index}" for index in range(6))
-    return f"""pump currents, filter values, regulator response and PFD reset delay for the loop model
+ICP_NODES = " ".join(f"icp{index}" for index in range(6))
+
+
+def pump_deck_head(title, header, vdd, code, sources=""):
+    """Title, includes, supplies, any further sources and the pump code of the decks that hold pumps."""
+    return f"""{title}
 .include {header}
 .include {STDCELLS}
 .include cells.spice
 vdda vdda 0 {vdd}
 vhigh high 0 {vdd}
-vlock lock 0 {v_lock:.6f}
-{constant_sources("icp", code, 6, vdd)}
+{sources}{constant_sources("icp", code, 6, vdd)}"""
 
-* pump up, down and idle at the code, vctrl at the lock point
+
+def blocks_deck(header, vdd, code, v_lock, load):
+    """Static pump currents, the filter's impedance and preset, and the regulator's response, from one AC."""
+    current, conductance, centre = load
+    head = pump_deck_head("pump currents, filter values and regulator response for the loop model", header, vdd, code,
+                          f"vlock lock 0 {v_lock:.6f}\n")
+    return f"""{head}
+
+* pump up and down at the code, vctrl at the lock point
 xbiasup high ibup ibregup ibshiftup vdda 0 bias
 rregup ibregup 0 20k
 rshiftup ibshiftup 0 20k
-xpumpup high 0 0 high {icp_nodes} 0 ibup ctrlup vdda 0 pump
+xpumpup high 0 0 high {ICP_NODES} 0 ibup ctrlup vdda 0 pump
 vctrlup ctrlup 0 {v_lock:.6f}
 xbiasdn high ibdn ibregdn ibshiftdn vdda 0 bias
 rregdn ibregdn 0 20k
 rshiftdn ibshiftdn 0 20k
-xpumpdn 0 high high 0 {icp_nodes} 0 ibdn ctrldn vdda 0 pump
+xpumpdn 0 high high 0 {ICP_NODES} 0 ibdn ctrldn vdda 0 pump
 vctrldn ctrldn 0 {v_lock:.6f}
-xbiasidle high ibidle ibregidle ibshiftidle vdda 0 bias
-rregidle ibregidle 0 20k
-rshiftidle ibshiftidle 0 20k
-xpumpidle 0 high 0 high {icp_nodes} 0 ibidle ctrlidle vdda 0 pump
-vctrlidle ctrlidle 0 {v_lock:.6f}
 
 * filter with the preset closed and open, driven by a unit AC current
 xfilteron presetnode high vdda 0 filter
@@ -368,6 +476,39 @@ vctrlreg ctrlreg 0 dc {v_lock:.6f} ac 1
 xregulator ctrlreg vregac high ibreg vdda 0 regulator
 iring vregac 0 dc {current - conductance * centre:.6g}
 rring vregac 0 {1 / conductance:.6g}
+{SHUNT}
+
+.control
+set num_threads=1
+{OPTRAN_STATIC}
+* Keep the AC analysis's operating point, so that the static figures need no second one
+option keepopinfo
+ac dec 10 1 1e9
+meas ac preset_real find vr(presetnode) at=1
+meas ac low_real find vr(opennode) at=1e4
+meas ac low_imag find vi(opennode) at=1e4
+meas ac high_real find vr(opennode) at=1e8
+meas ac high_imag find vi(opennode) at=1e8
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata regulator.txt vm(vregac)
+
+* read the static figures from the operating point
+setplot op1
+let icp_up = i(vctrlup)
+let icp_dn = -i(vctrldn)
+let preset_voltage = v(presetnode)
+print icp_up icp_dn preset_voltage
+.endc
+.end
+"""
+
+
+def blocks_pfd_deck(header, vdd, code, v_lock):
+    """PFD reset pulses and the pump's charge at real edges through the loop's reference buffer."""
+    head = pump_deck_head("PFD reset delay and pump charge per comparison for the loop model", header, vdd, code)
+    return f"""{head}
 
 * PFD and pump with real edges through the loop's reference buffer: two aligned pairs, then ref
 * ahead, aligned, fb ahead. The first pair clears whatever state the operating point left in the
@@ -384,23 +525,14 @@ xpfd ref fb up upb dn dnb vdda 0 pfd
 xbiasload high ibload ibregload ibshiftload vdda 0 bias
 rregload ibregload 0 20k
 rshiftload ibshiftload 0 20k
-xpumpload up upb dn dnb {icp_nodes} 0 ibload ctrlload vdda 0 pump
+xpumpload up upb dn dnb {ICP_NODES} 0 ibload ctrlload vdda 0 pump
 vctrlload ctrlload 0 {v_lock:.6f}
+
 {SHUNT}
 
 .control
 set num_threads=1
 {OPTRAN_BLOCKS}
-ac dec 10 1 1e9
-meas ac preset_real find vr(presetnode) at=1
-meas ac low_real find vr(opennode) at=1e4
-meas ac low_imag find vi(opennode) at=1e4
-meas ac high_real find vr(opennode) at=1e8
-meas ac high_imag find vi(opennode) at=1e8
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata regulator.txt vm(vregac)
 tran 5p {5 * PAIR_SPACING:.4g} 0 10p
 meas tran up_rise when v(up)={vdd / 2} rise=1 td={2 * PAIR_SPACING:.4g}
 meas tran up_fall when v(up)={vdd / 2} fall=1 td={2 * PAIR_SPACING:.4g}
@@ -418,16 +550,32 @@ meas tran charge_up integ i(vctrlload) from={2 * PAIR_SPACING:.4g} to={3 * PAIR_
 meas tran charge_aligned integ i(vctrlload) from={3 * PAIR_SPACING:.4g} to={4 * PAIR_SPACING:.4g}
 meas tran charge_dn integ i(vctrlload) from={4 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 meas tran reference_delay trig v(refsource) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
+print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
+.endc
+.end
+"""
+
+
+def blocks_idle_deck(header, vdd, code, v_lock):
+    """Idle pump current at the lock point, averaged over the transient's aligned and down pair slots."""
+    head = pump_deck_head("idle pump current for the loop model", header, vdd, code)
+    return f"""{head}
+
+* Idle pump, read from a transient: at slow_cold an operating point left tens of uA in its vctrl
+* source, which the transient settles to picoamperes. Nothing switches, so it steps at 100 ps.
+xbiasidle high ibidle ibregidle ibshiftidle vdda 0 bias
+rregidle ibregidle 0 20k
+rshiftidle ibshiftidle 0 20k
+xpumpidle 0 high 0 high {ICP_NODES} 0 ibidle ctrlidle vdda 0 pump
+vctrlidle ctrlidle 0 {v_lock:.6f}
+{SHUNT}
+
+.control
+set num_threads=1
+{OPTRAN_BLOCKS}
+tran 5p {5 * PAIR_SPACING:.4g} 0 {IDLE_STEP:.4g}
 meas tran idle_current avg i(vctrlidle) from={3 * PAIR_SPACING:.4g} to={5 * PAIR_SPACING:.4g}
 print idle_current
-
-* Read the static figures at the transient's first point, which is the operating point. A separate
-* op went through gmin and source stepping once more, 7.7 s at tt (/work/runs/speedloop_klu, schematic).
-let icp_up = i(vctrlup)[0]
-let icp_dn = -i(vctrldn)[0]
-let preset_voltage = v(presetnode)[0]
-print icp_up icp_dn preset_voltage
-print up_lead dn_lag up_lag dn_lead charge_up charge_aligned charge_dn reference_delay
 .endc
 .end
 """
@@ -490,7 +638,14 @@ def corner_frequency(path):
 
 
 def measure_blocks(folder, header, vdd, code, v_lock, load):
+    """Blocks figures from three decks: the static parts' AC, the PFD's transient and the idle pump's.
+
+    Each transient holds only what changes in it, so the static pumps, filters and regulator stay out
+    of the PFD's 10 ps steps.
+    """
     output = run_deck(folder, "blocks", blocks_deck(header, vdd, code, v_lock, load))
+    output += run_deck(folder, "blocks_pfd", blocks_pfd_deck(header, vdd, code, v_lock))
+    output += run_deck(folder, "blocks_idle", blocks_idle_deck(header, vdd, code, v_lock))
     low = complex(value(output, "low_real"), value(output, "low_imag"))
     high = complex(value(output, "high_real"), value(output, "high_imag"))
     resistance, capacitance, cp = filter_values(low, high)
@@ -753,7 +908,8 @@ def behavioural_models(table, load, divider, delay, vdd):
 .model divider_bridge dac_bridge(out_low=0 out_high={vdd} t_rise={BRIDGE_RAMP:.4g} t_fall={BRIDGE_RAMP:.4g})"""
 
 
-def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop="", trtol=""):
+def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop="", trtol="",
+              record="loop.txt"):
     """A loop run: reference, logic, circuit, one transient and the records."""
     return f"""{title}
 .include {header}
@@ -786,14 +942,14 @@ run
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata loop.txt {" ".join(vectors)}
+wrdata {record} {" ".join(vectors)}
 .endc
 .end
 """
 
 
-def read_loop(folder, vectors, names):
-    return dict(zip(names, measure.read_wrdata(folder / "loop.txt", vectors).values()))
+def read_loop(folder, vectors, names, record="loop.txt"):
+    return dict(zip(names, measure.read_wrdata(folder / record, vectors).values()))
 
 
 def edges(waves, name, vdd, edge="rise"):
@@ -893,21 +1049,30 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
                "v(xtop.vreg)", "i(vdda)", "i(vddd)", "v(ref_lost)"]
     names = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "idda", "iddd", "ref_lost"]
+    spur_vectors = ["v(ref_clk)", "v(fb_clk)", "v(xtop.vco)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.xfilter.vcap)",
+                    "v(xtop.vreg)", "v(xtop.up)", "v(xtop.dn)", "i(vdda)", "i(vddd)"]
+    spur_names = ["ref", "fb", "vco", "out", "vctrl", "vc", "vreg", "up", "dn", "idda", "iddd"]
     parked = parked_state(1, band, code)
     expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
     ring_current = ring_load(table)[0]
     t_max = 1 / (STEP_POINTS * N * F_REF)
     title = f"SHRIKE on transistors at N = {N} from lock with a {PHASE_STEP * 1e12:.0f} ps step, then a reference stop"
+    spur_title = (f"SHRIKE on transistors at N = {N} from lock with no step, reference spur over {SPUR_CYCLES} "
+                  f"reference periods after {SPUR_SETTLE_CYCLES}")
     target = N * F_REF
 
-    def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when=""):
+    def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when="", spur=False):
         vvp = compile_logic(folder, name, 1, band, code, T_COUNTER, t_release, wrapper)
         circuit = (f".include {ROOT / 'ip' / 'shrike.spice'}",
                    TOP_LINES.format(ring_start=T_RING_START, ring_open=T_RING_START + 2e-12,
                                     ring_current=ring_current, vctrl=start_vctrl, vc=start_vc))
         lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
-        text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when,
-                         LOOSE_TRTOL)
+        if spur:
+            text = loop_deck(spur_title, header, vdd, circuit, lines, reference, t_stop, t_max, spur_vectors, checks,
+                             "", LOOSE_TRTOL, record="spur.txt")
+        else:
+            text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, vectors, checks, stop_when,
+                             LOOSE_TRTOL)
         return run_deck(folder, name, text)
 
     # Probe the counter's edges and the ring's frequency with the pump parked and no reference
@@ -956,11 +1121,47 @@ def step_run(folder, header, vdd, ports, wrapper, band, code, table, vctrl, vc, 
     stop_when = f"stop when time > {t_missing:.6g} when v(ref_lost) > {vdd / 2}"
     note(f"step run from vctrl {vctrl:.5f} V ({shift * 1e3:+.3f} mV for the ring's {measured / 1e6:.3f} MHz) "
          f"to at most {t_stop * 1e9:.1f} ns, release at {start.t_release * 1e9:.2f} ns, reference stops {stop}")
-    output = deck("step", vctrl, vc, reference, start.t_release, t_stop, checks, stop_when)
+
+    # The spur deck starts alike with no step, then settles, reads the spur and stops
+    spur_first, spur_last, spur_stop = spur_schedule(start)
+    spur_reference = reference_pwl(spur_first, spur_last, vdd, "low")
+    spur_checks = [(pin, "parked", start.t_release - 1e-9) for pin in parked]
+    spur_checks += [(pin, "window", spur_stop - 0.2e-9) for pin in ("hold", "gate_en", "locked", "ref_lost")]
+    note(f"spur deck from the same start with no step to {spur_stop * 1e9:.1f} ns, beside the step run")
+
+    # Run the two decks side by side, one ngspice process each
+    output, spur_output = side_by_side(
+        lambda: deck("step", vctrl, vc, reference, start.t_release, t_stop, checks, stop_when),
+        lambda: deck("spur", vctrl, vc, spur_reference, start.t_release, spur_stop, spur_checks, spur=True))
+    for name in ("step", "spur"):
+        wall, cpu = BENCH.decks[name]
+        note(f"{name} deck took {wall:.0f} s, {cpu:.0f} s of CPU")
     check_pins(output, [check for check in checks if check[1] == "parked"], expected_parked, vdd, "step run")
+    check_pins(spur_output, [check for check in spur_checks if check[1] == "parked"], expected_parked, vdd, "spur deck")
     pins = {pin: int(value(output, f"pin_{pin}_window") > vdd / 2) for pin, tag, _ in checks if tag == "window"}
+    spur_pins = {pin: int(value(spur_output, f"pin_{pin}_window") > vdd / 2)
+                 for pin, tag, _ in spur_checks if tag == "window"}
     waves = read_loop(folder, vectors, names)
-    return start, waves, pins, ring_frequency(waves, vdd, start.t_release - FREQUENCY_WINDOW, start.t_release)
+    spur_waves = read_loop(folder, spur_vectors, spur_names, "spur.txt")
+    f_start = ring_frequency(waves, vdd, start.t_release - FREQUENCY_WINDOW, start.t_release)
+    return start, waves, pins, f_start, spur_waves, spur_pins
+
+
+def spur_schedule(start):
+    """First and last reference edges of the spur deck and its stop, in source time.
+
+    Its reference edges sit on the probed fb_clk edges, where run B's lead them by the step, and run
+    on through the settling and the spur window."""
+    aligned = start.t_compare + PHASE_STEP
+    last = aligned + (SPUR_SETTLE_CYCLES + SPUR_CYCLES) * T_REF
+    return start.t_first + PHASE_STEP, last, last + start.reference_delay + SPUR_MARGIN
+
+
+def side_by_side(*jobs):
+    """Run independent decks at once, one thread and one ngspice process each, and return their results in order."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 class Step(NamedTuple):
@@ -1005,7 +1206,8 @@ def step_figures(waves, start, pins, vdd):
     reason = "; ".join(filter(None, reasons))
 
     try:
-        spur = measure.spur_dbc(*waves["out"], window[STEP_CYCLES - SPUR_CYCLES], F_REF, N, cycles=SPUR_CYCLES)
+        spur = measure.spur_dbc(*waves["out"], window[STEP_CYCLES - STEP_SPUR_CYCLES], F_REF, N,
+                                cycles=STEP_SPUR_CYCLES)
     except ValueError as error:
         spur = None
         note(f"run B has no spur figure: {error}")
@@ -1014,6 +1216,42 @@ def step_figures(waves, start, pins, vdd):
     flags = flags[flags > window[-1]]
     refloss = refloss_cycles(window, float(flags[0])) if flags.size else None
     return Step(window, offsets, vc, count, not reason, reason, spur, power, refloss)
+
+
+class Settled(NamedTuple):
+    """Figures of the spur deck; the spur is None when the loop was not in lock over the window."""
+
+    window: np.ndarray
+    offsets: np.ndarray
+    spur: measure.SpurResult
+    reason: str
+
+
+def spur_figures(waves, start, pins, vdd):
+    """Spur over SPUR_CYCLES reference periods, SPUR_SETTLE_CYCLES after the first aligned edge of the spur deck."""
+    ref = edges(waves, "ref", vdd)
+    fb = edges(waves, "fb", vdd)
+    first = int(np.argmin(np.abs(ref - start.t_compare - PHASE_STEP - start.reference_delay)))
+    window = ref[first + SPUR_SETTLE_CYCLES:first + SPUR_SETTLE_CYCLES + SPUR_CYCLES + 1]
+    if window.size != SPUR_CYCLES + 1:
+        fail(f"the spur deck saw {ref.size - first} reference edges from the aligned one, "
+             f"expected {SPUR_SETTLE_CYCLES + SPUR_CYCLES + 1}")
+    reasons = []
+    offsets = None
+    try:
+        offsets = measure.offsets(window, fb)
+    except ValueError as error:
+        reasons.append(f"no phase offset in every cycle of the window ({error})")
+    expected = {"hold": 0, "gate_en": 1, "locked": 1, "ref_lost": 0}
+    if pins != expected:
+        reasons.append(f"logic pins at the end of the window {pins}, expected {expected}")
+    spur = None
+    if not reasons:
+        try:
+            spur = measure.windowed_spur_dbc(*waves["out"], window[0], F_REF, N, cycles=SPUR_CYCLES)
+        except ValueError as error:
+            reasons.append(str(error))
+    return Settled(window, offsets, spur, "; ".join(reasons))
 
 
 # Model comparison
@@ -1099,14 +1337,17 @@ def main():
 
     # Run B from the end of run A with a phase step
     with Timer("run B"):
-        start_b, waves_b, pins_b, f_b = step_run(folder, args.header, vdd, ports, args.wrapper, band, code, table,
-                                                 vctrl_b, vc_b, divider, stop, blocks.reference_delay)
+        start_b, waves_b, pins_b, f_b, waves_s, pins_s = step_run(folder, args.header, vdd, ports, args.wrapper, band,
+                                                                  code, table, vctrl_b, vc_b, divider, stop,
+                                                                  blocks.reference_delay)
     step = step_figures(waves_b, start_b, pins_b, vdd)
+    settled = spur_figures(waves_s, start_b, pins_s, vdd)
 
     # Print the transistor figures
     locked = int(lock_a.locked == 1 and step.held)
     source_a = "run A (behavioural ring, shifter and dividers, the rest on transistors, logic co-simulated)"
     source_b = "run B (every block on transistors, logic co-simulated)"
+    source_s = "the spur deck (every block on transistors, logic co-simulated, run B's start with no step)"
     figure("band", band, "the tuning decks (transistors)")
     figure("icp_code", code, "the ICP register's reset fields")
     figure("preset_v", f"{blocks.preset_v:.4f}", "the blocks deck (filter, transistors)")
@@ -1128,9 +1369,16 @@ def main():
     figure("vc_excursion_mv_b", f"{(step.vc[-1] - step.vc[0]) * 1e3:.4f}", source_b)
     figure("vco_cycles_b", step.vco_cycles, source_b)
     figure("step_held_b", int(step.held), source_b)
+    if settled.spur is not None:
+        figure("carrier_mhz", f"{settled.spur.carrier_hz / 1e6:.3f}", source_s + ", rising edges over the window")
+        figure("spur_offset_ps", f"{np.mean(settled.offsets) * 1e12:.1f}", source_s + ", mean over the window")
+        figure("spur_dbc", f"{settled.spur.dbc:.1f}", source_s + f", Hann window over {SPUR_CYCLES} reference "
+               f"periods after {SPUR_SETTLE_CYCLES} to settle")
+    else:
+        note(f"the spur deck gives no spur figure: {settled.reason}")
     if step.spur is not None:
-        figure("carrier_mhz", f"{step.spur.carrier_hz / 1e6:.2f}", source_b)
-        figure("spur_dbc", f"{step.spur.dbc:.1f}", source_b + f", last {SPUR_CYCLES} cycles of the window")
+        figure("step_spur_dbc", f"{step.spur.dbc:.1f}", source_b + f", last {STEP_SPUR_CYCLES} cycles of the "
+               "window, no window function")
     figure("power_mw", f"{step.power * 1e3:.3f}", source_b + ", both supplies, gate open into 100 fF")
     if step.refloss is None:
         note(f"ref_lost did not rise within {LOSS_PERIODS} reference periods of the first missing edge; "

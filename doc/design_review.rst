@@ -178,3 +178,68 @@ Findings of the third review
      - serious
      - A proper start at every corner.
      - The osc bench holds the ring's output through the operating point, switches the filter off after reading its preset, and gives the prescaler's dynamic nodes a 1 GΩ path. osc bench at five corners.
+
+Findings of the review of the built design
+------------------------------------------
+
+The built five-corner design was read for faults in the analog blocks and their benches, in the logic and the model, and in the evidence behind the results. The V rows are faults found in the first fixes of the U rows, and the fixes below carry their mends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - U1, V1
+     - gate_clr followed rst_n at once and cleared the gate's latch without a clock, so a reset in lock cut a high phase to 20 to 26% of the period. An 8 ns rst_n pulse let gate_en rise again before the delayed reset had acted.
+     - serious
+     - gate_clr follows the delayed reset only. A kit latch holds a short rst_n pulse at the chain's input until the chain has passed it, and gate_en stays low from rst_n falling until the delayed reset has been released.
+     - Gate bench: rst_n falling at 16 phases of an open gate at 900 MHz with clr 12 ns later, and an 8 ns rst_n pulse, in runt_free_gate (49.79 to 49.91% at tt, slow_cold and fast_hot, branch gate runs /work/runs/gate_final3_*; with clr 0.1 ns after rst_n the bench reads 11.3%). Logic bench cases reset_in_lock_fast, reset_in_lock_slow, reset_pulse_8ns_fast and reset_pulse_8ns_slow check gate_en and gate_clr. Built, passing.
+   * - U2, V2, V3
+     - Nothing was flagged without fb_clk. With no reference from power-up STATUS read 0, and with ring and reference stopped in lock, locked stayed 1 and gate_en 1. A flag raised on pclk never reached the sequencer, and a stopped ring could restart through a gate whose flops cannot close without a clock.
+     - serious
+     - Clock monitors on pclk watch both Gray counts. A count that has not moved for 8 pclk cycles sets ref_lost or clears locked and closes the gate. The flag enters the sequencer's lost state through two ref_clk flops and holds until a relock, and a stopped ring gets gate_clr.
+     - Logic bench cases no_reference_from_enable, ring_stop_lock and ring_and_reference_stop, each with the clocks' return. Gate bench cases with the ring stopped high and low under an open gate, clr asserted and the ring restarted (0 pulses; 4 without clr). Built, passing.
+   * - U3
+     - The watchdog cleared its miss and lost flops while the flag was acknowledged, so a reference that stopped again 0 to 2 edges after its return was never flagged and vctrl leaked away.
+     - serious
+     - The watchdog keeps detecting while its flag is acknowledged.
+     - Logic bench cases ref_again_0_edges to ref_again_3_edges with 50 nA of leakage (flagged, holdover). Built, passing.
+   * - U4, V4
+     - The spur row read the step's correction pulses over 8 periods with no window, and the −50 dBc design budget was not measured.
+     - serious
+     - A zero-offset deck from run B's probed start, beside the unchanged step deck, settles 10 reference cycles and reads the spur over 16 with a window.
+     - Loop bench spur_dbc from that deck, with the step deck's reading kept as step_spur_dbc: −50.2, −52.6, −49.8, −48.8 and −51.4 dBc at tt, slow, fast, slow_cold and fast_hot (whole sign-off run in the CI run of commit 6aa5277, schematic). Built; the −50 dBc design budget is missed at fast and slow_cold and stands on signoff/pending (spur_design_budget).
+   * - U5
+     - The filter's 20 cap_cmim of 8327 µm² each could not be drawn, because the kit's largest MIM device is 5625 µm².
+     - serious
+     - 32 devices of 72.13 µm square (5203 µm², 7.82 pF) with the same 250.1 pF, and the area of each block in the README.
+     - tests/test_ip_devices.py checks every cap_cmim in ip/ against the kit's limit. Model bench at tt and fast_hot unchanged within 0.5% (branch filtreg runs /work/runs/filtreg_model_tt and filtreg_model_fast_hot). Built, passing.
+   * - U6
+     - The regulator bench used an ideal 10 µA bias and a tt ring load at every corner, so its bandwidth figures at slow_cold and fast_hot were not those of the part.
+     - serious
+     - The regulator bench biases the OTA from ip/bias and loads vreg with the ring's own current and slope at each window level, measured at the corner. It found a margin of 59.8° at slow_cold and 0.65 V, mended by a 300 µA minimum load on vreg.
+     - Regulator bench at five corners (margin at least 67.6°, bandwidth at least 148 MHz on branch filtreg, /work/runs/filtreg_reg_*). Built, passing.
+   * - U7
+     - The logic bench read a tt parameter file of the first cut and represented the corners by scaling its tuning table.
+     - serious
+     - Parameter files of the current blocks at tt, slow_cold and fast_hot, generated by tables/make_logic_params.py from named model-bench runs, and the cold starts run on the corner files.
+     - Logic bench; tests/test_logic_params.py fails when a file's filter or pump keys no longer match ip/. Built, passing.
+   * - U8
+     - A wrong reset value could not fail the reset test, so a counter dividing by 12 with DIV reading 16 passed.
+     - serious
+     - The reset test counts a wrong reset value as it counts an unknown.
+     - Icarus reset test (the planted fault logic_pump_code_no_reset is caught by logic_reset), and the logic bench case div_reset_value. Built, passing.
+   * - U9
+     - The delayed reset assumed 0.4 ns a cell, while the kit's fast timing gives about 0.24 ns, and the flow could resize or remove the chain.
+     - serious
+     - 84 cells, 20.5 ns with the kit's fast library (1.32 V, −40 °C, 0.240 and 0.244 ns a cell) and 50.3 ns with its slow one, four times the gate's closing time at 600 MHz. rtl/ says the flow must keep the chain and not time rst_n through it.
+     - Logic bench reset cases at the fast and slow cell figures. The flow bench is not built yet (pending).
+   * - U10, V5
+     - The README quoted no whole run of the current main, the crossing runs predated the redesigned blocks and three lost operating points were not listed, and CI did not install pip or check Verilator's version.
+     - moderate
+     - The README's figures come from the whole CI run of the current main. .ci/run installs python3 and python3-pip and refuses a Verilator before 5. doc/crossings.rst names the blocks and commits of the crossing runs, and every miss and lost operating point stands on signoff/pending until the crossings are rerun on the extracted ring.
+     - CI; doc/crossings.rst; signoff/pending rows crossing_*. Built; the crossings rerun is pending.

@@ -191,6 +191,15 @@ Run A off lock at slow_cold from a loose time-step tolerance
 Run B at a coarser time step
    To shorten the loop bench, run B was tried at 30 and 40 time steps a 900 MHz period in place of 50 (benches/loop.py with the tuning, blocks and run A decks of /work/runs/speedloop_base_loop_tt reused, tt, schematic). The run at 30 steps (/work/runs/speedloop_exp1_tt) stopped with "time reversal in Icarus Shim VPI" at the logic's release. Cause: a step rejected just after Icarus had run to the release went back 20 ps, and d_cosim cannot take a step back. Time points on both picoseconds around the release removed it (/work/runs/speedloop_exp2_tt). The figures still moved. final_offset_ps_b went from 5.7 ps to 9.2 ps at 30 steps (with the first probe cut to 46 ns) and to −2.3 ps at 40 (/work/runs/speedloop_exp3_tt), and step_error_pct from 25.1% to 21.5% and 21.2%. Fix: run B stays at 50 steps, so its decks are unchanged, and only the second probe was shortened, to 2 ns past the fb_clk edge that the step is compared at. The first probe keeps its 30 to 68.7 ns window. In a hand run of the 30-step probe to 70 ns (/work/runs/speedloop_klu/probe2) a 30 to 45 ns window read the ring 72 kHz faster than the whole window, and the start frequency carries such a difference into the final offset.
 
+Spur read during the step's correction
+   The reference_spur row read −39.1 dBc at tt and −36.7 dBc at slow in the CI run of commit ab1aae8, from an unwindowed FFT of clk_out over the last 8 of run B's ten cycles after the 200 ps step, against the −50 dBc design budget. Cause: in those cycles the loop is still correcting the step, and clk_out runs 0.6 MHz off N·fref, so the carrier leaks into the sideband bins of an unwindowed record. Read through a Hann window, the same 8 cycles give −49.6 dBc at tt (/work/runs/spur_loop_tt_hand2, schematic). The FFT also resampled the record at 64 points a carrier period, which reads a −50.0 dBc modulation of a clock with 40 ps edges as −51.2 dBc. Fix: a spur deck beside the step deck from the same start, at zero offset, reads spur_dbc over 16 reference periods after 10 to settle, through a Hann window, from the exact Fourier integrals of the record. The step deck's reading is kept as step_spur_dbc.
+
+Spur deck out of lock after its first lock window
+   The first spur deck at tt closed the gate 15 cycles after the release, parked the pump and began a new search (/work/runs/spur_loop_tt_hand, schematic). Cause: the loop wrapper presets the logic in lock with the lock window's base at the fb_clk count of the release, but the fb_clk counter leaves reset at the release and its count reaches the reference domain through two sync stages. The first 16-cycle window counted 13 edges and the monitor raised freq_error. Run B stops before the end of a window, so it never showed. Fix: the base is preset three counts back, so the first window counts 16 edges with fb_clk behind the reference and 17 with it ahead, which the monitor accepts.
+
+Reference spur at the design budget
+   The spur deck reads −50.1 dBc at tt, −52.4 dBc at slow and −49.8 dBc at fast against the −50 dBc budget (/work/runs/spur_loop_tt_hand2, spur_loop_slow_hand and spur_loop_fast_hand, benches/loop.py run by hand on signoff's header and netlist, schematic; slow_cold and fast_hot not run). The spur is the control voltage's ripple. At tt the fref lines of vctrl (83 µV) and vreg (81 µV) alone give −49.7 and −49.9 dBc through Kvco = 3.94 GHz/V, and the ring's edges carry a 1.10 ps line at fref (−50.1 dBc). Leakage and the run's numerical floor are not the cause. Between comparisons the filter keeps its charge to within 0.1 fC, and the record's lines between the reference harmonics, over three bins from the carrier, lie 30 to 50 dB below the sidebands. Cause: each comparison moves charge into the filter and back. A hand deck of the bias, PFD, pump, filter and regulator, with a resistor for the ring and clean edges through kit inverters (/work/runs/spur_analysis/pfd_tt, tt), gives up and down pulses of 451 ps at aligned edges. The filter takes 7.4 fC from 0.2 to 0.6 ns after the reference edge and returns it from 0.6 to 1.0 ns, which puts a 65 µV line on vctrl (−51.8 dBc), as in the spur deck's first cycles at zero offset (64 µV). In the spur deck's window the ring still slows after its start (Run B's ring slows after its start), so the loop adds about 0.9 fC a cycle (vc climbs 3.6 µV a cycle at tt and 2.7 µV at slow), which brings tt to −50.1 dBc. At fast, where Kvco is 4.55 GHz/V and the blocks deck's up current is 14% above the down current (40.5 against 35.5 µA), the first cycles at zero offset already read −50.8 dBc, and the window −49.8 dBc with vc climbing 2.5 µV a cycle. Not mended. The charge moved at each comparison comes from the steering gates' switching, and either less of it or a third pole in the filter would give margin.
+
 Bias
 ----
 
@@ -592,6 +601,18 @@ Filter capacitor over the kit's MIM device
 
 Regulator margin at light load
    The regulator bench fed the OTA an ideal 10 µA and loaded vreg with the ring's tt line at every corner. With the bias from ip/bias and the ring measured at each corner, the margin at slow_cold and vctrl = 0.65 V was 59.8°, against at least 60 (/work/runs/filtreg_prebleed_reg_slow_cold, schematic). Cause: the ring draws only 0.3 mA there, so the pass device's pole falls towards the loop's crossing near 130 MHz. Fix: a 300 µA minimum load on vreg from the regulator's NMOS bias, which gives 67.6° there and leaves the bandwidths as they were (/work/runs/filtreg_reg_slow_cold). It costs 0.36 mW at tt. Hand AC runs on the same fitted loads (/work/runs/filtreg_hand/ac) also tried a Miller capacitor of 52 µm square (65.7°, but 118 MHz at slow), a 300 Ω zero resistor (71.0°, with the -3 dB point moving past 1 GHz at fast) and a decoupling capacitor of 45 µm square (64.8°), and none of them was taken.
+
+Sign-off run time
+-----------------
+
+Tuning decks started from zero
+   Every tuning point of the model and loop benches solved its operating point from ngspice's default start, where the first Newton iteration diverges to NaN, so each point spent about 1900 iterations in dynamic gmin stepping (1.8 s at tt, as long as a preset point's transient). Fix: a guess deck solves the tuning circuit at 0.65 V in bands 0 and 31, and the model bench's tuning and divider decks start from .nodeset lines for every node that both guesses give within 10 mV (the band switches' plates differ, and the sources' nodes are left out). ngspice releases the nodesets before its last iterations, so each point still ends on its own operating point. At tt a point then converges in 10 to 20 iterations between 0.65 and 0.90 V, and its node voltages agree with the default start's to 2 µV, except a prescaler node on the 1 TΩ shunt (0.4 mV). Guesses taken at the preset did not converge at 0.65 V, and nodesets on the bias block alone made gmin stepping slower (3835 iterations), so neither is used. The loop bench's six tuning decks keep ngspice's own start. With the nodesets its lock point moved by 1 µV and the divider's delay by 0.4 ps at tt, and runs A and B then released 0.4 ns earlier and one ring cycle later than before, which moved step_error_pct from 16.0 to 16.6% and settle_error_pct from 13.2 to 23.5% (hand run of benches/loop.py, /work/runs/speed_loop_tt_after_hand), for 11 s saved. The divider deck gets no nodesets for the counter, whose guess would need the counter's own slow operating point, so it still steps gmin, in 1600 iterations where it used to fail source stepping and fall back to the transient (7600).
+
+Blocks deck's transient carried its static parts
+   The blocks deck ran its 75 ns PFD transient at a 10 ps step with every static part in the circuit, four pumps, six bias blocks, two filters and the regulator, and solved its operating point twice (136 s of the loop bench at tt). Fix: the static pumps, the filters and the regulator are read from one AC deck, whose operating point is kept (option keepopinfo), and the PFD's transient deck holds only the reference buffers, the PFD and its pump. The idle pump's current is still read as a transient's average (see Idle follower offset at slow_cold and fast_hot above), in a deck of its own at 100 ps steps, which reads it within 0.05% of the 10 ps steps at tt and slow_cold in a seventh of the time (hand decks, /work/runs/speed_scratch/idle). The static deck skips gmin stepping, which failed on it at tt, fast and slow_cold, and source stepping finds the same operating point at all five corners (to 2 µV where gmin stepping succeeds). At slow_cold the old deck's operating point fell back to the transient and left the static pumps at −753 and +824 µA, which the bench did not use; the new static deck reads 32.5 and 33.3 µA.
+
+Faster solvers and shorter runs not taken
+   KLU made a preset tuning point slower (6.9 s against 6.3 s at tt) and the PFD transient no faster (30.5 s against 30.4 s), because the model evaluation of the PSP devices takes 90% of the time, not the factoring. Source stepping in place of gmin stepping in the osc bench saves about a third of the operating point's iterations at tt, but none at slow_cold (647 against 615 a point), so it is not taken. Settling the osc sweep for 7 ns in place of 10 ns reads band 0 at 0.90 V 0.15% fast at tt, and 5 ns 0.44% fast, as the ring is still settling (see Osc bench over ten minutes a corner). Fewer ISF kicks, a shorter kick spacing or a shorter ISF probe would move Gamma, so the ISF decks are kept. They also keep ngspice's own start for their operating points: started from the nodesets, the ISF read Gamma_dc −0.0370 against −0.0397 at slow_cold with its kicks at the same phases (hand rerun, /work/runs/speed_scratch/isf_sc), and the ring's jitter share 1.1% higher. The ring noise deck's forced bias points move the shifter and prescaler between logic states, so one guess does not serve them all. Its 24 operating points are found by source stepping alone instead, which at tt, slow, fast and fast_hot takes a fifth of gmin stepping's iterations (8848 against 47112 at tt) and at slow_cold 5877 against 4200, with the same spectra to 2 ppm at all five corners (hand decks, /work/runs/speed_scratch/rn).
 
 Ring layout
 -----------

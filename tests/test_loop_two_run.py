@@ -1,7 +1,10 @@
 # Two-run loop bench tests
 import cmath
+import re
 import importlib.util
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -186,6 +189,147 @@ def test_compare_edge_fails_without_edges_period_or_order():
         loop.compare_edge(np.array([8.44e-9]), 0.0, 200 * PS)
     with pytest.raises(SystemExit):
         loop.compare_edge(np.array([28.45e-9, 8.44e-9]), 20e-9, 200 * PS)
+
+
+# Spur deck
+
+PROBED = 8.44e-9 + SHIFT + T_REF * np.arange(4)
+DELAY = 35 * PS
+
+
+def spur_start():
+    return loop.Start(*loop.timing(PROBED - DELAY, loop.PHASE_STEP), DELAY)
+
+
+def test_spur_reference_sits_on_the_probed_fb_edges():
+    print("spur deck edges on the probed fb_clk edges, run B's 200 ps ahead of them")
+    start = spur_start()
+    first, last, stop = loop.spur_schedule(start)
+    t, v = sampled(pwl_points(loop.reference_pwl(first, last, VDD, "low")))
+    rises = measure.crossings(t, v, VDD / 2, "rise")
+    probed = PROBED - DELAY
+    np.testing.assert_allclose(rises[:probed.size], probed, atol=0.5 * PS)
+    step = pwl_points(loop.reference_pwl(start.t_first, start.t_compare + 10 * T_REF, VDD, "low"))
+    step_rises = measure.crossings(*sampled(step), VDD / 2, "rise")
+    np.testing.assert_allclose(step_rises[:probed.size], probed - loop.PHASE_STEP, atol=0.5 * PS)
+
+    # Settling and window edges after the compare edge, and the stop past the window's end at ref_clk
+    compare = int(np.argmin(np.abs(rises - start.t_compare - loop.PHASE_STEP)))
+    assert rises.size - compare == loop.SPUR_SETTLE_CYCLES + loop.SPUR_CYCLES + 1
+    window_end = rises[compare + loop.SPUR_SETTLE_CYCLES] + DELAY + loop.SPUR_CYCLES * T_REF
+    assert window_end < stop < window_end + 1e-9
+    assert first < PROBED[0] - DELAY + PS
+
+
+def spur_waves(offset=5 * PS, beta=2 * 10 ** (-45 / 20), missing=None):
+    """Waves of a spur deck in lock: ref_clk through the buffer, fb_clk offset from it, and a modulated output."""
+    start = spur_start()
+    first, last, stop = loop.spur_schedule(start)
+    t, v = sampled(pwl_points(loop.reference_pwl(first, last, VDD, "low")), step=5 * PS)
+    ref = measure.crossings(t, v, VDD / 2, "rise") + DELAY
+    fb = ref + offset
+    if missing is not None:
+        fb = np.delete(fb, missing)
+    fb_points = [(0.0, 0.0)] + [point for edge in fb for point in
+                                ((edge - 30 * PS, 0.0), (edge + 30 * PS, VDD), (edge + T_REF / 2 - 30 * PS, VDD),
+                                 (edge + T_REF / 2 + 30 * PS, 0.0))]
+    time = np.arange(0.0, stop, 1 * PS)
+    phase = 2 * np.pi * N * loop.F_REF * time + beta * np.sin(2 * np.pi * loop.F_REF * time)
+    waves = {"ref": (t + DELAY, v), "fb": sampled(fb_points, step=5 * PS),
+             "out": (time, VDD / 2 + VDD / 2 * np.cos(phase))}
+    return start, waves
+
+
+LOCKED_PINS = {"hold": 0, "gate_en": 1, "locked": 1, "ref_lost": 0}
+
+
+@pytest.mark.parametrize("offset", [5 * PS, -12 * PS])
+def test_spur_read_over_the_settled_window(offset):
+    print(f"a -45 dBc spur with fb_clk {offset / PS:+.0f} ps from the reference")
+    start, waves = spur_waves(offset)
+    settled = loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+    assert settled.reason == ""
+    assert settled.spur.dbc == pytest.approx(-45.0, abs=0.05)
+    assert np.mean(settled.offsets) == pytest.approx(offset, abs=0.5 * PS)
+    ref = measure.crossings(*waves["ref"], VDD / 2, "rise")
+    compare = int(np.argmin(np.abs(ref - start.t_compare - loop.PHASE_STEP - DELAY)))
+    assert settled.window[0] == pytest.approx(ref[compare + loop.SPUR_SETTLE_CYCLES], abs=1e-15)
+    assert settled.window.size == loop.SPUR_CYCLES + 1
+
+
+@pytest.mark.parametrize("pin", sorted(LOCKED_PINS))
+def test_spur_not_read_out_of_lock(pin):
+    print(f"logic pin {pin} not in lock at the end of the window")
+    start, waves = spur_waves()
+    pins = dict(LOCKED_PINS, **{pin: 1 - LOCKED_PINS[pin]})
+    settled = loop.spur_figures(waves, start, pins, VDD)
+    assert settled.spur is None and "logic pins" in settled.reason
+
+
+def test_spur_not_read_with_a_missing_fb_edge():
+    print("fb_clk edge missing inside the window")
+    start, waves = spur_waves(missing=20)
+    settled = loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+    assert settled.spur is None and "no phase offset" in settled.reason
+
+
+def test_spur_deck_cut_short_fails():
+    print("spur deck ending before its window")
+    start, waves = spur_waves()
+    t, v = waves["ref"]
+    keep = t < measure.crossings(t, v, VDD / 2, "rise")[-1] - T_REF / 2
+    waves["ref"] = (t[keep], v[keep])
+    with pytest.raises(SystemExit):
+        loop.spur_figures(waves, start, LOCKED_PINS, VDD)
+
+
+# Locked start of the logic wrapper
+
+# Two reference periods later than the first cut's release, past the wrapper's power-up reset
+START_SHIFT = 2 * T_REF
+
+
+def run_locked_start(tmp_path, offset, period=T_REF, cycles=40):
+    """Run the wrapper from its locked start in Icarus with clean clocks, and return the pins at the end."""
+    events = []
+    for index in range(cycles):
+        edge = START_SHIFT + 10.78e-9 + index * T_REF
+        fb = START_SHIFT + 10.78e-9 + index * period + offset
+        events += [(edge, "ref_clk", 1), (edge + T_REF / 2, "ref_clk", 0), (fb, "fb_clk", 1), (fb + 6e-9, "fb_clk", 0)]
+    lines = ["`timescale 1ns / 1ps", "module locked_start_tb;", "  logic ref_clk = 0, fb_clk = 0;",
+             "  logic [4:0] band, n;", "  logic [5:0] icp;",
+             "  logic hold, preset, gate_en, gate_clr, bias_en, reg_en, cnt_rstb, ref_lost, locked;",
+             "  loop_logic #(.START(1), .BAND(7), .ICP_CODE(16), .N(18), .T_COUNTER_NS(0.05), "
+             f".T_RELEASE_NS({(START_SHIFT + 50.04e-9) * 1e9:.2f}))",
+             "    u_wrapper (.*);", "  initial begin"]
+    last = 0.0
+    for time, name, level in sorted(events):
+        lines.append(f"    #({(time - last) * 1e9:.4f}) {name} = {level};")
+        last = time
+    lines += ['    $display("pins locked=%b gate_en=%b hold=%b", locked, gate_en, hold);', "    $finish;", "  end",
+              "endmodule"]
+    bench = tmp_path / "locked_start_tb.sv"
+    bench.write_text("\n".join(lines) + "\n")
+    sources = [str(ROOT / line.strip()) for line in (ROOT / "rtl" / "sim.f").read_text().splitlines()
+               if line.strip() and not line.strip().startswith("//")]
+    compiled = tmp_path / "locked_start.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "locked_start_tb", "-o", str(compiled), *sources,
+                    str(loop.WRAPPER), str(bench)], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    found = re.search(r"pins locked=(\d) gate_en=(\d) hold=(\d)", result.stdout)
+    assert found, result.stdout
+    return dict(zip(("locked", "gate_en", "hold"), map(int, found.groups())))
+
+
+@pytest.mark.parametrize("offset", [-30 * PS, -2 * PS, 2 * PS, 200 * PS])
+def test_locked_start_holds_over_two_lock_windows(tmp_path, offset):
+    print(f"fb_clk {offset / PS:+.0f} ps from the reference for 40 cycles from the locked start")
+    assert run_locked_start(tmp_path, offset) == {"locked": 1, "gate_en": 1, "hold": 0}
+
+
+def test_locked_start_drops_lock_on_a_slipping_feedback(tmp_path):
+    print("fb_clk 12.5% slow, 14 edges a 16-cycle window")
+    assert run_locked_start(tmp_path, 0.0, period=T_REF * 8 / 7)["locked"] == 0
 
 
 # Logic wrapper ports
@@ -376,3 +520,189 @@ def test_loop_deck_loosens_the_time_step_tolerance_only_when_asked():
     control = loop_control(loop.LOOSE_TRTOL)
     assert "set xtrtol=7" in control
     assert control.index("set xtrtol=7") < control.index("\nrun\n")
+
+
+# Operating-point guesses of the tuning decks
+
+def write_op(path, names, values):
+    path.write_text(" ".join(f" {name}" for name in names) + "\n" + " ".join(f" {v:.12e}" for v in values) + "\n")
+    return path
+
+
+def test_op_record_keeps_node_voltages_only(tmp_path):
+    print("operating point with branch currents, device nodes and a current vector")
+    path = write_op(tmp_path / "op.txt", ["vreg", "xring.b1_0", "vdda#branch", "n.xmn1.nsg13_lv_nmos#GP", "i(vring)"],
+                    [0.79, 1e-8, -6e-3, 0.5, 2e-3])
+    assert loop.op_record(path) == {"vreg": 0.79, "xring.b1_0": 1e-8}
+
+
+@pytest.mark.parametrize("text", ["", "vreg vctrl\n0.79\n", "vreg\n0.79\n0.80\n", "vreg\nnan\n", "vreg\nabc\n"])
+def test_op_record_fails_on_a_missing_or_garbled_file(tmp_path, text):
+    print(f"garbled operating point {text!r}")
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        loop.op_record(path)
+    with pytest.raises(ValueError):
+        loop.op_record(tmp_path / "missing.txt")
+
+
+def test_nodesets_take_the_nodes_that_agree_at_their_mean():
+    print("a node that moves with the band gets no nodeset, in either order of the guesses")
+    band0 = {"vreg": 0.650, "xbias.p": 0.686, "xring.b1_0": 0.0, "vdda": 1.2, "only0": 0.3}
+    band31 = {"vreg": 0.652, "xbias.p": 0.686, "xring.b1_0": 0.649, "vdda": 1.2}
+    for records in ([band0, band31], [band31, band0]):
+        text = loop.nodesets(records, {"vdda"})
+        assert text.splitlines() == [".nodeset v(vreg)=0.651 v(xbias.p)=0.686"]
+    assert "vreg" not in loop.nodesets([band0, band31], {"vdda"}, agree=0.001)
+
+
+def test_nodesets_fail_without_a_shared_node():
+    print("no guesses, and guesses that share no node")
+    with pytest.raises(ValueError):
+        loop.nodesets([], set())
+    with pytest.raises(ValueError):
+        loop.nodesets([{"a": 0.1}, {"b": 0.1}], set())
+    with pytest.raises(ValueError):
+        loop.nodesets([{"a": 0.1}, {"a": 0.5}], set())
+
+
+def test_nodesets_split_long_lines():
+    print("fourteen nodes over three lines")
+    record = {f"n{index:02d}": index / 10 for index in range(14)}
+    lines = loop.nodesets([record], set()).splitlines()
+    assert [line.count("v(") for line in lines] == [6, 6, 2]
+    assert all(line.startswith(".nodeset ") for line in lines)
+
+
+def test_source_nodes_of_the_guess_deck():
+    print("nodes driven by the guess deck's sources")
+    deck = loop.guess_deck("header.spice", VDD)
+    assert loop.source_nodes(deck) == {"vdda", "vddd", "bias_en", "vctrl", "band0", "band1", "band2", "band3",
+                                       "band4", "ringhold", "mod"}
+
+
+def test_guess_deck_writes_both_end_bands_at_the_window_bottom():
+    print("guess deck's two operating points")
+    deck = loop.guess_deck("header.spice", VDD)
+    assert f"vctrl vctrl 0 {loop.GUESS_VCTRL:.6f}" in deck
+    assert deck.count("\nop\n") == 2
+    assert "wrdata guess_0.txt all" in deck and "wrdata guess_1.txt all" in deck
+    assert all(f"alter vband{bit} dc = {VDD}" in deck for bit in range(5))
+    assert ".tran" not in deck and "\ntran" not in deck
+
+
+def test_tuning_header_appends_the_nodesets(monkeypatch, tmp_path):
+    print("tuning header from two canned guesses")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+
+    def fake_run(folder, name, text):
+        write_op(folder / "guess_0.txt", ["vdda", "vreg", "xring.b1_0"], [1.2, 0.650, 0.0])
+        write_op(folder / "guess_1.txt", ["vdda", "vreg", "xring.b1_0"], [1.2, 0.652, 0.649])
+        return ""
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    path = Path(loop.tuning_header(tmp_path, str(header), VDD))
+    text = path.read_text()
+    assert text.startswith(".temp 27\n.param vdd=1.2\n")
+    assert ".nodeset v(vreg)=0.651\n" in text
+    assert "vdda" not in text.split("guesses")[1] and "b1_0" not in text
+
+
+def test_tuning_header_fails_on_a_garbled_guess(monkeypatch, tmp_path):
+    print("guess deck that wrote a NaN")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+
+    def fake_run(folder, name, text):
+        write_op(folder / "guess_0.txt", ["vreg"], [float("nan")])
+        write_op(folder / "guess_1.txt", ["vreg"], [0.65])
+        return ""
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    with pytest.raises(SystemExit):
+        loop.tuning_header(tmp_path, str(header), VDD)
+
+
+# Blocks decks
+
+BLOCKS_PRINTS = """preset_real = 1.818284e+03
+low_real = 1.547049e+03
+low_imag = -6.237883e+04
+high_real = 6.023565e+01
+high_imag = -3.049281e+02
+icp_up = 3.277765e-05
+icp_dn = 3.268784e-05
+preset_voltage = 7.910203e-01
+"""
+PFD_PRINTS = """up_lead = 7.4892e-10
+dn_lag = 4.4826e-10
+up_lag = 4.4194e-10
+dn_lead = 7.4261e-10
+charge_up = 1.099684e-14
+charge_aligned = 1.663103e-16
+charge_dn = -1.00222e-14
+reference_delay = 4.478965e-11
+"""
+IDLE_PRINTS = """idle_current = -3.0e-11
+"""
+
+
+def canned_blocks(monkeypatch, tmp_path, blocks_prints, pfd_prints, idle_prints=IDLE_PRINTS):
+    frequency = np.logspace(0, 9, 91)
+    magnitude = 1 / np.sqrt(1 + (frequency / 300e6) ** 2)
+    (tmp_path / "regulator.txt").write_text(" frequency vm(vregac)\n" + "".join(
+        f" {f:.9e} {m:.9e}\n" for f, m in zip(frequency, magnitude)))
+    decks = {}
+
+    def fake_run(folder, name, text):
+        decks[name] = text
+        return {"blocks": blocks_prints, "blocks_pfd": pfd_prints, "blocks_idle": idle_prints}[name]
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    found = loop.measure_blocks(tmp_path, "header.spice", VDD, 16, 0.79, (2e-3, 0.0125, 0.79))
+    return found, decks
+
+
+def test_blocks_from_the_two_decks(monkeypatch, tmp_path):
+    print("blocks figures from the printed values of the static and the PFD deck")
+    found, decks = canned_blocks(monkeypatch, tmp_path, BLOCKS_PRINTS, PFD_PRINTS)
+    assert found.icp_up_static == pytest.approx(3.277765e-05)
+    assert found.icp_dn_static == pytest.approx(3.268784e-05)
+    assert found.icp_leak == pytest.approx(-3.0e-11)
+    assert found.preset_v == pytest.approx(0.7910203)
+    assert found.preset_r == pytest.approx(1818.284)
+    assert found.icp_up == pytest.approx((1.099684e-14 - 1.663103e-16) / loop.PUMP_OFFSET)
+    assert found.icp_dn == pytest.approx((1.663103e-16 + 1.00222e-14) / loop.PUMP_OFFSET)
+    assert found.pfd_reset_delay == pytest.approx((4.4826e-10 + 4.4194e-10) / 2)
+    assert found.reference_delay == pytest.approx(4.478965e-11)
+    assert found.reg_tau == pytest.approx(1 / (2 * math.pi * 300e6), rel=0.02)
+    assert found.filter_r == pytest.approx(1603.86, rel=1e-4)
+
+
+def test_blocks_decks_split_the_static_parts_from_the_transient(monkeypatch, tmp_path):
+    print("static pumps, filters and regulator in the AC deck, the PFD and its pump in one transient, the idle pump in another")
+    _, decks = canned_blocks(monkeypatch, tmp_path, BLOCKS_PRINTS, PFD_PRINTS)
+    static, pfd, idle = decks["blocks"], decks["blocks_pfd"], decks["blocks_idle"]
+    for name in ("xpumpup", "xpumpdn", "xfilteron", "xfilteroff", "xregulator"):
+        assert f"\n{name} " in static and f"\n{name} " not in pfd + idle
+    for name in ("xpfd", "xpumpload", "xrefa", "xfbb"):
+        assert f"\n{name} " in pfd and f"\n{name} " not in static + idle
+    assert "\nxpumpidle " in idle and "\nxpumpidle " not in static + pfd
+    assert "\ntran " in idle and "idle_current avg i(vctrlidle)" in idle
+    assert "\ntran " in pfd and "\ntran " not in static and "\nac " in static and "\nac " not in pfd
+    assert loop.OPTRAN_STATIC in static and loop.OPTRAN_BLOCKS in pfd
+    for prints, deck in ((BLOCKS_PRINTS, static), (PFD_PRINTS, pfd), (IDLE_PRINTS, idle)):
+        for name in re.findall(r"^(\w+) =", prints, re.M):
+            assert re.search(rf"\b{name}\b", deck)
+
+
+@pytest.mark.parametrize("deck, name", [("blocks_idle", "idle_current"), ("blocks", "icp_up"),
+                                        ("blocks_pfd", "charge_aligned"), ("blocks_pfd", "reference_delay")])
+def test_blocks_fail_on_a_value_missing_from_any_deck(monkeypatch, tmp_path, deck, name):
+    print(f"{deck} deck without {name}")
+    prints = {"blocks": BLOCKS_PRINTS, "blocks_pfd": PFD_PRINTS, "blocks_idle": IDLE_PRINTS}
+    prints[deck] = re.sub(rf"^{name} = .*\n", "", prints[deck], flags=re.M)
+    with pytest.raises(SystemExit):
+        canned_blocks(monkeypatch, tmp_path, prints["blocks"], prints["blocks_pfd"], prints["blocks_idle"])
