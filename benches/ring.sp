@@ -1,17 +1,9 @@
-* ring: every band of the ring alone at the window ceiling and at the filter's preset, fed through the regulator's output impedance and loaded by the shifter
+* ring: every band of the ring alone at the window ceiling, fed through the regulator's output impedance and loaded by the shifter's input stage
 
-* supplies
-Vdda vdda_src 0 {vdd}
-Rdda vdda_src vdda 0.5
-Cdda vdda 0 200p
+* supply
 Vddd vddd_src 0 {vdd}
 Rddd vddd_src vddd 0.5
 Cddd vddd 0 200p
-
-* shifter bias through a PMOS mirror, as in the osc bench
-Iref pbias 0 10u
-Xmref pbias pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xmshift ib_shift pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vreg from a source through the regulator's output impedance
 * The network fits the regulator's output impedance from 1 MHz to 10 GHz within 15%, measured
@@ -41,15 +33,20 @@ Rband2 band2_src band2 200
 Rband3 band3_src band3 200
 Rband4 band4_src band4 200
 
-* ring and shifter, with the prescaler's input as a capacitor
+* ring
 Xring vreg band0 band1 band2 band3 band4 ring_out 0 ring
-Xshift ring_out clk ib_shift vreg vddd 0 shifter
-Cclk clk 0 20f
 
-* filter with its preset held on, read through the operating point
-Vddf vddf 0 {vdd}
-Vpreset preset_on 0 {vdd}
-Xfilter vpreset preset_on vddf 0 filter
+* shifter input stage as load, with the sizes of Xcouple, Xrbias, Xmnreplica, Xmpreplica,
+* Xcvm, Xmn1 and Xmp1 of ip/shifter.spice, and the gates of its second inverter on x1
+Xcouple ring_out g cap_cmim w=6u l=6u
+Xrbias g vm 0 rppd w=0.5u l=150u b=0
+Xmnreplica vm vm 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmpreplica vm vm vddd vddd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+Xcvm vm 0 cap_cmim w=8u l=8u
+Xmn1 x1 g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmp1 x1 g vddd vddd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+Xmn2 x2 x1 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xmp2 x2 x1 vddd vddd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u
 
 * Hold the ring's output at 0 through the operating point, as in the osc bench, so the odd
 * ring has one DC state. The switch opens at the first step.
@@ -66,40 +63,19 @@ set noinit
 optran 1 1 1 1n 1u 0
 echo "band vctrl freq_mhz duty_pct" > ring_table.txt
 
-* read the filter's preset
-op
-let preset_v = v(vpreset)
-if preset_v < 0.5 or preset_v > 1.0
-  echo "ring: preset $&preset_v V is outside any control voltage"
-  quit 1
-end
-set preset_v = "$&preset_v"
-echo "ring: preset $preset_v V"
-destroy all
-alter vddf dc = 0
-alter vpreset dc = 0
-
-* Sweep from the ceiling down, so that every run is sized from a faster one
-set band0_period = 0
+* Sweep down the bands, so that every run is sized from a faster one
 set period = 0
-foreach vc 0.90 $preset_v
-  set first = 1
-  set period = $band0_period
+foreach vc 0.90
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    * Size the run. The first band at the preset gets three times the window, and a run
-    * with too few cycles is rerun once, sized from its first cycle.
+    * Size the run from the band above. A run with too few cycles is rerun once, sized
+    * from its first cycle.
     if $period = 0
       let tmax = 8p
       let tstop = 30n
     else
       let tmax = $period/55
-      if $first = 1
-        let tstop = 6n + 12*3*$period
-      else
-        let tstop = 6n + 12*1.12*$period
-      end
+      let tstop = 6n + 12*1.12*$period
     end
-    set first = 0
     set run_tmax = "$&tmax"
     set run_tstop = "$&tstop"
 
@@ -126,13 +102,13 @@ foreach vc 0.90 $preset_v
       let rise_last = 0
       meas tran vdd_now avg v(vddd) from=0.5n to=1n > /dev/null
       let half = vdd_now/2
-      meas tran rise_last WHEN v(clk)=$&half RISE=LAST > /dev/null
+      meas tran rise_last WHEN v(x1)=$&half RISE=LAST > /dev/null
       let first_period = 0
       let cycles = 0
       if rise_last > 6n
-        meas tran rise_first WHEN v(clk)=$&half TD=6n RISE=1 > /dev/null
+        meas tran rise_first WHEN v(x1)=$&half TD=6n RISE=1 > /dev/null
         if rise_last > rise_first
-          meas tran rise_second WHEN v(clk)=$&half TD=6n RISE=2 > /dev/null
+          meas tran rise_second WHEN v(x1)=$&half TD=6n RISE=2 > /dev/null
           let first_period = rise_second - rise_first
           let cycles = (rise_last - rise_first)/first_period
         end
@@ -154,18 +130,18 @@ foreach vc 0.90 $preset_v
       end
     end
 
-    * period and duty at the shifter output over ten cycles
+    * period and duty at the input inverter over ten cycles
     let tp = 0
     let rise_a = 0
     let fall_a = 0
     let rise_b = 0
     let fall_b = 0
     if cycles >= 10.5
-      meas tran tp TRIG v(clk) VAL=$&half TD=6n RISE=1 TARG v(clk) VAL=$&half TD=6n RISE=11 > /dev/null
-      meas tran rise_a WHEN v(clk)=$&half TD=6n RISE=1 > /dev/null
-      meas tran fall_a WHEN v(clk)=$&half FALL=1 TD=$&rise_a > /dev/null
-      meas tran rise_b WHEN v(clk)=$&half TD=6n RISE=10 > /dev/null
-      meas tran fall_b WHEN v(clk)=$&half FALL=1 TD=$&rise_b > /dev/null
+      meas tran tp TRIG v(x1) VAL=$&half TD=6n RISE=1 TARG v(x1) VAL=$&half TD=6n RISE=11 > /dev/null
+      meas tran rise_a WHEN v(x1)=$&half TD=6n RISE=1 > /dev/null
+      meas tran fall_a WHEN v(x1)=$&half FALL=1 TD=$&rise_a > /dev/null
+      meas tran rise_b WHEN v(x1)=$&half TD=6n RISE=10 > /dev/null
+      meas tran fall_b WHEN v(x1)=$&half FALL=1 TD=$&rise_b > /dev/null
     end
 
     * record the case, zero when the ring or shifter failed
@@ -181,9 +157,6 @@ foreach vc 0.90 $preset_v
     end
     echo "$b $vc $&freq_mhz $&duty_pct" >> ring_table.txt
     echo "ring: band $b at vreg $vc V: $&freq_mhz MHz"
-    if $b = 0
-      set band0_period = "$&period_now"
-    end
     destroy all
   end
 end

@@ -9,11 +9,10 @@ import pytest
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "ring_figures.py"
 
 
-def table_text(ceiling, preset, preset_v=0.812):
+def table_text(ceiling, vreg=0.90):
     lines = ["band vctrl freq_mhz duty_pct"]
-    for vreg, values in ((0.90, ceiling), (preset_v, preset)):
-        for band, freq in enumerate(values):
-            lines.append(f"{band} {vreg} {freq:.9g} 50")
+    for band, freq in enumerate(ceiling):
+        lines.append(f"{band} {vreg} {freq:.9g} 50")
     return "\n".join(lines) + "\n"
 
 
@@ -39,75 +38,72 @@ def steps(top, ratios):
 
 def test_known_answer(tmp_path):
     ceiling = steps(1500.0, [1.04] * 31)
-    preset = [value * 0.75 for value in ceiling]
-    result, figures = run(tmp_path, table_text(ceiling, preset))
+    result, figures = run(tmp_path, table_text(ceiling))
     assert result.returncode == 0, result.stderr
     assert figures["f_high_mhz"] == pytest.approx(1500.0)
     assert figures["f_high_band"] == 0
-    assert figures["preset_v"] == pytest.approx(0.812)
-    assert figures["preset_high_mhz"] == pytest.approx(1125.0)
-    assert figures["preset_low_mhz"] == pytest.approx(1125.0 / 1.04 ** 31)
-    assert figures["preset_step_max_pct"] == pytest.approx(4.0)
+    assert figures["f_ceiling_low_mhz"] == pytest.approx(1500.0 / 1.04 ** 31)
+    assert figures["ceiling_step_max_pct"] == pytest.approx(4.0)
 
 
 @pytest.mark.parametrize("position", [0, 30])
 def test_largest_step_in_either_place(tmp_path, position):
     ratios = [1.03] * 31
     ratios[position] = 1.06
-    ceiling = steps(1500.0, ratios)
-    preset = [value * 0.7 for value in ceiling]
-    result, figures = run(tmp_path, table_text(ceiling, preset))
+    result, figures = run(tmp_path, table_text(steps(1500.0, ratios)))
     assert result.returncode == 0, result.stderr
-    assert figures["preset_step_max_pct"] == pytest.approx(6.0)
+    assert figures["ceiling_step_max_pct"] == pytest.approx(6.0)
 
 
-def test_preset_below_ceiling_sweep_order(tmp_path):
-    # the preset sweep may come first in the table
-    ceiling = steps(1400.0, [1.05] * 31)
-    preset = [value * 0.6 for value in ceiling]
-    text = table_text(ceiling, preset).splitlines()
-    text = [text[0]] + text[33:] + text[1:33]
-    result, figures = run(tmp_path, "\n".join(text) + "\n")
+def test_bands_in_reverse_order(tmp_path):
+    # the table may list the slowest band first
+    lines = table_text(steps(1400.0, [1.05] * 31)).splitlines()
+    lines = [lines[0]] + lines[:0:-1]
+    result, figures = run(tmp_path, "\n".join(lines) + "\n")
     assert result.returncode == 0, result.stderr
     assert figures["f_high_mhz"] == pytest.approx(1400.0)
-    assert figures["preset_high_mhz"] == pytest.approx(840.0)
+    assert figures["f_high_band"] == 0
 
 
 def test_swapped_bands_fail(tmp_path):
     ceiling = steps(1500.0, [1.04] * 31)
     ceiling[3], ceiling[4] = ceiling[4], ceiling[3]
-    preset = [value * 0.75 for value in ceiling]
-    result, figures = run(tmp_path, table_text(ceiling, preset))
+    result, figures = run(tmp_path, table_text(ceiling))
     assert result.returncode != 0
     assert "band 4 is not slower than band 3" in result.stderr
     assert "f_high_mhz" not in figures
 
 
-def test_preset_faster_than_ceiling_fails(tmp_path):
+def test_other_voltage_fails(tmp_path):
     ceiling = steps(1500.0, [1.04] * 31)
-    preset = [value * 1.1 for value in ceiling]
-    result, _ = run(tmp_path, table_text(ceiling, preset))
+    result, figures = run(tmp_path, table_text(ceiling, vreg=0.80))
     assert result.returncode != 0
-    assert "not faster at 0.9 V" in result.stderr
+    assert "expected one sweep at 0.9 V" in result.stderr
+    assert not figures
+
+
+def test_second_sweep_fails(tmp_path):
+    ceiling = steps(1500.0, [1.04] * 31)
+    text = table_text(ceiling) + "".join(table_text(ceiling, vreg=0.75).splitlines(True)[1:])
+    result, _ = run(tmp_path, text)
+    assert result.returncode != 0
+    assert "found vreg 0.75 0.9" in result.stderr
 
 
 def test_stopped_band_fails(tmp_path):
     ceiling = steps(1500.0, [1.04] * 31)
-    preset = [value * 0.75 for value in ceiling]
-    preset[31] = 0
-    result, _ = run(tmp_path, table_text(ceiling, preset))
+    ceiling[31] = 0
+    result, _ = run(tmp_path, table_text(ceiling))
     assert result.returncode != 0
     assert "did not oscillate" in result.stderr
 
 
 def test_missing_band_fails(tmp_path):
-    ceiling = steps(1500.0, [1.04] * 31)
-    preset = [value * 0.75 for value in ceiling]
-    lines = table_text(ceiling, preset).splitlines()
-    del lines[40]
+    lines = table_text(steps(1500.0, [1.04] * 31)).splitlines()
+    del lines[10]
     result, _ = run(tmp_path, "\n".join(lines) + "\n")
     assert result.returncode != 0
-    assert "bands missing" in result.stderr
+    assert "bands missing: 9" in result.stderr
 
 
 def test_garbled_and_absent_tables_fail(tmp_path):
