@@ -621,4 +621,4 @@ MIM edges off the 5 nm grid (DRC round 1)
    The first GDS of layout/ring.py broke 3.1 mim_drw_Offgrid and 3.1 metal5_drw_Offgrid with 24 markers each, all at the tops of the bank capacitors (/work/runs/layout_drc1). Cause: ip/ring.spice sizes the bank in lengths such as 4.562 µm, and the cmim PCell draws the MIM and its Metal5 plate at that length, off the kit's 5 nm grid. Fix: the script rounds every MIM length to 10 nm, which moves the LSB by 0.04% and the largest capacitor by 0.005%. The second round passed with no marker (/work/runs/layout_drc2).
 
 Wire estimates in the schematic held against the layout (LVS round 1)
-   LVS refused ip/ring.spice because its 18 wire estimates (Cw...) are ideal capacitors, which cannot be drawn (/work/runs/layout_lvs1). Fix: layout/ring.py also writes build/layout/ring.spice, the netlist without those capacitors, and signoff/ring.toml holds the layout to it. Until the other benches simulate the extracted ring, ip/ring.spice keeps its estimates. The next round matched uniquely, 62 devices and 25 nets on each side (/work/runs/layout_lvs2).
+   LVS refused ip/ring.spice because its 18 wire estimates (Cw...) are ideal capacitors, which cannot be drawn (/work/runs/layout_lvs1). Fix: layout/ring.py also writes build/layout/ring.spice, the netlist without those capacitors, and signoff/ring.toml holds the layout to it. The next round matched uniquely, 62 devices and 25 nets on each side (/work/runs/layout_lvs2). Once every bench of shrike.toml simulated the extracted ring, ip/ring.spice lost its estimates and the copy was dropped, so LVS now holds the layout to ip/ring.spice itself, and layout/ring.py refuses a netlist with any element that is no kit device.

@@ -1,7 +1,7 @@
 Ring layout
 ===========
 
-The ring and its band switches are drawn by layout/ring.py, a gdstk script that reads the device sizes of ip/ring.spice and places the kit's own nmos, pmos and cmim PCells (built through KLayout's Python module) with the wiring between them. ``make layout`` writes build/layout/ring.gds and build/layout/ring.spice, the netlist that LVS holds the layout to. The GDS is never committed. ``make layout-plot`` draws doc/ring_layout.png from it.
+The ring and its band switches are drawn by layout/ring.py, a gdstk script that reads the device sizes of ip/ring.spice and places the kit's own nmos, pmos and cmim PCells (built through KLayout's Python module) with the wiring between them. ``make layout`` writes build/layout/ring.gds, which LVS holds to ip/ring.spice. The script refuses a netlist with an element that is no kit device, such as an ideal capacitor. The GDS is never committed, and every bench target of the Makefile and .ci/run build it before they call signoff. ``make layout-plot`` draws doc/ring_layout.png from it.
 
 .. image:: ring_layout.png
 
