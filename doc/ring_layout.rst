@@ -70,7 +70,7 @@ The output carries the 150 µm return line, so it is the most loaded of the thre
 Ring bench
 ----------
 
-The ring bench of signoff/ring.toml runs the ring alone, every band at the window's ceiling (vreg = 0.90 V) and at the filter's own preset, loaded by the shifter (whose output drives 20 fF) and fed from a source through the regulator's output impedance. That impedance was measured by an AC current into vreg at slow_cold, vctrl = 0.90 V and a 2.6 mA load, on the regulator of this branch (hand deck and fit in /work/runs/layout_zout_slow_cold). The network of the bench fits it within 15% from 1 MHz to 10 GHz:
+The ring bench of signoff/ring.toml holds the drawn ring alone. It runs every band at the window's ceiling (vreg = 0.90 V), fed from a source through the regulator's output impedance and loaded by the shifter's input stage, which the deck draws as kit devices with the sizes of ip/shifter.spice (coupling capacitor, bias resistor, replica inverter and its capacitor, input inverter and the gates of the second inverter). The period is read at the input inverter's output. The bands at the filter's preset are figures of the osc bench of shrike.toml, which simulates the extracted ring with the real regulator, shifter and prescaler. The regulator's output impedance was measured by an AC current into vreg at slow_cold, vctrl = 0.90 V and a 2.6 mA load, on the regulator of this branch (hand deck and fit in /work/runs/layout_zout_slow_cold). The network of the bench fits it within 15% from 1 MHz to 10 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ The ring bench of signoff/ring.toml runs the ring alone, every band at the windo
      - 5.46 pF
      - the pass device's drain and the Miller capacitor
 
-The impedance is 1.1 Ω at 1 MHz, 13.5 Ω at 100 MHz, 30 Ω at 1 GHz and 8.8 Ω at 3 GHz. The same measurement at tt (3.8 mA) and fast_hot (5.4 mA) reads 1.2 and 1.3 Ω at 1 MHz, 9.7 and 9.2 Ω at 100 MHz, 35 and 30 Ω at 1 GHz, and 9.9 and 10.2 Ω at 3 GHz (/work/runs/layout_zout_tt and /work/runs/layout_zout_fast_hot). The slow_cold loop is the slowest, so its larger inductance is kept, and the bench uses that one network at every corner. The filter and the shifter are simulated as schematics, since they are not drawn.
+The impedance is 1.1 Ω at 1 MHz, 13.5 Ω at 100 MHz, 30 Ω at 1 GHz and 8.8 Ω at 3 GHz. The same measurement at tt (3.8 mA) and fast_hot (5.4 mA) reads 1.2 and 1.3 Ω at 1 MHz, 9.7 and 9.2 Ω at 100 MHz, 35 and 30 Ω at 1 GHz, and 9.9 and 10.2 Ω at 3 GHz (/work/runs/layout_zout_tt and /work/runs/layout_zout_fast_hot). The slow_cold loop is the slowest, so its larger inductance is kept, and the bench uses that one network at every corner.
 
 Extraction slowdown
 -------------------

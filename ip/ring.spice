@@ -12,7 +12,7 @@
 * stage 1
 Xmn1 n1 out vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.16p ad=6.8p ps=20.08u pd=3.4u  ; 40u sets about 2 mA from vreg at 0.775 V tt (inverter_delay table: 167 ps for 1u/2u into 20 fF at 0.775 V); L=0.13u since 0.26u puts band 0 below 1 GHz
 Xmp1 n1 out vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS pulls up 1.46 times harder than the NMOS pulls down at 0.775 V tt (gmid tables, L=0.13u: 43 against 74 uA/um), so the rise is the shorter edge at every corner of the tables (1.43 at slow, 1.60 at fast); equal edges would take 1.71x
-Xcf1 n1 vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.1 GHz at the preset at slow_cold; shrink it as layout parasitics appear
+Xcf1 n1 vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.0 GHz at the preset at slow_cold, extracted
 Xc1_0 n1 b1_0 cap_cmim w=6u l=4.562u  ; 42 fF LSB, 5.8% of the band 0 load at slow_cold
 Xms1_0 b1_0 band0 vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; 2.6u per LSB: Ron 250 ohm tt, Ron*C 12 ps against 185 ps stage delay
 Xmh1_0 b1_0 band0 vreg vreg sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak keeper, far above the capacitor reactance
@@ -32,7 +32,7 @@ Xmh1_4 b1_4 band4 vreg vreg sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p p
 * stage 2
 Xmn2 n2 n1 vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.16p ad=6.8p ps=20.08u pd=3.4u  ; 40u sets about 2 mA from vreg at 0.775 V tt (inverter_delay table: 167 ps for 1u/2u into 20 fF at 0.775 V); L=0.13u since 0.26u puts band 0 below 1 GHz
 Xmp2 n2 n1 vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS pulls up 1.46 times harder than the NMOS pulls down at 0.775 V tt (gmid tables, L=0.13u: 43 against 74 uA/um), so the rise is the shorter edge at every corner of the tables (1.43 at slow, 1.60 at fast); equal edges would take 1.71x
-Xcf2 n2 vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.1 GHz at the preset at slow_cold; shrink it as layout parasitics appear
+Xcf2 n2 vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.0 GHz at the preset at slow_cold, extracted
 Xc2_0 n2 b2_0 cap_cmim w=6u l=4.562u  ; 42 fF LSB, 5.8% of the band 0 load at slow_cold
 Xms2_0 b2_0 band0 vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; 2.6u per LSB: Ron 250 ohm tt, Ron*C 12 ps against 185 ps stage delay
 Xmh2_0 b2_0 band0 vreg vreg sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak keeper, far above the capacitor reactance
@@ -52,7 +52,7 @@ Xmh2_4 b2_4 band4 vreg vreg sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p p
 * stage 3
 Xmn3 out n2 vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.16p ad=6.8p ps=20.08u pd=3.4u  ; 40u sets about 2 mA from vreg at 0.775 V tt (inverter_delay table: 167 ps for 1u/2u into 20 fF at 0.775 V); L=0.13u since 0.26u puts band 0 below 1 GHz
 Xmp3 out n2 vreg vreg sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=27.48u pd=6.8u  ; 2.5x NMOS pulls up 1.46 times harder than the NMOS pulls down at 0.775 V tt (gmid tables, L=0.13u: 43 against 74 uA/um), so the rise is the shorter edge at every corner of the tables (1.43 at slow, 1.60 at fast); equal edges would take 1.71x
-Xcf3 out vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.1 GHz at the preset at slow_cold; shrink it as layout parasitics appear
+Xcf3 out vss cap_cmim w=6u l=38.5u  ; fixed 350 fF places band 0 near 1.0 GHz at the preset at slow_cold, extracted
 Xc3_0 out b3_0 cap_cmim w=6u l=4.562u  ; 42 fF LSB, 5.8% of the band 0 load at slow_cold
 Xms3_0 b3_0 band0 vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; 2.6u per LSB: Ron 250 ohm tt, Ron*C 12 ps against 185 ps stage delay
 Xmh3_0 b3_0 band0 vreg vreg sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak keeper, far above the capacitor reactance

@@ -91,7 +91,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim libra
 | Regenerate the gm/ID and delay tables | `make tables` |
 | Regenerate the logic bench's parameter files from model-bench runs (see Loop model) | `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` |
 | Datasheet plots from the last whole sign-off run (needs matplotlib) | `make plots` |
-| Draw the ring (build/layout/ring.gds) and its LVS netlist (doc/ring_layout.rst) | `make layout` |
+| Draw the ring into build/layout/ring.gds, which every bench simulates extracted (doc/ring_layout.rst) | `make layout` |
 | Plot the drawn ring into doc/ring_layout.png | `make layout-plot` |
 
 The bench targets (loop, model-bench, loop-full, loop-standins and the block benches) run into build/runs/TARGET_CORNER (or under `RUNS`) and print the bench's log as it grows, because `signoff sim` shows the bench's own lines only when it ends. Their exit status is that of `signoff sim`.
