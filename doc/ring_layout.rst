@@ -90,10 +90,189 @@ The ring bench of signoff/ring.toml holds the drawn ring alone. It runs every ba
 
 The impedance is 1.1 Ω at 1 MHz, 13.5 Ω at 100 MHz, 30 Ω at 1 GHz and 8.8 Ω at 3 GHz. The same measurement at tt (3.8 mA) and fast_hot (5.4 mA) reads 1.2 and 1.3 Ω at 1 MHz, 9.7 and 9.2 Ω at 100 MHz, 35 and 30 Ω at 1 GHz, and 9.9 and 10.2 Ω at 3 GHz (/work/runs/layout_zout_tt and /work/runs/layout_zout_fast_hot). The slow_cold loop is the slowest, so its larger inductance is kept, and the bench uses that one network at every corner.
 
+Sign-off of the drawn ring
+--------------------------
+
+``signoff run signoff/ring.toml -j 1`` on commit fb50782 gave SIGNOFF PASS in 1148 s of wall time on the shared machine (/work/runs/layout2_ring_run). DRC found no marker, LVS matched, the extraction ran, ring_range_high was met at all five corners, and the faults check caught the layout fault. The lock, LEF, rebuilt and goals checks had nothing to judge. The fault (tests/faults/layout_switch_drain_off_plate.patch) draws the drain strips of the band switches only over the channel, so every switch drain is left off its bottom plate, and LVS then counts 42 NMOS and 64 nets in the layout against 18 and 25 in the schematic.
+
+The ring bench read these figures on the extracted ring at vreg = 0.90 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot
+   * - f_high_mhz (band 0)
+     - 1726.1
+     - 1323.9
+     - 2301.3
+     - 1145.0
+     - 2556.5
+   * - slowest band (MHz)
+     - 661.6
+     - 488.4
+     - 923.7
+     - 420.3
+     - 1039.8
+   * - largest step between bands (%)
+     - 5.24
+     - 5.42
+     - 5.02
+     - 5.39
+     - 5.12
+   * - wall time of the corner (s)
+     - 226
+     - 460
+     - 234
+     - 424
+     - 231
+
 Extraction slowdown
 -------------------
 
-The table compares the extracted ring with the schematic of ip/ring.spice, which carries the estimated wire loads, in the same ring bench. The extracted runs are ``signoff sim signoff/ring.toml ring --corner X -j 1`` on the tree of commit 746f1a3 (/work/runs/layout_ring_slow_cold and /work/runs/layout_ring_tt). The schematic runs are the same decks with the extracted ring replaced by ip/ring.spice (/work/runs/layout_ringest_slow_cold and /work/runs/layout_ringest_tt).
+The osc bench of shrike.toml gives the slowdown with the real regulator, shifter and prescaler around the ring. The extracted runs are ``signoff sim signoff/shrike.toml osc --corner X -j 1`` (run folders /work/runs/layout2_osc_X, commits 2ec5e36 to 5ac5157, which have the same ring, blocks and bench). The schematic figures, with the estimated wire loads, come from the whole sign-off run in the CI run of commit 6aa5277. The other blocks are schematics in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - range_high schematic (MHz)
+     - extracted
+     - ratio
+     - preset_high schematic (MHz)
+     - extracted
+     - ratio
+     - preset_low schematic (MHz)
+     - extracted
+     - ratio
+   * - tt
+     - 1875
+     - 1748.3
+     - 0.932
+     - 1244
+     - 1153.6
+     - 0.927
+     - 447.2
+     - 440.4
+     - 0.985
+   * - slow
+     - 1439
+     - 1333.6
+     - 0.927
+     - 1125
+     - 1039.5
+     - 0.924
+     - 388.3
+     - 382.2
+     - 0.984
+   * - fast
+     - 2492
+     - 2341.6
+     - 0.940
+     - 1356
+     - 1265.3
+     - 0.933
+     - 512.3
+     - 505.3
+     - 0.986
+   * - slow_cold
+     - 1250
+     - 1156.5
+     - 0.925
+     - 1102
+     - 1018.2
+     - 0.924
+     - 378.8
+     - 372.7
+     - 0.984
+   * - fast_hot
+     - 2752
+     - 2591.5
+     - 0.942
+     - 1411
+     - 1316.0
+     - 0.933
+     - 534.3
+     - 526.9
+     - 0.986
+
+The fast bands run at 0.924 to 0.942 of the estimated schematic and the slowest band at 0.984 to 0.986, at every corner. The slowdown is far less than the 0.45 to 0.8 expected of a lightly loaded ring, because the fixed 350 fF and the bank dominate every node's load. Every row of the osc bench and the preset budget hold on the extracted ring, so the bank keeps the sizes that the five-corner work gave it. One corner of the osc bench took 1117 to 1645 s of wall time on the extracted ring, against 753 to 944 s on the schematic in that CI run, because the extraction gives every finger its own device. The rows of the osc bench read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot
+   * - range_low (MHz)
+     - ≤ 600
+     - 198.1
+     - 157.2
+     - 286.5
+     - 70.7
+     - 468.5
+   * - range_high (MHz)
+     - ≥ 900
+     - 1748.3
+     - 1333.6
+     - 2341.6
+     - 1156.5
+     - 2591.5
+   * - band_overlap (%)
+     - ≥ 3
+     - 222.5
+     - 197.1
+     - 213.7
+     - 476.2
+     - 114.1
+   * - preset_low (MHz)
+     - ≤ 580
+     - 440.4
+     - 382.2
+     - 505.3
+     - 372.7
+     - 526.9
+   * - preset_high (MHz)
+     - ≥ 930
+     - 1153.6
+     - 1039.5
+     - 1265.3
+     - 1018.2
+     - 1316.0
+   * - preset_step (%)
+     - ≤ 6
+     - 5.21
+     - 5.34
+     - 5.04
+     - 5.39
+     - 5.02
+   * - preset (V)
+     - 
+     - 0.7910
+     - 0.8267
+     - 0.7466
+     - 0.8723
+     - 0.6778
+   * - Kvco (GHz/V)
+     - 
+     - 3.97
+     - 3.41
+     - 4.57
+     - 4.23
+     - 3.62
+
+In the first ring bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+An earlier ring bench, which loaded the ring with the whole shifter and also swept the filter's preset, compared the extracted ring with the schematic of ip/ring.spice as it then stood, with its estimated wire loads. The extracted runs are ``signoff sim signoff/ring.toml ring --corner X -j 1`` on the tree of commit 746f1a3 (/work/runs/layout_ring_slow_cold and /work/runs/layout_ring_tt), and the schematic runs are the same decks with the extracted ring replaced by that schematic (/work/runs/layout_ringest_slow_cold and /work/runs/layout_ringest_tt).
 
 .. list-table::
    :header-rows: 1
@@ -134,57 +313,4 @@ The table compares the extracted ring with the schematic of ip/ring.spice, which
      - 5.22
      -
 
-The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, the netlist that LVS compares, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (``--schematic``, /work/runs/layout_ringbare_slow_cold). The fast bands slow by 7 to 8% against the estimated schematic, far less than the 0.45 to 0.8 expected of a lightly loaded ring, because the fixed 350 fF and the bank dominate every node's load. The slowest band moves by 1.5%.
-
-Every corner
-------------
-
-The ring bench ran on the extracted ring at every corner, one corner at a time (``signoff sim signoff/ring.toml ring --corner X -j 1``, run folders /work/runs/layout_ring_X, on the trees of commits 746f1a3 to 408306e, whose benches differ only in one comment). ring_range_high (at least 900 MHz) holds at all five, with the least margin at slow_cold. The preset figures are the ring bench's own, on the fitted supply, and not the osc bench's rows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - slow_cold
-     - fast_hot
-   * - f_high_mhz (band 0, 0.90 V)
-     - 1730.0
-     - 1327.3
-     - 2304.0
-     - 1150.3
-     - 2558.5
-   * - slowest band at 0.90 V (MHz)
-     - 661.8
-     - 488.7
-     - 923.9
-     - 420.8
-     - 1040.2
-   * - preset (V)
-     - 0.7912
-     - 0.8267
-     - 0.7466
-     - 0.8724
-     - 0.6778
-   * - preset_low_mhz
-     - 436.1
-     - 379.9
-     - 498.6
-     - 370.8
-     - 519.0
-   * - preset_high_mhz
-     - 1142.7
-     - 1034.2
-     - 1247.8
-     - 1014.4
-     - 1296.3
-   * - preset_step_max_pct
-     - 5.22
-     - 5.43
-     - 5.05
-     - 5.44
-     - 5.05
-
-One corner of the bench takes 6.3 to 7.7 minutes of wall time on the extracted ring, against 2.1 to 2.8 minutes on the schematic, because the extraction gives every finger its own device.
+The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (``--schematic``, /work/runs/layout_ringbare_slow_cold). The fast bands slowed by 7 to 8% against the estimated schematic there, and the slowest band by 1.5%.
