@@ -15,7 +15,7 @@ SHRIKE is an integer-N clock PLL on IHP SG13G2 that clocks the sampling front en
 
 ## Results
 
-Every figure below comes from a schematic simulation with junction areas and estimated wire loads, because no layout is in the loop yet, or from the loop model on parameters measured on that schematic (rows marked model). All of them were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit 6aa5277 (8 cores, empty HOME, a copy of the shared documents beside it), by the bench named in the last column. Its spec check was SIGNOFF OPEN, 31 of 35 items passed, and the four that failed are the rows on signoff/pending (pump_static_offset and the three flow rows). Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
+The first table and the figures after it come from a schematic simulation with junction areas and estimated wire loads, made before the ring was drawn, or from the loop model on parameters measured on that schematic (rows marked model). The rows rerun since on the extracted ring are listed under On the extracted ring below. Those were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit 6aa5277 (8 cores, empty HOME, a copy of the shared documents beside it), by the bench named in the last column. Its spec check was SIGNOFF OPEN, 31 of 35 items passed, and the four that failed are the rows on signoff/pending (pump_static_offset and the three flow rows). Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -70,6 +70,27 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 `make plots` made the three plots from that run: the osc bench's tuning at every corner, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers, the rest on transistors, from the preset with a 2 ns phase error).
 
 In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 753 to 944 s, gate 205 to 245 s, regulator about 26 s, model 311 to 480 s (in up to four ngspice processes), loop 1961 to 2314 s, logic 101 s, and pump_match 166 s, duty 51 s and the regulator's 30 samples 366 s at tt. `make test` took 119 s and the spec check 3065 s. The faults check took 894 s (the filter fault reruns the model bench at five corners), and the whole `.ci/run` 4090 s (68 minutes). The loop bench is the longest chain. Its spur deck runs beside run B's step deck and costs about 800 s of CPU a corner (hand runs on a loaded machine, doc/failures.rst), the gate bench's reset and stopped-ring cases cost about half its earlier time, and the regulator bench's ring fit about 20 s a run (600 s of CPU for the 30 samples). The model bench's nodesets and the split blocks deck took 43 to 52% off the model bench's CPU time and about 100 s off each loop bench (doc/failures.rst, Sign-off run time). The whole run is therefore well over the 30 minutes aimed at, and on a machine with 2 cores it would take about three times as long.
+
+### On the extracted ring
+
+The ring is now drawn (doc/ring_layout.rst), and every bench of signoff/shrike.toml simulates its extracted netlist (capacitance only), with the other blocks as schematics. `signoff run signoff/ring.toml` gave SIGNOFF PASS on commit fb50782 (/work/runs/layout2_ring_run): DRC clean, LVS matched, ring_range_high met at all five corners and the layout fault caught. The whole `signoff run signoff/shrike.toml` has not been run on the extracted ring yet. The rows below were rerun on it one bench at one corner with `signoff sim` on commits 2ec5e36 to 5ac5157 (run folders /work/runs/layout2_BENCH_CORNER). The extracted ring runs at 0.92 to 0.94 of the estimated schematic in its fast bands and at 0.98 in its slowest band (doc/ring_layout.rst, Extraction slowdown), so the bank was not re-centred.
+
+| Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| range_low | ≤ 600 MHz | 198.1 | 157.2 | 286.5 | 70.7 | 468.5 | osc |
+| range_high | ≥ 900 MHz | 1748 | 1334 | 2342 | 1156 | 2592 | osc |
+| band_overlap | ≥ 3% | 223 | 197 | 214 | 476 | 114 | osc |
+| preset_low (own) | ≤ 580 MHz | 440.4 | 382.2 | 505.3 | 372.7 | 526.9 | osc |
+| preset_high (own) | ≥ 930 MHz | 1154 | 1040 | 1265 | 1018 | 1316 | osc |
+| preset_step (own) | ≤ 6% | 5.21 | 5.34 | 5.04 | 5.39 | 5.02 | osc |
+| ring_range_high (signoff/ring.toml) | ≥ 900 MHz | 1726 | 1324 | 2301 | 1145 | 2557 | ring |
+| lock_every_corner | locked | 1 | not run | not run | 1 | not run | loop |
+| reference_spur (settled) | ≤ −35 dBc | −50.8 | not run | not run | −49.6 | not run | loop |
+| power | ≤ 20 mW at tt | 5.32 |  |  |  |  | loop |
+| reference_loss_flag | ≤ 4 cycles | 2.98 | not run | not run | 3.01 | not run | loop |
+| model_agreement | ≤ 20% | 10.9 | not run | not run | 10.5 | not run | loop |
+
+A bench with a sampled row simulates every block as a schematic, so the regulator bench kept the drawn ring's bare schematic until regulator_offset moved to a bench of its own (regulator_match, the same deck). On the extracted ring the regulator bench reads 141.8 MHz and 74.3° at slow_cold (/work/runs/layout2_regulator2_slow_cold), against 176.3 MHz and 67.6° on the bare ring. The gate bench holds no ring and reads 49.79% and 0 pulses at slow_cold (/work/runs/layout2_gate_slow_cold).
 
 ## Commands
 
