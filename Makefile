@@ -6,7 +6,7 @@ PYTHON ?= python3
 RUNS ?= build/runs
 SPEC ?= build/signoff/shrike/spec
 
-.PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic \
+.PHONY: loop test python-packages model signoff osc gate regulator bias pump divider logic layout layout-plot \
 	loop-full loop-standins tables plots results model-bench crossings crossings-all bringup flow flow-image
 
 # Run a bench at CORNER into $(RUNS)/TARGET_CORNER and print its log (command.log or run.log) as it grows.
@@ -18,11 +18,11 @@ define bench_run
 endef
 
 # the loop bench in its two runs at one corner (the main job)
-loop: model
+loop: model layout
 	$(call bench_run,loop,command.log)
 
 # block measurements and the loop model over N = 12 to 18 at one corner
-model-bench: model
+model-bench: model layout
 	$(call bench_run,model,command.log)
 
 # Python packages that the tests and benches import
@@ -41,16 +41,24 @@ model:
 bringup: model
 	$(MAKE) -f sw/Makefile
 
+# the drawn ring (build/layout/ring.gds), which every configuration simulates extracted
+layout: python-packages
+	$(PYTHON) layout/ring.py
+
+# the datasheet's plot of the drawn ring
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/ring.gds -rd png=doc/ring_layout.png -r layout/plot_ring.py
+
 # the whole sign-off
-signoff: model
+signoff: model layout
 	signoff run $(CONFIG)
 
 # one bench at one corner: make osc CORNER=slow
-osc gate regulator bias pump divider:
+osc gate regulator bias pump divider: layout
 	$(call bench_run,$@,run.log)
 
 # the logic bench around the model, with the Icarus reset test
-logic: model
+logic: model layout
 	signoff sim $(CONFIG) logic
 
 # the logic through the stock OpenROAD flow with 2 threads, timed at slow and fast after routing
@@ -62,11 +70,11 @@ flow-image:
 	$(or $(PYTHON_EXE),$(PYTHON)) flow/image.py --results build/flow/orfs/results/ihp-sg13g2/shrike_logic/base --png doc/flow.png
 
 # the whole loop on transistors in one run, over 30 minutes a corner
-loop-full:
+loop-full: layout
 	$(call bench_run,loop_full,command.log)
 
 # the one-run loop with every block as its behavioural stand-in, whose figures are named standin_*
-loop-standins:
+loop-standins: layout
 	$(call bench_run,loop_full,command.log,SHRIKE_STANDINS="$(BLOCKS)")
 
 # block benches at the crossings of the specification's ranges, outside CI
@@ -75,12 +83,12 @@ CROSSING_BENCHES := bias pump regulator divider gate osc
 CROSSING_OUT ?= build/crossings
 
 # one bench at one crossing: make crossings BENCH=osc CROSSING=ss_bcs_cold
-crossings:
+crossings: layout
 	@test -n "$(BENCH)" -a -n "$(CROSSING)" || { echo "crossings: give BENCH and CROSSING"; exit 1; }
 	signoff sim crossings/shrike.toml $(BENCH) --corner $(CROSSING) -j 1 --out $(CROSSING_OUT)/$(BENCH)_$(CROSSING)
 
 # every bench at every crossing, one run after another
-crossings-all:
+crossings-all: layout
 	@failed=""; \
 	for bench in $(CROSSING_BENCHES); do \
 	  for crossing in $(CROSSINGS); do \
