@@ -17,7 +17,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide for pla
 
 ## Results
 
-The first table and the figures after it come from a schematic simulation with junction areas and estimated wire loads, made before the ring was drawn, or from the loop model on parameters measured on that schematic (rows marked model). The rows rerun since on the extracted ring are listed under On the extracted ring below. Those were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit 6aa5277 (8 cores, empty HOME, a copy of the shared documents beside it), by the bench named in the last column. Its spec check was SIGNOFF OPEN, 31 of 35 items passed, and the four that failed are the rows on signoff/pending (pump_static_offset and the three flow rows). Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
+The first table and the figures after it come from a schematic simulation with junction areas and estimated wire loads, made before the ring was drawn, or from the loop model on parameters measured on that schematic (rows marked model). The rows rerun since on the extracted ring are listed under On the extracted ring below, and the flow rows come from the CI run of commit 5996861. The others were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit 6aa5277 (8 cores, empty HOME, a copy of the shared documents beside it), by the bench named in the last column. Its spec check was SIGNOFF OPEN, 31 of 35 items passed, and the four that failed are the rows on signoff/pending (pump_static_offset and the three flow rows). Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The first table and the figures after it come from a schematic simulation with j
 | reference_loss_flag | ≤ 4 cycles | 2.98 | 2.95 | 3.03 | 3.05 | 2.94 | loop |
 | model_agreement | ≤ 20% | 11.4 | 12.1 | 16.6 | 15.5 | 10.9 | loop |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 54, 0 | | | | | logic |
-| route_violations, setup_slack, hold_slack | flow | no bench yet | | | | | flow |
+| route_violations, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 4.404 (slow), 0.100 (fast) | | | | | flow (CI run of commit 5996861, routed logic) |
 
 The mismatch rows run at tt on the kit's mismatch models with a fixed seed for each sample. Every sample holds except one of the pump's static offset.
 
@@ -75,24 +75,25 @@ In that run each bench took, a corner, from the first to the last file of its ru
 
 ### On the extracted ring
 
-The ring is now drawn (doc/ring_layout.rst), and every bench of signoff/shrike.toml simulates its extracted netlist (capacitance only), with the other blocks as schematics. `signoff run signoff/ring.toml` gave SIGNOFF PASS on commit fb50782 (/work/runs/layout2_ring_run): DRC clean, LVS matched, ring_range_high met at all five corners and the layout fault caught. The whole `signoff run signoff/shrike.toml` has not been run on the extracted ring yet. The rows below were rerun on it one bench at one corner with `signoff sim` on commits 2ec5e36 to 5ac5157 (run folders /work/runs/layout2_BENCH_CORNER). The extracted ring runs at 0.92 to 0.94 of the estimated schematic in its fast bands and at 0.98 in its slowest band (doc/ring_layout.rst, Extraction slowdown), so the bank was not re-centred.
+The ring is drawn (doc/ring_layout.rst). `signoff run signoff/ring.toml` judges the drawn ring alone: in the CI run of commit 5996861 it gave SIGNOFF PASS, with DRC clean, LVS matched, ring_range_high met at all five corners on the extracted ring and the layout fault caught. The extracted ring runs at 0.92 to 0.94 of the schematic with estimated wire loads in its fast bands and at 0.98 in its slowest band (doc/ring_layout.rst, Extraction slowdown), so the bank was not re-centred.
+
+In that CI run signoff/shrike.toml also simulated the extracted ring in every bench. The loop bench and the block benches met every row there, but the osc bench at every corner and the model bench at fast ran past their 20-minute limits beside every other bench, so their rows were not measured and the run was SIGNOFF FAIL. With limits long enough the whole CI would take about two hours on 8 cores, so signoff/shrike.toml simulates the ring's schematic with its wire estimates again, and extracted_ring_in_every_bench stays on signoff/pending. The osc rows on the extracted ring come from hand runs, one bench at one corner with `signoff sim` (/work/runs/layout2_osc_CORNER, commits 2ec5e36 to 5ac5157).
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 198.1 | 157.2 | 286.5 | 70.7 | 468.5 | osc |
-| range_high | ≥ 900 MHz | 1748 | 1334 | 2342 | 1156 | 2592 | osc |
-| band_overlap | ≥ 3% | 223 | 197 | 214 | 476 | 114 | osc |
-| preset_low (own) | ≤ 580 MHz | 440.4 | 382.2 | 505.3 | 372.7 | 526.9 | osc |
-| preset_high (own) | ≥ 930 MHz | 1154 | 1040 | 1265 | 1018 | 1316 | osc |
-| preset_step (own) | ≤ 6% | 5.21 | 5.34 | 5.04 | 5.39 | 5.02 | osc |
-| ring_range_high (signoff/ring.toml) | ≥ 900 MHz | 1726 | 1324 | 2301 | 1145 | 2557 | ring |
-| lock_every_corner | locked | 1 | not run | not run | 1 | not run | loop |
-| reference_spur (settled) | ≤ −35 dBc | −50.8 | not run | not run | −49.6 | not run | loop |
-| power | ≤ 20 mW at tt | 5.32 |  |  |  |  | loop |
-| reference_loss_flag | ≤ 4 cycles | 2.98 | not run | not run | 3.01 | not run | loop |
-| model_agreement | ≤ 20% | 10.9 | not run | not run | 10.5 | not run | loop |
+| ring_range_high (signoff/ring.toml) | ≥ 900 MHz | 1726 | 1324 | 2301 | 1145 | 2557 | ring, CI run of 5996861 |
+| preset_low (own) | ≤ 580 MHz | 440.4 | 382.2 | 505.3 | 372.7 | 526.9 | osc, hand runs |
+| preset_high (own) | ≥ 930 MHz | 1154 | 1040 | 1265 | 1018 | 1316 | osc, hand runs |
+| preset_step (own) | ≤ 6% | 5.21 | 5.34 | 5.04 | 5.39 | 5.02 | osc, hand runs |
+| lock_every_corner | locked | 1 | 1 | 1 | 1 | 1 | loop, CI run of 5996861 |
+| reference_spur (settled) | ≤ −35 dBc | −50.8 | −52.8 | −49.5 | −49.6 | −51.6 | loop, CI run of 5996861 |
+| power | ≤ 20 mW at tt | 5.32 |  |  |  |  | loop, CI run of 5996861 |
+| reference_loss_flag | ≤ 4 cycles | 2.98 | 2.92 | 3.04 | 3.01 | 2.94 | loop, CI run of 5996861 |
+| model_agreement | ≤ 20% | 9.2 | 13.3 | 11.1 | 9.7 | 8.7 | loop, CI run of 5996861 |
+| regulator_bandwidth (own) | ≥ 80 MHz | 248.9 | 148.0 | 579.3 | 141.8 | 206.2 | regulator, CI run of 5996861 |
+| regulator_phase_margin (own) | ≥ 60° | 72.6 | 73.8 | 71.3 | 74.3 | 74.5 | regulator, CI run of 5996861 |
 
-A bench with a sampled row simulates every block as a schematic, so the regulator bench kept the drawn ring's bare schematic until regulator_offset moved to a bench of its own (regulator_match, the same deck). On the extracted ring the regulator bench reads 141.8 MHz and 74.3° at slow_cold (/work/runs/layout2_regulator2_slow_cold), against 176.3 MHz and 67.6° on the bare ring. The gate bench holds no ring and reads 49.79% and 0 pulses at slow_cold (/work/runs/layout2_gate_slow_cold).
+The gate bench holds no ring. A bench with a sampled row simulates every block from its schematic, the drawn ring too, so regulator_offset runs in a bench of its own (regulator_match, the regulator's deck) and the regulator bench's unsampled rows see the extracted ring.
 
 ## Commands
 
@@ -117,10 +118,13 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim libra
 | Datasheet results table (doc/results.rst) from the last whole sign-off run | `make results RUN="CI run of commit C"` |
 | Draw the ring into build/layout/ring.gds, which every bench simulates extracted (doc/ring_layout.rst) | `make layout` |
 | Plot the drawn ring into doc/ring_layout.png | `make layout-plot` |
+| The logic through the stock OpenROAD flow (doc/flow.rst) | `make flow` |
+| Draw the routed logic into doc/flow.png | `make flow-image` |
+| Build the C bring-up routine (sw/) and run its cases against the model (doc/bringup_routine.rst) | `make bringup` |
 
 The bench targets (loop, model-bench, loop-full, loop-standins and the block benches) run into build/runs/TARGET_CORNER (or under `RUNS`) and print the bench's log as it grows, because `signoff sim` shows the bench's own lines only when it ends. Their exit status is that of `signoff sim`.
 
-CI (`.ci/run`) installs what it uses (with python3 and python3-pip), refuses a Verilator before 5, runs `make test`, builds the model, draws the ring, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+CI (`.ci/run`) installs what it uses (with python3 and python3-pip), refuses a Verilator before 5, runs `make test`, builds the model, draws the ring, runs `signoff run` on every configuration in signoff/ side by side (each into build/ci/NAME.log, printed when both end), and prints signoff/pending. It checks that OpenROAD and Yosys are on the path and that `$PDK_ROOT` and `$FLOW_HOME` name folders.
 
 ## Blocks
 
@@ -235,6 +239,8 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, 200 reference cycles from the preset with a 2 ns phase error. Run B: every block on transistors from the lock point, where two probes beside run A find the ring at N·fref, a 200 ps phase step, ten cycles, then the reference stops. Beside run B, the spur deck from the same start with no step: ten cycles to settle, then 16 for the spur. The loop model is run on both starts and compared | locked, spur_dbc, spur_offset_ps, step_spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
 | logic | 54 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
+| regulator_match | the regulator bench's deck with the kit's mismatch models, 30 fixed-seed samples at tt, apart from the regulator bench so that its unsampled rows simulate the extracted ring | reg_error_mv |
+| ring (signoff/ring.toml) | the drawn ring alone, extracted, on a source through the regulator's fitted output impedance, loaded by the shifter's input stage as kit devices, every band at vreg = 0.90 V | f_high_mhz, each band's frequency |
 | flow | the logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py, doc/flow.rst), then the routed layout timed with the kit's slow and with its fast Liberty alone, with a 5% derate | violations, setup_slack_ns, hold_slack_ns and their parts |
 | loop_full | the whole loop on transistors in one run, 130 cycles from the preset (outside CI, over 30 minutes a corner) | as loop, from one run |
 | bias, pump, divider | block benches with no row, which `signoff run` skips, so you run them with make | output currents, pump currents, mismatch and static offset, division |
@@ -247,4 +253,4 @@ The model bench writes model.params at the corner and model_other.params at the 
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the flow bench on the logic, the ring layout and its fault, the bring-up routine, and the findings of the crossing runs, which were made on earlier blocks and are to be rerun once the ring is extracted (doc/crossings.rst). doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
+signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, the extracted ring in every bench of signoff/shrike.toml (see On the extracted ring), a relock on the old band after a large ring step that the bring-up routine found, and the findings of the crossing runs, which were made on earlier blocks and are to be rerun (doc/crossings.rst). The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
