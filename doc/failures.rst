@@ -640,3 +640,6 @@ MIM edges off the 5 nm grid (DRC round 1)
 
 Wire estimates in the schematic held against the layout (LVS round 1)
    LVS refused ip/ring.spice because its 18 wire estimates (Cw...) are ideal capacitors, which cannot be drawn (/work/runs/layout_lvs1). Fix: layout/ring.py also writes build/layout/ring.spice, the netlist without those capacitors, and signoff/ring.toml holds the layout to it. The next round matched uniquely, 62 devices and 25 nets on each side (/work/runs/layout_lvs2). Once every bench of shrike.toml simulated the extracted ring, ip/ring.spice lost its estimates and the copy was dropped, so LVS now holds the layout to ip/ring.spice itself, and layout/ring.py refuses a netlist with any element that is no kit device.
+
+Extracted ring in every bench past the sign-off time
+   The CI run of commit 5996861 gave the ring its layout key in signoff/shrike.toml, so every bench simulated the extracted ring. The loop bench locked at all five corners and the block benches met their rows, but the osc bench at every corner and the model bench at fast were cut off at their 20-minute limits, and the run took 96 minutes with SIGNOFF FAIL. Cause: the extraction's coupling capacitors make the ring's transients 1.5 to 3 times slower, and the sign-off starts the osc bench and the model bench first, so the loop bench waits for their slots. Fix for now: signoff/shrike.toml simulates the ring's schematic with its wire estimates, and signoff/ring.toml judges the drawn ring. The osc and model benches' CPU time must come down before the extracted ring can return to every bench (extracted_ring_in_every_bench on signoff/pending).
