@@ -83,12 +83,12 @@ CROSSING_BENCHES := bias pump regulator divider gate osc
 CROSSING_OUT ?= build/crossings
 
 # one bench at one crossing: make crossings BENCH=osc CROSSING=ss_bcs_cold
-crossings: layout
+crossings:
 	@test -n "$(BENCH)" -a -n "$(CROSSING)" || { echo "crossings: give BENCH and CROSSING"; exit 1; }
 	signoff sim crossings/shrike.toml $(BENCH) --corner $(CROSSING) -j 1 --out $(CROSSING_OUT)/$(BENCH)_$(CROSSING)
 
 # every bench at every crossing, one run after another
-crossings-all: layout
+crossings-all:
 	@failed=""; \
 	for bench in $(CROSSING_BENCHES); do \
 	  for crossing in $(CROSSINGS); do \

@@ -116,7 +116,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim libra
 | Regenerate the logic bench's parameter files from model-bench runs (see Loop model) | `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` |
 | Datasheet plots from the last whole sign-off run (needs matplotlib) | `make plots` |
 | Datasheet results table (doc/results.rst) from the last whole sign-off run | `make results RUN="CI run of commit C"` |
-| Draw the ring into build/layout/ring.gds, which every bench simulates extracted (doc/ring_layout.rst) | `make layout` |
+| Draw the ring (build/layout/ring.gds) and its LVS netlist (doc/ring_layout.rst) | `make layout` |
 | Plot the drawn ring into doc/ring_layout.png | `make layout-plot` |
 | The logic through the stock OpenROAD flow (doc/flow.rst) | `make flow` |
 | Draw the routed logic into doc/flow.png | `make flow-image` |
