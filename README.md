@@ -77,7 +77,7 @@ In that run each bench took, a corner, from the first to the last file of its ru
 
 The ring is drawn (doc/ring_layout.rst). `signoff run signoff/ring.toml` judges the drawn ring alone: in the CI run of commit 5996861 it gave SIGNOFF PASS, with DRC clean, LVS matched, ring_range_high met at all five corners on the extracted ring and the layout fault caught. The extracted ring runs at 0.92 to 0.94 of the schematic with estimated wire loads in its fast bands and at 0.98 in its slowest band (doc/ring_layout.rst, Extraction slowdown), so the bank was not re-centred.
 
-In that CI run signoff/shrike.toml also simulated the extracted ring in every bench. The loop bench and the block benches met every row there, but the osc bench at every corner and the model bench at fast ran past their 20-minute limits beside every other bench, so their rows were not measured and the run was SIGNOFF FAIL. With limits long enough the whole CI would take about two hours on 8 cores, so signoff/shrike.toml simulates the ring's schematic with its wire estimates again, and extracted_ring_in_every_bench stays on signoff/pending. The osc rows on the extracted ring come from hand runs, one bench at one corner with `signoff sim` (/work/runs/layout2_osc_CORNER, commits 2ec5e36 to 5ac5157).
+In that CI run signoff/shrike.toml also simulated the extracted ring in every bench. Every other row judged there was met except pump_static_offset's sample 2 (+55.0 ps, on signoff/pending), but the osc bench at every corner and the model bench at fast ran past their 20-minute limits beside every other bench, so their rows were not measured and the run was SIGNOFF FAIL. With limits long enough the whole CI would take about two hours on 8 cores, so signoff/shrike.toml simulates the ring's schematic with its wire estimates again, and extracted_ring_in_every_bench stays on signoff/pending. The osc rows on the extracted ring come from hand runs, one bench at one corner with `signoff sim` (/work/runs/layout2_osc_CORNER, commits 2ec5e36 to 5ac5157).
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -239,7 +239,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, 200 reference cycles from the preset with a 2 ns phase error. Run B: every block on transistors from the lock point, where two probes beside run A find the ring at N·fref, a 200 ps phase step, ten cycles, then the reference stops. Beside run B, the spur deck from the same start with no step: ten cycles to settle, then 16 for the spur. The loop model is run on both starts and compared | locked, spur_dbc, spur_offset_ps, step_spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
 | logic | 54 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
-| regulator_match | the regulator bench's deck with the kit's mismatch models, 30 fixed-seed samples at tt, apart from the regulator bench so that its unsampled rows simulate the extracted ring | reg_error_mv |
+| regulator_match | the regulator bench's deck with the kit's mismatch models, 30 fixed-seed samples at tt, apart from the regulator bench so that its unsampled rows can simulate the extracted ring once signoff/shrike.toml holds it | reg_error_mv |
 | ring (signoff/ring.toml) | the drawn ring alone, extracted, on a source through the regulator's fitted output impedance, loaded by the shifter's input stage as kit devices, every band at vreg = 0.90 V | f_high_mhz, each band's frequency |
 | flow | the logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py, doc/flow.rst), then the routed layout timed with the kit's slow and with its fast Liberty alone, with a 5% derate | violations, setup_slack_ns, hold_slack_ns and their parts |
 | loop_full | the whole loop on transistors in one run, 130 cycles from the preset (outside CI, over 30 minutes a corner) | as loop, from one run |
