@@ -60,6 +60,11 @@ module shrike_sequencer
   // (15.4 counts) from 256 fails the calibration.
   localparam logic [9:0]  FinalCount    = 10'd256;
   localparam logic [9:0]  CalLimit      = 10'd15;
+  // A held band is counted again at the preset after a freq_error in lock. It is kept within
+  // 9 counts (3.5%), over half the largest band step (7.3 counts) plus one count of
+  // quantisation, so the band that a new search would keep always passes.
+  localparam logic [2:0]  CheckStep     = 3'd7;
+  localparam logic [9:0]  CheckLimit    = 10'd9;
 
   state_e      state_q, state_d;
   resume_e     resume_q, resume_d;
@@ -79,6 +84,7 @@ module shrike_sequencer
   logic [10:0] acquire_timer_q, acquire_timer_d;
   logic        relock_q, relock_d;
   logic        relock_next_q, relock_next_d;
+  logic        check_next_q, check_next_d;
   logic        change_full_q, change_full_d;
   logic        change_icp_q, change_icp_d;
 
@@ -179,6 +185,7 @@ module shrike_sequencer
     acquire_timer_d = (acquire_timer_q != AcquireCycles) ? acquire_timer_q + 1'b1 : acquire_timer_q;
     relock_d        = relock_q;
     relock_next_d   = relock_next_q;
+    check_next_d    = check_next_q;
     change_full_d   = change_full_now;
     change_icp_d    = change_icp_q || (cfg_valid_i && cfg_write_icp_i);
     freq_error_d    = 1'b0;
@@ -281,6 +288,15 @@ module shrike_sequencer
               timer_d = timer_q;
               total_d = total;
               part_d  = part_q + 1'b1;
+            end else if (step_q == CheckStep) begin
+              // Relock on the held band if it still fits, otherwise search from the MSB
+              if (final_distance <= CheckLimit) begin
+                state_d  = StApply;
+                relock_d = 1'b1;
+              end else begin
+                band_d = 5'd16;
+                step_d = '0;
+              end
             end else begin
               // Count the final code, then its neighbour towards the target
               if (step_q == 3'd5) begin
@@ -312,8 +328,15 @@ module shrike_sequencer
       end
 
       StDispatch: begin
+        check_next_d = 1'b0;
         if (!enable_q) begin
           state_d = StOff;
+        end else if (relock_next_q && check_next_q && !band_override_q) begin
+          // The ring may have moved, so count the held band at the preset first. The
+          // preset settles for as long as at wake.
+          state_d = StSettle;
+          timer_d = WakeCycles - 1'b1;
+          step_d  = CheckStep;
         end else if (relock_next_q) begin
           state_d  = StApply;
           relock_d = 1'b1;
@@ -380,6 +403,7 @@ module shrike_sequencer
             state_d       = StClose;
             timer_d       = CloseCycles - 1'b1;
             relock_next_d = !(relock_q && acquire_timer_q != AcquireCycles);
+            check_next_d  = 1'b1;
           end else begin
             sum_d = sum_kept;
           end
@@ -495,6 +519,7 @@ module shrike_sequencer
       acquire_timer_q <= '0;
       relock_q        <= 1'b0;
       relock_next_q   <= 1'b0;
+      check_next_q    <= 1'b0;
       change_full_q   <= 1'b0;
       change_icp_q    <= 1'b0;
       enable_q        <= 1'b0;
@@ -533,6 +558,7 @@ module shrike_sequencer
       acquire_timer_q <= acquire_timer_d;
       relock_q        <= relock_d;
       relock_next_q   <= relock_next_d;
+      check_next_q    <= check_next_d;
       change_full_q   <= change_full_d;
       change_icp_q    <= change_icp_d;
       enable_q        <= enable_d;

@@ -577,6 +577,54 @@ void intermittent_reference(Case& c, int edges)
     check_return(c, first, returned, before.band, true, false);
 }
 
+// The control window, which the search keeps vctrl in by choosing the band at the preset
+constexpr double kWindowLow = 0.65;
+constexpr double kWindowHigh = 0.90;
+
+// The band check after a freq_error in lock: the preset settles for the wake time (100 cycles)
+// and the held band is counted over 256 cycles
+constexpr int kCheckCycles = 100 + 256;
+
+// A ring 50% faster in lock at N = 18 and fast_hot, which the loop could follow on its band only
+// with vctrl below the window (0.59 V). The held band fails its count at the preset and a new
+// search follows.
+void ring_step_search(Case& c, const Cells& cells)
+{
+    c.use_cells(cells.corner);
+    LockPoint before = c.lock(18);
+    before = c.settle_point(10e-6);
+    double step = c.now();
+    c.scale_tuning(1.5);
+    c.note(format("%s cells: locked on band %d at vctrl %.3f V, ring 50%% faster at %.2f us", cells.corner,
+                  before.band, before.vctrl, step * 1e6));
+
+    // Gate closed, then the held band counted at the preset
+    double closed = c.wait_for(Signal::gate_en, 0, 20e-6, "gate closed after the ring step");
+    double preset = c.wait_for(Signal::preset, 1, 1e-6, "preset closed for the band check");
+    double search = c.wait_for(Signal::band, 16, 10e-6, "search after the band check");
+    int cycles = static_cast<int>(std::lround((search - preset) * c.p.f_ref));
+    c.note(format("gate closed %.2f us after the step, band %d counted at the preset for %d cycles, then searched",
+                  (closed - step) * 1e6, before.band, cycles));
+    c.check(c.trace(Signal::band).count_changes(step, search - 1e-12) == 0, "band changed before its check");
+    c.check(c.trace(Signal::hold).count_changes(preset, search) == 0, "pump released during the band check");
+    c.check(std::abs(cycles - kCheckCycles) <= 2, format("band check took %d cycles, expected %d", cycles,
+                                                           kCheckCycles));
+    c.check((c.status() & kFreqError) != 0, "freq_error not set by the ring step");
+
+    // New lock inside the window
+    double open = c.wait_for(Signal::gate_en, 1, 60e-6, "gate open after the new search");
+    std::string where;
+    c.check(c.gate_opened_only_in_lock(step, where), where);
+    LockPoint after = c.settle_point(20e-6);
+    c.note(format("gate open %.2f us after the step on band %d, vctrl %.3f V", (open - step) * 1e6, after.band,
+                  after.vctrl));
+    c.check_lock_point(after, 18, Icp(), "after the ring step");
+    c.check(after.band != before.band, format("relocked on the held band %d", before.band));
+    c.check(after.vctrl > kWindowLow && after.vctrl < kWindowHigh,
+            format("vctrl %.3f V after the ring step, outside %.2f to %.2f V", after.vctrl, kWindowLow,
+                   kWindowHigh));
+}
+
 // Cases
 
 // A case runs on the tt parameter file unless it names another corner's
@@ -937,8 +985,11 @@ std::vector<Entry> cases()
         c.loop.run_for(1e-6);
         c.check((c.status() & kFreqError) != 0, "freq_error not set by a 1% slip");
 
-        // Long after lock, the loop relocks on its band without a search
-        double released = c.wait_for(Signal::hold, 0, 2e-6, "pump released for the relock");
+        // Long after lock, the held band passes its count at the preset and the loop relocks on it
+        double released = c.wait_for(Signal::hold, 0, kCheckCycles * c.period() + 2e-6,
+                                     "pump released for the relock");
+        double preset = c.trace(Signal::preset).next_rise(closed);
+        c.check(!std::isnan(preset) && preset < released, "band not counted at the preset before the relock");
         c.check(c.trace(Signal::band).count_changes(slip, released) == 0, "band changed before the relock");
         c.check(c.trace(Signal::preset).value() == 0, "preset closed for the relock");
     }});
@@ -1016,6 +1067,35 @@ std::vector<Entry> cases()
         c.clear_status(kFreqError);
         c.check((c.status() & kFreqError) == 0, "freq_error not cleared by writing 1");
     }});
+
+    // A ring step beyond the control window, with the delay cells at both ends
+    for (const Cells* cells : {&kFastCells, &kSlowCells}) {
+        list.push_back({format("ring_step_search_%s_cells", cells->corner),
+                        [cells](Case& c) { ring_step_search(c, *cells); }, "fast_hot"});
+    }
+
+    // A 30% slower ring at slow_cold has no band within 6% at the preset, so the search
+    // reports cal_failed and the loop never runs outside the window
+    list.push_back({"ring_step_out_of_reach", [](Case& c) {
+        c.lock(18);
+        c.loop.run_for(10e-6);
+        double step = c.now();
+        c.scale_tuning(0.7);
+        c.note(format("ring 30%% slower, fastest band %.0f MHz at the preset against 900 MHz",
+                      c.preset_frequency(0) * 1e-6));
+        double closed = c.wait_for(Signal::gate_en, 0, 20e-6, "gate closed after the ring step");
+        double failed = poll_status(c, kCalFailed, 60e-6);
+        c.require(!std::isnan(failed), "no cal_failed within 60 us of the ring step");
+        c.note(format("gate closed %.2f us and cal_failed %.2f us after the step", (closed - step) * 1e6,
+                      (failed - step) * 1e6));
+        c.loop.run_for(80e-6);
+        c.check(c.trace(Signal::gate_en).count_changes(closed, c.now()) == 0, "gate reopened");
+        c.check(c.trace(Signal::locked).value() == 0, "locked with no band in reach");
+        c.check(c.trace(Signal::preset).value() == 1 && c.trace(Signal::hold).value() == 1,
+                "pump released with no band in reach");
+        c.check(c.loop.vctrl() > kWindowLow && c.loop.vctrl() < kWindowHigh,
+                format("vctrl %.3f V, outside %.2f to %.2f V", c.loop.vctrl(), kWindowLow, kWindowHigh));
+    }, "slow_cold"});
 
     // Pump code clamp and acquisition timeout
     list.push_back({"icp_scale_zero", [](Case& c) {
