@@ -244,7 +244,9 @@ void reference_loss(Case& c)
     c.check_running(18, "after the return");
 }
 
-// Ring 30% slower in lock at N = 18, which the loop cannot follow on its band
+// Ring 30% slower in lock at N = 18, which the loop cannot follow on its band. Where a band is
+// within 6% at the preset the logic searches again and relocks inside the control window, and
+// where none is (slow_cold) the routine stops with the gate closed.
 void ring_step(Case& c)
 {
     c.power_up();
@@ -259,25 +261,46 @@ void ring_step(Case& c)
         loop.slip_ring(0.7);
         std::printf("  harness: ring 30%% slower at %.3f us\n", loop.now() * 1e6);
     });
-    c.service(250e-6, [&c, step]() { return c.loop.now() > step && c.pll.state == SHRIKE_STATE_RUNNING &&
-                                            c.pll.freq_errors > 0; });
+    c.service(250e-6, [&c, step]() {
+        return c.loop.now() > step && c.pll.freq_errors > 0 &&
+               (c.pll.state == SHRIKE_STATE_RUNNING || c.pll.state == SHRIKE_STATE_FAILED);
+    });
     c.service(5e-6);
 
     double fell = c.loop.trace(Signal::locked).next_fall(step);
     double open = c.loop.trace(Signal::gate_en).next_rise(step);
+    bool relocked = c.pll.state == SHRIKE_STATE_RUNNING;
     c.check(c.pll.freq_errors >= 1, "routine reports no freq_error");
-    c.check(c.logged("in lock: STATUS") && c.logged("after the lock was lost"),
-            "routine printed no loss of lock or relock line");
+    c.check(c.logged("in lock: STATUS"), "routine printed no loss of lock line");
     c.check(!std::isnan(fell) && c.loop.trace(Signal::gate_en).at(fell) == 0, "gate_en high when locked fell");
-    c.check(!std::isnan(open), "gate never reopened after the step");
     c.check_gate_follows_request(step, "after the ring step");
     c.note(format("harness: locked fell %.2f us after the step, gate open again %.2f us after it, band %u to %u, "
-                  "vctrl %.3f to %.3f V", (fell - step) * 1e6, (open - step) * 1e6, band, c.pll.band, before,
-                  c.loop.vctrl()));
+                  "vctrl %.3f to %.3f V", (fell - step) * 1e6, (open - step) * 1e6, band,
+                  c.loop.trace(Signal::band).value(), before, c.loop.vctrl()));
+    c.figure("relocked", relocked, "%.0f");
     c.figure("freq_errors", c.pll.freq_errors, "%.0f");
+    c.figure("cal_failed", c.pll.cal_failures, "%.0f");
     c.figure("unlock_us", (fell - step) * 1e6, "%.2f");
-    c.figure("gate_open_us", (open - step) * 1e6, "%.2f");
-    c.check_running(18, "after the ring step");
+    if (relocked) {
+        double vctrl = c.loop.vctrl();
+        c.check(c.logged("after the lock was lost"), "routine printed no relock line");
+        c.check(!std::isnan(open), "gate never reopened after the step");
+        c.check(vctrl > 0.65 && vctrl < 0.90, format("vctrl %.3f V after the relock, outside 0.65 to 0.90 V", vctrl));
+        c.figure("gate_open_us", (open - step) * 1e6, "%.2f");
+        c.figure("vctrl_v", vctrl, "%.3f");
+        c.check_running(18, "after the ring step");
+        return;
+    }
+
+    // No band in reach: cal_failed reported and the block left off with the gate closed
+    c.check(c.pll.state == SHRIKE_STATE_FAILED, format("routine state %s, expected running or failed",
+                                                       shrike_state_name(c.pll.state)));
+    c.check(c.pll.cal_failures >= 1, "routine stopped with no cal_failed reported");
+    c.check(c.logged("bring-up stopped (timeout)"), "routine printed no stop line");
+    c.check(std::isnan(open), format("gate reopened %.2f us after the step with no band in reach",
+                                     (open - step) * 1e6));
+    c.check(c.loop.trace(Signal::gate_en).value() == 0 && c.loop.trace(Signal::bias_en).value() == 0,
+            "gate open or analog blocks on after the routine stopped");
 }
 
 // Every band at half speed, so no band comes within 6% of 900 MHz

@@ -166,17 +166,32 @@ def test_reference_loss_relocks_after_the_return(built, corner):
 
 # Ring step in lock
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_freq_error_in_lock_relocks(built, corner):
+@pytest.mark.parametrize("corner", ["tt", "fast_hot"])
+def test_freq_error_in_lock_searches_and_relocks_in_the_window(built, corner):
     run = Run(built, "ring_step", params(corner))
     assert run.returncode == 0 and run.verdict == "case ring_step PASS"
     first = run.index(r"^locked \d+ us after enable: N = 18, ")
     error = run.index(r"^freq_error in lock: STATUS 0x0[46], gate_request dropped$", first)
     locked = run.index(r"^locked \d+ us after the lock was lost: N = 18, ", error)
     assert run.index(r"^gate_request raised, STATUS 0x01$", locked) == locked + 1
+    bands = [int(lock.group(4)) for lock in run.locks()]
+    assert bands[0] != bands[1]
     check_lock(run, 18, "the lock was lost")
-    assert run.figures["freq_errors"] >= 1
+    assert run.figures["relocked"] == 1 and run.figures["freq_errors"] >= 1
+    assert 0.65 < run.figures["vctrl_v"] < 0.90
     assert 0 < run.figures["unlock_us"] < run.figures["gate_open_us"]
+
+
+def test_ring_step_out_of_reach_stops_with_the_gate_closed(built):
+    run = Run(built, "ring_step", params("slow_cold"))
+    assert run.returncode == 0 and run.verdict == "case ring_step PASS"
+    first = run.index(r"^locked \d+ us after enable: N = 18, ")
+    error = run.index(r"^freq_error in lock: STATUS 0x0[46], gate_request dropped$", first)
+    run.index(r"^cal_failed 1: best band 0 is more than 6% from N fref", error)
+    run.index(r"^bring-up stopped \(timeout\): CTRL cleared, gate closed$", error)
+    assert len(run.locks()) == 1
+    assert run.figures["relocked"] == 0 and run.figures["cal_failed"] >= 2
+    assert "gate_open_us" not in run.figures and "vctrl_v" not in run.figures
 
 
 # Calibration that cannot succeed
