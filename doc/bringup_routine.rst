@@ -87,7 +87,7 @@ Timeouts
      - the write's crossing and the close state take about 1 µs
    * - lock
      - 200 µs
-     - a cold start takes 23.6 µs (2 µs wake, 400 cycles of binary search, 544 cycles of final counts, two lock windows). A failed acquisition adds 40 µs and a new search about 19 µs, and a failed calibration retries 64 µs later with a search of 13 to 19 µs. 200 µs covers a cold start with one failed acquisition, or the first calibration and two retries
+     - a cold start takes 23.6 µs (2 µs wake, 400 cycles of binary search, 544 cycles of final counts, two lock windows). A failed acquisition adds 40 µs and a new search about 19 µs, and a failed calibration retries 64 µs later with a search of 13 to 19 µs. A freq_error in lock adds the band check (356 cycles, 7.1 µs) before the relock or the new search. 200 µs covers a cold start with one failed acquisition, or the first calibration and two retries
 
 Running it against the model
 ----------------------------
@@ -118,12 +118,14 @@ The table gives what the cases printed on tests/cases/logic_tt.params at commit 
    * - reference_loss
      - at N = 18, the reference stopped low 5.7 µs after gate_request was raised. The ref_lost pin rose 3.03 reference periods after the stop, and the routine printed ref_lost with STATUS 0x02 at its next poll, 0.6 µs after the stop. The reference came back 10 µs later, the routine saw STATUS clear 0.33 µs after that, the logic relocked on band 7 2.72 µs after the return, and the routine raised gate_request, so the gate opened 3.68 µs after the return
    * - ring_step
-     - at N = 18, the ring was made 30% slower 5.7 µs after gate_request was raised. The logic's locked fell 0.20 µs later with the gate closed, the routine printed freq_error in lock with STATUS 0x04 at its next poll, and the logic relocked on band 7 with vctrl moved from 0.789 to 0.879 V. The routine saw the lock 3 µs after its first report and raised gate_request, so the gate opened 3.98 µs after the step
+     - at N = 18, the ring was made 30% slower 5.7 µs after gate_request was raised. The logic's locked fell 0.20 µs later with the gate closed, and the routine printed freq_error in lock with STATUS 0x04 at its next poll. Band 7 failed its count at the preset, the logic searched again and locked on band 0 with vctrl at 0.797 V (0.789 V before the step). The routine saw the lock 23 µs after its first report and raised gate_request, so the gate opened 23.76 µs after the step. This row is from commit a53fcaa (run folder /work/runs/logic_bringup_new)
    * - cal_impossible
      - every band at half speed (no band within 6% of 900 MHz). The routine printed cal_failed at 16.7, 93.8 and 170.8 µs with band 0 kept, since the hardware retried twice, then the timeout 201 µs after enable, cleared CTRL, and bias_en fell. The gate never opened
    * - div_change
      - locked at N = 12 on band 19, then DIV 18. The gate closed 0.12 µs after the call, the counter's N changed 0.42 µs after the DIV write, and the logic locked on band 7 21.84 µs after the write, which is a whole search. The routine saw the lock at 21.92 µs and raised gate_request
 
-The test runs every case on tests/cases/logic_slow_cold.params and logic_fast_hot.params as well. There the bands at N = 12 and 18 are 14 and 4 (pump code 16) and 25 and 11 (pump code 17), and every case passes with the same lock and relock times as at tt, because the logic counts them in reference cycles.
+The test runs every case on tests/cases/logic_slow_cold.params and logic_fast_hot.params as well. There the bands at N = 12 and 18 are 14 and 4 (pump code 16) and 25 and 11 (pump code 17), and every case except ring_step passes with the same lock and relock times as at tt, because the logic counts them in reference cycles.
 
-Note that in ring_step the logic relocks on the band it had, because it cannot see vctrl. At slow_cold that put vctrl at 0.959 V (from 0.871 V), above the 0.65 to 0.90 V control window, and at fast_hot at 0.775 V. The model's pump has no compliance limit, so on silicon such a relock can instead fail within 40 µs and be followed by a new search, which the routine's 200 µs wait covers. A 30% step of the ring in lock is far beyond what temperature drift gives.
+In ring_step at fast_hot the logic searched again after the step and locked on band 2 (from band 11) with vctrl at 0.677 V, and the gate opened 30.00 µs after the step. At slow_cold no band can reach 900 MHz inside the control window once the ring is 30% slower: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V. The search therefore set cal_failed at every try, the routine timed out, ran the bring-up once more, timed out again 437 µs after the start, and left CTRL cleared with the gate closed. The test holds slow_cold to that outcome. Before the band check was added, the logic relocked on its old band there with vctrl at 0.959 V, above the window (/work/runs/logic_baseline, commit 3ea5b8d).
+
+Note that the logic cannot see vctrl. A change of ring speed that the loop follows without a freq_error is taken up by vctrl alone, as temperature drift is. On the model a ring 20% slower at slow_cold was followed on band 4 with vctrl at 0.922 V, and a ring 30% faster at fast_hot on band 11 with vctrl at 0.618 V, both outside the window and with no flag (/work/runs/logic_probe, commit a53fcaa). A step of the ring this large in lock is far beyond what temperature drift gives.

@@ -243,3 +243,23 @@ The built five-corner design was read for faults in the analog blocks and their 
      - moderate
      - The README's figures come from the whole CI run of the current main. .ci/run installs python3 and python3-pip and refuses a Verilator before 5. doc/crossings.rst names the blocks and commits of the crossing runs, and every miss and lost operating point stands on signoff/pending until the crossings are rerun on the extracted ring.
      - CI; doc/crossings.rst; signoff/pending rows crossing_*. Built; the crossings rerun is pending.
+
+Findings of the bring-up cases
+------------------------------
+
+The bring-up routine's cases run the C routine against the loop model (doc/bringup_routine.rst). The row below is a fault that they found in the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - relock_band_after_ring_step
+     - After a 30% slowing of the ring in lock the logic relocked on its old band without any view of vctrl. At slow_cold the model ended at vctrl 0.959 V, above the window, and on silicon the pump's compliance could stop that relock.
+     - moderate
+     - After a freq_error in lock the held band is counted at the preset, as the search counts its final code, and kept only within 9 counts of 256. Otherwise the search runs again, and it sets cal_failed when no band is within 6%. A reference loss still relocks on the held band.
+     - Logic bench cases ring_step_search at the fast and slow cell delays and ring_step_out_of_reach, and the bring-up case ring_step at tt, slow_cold and fast_hot (model, commit a53fcaa). Built, passing. At slow_cold the ring is then out of reach and the routine stops with the gate closed.

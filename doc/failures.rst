@@ -445,6 +445,12 @@ Verilated logic stopped on the cell corner
 Release of the loop bench inside the power-up reset
    With 84 delay cells the wrapper's 5 ns power-up pulse is held at the chain's input until it has passed, so the delayed reset releases 61 ns after time 0 at the typical cell delay, after the old earliest release of 45 ns. Fix: the loop bench releases no earlier than 70 ns, and the wrapper stops when the delayed reset has not come and gone at the release.
 
+Relock on a band that the ring had left
+   In the bring-up routine's ring_step case a ring made 30% slower in lock raised freq_error, and the logic relocked on its old band 4 at slow_cold with vctrl at 0.959 V, above the 0.65 to 0.90 V window (/work/runs/logic_baseline, commit 3ea5b8d, model). Cause: after a freq_error the sequencer relocked on the held band without any view of vctrl, and the model's pump has no compliance limit. Fix: after a freq_error in lock the held band is counted at the preset over 256 cycles and kept only within 9 counts, otherwise the search runs again (commit e7bd4c1). The logic bench case ring_step_search covers it at the fast and slow cell delays.
+
+No band in reach after a 30% slower ring at slow_cold
+   With the band check, ring_step at slow_cold ends in cal_failed and a stopped bring-up instead of a relock (/work/runs/logic_bringup_new, commit a53fcaa). Cause: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V once the ring is 30% slower, so no band reaches 900 MHz inside the window. Not mended in the logic, because the only lock left is outside the window. A wider bank would be needed, and a step of this size has no cause in the specification's ranges.
+
 Loop model
 ----------
 
