@@ -124,8 +124,8 @@ The table gives what the cases printed on tests/cases/logic_tt.params at commit 
    * - div_change
      - locked at N = 12 on band 19, then DIV 18. The gate closed 0.12 µs after the call, the counter's N changed 0.42 µs after the DIV write, and the logic locked on band 7 21.84 µs after the write, which is a whole search. The routine saw the lock at 21.92 µs and raised gate_request
 
-The test runs every case on tests/cases/logic_slow_cold.params and logic_fast_hot.params as well. There the bands at N = 12 and 18 are 14 and 4 (pump code 16) and 25 and 11 (pump code 17), and every case except ring_step passes with the same lock and relock times as at tt, because the logic counts them in reference cycles.
+The test runs every case on tests/cases/logic_slow_cold.params and logic_fast_hot.params as well. There the bands at N = 12 and 18 are 14 and 4 (pump code 16) and 25 and 11 (pump code 17), and every case passes. Except in ring_step, the lock and relock times are those of tt, because the logic counts them in reference cycles.
 
-In ring_step at fast_hot the logic searched again after the step and locked on band 2 (from band 11) with vctrl at 0.677 V, and the gate opened 30.00 µs after the step. At slow_cold no band can reach 900 MHz inside the control window once the ring is 30% slower: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V. The search therefore set cal_failed at every try, the routine timed out, ran the bring-up once more, timed out again 437 µs after the start, and left CTRL cleared with the gate closed. The test holds slow_cold to that outcome. Before the band check was added, the logic relocked on its old band there with vctrl at 0.959 V, above the window (/work/runs/logic_baseline, commit 3ea5b8d).
+In ring_step at fast_hot the logic searched again after the step and locked on band 2 (from band 11) with vctrl at 0.677 V, and the gate opened 30.00 µs after the step. At slow_cold no band can reach 900 MHz inside the control window once the ring is 30% slower: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V. The search therefore set cal_failed at every try, the routine timed out, ran the bring-up once more, timed out again at 437 µs, and left CTRL cleared with the gate closed. The test holds slow_cold to that outcome. Before the band check was added, the logic relocked on its old band there with vctrl at 0.959 V, above the window (/work/runs/logic_baseline, commit 3ea5b8d).
 
 Note that the logic cannot see vctrl. A change of ring speed that the loop follows without a freq_error is taken up by vctrl alone, as temperature drift is. On the model a ring 20% slower at slow_cold was followed on band 4 with vctrl at 0.922 V, and a ring 30% faster at fast_hot on band 11 with vctrl at 0.618 V, both outside the window and with no flag (/work/runs/logic_probe, commit a53fcaa). A step of the ring this large in lock is far beyond what temperature drift gives.
