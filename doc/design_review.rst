@@ -262,4 +262,4 @@ The bring-up routine's cases run the C routine against the loop model (doc/bring
      - After a 30% slowing of the ring in lock the logic relocked on its old band without any view of vctrl. At slow_cold the model ended at vctrl 0.959 V, above the window, and on silicon the pump's compliance could stop that relock.
      - moderate
      - After a freq_error in lock the held band is counted at the preset, as the search counts its final code, and kept only within 9 counts of 256. Otherwise the search runs again, and it sets cal_failed when no band is within 6%. A reference loss still relocks on the held band.
-     - Logic bench cases ring_step_search at the fast and slow cell delays and ring_step_out_of_reach, and the bring-up case ring_step at tt, slow_cold and fast_hot (model, commit a53fcaa). Built, passing. At slow_cold the ring is then out of reach and the routine stops with the gate closed.
+     - Logic bench cases ring_step_search at the fast and slow cell delays and ring_step_out_of_reach, and the bring-up case ring_step at tt, slow_cold and fast_hot (model, commit a53fcaa). Built, passing. At slow_cold the ring is then out of reach and the routine stops with the gate closed. A ring step that the loop follows without raising freq_error still leaves vctrl outside the window with no flag (0.922 V for a ring 20% slower at slow_cold, 0.618 V for 30% faster at fast_hot, model, /work/runs/logic_probe), listed on signoff/pending as vctrl_after_tracked_ring_step.

@@ -203,7 +203,7 @@ The control logic (rtl/, SystemVerilog, one module a file) runs in three clock d
 
 After you set CTRL.enable the sequencer enables the bias and the regulator, holds vctrl at the preset with the pump parked, and waits 2 µs. The band search then makes five binary steps from the MSB, each waiting 16 reference cycles and counting fb_clk edges over 64. The final code and its neighbour towards the target are counted over 256 cycles each and the nearer is kept, so band 0 and band 31 can both be chosen. A kept band more than 15 counts in 256 (5.9%) away sets cal_failed, keeps the gate closed and retries the search every 64 µs. Otherwise the pump code is set to icp_base + icp_scale·N·(band_offset + band)/1024, clamped to 1 to 63, the preset and the pump are released, and lock is declared after two consecutive windows within ±1 count. Only then, and with CTRL.gate_request set, does gate_en rise. A cold start at tt takes 23.6 µs from enable to the open gate (logic bench).
 
-In lock the monitor adds up the count error of every window and raises freq_error at ±2. The watchdog parks the pump at the first fb_clk sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. After 1024 fb_clk cycles of loss the holdover timer closes the preset. When the reference returns the loop relocks on the same band and reopens the gate after lock. An acquisition or relock that fails within 40 µs raises freq_error and reruns the search. A write to DIV or ICP, a BAND write while band_override is set, a change of band_override or clearing enable first closes the gate and parks the pump. An ICP write in lock relocks on the same band without a new search. rst_n clears gate_en at once, and the analog enables, BAND, the pump code, the preset and gate_clr follow through a reset delayed by 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and clr never cuts an output phase short. A latch holds a short rst_n pulse at the chain's input until the chain has passed it, so a reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released.
+In lock the monitor adds up the count error of every window and raises freq_error at ±2. The watchdog parks the pump at the first fb_clk sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. After 1024 fb_clk cycles of loss the holdover timer closes the preset. When the reference returns the loop relocks on the same band and reopens the gate after lock. A freq_error in lock, with the reference present, means that the ring may have moved, so the held band is first counted at the preset over 256 cycles after 100 cycles of settling. It is kept within 9 counts (3.5%), and otherwise the search runs again from band 16. An acquisition or relock that fails within 40 µs raises freq_error and reruns the search at once. A write to DIV or ICP, a BAND write while band_override is set, a change of band_override or clearing enable first closes the gate and parks the pump. An ICP write in lock relocks on the same band without a new search. rst_n clears gate_en at once, and the analog enables, BAND, the pump code, the preset and gate_clr follow through a reset delayed by 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and clr never cuts an output phase short. A latch holds a short rst_n pulse at the chain's input until the chain has passed it, so a reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released.
 
 The host clock pclk also watches both clocks. While CTRL.enable is set, a reference count that has not moved for 8 pclk cycles sets ref_lost, and an fb_clk count that has not moved clears locked. Either closes the gate, so a reference missing from power-up or a ring that stops together with the reference is flagged too, and a stopped ring gets gate_clr before it can restart. On a lost reference the tri-state PFD keeps its down output on until the watchdog parks the pump, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic and found no output phase cut short, and this project has not measured them again.
 
@@ -253,4 +253,4 @@ The model bench writes model.params at the corner and model_other.params at the 
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, the extracted ring in every bench of signoff/shrike.toml (see On the extracted ring), a relock on the old band after a large ring step that the bring-up routine found, and the findings of the crossing runs, which were made on earlier blocks and are to be rerun (doc/crossings.rst). The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
+signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, the extracted ring in every bench of signoff/shrike.toml (see On the extracted ring), a large ring step that the loop follows without raising freq_error (vctrl then leaves the window with no flag), and the findings of the crossing runs, which were made on earlier blocks and are to be rerun (doc/crossings.rst). The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
