@@ -6,18 +6,84 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
 import osc_figures  # noqa: E402
 from bench import Bench  # noqa: E402
 from loop_full import netlist_text  # noqa: E402
 
-SWEEP = HERE / "osc.sp"
+CIRCUIT = HERE / "osc.sp"
 PRESET_RANGE = (0.5, 1.0)
+BANDS = osc_figures.BANDS
+V_BOTTOM, V_TOP = osc_figures.WINDOW
+KVCO_STEP = osc_figures.KVCO_STEP
+LOCK_MHZ = osc_figures.LOCK_MHZ
+
+# Time steps in the fastest band's estimated period, for the whole deck
+STEPS = 55
+
+# The ÷4 prescaler loads the clock differently in each of its four cycles, so the ring's periods
+# repeat in fours (0.1% apart at tt). A band is read over exactly one prescaler cycle.
+PERIODS = 4
+
+# The first band of a deck is read 25 ns after the ring's held start, because the ring slows for
+# 20 ns or more after it (band 0 at 0.90 V at slow_cold: 1249.9 MHz at 10 ns, 1244.8 MHz at
+# 25 ns, 1244.5 MHz at 33 ns). After a band step the ring settles within 2.5 ns.
+FIRST_SETTLE = 25e-9
+BAND_SETTLE = 2.5e-9
+CODE_RAMP = 50e-12
+
+# A band's window holds its periods and up to one period before the first rising edge, of its
+# estimate, with this margin. The reading starts at a rising edge, because a falling edge still
+# moves against it while the shifter's coupling settles (after 25 ns at slow_cold, periods read
+# from falling edges are 0.1% longer than from rising edges).
+WINDOW_PERIODS = PERIODS + 1.25
+MARGIN = 1.05
+GROUP = 8
+
+# Band 0 is first run alone for a few cycles after its start, to size the decks at each voltage.
+# At the window ceiling it gets a fine fixed step, for a ring of up to 2.9 GHz (fast), and at a lower
+# voltage the step of the voltage before. Its window there holds 2.5 periods of that voltage per
+# cycle wanted, since band 0 may run up to 5.3 times slower than at the voltage before (from the
+# preset to 0.65 V at slow_cold), and it is doubled until three rising edges are found.
+SCOUT_SETTLE = 2e-9
+SCOUT_STEP = 6e-12
+SCOUT_STOP = 8e-9
+SCOUT_FACTOR = 2.5
+SCOUT_TRIES = 3
+
+# A band whose window held too few cycles is run again alone, sized from its own first period.
+# The Kvco steps are sized for a ring up to KVCO_FAST faster than at the preset.
+KVCO_FACTOR = 1.3
+KVCO_FAST = 1.15
+RERUN_FACTOR = 1.12
+
+# Without a known shape the next bands are taken up to 6% a band slower, the largest bank step
+BAND_RATIO = 1.06
 
 BENCH = Bench("osc")
 fail, note, run_deck = BENCH.fail, BENCH.note, BENCH.run_deck
+
+
+class Window(NamedTuple):
+    """One band's part of a sweep deck: the code edge, and where its reading starts and ends."""
+
+    band: int
+    t_code: float
+    t_from: float
+    t_to: float
+
+
+class Reading(NamedTuple):
+    frequency: float
+    duty_pct: float
+    first_period: float
+    cycles: float
 
 
 def preset_deck(header, vdd):
@@ -56,10 +122,202 @@ def read_preset(output):
     return preset if math.isfinite(preset) else None
 
 
-def sweep_deck(header, preset, text):
-    """The sweep deck with the corner's header, the netlist and the preset, after its title line."""
+def bits(band):
+    return [(band >> index) & 1 for index in range(5)]
+
+
+def code_sources(windows):
+    """PWL band code sources that step through the windows' bands with real edges."""
+    lines = []
+    for index in range(5):
+        level = bits(windows[0].band)[index]
+        points = [f"0 {level}"]
+        for window in windows[1:]:
+            new = bits(window.band)[index]
+            if new != level:
+                points.append(f"{window.t_code:.6g} {level} {window.t_code + CODE_RAMP:.6g} {new}")
+                level = new
+        lines.append(f"Vsel{index} sel{index} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def schedule(bands, periods, factor=1.0, t_max=None, t_stop=None):
+    """Windows for bands run in one deck, from estimated periods, and the deck's step and stop.
+
+    The windows are widened by factor where a period is only bounded from below."""
+    windows = []
+    t_code = 0.0
+    for index, (band, period) in enumerate(zip(bands, periods)):
+        settle = FIRST_SETTLE if index == 0 else BAND_SETTLE
+        t_from = t_code + settle
+        t_to = t_from + WINDOW_PERIODS * MARGIN * factor * period
+        if index == 0 and t_stop is not None:
+            t_to = t_stop
+        windows.append(Window(band, t_code, t_from, t_to))
+        t_code = t_to
+    step = t_max if t_max is not None else min(periods) / STEPS
+    return windows, step, windows[-1].t_to
+
+
+def sweep_deck(header, vctrl, windows, t_max, t_stop, text):
+    """A deck of the circuit with the corner's header, the control voltage and the band steps."""
     title, _, body = text.partition("\n")
-    return f"{title}\n.include {header}\n.include cells.spice\n.csparam preset={preset:.6f}\n{body}"
+    bands = " ".join(str(window.band) for window in windows)
+    return f"""{title}, vctrl {vctrl:.6f} V, bands {bands}
+.include {header}
+.include cells.spice
+Vctl vctrl_src 0 {vctrl:.6f}
+{code_sources(windows)}
+{body}
+.control
+set num_threads=1
+set noinit
+optran 1 1 1 1n 1u 0
+tran {t_max:.4g} {t_stop:.6g} 0 {t_max:.4g}
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata sweep.txt v(clk) v(vddd)
+quit
+.endc
+.end
+"""
+
+
+def read_band(t, v, level, t_from, t_to, periods=PERIODS):
+    """Frequency and duty over whole periods from the first rising edge after t_from, and the cycles held.
+
+    The frequency is None when the window holds fewer than periods + 1 rising edges or one period
+    holds other than one falling edge; first_period and cycles are then still given where two rising
+    edges were found."""
+    if not t_to > t_from:
+        raise ValueError(f"window end {t_to} is not after its start {t_from}")
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    rises = rises[(rises > t_from) & (rises <= t_to)]
+    if rises.size < 2:
+        return Reading(None, None, None, 0.0)
+    first_period = float(rises[1] - rises[0])
+    cycles = float((rises[-1] - rises[0]) / first_period)
+    if rises.size < periods + 1:
+        return Reading(None, None, first_period, cycles)
+
+    # duty over the same periods, from each rise to the fall inside its period
+    span = float(rises[periods] - rises[0])
+    high = 0.0
+    for rise, next_rise in zip(rises[:periods], rises[1:periods + 1]):
+        inside = falls[(falls > rise) & (falls < next_rise)]
+        if inside.size != 1:
+            return Reading(None, None, first_period, cycles)
+        high += float(inside[0] - rise)
+    return Reading(periods / span, 100 * high / span, first_period, cycles)
+
+
+def run_waves(folder, name, text):
+    """Run one deck and return its clock and the clock's mid level."""
+    (folder / "sweep.txt").unlink(missing_ok=True)
+    run_deck(folder, name, text)
+    try:
+        waves = measure.read_wrdata(folder / "sweep.txt", ["v(clk)", "v(vddd)"])
+        (folder / "sweep.txt").replace(folder / f"{name}.txt")
+        t, supply = waves["v(vddd)"]
+        return (*waves["v(clk)"], measure.average(t, supply, 0.5e-9, 1e-9) / 2)
+    except ValueError as error:
+        fail(f"deck {name}: {error}")
+
+
+def run_sweep(folder, header, vctrl, bands, periods, factor=1.0, t_max=None, t_stop=None):
+    """Run bands in one deck and read each window; a band with too few cycles reads None."""
+    windows, step, stop = schedule(bands, periods, factor, t_max, t_stop)
+    name = f"sweep{len(BENCH.decks):02d}_{vctrl * 1000:.0f}mv_b{bands[0]}"
+    t, v, level = run_waves(folder, name, sweep_deck(header, vctrl, windows, step, stop, CIRCUIT.read_text()))
+    try:
+        return {window.band: read_band(t, v, level, window.t_from, window.t_to) for window in windows}
+    except ValueError as error:
+        fail(f"deck {name}: {error}")
+
+
+class Sweeper:
+    """Band sweeps at one corner, each deck sized from the bands already read."""
+
+    def __init__(self, folder, header):
+        self.folder, self.header = folder, header
+        self.table = {}
+
+    def periods(self, vctrl):
+        return {band: 1 / reading.frequency for (band, v), reading in self.table.items()
+                if v == vctrl and reading.frequency}
+
+    def record(self, vctrl, readings):
+        """Keep each reading; run a band again alone, once, when its window held too few cycles."""
+        for band, reading in readings.items():
+            if reading.frequency is None and reading.cycles > 0:
+                note(f"band {band} at vctrl {vctrl:.4f} V held {reading.cycles:.1f} cycles, run again alone")
+                reading = run_sweep(self.folder, self.header, vctrl, [band], [reading.first_period],
+                                    RERUN_FACTOR)[band]
+            if reading.frequency is None:
+                note(f"band {band} at vctrl {vctrl:.4f} V did not oscillate")
+            self.table[(band, vctrl)] = reading
+
+    @staticmethod
+    def estimate(known, bands, shape):
+        """Periods of bands from those known at one voltage, scaled from a shape or grown a band at a time."""
+        last = max(known)
+        if shape and all(band in shape for band in bands) and last in shape:
+            ratio = known[last] / shape[last]
+            return [shape[band] * ratio for band in bands]
+        codes = sorted(known)
+        ratio = BAND_RATIO
+        if len(codes) > 1:
+            ratio = max(ratio, (known[codes[-1]] / known[codes[0]]) ** (1 / (codes[-1] - codes[0])))
+        return [known[last] * ratio ** (band - last) for band in bands]
+
+    def scout(self, vctrl, faster_period):
+        """Band 0's first periods after its start, for sizing; the deck of a voltage's sweep reads it again."""
+        if faster_period is None:
+            step, stop = SCOUT_STEP, SCOUT_STOP
+        else:
+            step, stop = faster_period / STEPS, SCOUT_SETTLE + 3 * SCOUT_FACTOR * faster_period
+        for _ in range(SCOUT_TRIES):
+            windows = [Window(0, 0.0, SCOUT_SETTLE, stop)]
+            name = f"scout{len(BENCH.decks):02d}_{vctrl * 1000:.0f}mv"
+            t, v, level = run_waves(self.folder, name, sweep_deck(self.header, vctrl, windows, step, stop,
+                                                                   CIRCUIT.read_text()))
+            rises = measure.crossings(t, v, level, "rise")
+            rises = rises[rises > SCOUT_SETTLE]
+            if rises.size >= 3:
+                return float(rises[-1] - rises[0]) / (rises.size - 1)
+            stop = SCOUT_SETTLE + 2 * (stop - SCOUT_SETTLE)
+        fail(f"band 0 at vctrl {vctrl:.4f} V held fewer than three cycles in {stop * 1e9:.0f} ns")
+
+    def sweep(self, vctrl, faster_period, shape):
+        """Every band at one control voltage, in groups, each deck stepped at the fastest band read before it."""
+        fastest = self.scout(vctrl, faster_period)
+        known = {0: fastest}
+        for start in range(0, BANDS, GROUP):
+            bands = list(range(start, min(start + GROUP, BANDS)))
+            estimates = self.estimate(known, bands, shape)
+
+            # Step at the fastest band read so far where the estimates only bound the periods
+            step = min(estimates) / STEPS if shape else min(min(estimates), known[max(known)]) / STEPS
+            self.record(vctrl, run_sweep(self.folder, self.header, vctrl, bands, estimates, t_max=step))
+            known = self.periods(vctrl)
+            if not known:
+                fail(f"no band oscillated at vctrl {vctrl:.4f} V")
+
+    def single(self, vctrl, band, period):
+        """One band at one voltage near the preset, stepped for a ring up to KVCO_FAST faster."""
+        self.record(vctrl, run_sweep(self.folder, self.header, vctrl, [band], [period / KVCO_FAST],
+                                     KVCO_FACTOR * KVCO_FAST))
+
+    def write(self, path, order):
+        lines = ["band vctrl freq_mhz duty_pct"]
+        for band, vctrl in order:
+            reading = self.table[(band, vctrl)]
+            frequency = reading.frequency or 0.0
+            duty = reading.duty_pct or 0.0
+            lines.append(f"{band} {vctrl:.6f} {frequency / 1e6:.6f} {duty:.4f}")
+        path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -81,16 +339,37 @@ def main():
         fail("the preset deck printed no single v(vpreset)")
     if not PRESET_RANGE[0] < preset < PRESET_RANGE[1]:
         fail(f"preset {preset:.4f} V is outside any control voltage")
+    preset = round(preset, 6)
     note(f"preset {preset:.6f} V")
 
-    # Sweep every band
-    table = folder / "osc_table.txt"
-    table.unlink(missing_ok=True)
-    run_deck(folder, "sweep", sweep_deck(args.header, preset, SWEEP.read_text()))
-    wall, cpu = BENCH.decks["sweep"]
-    note(f"sweep took {wall:.0f} s, {cpu:.0f} s of CPU")
+    # Sweep from the window ceiling down, so that every deck is sized from a faster one
+    sweeper = Sweeper(folder, args.header)
+    sweeper.sweep(V_TOP, None, None)
+    top = sweeper.periods(V_TOP)
+    if 0 not in top:
+        fail(f"band 0 did not oscillate at vctrl {V_TOP} V")
+    sweeper.sweep(preset, top[0], top)
+    at_preset = sweeper.periods(preset)
+    if not at_preset:
+        fail("no band oscillated at the preset")
 
-    # Read the figures from the table
+    # Run the band nearest 900 MHz 25 mV either side of the preset
+    lock_band = min(at_preset, key=lambda band: abs(1e-6 / at_preset[band] - LOCK_MHZ))
+    kvco = [round(preset - KVCO_STEP, 6), round(preset + KVCO_STEP, 6)]
+    for vctrl in kvco:
+        sweeper.single(vctrl, lock_band, at_preset[lock_band])
+    if 0 not in at_preset:
+        fail("band 0 did not oscillate at the preset")
+    sweeper.sweep(V_BOTTOM, at_preset[0], at_preset)
+
+    # Write the table and read the figures from it
+    order = [(band, vctrl) for vctrl in (V_TOP, preset) for band in range(BANDS)]
+    order += [(lock_band, vctrl) for vctrl in kvco] + [(band, V_BOTTOM) for band in range(BANDS)]
+    table = folder / "osc_table.txt"
+    sweeper.write(table, order)
+    decks = BENCH.decks.values()
+    note(f"{len(BENCH.decks)} decks took {sum(wall for wall, _ in decks):.0f} s, "
+         f"{sum(cpu for _, cpu in decks):.0f} s of CPU")
     try:
         cases, duties = osc_figures.read_table(table)
         result = osc_figures.figures(cases, duties)
