@@ -617,6 +617,12 @@ Faster solvers and shorter runs not taken
 Osc band stepping read the bands at different points of the ring's settling
    To cut the osc bench's CPU time, its bands were run in groups of eight in one transient each, with the band code stepped on 50 ps edges after the first band's 10 ns, 2.5 ns of settling after each step and six periods read a band, and the preset read in a deck of its own without the oscillator (/work/runs/speed2_osc2_tt and /work/runs/speed2_osc_slow_cold, schematic). The bench took 279 s of CPU at tt against 611 s for the single-band runs (/work/runs/speed2_osc_base_tt), and every frequency stayed within 0.25% at tt and 0.38% at slow_cold. preset_step_max_pct, however, moved from 5.61% to 5.95% at slow_cold, against its limit of 6%. Cause: after the held start the ring's frequency still falls for tens of nanoseconds (band 0 at 0.90 V at slow_cold reads 1254 MHz at 10 ns and 1247 MHz at 19 ns), so the first band of each group, read 10 ns after the start, ran 0.3 to 0.45% faster than the stepped bands beside it, which are read later. The shifter's duty settles the same way, from 46.8% at 10 ns to 49.5% at 24 ns (band 0 at 0.90 V at tt, hand deck in /work/runs/speed2_scratch). Not taken: the bench keeps one run a band, so that every band is read at the same time after its start. Its sweep now runs without the filter, whose switched-off devices took about a third of each transient's time (20 ns of band 0 at 0.90 V at tt took 8.6 s with it and 5.5 s without, hand decks in /work/runs/speed2_scratch), and the preset is read in a deck of its own. At tt the bench then printed the same figures to every digit in 522 s of CPU against 611 s (/work/runs/speed2_osc3_tt, schematic, on a loaded machine).
 
+Osc bench read every band 10 ns after its held start
+   The osc bench ran 98 transients a corner, each from its own operating point with 10 ns of settling before ten periods were read, and took 239 s of CPU at tt and 244 s at slow_cold (/work/runs/osc_base_tt and osc_base_slow_cold, commit 3ea5b8d, schematic), 520 s or more beside the other benches. Long single-band runs showed that the 10 ns read every band before the ring and the shifter had settled. Band 0 at 0.90 V ran at 1875.1 MHz at 10 ns and 1872.2 MHz from 25 ns at tt, and at 1249.9 MHz at 10 ns, 1244.8 MHz at 25 ns and 1244.5 MHz at 33 ns at slow_cold, while the shifter's duty rose from 45.8% to 49.7% at tt and from 44.1% to 51.3% at slow_cold, as its coupling node settles over several 5 ns time constants (hand decks in /work/runs/osc_hand, schematic). Fix: the bands run in groups of eight in one transient each, as in the band stepping tried before, but the first band of each group is read 25 ns after the held start and every later band 2.5 ns after its code step, where the stepped bands of a hand deck read within 0.02% of single-band runs read from 25 to 28 ns. A short run of band 0 a voltage (8 ns at the window ceiling, a few of the previous voltage's periods below it) sizes the groups, and each band is read over four periods, one whole cycle of the ÷4 prescaler, whose load makes the ring's periods repeat in fours (about 0.1% apart at tt). The duty is taken over the same four periods. Run one corner at a time beside other work, the bench then took 137, 159, 174, 131 and 188 s of CPU at tt, slow, fast, slow_cold and fast_hot, against 239, 229, 297, 244 and 327 s for the old bench (/work/runs/osc_new4_CORNER against /work/runs/osc_base_CORNER, schematic, the old bench at slow, fast and fast_hot run by hand on the same netlists). preset_step_max_pct, always set by bands 15 and 16, read 5.513, 5.652, 5.343, 5.614 and 5.366% against 5.512, 5.718, 5.331, 5.615 and 5.368%. Single-band runs read from 30 ns put that step at 5.525% at tt, 5.688% at slow and 5.659% at slow_cold, and of the eight bands rerun that way the new bench read each within −0.023% to +0.062% and the old one +0.15% to +0.39% (/work/runs/osc_hand/ref_*, schematic). Every frequency moved by −0.42% to +0.28% against the old bench, most by what the ring still slowed after 10 ns (f_high_mhz 1245.2 against 1250.5 MHz at slow_cold), and duty_min_pct rose by 1.6 to 5.6 points, because the old bench read the shifter's duty unsettled. The largest error left is in the band after a code step that changes several bits (band 4 at the preset at slow_cold, +0.062%), which a settling of 3.5 ns in place of 2.5 ns halves at about 4% more time steps. It was not taken, as the step between such bands is never the largest.
+
+Osc periods read from either edge moved the first band of each group
+   Starting each reading at the first edge of either kind would let a band's window end half a period earlier, and the bench took 10% fewer time steps (/work/runs/osc_new3_tt and osc_new3_slow_cold, schematic). preset_step_max_pct, however, read 5.727% at slow_cold against 5.614%. Cause: 25 ns after the held start the shifter's duty still rises, so its falling edges drift later against its rising edges, and at slow_cold periods read between falling edges were 0.1% longer than between rising edges (Kvco band 4, /work/runs/osc_new3_slow_cold against osc_new2_slow_cold), which moved the first band of each group by 0.11 to 0.12%. Not taken: every band is read from a rising edge, as before.
+
 Flow bench
 ----------
 
