@@ -32,11 +32,16 @@ MODEL = ROOT / "build" / "model" / "shrike_model"
 PHASE_ERROR = 2e-9
 PHASE_STEP = 200e-12
 START_TOLERANCE = 100e-12
-SETTLE_CYCLES = 200
+# Run A's offsets stay within 100 ps from about 45 reference cycles after the release at tt and
+# slow_cold, so 150 leave its 64-cycle lock window some 40 cycles clear of the acquisition
+SETTLE_CYCLES = 150
 STEP_CYCLES = 10
 STEP_SPUR_CYCLES = 8
 SPUR_SETTLE_CYCLES = 10
-SPUR_CYCLES = 16
+# The spur deck's first lock window closes 16 reference periods after the release, and a window that
+# fails shows on the pins within them. Eight periods after ten to settle end the deck two past it,
+# and read the same spur to 0.1 dB as the 16 that were read before (Sign-off run time in the failures).
+SPUR_CYCLES = 8
 SPUR_MARGIN = 0.5e-9
 LOCK_CYCLES = 64
 LOSS_PERIODS = 6

@@ -221,6 +221,13 @@ def test_spur_reference_sits_on_the_probed_fb_edges():
     assert first < PROBED[0] - DELAY + PS
 
 
+def test_spur_deck_outlasts_the_first_lock_window():
+    print("the spur deck stops two reference periods or more after its first 16-period lock window")
+    start = spur_start()
+    _, _, stop = loop.spur_schedule(start)
+    assert stop - start.t_release >= (16 + 2) * T_REF
+
+
 def spur_waves(offset=5 * PS, beta=2 * 10 ** (-45 / 20), missing=None):
     """Waves of a spur deck in lock: ref_clk through the buffer, fb_clk offset from it, and a modulated output."""
     start = spur_start()
