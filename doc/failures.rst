@@ -611,6 +611,64 @@ Tuning decks started from zero
 Blocks deck's transient carried its static parts
    The blocks deck ran its 75 ns PFD transient at a 10 ps step with every static part in the circuit, four pumps, six bias blocks, two filters and the regulator, and solved its operating point twice (136 s of the loop bench at tt). Fix: the static pumps, the filters and the regulator are read from one AC deck, whose operating point is kept (option keepopinfo), and the PFD's transient deck holds only the reference buffers, the PFD and its pump. The idle pump's current is still read as a transient's average (see Idle follower offset at slow_cold and fast_hot above), in a deck of its own at 100 ps steps, which reads it within 0.05% of the 10 ps steps at tt and slow_cold in a seventh of the time (hand decks, /work/runs/speed_scratch/idle). The static deck skips gmin stepping, which failed on it at tt, fast and slow_cold, and source stepping finds the same operating point at all five corners (to 2 µV where gmin stepping succeeds). At slow_cold the old deck's operating point fell back to the transient and left the static pumps at −753 and +824 µA, which the bench did not use; the new static deck reads 32.5 and 33.3 µA.
 
+Loop bench's spur deck and run A ran past their readings
+   On an otherwise idle machine the loop bench took 1140 s of ngspice CPU and 665 s of wall time at tt, and 1168 s and 697 s at slow_cold (/work/runs/loop_base_tt and loop_base_slow_cold, commit 3ea5b8d, schematic). At tt the spur deck took 454 s, the step deck 293 s, run A 174 s, run B's two probes 138 s, and the tuning and blocks decks 71 s. Fix: the spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 reference cycles after its release, in place of 200. Each shorter deck is a prefix of the longer one (the new spur deck's clk_out edges at tt match the old deck's to 0.0 ps), so the figures were first read from the old records:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 200 and 10 + 16
+        - tt, 150 and 10 + 8
+        - slow_cold, 200 and 10 + 16
+        - slow_cold, 150 and 10 + 8
+        - fast_hot, 200 and 10 + 16
+        - fast_hot, 150 and 10 + 8
+      * - spur_dbc
+        - −50.23 dBc
+        - −50.23 dBc
+        - −48.92 dBc
+        - −48.37 dBc
+        - −51.32 dBc
+        - −51.38 dBc
+      * - spur_offset_ps
+        - 16.4 ps
+        - 18.5 ps
+        - 13.8 ps
+        - 16.3 ps
+        - 3.1 ps
+        - 2.8 ps
+      * - offset_max_ps_a
+        - 1.0 ps
+        - −1.7 ps
+        - −11.6 ps
+        - −11.3 ps
+        - −8.2 ps
+        - −8.0 ps
+      * - settle_error_pct
+        - 21.3%
+        - 21.3%
+        - 11.6%
+        - 11.6%
+        - 13.7%
+        - 13.7%
+
+   The fast_hot columns come from /work/runs/loop_base_fast_hot (commit 3ea5b8d) and loop_new_fast_hot (commit f2ebe31). The bench then printed these figures (/work/runs/loop_new_tt and loop_new_slow_cold, commits ed95ba6 and f2ebe31, schematic), and every figure of run B, the tuning and the blocks to the digit of the runs before, at all three corners. Run A's offsets stay within 100 ps from cycle 41 at tt, 44 at slow_cold and 40 at fast_hot, so its 64-cycle lock window, now from cycle 86, still lies on the settled loop. The spur moves at slow_cold because the window now reads the loop four periods earlier on average, while it still corrects the ring's slowing after its start (Run B's ring slows after its start). Its offset falls from 17 to 7 ps through the old record, and the sideband with it, from −48.4 dBc over periods 10 to 18 to −49.6 dBc over 18 to 26. Neither window reads the settled spur, which would take some µs of run. The new one reads the larger sideband, so it hides no spur and leaves the row less margin, not more. At tt and fast_hot, where the spur is steady, every 8-period window from period 5 on reads within 0.1 dB and 0.3 dB of the old figure.
+
+   A shorter settling before the window was not taken. From the same records, 4 to 6 periods before an 8-period window read the spur within 0.2 dB of the old figure at tt and 0.4 dB at slow_cold, but the deck must run two periods past its first lock window, which closes 16 periods after the release, so that the pins at its end show that window's verdict (Spur deck out of lock after its first lock window). Ten and eight periods is the shortest deck that keeps the check, and tests/test_loop_two_run.py holds the schedule to it. Run A at 120 cycles was not taken either: its lock window would begin at cycle 56, and at slow_cold its worst offset there is 42 ps where it is 11 ps from cycle 86.
+
+   The machine carried other runs beside these (load average 1 to 7), and the unchanged decks ran up to a quarter slower in some of them, so the saving is best judged by the deck lengths. The spur deck now runs 449 ns in place of 609 ns and run A 3.09 µs in place of 4.09 µs, which at the idle tt run's rates is 160 s of 1140, a seventh. The runs gave:
+
+   ==========  ====================  ====================  ====================
+   Corner      CPU before, after     Wall before, after    Spur deck before, after
+   ==========  ====================  ====================  ====================
+   tt          1140 s, 1054 s        665 s, 599 s          454 s, 358 s
+   slow_cold   1168 s, 1210 s        697 s, 677 s          465 s, 440 s
+   fast_hot    1296 s, 1098 s        796 s, 633 s          562 s, 387 s
+   ==========  ====================  ====================  ====================
+
+   At slow_cold the unchanged step deck took 365 s against 290 s before, and a second run at fast_hot on a lighter load took 1036 s and 581 s (/work/runs/loop_new2_fast_hot) with the same figures. The bench now prints its total ngspice CPU time as its last note but one.
+
 Faster solvers and shorter runs not taken
    KLU made a preset tuning point slower (6.9 s against 6.3 s at tt) and the PFD transient no faster (30.5 s against 30.4 s), because the model evaluation of the PSP devices takes 90% of the time, not the factoring. Source stepping in place of gmin stepping in the osc bench saves about a third of the operating point's iterations at tt, but none at slow_cold (647 against 615 a point), so it is not taken. Settling the osc sweep for 7 ns in place of 10 ns reads band 0 at 0.90 V 0.15% fast at tt, and 5 ns 0.44% fast, as the ring is still settling (see Osc bench over ten minutes a corner). Fewer ISF kicks, a shorter kick spacing or a shorter ISF probe would move Gamma, so the ISF decks are kept. They also keep ngspice's own start for their operating points: started from the nodesets, the ISF read Gamma_dc −0.0370 against −0.0397 at slow_cold with its kicks at the same phases (hand rerun, /work/runs/speed_scratch/isf_sc), and the ring's jitter share 1.1% higher. The ring noise deck's forced bias points move the shifter and prescaler between logic states, so one guess does not serve them all. Its 24 operating points are found by source stepping alone instead, which at tt, slow, fast and fast_hot takes a fifth of gmin stepping's iterations (8848 against 47112 at tt) and at slow_cold 5877 against 4200, with the same spectra to 2 ppm at all five corners (hand decks, /work/runs/speed_scratch/rn).
 
