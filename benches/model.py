@@ -5,6 +5,7 @@ import csv
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -63,6 +64,20 @@ SLOPE_GUESS = 5.0
 # Below the preset the ring nears its threshold, and d ln f/dV reaches 7.5/V at slow_cold
 SLOPE_BELOW = 6.5
 
+# The logic's band search: a binary search from band 16 over 64 reference cycles a step, then the
+# final band and its neighbour towards N*fref over 256 cycles
+SEARCH_START = 16
+SEARCH_STEPS = 5
+SEARCH_COUNT = 64
+
+# A count can fall either way within one count of SEARCH_COUNT, and the table's preset point of a band
+# with a row comes from the window sweep, which reads up to 0.2% above the preset sweep. The search
+# follows both branches where f/(N*fref) - 1 lies within these bounds, and from the estimate of an
+# unmeasured band, which is within 1.7% of its measurement, within bounds 2.5% wider.
+SEARCH_TIE = (-0.015, 1 / SEARCH_COUNT + 0.015)
+SEARCH_TIE_GUESS = (-0.04, 1 / SEARCH_COUNT + 0.04)
+SEARCH_ROUNDS = 3
+
 # The divider deck's lowest frequency against the table's at the N = 18 lock point
 DIVIDER_LOW = 0.95
 
@@ -98,6 +113,7 @@ REG_FIT_MAX = 1e7
 REF_NOISE = -150.0
 
 # Model runs
+MISSING_BAND = re.compile(r"the ring (runs|drifts) in band (\d+), which the (second )?tuning table does not hold")
 NOISE_SEED = 1
 NOISE_CYCLES = 65536
 OFFSETS = [1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2.5e7]
@@ -105,7 +121,29 @@ SOURCES = ["ref", "pump", "resistor", "regulator", "ring"]
 
 BENCH = Bench("model")
 fail, note, figure, run_deck = BENCH.fail, BENCH.note, BENCH.figure, BENCH.run_deck
-Timer = BENCH.timer
+
+
+def children_cpu():
+    """CPU seconds of the ngspice and model runs that this bench has reaped so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Timer:
+    """The bench's part timer, which also keeps the part's CPU seconds in its decks and model runs."""
+
+    def __init__(self, part):
+        self.part = part
+        self.wall = BENCH.timer(part)
+
+    def __enter__(self):
+        self.cpu = children_cpu()
+        self.wall.__enter__()
+        return self
+
+    def __exit__(self, *exc):
+        self.wall.__exit__(*exc)
+        BENCH.times[f"{self.part} CPU"] = children_cpu() - self.cpu
 
 
 def deck_values(output, names):
@@ -323,23 +361,112 @@ def run_sweeps(folder, name, header, vdd, points, cycles, parts=SWEEP_PARTS):
     return [point for part in found for point in part]
 
 
-def preset_sweep(folder, name, header, vdd, preset):
-    """Every band at the filter's preset: the ends first, then the others bracketed from them."""
+def search_bands(frequency, n_values, tie=SEARCH_TIE):
+    """Bands that the logic's search can count for each N, and the bands it needs that are not known.
+
+    frequency(band) gives the band's frequency at the preset, or None for a band not measured, where
+    a walk stops. Where f/(N*fref) - 1 lies within tie the count can go either way, so both branches
+    are followed, and both neighbours of every final band are taken.
+    """
+    counted, unknown = set(), set()
+
+    def known(band):
+        found = frequency(band)
+        if found is None:
+            unknown.add(band)
+            return None
+        if not (math.isfinite(found) and found > 0):
+            raise ValueError(f"band {band} has frequency {found}")
+        counted.add(band)
+        return found
+
+    for n in n_values:
+        walks = [(SEARCH_START, 0)]
+        while walks:
+            band, step = walks.pop()
+            found = known(band)
+            if found is None:
+                continue
+            if step == SEARCH_STEPS:
+                for neighbour in (band - 1, band + 1):
+                    if 0 <= neighbour <= 31:
+                        known(neighbour)
+                continue
+
+            # A slow ring clears the bit, a fast one keeps it, and the next bit is set either way
+            bit = SEARCH_STEPS - 1 - step
+            following = (1 << (bit - 1)) if bit > 0 else 0
+            error = found / (n * F_REF) - 1
+            if error <= tie[1]:
+                walks.append(((band & ~(1 << bit)) | following, step + 1))
+            if error >= tie[0]:
+                walks.append((band | following, step + 1))
+    return counted, unknown - counted
+
+
+def bracket_gaps(at_preset, n_values):
+    """Bands between the measured bands on either side of N*fref where those two are not neighbours."""
+    bands = sorted(at_preset)
+    gaps = set()
+    for n in n_values:
+        target = n * F_REF
+        for faster, slower in zip(bands, bands[1:]):
+            if at_preset[faster].frequency >= target > at_preset[slower].frequency and slower - faster > 1:
+                gaps.add((faster + slower) // 2)
+    return gaps
+
+
+def band_estimate(at_preset, band):
+    """A band's frequency at the preset from the ends, taking the period as linear in the band."""
+    fastest, slowest = at_preset[0].frequency, at_preset[31].frequency
+    step = (1 / slowest - 1 / fastest) / 31
+    return 1 / (1 / fastest + band * step)
+
+
+def preset_points(folder, name, header, vdd, preset, at_preset, bands):
+    """Measure bands at the preset, bracketed from the ends' estimate, and add them to at_preset."""
+    points = []
+    for band in bands:
+        expected = band_estimate(at_preset, band)
+        points.append(sweep_point(band, preset, expected, 0.85 * expected, 1.2 * expected, STEPS_PRESET,
+                                  CYCLES_PRESET, MARGIN_BANDS))
+    at_preset.update(zip(bands, run_sweeps(folder, name, header, vdd, points, CYCLES_PRESET)))
+
+
+def preset_sweep(folder, name, header, vdd, preset, n_values):
+    """The bands that the logic's search can count for n_values, at the filter's preset.
+
+    The ends run first. The search is then walked on their estimate of every band, and the bands it
+    reaches are measured, and walked again on the measurements until it needs no other band.
+    """
     ends = run_sweep(folder, f"{name}_ends", header, vdd,
                      [sweep_point(0, preset, END_GUESS[0], 0.3e9, 3.0e9, STEPS_PRESET, CYCLES_PRESET, 0),
                       sweep_point(31, preset, END_GUESS[31], 0.08e9, 1.5e9, STEPS_PRESET, CYCLES_PRESET, 0)],
                      CYCLES_PRESET)
-    fastest, slowest = ends[0].frequency, ends[1].frequency
-    if not fastest > slowest:
-        fail(f"{name}: band 0 ({fastest / 1e6:.1f} MHz) is not faster than band 31 ({slowest / 1e6:.1f} MHz)")
-    step = (1 / slowest - 1 / fastest) / 31
-    points = []
-    for band in range(1, 31):
-        expected = 1 / (1 / fastest + band * step)
-        points.append(sweep_point(band, preset, expected, 0.85 * expected, 1.2 * expected, STEPS_PRESET,
-                                  CYCLES_PRESET, MARGIN_BANDS))
-    inner = run_sweeps(folder, f"{name}_bands", header, vdd, points, CYCLES_PRESET)
-    return {0: ends[0], 31: ends[1], **{band: found for band, found in zip(range(1, 31), inner)}}
+    if not ends[0].frequency > ends[1].frequency:
+        fail(f"{name}: band 0 ({ends[0].frequency / 1e6:.1f} MHz) is not faster than band 31 "
+             f"({ends[1].frequency / 1e6:.1f} MHz)")
+    at_preset = {0: ends[0], 31: ends[1]}
+
+    # Walk the search on the estimates, then on the measurements
+    try:
+        wanted, _ = search_bands(
+            lambda band: at_preset[band].frequency if band in at_preset else band_estimate(at_preset, band),
+            n_values, SEARCH_TIE_GUESS)
+        for attempt in range(SEARCH_ROUNDS + 1):
+            wanted = sorted(set(wanted) - set(at_preset))
+            if not wanted:
+                return at_preset
+            if attempt == SEARCH_ROUNDS:
+                break
+            deck = f"{name}_bands" if attempt == 0 else f"{name}_more{attempt}"
+            preset_points(folder, deck, header, vdd, preset, at_preset, wanted)
+            _, unknown = search_bands(lambda band: at_preset[band].frequency if band in at_preset else None,
+                                      n_values)
+            wanted = unknown | bracket_gaps(at_preset, n_values)
+    except ValueError as error:
+        fail(f"{name}: {error}")
+    fail(f"{name}: the search still needs bands {wanted} after {SEARCH_ROUNDS} rounds")
 
 
 def window_points(preset):
@@ -800,10 +927,36 @@ def worst(values, key=max):
     return min(n for n, v in found if v == best), best
 
 
+def model_arguments(resets):
+    return ["--icp-base", str(resets["icp_base"]), "--icp-scale", str(resets["icp_scale"]),
+            "--band-offset", str(resets["band_offset"])]
+
+
+def missing_bands(folder, resets, corner, other_label):
+    """Bands that the model's lock and drift runs reach but a parameter file does not hold, by file.
+
+    The model stops on such a band, so its runs here only look for these stops; the figures come from
+    run_the_model.
+    """
+    files = {"corner": str(folder / "model.params"), "other": str(folder / "model_other.params")}
+    runs = [(f"model_check_lock_n{n}", ["lock", "--params", files["corner"], "--n", str(n)], "corner", None)
+            for n in N_VALUES]
+    for search, run, label in (("corner", "other", f"search_{corner}_run_{other_label}"),
+                               ("other", "corner", f"search_{other_label}_run_{corner}")):
+        runs += [(f"model_check_drift_{label}_n{n}", ["drift", "--params-search", files[search], "--params-run",
+                                                      files[run], "--n", str(n)], search, run) for n in N_DRIFT]
+    missing = {"corner": set(), "other": set()}
+    for name, arguments, search, run in runs:
+        found, error = run_model(folder, name, arguments + model_arguments(resets), None)
+        if found is None:
+            for _, band, second in MISSING_BAND.findall(error):
+                missing[run if second else search].add(int(band))
+    return missing
+
+
 def lock_all(folder, params, resets):
     locks = {}
-    arguments = ["--icp-base", str(resets["icp_base"]), "--icp-scale", str(resets["icp_scale"]),
-                 "--band-offset", str(resets["band_offset"])]
+    arguments = model_arguments(resets)
     for n in N_VALUES:
         found, error = run_model(folder, f"model_lock_n{n}", ["lock", "--params", str(params), "--n", str(n),
                                                               *arguments],
@@ -842,8 +995,7 @@ def write_phase_noise(path, rows):
 
 
 def drift_runs(folder, corner_params, other_params, resets, corner, other_label):
-    arguments = ["--icp-base", str(resets["icp_base"]), "--icp-scale", str(resets["icp_scale"]),
-                 "--band-offset", str(resets["band_offset"])]
+    arguments = model_arguments(resets)
     results = []
     for search, run, label, short in ((corner_params, other_params, f"search_{corner}_run_{other_label}", "corner"),
                                       (other_params, corner_params, f"search_{other_label}_run_{corner}", "other")):
@@ -908,25 +1060,35 @@ def main():
     other_header = header_at(args.header, other_temp, other / "header.spice")
     note(f"corner {args.corner} at {temp:g} C, other end {other_temp:g} C, ICP resets {resets}")
 
-    # Measure every band at the preset, at both temperatures
-    def presets(where, header):
+    # Measure the bands that the search can count at the preset, at both temperatures
+    def presets(where, header, n_values):
         found = deck_values(run_deck(where, "preset", preset_deck(header, vdd)), ["preset_voltage"])[0]
         tuning = loop.tuning_header(where, header, vdd)
-        return found, tuning, preset_sweep(where, "tune_preset", tuning, vdd, found)
+        return found, tuning, preset_sweep(where, "tune_preset", tuning, vdd, found, n_values)
 
     with Timer("preset sweeps"):
         (preset, tuning, at_preset), (preset_other, tuning_other, at_preset_other) = side_by_side(
-            lambda: presets(folder, args.header), lambda: presets(other, other_header))
+            lambda: presets(folder, args.header, N_VALUES), lambda: presets(other, other_header, N_DRIFT))
+        candidates = {n: candidate_bands(at_preset, n) for n in N_VALUES}
+        candidates_other = {n: candidate_bands(at_preset_other, n) for n in N_DRIFT}
+
+        # A drift run keeps its band at the other temperature, so both ends need every drift band
+        drift_bands = set().union(*(candidates[n] for n in N_DRIFT), *candidates_other.values())
+        def drift_points(where, tuning, found, at):
+            missing = sorted(drift_bands - set(at))
+            if missing:
+                preset_points(where, "tune_preset_drift", tuning, vdd, found, at, missing)
+
+        side_by_side(lambda: drift_points(folder, tuning, preset, at_preset),
+                     lambda: drift_points(other, tuning_other, preset_other, at_preset_other))
     chosen = {n: nearest_band(at_preset, n) for n in N_VALUES}
     chosen_other = {n: nearest_band(at_preset_other, n) for n in N_DRIFT}
-    candidates = {n: candidate_bands(at_preset, n) for n in N_VALUES}
-    candidates_other = {n: candidate_bands(at_preset_other, n) for n in N_DRIFT}
-    note(f"preset {preset:.4f} V ({preset_other:.4f} V at {other_temp:g} C); bands nearest N*fref: {chosen}, "
-         f"at {other_temp:g} C {chosen_other}")
+    note(f"preset {preset:.4f} V ({preset_other:.4f} V at {other_temp:g} C); bands measured {sorted(at_preset)}, "
+         f"at {other_temp:g} C {sorted(at_preset_other)}; bands nearest N*fref: {chosen}, at {other_temp:g} C "
+         f"{chosen_other}")
 
     # Measure full rows over the window for the bands that lock
     with Timer("window sweeps"):
-        drift_bands = set().union(*(candidates[n] for n in N_DRIFT), *candidates_other.values())
         (vctrls, rows), (vctrls_other, rows_other) = side_by_side(
             lambda: window_sweep(folder, "tune_window", tuning, vdd, preset, at_preset, drift_bands,
                                  set().union(*candidates.values())),
@@ -988,26 +1150,50 @@ def main():
     write_corner = params_entries(blocks, vdd, code_mid, v_mid, divider, table, temp, f_isf, noise, "")
     write_other = params_entries(blocks_other, vdd, code_mid, v_other, divider, table_other, other_temp, None, None,
                                  "other/")
-    for path, title, (entries, offset), tuning in (
-            (folder / "model.params", f"SHRIKE loop model parameters at {args.corner} ({vdd:g} V, {temp:g} C)",
-             write_corner, table),
-            (folder / "model_other.params",
-             f"SHRIKE loop model parameters at {args.corner} process and supply, {other_temp:g} C", write_other,
-             table_other)):
-        where = "other/" if tuning is table_other else ""
-        band_note = (f"tune decks {where}tune_preset_ends.sp and {where}tune_preset_bands.sp with its second part "
-                     f"(every band at the preset, {tuning.preset:.4f} V) and {where}tune_window_first.sp, "
-                     f"{where}tune_window.sp and its second part (bands {sorted(tuning.rows)} at "
-                     f"vctrl {', '.join(f'{v:.4f}' for v in tuning.vctrls)} V or at the three points about the "
-                     f"preset); tune_vreg is vctrl plus reg_offset. Points not measured take the shape of the "
-                     f"nearest full row, scaled to the band's nearest measured point.")
-        try:
-            vreg, bands, _ = tuning.band_lines(offset)
-            write_params(path, title, entries, vreg, bands, band_note)
-        except ValueError as error:
-            fail(str(error))
+    def write_tables():
+        for path, title, (entries, offset), tuning in (
+                (folder / "model.params", f"SHRIKE loop model parameters at {args.corner} ({vdd:g} V, {temp:g} C)",
+                 write_corner, table),
+                (folder / "model_other.params",
+                 f"SHRIKE loop model parameters at {args.corner} process and supply, {other_temp:g} C", write_other,
+                 table_other)):
+            where = "other/" if tuning is table_other else ""
+            band_note = (f"tune decks {where}tune_preset_ends.sp, {where}tune_preset_bands.sp with its second part "
+                         f"and any {where}tune_preset_more, tune_preset_drift and tune_preset_model decks (bands "
+                         f"{sorted(tuning.at_preset)} at the preset, {tuning.preset:.4f} V, the bands that the "
+                         f"logic's search can count) and {where}tune_window_first.sp, {where}tune_window.sp and its "
+                         f"second part (bands {sorted(tuning.rows)} at vctrl "
+                         f"{', '.join(f'{v:.4f}' for v in tuning.vctrls)} V or at the three points about the "
+                         f"preset); tune_vreg is vctrl plus reg_offset. Points not measured take the shape of the "
+                         f"nearest full row, scaled to the band's nearest measured point.")
+            try:
+                vreg, bands, _ = tuning.band_lines(offset)
+                write_params(path, title, entries, vreg, bands, band_note)
+            except ValueError as error:
+                fail(str(error))
+
+    # Write the parameter files, and measure any band that the model's runs reach beyond them
+    for attempt in range(SEARCH_ROUNDS + 1):
+        write_tables()
+        if args.measure_only:
+            break
+        missing = missing_bands(folder, resets, args.corner, f"{other_temp:g}C")
+        if not any(missing.values()):
+            break
+        if attempt == SEARCH_ROUNDS:
+            fail(f"the model's runs still reach bands not measured ({missing}) after {SEARCH_ROUNDS} rounds")
+        note(f"the model's runs reach bands not measured at the preset, at {temp:g} C {sorted(missing['corner'])} "
+             f"and at {other_temp:g} C {sorted(missing['other'])}, so they are measured")
+        with Timer("preset points the model reached"):
+            side_by_side(*(lambda where=where, tuning=tuning, found=found, at=at, bands=bands: preset_points(
+                               where, f"tune_preset_model{attempt + 1}", tuning, vdd, found, at, bands)
+                           for where, tuning, found, at, bands in (
+                               (folder, tuning, preset, at_preset, sorted(missing["corner"])),
+                               (other, tuning_other, preset_other, at_preset_other, sorted(missing["other"])))
+                           if bands))
     BENCH.times["measurements"] = time.monotonic() - started
-    note(f"measurements took {BENCH.times['measurements']:.0f} s")
+    BENCH.times["measurements CPU"] = children_cpu()
+    note(f"measurements took {BENCH.times['measurements']:.0f} s, {BENCH.times['measurements CPU']:.0f} s of CPU")
 
     figure("gamma_rms", f"{isf.rms:.4f}", "the isf deck (transistors), Gamma_rms over the kick phases")
     figure("gamma_dc", f"{isf.dc:.4f}", "the isf deck (transistors)")
@@ -1018,6 +1204,7 @@ def main():
     full = {band for band, row in rows.items() if len(row) == len(vctrls)}
     full &= {band for band, row in rows_other.items() if len(row) == len(vctrls_other)}
     run_the_model(folder, resets, args.corner, other_temp, set(rows), full)
+    BENCH.times["total CPU"] = children_cpu()
     BENCH.report_times(started)
 
 

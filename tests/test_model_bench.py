@@ -438,3 +438,119 @@ def test_ring_noise_deck_steps_the_sources_only():
     deck = bench.ring_noise_deck("header.spice", 1.2, 7, [(0.1, 0.7, 0.79), (0.6, 0.2, 0.79)], "n2")
     assert bench.RING_NOISE_OPTRAN in deck and bench.loop.OPTRAN not in deck
     assert deck.count("\nnoise v(sense) vforceout") == 2
+
+
+def linear_bands(high=1005e6, step=20e6):
+    return lambda band: high - step * band
+
+
+def test_search_bands_follow_the_logic_binary_search():
+    print("bands the search counts, exact comparisons")
+    counted, unknown = bench.search_bands(linear_bands(), [15], tie=(0, 0))
+    assert counted == {16, 8, 12, 14, 13, 11}
+    assert unknown == set()
+
+    # A fast ring at band 16 keeps the bit and walks to the slow bands
+    counted, _ = bench.search_bands(linear_bands(), [12], tie=(0, 0))
+    assert counted == {16, 24, 20, 22, 21, 19}
+
+
+def test_search_bands_take_both_branches_of_a_tie():
+    print("bands the search counts where a count can go either way")
+    counted, _ = bench.search_bands(linear_bands(), [15])
+    assert counted == {16, 8, 12, 10, 11, 14, 13}
+
+
+def test_search_bands_stop_at_an_unknown_band():
+    print("search walk with band 8 not measured")
+    frequency = linear_bands()
+    counted, unknown = bench.search_bands(lambda band: None if band == 8 else frequency(band), [15], tie=(0, 0))
+    assert counted == {16}
+    assert unknown == {8}
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1e9, 0.0])
+def test_search_bands_refuse_a_garbled_frequency(bad):
+    with pytest.raises(ValueError):
+        bench.search_bands(lambda band: bad, [15])
+
+
+def test_bracket_gaps_in_both_orders():
+    print("bands between the measured neighbours of N*fref")
+    point = bench.loop.TunePoint
+    bands = {0: point(0.79, 1000e6, 0.79, 1e-3), 5: point(0.79, 700e6, 0.79, 1e-3),
+             6: point(0.79, 680e6, 0.79, 1e-3), 31: point(0.79, 400e6, 0.79, 1e-3)}
+    assert bench.bracket_gaps(bands, [15]) == {2}
+    assert bench.bracket_gaps(dict(reversed(list(bands.items()))), [15]) == {2}
+    assert bench.bracket_gaps(bands, [12, 13]) == {18}
+    assert bench.bracket_gaps(bands, []) == set()
+    assert bench.bracket_gaps({5: bands[5], 6: bands[6]}, [14]) == set()
+
+
+def test_band_estimate_is_linear_in_the_period():
+    point = bench.loop.TunePoint
+    ends = {0: point(0.79, 1e9, 0.79, 1e-3), 31: point(0.79, 0.5e9, 0.79, 1e-3)}
+    assert bench.band_estimate(ends, 0) == pytest.approx(1e9)
+    assert bench.band_estimate(ends, 31) == pytest.approx(0.5e9)
+    assert 1 / bench.band_estimate(ends, 10) == pytest.approx(1e-9 + 10 * 1e-9 / 31)
+
+
+def fake_sweeps(monkeypatch, frequency):
+    decks = []
+
+    def measure(points):
+        return [bench.loop.TunePoint(point.vctrl, frequency(point.band), point.vctrl, 1e-3) for point in points]
+
+    monkeypatch.setattr(bench, "run_sweep", lambda folder, name, header, vdd, points, cycles: (
+        decks.append((name, [point.band for point in points])), measure(points))[1])
+    monkeypatch.setattr(bench, "run_sweeps", lambda folder, name, header, vdd, points, cycles: (
+        decks.append((name, [point.band for point in points])), measure(points))[1])
+    return decks
+
+
+def test_preset_sweep_measures_the_bands_the_search_counts(monkeypatch, tmp_path):
+    print("preset sweep on an ideal bank")
+    period = lambda band: 1 / 1.25e9 + band * (1 / 0.45e9 - 1 / 1.25e9) / 31
+    decks = fake_sweeps(monkeypatch, lambda band: 1 / period(band))
+    found = bench.preset_sweep(tmp_path, "tune_preset", "h", 1.2, 0.79, range(12, 19))
+    counted, unknown = bench.search_bands(lambda band: found[band].frequency if band in found else None,
+                                          range(12, 19))
+    assert unknown == set() and counted <= set(found)
+    assert 0 in found and 31 in found and len(found) < 32
+    assert [name for name, _ in decks] == ["tune_preset_ends", "tune_preset_bands"]
+
+
+def test_preset_sweep_measures_again_where_the_estimate_misled(monkeypatch, tmp_path):
+    print("preset sweep on a bank that bows away from its estimate")
+    period = lambda band: 1 / 1.25e9 + band * (1 / 0.45e9 - 1 / 1.25e9) / 31
+    bow = lambda band: 1 + 0.12 * math.sin(math.pi * band / 31)
+    decks = fake_sweeps(monkeypatch, lambda band: 1 / (period(band) * bow(band)))
+    found = bench.preset_sweep(tmp_path, "tune_preset", "h", 1.2, 0.79, range(12, 19))
+    _, unknown = bench.search_bands(lambda band: found[band].frequency if band in found else None, range(12, 19))
+    assert unknown == set()
+    assert bench.bracket_gaps(found, range(12, 19)) == set()
+    assert decks[2][0] == "tune_preset_more1"
+
+
+def test_preset_sweep_fails_on_a_bank_that_does_not_slow(monkeypatch, tmp_path):
+    fake_sweeps(monkeypatch, lambda band: 1e9)
+    with pytest.raises(SystemExit):
+        bench.preset_sweep(tmp_path, "tune_preset", "h", 1.2, 0.79, range(12, 19))
+
+
+def test_missing_bands_named_by_the_table_that_lacks_them(monkeypatch, tmp_path):
+    print("bands that the model's runs reach beyond the parameter files")
+
+    def fake_model(folder, name, arguments, required):
+        if name == "model_check_lock_n13":
+            return None, "exit 1: shrike_model: error: the ring runs in band 9, which the tuning table does not hold"
+        if name.startswith("model_check_drift_search_tt") and name.endswith("n18"):
+            return None, ("exit 1: shrike_model: error: the ring drifts in band 4, which the second tuning table "
+                          "does not hold")
+        if name.startswith("model_check_drift_search_125C") and name.endswith("n12"):
+            return None, "exit 1: shrike_model: error: the ring runs in band 21, which the tuning table does not hold"
+        return "", None
+
+    monkeypatch.setattr(bench, "run_model", fake_model)
+    missing = bench.missing_bands(tmp_path, {"icp_base": 1, "icp_scale": 1, "band_offset": 1}, "tt", "125C")
+    assert missing == {"corner": {9}, "other": {4, 21}}
