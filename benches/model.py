@@ -72,11 +72,12 @@ SEARCH_COUNT = 64
 
 # A count can fall either way within one count of SEARCH_COUNT, and the table's preset point of a band
 # with a row comes from the window sweep, which reads up to 0.2% above the preset sweep. The search
-# follows both branches where f/(N*fref) - 1 lies within these bounds, and from the estimate of an
-# unmeasured band, which is within 1.7% of its measurement, within bounds 2.5% wider.
+# follows both branches where f/(N*fref) - 1 lies within these bounds. On the ends' estimate of the
+# bands, within 1.7% of the measurements, it takes bounds 1% wider, and a band that the estimate missed
+# is measured in the next round.
 SEARCH_TIE = (-0.015, 1 / SEARCH_COUNT + 0.015)
-SEARCH_TIE_GUESS = (-0.04, 1 / SEARCH_COUNT + 0.04)
-SEARCH_ROUNDS = 3
+SEARCH_TIE_GUESS = (-0.025, 1 / SEARCH_COUNT + 0.025)
+SEARCH_ROUNDS = 4
 
 # The divider deck's lowest frequency against the table's at the N = 18 lock point
 DIVIDER_LOW = 0.95

@@ -71,7 +71,7 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 
 `make plots` made the three plots from that run: the osc bench's tuning at every corner, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 753 to 944 s, gate 205 to 245 s, regulator about 26 s, model 311 to 480 s (in up to four ngspice processes), loop 1961 to 2314 s, logic 101 s, and pump_match 166 s, duty 51 s and the regulator's 30 samples 366 s at tt. `make test` took 119 s and the spec check 3065 s. The faults check took 894 s (the filter fault reruns the model bench at five corners), and the whole `.ci/run` 4090 s (68 minutes). The loop bench is the longest chain. Its spur deck runs beside run B's step deck and costs about 800 s of CPU a corner (hand runs on a loaded machine, doc/failures.rst), the gate bench's reset and stopped-ring cases cost about half its earlier time, and the regulator bench's ring fit about 20 s a run (600 s of CPU for the 30 samples). The model bench's nodesets and the split blocks deck took 43 to 52% off the model bench's CPU time and about 100 s off each loop bench (doc/failures.rst, Sign-off run time). The whole run is therefore well over the 30 minutes aimed at, and on a machine with 2 cores it would take about three times as long. The CI run of commit 5996861, with the extracted ring in every bench, the flow bench (about 17 minutes on 2 threads) and signoff/ring.toml (SIGNOFF PASS, about 11 minutes) beside it, took 5760 s (96 minutes): the loop bench 2545 to 2793 s a corner and the faults check 1598 s, while the osc bench at every corner and the model bench at fast were cut off at their 20 minutes. The ring is therefore simulated from its schematic in signoff/shrike.toml again (see On the extracted ring).
+In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 753 to 944 s, gate 205 to 245 s, regulator about 26 s, model 311 to 480 s (in up to four ngspice processes), loop 1961 to 2314 s, logic 101 s, and pump_match 166 s, duty 51 s and the regulator's 30 samples 366 s at tt. `make test` took 119 s and the spec check 3065 s. The faults check took 894 s (the filter fault reruns the model bench at five corners), and the whole `.ci/run` 4090 s (68 minutes). The loop bench is the longest chain. Its spur deck runs beside run B's step deck and costs about 800 s of CPU a corner (hand runs on a loaded machine, doc/failures.rst), the gate bench's reset and stopped-ring cases cost about half its earlier time, and the regulator bench's ring fit about 20 s a run (600 s of CPU for the 30 samples). The model bench's nodesets and the split blocks deck took 43 to 52% off the model bench's CPU time and about 100 s off each loop bench (doc/failures.rst, Sign-off run time). The model bench now measures at the preset only the bands that the logic's band search can count, 20 of 32 at tt and 17 at slow_cold and 13 at the other temperature end, which leaves every figure unchanged. In one run of each version at a time, each on a core of its own beside the other, that took its CPU from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim`, /work/runs/model_pair_base_CORNER and model_pair_new_CORNER, schematic). The ISF decks and the blocks and divider decks that it shares with the loop bench keep most of the rest (doc/failures.rst, Model bench over half its CPU aim). The whole run is therefore well over the 30 minutes aimed at, and on a machine with 2 cores it would take about three times as long. The CI run of commit 5996861, with the extracted ring in every bench, the flow bench (about 17 minutes on 2 threads) and signoff/ring.toml (SIGNOFF PASS, about 11 minutes) beside it, took 5760 s (96 minutes): the loop bench 2545 to 2793 s a corner and the faults check 1598 s, while the osc bench at every corner and the model bench at fast were cut off at their 20 minutes. The ring is therefore simulated from its schematic in signoff/shrike.toml again (see On the extracted ring).
 
 ### On the extracted ring
 
