@@ -618,7 +618,7 @@ Osc band stepping read the bands at different points of the ring's settling
    To cut the osc bench's CPU time, its bands were run in groups of eight in one transient each, with the band code stepped on 50 ps edges after the first band's 10 ns, 2.5 ns of settling after each step and six periods read a band, and the preset read in a deck of its own without the oscillator (/work/runs/speed2_osc2_tt and /work/runs/speed2_osc_slow_cold, schematic). The bench took 279 s of CPU at tt against 611 s for the single-band runs (/work/runs/speed2_osc_base_tt), and every frequency stayed within 0.25% at tt and 0.38% at slow_cold. preset_step_max_pct, however, moved from 5.61% to 5.95% at slow_cold, against its limit of 6%. Cause: after the held start the ring's frequency still falls for tens of nanoseconds (band 0 at 0.90 V at slow_cold reads 1254 MHz at 10 ns and 1247 MHz at 19 ns), so the first band of each group, read 10 ns after the start, ran 0.3 to 0.45% faster than the stepped bands beside it, which are read later. The shifter's duty settles the same way, from 46.8% at 10 ns to 49.5% at 24 ns (band 0 at 0.90 V at tt, hand deck in /work/runs/speed2_scratch). Not taken: the bench keeps one run a band, so that every band is read at the same time after its start. Its sweep now runs without the filter, whose switched-off devices took about a third of each transient's time (20 ns of band 0 at 0.90 V at tt took 8.6 s with it and 5.5 s without, hand decks in /work/runs/speed2_scratch), and the preset is read in a deck of its own. At tt the bench then printed the same figures to every digit in 522 s of CPU against 611 s (/work/runs/speed2_osc3_tt, schematic, on a loaded machine).
 
 Every band measured at the preset
-   The model bench measured all 32 bands at the preset at both temperature ends, 64 of its 110 tuning points, although the logic's band search counts about 18 bands over N = 12 to 18 at the corner and about 11 for the drift runs' N = 12 and 18 at the other end. Fix: the bench walks the search of rtl/shrike_sequencer.sv (band 16 first, five binary steps over 64 reference cycles, then the final band's neighbours) on the ends' estimate of every band and measures the bands that the walk reaches, then walks it again on the measurements until it needs no other band. Where a count can fall either way (f/(N·fref) − 1 from −1.5% to +3.1%) it follows both branches, and it adds any band between the measured bands on either side of N·fref. Both ends get every drift band. A band that is not measured is left out of the parameter files, and the model stops on a band that its table does not hold, so the bench runs the model's lock and drift runs once before it prints any figure and measures every band that they reach. With the parameter files of the runs before this change cut to the walked bands, the model gave the same lock, relock and drift output at tt and slow_cold (/work/runs/model_offline). The bench then measured 20 and 13 bands at tt and 125 °C, and 17 and 13 at slow_cold and 125 °C, and printed every figure as before to the last digit (/work/runs/model_final_tt and model_final_slow_cold against model_base_tt and model_base_slow_cold, schematic). The preset sweeps' time steps fell from 22315 to 13013 at tt and from 21504 to 12077 at slow_cold, and the tuning's from 54494 to 45192 at tt. In one run of each version at a time, each on a core of its own beside the other, the bench's CPU fell from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim`, /work/runs/model_pair_base_tt, model_pair_new_tt, model_pair_base_slow_cold and model_pair_new_slow_cold, schematic). CPU times on this shared machine move by up to a quarter from run to run, so the step counts are the firmer measure.
+   The model bench measured all 32 bands at the preset at both temperature ends, 64 of its 110 tuning points, although the logic's band search counts about 18 bands over N = 12 to 18 at the corner and about 11 for the drift runs' N = 12 and 18 at the other end. Fix: the bench walks the search of rtl/shrike_sequencer.sv (band 16 first, five binary steps over 64 reference cycles, then the final band's neighbours) on the ends' estimate of every band and measures the bands that the walk reaches, then walks it again on the measurements until it needs no other band. Where a count can fall either way (f/(N·fref) − 1 from −1.5% to +3.1%) it follows both branches, and it adds any band between the measured bands on either side of N·fref. Both ends get every drift band. A band that is not measured is left out of the parameter files, and the model stops on a band that its table does not hold, so the bench runs the model's lock and drift runs once before it prints any figure and measures every band that they reach. With the parameter files of the runs before this change cut to the walked bands, the model gave the same lock, relock and drift output at tt and slow_cold (/work/runs/model_offline). The bench then measured 20 and 13 bands at tt and 125 °C, and 17 and 13 at slow_cold and 125 °C, and printed every figure as before to the last digit (/work/runs/model_final_tt and model_final_slow_cold against model_base_tt and model_base_slow_cold, schematic). The preset sweeps' time steps fell from 22315 to 13013 at tt and from 21504 to 12077 at slow_cold, and the tuning's from 54494 to 45192 at tt. In one run of each version at a time, each on a core of its own beside the other, the bench's CPU fell from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim`, /work/runs/model_pair_base_tt, model_pair_new_tt, model_pair_base_slow_cold and model_pair_new_slow_cold, schematic). CPU times on this shared machine move by up to a quarter from run to run, so the step counts are the firmer measure. On the extracted ring at tt (a scratch copy of signoff/shrike.toml with the ring's layout key, after `make layout`), one run of each version on two cores gave the same figures, and the bench's CPU fell from 573 to 547 s, its wall time from 334 to 330 s (/work/runs/model_extracted_base_tt and model_extracted_tt).
 
 Window points at a step from their margin not taken
    Each window point takes its step from the top of its plausible range, 1.45 to 1.6 times its expected frequency, so it runs 65 to 72 steps a cycle. Tying the step to the top of its margin (45 steps a cycle at 1.06 times the expected frequency for the rows read from the first row's shape) cut the window sweeps' CPU by about a fifth at tt and slow_cold, and the tuning figures moved by under 0.5%. The lock point of N = 15 moved by about 0.1 mV, however, and with it the phases at which the ISF deck's kicks land. Gamma_dc moved from −0.0341 to −0.0153 at tt and from −0.0386 to −0.0345 at slow_cold, Gamma_rms by 0.8% at tt, and jitter_ring_ps from 1.173 to 1.257 ps at tt (/work/runs/model_step_tt and model_step_slow_cold, schematic). Not taken, because Gamma_dc moves by far more than 1%. The ISF's Gamma_dc moves this much with any change of the lock point's last digits (see Faster solvers and shorter runs not taken).
