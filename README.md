@@ -71,7 +71,7 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 
 `make plots` made the three plots from that run: the osc bench's tuning at every corner, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 753 to 944 s, gate 205 to 245 s, regulator about 26 s, model 311 to 480 s (in up to four ngspice processes), loop 1961 to 2314 s, logic 101 s, and pump_match 166 s, duty 51 s and the regulator's 30 samples 366 s at tt. `make test` took 119 s and the spec check 3065 s. The faults check took 894 s (the filter fault reruns the model bench at five corners), and the whole `.ci/run` 4090 s (68 minutes). The loop bench is the longest chain. On an otherwise idle machine it took 1140 s of ngspice CPU and 665 s of wall time at tt (/work/runs/loop_base_tt, schematic), of which 454 s went to the spur deck beside run B's step deck. Since then the spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200. That shortens the spur deck from 609 to 449 ns and run A by a quarter, which saves about a seventh of the bench's CPU and a tenth to a quarter of its wall time, and moves spur_dbc by 0.5 dB at slow_cold and by under 0.1 dB at tt and fast_hot (doc/failures.rst, Sign-off run time). The gate bench's reset and stopped-ring cases cost about half its earlier time, and the regulator bench's ring fit about 20 s a run (600 s of CPU for the 30 samples). The model bench's nodesets and the split blocks deck took 43 to 52% off the model bench's CPU time and about 100 s off each loop bench (doc/failures.rst, Sign-off run time). The osc bench now steps its bands in groups of eight in one transient each and reads every band after the ring has settled. Run alone, one corner at a time beside other work, it took 131 to 188 s of CPU a corner at the five corners against 229 to 327 s for the bench of commit 3ea5b8d (/work/runs/osc_new4_CORNER against /work/runs/osc_base_CORNER, schematic), and its frequency figures moved by up to 0.42% while its duty figures rose by up to 5.6 points, as the old bench read them unsettled (doc/failures.rst, Sign-off run time). The whole run is therefore well over the 30 minutes aimed at, and on a machine with 2 cores it would take about three times as long. The CI run of commit 5996861, with the extracted ring in every bench, the flow bench (about 17 minutes on 2 threads) and signoff/ring.toml (SIGNOFF PASS, about 11 minutes) beside it, took 5760 s (96 minutes): the loop bench 2545 to 2793 s a corner and the faults check 1598 s, while the osc bench at every corner and the model bench at fast were cut off at their 20 minutes. The ring is therefore simulated from its schematic in signoff/shrike.toml again (see On the extracted ring).
+In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 753 to 944 s, gate 205 to 245 s, regulator about 26 s, model 311 to 480 s (in up to four ngspice processes), loop 1961 to 2314 s, logic 101 s, and pump_match 166 s, duty 51 s and the regulator's 30 samples 366 s at tt. `make test` took 119 s and the spec check 3065 s. The faults check took 894 s (the filter fault reruns the model bench at five corners), and the whole `.ci/run` 4090 s (68 minutes). The loop bench is the longest chain. On an otherwise idle machine it took 1140 s of ngspice CPU and 665 s of wall time at tt (/work/runs/loop_base_tt, schematic), of which 454 s went to the spur deck beside run B's step deck. Since then the spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200. That shortens the spur deck from 609 to 449 ns and run A by a quarter, which saves about a seventh of the bench's CPU and a tenth to a quarter of its wall time, and moves spur_dbc by 0.5 dB at slow_cold and by under 0.1 dB at tt and fast_hot (doc/failures.rst, Sign-off run time). The gate bench's reset and stopped-ring cases cost about half its earlier time, and the regulator bench's ring fit about 20 s a run (600 s of CPU for the 30 samples). The model bench's nodesets and the split blocks deck took 43 to 52% off the model bench's CPU time and about 100 s off each loop bench (doc/failures.rst, Sign-off run time). The osc bench now steps its bands in groups of eight in one transient each and reads every band after the ring has settled. Run alone, one corner at a time beside other work, it took 131 to 188 s of CPU a corner at the five corners against 229 to 327 s for the bench of commit 3ea5b8d (/work/runs/osc_new4_CORNER against /work/runs/osc_base_CORNER, schematic), and its frequency figures moved by up to 0.42% while its duty figures rose by up to 5.6 points, as the old bench read them unsettled (doc/failures.rst, Sign-off run time). The model bench now measures at the preset only the bands that the logic's band search can count, 20 of 32 at tt and 17 at slow_cold and 13 at the other temperature end, which leaves every figure unchanged. In one run of each version at a time, each on a core of its own beside the other, that took its CPU from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim`, /work/runs/model_pair_base_CORNER and model_pair_new_CORNER, schematic). The ISF decks and the blocks and divider decks that it shares with the loop bench keep most of the rest (doc/failures.rst, Model bench over half its CPU aim). The whole run is therefore well over the 30 minutes aimed at, and on a machine with 2 cores it would take about three times as long. The CI run of commit 5996861, with the extracted ring in every bench, the flow bench (about 17 minutes on 2 threads) and signoff/ring.toml (SIGNOFF PASS, about 11 minutes) beside it, took 5760 s (96 minutes): the loop bench 2545 to 2793 s a corner and the faults check 1598 s, while the osc bench at every corner and the model bench at fast were cut off at their 20 minutes. The ring is therefore simulated from its schematic in signoff/shrike.toml again (see On the extracted ring).
 
 ### On the extracted ring
 
@@ -249,7 +249,7 @@ In the loop bench, locked = 1 needs both runs. Over the last 64 reference cycles
 
 The model bench runs its decks in up to four ngspice processes at once, one thread each: the two temperature ends side by side, each end's inner bands and window points as two decks, and then the divider and blocks, the other end's blocks, and the ISF and noise decks. Every tuning point has its own operating point, so the split gives the same figures as one deck, and each tuning transient stops soon after its last measured edge, with a longer rerun for a point that stops short. The operating points of its tuning and divider decks start from nodesets that a guess deck takes at 0.65 V in bands 0 and 31 (tune_header.spice in the run folder). ngspice releases them before its last iterations, so each point still ends on its own operating point, in about 15 Newton iterations where gmin stepping took about 1900. Here and in the loop bench the blocks are measured in three decks: blocks.sp reads the static pumps, the filter and the regulator from one AC analysis and its operating point, blocks_pfd.sp runs the PFD and its pump through the edge pairs, and blocks_idle.sp reads the idle pump from a transient at 100 ps steps. The ring noise deck finds its operating points by source stepping alone.
 
-The model bench writes model.params at the corner and model_other.params at the other temperature end of the same process and supply, each line with the deck that gave it, and then runs the model. The model's own search picks the band at every N, so the bench measures every band at the preset and the bands that the search can keep over the window, and it fails if the model keeps a band that it has not measured there. The tuning table is tabulated against vctrl plus the regulator's offset, so the model's vreg maps back to the measured vctrl. Every tuning point runs from its own operating point with the ring held through it, settles for 5 ns and is measured over four cycles. Its transient stops a fifth of a period after its last measured edge would come at the lowest frequency expected for it, and a point that stops short runs again longer. Bands 1 to 30 are expected from bands 0 and 31, and the window rows other than the first from the first row's shape. Gamma is normalised to q_max, the charge a node swings through a cycle, taken from the ring's supply current over three nodes. The ring's white and flicker frequency noise follow from Gamma / q_max and the output stage's short-circuit current noise at the kick phases, with the three stages taken as equal, so q_max itself does not enter them. The reference noise is assumed (−150 dBc/Hz), not measured, and every jitter figure is an estimate of the phase-domain model. When the model does not lock at some N, the bench prints lock_failures and each locked N's band, code and fc, and it leaves out the figures over every N, so those rows fail. The same holds for the drift rows when a drift run does not lock. `python3 benches/model.py --measure-only` with --header, --netlist, --dir, --vdd, --temp and --corner stops after the parameter files, for hand runs.
+The model bench writes model.params at the corner and model_other.params at the other temperature end of the same process and supply, each line with the deck that gave it, and then runs the model. The model's own search picks the band at every N, so the bench measures at the preset the bands that the logic's search can count, and over the window the bands that the search can keep, and it fails if the model keeps a band that it has not measured there. The tuning table is tabulated against vctrl plus the regulator's offset, so the model's vreg maps back to the measured vctrl. Every tuning point runs from its own operating point with the ring held through it, settles for 5 ns and is measured over four cycles. Its transient stops a fifth of a period after its last measured edge would come at the lowest frequency expected for it, and a point that stops short runs again longer. Bands 1 to 30 are expected from bands 0 and 31, and the window rows other than the first from the first row's shape. Gamma is normalised to q_max, the charge a node swings through a cycle, taken from the ring's supply current over three nodes. The ring's white and flicker frequency noise follow from Gamma / q_max and the output stage's short-circuit current noise at the kick phases, with the three stages taken as equal, so q_max itself does not enter them. The reference noise is assumed (−150 dBc/Hz), not measured, and every jitter figure is an estimate of the phase-domain model. When the model does not lock at some N, the bench prints lock_failures and each locked N's band, code and fc, and it leaves out the figures over every N, so those rows fail. The same holds for the drift rows when a drift run does not lock. `python3 benches/model.py --measure-only` with --header, --netlist, --dir, --vdd, --temp and --corner stops after the parameter files, for hand runs.
 
 ## Open items
 
