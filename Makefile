@@ -79,7 +79,7 @@ loop-standins:
 
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_wcs_cold_high slow_cold_high fast_hot_high
-CROSSING_BENCHES := bias pump regulator divider gate osc
+CROSSING_BENCHES := regulator pump bias divider duty gate osc
 CROSSING_OUT ?= build/crossings
 
 # one bench at one crossing: make crossings BENCH=osc CROSSING=ss_bcs_cold
