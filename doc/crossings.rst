@@ -1,7 +1,7 @@
 Crossings and mismatch
 ======================
 
-The five locked corners pair slow transistors with wcs passives and fast transistors with bcs passives, and they take slow_cold and fast_hot at the low supply only. The specification's ranges also allow the other pairings and the other supply end. The configuration crossings/shrike.toml holds seven such crossings as its own corners. It lists the same library, spice settings and block benches as signoff/shrike.toml and has no rows, so you read its figures against the rows of signoff/shrike.toml by hand. CI does not run it, because .ci/run runs only the configurations in signoff/.
+The five locked corners pair slow transistors with wcs passives and fast transistors with bcs passives, and they take slow_cold and fast_hot at the low supply only. The specification's ranges also allow the other pairings and the other supply end. The configuration crossings/shrike.toml holds seven such crossings as its own corners. It lists the same library and spice settings as signoff/shrike.toml and the shortest bench of each block (bias, pump, regulator, divider, duty, gate and osc), and it has no rows, so you read its figures against the rows of signoff/shrike.toml by hand. CI does not run it, because .ci/run runs only the configurations in signoff/.
 
 .. list-table::
    :header-rows: 1
@@ -50,56 +50,216 @@ The five locked corners pair slow transistors with wcs passives and fast transis
 Running the crossings
 ---------------------
 
-You run one bench at one crossing with ``make crossings BENCH=osc CROSSING=ss_bcs_cold``, and every bench (bias, pump, regulator, divider, gate, osc) at every crossing, one run after another, with ``make crossings-all``. Each run goes to build/crossings/BENCH_CROSSING, or under ``CROSSING_OUT`` if you set it. ``make crossings-all`` carries on past a failed run and exits non-zero at the end with the list of failed runs. The osc bench takes 6 to 10 minutes a run on one thread, and the others take a few seconds to 4 minutes.
+You run one bench at one crossing with ``make crossings BENCH=osc CROSSING=ss_bcs_cold``, and every bench at every crossing, one run after another, with ``make crossings-all``. Each run goes to build/crossings/BENCH_CROSSING, or under ``CROSSING_OUT`` if you set it. ``make crossings-all`` carries on past a failed run and exits non-zero at the end with the list of failed runs. On one ngspice thread a run takes about 3 s for bias, 9 to 15 s for regulator, 5 to 9 s for duty, 2.2 to 2.5 minutes for gate, 4 to 5 minutes for divider, 4.5 to 5.5 minutes for pump, and 4.3 to 5.7 minutes for osc.
 
 Results
 -------
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout). Each was printed by ``make crossings BENCH=B CROSSING=C CROSSING_OUT=/work/runs/crossmis_x`` with the blocks and benches of commit a67acb6 (osc at commit 126d54e, whose osc bench and blocks are the same), one ngspice thread a run. The run folder is /work/runs/crossmis_x/B_C. A limit in brackets is a bound of the mismatch rows below, which signoff judges at tt only.
-
-These runs describe the blocks of commit a67acb6, and four blocks have been redesigned since:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Change since the crossing runs
-     - Commits
-   * - bias
-     - ib_pump from a flat Vgs/R reference
-     - 2b7cac0
-   * - filter
-     - 1.6 kΩ, 250 pF and 5 pF
-     - 7f9e7d5
-   * - pump
-     - two-stage idle follower, its input pair at 80/2 µm
-     - 2debda6, 0ae6dab
-   * - regulator
-     - PMOS cascode kept saturated at fast_hot
-     - f5d8cd6
-
-The ring, shifter, PFD, prescaler, counter and gate are unchanged, apart from comments. The osc, gate, pump and divider benches have changed as well (the divider bench now runs at 2.8 GHz). The crossings are to be rerun on the final blocks once the ring is extracted, because the extracted ring moves every tuning figure. Until then every miss and every lost operating point of these runs stands on signoff/pending:
+Every figure below comes from the schematic (junction areas and estimated wire loads, no layout) on the blocks and benches of commit 3ea5b8d, with the crossings configuration of commit dc3f03e, which adds the duty bench. Each run was made with ``signoff sim crossings/shrike.toml BENCH --corner CROSSING -j 1 --out /work/runs/cross_BENCH_CROSSING``, one ngspice process at a time, so the run folder of a figure is /work/runs/cross_BENCH_CROSSING. A limit in brackets is the bound of a row that signoff judges at tt only (the mismatch rows below), and the others are the limits of the rows of signoff/shrike.toml. Two misses remain:
 
 .. list-table::
    :header-rows: 1
 
    * - Finding
      - Crossings
-   * - Preset outside the 0.65 to 0.90 V window, so the osc figures were not printed
+   * - Preset outside the 0.65 to 0.90 V window
      - ss_bcs_cold (0.927 V), ff_wcs_hot (0.628 V)
-   * - Osc runs that lost their operating point
-     - ff_wcs_cold (5 runs), ff_wcs_cold_high (3), slow_cold_high (1)
-   * - Regulator bandwidth under 80 MHz
-     - ff_wcs_hot (76.3 MHz)
-   * - Regulator's systematic vreg − vctrl over the 5 mV offset bound
-     - ff_wcs_hot (10.90 mV), fast_hot_high (9.35 mV)
-   * - Pump's up/down mismatch over the 6.5% bound
-     - ss_bcs_hot (7.93%)
-   * - Pump's static offset outside ±30 ps
-     - ss_bcs_cold, ss_bcs_hot, ff_wcs_hot, slow_cold_high, fast_hot_high
+   * - Regulator loop margin under 60°
+     - ss_bcs_cold (56.0° at vctrl = 0.65 V)
+
+The pump's mismatch and static offset, and the regulator's bandwidth and systematic offset, are within their bounds at every crossing.
+
+Regulator
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Preset (V)
+     - Bandwidth (MHz, ≥ 80)
+     - Loop margin (°, ≥ 60)
+     - vreg − vctrl, worst (mV, [±5])
+   * - ss_bcs_cold
+     - 0.927
+     - 325.0
+     - 56.0
+     - 0.24
+   * - ss_bcs_hot
+     - 0.888
+     - 248.4
+     - 63.0
+     - −0.66
+   * - ff_wcs_cold
+     - 0.706
+     - 190.8
+     - 82.8
+     - 0.79
+   * - ff_wcs_hot
+     - 0.628
+     - 140.8
+     - 84.5
+     - 2.04
+   * - ff_wcs_cold_high
+     - 0.705
+     - 243.0
+     - 83.1
+     - 1.06
+   * - slow_cold_high
+     - 0.870
+     - 230.1
+     - 68.5
+     - 0.66
+   * - fast_hot_high
+     - 0.677
+     - 326.1
+     - 74.0
+     - 3.05
+
+The preset is the one that the regulator bench reads from the filter alone, on its own supply, as the osc bench does. It is the filter's preset reference, whose current is Vgs/R on rppd, so bcs passives raise the preset and wcs passives lower it, and at these two crossings the passives act against the transistors' own shift. Each regulator figure is the worst of vctrl = 0.65, 0.775 and 0.90 V. The lowest margin at every crossing is at 0.65 V, where the ring draws least. At ss_bcs_cold the ring there draws 0.31 mA (a fitted 215 Ω) beside the 300 µA bleed, and the loop crosses at 215 MHz with 56.0° of margin. The same bench at slow_cold (/work/runs/cross_locked_regulator_slow_cold) sees nearly the same ring load at 0.65 V (0.30 mA, 212 Ω) and crosses at 159 MHz with 67.6°. The bias bench gives ib_reg = 8.24 µA at ss_bcs_cold against 6.33 µA at slow_cold (/work/runs/cross_locked_bias_slow_cold), so the bcs rppd raises the OTA's current by 30%. With the smaller bcs capacitance of xcc, this moves the loop's crossing 36% higher, while the poles set by the light ring load and the cold ss devices stay where they were. The circuit was not changed in these runs, so this miss is open.
+
+Pump and bias
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Up / down at code 16 (µA)
+     - Up / down at code 63 (µA)
+     - Worst mismatch (%, [≤ 6.5])
+     - Static offset (ps, [±30])
+     - Hold leakage (nA)
+     - ib_pump / ib_reg (µA)
+     - Bias start-up (ns)
+   * - ss_bcs_cold
+     - 42.6 / 43.1
+     - 160.7 / 165.0
+     - 5.07
+     - 19.9
+     - 0.013
+     - 13.46 / 8.24
+     - 48
+   * - ss_bcs_hot
+     - 44.6 / 44.7
+     - 167.3 / 170.2
+     - 6.06
+     - 3.3
+     - 0.751
+     - 13.68 / 15.61
+     - 221
+   * - ff_wcs_cold
+     - 24.8 / 24.8
+     - 93.9 / 94.6
+     - 2.75
+     - −9.2
+     - 0.069
+     - 7.57 / 6.77
+     - 45
+   * - ff_wcs_hot
+     - 24.3 / 24.0
+     - 90.8 / 90.5
+     - 1.91
+     - −22.1
+     - 0.821
+     - 7.13 / 12.41
+     - 169
+   * - ff_wcs_cold_high
+     - 25.1 / 24.8
+     - 95.4 / 94.8
+     - 2.26
+     - 7.7
+     - 0.063
+     - 7.57 / 7.09
+     - 29
+   * - slow_cold_high
+     - 33.3 / 33.2
+     - 126.2 / 127.2
+     - 2.14
+     - 27.0
+     - 0.010
+     - 10.32 / 6.70
+     - 62
+   * - fast_hot_high
+     - 33.5 / 33.0
+     - 125.8 / 124.5
+     - 2.41
+     - −15.8
+     - 1.031
+     - 9.82 / 16.84
+     - 107
+
+The pump currents are read at 0.775 V and the mismatch is the worst of codes 16, 28 and 63 at 0.65, 0.775 and 0.90 V, as the pump bench prints them, on nominal devices. No locked row judges the pump or the bias. The largest static offset is 27.0 ps at slow_cold_high and the largest mismatch 6.06% at ss_bcs_hot (code 63 at 0.90 V), both inside their bounds.
+
+Gate, divider and duty
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Shortest gate phase (%, ≥ 35)
+     - Start pulses (0)
+     - Division at 2.8 GHz
+     - Shortest fb_clk high (ns)
+     - Duty bench frequency (MHz)
+     - Duty (%, [42 to 58])
+   * - ss_bcs_cold
+     - 49.79
+     - 0
+     - correct
+     - 2.823
+     - 1133.9
+     - 48.93
+   * - ss_bcs_hot
+     - 49.72
+     - 0
+     - correct
+     - 2.829
+     - 1126.4
+     - 48.09
+   * - ff_wcs_cold
+     - 49.72
+     - 0
+     - correct
+     - 2.841
+     - 710.3
+     - 46.94
+   * - ff_wcs_hot
+     - 49.91
+     - 0
+     - correct
+     - 2.847
+     - 743.1
+     - 46.36
+   * - ff_wcs_cold_high
+     - 49.75
+     - 0
+     - correct
+     - 2.844
+     - 709.0
+     - 46.95
+   * - slow_cold_high
+     - 49.76
+     - 0
+     - correct
+     - 2.830
+     - 774.1
+     - 47.80
+   * - fast_hot_high
+     - 49.87
+     - 0
+     - correct
+     - 2.849
+     - 1047.2
+     - 47.88
+
+The divider column is the bench's div_ok (N = 12, N = 18 and a step from 18 to 12, counted edge by edge at a 2.8 GHz input). The duty bench runs the ring in band 7 at the filter's preset, so its frequency follows the preset and is not near 900 MHz at the crossings.
 
 Oscillator
 ~~~~~~~~~~
+
+The osc bench reads the filter's preset alone and then sweeps all 32 bands at 0.65 V, at the preset and at 0.90 V, with two 25 mV steps either side of the preset in the band nearest 900 MHz, 98 runs a crossing. Every crossing was run. Every run kept its operating point, with no failed gmin or source stepping in any sweep log and no band that did not oscillate, so the 9 runs that lost their operating point in the earlier crossing runs (ff_wcs_cold, ff_wcs_cold_high and slow_cold_high) do not recur. Their mends were the filter's own supply in the osc bench and its 1 GΩ shunt (design failures, Osc bench operating point lost at 0.90 V, and Osc bench operating point lost at fast).
 
 .. list-table::
    :header-rows: 1
@@ -112,220 +272,116 @@ Oscillator
      - Slowest band at preset (MHz, ≤ 580)
      - Fastest band at preset (MHz, ≥ 930)
      - Largest step at preset (%, ≤ 6)
+     - Duty (%)
      - Meets
    * - ss_bcs_cold
      - 0.927
-     - 84.6
-     - 1376.0
-     - 469.9
-     - 570.7
-     - 1541.9
-     - 5.46
-     - no: the preset is 27 mV above the window, so the script printed nothing
+     - 85.1
+     - 1375.0
+     - 470.7
+     - 569.5
+     - 1538.2
+     - 5.47
+     - 47.4 to 50.6
+     - no: the preset is outside the window, so the bench printed nothing
    * - ss_bcs_hot
      - 0.888
-     - 190.2
-     - 1586.3
-     - 192.3
-     - 568.7
-     - 1528.1
-     - 5.47
-     - yes (printed by the script)
+     - 189.7
+     - 1585.0
+     - 193.1
+     - 568.5
+     - 1527.1
+     - 5.46
+     - 47.0 to 48.8
+     - yes (printed by the bench)
    * - ff_wcs_cold
      - 0.706
-     - 246.4
-     - 2269.3
-     - 207.5
-     - 349.1
-     - 994.3
+     - 246.2
+     - 2268.2
+     - 208.2
+     - 348.6
+     - 992.4
      - 5.59
-     - not measured: 5 of 98 runs lost their operating point (bands 1 and 8 at the preset, 6, 12 and 17 at 0.90 V); the rest meet
+     - 43.4 to 47.8
+     - yes (printed by the bench)
    * - ff_wcs_hot
      - 0.628
-     - 407.4
-     - 2572.3
-     - 114.8
-     - 369.3
-     - 1050.7
-     - 5.53
-     - no: the preset is 22 mV below the window, so the script printed nothing
+     - 402.2
+     - 2505.1
+     - 112.8
+     - 363.4
+     - 1034.5
+     - 5.55
+     - 43.0 to 47.3
+     - no: the preset is outside the window, so the bench printed nothing
    * - ff_wcs_cold_high
      - 0.705
-     - 247.1
-     - 2272.1
-     - 209.1
-     - 348.5
-     - 992.1
-     - 5.59
-     - not measured: 3 runs lost their operating point (bands 1 and 10 at 0.90 V, band 2 at the upper Kvco point); the rest meet
+     - 246.9
+     - 2270.4
+     - 207.9
+     - 347.9
+     - 990.1
+     - 5.58
+     - 44.3 to 47.8
+     - yes (printed by the bench)
    * - slow_cold_high
      - 0.870
-     - 71.9
-     - 1251.3
-     - 466.8
-     - 375.2
-     - 1091.6
+     - 72.4
+     - 1250.5
+     - 467.5
+     - 374.9
+     - 1090.3
      - 5.62
-     - not measured: band 20 lost its operating point at the preset; the rest meet
+     - 45.4 to 50.0
+     - yes (printed by the bench)
    * - fast_hot_high
      - 0.677
-     - 479.3
-     - 2759.4
-     - 111.1
-     - 536.8
-     - 1418.0
-     - 5.36
-     - yes (printed by the script)
+     - 476.4
+     - 2757.5
+     - 112.2
+     - 534.3
+     - 1411.7
+     - 5.37
+     - 46.5 to 48.1
+     - yes (printed by the bench)
 
-The figures script refuses a table whose preset lies outside the 0.65 to 0.90 V window, or where a band did not run, so those crossings have no printed figures. The figures in their rows were computed from the bench's table (osc_table.txt in the run folder) with the functions of benches/osc_figures.py, the failed bands left out.
+At ss_bcs_cold and ff_wcs_hot the bench ran every band and then refused its table, because the preset lies outside the 0.65 to 0.90 V window. Their figures were computed from the bench's table (osc_table.txt in the run folder) with the functions of benches/osc_figures.py, leaving out only the check that every band rises from 0.65 V through the preset to 0.90 V, which a preset outside the window cannot pass. At both crossings the bands cover 600 to 900 MHz and the preset figures are within their limits, so the miss is the preset itself. The duty column is the range over every run of the sweep, which no row of the osc bench judges. The fastest band at 0.90 V reaches 2505 MHz at ff_wcs_hot, below the 2.8 GHz at which the divider bench runs.
 
-The lost operating points are the failure that the osc bench already shows at 0.90 V at tt and fast_hot (design failures, Osc bench operating point lost at 0.90 V). Its mend was not on main when these runs were made. Note also that the fastest band at 0.90 V runs at 2759 MHz at fast_hot_high and 2572 MHz at ff_wcs_hot, while the divider bench divides a 900 MHz input only.
+Earlier record
+--------------
 
-Regulator, gate and divider
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The crossings were first run on the blocks of commit a67acb6 (osc at commit 126d54e), before the bias, filter, pump and regulator were redesigned (commits 2b7cac0, 7f9e7d5, 2debda6 and 0ae6dab, f5d8cd6, and the regulator's 300 µA bleed of 405a352). The misses of those runs that the redesign mended are kept here:
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Bandwidth (MHz, ≥ 80)
-     - Loop margin (°, ≥ 60)
-     - vreg − vctrl, worst (mV)
-     - Shortest gate phase (%, ≥ 35)
-     - Start pulses (0)
-     - Division at 900 MHz
-     - Meets
-   * - ss_bcs_cold
-     - 280.5
-     - 68.2
-     - −0.28
-     - 49.78
-     - 0
-     - correct
-     - yes
-   * - ss_bcs_hot
-     - 126.8
-     - 70.6
-     - 1.78
-     - 49.73
-     - 0
-     - correct
-     - yes
-   * - ff_wcs_cold
-     - 231.0
-     - 77.7
-     - 1.21
-     - 49.77
-     - 0
-     - correct
-     - yes
-   * - ff_wcs_hot
+   * - Figure
+     - Crossing
+     - Commit a67acb6
+     - Commit 3ea5b8d
+     - Mend
+   * - Regulator bandwidth (MHz, ≥ 80)
+     - ff_wcs_hot
      - 76.3
-     - 82.4
-     - 10.90
-     - 49.74
-     - 0
-     - correct
-     - no: regulator bandwidth 76.3 MHz
-   * - ff_wcs_cold_high
-     - 251.9
-     - 75.7
-     - 1.58
-     - 49.82
-     - 0
-     - correct
-     - yes
-   * - slow_cold_high
-     - 240.6
-     - 79.1
-     - 0.49
-     - 49.65
-     - 0
-     - correct
-     - yes
-   * - fast_hot_high
-     - 133.5
-     - 74.9
-     - 9.35
-     - 49.70
-     - 0
-     - correct
-     - yes
-
-The divider column is the bench's div_ok (N = 12, N = 18 and a step from 18 to 12, counted edge by edge at a 900 MHz input). The regulator's worst error is the systematic offset over the window, with no mismatch. It reaches 9 to 11 mV with ff transistors hot, against the 5 mV offset bound of the mismatch row below, which is judged at tt only.
-
-Pump and bias
-~~~~~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Up / down at code 16 (µA)
-     - Up / down at code 63 (µA)
-     - Worst mismatch (%)
-     - Static offset (ps, [±30])
-     - Hold leakage (nA)
-     - Bias outputs (µA)
-     - Bias start-up (ns)
-   * - ss_bcs_cold
-     - 26.2 / 26.4
-     - 99.1 / 101.0
-     - 4.12
-     - 109.6 (outside ±30)
-     - 0.003
-     - 8.24
-     - 145
-   * - ss_bcs_hot
-     - 50.8 / 50.9
-     - 190.0 / 194.0
+     - 140.8
+     - the regulator biased from ip/bias, with its wider folding sources and cascodes
+   * - vreg − vctrl, worst (mV, [±5])
+     - ff_wcs_hot, fast_hot_high
+     - 10.90, 9.35
+     - 2.04, 3.05
+     - the same
+   * - Pump mismatch (%, [≤ 6.5])
+     - ss_bcs_hot
      - 7.93
-     - 36.7 (outside ±30)
-     - 0.760
-     - 15.61
-     - 184
-   * - ff_wcs_cold
-     - 22.2 / 22.1
-     - 84.0 / 84.6
-     - 2.63
-     - 11.6
-     - 0.031
-     - 6.77
-     - 141
-   * - ff_wcs_hot
-     - 41.8 / 41.4
-     - 156.0 / 156.6
-     - 2.77
-     - −45.9 (outside ±30)
-     - 0.863
-     - 12.41
-     - 174
-   * - ff_wcs_cold_high
-     - 23.6 / 23.3
-     - 89.5 / 88.9
-     - 2.26
-     - −27.2
-     - 0.029
-     - 7.09
-     - 129
-   * - slow_cold_high
-     - 21.7 / 21.6
-     - 82.2 / 82.6
-     - 1.75
-     - 41.2 (outside ±30)
-     - 0.002
-     - 6.70
-     - 139
-   * - fast_hot_high
-     - 56.8 / 56.0
-     - 213.5 / 212.5
-     - 2.20
-     - −82.9 (outside ±30)
-     - 1.078
-     - 16.84
-     - 155
+     - 6.06
+     - ib_pump from the flat Vgs/R reference
+   * - Pump static offset (ps, [±30])
+     - ss_bcs_cold, ss_bcs_hot, ff_wcs_hot, slow_cold_high, fast_hot_high
+     - 109.6, 36.7, −45.9, 41.2, −82.9
+     - 19.9, 3.3, −22.1, 27.0, −15.8
+     - the two-stage idle follower, its input pair at 80/2 µm
 
-The pump currents are read at 0.775 V and the mismatch is the worst of codes 16, 28 and 63 at 0.65, 0.775 and 0.90 V, as the pump bench prints them. No locked row judges the pump or the bias. The static offset is judged against the ±30 ps bound that the mismatch row below derives from the spur budget.
+The ring, shifter, PFD, prescaler, counter and gate are those of the earlier runs. The presets at ss_bcs_cold and ff_wcs_hot (0.927 and 0.628 V) are those of the earlier runs as well, since the filter's preset reference was not changed.
 
 Mismatch rows
 -------------
