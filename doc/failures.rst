@@ -551,10 +551,13 @@ Preset outside the control window at two crossings
    At ss_bcs_cold the filter presets 0.927 V and at ff_wcs_hot 0.628 V, outside 0.65 to 0.90 V (osc bench runs in /work/runs/crossmis_x, schematic). Cause: the preset replica's current is Vgs/R, so bcs passives raise it and wcs lower it, and here they act against the transistors' own shift. Not mended.
 
 Regulator bandwidth at ff with wcs passives, hot
-   At ff_wcs_hot the regulator bench gives 76.3 MHz against at least 80, with a 82.4° margin (/work/runs/crossmis_x/regulator_ff_wcs_hot, schematic). Not mended.
+   At ff_wcs_hot the regulator bench gives 76.3 MHz against at least 80, with a 82.4° margin (/work/runs/crossmis_x/regulator_ff_wcs_hot, schematic). Not mended then. Since the regulator bench took its bias from ip/bias and its ring load from a fit, the rerun of the crossings on the blocks of commit 3ea5b8d gives 140.8 MHz there, the lowest of the seven crossings (/work/runs/cross_regulator_ff_wcs_hot, schematic).
+
+Regulator margin at ss with bcs passives, cold
+   The rerun of the crossings on the blocks of commit 3ea5b8d gives the regulator's loop a 56.0° margin at ss_bcs_cold, at vctrl 0.65 V, against at least 60 (/work/runs/cross_regulator_ss_bcs_cold, schematic), where slow_cold gives 67.6°. The ring's load is nearly the same as at slow_cold (0.31 mA, 215 Ω against 0.30 mA, 212 Ω), but the bcs rppd raises ib_reg from 6.33 to 8.24 µA, so the OTA's transconductance rises and the loop crosses at 215 MHz against 159 MHz. The smaller bcs capacitance of the compensation capacitor may add to it, which was not measured. Not mended yet (crossing_regulator_margin on signoff/pending).
 
 Pump offset at the crossings
-   The pump bench's static offset reaches 109.6 ps at ss_bcs_cold, −82.9 ps at fast_hot_high, −45.9 ps at ff_wcs_hot, 41.2 ps at slow_cold_high and 36.7 ps at ss_bcs_hot, on nominal devices, against the ±30 ps that keeps the −50 dBc spur budget. Not mended.
+   The pump bench's static offset reaches 109.6 ps at ss_bcs_cold, −82.9 ps at fast_hot_high, −45.9 ps at ff_wcs_hot, 41.2 ps at slow_cold_high and 36.7 ps at ss_bcs_hot, on nominal devices, against the ±30 ps that keeps the −50 dBc spur budget. Not mended then. After the idle follower's redesign (see Idle follower offset at slow_cold and fast_hot), the rerun of the crossings on the blocks of commit 3ea5b8d gives at most 27.0 ps, at slow_cold_high, and an up/down mismatch of at most 6.06% (/work/runs/cross_pump_*, schematic).
 
 Offset read with too coarse a time step
    The pump and pump_match benches integrated the net charge of a cycle at a 20 ps step. On the pump_match circuit at tt on nominal devices, with the follower pair of the next entry, the charge was −0.33 fC at 20 ps, −1.09 fC at 10 ps and 5 ps, and −1.10 fC at 2 ps, so the offset read 11.6 ps where the converged figure is 35.5 to 36.0 ps. The pump as it was reads 42.1 ps at 10 ps. At 20 ps the pump bench's early run at tt also read −47 fC with a 485 fC/ns gain on the pump as it was (/work/runs/pumpmatch_base_pump_tt), where the follower pair of the next entry at 10 ps reads −2.0 fC (/work/runs/pumpmatch_final2_pump_tt). Fix: both benches integrate at 10 ps. Hand decks of the pump_match circuit in /work/runs/pumpmatch_hand (c_C_tt, c_C_t*), schematic.

@@ -253,4 +253,4 @@ The model bench writes model.params at the corner and model_other.params at the 
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, the extracted ring in every bench of signoff/shrike.toml (see On the extracted ring), a large ring step that the loop follows without raising freq_error (vctrl then leaves the window with no flag), and the findings of the crossing runs, which were made on earlier blocks and are to be rerun (doc/crossings.rst). The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
+signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, the extracted ring in every bench of signoff/shrike.toml (see On the extracted ring), a large ring step that the loop follows without raising freq_error (vctrl then leaves the window with no flag), and two misses of the crossing runs, which were rerun on the blocks of commit 3ea5b8d (the preset outside the control window at two passives crossings and the regulator's margin at ss with bcs passives, cold, doc/crossings.rst). The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
