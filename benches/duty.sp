@@ -49,22 +49,23 @@ Sringstart ring_out 0 ringhold 0 ring_start
 set num_threads=1
 set noinit
 optran 1 1 1 1n 1u 0
-tran 20p 25n 0 20p
+tran 20p 40n 0 20p
 
-* duty over ten cycles after 10 ns of settling
+* Read ten cycles after 25 ns, because the shifter's AC coupling settles over several 5 ns
+* time constants after the held start (duty 45.8% at 10 ns and 49.7% at 25 ns in the osc bench at tt)
 meas tran vdd_now avg v(vddd) from=0.5n to=1n
 let half = vdd_now/2
 let preset_v = v(vctrl)[0]
 let first = -1
 let last = -1
-meas tran first when v(clk)=$&half td=10n rise=1
-meas tran last when v(clk)=$&half td=10n rise=11
+meas tran first when v(clk)=$&half td=25n rise=1
+meas tran last when v(clk)=$&half td=25n rise=11
 set high_sum = 0
 set cycles = 0
 foreach k 1 2 3 4 5 6 7 8 9 10
   let rise_k = -1
   let fall_k = -1
-  meas tran rise_k when v(clk)=$&half td=10n rise=$k
+  meas tran rise_k when v(clk)=$&half td=25n rise=$k
   meas tran fall_k when v(clk)=$&half td=$&rise_k fall=1
   if rise_k > 0 and fall_k > rise_k
     let sum = $high_sum + fall_k - rise_k
