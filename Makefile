@@ -18,11 +18,11 @@ define bench_run
 endef
 
 # the loop bench in its two runs at one corner (the main job)
-loop: model
+loop: model layout
 	$(call bench_run,loop,command.log)
 
 # block measurements and the loop model over N = 12 to 18 at one corner
-model-bench: model
+model-bench: model layout
 	$(call bench_run,model,command.log)
 
 # Python packages that the tests and benches import
@@ -41,7 +41,7 @@ model:
 bringup: model
 	$(MAKE) -f sw/Makefile
 
-# the drawn ring (build/layout/ring.gds) and the netlist that LVS holds it to
+# the drawn ring (build/layout/ring.gds), which every configuration simulates extracted
 layout: python-packages
 	$(PYTHON) layout/ring.py
 
@@ -54,11 +54,11 @@ signoff: model layout
 	signoff run $(CONFIG)
 
 # one bench at one corner: make osc CORNER=slow
-osc gate regulator bias pump divider:
+osc gate regulator bias pump divider: layout
 	$(call bench_run,$@,run.log)
 
 # the logic bench around the model, with the Icarus reset test
-logic: model
+logic: model layout
 	signoff sim $(CONFIG) logic
 
 # the logic through the stock OpenROAD flow with 2 threads, timed at slow and fast after routing
@@ -70,11 +70,11 @@ flow-image:
 	$(or $(PYTHON_EXE),$(PYTHON)) flow/image.py --results build/flow/orfs/results/ihp-sg13g2/shrike_logic/base --png doc/flow.png
 
 # the whole loop on transistors in one run, over 30 minutes a corner
-loop-full:
+loop-full: layout
 	$(call bench_run,loop_full,command.log)
 
 # the one-run loop with every block as its behavioural stand-in, whose figures are named standin_*
-loop-standins:
+loop-standins: layout
 	$(call bench_run,loop_full,command.log,SHRIKE_STANDINS="$(BLOCKS)")
 
 # block benches at the crossings of the specification's ranges, outside CI

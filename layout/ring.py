@@ -72,8 +72,10 @@ def parse_ring(path):
             if line.lower().startswith(".subckt"):
                 ports = line.split()[2:]
                 continue
-            if not line.startswith("X"):
+            if not line or line.startswith(("*", ".")):
                 continue
+            if not line.startswith("X"):
+                raise SystemExit(f"ring layout: {line.split()[0]} is no kit device and cannot be drawn")
             fields = line.split()
             params = {}
             for field in fields[1:]:
@@ -87,21 +89,6 @@ def parse_ring(path):
     if ports is None:
         raise SystemExit(f"ring layout: no .subckt line in {path}")
     return ports, devices
-
-
-def write_drawn_schematic(netlist, path):
-    """Copy the netlist without its wire estimates (Cw...), which the layout replaces."""
-    kept = []
-    dropped = 0
-    with open(netlist) as source:
-        for line in source:
-            if re.match(r"\s*Cw\w*\s", line):
-                dropped += 1
-                continue
-            kept.append(line)
-    with open(path, "w") as target:
-        target.write("".join(kept))
-    print(f"ring layout: wrote {path} without {dropped} wire estimates")
 
 
 def micron(value):
@@ -386,8 +373,6 @@ def main():
     parser = argparse.ArgumentParser(description="draw the ring of ip/ring.spice")
     parser.add_argument("--netlist", default="ip/ring.spice")
     parser.add_argument("--out", default="build/layout/ring.gds")
-    parser.add_argument("--schematic", default="build/layout/ring.spice",
-                        help="copy of the netlist without the wire estimates, for LVS")
     args = parser.parse_args()
 
     print(f"ring layout: reading {args.netlist}")
@@ -406,7 +391,6 @@ def main():
     library = gdstk.Library("shrike", unit=1e-6, precision=1e-9)
     library.add(top)
     library.write_gds(args.out)
-    write_drawn_schematic(args.netlist, args.schematic)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"ring layout: wrote {args.out}, {x1 - x0:.1f} x {y1 - y0:.1f} um, "
           f"{len(ring.placements)} devices")

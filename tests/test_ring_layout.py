@@ -17,8 +17,7 @@ METALS = {8, 10, 30, 50, 67, 126}
 def draw(tmp_path, netlist):
     out = tmp_path / "ring.gds"
     print(f"drawing {netlist} into {out}")
-    result = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(netlist), "--out", str(out),
-                             "--schematic", str(tmp_path / "ring.spice")],
+    result = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(netlist), "--out", str(out)],
                             capture_output=True, text=True, cwd=ROOT)
     return result, out
 
@@ -61,13 +60,15 @@ def test_devices_follow_the_netlist(tmp_path):
     assert areas[-3:] == [464.9, 464.9, 464.9]
 
 
-def test_schematic_copy_drops_only_wire_estimates(tmp_path):
-    result, _ = draw(tmp_path, NETLIST)
-    assert result.returncode == 0, result.stderr
-    copy = (tmp_path / "ring.spice").read_text().splitlines()
-    original = NETLIST.read_text().splitlines()
-    assert not any(line.startswith("Cw") for line in copy)
-    assert [line for line in original if not line.startswith("Cw")] == copy
+def test_ideal_capacitor_refused(tmp_path):
+    netlist = tmp_path / "ring_wire_estimate.spice"
+    text = NETLIST.read_text().replace(".ends ring", "Cwout out vss 8f\n.ends ring")
+    netlist.write_text(text)
+    result, out = draw(tmp_path, netlist)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "Cwout is no kit device" in result.stderr
+    assert not out.exists()
 
 
 def test_missing_port_fails(tmp_path):
