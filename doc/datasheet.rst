@@ -394,20 +394,20 @@ rst_ni clears gate_en at once. The analog enables, BAND, the pump code, the pres
 Results
 -------
 
-The table below is doc/results.rst, which ``make results`` writes from a sign-off run's spec/values.csv. In the CI run of commit 6aa5277 every figure came from the schematic, with junction areas and estimated wire loads, from the loop model on block parameters measured on that schematic at the same corner, or from the logic's RTL, and none from an extracted layout. The verdict of its spec check was SIGNOFF OPEN, with 31 of its 35 items passed. The four that failed are on signoff/pending: pump_static_offset, where mismatch sample 2 reads +55.0 ps against ±30 ps, and the three flow rows, which have no bench yet. Jitter figures are estimates of the phase-domain model from .noise and impulse-sensitivity benches, with the reference's phase noise assumed at −150 dBc/Hz, because ngspice's devices are silent in a transient.
+The table below is doc/results.rst, which ``make results`` writes from a sign-off run's spec/values.csv. In the CI run of commit 246cb7e every transistor bench simulated the drawn ring's extraction (capacitance only) and every other block from its schematic with junction areas, and the model rows come from the loop model on block parameters measured so at the same corner. signoff labels such figures schematic, because nine of the ten blocks have no layout, so the source column reads schematic for them. The mismatch samples of ring_duty and regulator_offset simulate the extracted ring as well. The verdict of its spec check was SIGNOFF OPEN, with 34 of its 35 items passed. The one that failed is on signoff/pending: pump_static_offset, where mismatch sample 2 reads +55.0 ps against ±30 ps. Jitter figures are estimates of the phase-domain model from .noise and impulse-sensitivity benches, with the reference's phase noise assumed at −150 dBc/Hz, because ngspice's devices are silent in a transient.
 
 .. include:: results.rst
 
-In that run the reference spur was read over 16 settled reference periods with no phase step. It met the row at every corner, but it missed the design budget of −50 dBc at fast and slow_cold, which signoff/pending lists as spur_design_budget with its cause.
+In that run the reference spur was read over 8 reference periods after 10 to settle, with no phase step. It met the row at every corner, but it missed the design budget of −50 dBc at fast and slow_cold, which signoff/pending lists as spur_design_budget with its cause. The duty bench of that run read ring_duty 10 ns after the ring's held start, before the shifter's coupling settled (45.6% in its worst sample). It now reads from 25 ns (see the README).
 
 Plots
 -----
 
-``make plots`` makes the three plots below from the last sign-off run. In the CI run of commit 6aa5277 they come from the osc bench at every corner, the model bench at slow (the corner of the worst jitter), and run A of the loop bench at tt, all on the schematic.
+``make plots`` makes the three plots below from the last sign-off run. In the CI run of commit 246cb7e they come from the osc bench at every corner, the model bench at slow (the corner of the worst jitter), and run A of the loop bench at tt, all with the extracted ring.
 
 .. figure:: tuning.png
 
-   Frequency of every band at the filter's own preset at each corner (osc bench, schematic). The band search counts at this voltage, so every corner must span 600 to 900 MHz here.
+   Frequency of every band at the filter's own preset at each corner (osc bench, extracted ring, the other blocks from their schematics). The band search counts at this voltage, so every corner must span 600 to 900 MHz here.
 
 .. figure:: lock.png
 
@@ -420,7 +420,7 @@ Plots
 Layout
 ------
 
-The ring and its band switches are drawn by a script, and the figure shows the drawn ring. The Source column of the results table says for every figure whether it comes from the schematic or from an extracted layout.
+The ring and its band switches are drawn by a script, and the figure shows the drawn ring. Every transistor bench of signoff/shrike.toml simulates its extraction, and signoff/ring.toml judges it alone, with DRC, LVS and ring_range_high at the five corners.
 
 .. figure:: ring_layout.png
 

@@ -212,7 +212,7 @@ The built five-corner design was read for faults in the analog blocks and their 
      - The spur row read the step's correction pulses over 8 periods with no window, and the −50 dBc design budget was not measured.
      - serious
      - A zero-offset deck from run B's probed start, beside the unchanged step deck, settles 10 reference cycles and reads the spur over 16 with a window.
-     - Loop bench spur_dbc from that deck, with the step deck's reading kept as step_spur_dbc: −50.2, −52.6, −49.8, −48.8 and −51.4 dBc at tt, slow, fast, slow_cold and fast_hot (whole sign-off run in the CI run of commit 6aa5277, schematic). Built; the −50 dBc design budget is missed at fast and slow_cold and stands on signoff/pending (spur_design_budget).
+     - Loop bench spur_dbc from that deck, with the step deck's reading kept as step_spur_dbc: −50.8, −52.8, −49.4, −49.5 and −51.6 dBc at tt, slow, fast, slow_cold and fast_hot, read over 8 reference periods after 10 to settle (whole sign-off run in the CI run of commit 246cb7e, extracted ring; −50.2, −52.6, −49.8, −48.8 and −51.4 dBc over 16 periods in the CI run of commit 6aa5277, schematic). Built; the −50 dBc design budget is missed at fast and slow_cold and stands on signoff/pending (spur_design_budget).
    * - U5
      - The filter's 20 cap_cmim of 8327 µm² each could not be drawn, because the kit's largest MIM device is 5625 µm².
      - serious

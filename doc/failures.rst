@@ -291,7 +291,7 @@ Osc sweep at 40 steps a period
    To shorten the osc bench, its sweep was run with five periods at 40 time steps a period after the 10 ns of settling, in place of ten periods at 55. At tt every row moved by 0.16% or less and the bench took 203 s against 291 s (`signoff sim signoff/shrike.toml osc --corner tt -j 1`, /work/runs/speedloop_final_osc_tt against speedloop_base_osc_tt, schematic), but at slow_cold band 18 at 0.65 V stopped at 6.2 ns with "Timestep too small" on vdda, so no row was given (/work/runs/speedloop_final_osc_slow_cold). Five periods at 55 steps then gave every row within 0.21% at tt and slow_cold in 215 s and 228 s (speedloop_final2_osc_tt and speedloop_final2_osc_slow_cold), but the duty figures moved by up to 7 points, because the second duty cycle is then the fifth while the shifter's duty still settles (duty_max_pct 52.52% against 59.52% at slow_cold). Not taken: the sweep stays at ten periods and 55 steps a period, and the bench keeps its time.
 
 Duty bench read the shifter before it settled
-   The duty bench read ring_duty over ten cycles from 10 ns after the ring's held start, and its worst mismatch sample read 46.3% at tt in the CI run of commit 6aa5277. The osc bench's settled readings showed that the shifter's AC coupling still settles then (duty 45.8% at 10 ns and 49.7% at 25 ns in band 0 at 0.90 V at tt, /work/runs/osc_hand, schematic). Fix: the deck runs 40 ns and reads its ten cycles from 25 ns. Its four samples at tt then read 47.96 to 51.38% (/work/runs/lead_duty_tt, schematic, mismatch seeds 1 to 4).
+   The duty bench read ring_duty over ten cycles from 10 ns after the ring's held start, and its worst mismatch sample read 46.3% at tt in the CI run of commit 6aa5277. The osc bench's settled readings showed that the shifter's AC coupling still settles then (duty 45.8% at 10 ns and 49.7% at 25 ns in band 0 at 0.90 V at tt, /work/runs/osc_hand, schematic). Fix: the deck runs 40 ns and reads its ten cycles from 25 ns. Its four samples at tt then read 47.96 to 51.38% on the schematic ring with its wire estimates (/work/runs/lead_duty_tt, mismatch seeds 1 to 4) and 47.35 to 49.33% on the extracted ring (/work/runs/lead_duty2_tt, commit b1950fd). The whole CI run of commit 246cb7e, on the old deck, read 45.6% in its worst sample.
 
 Regulator noise through the bias at fast_hot
    In the model the regulator gave 4.30 ps of jitter at fast_hot (N = 18) against 2.35 ps at slow, over the 4 ps a source (second attempt on the jitter budget). Its input-referred noise was 7.5 nV/√Hz at 1 MHz and 4.9 at 10 MHz, against 2.9 and 2.2 at tt. Cause: at fast_hot the constant-gm bias delivers 16.2 µA instead of 10, so the cascode bias resistor's drop put the folding nodes at 0.67 and 0.76 V, while the pass gate sits at 0.71 V. xcp2 was left with 45 mV and ran in triode, the OTA's DC loop gain fell to about 24 (vreg/vctrl 0.960), and the tail and folding currents no longer cancelled in the mirror. The bias block's mirror (xp4, xp3, xoreg) and the regulator's own bias devices then gave 68% of the noise weighted by 1/(f² + fc²) at fc = 2 MHz. Fix: the folding sources are twice as wide (224 µm, with xbp1 and xbp3 widened so the currents stay), the PMOS cascodes twice as wide (80 µm, with xbp2), and the cascode bias resistor is cut from 34 to 23 kΩ, which puts the folding nodes about 0.25 V below vdda. At fast_hot xcp2 then has 0.10 V, vreg/vctrl is 0.985, the bias devices give 14% of the weighted noise, and its white equivalent falls from 8.09 to 4.23 nV/√Hz (3.38 to 3.30 at tt, 4.77 to 4.45 at slow). The OTA's currents are unchanged. The table gives the model's jitter by source and the regulator bench.
@@ -730,4 +730,4 @@ Wire estimates in the schematic held against the layout (LVS round 1)
    LVS refused ip/ring.spice because its 18 wire estimates (Cw...) are ideal capacitors, which cannot be drawn (/work/runs/layout_lvs1). Fix: layout/ring.py also writes build/layout/ring.spice, the netlist without those capacitors, and signoff/ring.toml holds the layout to it. The next round matched uniquely, 62 devices and 25 nets on each side (/work/runs/layout_lvs2). Once every bench of shrike.toml simulated the extracted ring, ip/ring.spice lost its estimates and the copy was dropped, so LVS now holds the layout to ip/ring.spice itself, and layout/ring.py refuses a netlist with any element that is no kit device.
 
 Extracted ring in every bench past the sign-off time
-   The CI run of commit 5996861 gave the ring its layout key in signoff/shrike.toml, so every bench simulated the extracted ring. The loop bench locked at all five corners and the block benches met their rows, but the osc bench at every corner and the model bench at fast were cut off at their 20-minute limits, and the run took 96 minutes with SIGNOFF FAIL. Cause: the extraction's coupling capacitors make the ring's transients 1.5 to 3 times slower, and the sign-off starts the osc bench and the model bench first, so the loop bench waits for their slots. Fix for now: signoff/shrike.toml simulates the ring's schematic with its wire estimates, and signoff/ring.toml judges the drawn ring. The osc and model benches' CPU time must come down before the extracted ring can return to every bench (extracted_ring_in_every_bench on signoff/pending).
+   The CI run of commit 5996861 gave the ring its layout key in signoff/shrike.toml, so every bench simulated the extracted ring. The loop bench locked at all five corners and the block benches met their rows, but the osc bench at every corner and the model bench at fast were cut off at their 20-minute limits, and the run took 96 minutes with SIGNOFF FAIL. Cause: the extraction's coupling capacitors make the ring's transients 1.5 to 3 times slower, and the sign-off starts the osc bench and the model bench first, so the loop bench waits for their slots. Fix for now: signoff/shrike.toml simulates the ring's schematic with its wire estimates, and signoff/ring.toml judges the drawn ring. The osc and model benches' CPU time must come down before the extracted ring can return to every bench (extracted_ring_in_every_bench on signoff/pending). After the osc bench's band groups, the shorter spur deck and run A, and the model bench's walked bands, the CI run of commit 246cb7e simulated the extracted ring in every bench again: SIGNOFF OPEN with only pump_static_offset's sample 2 failing, the osc bench at 593 to 717 s a corner, the model bench at 364 to 663 s and the loop bench at 1298 to 1478 s, and 52 minutes for the whole .ci/run on 8 cores. The ring's layout key is back in signoff/shrike.toml and ip/ring.spice has lost its wire estimates.

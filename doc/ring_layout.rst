@@ -1,7 +1,7 @@
 Ring layout
 ===========
 
-The ring and its band switches are drawn by layout/ring.py, a gdstk script that reads the device sizes of ip/ring.spice and places the kit's own nmos, pmos and cmim PCells (built through KLayout's Python module) with the wiring between them. ``make layout`` writes build/layout/ring.gds and build/layout/ring.spice, the ring of ip/ring.spice without its 18 wire estimates (ideal capacitors, which LVS refuses), and LVS holds the GDS to that copy. The extraction gives the wiring in their place. signoff/shrike.toml still simulates ip/ring.spice with its estimates, because the extracted ring made the sign-off run too long (see the README, On the extracted ring). The GDS is never committed, and .ci/run builds it before it calls signoff. ``make layout-plot`` draws doc/ring_layout.png from it.
+The ring and its band switches are drawn by layout/ring.py, a gdstk script that reads the device sizes of ip/ring.spice and places the kit's own nmos, pmos and cmim PCells (built through KLayout's Python module) with the wiring between them. ``make layout`` writes build/layout/ring.gds, and LVS holds it to ip/ring.spice, which carries no wire estimates, because the extraction gives the wiring. Every bench of signoff/shrike.toml simulates the extracted ring, and signoff/ring.toml judges the drawn ring alone. The GDS is never committed, and .ci/run builds it before it calls signoff. ``make layout-plot`` draws doc/ring_layout.png from it.
 
 .. image:: ring_layout.png
 

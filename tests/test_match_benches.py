@@ -38,7 +38,7 @@ def duty_case(tmp_path, high_fraction, period=1.1e-9, clock=True):
     """Duty measurement of duty.sp on an ideal clock of known duty."""
     high = high_fraction * period - 30e-12
     source = f"pulse(0 1.2 0.3n 30p 30p {high} {period})" if clock else "dc 0"
-    measure = section("duty.sp", "* duty over ten cycles", ".endc")
+    measure = section("duty.sp", "* Read ten cycles after 25 ns", ".endc")
     measure = measure.replace("let preset_v = v(vctrl)[0]", "let preset_v = 0")
     text = f"""duty measurement check
 Vddd vddd 0 1.2
@@ -46,7 +46,7 @@ Vclk clk 0 {source}
 Rclk clk 0 1k
 Vctrl vctrl 0 0.8
 .control
-tran 5p 25n 0 5p
+tran 5p 40n 0 5p
 {measure}
 .endc
 .end

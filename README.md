@@ -17,38 +17,38 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide for pla
 
 ## Results
 
-The first table and the figures after it come from a schematic simulation with junction areas and estimated wire loads, made before the ring was drawn, or from the loop model on parameters measured on that schematic (rows marked model). The rows rerun since on the extracted ring are listed under On the extracted ring below, and the flow rows come from the CI run of commit 5996861. The others were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit 6aa5277 (8 cores, empty HOME, a copy of the shared documents beside it), by the bench named in the last column. Its spec check was SIGNOFF OPEN, 31 of 35 items passed, and the four that failed are the rows on signoff/pending (pump_static_offset and the three flow rows). Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
+The tables and plots below were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit 246cb7e (8 cores, empty HOME, a copy of the shared documents beside it), by the bench named in the last column. Every bench of that run simulated the drawn ring's extraction (capacitance only, from build/layout/ring.gds) with the other blocks from their schematics with junction areas, and rows marked model come from the loop model on parameters measured so. signoff's table labels these rows met on the schematic, while its notes list every block but the ring as simulated with no layout extracted. The mismatch samples simulate the extracted ring too (see On the extracted ring). The spec check was SIGNOFF OPEN, 34 of 35 items passed, and the one that failed is pump_static_offset's sample 2, which is on signoff/pending. Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 201.7 | 160.0 | 291.1 | 72.1 | 475.3 | osc |
-| range_high | ≥ 900 MHz | 1875 | 1439 | 2492 | 1250 | 2752 | osc |
-| band_overlap | ≥ 3% | 217 | 192 | 209 | 469 | 113 | osc |
-| preset_low (own) | ≤ 580 MHz | 447.2 | 388.3 | 512.3 | 378.8 | 534.3 | osc |
-| preset_high (own) | ≥ 930 MHz | 1244 | 1125 | 1356 | 1102 | 1411 | osc |
-| preset_step (own) | ≤ 6% | 5.51 | 5.72 | 5.33 | 5.61 | 5.37 | osc |
+| range_low | ≤ 600 MHz | 198.0 | 156.9 | 286.4 | 70.6 | 468.4 | osc |
+| range_high | ≥ 900 MHz | 1745 | 1330 | 2340 | 1152 | 2591 | osc |
+| band_overlap | ≥ 3% | 223 | 197 | 214 | 475 | 114 | osc |
+| preset_low (own) | ≤ 580 MHz | 439.8 | 381.5 | 505.0 | 372.2 | 526.5 | osc |
+| preset_high (own) | ≥ 930 MHz | 1151 | 1037 | 1264 | 1015 | 1314 | osc |
+| preset_step (own) | ≤ 6% | 5.19 | 5.34 | 5.01 | 5.29 | 5.06 | osc |
 | runt_free_gate | ≥ 35% | 49.88 | 49.72 | 49.75 | 49.79 | 49.91 | gate |
 | gate_start_clean (own) | 0 pulses | 0 | 0 | 0 | 0 | 0 | gate |
-| regulator_bandwidth (own) | ≥ 80 MHz | 239.9 | 148.0 | 583.6 | 176.3 | 206.6 | regulator |
-| regulator_phase_margin (own) | ≥ 60° | 72.8 | 73.9 | 71.1 | 67.6 | 74.2 | regulator |
-| bandwidth_low | ≥ 1.4 MHz | 1.902 | 1.794 | 1.985 | 2.141 | 1.789 | model |
-| bandwidth_high | ≤ 2.6 MHz | 2.029 | 1.931 | 2.287 | 2.320 | 1.876 | model |
-| phase_margin | ≥ 55° | 65.5 | 66.3 | 64.2 | 65.0 | 64.1 | model |
-| jitter | ≤ 10 ps | 4.37 | 4.87 | 3.93 | 4.23 | 4.63 | model |
-| jitter_stretch (printed) | ≤ 8 ps | 4.37 | 4.87 | 3.93 | 4.23 | 4.63 | model |
-| worst jitter source (own figure) | ≤ 4 ps a source | resistor 3.57 | resistor 3.81 | resistor 3.26 | resistor 3.39 | resistor 3.75 | model |
+| regulator_bandwidth (own) | ≥ 80 MHz | 248.9 | 148.0 | 579.3 | 141.8 | 206.2 | regulator |
+| regulator_phase_margin (own) | ≥ 60° | 72.6 | 73.8 | 71.3 | 74.3 | 74.5 | regulator |
+| bandwidth_low | ≥ 1.4 MHz | 1.930 | 1.696 | 1.986 | 2.014 | 1.812 | model |
+| bandwidth_high | ≤ 2.6 MHz | 2.034 | 1.950 | 2.306 | 2.179 | 1.885 | model |
+| phase_margin | ≥ 55° | 65.5 | 66.2 | 64.2 | 65.5 | 64.1 | model |
+| jitter | ≤ 10 ps | 4.36 | 4.79 | 3.93 | 4.33 | 4.67 | model |
+| jitter_stretch (printed) | ≤ 8 ps | 4.36 | 4.79 | 3.93 | 4.33 | 4.67 | model |
+| worst jitter source (own figure) | ≤ 4 ps a source | resistor 3.57 | resistor 3.81 | resistor 3.29 | resistor 3.47 | resistor 3.76 | model |
 | relock | ≤ 20 µs | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | model |
-| drift_bandwidth_low, drift_bandwidth_high (own) | 1.4 to 2.6 MHz | 1.89 to 2.02 | 1.82 to 2.26 | 1.79 to 2.23 | 1.82 to 2.26 | 1.83 to 2.15 | model |
-| drift_vctrl_low, drift_vctrl_high (own) | 0.65 to 0.90 V | 0.745 to 0.793 | 0.818 to 0.881 | 0.667 to 0.753 | 0.818 to 0.881 | 0.667 to 0.753 | model |
+| drift_bandwidth_low, drift_bandwidth_high (own) | 1.4 to 2.6 MHz | 1.92 to 2.03 | 1.71 to 2.26 | 1.81 to 2.21 | 1.71 to 2.26 | 1.86 to 2.17 | model |
+| drift_vctrl_low, drift_vctrl_high (own) | 0.65 to 0.90 V | 0.749 to 0.793 | 0.820 to 0.879 | 0.666 to 0.756 | 0.820 to 0.879 | 0.667 to 0.755 | model |
 | lock_typical | locked | 1 |  |  |  |  | loop |
 | lock_every_corner | locked | 1 | 1 | 1 | 1 | 1 | loop |
-| reference_spur (settled) | ≤ −35 dBc | −50.2 | −52.6 | −49.8 | −48.8 | −51.4 | loop |
-| step_spur_dbc (own figure, read during the step's correction) | printed | −38.7 | −36.7 | −39.8 | −38.0 | −37.3 | loop |
-| power | ≤ 20 mW at tt | 5.27 |  |  |  |  | loop |
-| reference_loss_flag | ≤ 4 cycles | 2.98 | 2.95 | 3.03 | 3.05 | 2.94 | loop |
-| model_agreement | ≤ 20% | 11.4 | 12.1 | 16.6 | 15.5 | 10.9 | loop |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 54, 0 | | | | | logic |
-| route_violations, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 4.404 (slow), 0.100 (fast) | | | | | flow (CI run of commit 5996861, routed logic) |
+| reference_spur (settled) | ≤ −35 dBc | −50.8 | −52.8 | −49.4 | −49.5 | −51.6 | loop |
+| step_spur_dbc (own figure, read during the step's correction) | printed | −38.3 | −36.0 | −39.6 | −37.3 | −37.2 | loop |
+| power | ≤ 20 mW at tt | 5.32 |  |  |  |  | loop |
+| reference_loss_flag | ≤ 4 cycles | 2.98 | 2.92 | 3.04 | 3.01 | 2.94 | loop |
+| model_agreement | ≤ 20% | 9.2 | 13.3 | 11.1 | 9.7 | 8.7 | loop |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 57, 0 | | | | | logic |
+| route_violations, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 4.312 (slow), 0.101 (fast) | | | | | flow (routed logic) |
 
 The mismatch rows run at tt on the kit's mismatch models with a fixed seed for each sample. Every sample holds except one of the pump's static offset.
 
@@ -56,12 +56,14 @@ The mismatch rows run at tt on the kit's mismatch models with a fixed seed for e
 |---|---|---|---|---|
 | pump_current_mismatch | ≤ 6.5% | 3 | 2.64% | pump_match |
 | pump_static_offset | ±30 ps | 3 | +55.0 ps (open), others +11.3 and +19.1 | pump_match |
-| regulator_offset | ±5 mV | 30 | 2.53 mV | regulator |
-| ring_duty | 42 to 58% | 4 | 46.3% | duty |
+| regulator_offset | ±5 mV | 30 | 2.53 mV | regulator_match |
+| ring_duty | 42 to 58% | 4 | 45.6% (read 10 ns after the start; 47.35% read from 25 ns, see below) | duty |
 
-The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 16 through a Hann window. It meets the row's −35 dBc at every corner with 13.8 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.8 dBc) and slow_cold (−48.8 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step, which is what the row took before.
+The duty bench of that run read ring_duty 10 ns after the ring's held start, while the shifter's coupling still settles. It now reads from 25 ns, and its four samples at tt gave 47.35 to 49.33% (`signoff sim signoff/shrike.toml duty --corner tt --samples 4`, /work/runs/lead_duty2_tt, extracted ring, commit b1950fd), which no whole run has repeated yet.
 
-The faults check plants two logic faults and two circuit faults (the gate's latch transparent while the clock is high, caught by runt_free_gate, and the filter resistor drawn at half its length, caught by bandwidth_low) in copies of the project. In that run the faults check caught all four (PASS, 4 of 4, in 894 s). Power rose from 4.86 to 5.27 mW at tt with the regulator's 300 µA minimum load (0.36 mW) and the bias and logic around it.
+The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 8 through a Hann window. It meets the row's −35 dBc at every corner with 14.4 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.4 dBc) and slow_cold (−49.5 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step.
+
+The faults check plants two logic faults and two circuit faults (the gate's latch transparent while the clock is high, caught by runt_free_gate, and the filter resistor drawn at half its length, caught by bandwidth_low) in copies of the project. In that run the faults check caught all four (PASS, 4 of 4, in 906 s). Power is 5.32 mW at tt on the extracted ring, against 5.27 mW on the schematic with its wire estimates (CI run of commit 96a8fea).
 
 ![Band frequencies at each corner's preset](doc/tuning.png)
 
@@ -69,31 +71,35 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 
 ![Lock transient at tt](doc/lock.png)
 
-`make plots` made the three plots from that run: the osc bench's tuning at every corner, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers, the rest on transistors, from the preset with a 2 ns phase error).
+`make plots` made the three plots from that run: the osc bench's tuning at every corner on the extracted ring, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers fitted to the extracted ring, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run each bench took, a corner, from the first to the last file of its run folder, with every bench side by side on 8 cores: osc 753 to 944 s, gate 205 to 245 s, regulator about 26 s, model 311 to 480 s (in up to four ngspice processes), loop 1961 to 2314 s, logic 101 s, and pump_match 166 s, duty 51 s and the regulator's 30 samples 366 s at tt. `make test` took 119 s and the spec check 3065 s. The faults check took 894 s (the filter fault reruns the model bench at five corners), and the whole `.ci/run` 4090 s (68 minutes). The loop bench is the longest chain. On an otherwise idle machine it took 1140 s of ngspice CPU and 665 s of wall time at tt (/work/runs/loop_base_tt, schematic), of which 454 s went to the spur deck beside run B's step deck. Since then the spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200. That shortens the spur deck from 609 to 449 ns and run A by a quarter, which saves about a seventh of the bench's CPU and a tenth to a quarter of its wall time, and moves spur_dbc by 0.5 dB at slow_cold and by under 0.1 dB at tt and fast_hot (doc/failures.rst, Sign-off run time). The gate bench's reset and stopped-ring cases cost about half its earlier time, and the regulator bench's ring fit about 20 s a run (600 s of CPU for the 30 samples). The model bench's nodesets and the split blocks deck took 43 to 52% off the model bench's CPU time and about 100 s off each loop bench (doc/failures.rst, Sign-off run time). The osc bench now steps its bands in groups of eight in one transient each and reads every band after the ring has settled. Run alone, one corner at a time beside other work, it took 131 to 188 s of CPU a corner at the five corners against 229 to 327 s for the bench of commit 3ea5b8d (/work/runs/osc_new4_CORNER against /work/runs/osc_base_CORNER, schematic), and its frequency figures moved by up to 0.42% while its duty figures rose by up to 5.6 points, as the old bench read them unsettled (doc/failures.rst, Sign-off run time). The model bench now measures at the preset only the bands that the logic's band search can count, 20 of 32 at tt and 17 at slow_cold and 13 at the other temperature end, which leaves every figure unchanged. In one run of each version at a time, each on a core of its own beside the other, that took its CPU from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim`, /work/runs/model_pair_base_CORNER and model_pair_new_CORNER, schematic). The ISF decks and the blocks and divider decks that it shares with the loop bench keep most of the rest (doc/failures.rst, Model bench over half its CPU aim). The whole run is therefore well over the 30 minutes aimed at, and on a machine with 2 cores it would take about three times as long. The CI run of commit 5996861, with the extracted ring in every bench, the flow bench (about 17 minutes on 2 threads) and signoff/ring.toml (SIGNOFF PASS, about 11 minutes) beside it, took 5760 s (96 minutes): the loop bench 2545 to 2793 s a corner and the faults check 1598 s, while the osc bench at every corner and the model bench at fast were cut off at their 20 minutes. The ring is therefore simulated from its schematic in signoff/shrike.toml again (see On the extracted ring).
+In that run the whole `.ci/run` took 3103 s (52 minutes) on 8 cores: `make test` 93 s, the spec check 2094 s and the faults check 906 s, with signoff/ring.toml (SIGNOFF PASS, spec 363 s) and the flow bench beside it. Each bench took, a corner, with every bench side by side: osc 593 to 717 s of wall time and 353 to 443 s of CPU (18 or 19 decks), model 364 to 663 s of wall time and 501 to 893 s of CPU (in up to four ngspice processes), loop 1298 to 1478 s of wall time and 1412 to 1651 s of ngspice CPU, gate 179 to 411 s and regulator 106 to 134 s at tt and slow_cold (first to last file of the run folder). The CI run of commit 96a8fea, the same benches on the schematic ring with its wire estimates, took 2144 s (36 minutes): spec 1618 s and faults 419 s, with the loop bench at 1031 to 1265 s a corner (/work/ci_run3). Three changes took the run from the 68 minutes of commit 6aa5277 to these times. The osc bench steps its bands in groups of eight in one transient each and reads every band after the ring has settled, which took its CPU from 229 to 327 s to 131 to 188 s a corner on the schematic (/work/runs/osc_new4_CORNER against osc_base_CORNER) and moved its frequencies by up to 0.42%, as the old bench read them unsettled. The loop bench's spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200, which saves about a seventh of its CPU and moves spur_dbc by 0.5 dB at slow_cold (/work/runs/loop_new_CORNER). The model bench measures at the preset only the bands that the logic's search can count, with every figure unchanged (/work/runs/model_final_CORNER). The rest of the gain came from less contention for the cores. Details are in doc/failures.rst, Sign-off run time. The run is still over the 30 minutes aimed at, and on a machine with 2 cores it would take about three to four times as long, near CI's limit of 120 minutes.
 
 ### On the extracted ring
 
-The ring is drawn (doc/ring_layout.rst). `signoff run signoff/ring.toml` judges the drawn ring alone: in the CI run of commit 5996861 it gave SIGNOFF PASS, with DRC clean, LVS matched, ring_range_high met at all five corners on the extracted ring and the layout fault caught. The extracted ring runs at 0.92 to 0.94 of the schematic with estimated wire loads in its fast bands and at 0.98 in its slowest band (doc/ring_layout.rst, Extraction slowdown), so the bank was not re-centred.
+The ring is drawn (doc/ring_layout.rst), and every bench of signoff/shrike.toml simulates its extraction. `signoff run signoff/ring.toml` judges the drawn ring alone. In the CI run of commit 246cb7e it gave SIGNOFF PASS, with DRC clean, LVS matched, the extraction, ring_range_high met at all five corners and the layout fault caught, and `signoff run signoff/ring.toml --release` on commit 3ea5b8d, with the same ring, also gave SIGNOFF PASS (a clean clone, /work/rel). The bank was not re-centred, because the extracted ring runs at 0.92 to 0.94 of the schematic with estimated wire loads in its fast bands and at 0.98 in its slowest band (doc/ring_layout.rst, Extraction slowdown), and every row holds on it.
 
-In that CI run signoff/shrike.toml also simulated the extracted ring in every bench. Every other row judged there was met except pump_static_offset's sample 2 (+55.0 ps, on signoff/pending), but the osc bench at every corner and the model bench at fast ran past their 20-minute limits beside every other bench, so their rows were not measured and the run was SIGNOFF FAIL. With limits long enough the whole CI would take about two hours on 8 cores, so signoff/shrike.toml simulates the ring's schematic with its wire estimates again, and extracted_ring_in_every_bench stays on signoff/pending. The osc rows on the extracted ring come from hand runs, one bench at one corner with `signoff sim` (/work/runs/layout2_osc_CORNER, commits 2ec5e36 to 5ac5157).
+The table sets the extracted ring (CI run of commit 246cb7e) beside the schematic ring with its wire estimates (CI run of commit 96a8fea, the same benches otherwise), for the rows that the ring moves most.
 
-| Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
+| Row | Limit | Ring | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| ring_range_high (signoff/ring.toml) | ≥ 900 MHz | 1726 | 1324 | 2301 | 1145 | 2557 | ring, CI run of 5996861 |
-| preset_low (own) | ≤ 580 MHz | 440.4 | 382.2 | 505.3 | 372.7 | 526.9 | osc, hand runs |
-| preset_high (own) | ≥ 930 MHz | 1154 | 1040 | 1265 | 1018 | 1316 | osc, hand runs |
-| preset_step (own) | ≤ 6% | 5.21 | 5.34 | 5.04 | 5.39 | 5.02 | osc, hand runs |
-| lock_every_corner | locked | 1 | 1 | 1 | 1 | 1 | loop, CI run of 5996861 |
-| reference_spur (settled) | ≤ −35 dBc | −50.8 | −52.8 | −49.5 | −49.6 | −51.6 | loop, CI run of 5996861 |
-| power | ≤ 20 mW at tt | 5.32 |  |  |  |  | loop, CI run of 5996861 |
-| reference_loss_flag | ≤ 4 cycles | 2.98 | 2.92 | 3.04 | 3.01 | 2.94 | loop, CI run of 5996861 |
-| model_agreement | ≤ 20% | 9.2 | 13.3 | 11.1 | 9.7 | 8.7 | loop, CI run of 5996861 |
-| regulator_bandwidth (own) | ≥ 80 MHz | 248.9 | 148.0 | 579.3 | 141.8 | 206.2 | regulator, CI run of 5996861 |
-| regulator_phase_margin (own) | ≥ 60° | 72.6 | 73.8 | 71.3 | 74.3 | 74.5 | regulator, CI run of 5996861 |
+| ring_range_high (signoff/ring.toml) | ≥ 900 MHz | extracted | 1726 | 1324 | 2301 | 1145 | 2557 |
+| range_high | ≥ 900 MHz | extracted | 1745 | 1330 | 2340 | 1152 | 2591 |
+| | | schematic | 1873 | 1435 | 2490 | 1245 | 2752 |
+| preset_high (own) | ≥ 930 MHz | extracted | 1151 | 1037 | 1264 | 1015 | 1314 |
+| | | schematic | 1241 | 1122 | 1354 | 1098 | 1408 |
+| preset_step (own) | ≤ 6% | extracted | 5.19 | 5.34 | 5.01 | 5.29 | 5.06 |
+| | | schematic | 5.51 | 5.65 | 5.34 | 5.61 | 5.37 |
+| bandwidth_low | ≥ 1.4 MHz | extracted | 1.930 | 1.696 | 1.986 | 2.014 | 1.812 |
+| | | schematic | 1.902 | 1.794 | 1.985 | 2.141 | 1.789 |
+| jitter | ≤ 10 ps | extracted | 4.36 | 4.79 | 3.93 | 4.33 | 4.67 |
+| | | schematic | 4.37 | 4.87 | 3.93 | 4.23 | 4.63 |
+| reference_spur (settled) | ≤ −35 dBc | extracted | −50.8 | −52.8 | −49.4 | −49.5 | −51.6 |
+| | | schematic | −50.2 | −52.8 | −49.8 | −48.4 | −51.4 |
+| model_agreement | ≤ 20% | extracted | 9.2 | 13.3 | 11.1 | 9.7 | 8.7 |
+| | | schematic | 12.7 | 12.6 | 16.8 | 15.5 | 10.9 |
 
-The gate bench holds no ring. A bench with a sampled row simulates every block from its schematic, the drawn ring too, so regulator_offset runs in a bench of its own (regulator_match, the regulator's deck) and the regulator bench's unsampled rows see the extracted ring.
+The gate bench holds no ring. The mismatch samples of the duty and regulator_match benches simulate the extracted ring too (149 extracted capacitors in the ring of each sample's netlist in that run), and pump_match holds no ring. An earlier hand run had suggested that a bench with a sampled row simulates every block from its schematic, so regulator_offset has a bench of its own (regulator_match, the regulator's deck), which is kept.
 
 ## Commands
 
@@ -239,7 +245,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, from the preset with a 2 ns phase error to 150 reference cycles after the release. Run B: every block on transistors from the lock point, where two probes beside run A find the ring at N·fref, a 200 ps phase step, ten cycles, then the reference stops. Beside run B, the spur deck from the same start with no step: ten cycles to settle, then 8 for the spur. The loop model is run on both starts and compared | locked, spur_dbc, spur_offset_ps, step_spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
 | logic | 54 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
-| regulator_match | the regulator bench's deck with the kit's mismatch models, 30 fixed-seed samples at tt, apart from the regulator bench so that its unsampled rows can simulate the extracted ring once signoff/shrike.toml holds it | reg_error_mv |
+| regulator_match | the regulator bench's deck with the kit's mismatch models, 30 fixed-seed samples at tt, apart from the regulator bench | reg_error_mv |
 | ring (signoff/ring.toml) | the drawn ring alone, extracted, on a source through the regulator's fitted output impedance, loaded by the shifter's input stage as kit devices, every band at vreg = 0.90 V | f_high_mhz, each band's frequency |
 | flow | the logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py, doc/flow.rst), then the routed layout timed with the kit's slow and with its fast Liberty alone, with a 5% derate | violations, setup_slack_ns, hold_slack_ns and their parts |
 | loop_full | the whole loop on transistors in one run, 130 cycles from the preset (outside CI, over 30 minutes a corner) | as loop, from one run |
@@ -253,4 +259,4 @@ The model bench writes model.params at the corner and model_other.params at the 
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, the extracted ring in every bench of signoff/shrike.toml (see On the extracted ring), a large ring step that the loop follows without raising freq_error (vctrl then leaves the window with no flag), and two misses of the crossing runs, which were rerun on the blocks of commit 3ea5b8d (the preset outside the control window at two passives crossings and the regulator's margin at ss with bcs passives, cold, doc/crossings.rst). The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far.
+signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, a large ring step that the loop follows without raising freq_error (vctrl then leaves the window with no flag), and two misses of the crossing runs, which were rerun on the blocks of commit 3ea5b8d (the preset outside the control window at two passives crossings and the regulator's margin at ss with bcs passives, cold, doc/crossings.rst). The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far. `signoff run signoff/shrike.toml --release` has not been run yet: its release bars allow no open item, and pump_static_offset, whose four attempts are recorded, is not marked out of reach in the locked limits, so it would fail on that row alone. `signoff run signoff/ring.toml --release` gave SIGNOFF PASS (see On the extracted ring).
