@@ -83,7 +83,7 @@ CROSSING_BENCHES := regulator pump bias divider duty gate osc
 CROSSING_OUT ?= build/crossings
 
 # one bench at one crossing: make crossings BENCH=osc CROSSING=ss_bcs_cold
-crossings:
+crossings: layout
 	@test -n "$(BENCH)" -a -n "$(CROSSING)" || { echo "crossings: give BENCH and CROSSING"; exit 1; }
 	signoff sim crossings/shrike.toml $(BENCH) --corner $(CROSSING) -j 1 --out $(CROSSING_OUT)/$(BENCH)_$(CROSSING)
 

@@ -55,7 +55,7 @@ You run one bench at one crossing with ``make crossings BENCH=osc CROSSING=ss_bc
 Results
 -------
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout) on the blocks and benches of commit 3ea5b8d, with the crossings configuration of commit dc3f03e, which adds the duty bench. Each run was made with ``signoff sim crossings/shrike.toml BENCH --corner CROSSING -j 1 --out /work/runs/cross_BENCH_CROSSING``, one ngspice process at a time, so the run folder of a figure is /work/runs/cross_BENCH_CROSSING. A limit in brackets is the bound of a row that signoff judges at tt only (the mismatch rows below), and the others are the limits of the rows of signoff/shrike.toml. Two misses remain:
+Every figure below comes from the schematic (junction areas and estimated wire loads, no layout) on the blocks and benches of commit 3ea5b8d, with the crossings configuration of commit dc3f03e, which adds the duty bench. Since commit 246cb7e the crossings configuration, like signoff/shrike.toml, simulates the drawn ring's extraction (``make crossings`` builds the GDS first), and these runs have not been repeated on it. Each run was made with ``signoff sim crossings/shrike.toml BENCH --corner CROSSING -j 1 --out /work/runs/cross_BENCH_CROSSING``, one ngspice process at a time, so the run folder of a figure is /work/runs/cross_BENCH_CROSSING. A limit in brackets is the bound of a row that signoff judges at tt only (the mismatch rows below), and the others are the limits of the rows of signoff/shrike.toml. Two misses remain:
 
 .. list-table::
    :header-rows: 1
