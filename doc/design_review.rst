@@ -19,12 +19,12 @@ Findings of the first review
      - Band search counts at the preset, but only the window ends were budgeted. With a 1.9 times speed spread and a 4-bit bank, N = 18 at slow and N = 12 at fast fall outside 6% of every band, so calibration fails while the range rows pass.
      - serious
      - 5-bit bank with a capacitance ratio near 2.8, and a budget at the preset: slowest band at most 580 MHz, fastest at least 930 MHz, step at most 6%.
-     - osc bench rows preset_low, preset_high and preset_step (built, met at all five corners on the schematic). Logic bench cold starts at N = 12 and 18 on the parameter files of tt, slow_cold and fast_hot, made from model-bench runs on commit f6d2d0f (built, passing).
+     - osc bench rows preset_low, preset_high and preset_step (built, met at all five corners on the extracted ring, CI run of commit 246cb7e). Logic bench cold starts at N = 12 and 18 on the parameter files of tt, slow_cold and fast_hot, made from model-bench runs on commit f6d2d0f (built, passing).
    * - R2
      - The top of the range does not survive extraction if the ring slows like an unloaded one.
      - serious
      - Junction areas and estimated wire loads in every schematic, and a schematic budget with 12% margin at the top.
-     - osc bench on the schematic with wire loads (built). Extracted ring (pending, no layout yet).
+     - osc bench on the drawn ring's extraction in every bench of signoff/shrike.toml: range_high 1152 to 2591 MHz, preset_high at least 1015 MHz, preset_step at most 5.34% (whole sign-off run in the CI run of commit 246cb7e), and ring_range_high 1145 to 2557 MHz on the ring alone (signoff/ring.toml, same run). Built, met at all five corners; the extracted ring runs at 0.92 to 0.98 of the schematic with wire loads (doc/ring_layout.rst).
    * - R3
      - Sampling fb_clk with ref_clk counts the beat, so 52 and 48 MHz read alike and the search fails.
      - serious
