@@ -57,9 +57,9 @@ The mismatch rows run at tt on the kit's mismatch models with a fixed seed for e
 | pump_current_mismatch | ≤ 6.5% | 3 | 2.64% | pump_match |
 | pump_static_offset | ±30 ps | 3 | +55.0 ps (open), others +11.3 and +19.1 | pump_match |
 | regulator_offset | ±5 mV | 30 | 2.53 mV | regulator_match |
-| ring_duty | 42 to 58% | 4 | 45.6% (read 10 ns after the start; 47.35% read from 25 ns, see below) | duty |
+| ring_duty | 42 to 58% | 4 | 45.6% (read 10 ns after the start; 47.35% read from 25 ns in the CI run of commit 6c5172d, see below) | duty |
 
-The duty bench of that run read ring_duty 10 ns after the ring's held start, while the shifter's coupling still settles. It now reads from 25 ns, and its four samples at tt gave 47.35 to 49.33% (`signoff sim signoff/shrike.toml duty --corner tt --samples 4`, /work/runs/lead_duty2_tt, extracted ring, commit b1950fd), which no whole run has repeated yet.
+The duty bench of that run read ring_duty 10 ns after the ring's held start, while the shifter's coupling still settles. It now reads from 25 ns, and its four samples at tt gave 47.35 to 49.33% (`signoff sim signoff/shrike.toml duty --corner tt --samples 4`, /work/runs/lead_duty2_tt, extracted ring, commit b1950fd), and the whole CI run of commit 6c5172d read the same four figures. That run exited 0 in 3248 s (54 minutes), with spec 34 of 35 items passed in 2202 s (pump_static_offset's sample 2 failing, as listed), faults 4 of 4 in 935 s and signoff/ring.toml SIGNOFF PASS.
 
 The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 8 through a Hann window. It meets the row's −35 dBc at every corner with 14.4 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.4 dBc) and slow_cold (−49.5 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step.
 
