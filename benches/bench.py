@@ -17,6 +17,7 @@ class Bench:
         self.name = name
         self.times = {}
         self.decks = {}
+        self.runs = []
 
     def fail(self, message):
         print(f"{self.name} bench: {message}", file=sys.stderr, flush=True)
@@ -40,7 +41,7 @@ class Bench:
     def run_deck(self, folder, name, text):
         """Run one deck in batch mode; any ngspice or co-simulation error ends the bench.
 
-        The deck's wall and CPU seconds are kept in decks by its name."""
+        The deck's wall and CPU seconds are kept in decks by its name, and every run's in runs."""
         deck = folder / f"{name}.sp"
         log = folder / f"{name}.log"
         deck.write_text(text)
@@ -51,6 +52,7 @@ class Bench:
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
         self.decks[name] = (time.monotonic() - started, usage.ru_utime + usage.ru_stime)
+        self.runs.append(self.decks[name])
         output = log.read_text(errors="replace")
         if process.returncode != 0 or FAILED.search(output):
             self.fail(f"ngspice failed on {deck}, see {log}")

@@ -99,16 +99,8 @@ STEP_BUFFERED = SETTLING_BUFFERED | {"band0", "band1", "band2", "band3", "band4"
                                      "cnt_rstb", "gate_en", "gate_clr"}
 
 BENCH = Bench("loop")
-fail, note, figure = BENCH.fail, BENCH.note, BENCH.figure
+fail, note, figure, run_deck = BENCH.fail, BENCH.note, BENCH.figure, BENCH.run_deck
 Timer = BENCH.timer
-DECK_CPU = []
-
-
-def run_deck(folder, name, text):
-    # Keep every run's CPU seconds here, as the bench keeps only the last run of a deck name
-    output = BENCH.run_deck(folder, name, text)
-    DECK_CPU.append(BENCH.decks[name][1])
-    return output
 
 
 # Where the first iteration, gmin stepping and source stepping all fail, ngspice finds the operating
@@ -1484,7 +1476,7 @@ def main():
         except ValueError as error:
             note(f"settle_error_pct is not given: {error}")
 
-    note(f"{len(DECK_CPU)} ngspice runs took {sum(DECK_CPU):.0f} s of CPU")
+    note(f"{len(BENCH.runs)} ngspice runs took {sum(cpu for _, cpu in BENCH.runs):.0f} s of CPU")
     BENCH.report_times(started)
 
 

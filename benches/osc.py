@@ -14,7 +14,7 @@ sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 import osc_figures  # noqa: E402
 from bench import Bench  # noqa: E402
-from loop_full import netlist_text  # noqa: E402
+from loop_full import bits, netlist_text  # noqa: E402
 
 CIRCUIT = HERE / "osc.sp"
 PRESET_RANGE = (0.5, 1.0)
@@ -121,18 +121,14 @@ def read_preset(output):
     return preset if math.isfinite(preset) else None
 
 
-def bits(band):
-    return [(band >> index) & 1 for index in range(5)]
-
-
 def code_sources(windows):
     """PWL band code sources that step through the windows' bands with real edges."""
     lines = []
     for index in range(5):
-        level = bits(windows[0].band)[index]
+        level = bits(windows[0].band, 5)[index]
         points = [f"0 {level}"]
         for window in windows[1:]:
-            new = bits(window.band)[index]
+            new = bits(window.band, 5)[index]
             if new != level:
                 points.append(f"{window.t_code:.6g} {level} {window.t_code + CODE_RAMP:.6g} {new}")
                 level = new
@@ -366,9 +362,8 @@ def main():
     order += [(lock_band, vctrl) for vctrl in kvco] + [(band, V_BOTTOM) for band in range(BANDS)]
     table = folder / "osc_table.txt"
     sweeper.write(table, order)
-    decks = BENCH.decks.values()
-    note(f"{len(BENCH.decks)} decks took {sum(wall for wall, _ in decks):.0f} s, "
-         f"{sum(cpu for _, cpu in decks):.0f} s of CPU")
+    note(f"{len(BENCH.runs)} decks took {sum(wall for wall, _ in BENCH.runs):.0f} s, "
+         f"{sum(cpu for _, cpu in BENCH.runs):.0f} s of CPU")
     try:
         cases, duties = osc_figures.read_table(table)
         result = osc_figures.figures(cases, duties)
