@@ -1,6 +1,7 @@
 # Bench reporting and deck runs
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -8,6 +9,18 @@ import time
 FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small"
                     r"|no such command|Unable to open input file|is not a valid|mismatched XSPICE/co-simulator"
                     r"|d_cosim failed|Cannot open shared library|time reversal|Icarus shim failed", re.M)
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process, its threads and every child process it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu():
+    """Print the bench's CPU seconds as a figure, for the CI's CPU table."""
+    print(f"cpu_s = {cpu_seconds():.2f}", flush=True)
 
 
 class Bench:
@@ -37,6 +50,7 @@ class Bench:
     def report_times(self, started):
         self.times["total"] = time.monotonic() - started
         self.note("times: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in self.times.items()))
+        print_cpu()
 
     def run_deck(self, folder, name, text):
         """Run one deck in batch mode; any ngspice or co-simulation error ends the bench.

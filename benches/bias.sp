@@ -77,5 +77,8 @@ if t_up2 > t_en2 and t_en2 > 0
 else
   echo "error: no start-up after the second rising en"
 end
+
+* print this run's CPU seconds
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end

@@ -133,6 +133,9 @@ let fb_high_min_ns = high_min*1e9
 echo "power_uw = $&power_uw"
 echo "div_ok = $&div_ok"
 echo "fb_high_min_ns = $&fb_high_min_ns"
+
+* print this run's CPU seconds
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 
 .end

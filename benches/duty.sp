@@ -83,5 +83,8 @@ if $cycles = 10 and last > first and first > 0
   let freq_mhz = 10 / (last - first) / 1e6
 end
 print preset_v freq_mhz duty_pct
+
+* print this run's CPU seconds
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end

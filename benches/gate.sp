@@ -379,6 +379,9 @@ let out_rise_ps = out_rise_time*1e12
 let out_fall_ps = out_fall_time*1e12
 echo "out_rise_ps = $&out_rise_ps"
 echo "out_fall_ps = $&out_fall_ps"
+
+* print this run's CPU seconds
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 
 .end

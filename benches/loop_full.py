@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
-from bench import Bench  # noqa: E402
+from bench import Bench, print_cpu  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1.0 / F_REF
@@ -316,6 +316,7 @@ def main():
               "named standin_*", file=sys.stderr)
     for line in figure_lines(figures, standins):
         print(line, file=sys.stderr if line.startswith("info: ") else sys.stdout, flush=True)
+    print_cpu()
 
 
 def figure_lines(figures, standins):

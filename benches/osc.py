@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 import osc_figures  # noqa: E402
-from bench import Bench  # noqa: E402
+from bench import Bench, print_cpu  # noqa: E402
 from loop_full import bits, netlist_text  # noqa: E402
 
 CIRCUIT = HERE / "osc.sp"
@@ -372,6 +372,7 @@ def main():
     note(f"{len(cases)} cases checked")
     for name, number in result.items():
         print(f"{name} = {number:.7g}", flush=True)
+    print_cpu()
 
 
 if __name__ == "__main__":

@@ -243,5 +243,8 @@ if abs(qearly) < 1e-12
   end
 end
 print gain_fc_per_ns charge0_fc static_offset_ps
+
+* print this run's CPU seconds
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end

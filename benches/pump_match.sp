@@ -163,5 +163,8 @@ if abs(qearly) < 1e-12 and abs(qlate) < 1e-12 and gain_fc_per_ns > 0
 end
 let pfd_overlap_ps = overlap_s * 1e12
 print gain_fc_per_ns charge0_fc static_offset_ps pfd_overlap_ps
+
+* print this run's CPU seconds
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end

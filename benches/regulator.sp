@@ -334,5 +334,8 @@ if $failed = 0
   print reg_pm_deg
   print reg_error_mv
 end
+
+* print this run's CPU seconds
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end

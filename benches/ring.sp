@@ -161,6 +161,9 @@ foreach vc 0.90
   end
 end
 quit
+
+* print this run's CPU seconds
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 
 .end

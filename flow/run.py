@@ -12,7 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
+from bench import print_cpu  # noqa: E402
 
 FLOW_SECONDS = 2400
 REPORT_SECONDS = 600
@@ -104,6 +106,7 @@ def main():
 
     for name, value in values.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    print_cpu()
     return 0
 
 

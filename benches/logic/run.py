@@ -9,6 +9,9 @@ import threading
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bench import print_cpu  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS = Path("tests/cases/logic_tt.params")
 CORNER_PARAMS = {"slow_cold": Path("tests/cases/logic_slow_cold.params"),
@@ -178,7 +181,9 @@ def main(argv=None):
         say(f"could not run: {error}")
         return 1
     corner_params = {corner: getattr(args, corner) for corner in CORNER_PARAMS}
-    return bench([str(CASES)], ["bash", str(RESET)], args.params, corner_params)
+    status = bench([str(CASES)], ["bash", str(RESET)], args.params, corner_params)
+    print_cpu()
+    return status
 
 
 if __name__ == "__main__":
