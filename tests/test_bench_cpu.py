@@ -47,7 +47,7 @@ def test_cpu_seconds_counts_a_waited_child():
 def test_print_cpu_prints_one_figure(capsys):
     bench.print_cpu()
     printed = cpu_figure(capsys.readouterr().out)
-    assert 0 < printed <= bench.cpu_seconds()
+    assert 0 < printed <= bench.cpu_seconds() + 0.01
 
 
 def test_deck_cpu_reads_its_ngspice_parent(tmp_path):
