@@ -1,8 +1,8 @@
 * Divider ratio and fb_clk high time of prescaler and counter at N = 12, 18 and a step from 18 to 12
 
 * Run at the ring's fastest frequency, band 0 at vctrl = 0.90 V at fast_hot, with 1.4% to
-* spare (osc bench, schematic: 2761.5 MHz in /work/runs/osc_fast_hot_2 and 2754.3 MHz in
-* /work/runs/osc2_osc_fast_hot_d).
+* spare (osc bench, schematic: 2761.5 MHz on commit abbc441 and 2754.3 MHz on commit
+* 797c840).
 .param fin=2.8e9
 * Step N 1.6 ns after the fifth fb_clk rising edge, midway between two load edges.
 .param tchange=33.1n

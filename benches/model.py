@@ -51,8 +51,8 @@ RERUNS = 2
 # and 0.28 GHz at slow_cold, its slowest corner
 END_GUESS = {0: 0.8e9, 31: 0.27e9}
 
-# Margins under the estimate: the inner bands from the ends (within 1.7% at tt and fast_hot, run folders
-# /work/runs/speedmodel_chain and speedmodel_v2_fast_hot), the first window row from the slope guesses,
+# Margins under the estimate: the inner bands from the ends (within 1.7% at tt and fast_hot, model bench
+# on the tree of commit bae38ba), the first window row from the slope guesses,
 # the other window rows from the first row's shape
 MARGIN_BANDS = 0.06
 MARGIN_GUESS_BELOW = 0.25

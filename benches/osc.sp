@@ -47,7 +47,7 @@ Sringstart ring_out 0 ringhold 0 ring_start
 .model ring_start sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 
 * 1 Gohm from every node to ground gives the prescaler's floating nodes a DC path. With
-* 1 Tohm the held operating point failed in two runs of 98 at fast (/work/runs/osc2_osc_fast_d),
+* 1 Tohm the held operating point failed in two runs of 98 at fast (osc bench of commit 797c840),
 * and 1 Gohm draws at most about 1 nA.
 .option rshunt=1e9
 .option method=trap

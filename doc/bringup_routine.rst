@@ -118,7 +118,7 @@ The table gives what the cases printed on tests/cases/logic_tt.params at commit 
    * - reference_loss
      - at N = 18, the reference stopped low 5.7 µs after gate_request was raised. The ref_lost pin rose 3.03 reference periods after the stop, and the routine printed ref_lost with STATUS 0x02 at its next poll, 0.6 µs after the stop. The reference came back 10 µs later, the routine saw STATUS clear 0.33 µs after that, the logic relocked on band 7 2.72 µs after the return, and the routine raised gate_request, so the gate opened 3.68 µs after the return
    * - ring_step
-     - at N = 18, the ring was made 30% slower 5.7 µs after gate_request was raised. The logic's locked fell 0.20 µs later with the gate closed, and the routine printed freq_error in lock with STATUS 0x04 at its next poll. Band 7 failed its count at the preset, the logic searched again and locked on band 0 with vctrl at 0.797 V (0.789 V before the step). The routine saw the lock 23 µs after its first report and raised gate_request, so the gate opened 23.76 µs after the step. This row is from commit a53fcaa (run folder /work/runs/logic_bringup_new)
+     - at N = 18, the ring was made 30% slower 5.7 µs after gate_request was raised. The logic's locked fell 0.20 µs later with the gate closed, and the routine printed freq_error in lock with STATUS 0x04 at its next poll. Band 7 failed its count at the preset, the logic searched again and locked on band 0 with vctrl at 0.797 V (0.789 V before the step). The routine saw the lock 23 µs after its first report and raised gate_request, so the gate opened 23.76 µs after the step. This row is from the case as tests/test_bringup.py runs it on commit a53fcaa
    * - cal_impossible
      - every band at half speed (no band within 6% of 900 MHz). The routine printed cal_failed at 16.7, 93.8 and 170.8 µs with band 0 kept, since the hardware retried twice, then the timeout 201 µs after enable, cleared CTRL, and bias_en fell. The gate never opened
    * - div_change
@@ -126,6 +126,6 @@ The table gives what the cases printed on tests/cases/logic_tt.params at commit 
 
 The test runs every case on tests/cases/logic_slow_cold.params and logic_fast_hot.params as well. There the bands at N = 12 and 18 are 14 and 4 (pump code 16) and 25 and 11 (pump code 17), and every case passes. Except in ring_step, the lock and relock times are those of tt, because the logic counts them in reference cycles.
 
-In ring_step at fast_hot the logic searched again after the step and locked on band 2 (from band 11) with vctrl at 0.677 V, and the gate opened 30.00 µs after the step. At slow_cold no band can reach 900 MHz inside the control window once the ring is 30% slower: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V. The search therefore set cal_failed at every try, the routine timed out, ran the bring-up once more, timed out again at 437 µs, and left CTRL cleared with the gate closed. The test holds slow_cold to that outcome. Before the band check was added, the logic relocked on its old band there with vctrl at 0.959 V, above the window (/work/runs/logic_baseline, commit 3ea5b8d).
+In ring_step at fast_hot the logic searched again after the step and locked on band 2 (from band 11) with vctrl at 0.677 V, and the gate opened 30.00 µs after the step. At slow_cold no band can reach 900 MHz inside the control window once the ring is 30% slower: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V. The search therefore set cal_failed at every try, the routine timed out, ran the bring-up once more, timed out again at 437 µs, and left CTRL cleared with the gate closed. The test holds slow_cold to that outcome. Before the band check was added, the logic relocked on its old band there with vctrl at 0.959 V, above the window (the same case on commit 3ea5b8d).
 
-Note that the logic cannot see vctrl. A change of ring speed that the loop follows without a freq_error is taken up by vctrl alone, as temperature drift is. On the model a ring 20% slower at slow_cold was followed on band 4 with vctrl at 0.922 V, and a ring 30% faster at fast_hot on band 11 with vctrl at 0.618 V, both outside the window and with no flag (/work/runs/logic_probe, commit a53fcaa). A step of the ring this large in lock is far beyond what temperature drift gives.
+Note that the logic cannot see vctrl. A change of ring speed that the loop follows without a freq_error is taken up by vctrl alone, as temperature drift is. On the model a ring 20% slower at slow_cold was followed on band 4 with vctrl at 0.922 V, and a ring 30% faster at fast_hot on band 11 with vctrl at 0.618 V, both outside the window and with no flag (hand runs of the logic bench with the ring step changed, on commit a53fcaa). A step of the ring this large in lock is far beyond what temperature drift gives.

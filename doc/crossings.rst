@@ -55,7 +55,7 @@ You run one bench at one crossing with ``make crossings BENCH=osc CROSSING=ss_bc
 Results
 -------
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout) on the blocks and benches of commit 3ea5b8d, with the crossings configuration of commit dc3f03e, which adds the duty bench. Since commit 246cb7e the crossings configuration, like signoff/shrike.toml, simulates the drawn ring's extraction (``make crossings`` builds the GDS first), and these runs have not been repeated on it. Each run was made with ``signoff sim crossings/shrike.toml BENCH --corner CROSSING -j 1 --out /work/runs/cross_BENCH_CROSSING``, one ngspice process at a time, so the run folder of a figure is /work/runs/cross_BENCH_CROSSING. A limit in brackets is the bound of a row that signoff judges at tt only (the mismatch rows below), and the others are the limits of the rows of signoff/shrike.toml. Two misses remain:
+Every figure below comes from the schematic (junction areas and estimated wire loads, no layout) on the blocks and benches of commit 3ea5b8d, with the crossings configuration of commit dc3f03e, which adds the duty bench. Since commit 246cb7e the crossings configuration, like signoff/shrike.toml, simulates the drawn ring's extraction (``make crossings`` builds the GDS first), and these runs have not been repeated on it. Each run was made with ``signoff sim crossings/shrike.toml BENCH --corner CROSSING -j 1``, one ngspice process at a time. A limit in brackets is the bound of a row that signoff judges at tt only (the mismatch rows below), and the others are the limits of the rows of signoff/shrike.toml. Two misses remain:
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ Regulator
      - 74.0
      - 3.05
 
-The preset is the one that the regulator bench reads from the filter alone, on its own supply, as the osc bench does. It is the filter's preset reference, whose current is Vgs/R on rppd, so bcs passives raise the preset and wcs passives lower it, and at these two crossings the passives act against the transistors' own shift. Each regulator figure is the worst of vctrl = 0.65, 0.775 and 0.90 V. The lowest margin at every crossing is at 0.65 V, where the ring draws least. At ss_bcs_cold the ring there draws 0.31 mA (a fitted 215 Ω) beside the 300 µA bleed, and the loop crosses at 215 MHz with 56.0° of margin. The same bench at slow_cold (/work/runs/cross_locked_regulator_slow_cold) sees nearly the same ring load at 0.65 V (0.30 mA, 212 Ω) and crosses at 159 MHz with 67.6°. The bias bench gives ib_reg = 8.24 µA at ss_bcs_cold against 6.33 µA at slow_cold (/work/runs/cross_locked_bias_slow_cold), so the bcs rppd raises the OTA's current by 30%. With the smaller bcs capacitance of xcc, this moves the loop's crossing 36% higher, while the poles set by the light ring load and the cold ss devices stay where they were. The circuit was not changed in these runs, so this miss is open.
+The preset is the one that the regulator bench reads from the filter alone, on its own supply, as the osc bench does. It is the filter's preset reference, whose current is Vgs/R on rppd, so bcs passives raise the preset and wcs passives lower it, and at these two crossings the passives act against the transistors' own shift. Each regulator figure is the worst of vctrl = 0.65, 0.775 and 0.90 V. The lowest margin at every crossing is at 0.65 V, where the ring draws least. At ss_bcs_cold the ring there draws 0.31 mA (a fitted 215 Ω) beside the 300 µA bleed, and the loop crosses at 215 MHz with 56.0° of margin. The same bench at slow_cold (``signoff sim signoff/shrike.toml regulator --corner slow_cold`` on the same blocks) sees nearly the same ring load at 0.65 V (0.30 mA, 212 Ω) and crosses at 159 MHz with 67.6°. The bias bench gives ib_reg = 8.24 µA at ss_bcs_cold against 6.33 µA at slow_cold (``signoff sim signoff/shrike.toml bias --corner slow_cold`` on the same blocks), so the bcs rppd raises the OTA's current by 30%. With the smaller bcs capacitance of xcc, this moves the loop's crossing 36% higher, while the poles set by the light ring load and the cold ss devices stay where they were. The circuit was not changed in these runs, so this miss is open.
 
 Pump and bias
 ~~~~~~~~~~~~~
@@ -439,8 +439,8 @@ The pump rows use benches/pump_match.sp, which measures up against down current 
      - 10 s
      - yes
 
-The set adds about 2.2 minutes of CPU time to a sign-off run (3 × 23 s, 30 × 1 s and 4 × 10 s, with signoff's own time). The samples were run with ``signoff sim signoff/shrike.toml BENCH --corner tt --samples N -j 1`` on the schematic, with the benches of commit 7feefd4, in /work/runs/crossmis_pump_match_mux2 (3 samples), crossmis_regulator_mismatch (30), and crossmis_duty_tt (6, from 46.30 to 49.05%), and the nominal runs with ``--samples 0`` in crossmis_pump_match_mux_nominal and crossmis_duty_nominal. The nominal regulator figure is from the same run as its samples. Sample k runs with seed k, so the first samples of a longer run are those that the row takes.
+The set adds about 2.2 minutes of CPU time to a sign-off run (3 × 23 s, 30 × 1 s and 4 × 10 s, with signoff's own time). The samples were run with ``signoff sim signoff/shrike.toml BENCH --corner tt --samples N -j 1`` on the schematic, with the benches of commit 7feefd4: pump_match with 3 samples, regulator with 30 and duty with 6 (from 46.30 to 49.05%), and the nominal runs of pump_match and duty with ``--samples 0``. The nominal regulator figure is from the same run as its samples. Sample k runs with seed k, so the first samples of a longer run are those that the row takes.
 
-The regulator bench now biases the OTA from ip/bias and fits the ring's load in each run, which takes about 20 s of CPU time a run at tt. Its 30 samples and nominal run took 629 s of CPU time, 5.4 minutes on two cores (``signoff sim signoff/shrike.toml regulator --corner tt -j 2``, /work/runs/filtreg_reg_tt, schematic), so the set now adds about 12 minutes of CPU time to a sign-off run.
+The regulator bench now biases the OTA from ip/bias and fits the ring's load in each run, which takes about 20 s of CPU time a run at tt. Its 30 samples and nominal run took 629 s of CPU time, 5.4 minutes on two cores (``signoff sim signoff/shrike.toml regulator --corner tt -j 2`` on the blocks of commit 5e3d57d, schematic), so the set now adds about 12 minutes of CPU time to a sign-off run.
 
 The pump's static offset in sample 1 is −40.2 ps, with the currents' mismatch at only 1.86% in the same sample, so most of that offset comes from the switching charge of the steering gates and not from the DC currents. The row stays at ±30 ps and is on the pending list.

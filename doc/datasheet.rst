@@ -353,7 +353,7 @@ In the CI run of commit 6aa5277, the logic bench (the RTL closed around the loop
 Normal operation
 ----------------
 
-In lock the gate stays open and clk_out runs at N · fref. The lock detector keeps counting fb_clk edges over every window and adds up the count errors since lock. A sum that reaches ±2 counts sets STATUS.freq_error, closes the gate and parks the pump. The reference is still present, so the ring may have moved, and the held band is counted again at the preset before any relock. The preset settles for 2 µs (100 cycles), as at wake, and fb_clk is counted over 256 cycles, as for the search's final code. A band within 9 counts (3.5%, over half the largest band step) is kept, and the loop relocks on it from the preset. Otherwise the search runs again from band 16 and sets cal_failed if no band is within 6%. If the freq_error comes within 40 µs of a relock, the search runs at once, and with band_override set the loop relocks on the override band without the check. In the logic bench on the loop model (/work/runs/logic_bench_new, commit e7bd4c1), a ring made 50% faster in lock at fast_hot failed the check on band 11, and the loop relocked on band 25 with vctrl at 0.675 V, where the relock on band 11 ended at 0.593 V before the check was added (/work/runs/logic_probe). The gate reopened 29.0 µs after the step.
+In lock the gate stays open and clk_out runs at N · fref. The lock detector keeps counting fb_clk edges over every window and adds up the count errors since lock. A sum that reaches ±2 counts sets STATUS.freq_error, closes the gate and parks the pump. The reference is still present, so the ring may have moved, and the held band is counted again at the preset before any relock. The preset settles for 2 µs (100 cycles), as at wake, and fb_clk is counted over 256 cycles, as for the search's final code. A band within 9 counts (3.5%, over half the largest band step) is kept, and the loop relocks on it from the preset. Otherwise the search runs again from band 16 and sets cal_failed if no band is within 6%. If the freq_error comes within 40 µs of a relock, the search runs at once, and with band_override set the loop relocks on the override band without the check. In the logic bench on the loop model (``signoff sim signoff/shrike.toml logic`` on commit e7bd4c1), a ring made 50% faster in lock at fast_hot failed the check on band 11, and the loop relocked on band 25 with vctrl at 0.675 V, where the relock on band 11 ended at 0.593 V before the check was added (a hand run of the same case on the logic of commit 3ea5b8d). The gate reopened 29.0 µs after the step.
 
 Temperature drift after the search is taken up by vctrl alone. The logic cannot see vctrl, so any change of ring speed that the loop follows without a freq_error is taken up the same way. The drift rows in Results give the loop's bandwidth and vctrl after a search at one temperature end and a run at the other (model).
 
@@ -373,7 +373,7 @@ Calibration failure
 
 A kept band more than 15 counts in 256 (5.9%) from N · fref sets STATUS.cal_failed and keeps the gate closed. The search is retried every 64 µs for as long as enable is set, so a reference that comes right later still leads to lock. In the logic bench of the CI run of commit 6aa5277, in its case with the ring's tuning halved on the loop model so that no band reaches 900 MHz, the searches started every 77.46 µs (64 µs of wait and the search itself), and the gate stayed closed. An acquisition or a relock that does not lock within 40 µs sets STATUS.freq_error and reruns the search.
 
-A ring that moves out of the bank's reach in lock ends the same way after its freq_error. At slow_cold a ring 30% slower has no band within 6% at the preset (band 0 runs at 786 MHz), so the search sets cal_failed and the gate stays closed (logic bench case ring_step_out_of_reach, /work/runs/logic_bench_new, model).
+A ring that moves out of the bank's reach in lock ends the same way after its freq_error. At slow_cold a ring 30% slower has no band within 6% at the preset (band 0 runs at 786 MHz), so the search sets cal_failed and the gate stays closed (logic bench case ring_step_out_of_reach on commit e7bd4c1, model).
 
 If cal_failed stays set, check the reference frequency and the value in DIV. You can also set CTRL.band_override with a band in BAND to skip the search, which is useful while bringing up a board, but the loop then locks only if that band reaches N · fref within the control window (0.65 to 0.90 V).
 

@@ -197,7 +197,7 @@ The built five-corner design was read for faults in the analog blocks and their 
      - gate_clr followed rst_n at once and cleared the gate's latch without a clock, so a reset in lock cut a high phase to 20 to 26% of the period. An 8 ns rst_n pulse let gate_en rise again before the delayed reset had acted.
      - serious
      - gate_clr follows the delayed reset only. A kit latch holds a short rst_n pulse at the chain's input until the chain has passed it, and gate_en stays low from rst_n falling until the delayed reset has been released.
-     - Gate bench: rst_n falling at 16 phases of an open gate at 900 MHz with clr 12 ns later, and an 8 ns rst_n pulse, in runt_free_gate (49.79 to 49.91% at tt, slow_cold and fast_hot, branch gate runs /work/runs/gate_final3_*; with clr 0.1 ns after rst_n the bench reads 11.3%). Logic bench cases reset_in_lock_fast, reset_in_lock_slow, reset_pulse_8ns_fast and reset_pulse_8ns_slow check gate_en and gate_clr. Built, passing.
+     - Gate bench: rst_n falling at 16 phases of an open gate at 900 MHz with clr 12 ns later, and an 8 ns rst_n pulse, in runt_free_gate (49.79 to 49.91% at tt, slow_cold and fast_hot, ``signoff sim signoff/shrike.toml gate --corner CORNER`` on commit 8f3b650; with clr 0.1 ns after rst_n the bench reads 11.3%). Logic bench cases reset_in_lock_fast, reset_in_lock_slow, reset_pulse_8ns_fast and reset_pulse_8ns_slow check gate_en and gate_clr. Built, passing.
    * - U2, V2, V3
      - Nothing was flagged without fb_clk. With no reference from power-up STATUS read 0, and with ring and reference stopped in lock, locked stayed 1 and gate_en 1. A flag raised on pclk never reached the sequencer, and a stopped ring could restart through a gate whose flops cannot close without a clock.
      - serious
@@ -217,12 +217,12 @@ The built five-corner design was read for faults in the analog blocks and their 
      - The filter's 20 cap_cmim of 8327 µm² each could not be drawn, because the kit's largest MIM device is 5625 µm².
      - serious
      - 32 devices of 72.13 µm square (5203 µm², 7.82 pF) with the same 250.1 pF, and the area of each block in the README.
-     - tests/test_ip_devices.py checks every cap_cmim in ip/ against the kit's limit. Model bench at tt and fast_hot unchanged within 0.5% (branch filtreg runs /work/runs/filtreg_model_tt and filtreg_model_fast_hot). Built, passing.
+     - tests/test_ip_devices.py checks every cap_cmim in ip/ against the kit's limit. Model bench at tt and fast_hot unchanged within 0.5% (``signoff sim signoff/shrike.toml model`` on the blocks of commit 5e3d57d). Built, passing.
    * - U6
      - The regulator bench used an ideal 10 µA bias and a tt ring load at every corner, so its bandwidth figures at slow_cold and fast_hot were not those of the part.
      - serious
      - The regulator bench biases the OTA from ip/bias and loads vreg with the ring's own current and slope at each window level, measured at the corner. It found a margin of 59.8° at slow_cold and 0.65 V, mended by a 300 µA minimum load on vreg.
-     - Regulator bench at five corners (margin at least 67.6°, bandwidth at least 148 MHz on branch filtreg, /work/runs/filtreg_reg_*). Built, passing.
+     - Regulator bench at five corners (margin at least 67.6°, bandwidth at least 148 MHz, ``signoff sim signoff/shrike.toml regulator --corner CORNER`` on the blocks of commit 5e3d57d). Built, passing.
    * - U7
      - The logic bench read a tt parameter file of the first cut and represented the corners by scaling its tuning table.
      - serious
@@ -242,7 +242,7 @@ The built five-corner design was read for faults in the analog blocks and their 
      - The README quoted no whole run of the current main, the crossing runs predated the redesigned blocks and three lost operating points were not listed, and CI did not install pip or check Verilator's version.
      - moderate
      - The README's figures come from the whole CI run of the current main. .ci/run installs python3 and python3-pip and refuses a Verilator before 5. doc/crossings.rst names the blocks and commits of the crossing runs, and every miss stands on signoff/pending.
-     - CI; doc/crossings.rst; signoff/pending rows crossing_*. Built. The crossings were rerun on the blocks of commit 3ea5b8d (schematic ring with its wire estimates, 49 runs, /work/runs/cross_*): every operating point was found, and two misses remain on signoff/pending (crossing_preset_window, crossing_regulator_margin).
+     - CI; doc/crossings.rst; signoff/pending rows crossing_*. Built. The crossings were rerun on the blocks of commit 3ea5b8d (schematic ring with its wire estimates, 49 runs of ``signoff sim crossings/shrike.toml BENCH --corner CROSSING -j 1``): every operating point was found, and two misses remain on signoff/pending (crossing_preset_window, crossing_regulator_margin).
 
 Findings of the bring-up cases
 ------------------------------
@@ -262,4 +262,4 @@ The bring-up routine's cases run the C routine against the loop model (doc/bring
      - After a 30% slowing of the ring in lock the logic relocked on its old band without any view of vctrl. At slow_cold the model ended at vctrl 0.959 V, above the window, and on silicon the pump's compliance could stop that relock.
      - moderate
      - After a freq_error in lock the held band is counted at the preset, as the search counts its final code, and kept only within 9 counts of 256. Otherwise the search runs again, and it sets cal_failed when no band is within 6%. A reference loss still relocks on the held band.
-     - Logic bench cases ring_step_search at the fast and slow cell delays and ring_step_out_of_reach, and the bring-up case ring_step at tt, slow_cold and fast_hot (model, commit a53fcaa). Built, passing. At slow_cold the ring is then out of reach and the routine stops with the gate closed. A ring step that the loop follows without raising freq_error still leaves vctrl outside the window with no flag (0.922 V for a ring 20% slower at slow_cold, 0.618 V for 30% faster at fast_hot, model, /work/runs/logic_probe), listed on signoff/pending as vctrl_after_tracked_ring_step.
+     - Logic bench cases ring_step_search at the fast and slow cell delays and ring_step_out_of_reach, and the bring-up case ring_step at tt, slow_cold and fast_hot (model, commit a53fcaa). Built, passing. At slow_cold the ring is then out of reach and the routine stops with the gate closed. A ring step that the loop follows without raising freq_error still leaves vctrl outside the window with no flag (0.922 V for a ring 20% slower at slow_cold, 0.618 V for 30% faster at fast_hot, model, hand runs of the logic bench on commit a53fcaa), listed on signoff/pending as vctrl_after_tracked_ring_step.

@@ -72,7 +72,7 @@ Idle follower offset at slow_cold and fast_hot
         - −4.7, 28.5, −8.7 ps
         - 10.0, 8.1, 43.1 ps
 
-   The pump bench's currents, mismatch and hold leakage move by less than 0.05 % and 0.001 nA at every corner. With idle now within 1 mV of vctrl, a charge of one sign is left at every corner (charge0_fc −0.3 fC at tt, −1.25 fC at fast and −0.8 fC at slow_cold on the pump bench), which is the steering gates' own charge. Without the old follower's offset, the pump bench's static offset is worse at tt and fast than before (10.0 against −4.7 ps at tt, 43.1 against −8.7 ps at fast), while its worst case over the five corners falls from 120.6 to 45.2 ps. Slow_cold and fast stay above the ±30 ps aimed at. The steering gates (xupoutn and its copies, sized against the old follower) were not resized and must be trimmed against this charge next. The aligned-edge figures come from the deck in /work/runs/pumpoff_diag (before) and /work/runs/pumpoff2_diag (after, decks E_*), the follower error and settling from folcheck.py in /work/runs/pumpoff2_diag (pump parked at code 13, vctrl stepped by 50 mV every 100 ns, decks fol_ipBase_* and fol_E_*), and the pump bench from ``signoff sim signoff/shrike.toml pump --corner C -j 1`` in /work/runs/pumpoff2_pump_C (after) and /work/runs/pumpoff2_pump_C_before, or /work/runs/pumpoff_pump_slow_cold_before at slow_cold.
+   The pump bench's currents, mismatch and hold leakage move by less than 0.05 % and 0.001 nA at every corner. With idle now within 1 mV of vctrl, a charge of one sign is left at every corner (charge0_fc −0.3 fC at tt, −1.25 fC at fast and −0.8 fC at slow_cold on the pump bench), which is the steering gates' own charge. Without the old follower's offset, the pump bench's static offset is worse at tt and fast than before (10.0 against −4.7 ps at tt, 43.1 against −8.7 ps at fast), while its worst case over the five corners falls from 120.6 to 45.2 ps. Slow_cold and fast stay above the ±30 ps aimed at. The steering gates (xupoutn and its copies, sized against the old follower) were not resized and must be trimmed against this charge next. The aligned-edge figures come from a hand deck on the pump of commit fa9276c (before) and of commit 2debda6 (after), the follower error and settling from hand decks on both pumps (pump parked at code 13, vctrl stepped by 50 mV every 100 ns), and the pump bench from ``signoff sim signoff/shrike.toml pump --corner C -j 1`` on commit 2debda6 (after) and on commit fa9276c (before).
 
 PFD left with dn asserted at the start
    The counter's first feedback edge came 5 ns after its release and ahead of the first reference edge, so the PFD held dn until the next reference edge and the run started from an error of −9 ns. Fix: the reference runs first with the pump parked, so the first feedback edge clears the PFD, and the pump is released just before the comparison edge.
@@ -96,17 +96,17 @@ Model's step response faster than run B at tt
    In the CI run of commit e3cf377 the model's phase after the 200 ps step undershoots to -54 ps where run B's ends near -6 ps, so step_error_pct is 22.7% at tt against at most 20. Cause, as far as it is known: run B's filter takes 2.69 fC in the first cycle where the blocks deck's pump gives 3.44 fC for the same pair of edges. Hand reruns of that run's decks showed the PFD pulses in run B differing by the offset plus 7 ps, the pump alone giving 3.43 fC a pair from the first pair after hold falls, and the bias nodes in the loop equal to the blocks deck's within 0.1 mV, so where the rest of the charge goes is not found yet. Not mended; the row is on the pending list with its attempts.
 
 Pump charge read into an ideal source
-   In the sign-off run of ec06035 the model corrected run B's 200 ps step faster than the transistors, by 25.1% at tt and 36.2% at fast_hot. Read from the capacitor voltages, run B's filter took about 0.6 fC (tt) and 1.0 fC (fast_hot) less for each comparison than the blocks deck's pump currents and aligned charge gave. Cause: the blocks deck drives the pump into an ideal source at the lock point, and the PFD's fb input through inverters. A hand deck with one PFD and pump for each load, fed run B's offsets (schematic, /work/runs/agree_cp), gave at tt 29.1 µA of charge per offset and 0.71 fC at aligned edges into the source, but 26.9 µA and 0.11 fC into the filter with the regulator, and at fast_hot 34.0 µA and 1.11 fC against 31.1 µA and 0.34 fC. The counter's flop also gives fb a slower edge than the inverters (53 ps from 10 to 90% against 22 ps), the open filter's leakage at the lock point (14 nA at fast_hot) is not read, and the loop bench indexes the model's tuning table by vreg where the regulator's gain is 0.962 at fast_hot. A blocks deck that drives the pump into the filter and the regulator through a sense source, with fb from the counter's flop, the filter's leakage in icp_leak and the table indexed by vctrl plus the regulator's offset, gave 15.0% at tt and 23.0% at fast_hot in the loop bench on the ec06035 circuits (/work/runs/agree_tt3 and agree_fh2, schematic). Its operating point is fragile: it fell to ngspice's transient operating point at tt until the vctrl node was held through an inductor, and with a nodeset that clears the PFD's flops fast_hot read 31.1% (/work/runs/agree_fh4), because the three measured comparisons still depend on the state that the operating point leaves in the pump. That deck was not taken, because it was not run at slow, fast and slow_cold nor with the 1.6 kΩ filter. Comparisons run before the measured ones, as the loop runs them, are the next step. The pump delivering about 7% less into the loop's own node than the present deck reads also means that the model's bandwidth figures are about 7% high.
+   In the sign-off run of ec06035 the model corrected run B's 200 ps step faster than the transistors, by 25.1% at tt and 36.2% at fast_hot. Read from the capacitor voltages, run B's filter took about 0.6 fC (tt) and 1.0 fC (fast_hot) less for each comparison than the blocks deck's pump currents and aligned charge gave. Cause: the blocks deck drives the pump into an ideal source at the lock point, and the PFD's fb input through inverters. A hand deck with one PFD and pump for each load, fed run B's offsets (schematic, on the circuits of commit ec06035), gave at tt 29.1 µA of charge per offset and 0.71 fC at aligned edges into the source, but 26.9 µA and 0.11 fC into the filter with the regulator, and at fast_hot 34.0 µA and 1.11 fC against 31.1 µA and 0.34 fC. The counter's flop also gives fb a slower edge than the inverters (53 ps from 10 to 90% against 22 ps), the open filter's leakage at the lock point (14 nA at fast_hot) is not read, and the loop bench indexes the model's tuning table by vreg where the regulator's gain is 0.962 at fast_hot. A blocks deck that drives the pump into the filter and the regulator through a sense source, with fb from the counter's flop, the filter's leakage in icp_leak and the table indexed by vctrl plus the regulator's offset, gave 15.0% at tt and 23.0% at fast_hot in the loop bench on the ec06035 circuits (schematic). Its operating point is fragile: it fell to ngspice's transient operating point at tt until the vctrl node was held through an inductor, and with a nodeset that clears the PFD's flops fast_hot read 31.1% (same circuits), because the three measured comparisons still depend on the state that the operating point leaves in the pump. That deck was not taken, because it was not run at slow, fast and slow_cold nor with the 1.6 kΩ filter. Comparisons run before the measured ones, as the loop runs them, are the next step. The pump delivering about 7% less into the loop's own node than the present deck reads also means that the model's bandwidth figures are about 7% high.
 
 Run B's ring slows after its start
-   Run B's capacitor rises 0.145 mV in the ten cycles after the step at fast_hot where the model's peaks at 0.115 mV. Cause, as far as it is known: the bottom plates of the switched-off band capacitors are held by keepers of 0.15/2 µm, so after the ring starts from its held output they settle over some hundred ns and the ring slows through run B. The lock-point tuning deck run for 300 ns (schematic, /work/runs/agree_drift) gave 898.07 MHz from 42 to 62 ns and 897.72 MHz from 262 to 282 ns at fast_hot, and 897.56 and 897.02 MHz at tt. Holding the plates at vreg through the operating point cut the drift at fast_hot only from 0.35 to 0.27 MHz, because the keepers settle the large plates well below vreg when hot. Not mended: run B would have to start some µs earlier, or the plates' running levels be measured for each corner and band.
+   Run B's capacitor rises 0.145 mV in the ten cycles after the step at fast_hot where the model's peaks at 0.115 mV. Cause, as far as it is known: the bottom plates of the switched-off band capacitors are held by keepers of 0.15/2 µm, so after the ring starts from its held output they settle over some hundred ns and the ring slows through run B. The lock-point tuning deck run for 300 ns (schematic, on the circuits of commit ec06035) gave 898.07 MHz from 42 to 62 ns and 897.72 MHz from 262 to 282 ns at fast_hot, and 897.56 and 897.02 MHz at tt. Holding the plates at vreg through the operating point cut the drift at fast_hot only from 0.35 to 0.27 MHz, because the keepers settle the large plates well below vreg when hot. Not mended: run B would have to start some µs earlier, or the plates' running levels be measured for each corner and band.
 
 Run A off lock at slow_cold from a loose time-step tolerance
-   In the sign-off run of commit ec06035, run A at slow_cold ended with its worst offset at −124.3 ps in the 64-cycle lock window, against ±100 ps, while the model on the same start settled to −22.8 ps and run B held. Rerun by hand with up, dn and the logic's pins recorded (/work/runs/coldlock_a1, the sign-off's own settle deck), the offset settled to about −25 ps by cycle 40 and held there, with ±10 ps from cycle to cycle, until cycle 105. It then walked to −115 ps by cycle 136 and stayed there to the end, while vctrl and the integrating capacitor moved by less than 0.1 mV. There was no second search and no slip: hold, preset and the recorded pump code bits stayed put after the release, and no feedback period after cycle 10 left 20 ns by more than 56 ps. The rerun gives the same −124.3 ps as the sign-off. Up and dn were 729 and 830 ps wide at the end. The same PFD and pump on a 5 ps step with vctrl held at 0.8735 V give 612 ps for the shorter pulse, and their charge a comparison crosses zero at −26 ps (/work/runs/coldlock_qphi, 25.5 µA, +0.61 fC at aligned edges), so no static offset in the circuit reaches −115 ps.
+   In the sign-off run of commit ec06035, run A at slow_cold ended with its worst offset at −124.3 ps in the 64-cycle lock window, against ±100 ps, while the model on the same start settled to −22.8 ps and run B held. Rerun by hand with up, dn and the logic's pins recorded (the settle deck of that sign-off run), the offset settled to about −25 ps by cycle 40 and held there, with ±10 ps from cycle to cycle, until cycle 105. It then walked to −115 ps by cycle 136 and stayed there to the end, while vctrl and the integrating capacitor moved by less than 0.1 mV. There was no second search and no slip: hold, preset and the recorded pump code bits stayed put after the release, and no feedback period after cycle 10 left 20 ns by more than 56 ps. The rerun gives the same −124.3 ps as the sign-off. Up and dn were 729 and 830 ps wide at the end. The same PFD and pump on a 5 ps step with vctrl held at 0.8735 V give 612 ps for the shorter pulse, and their charge a comparison crosses zero at −26 ps (hand deck on the same blocks, 25.5 µA, +0.61 fC at aligned edges), so no static offset in the circuit reaches −115 ps.
 
    Cause: the loop deck set ngspice's truncation tolerance back to trtol = 7 (``set xtrtol=7``), which the XSPICE devices otherwise lower to 1, and run A steps up to 1 ns. The PFD's reset path and the pump's switching edges then got steps of 82 to 145 ps while a pulse was on, so the pulses came out about 100 ps too wide and their charge error depended on where the time points fell, which drifts with the edges. The earlier attempts on this row (the tracking preset, the rebuilt idle follower, the flat pump current with the fitted code) changed the circuit and could not remove an error of the simulation.
 
-   Fix: run A keeps the XSPICE trtol of 1. Run B keeps 7, because its 22 ps steps already resolve the PFD: rerun by hand at slow_cold with trtol 1, its offsets and pulse widths moved by less than 3 ps and its capacitor voltage by less than 1 µV (/work/runs/coldlock_b7 against coldlock_b1). The table gives run A's figures at slow_cold (schematic).
+   Fix: run A keeps the XSPICE trtol of 1. Run B keeps 7, because its 22 ps steps already resolve the PFD: rerun by hand at slow_cold with trtol 1, its offsets and pulse widths moved by less than 3 ps and its capacitor voltage by less than 1 µV (run B's deck of that sign-off run, rerun at trtol 7 and at trtol 1). The table gives run A's figures at slow_cold (schematic).
 
    .. list-table::
       :header-rows: 1
@@ -115,24 +115,20 @@ Run A off lock at slow_cold from a loose time-step tolerance
         - Worst offset, last 64 cycles
         - Up and dn at the end
         - Run time
-        - Run folder
       * - trtol 7, 1 ns step (as signed off)
         - −124.3 ps
         - 729, 830 ps
         - 133 s
-        - /work/runs/coldlock_a1
       * - trtol 1, 1 ns step
         - −12.1 ps
         - 626, 635 ps
         - 199 s
-        - /work/runs/coldlock_a2
       * - trtol 1, 100 ps step
         - −12.2 ps
         - 626, 635 ps
         - 300 s
-        - /work/runs/coldlock_a3
 
-   With the fix the loop locks at every corner. The table gives ``signoff sim signoff/shrike.toml loop --corner C -j 1`` with the fix (run folders /work/runs/coldlock_loop_C, schematic) against the sign-off run of commit ec06035. step_error_pct still misses at tt and fast_hot, as before.
+   With the fix the loop locks at every corner. The table gives ``signoff sim signoff/shrike.toml loop --corner C -j 1`` on commit b8d9b99, with the fix (schematic) against the sign-off run of commit ec06035. step_error_pct still misses at tt and fast_hot, as before.
 
    .. list-table::
       :header-rows: 1
@@ -189,16 +185,16 @@ Run A off lock at slow_cold from a loose time-step tolerance
    Run A took 133 s at slow_cold before the fix. settle_error_pct there went from 9.3% to 11.8%.
 
 Run B at a coarser time step
-   To shorten the loop bench, run B was tried at 30 and 40 time steps a 900 MHz period in place of 50 (benches/loop.py with the tuning, blocks and run A decks of /work/runs/speedloop_base_loop_tt reused, tt, schematic). The run at 30 steps (/work/runs/speedloop_exp1_tt) stopped with "time reversal in Icarus Shim VPI" at the logic's release. Cause: a step rejected just after Icarus had run to the release went back 20 ps, and d_cosim cannot take a step back. Time points on both picoseconds around the release removed it (/work/runs/speedloop_exp2_tt). The figures still moved. final_offset_ps_b went from 5.7 ps to 9.2 ps at 30 steps (with the first probe cut to 46 ns) and to −2.3 ps at 40 (/work/runs/speedloop_exp3_tt), and step_error_pct from 25.1% to 21.5% and 21.2%. Fix: run B stays at 50 steps, so its decks are unchanged, and only the second probe was shortened, to 2 ns past the fb_clk edge that the step is compared at. The first probe keeps its 30 to 68.7 ns window. In a hand run of the 30-step probe to 70 ns (/work/runs/speedloop_klu/probe2) a 30 to 45 ns window read the ring 72 kHz faster than the whole window, and the start frequency carries such a difference into the final offset.
+   To shorten the loop bench, run B was tried at 30 and 40 time steps a 900 MHz period in place of 50 (benches/loop.py of commit 9cf21e4 run by hand at tt with the tuning, blocks and run A decks of its own sign-off run reused, schematic). The run at 30 steps stopped with "time reversal in Icarus Shim VPI" at the logic's release. Cause: a step rejected just after Icarus had run to the release went back 20 ps, and d_cosim cannot take a step back. Time points on both picoseconds around the release removed it. The figures still moved. final_offset_ps_b went from 5.7 ps to 9.2 ps at 30 steps (with the first probe cut to 46 ns) and to −2.3 ps at 40, and step_error_pct from 25.1% to 21.5% and 21.2%. Fix: run B stays at 50 steps, so its decks are unchanged, and only the second probe was shortened, to 2 ns past the fb_clk edge that the step is compared at. The first probe keeps its 30 to 68.7 ns window. In a hand run of the 30-step probe to 70 ns on the same tree a 30 to 45 ns window read the ring 72 kHz faster than the whole window, and the start frequency carries such a difference into the final offset.
 
 Spur read during the step's correction
-   The reference_spur row read −39.1 dBc at tt and −36.7 dBc at slow in the CI run of commit ab1aae8, from an unwindowed FFT of clk_out over the last 8 of run B's ten cycles after the 200 ps step, against the −50 dBc design budget. Cause: in those cycles the loop is still correcting the step, and clk_out runs 0.6 MHz off N·fref, so the carrier leaks into the sideband bins of an unwindowed record. Read through a Hann window, the same 8 cycles give −49.6 dBc at tt (/work/runs/spur_loop_tt_hand2, schematic). The FFT also resampled the record at 64 points a carrier period, which reads a −50.0 dBc modulation of a clock with 40 ps edges as −51.2 dBc. Fix: a spur deck beside the step deck from the same start, at zero offset, reads spur_dbc over 16 reference periods after 10 to settle, through a Hann window, from the exact Fourier integrals of the record. The step deck's reading is kept as step_spur_dbc.
+   The reference_spur row read −39.1 dBc at tt and −36.7 dBc at slow in the CI run of commit ab1aae8, from an unwindowed FFT of clk_out over the last 8 of run B's ten cycles after the 200 ps step, against the −50 dBc design budget. Cause: in those cycles the loop is still correcting the step, and clk_out runs 0.6 MHz off N·fref, so the carrier leaks into the sideband bins of an unwindowed record. Read through a Hann window, the same 8 cycles give −49.6 dBc at tt (benches/loop.py run by hand on the tree of commit 598384b, schematic). The FFT also resampled the record at 64 points a carrier period, which reads a −50.0 dBc modulation of a clock with 40 ps edges as −51.2 dBc. Fix: a spur deck beside the step deck from the same start, at zero offset, reads spur_dbc over 16 reference periods after 10 to settle, through a Hann window, from the exact Fourier integrals of the record. The step deck's reading is kept as step_spur_dbc.
 
 Spur deck out of lock after its first lock window
-   The first spur deck at tt closed the gate 15 cycles after the release, parked the pump and began a new search (/work/runs/spur_loop_tt_hand, schematic). Cause: the loop wrapper presets the logic in lock with the lock window's base at the fb_clk count of the release, but the fb_clk counter leaves reset at the release and its count reaches the reference domain through two sync stages. The first 16-cycle window counted 13 edges and the monitor raised freq_error. Run B stops before the end of a window, so it never showed. Fix: the base is preset three counts back, so the first window counts 16 edges with fb_clk behind the reference and 17 with it ahead, which the monitor accepts.
+   The first spur deck at tt closed the gate 15 cycles after the release, parked the pump and began a new search (benches/loop.py run by hand on the tree of commit 38d82a7, schematic). Cause: the loop wrapper presets the logic in lock with the lock window's base at the fb_clk count of the release, but the fb_clk counter leaves reset at the release and its count reaches the reference domain through two sync stages. The first 16-cycle window counted 13 edges and the monitor raised freq_error. Run B stops before the end of a window, so it never showed. Fix: the base is preset three counts back, so the first window counts 16 edges with fb_clk behind the reference and 17 with it ahead, which the monitor accepts.
 
 Reference spur at the design budget
-   The spur deck reads −50.1 dBc at tt, −52.4 dBc at slow and −49.8 dBc at fast against the −50 dBc budget (/work/runs/spur_loop_tt_hand2, spur_loop_slow_hand and spur_loop_fast_hand, benches/loop.py run by hand on signoff's header and netlist, schematic; slow_cold and fast_hot not run). The spur is the control voltage's ripple. At tt the fref lines of vctrl (83 µV) and vreg (81 µV) alone give −49.7 and −49.9 dBc through Kvco = 3.94 GHz/V, and the ring's edges carry a 1.10 ps line at fref (−50.1 dBc). Leakage and the run's numerical floor are not the cause. Between comparisons the filter keeps its charge to within 0.1 fC, and the record's lines between the reference harmonics, over three bins from the carrier, lie 30 to 50 dB below the sidebands. Cause: each comparison moves charge into the filter and back. A hand deck of the bias, PFD, pump, filter and regulator, with a resistor for the ring and clean edges through kit inverters (/work/runs/spur_analysis/pfd_tt, tt), gives up and down pulses of 451 ps at aligned edges. The filter takes 7.4 fC from 0.2 to 0.6 ns after the reference edge and returns it from 0.6 to 1.0 ns, which puts a 65 µV line on vctrl (−51.8 dBc), as in the spur deck's first cycles at zero offset (64 µV). In the spur deck's window the ring still slows after its start (Run B's ring slows after its start), so the loop adds about 0.9 fC a cycle (vc climbs 3.6 µV a cycle at tt and 2.7 µV at slow), which brings tt to −50.1 dBc. At fast, where Kvco is 4.55 GHz/V and the blocks deck's up current is 14% above the down current (40.5 against 35.5 µA), the first cycles at zero offset already read −50.8 dBc, and the window −49.8 dBc with vc climbing 2.5 µV a cycle. Not mended. The charge moved at each comparison comes from the steering gates' switching, and either less of it or a third pole in the filter would give margin.
+   The spur deck reads −50.1 dBc at tt, −52.4 dBc at slow and −49.8 dBc at fast against the −50 dBc budget (benches/loop.py run by hand at tt, slow and fast on signoff's header and netlist, on the tree of commit 598384b, schematic; slow_cold and fast_hot not run). The spur is the control voltage's ripple. At tt the fref lines of vctrl (83 µV) and vreg (81 µV) alone give −49.7 and −49.9 dBc through Kvco = 3.94 GHz/V, and the ring's edges carry a 1.10 ps line at fref (−50.1 dBc). Leakage and the run's numerical floor are not the cause. Between comparisons the filter keeps its charge to within 0.1 fC, and the record's lines between the reference harmonics, over three bins from the carrier, lie 30 to 50 dB below the sidebands. Cause: each comparison moves charge into the filter and back. A hand deck of the bias, PFD, pump, filter and regulator, with a resistor for the ring and clean edges through kit inverters (on the blocks of commit 598384b, tt), gives up and down pulses of 451 ps at aligned edges. The filter takes 7.4 fC from 0.2 to 0.6 ns after the reference edge and returns it from 0.6 to 1.0 ns, which puts a 65 µV line on vctrl (−51.8 dBc), as in the spur deck's first cycles at zero offset (64 µV). In the spur deck's window the ring still slows after its start (Run B's ring slows after its start), so the loop adds about 0.9 fC a cycle (vc climbs 3.6 µV a cycle at tt and 2.7 µV at slow), which brings tt to −50.1 dBc. At fast, where Kvco is 4.55 GHz/V and the blocks deck's up current is 14% above the down current (40.5 against 35.5 µA), the first cycles at zero offset already read −50.8 dBc, and the window −49.8 dBc with vc climbing 2.5 µV a cycle. Not mended. The charge moved at each comparison comes from the steering gates' switching, and either less of it or a third pole in the filter would give margin.
 
 Bias
 ----
@@ -222,10 +218,10 @@ Pump current spread over the corners
    After       10.00 µA  10.19 µA  9.91 µA   10.34 µA    9.81 µA
    ==========  ========  ========  ========  ==========  ==========
 
-   At tt the supply moves it from 10.001 µA (1.14 V) to 9.994 µA (1.26 V). The pump bench at code 16 (up) went from 32.7, 38.9, 30.5, 20.2 and 54.3 µA to 32.8, 33.4, 32.8, 32.8 and 33.2 µA in the same corner order. Worst mismatch is 2.0, 3.7, 2.2, 4.5 and 2.0% (before 2.0, 4.7, 2.2, 3.8 and 4.3%), and the static offset is −4.5, 23.5, −6.1, 89.4 and −64.6 ps (before −4.7, 28.5, −8.7, 120.6 and −22.5 ps). The offset at fast_hot grew because its pump current fell by 39%, and the mismatch at slow_cold grew because its current rose by 63%. Start-up from en takes 74, 104, 35, 74 and 109 ns (before 153, 195, 121, 158 and 165 ns). The supply current at tt rose from 51 to 68 µA. Runs: ``signoff sim signoff/shrike.toml bias`` and ``pump`` with ``--corner C -j 1``, in /work/runs/biasflat_bias_C and biasflat_pump_C (after) and biasflat_before_bias_C and biasflat_before_pump_C (commit 4393de5).
+   At tt the supply moves it from 10.001 µA (1.14 V) to 9.994 µA (1.26 V). The pump bench at code 16 (up) went from 32.7, 38.9, 30.5, 20.2 and 54.3 µA to 32.8, 33.4, 32.8, 32.8 and 33.2 µA in the same corner order. Worst mismatch is 2.0, 3.7, 2.2, 4.5 and 2.0% (before 2.0, 4.7, 2.2, 3.8 and 4.3%), and the static offset is −4.5, 23.5, −6.1, 89.4 and −64.6 ps (before −4.7, 28.5, −8.7, 120.6 and −22.5 ps). The offset at fast_hot grew because its pump current fell by 39%, and the mismatch at slow_cold grew because its current rose by 63%. Start-up from en takes 74, 104, 35, 74 and 109 ns (before 153, 195, 121, 158 and 165 ns). The supply current at tt rose from 51 to 68 µA. Runs: ``signoff sim signoff/shrike.toml bias`` and ``pump`` with ``--corner C -j 1``, on commit 2b7cac0 (after) and on commit 4393de5 (before).
 
 Flat reference rang at slow_cold
-   The first cut of the flat reference (5 µA amplifier tail, no compensation, start-up kick into vgs) did not settle at slow_cold. ib_pump swung between 9.2 and 11.0 µA through the bench's 10 µs windows, and the start-up took 1.3 µs. Cause: the 65 kΩ resistor node has a pole near 50 MHz, close to the loop's unity gain on the mirror gate. Fix: 2.4 pF of MIM from pgate to vdda and a 2 µA tail put the unity gain near 10 MHz, after which the current holds within 0.01 µA from 5 to 10.9 µs at slow_cold and fast_hot (the bench decks rerun with waveforms in /work/runs/biasflat_explore, with 246 squares). The kick now pulls pgate to vss instead of into vgs, which starts the reference in under 110 ns at every corner.
+   The first cut of the flat reference (5 µA amplifier tail, no compensation, start-up kick into vgs) did not settle at slow_cold. ib_pump swung between 9.2 and 11.0 µA through the bench's 10 µs windows, and the start-up took 1.3 µs. Cause: the 65 kΩ resistor node has a pole near 50 MHz, close to the loop's unity gain on the mirror gate. Fix: 2.4 pF of MIM from pgate to vdda and a 2 µA tail put the unity gain near 10 MHz, after which the current holds within 0.01 µA from 5 to 10.9 µs at slow_cold and fast_hot (the bias bench's decks rerun by hand with waveforms on the reference that became commit 2b7cac0, with 246 squares). The kick now pulls pgate to vss instead of into vgs, which starts the reference in under 110 ns at every corner.
 
 Bias bench ran at tt only
    The bench carried its own model libraries, temperature and supply, so signoff refused it at the other corners ("the deck ran at 27 C, not 125 C"). Fix: those lines were removed, and the corner's header now sets them.
@@ -249,7 +245,7 @@ Phase margin read from the closed loop
    With the simple OTA the two inputs had unequal gains (vreg/vctrl = 1.047 at DC), so L = H/(1 − H) was 4° off. With the folded cascode it agrees with a broken-loop run within 1.1°.
 
 Margin lost with the scaled OTA
-   With the first stage scaled by four, the Miller capacitor at 3.46 pF and the zero resistor cut in proportion to 142 Ω, the regulator bench gave 56.3° at fast (run noise_regulator_fast). Cause: the resistor no longer placed the left-half-plane zero low enough for the larger capacitor. Fix: 212 Ω (rppd 4/3 µm), which gives 67.1° at fast (run noise_regulator_final_fast).
+   With the first stage scaled by four, the Miller capacitor at 3.46 pF and the zero resistor cut in proportion to 142 Ω, the regulator bench gave 56.3° at fast (regulator bench at fast, a trial made for commit 3be0770). Cause: the resistor no longer placed the left-half-plane zero low enough for the larger capacitor. Fix: 212 Ω (rppd 4/3 µm), which gives 67.1° at fast (regulator bench at fast on commit 3be0770).
 
 Ring and shifter
 ----------------
@@ -270,28 +266,28 @@ Uneven carry steps
    The first weights gave 6.9% carry steps at slow against 5.4% LSB steps. Fix: the weights were rebalanced.
 
 Ring out of reach of the preset at slow_cold and fast_hot
-   With the preset a divider of vdda, band 0 ran at 494.7 MHz at slow_cold (0.733 V) and the slowest band at 723.7 MHz at fast_hot, so the search could not find N = 14 to 18 and N = 12 to 14 there. Cause: at one control voltage the ring's speed spans about 3.1 over the five corners, and a bank with steps of at most 6% spans about 3. Fix: the preset follows the ring's speed (see Preset followed the supply). Hand runs of the ring with the regulator and shifter (/work/runs/osc_hand, schematic) put the usable preset at 0.855 to 0.888 V at slow_cold and 0.662 to 0.685 V at fast_hot with the first-cut bank.
+   With the preset a divider of vdda, band 0 ran at 494.7 MHz at slow_cold (0.733 V) and the slowest band at 723.7 MHz at fast_hot, so the search could not find N = 14 to 18 and N = 12 to 14 there. Cause: at one control voltage the ring's speed spans about 3.1 over the five corners, and a bank with steps of at most 6% spans about 3. Fix: the preset follows the ring's speed (see Preset followed the supply). Hand runs of the ring with the regulator and shifter (made for commit abbc441, schematic) put the usable preset at 0.855 to 0.888 V at slow_cold and 0.662 to 0.685 V at fast_hot with the first-cut bank.
 
 Bank steps above 6% at the tracking preset
-   With the new preset the first-cut bank stepped 6.32% from band 0 to band 1 at slow (0.827 V) and 6.48% at slow_cold (0.872 V), where the wcs MIM capacitors load the stage most (hand runs in /work/runs/osc_hand, schematic). Fix: every switched capacitor shortened to 0.91 of its length, which gave 5.76% at slow_cold, and the fixed capacitor lengthened from 34.3 to 38.5 µm, because the smaller bank alone put the slowest band at 541 MHz at the fast_hot preset.
+   With the new preset the first-cut bank stepped 6.32% from band 0 to band 1 at slow (0.827 V) and 6.48% at slow_cold (0.872 V), where the wcs MIM capacitors load the stage most (hand runs made for commit abbc441, schematic). Fix: every switched capacitor shortened to 0.91 of its length, which gave 5.76% at slow_cold, and the fixed capacitor lengthened from 34.3 to 38.5 µm, because the smaller bank alone put the slowest band at 541 MHz at the fast_hot preset.
 
 Osc bench without an operating point at slow_cold
    The bench started the ring with a current kick from its metastable operating point, which gmin and source stepping miss at ss when cold, so every band read 0. Fix: as in the loop bench, a switch holds the ring's output at 0 through the operating point and opens at the first step, rshunt gives floating nodes a DC path, and the transient operating point runs 1 µs with the ring held where the steppings fail. Band 0's first run also grew from 40 to 90 ns, because at 0.65 V at slow_cold it runs near 208 MHz and 40 ns did not hold 11 cycles.
 
 Osc bench operating point lost at 0.90 V
-   In the runs of commit abbc441 (/work/runs/osc_tt_2 and /work/runs/osc_fast_hot_2) one band at vctrl = 0.90 V out of 98 runs a corner (band 28 at tt, band 21 at fast_hot) failed gmin stepping, source stepping and the held transient operating point, with every node NaN, so the band read 0 and the figures script failed the run. The same logs show gmin stepping failing in 20 to 60 runs a corner at every control voltage, rescued by source stepping or the 1 µs held transient. Cause: the filter, which the bench keeps only to read its preset, sits in the same matrix, and its self-biased preset reference is a positive-feedback loop that gmin and source stepping do not always solve. Hand decks of band 21 at 0.90 V at fast_hot (/work/runs/osc2_hand, schematic) lose the operating point with the filter in and converge at the first gmin step without it. Fix: the filter has its own supply, which is switched off after the preset is read. ngspice starts each operating point from the last point of the previous transient, so the failures fell on different bands in each run. Reloading the circuit before each run (``reset``) gave every operating point the same guess, but from that zero guess three of 98 runs lost their operating point at fast (/work/runs/osc2_osc_fast_c), so the bench keeps the previous run's state as its guess.
+   In the runs of commit abbc441 (``signoff sim signoff/shrike.toml osc --corner tt`` and ``--corner fast_hot``) one band at vctrl = 0.90 V out of 98 runs a corner (band 28 at tt, band 21 at fast_hot) failed gmin stepping, source stepping and the held transient operating point, with every node NaN, so the band read 0 and the figures script failed the run. The same logs show gmin stepping failing in 20 to 60 runs a corner at every control voltage, rescued by source stepping or the 1 µs held transient. Cause: the filter, which the bench keeps only to read its preset, sits in the same matrix, and its self-biased preset reference is a positive-feedback loop that gmin and source stepping do not always solve. Hand decks of band 21 at 0.90 V at fast_hot (on the blocks of commit d71f4e3, schematic) lose the operating point with the filter in and converge at the first gmin step without it. Fix: the filter has its own supply, which is switched off after the preset is read. ngspice starts each operating point from the last point of the previous transient, so the failures fell on different bands in each run. Reloading the circuit before each run (``reset``) gave every operating point the same guess, but from that zero guess three of 98 runs lost their operating point at fast (osc bench of commit d4c5dfa), so the bench keeps the previous run's state as its guess.
 
 Osc bench operating point lost at fast
-   With the filter switched off, band 8 at 0.90 V and band 19 at 0.65 V still lost their operating point at fast (ff, 1.26 V, −40 °C, /work/runs/osc2_osc_fast_d). Cause: with the ring held, the prescaler's clock is static and its dynamic nodes have no DC path but the 1 TΩ shunt. A hand deck of band 8 at 0.90 V (/work/runs/osc2_hand, schematic) converges at the first gmin step without the prescaler or with a 1 GΩ shunt, and vreg moves by 0.06 mV between the two. Fix: the bench's shunt is 1 GΩ, which draws at most about 1 nA from any node.
+   With the filter switched off, band 8 at 0.90 V and band 19 at 0.65 V still lost their operating point at fast (ff, 1.26 V, −40 °C, osc bench of commit 797c840). Cause: with the ring held, the prescaler's clock is static and its dynamic nodes have no DC path but the 1 TΩ shunt. A hand deck of band 8 at 0.90 V (same blocks, schematic) converges at the first gmin step without the prescaler or with a 1 GΩ shunt, and vreg moves by 0.06 mV between the two. Fix: the bench's shunt is 1 GΩ, which draws at most about 1 nA from any node.
 
 Osc bench over ten minutes a corner
-   The bench took 6 to 10 minutes a corner (/work/runs/osc_*_2), most of it in transient operating points after failed gmin stepping and in band 0's first run at 0.65 V, 90 ns at an 8 ps step. A shorter settling time was tried and dropped: hand runs (/work/runs/osc2_hand, schematic) read band 0 at 0.90 V at fast_hot 2.6% fast from 6 ns and 0.1% fast from 10 ns, against 14 ns. Fix: with the filter switched off and the 1 GΩ shunt, every operating point of the sweep converges at the first gmin step at all five corners (/work/runs/osc2_osc_CORNER_e, schematic), and the sweep runs from 0.90 V down, so every band's run is sized from a faster one. The first band at a lower voltage gets a window of 30 of the previous periods and one rerun sized from its first cycle when that holds fewer than 11 cycles (band 0 and band 5 at 0.65 V at slow_cold). The bench then took 242 to 354 s a corner in those runs.
+   The bench took 6 to 10 minutes a corner (osc bench of commit abbc441), most of it in transient operating points after failed gmin stepping and in band 0's first run at 0.65 V, 90 ns at an 8 ps step. A shorter settling time was tried and dropped: hand runs (on the blocks of commit d71f4e3, schematic) read band 0 at 0.90 V at fast_hot 2.6% fast from 6 ns and 0.1% fast from 10 ns, against 14 ns. Fix: with the filter switched off and the 1 GΩ shunt, every operating point of the sweep converges at the first gmin step at all five corners (osc bench of commit 2ef42ed, schematic), and the sweep runs from 0.90 V down, so every band's run is sized from a faster one. The first band at a lower voltage gets a window of 30 of the previous periods and one rerun sized from its first cycle when that holds fewer than 11 cycles (band 0 and band 5 at 0.65 V at slow_cold). The bench then took 242 to 354 s a corner in those runs.
 
 Osc sweep at 40 steps a period
-   To shorten the osc bench, its sweep was run with five periods at 40 time steps a period after the 10 ns of settling, in place of ten periods at 55. At tt every row moved by 0.16% or less and the bench took 203 s against 291 s (`signoff sim signoff/shrike.toml osc --corner tt -j 1`, /work/runs/speedloop_final_osc_tt against speedloop_base_osc_tt, schematic), but at slow_cold band 18 at 0.65 V stopped at 6.2 ns with "Timestep too small" on vdda, so no row was given (/work/runs/speedloop_final_osc_slow_cold). Five periods at 55 steps then gave every row within 0.21% at tt and slow_cold in 215 s and 228 s (speedloop_final2_osc_tt and speedloop_final2_osc_slow_cold), but the duty figures moved by up to 7 points, because the second duty cycle is then the fifth while the shifter's duty still settles (duty_max_pct 52.52% against 59.52% at slow_cold). Not taken: the sweep stays at ten periods and 55 steps a period, and the bench keeps its time.
+   To shorten the osc bench, its sweep was run with five periods at 40 time steps a period after the 10 ns of settling, in place of ten periods at 55. At tt every row moved by 0.16% or less and the bench took 203 s against 291 s (`signoff sim signoff/shrike.toml osc --corner tt -j 1` on commit 42db11a against commit 9cf21e4, schematic), but at slow_cold band 18 at 0.65 V stopped at 6.2 ns with "Timestep too small" on vdda, so no row was given (the same bench at slow_cold). Five periods at 55 steps then gave every row within 0.21% at tt and slow_cold in 215 s and 228 s (osc bench of commit cd1095e), but the duty figures moved by up to 7 points, because the second duty cycle is then the fifth while the shifter's duty still settles (duty_max_pct 52.52% against 59.52% at slow_cold). Not taken: the sweep stays at ten periods and 55 steps a period, and the bench keeps its time.
 
 Duty bench read the shifter before it settled
-   The duty bench read ring_duty over ten cycles from 10 ns after the ring's held start, and its worst mismatch sample read 46.3% at tt in the CI run of commit 6aa5277. The osc bench's settled readings showed that the shifter's AC coupling still settles then (duty 45.8% at 10 ns and 49.7% at 25 ns in band 0 at 0.90 V at tt, /work/runs/osc_hand, schematic). Fix: the deck runs 40 ns and reads its ten cycles from 25 ns. Its four samples at tt then read 47.96 to 51.38% on the schematic ring with its wire estimates (/work/runs/lead_duty_tt, mismatch seeds 1 to 4) and 47.35 to 49.33% on the extracted ring (/work/runs/lead_duty2_tt, commit b1950fd). The whole CI run of commit 246cb7e, on the old deck, read 45.6% in its worst sample.
+   The duty bench read ring_duty over ten cycles from 10 ns after the ring's held start, and its worst mismatch sample read 46.3% at tt in the CI run of commit 6aa5277. The osc bench's settled readings showed that the shifter's AC coupling still settles then (duty 45.8% at 10 ns and 49.7% at 25 ns in band 0 at 0.90 V at tt, hand decks on the blocks of commit 3ea5b8d, schematic). Fix: the deck runs 40 ns and reads its ten cycles from 25 ns. Its four samples at tt then read 47.96 to 51.38% on the schematic ring with its wire estimates (``signoff sim signoff/shrike.toml duty --corner tt --samples 4`` with the deck of commit 592c3d2 on the tree of commit ec7849b, mismatch seeds 1 to 4) and 47.35 to 49.33% on the extracted ring (the same command on commit b1950fd). The whole CI run of commit 246cb7e, on the old deck, read 45.6% in its worst sample.
 
 Regulator noise through the bias at fast_hot
    In the model the regulator gave 4.30 ps of jitter at fast_hot (N = 18) against 2.35 ps at slow, over the 4 ps a source (second attempt on the jitter budget). Its input-referred noise was 7.5 nV/√Hz at 1 MHz and 4.9 at 10 MHz, against 2.9 and 2.2 at tt. Cause: at fast_hot the constant-gm bias delivers 16.2 µA instead of 10, so the cascode bias resistor's drop put the folding nodes at 0.67 and 0.76 V, while the pass gate sits at 0.71 V. xcp2 was left with 45 mV and ran in triode, the OTA's DC loop gain fell to about 24 (vreg/vctrl 0.960), and the tail and folding currents no longer cancelled in the mirror. The bias block's mirror (xp4, xp3, xoreg) and the regulator's own bias devices then gave 68% of the noise weighted by 1/(f² + fc²) at fc = 2 MHz. Fix: the folding sources are twice as wide (224 µm, with xbp1 and xbp3 widened so the currents stay), the PMOS cascodes twice as wide (80 µm, with xbp2), and the cascode bias resistor is cut from 34 to 23 kΩ, which puts the folding nodes about 0.25 V below vdda. At fast_hot xcp2 then has 0.10 V, vreg/vctrl is 0.985, the bias devices give 14% of the weighted noise, and its white equivalent falls from 8.09 to 4.23 nV/√Hz (3.38 to 3.30 at tt, 4.77 to 4.45 at slow). The OTA's currents are unchanged. The table gives the model's jitter by source and the regulator bench.
@@ -332,7 +328,7 @@ Regulator noise through the bias at fast_hot
         - 8.37 mV
         - 4.20 mV
 
-   The resistor's figure at fast_hot rose because the search there now keeps a band one code lower at every N, so the pump code is 13 where it was 14, and fc is 1.71 to 1.90 MHz (1.76 to 1.84 before). The weighted noise figures come from hand .noise runs of the model bench's regulator deck with a contribution per device (/work/runs/noise2_hand, schematic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` (before: the sign-off run of commit ec06035; after: /work/runs/noise2_a2_model_C), and the regulator bench from ``signoff sim signoff/shrike.toml regulator --corner C`` at all five corners (/work/runs/noise2_reg_base_C and noise2_reg_a2_C).
+   The resistor's figure at fast_hot rose because the search there now keeps a band one code lower at every N, so the pump code is 13 where it was 14, and fc is 1.71 to 1.90 MHz (1.76 to 1.84 before). The weighted noise figures come from hand .noise runs of the model bench's regulator deck with a contribution per device (made for commit f5d8cd6, schematic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` (before: the sign-off run of commit ec06035; after: commit f5d8cd6), and the regulator bench from ``signoff sim signoff/shrike.toml regulator --corner C`` at all five corners (on the regulator of commit ec06035 and of commit f5d8cd6).
 
 PFD, pump and filter
 --------------------
@@ -350,7 +346,7 @@ Preset reference latched at full current
    The first reference amplifier took its tail from the reference NMOS, and its loads were too weak to carry that tail. At full current the tail grew with vgs, both amplifier outputs fell to 0.3 V, and the loop held 120 to 170 µA with vres 30 to 77 mV above vgs. Fix: a 10 µA tail at L = 1 µm and loads of 4 µm at L = 0.26 µm, after which vres settles within 3 mV of vgs at every corner.
 
 Preset 20 mV high
-   The first replica, 10 µm at about 55 µA/µm, preset 0.699 V at fast_hot and 0.766 V at fast, above their ranges. Fix: 11.2 µm, which gives 0.678 V at fast_hot, 0.747 V at fast, 0.791 V at tt, 0.827 V at slow and 0.872 V at slow_cold (hand operating points in /work/runs/osc_hand, schematic).
+   The first replica, 10 µm at about 55 µA/µm, preset 0.699 V at fast_hot and 0.766 V at fast, above their ranges. Fix: 11.2 µm, which gives 0.678 V at fast_hot, 0.747 V at fast, 0.791 V at tt, 0.827 V at slow and 0.872 V at slow_cold (hand operating points made for commit abbc441, schematic).
 
 Filter leakage misread
    The first reading of 9 to 72 nA was the RC tail of a start with uic. From the operating point the leakage is under 1 nA.
@@ -359,13 +355,13 @@ Silent zeros in the pump bench
    ngspice's if does not expand {$var}, so the worst cases printed 0, which would pass a max limit. Fix: values go through plain vectors, and the worst cases start at −1.
 
 Pump offset after the 2 µA unit
-   Doubling the DAC sources, the cascodes, the up mirror and the idle follower with the steering gates left as they were gave a static offset of 21.8 ps at tt (run noise_pump_tt) against 0.7 ps before, and 13.2% up/down mismatch at code 63 and 0.9 V at slow against 4.7%. Doubling the gates and their drivers brought every mismatch figure back to its old value, but left −24.5 ps at tt and −43.4 ps at fast (runs noise_pump2_tt, noise_pump2_fast). Cause: the gates' charge does not scale exactly with the unit, since the switching edges and the nodes around them are not doubled with it. Fix: the NMOS of every steering gate is widened from 14 µm to 21 µm.
+   Doubling the DAC sources, the cascodes, the up mirror and the idle follower with the steering gates left as they were gave a static offset of 21.8 ps at tt (pump bench at tt, a trial made for commit 3be0770) against 0.7 ps before, and 13.2% up/down mismatch at code 63 and 0.9 V at slow against 4.7%. Doubling the gates and their drivers brought every mismatch figure back to its old value, but left −24.5 ps at tt and −43.4 ps at fast (pump bench at tt and fast, a second trial made for commit 3be0770). Cause: the gates' charge does not scale exactly with the unit, since the switching edges and the nodes around them are not doubled with it. Fix: the NMOS of every steering gate is widened from 14 µm to 21 µm.
 
 Jitter budget of the first cut
-   At the measured Kvco the first cut's 4 kΩ zero resistor and OTA were each above the 4 ps share of the 7 ps budget (10 kHz to 25 MHz). By the hand estimate sigma_phi^2 = Sv·Kvco^2·pi/(2·fc) at fc = 2 MHz, Kvco = 3.1 GHz/V and N = 12 at slow, the resistor (4.47 kΩ from the kit at that corner) gave 7.2 ps and the OTA 6.6 ps. The OTA figure uses the schematic's input-referred .noise spectrum, weighted by 1/(f^2 + fc^2) over 10 kHz to 25 MHz (9.0 nV/√Hz white equivalent, 8.0 nV/√Hz at 1 MHz). Cause: the budget was set for a Kvco of at most 2.7 GHz/V (design review, M1) and not redone for the measured 3.1 to 4.3 GHz/V. Fix: R halved to 2 kΩ with C, Cp and the pump unit doubled (200 pF, 4 pF, 2 µA), which keeps Icp·R, the zero and C/Cp. The OTA's first stage was scaled by four in width and current, with the Miller capacitor, so its bandwidth and margin hold. The same estimate then gives 5.1 ps for the resistor and 3.3 ps for the OTA (4.55 nV/√Hz weighted, 4.0 at 1 MHz). The resistor is still above 4 ps at slow N = 12, and only the model's jitter by source can settle that row. These are schematic figures from hand .noise runs in /work/runs/noise_hand (reg_before_slow, reg_after_slow) on the regulator bench's load.
+   At the measured Kvco the first cut's 4 kΩ zero resistor and OTA were each above the 4 ps share of the 7 ps budget (10 kHz to 25 MHz). By the hand estimate sigma_phi^2 = Sv·Kvco^2·pi/(2·fc) at fc = 2 MHz, Kvco = 3.1 GHz/V and N = 12 at slow, the resistor (4.47 kΩ from the kit at that corner) gave 7.2 ps and the OTA 6.6 ps. The OTA figure uses the schematic's input-referred .noise spectrum, weighted by 1/(f^2 + fc^2) over 10 kHz to 25 MHz (9.0 nV/√Hz white equivalent, 8.0 nV/√Hz at 1 MHz). Cause: the budget was set for a Kvco of at most 2.7 GHz/V (design review, M1) and not redone for the measured 3.1 to 4.3 GHz/V. Fix: R halved to 2 kΩ with C, Cp and the pump unit doubled (200 pF, 4 pF, 2 µA), which keeps Icp·R, the zero and C/Cp. The OTA's first stage was scaled by four in width and current, with the Miller capacitor, so its bandwidth and margin hold. The same estimate then gives 5.1 ps for the resistor and 3.3 ps for the OTA (4.55 nV/√Hz weighted, 4.0 at 1 MHz). The resistor is still above 4 ps at slow N = 12, and only the model's jitter by source can settle that row. These are schematic figures from hand .noise runs at slow on the regulator bench's load, on the regulator of commit f6d258e (before) and of commit 3be0770 (after).
 
 Resistor jitter over its share after the regulator fix
-   With the regulator's noise brought down, the filter resistor still gave 4.26 ps at fast_hot and 4.21 ps at slow in the model, over the 4 ps a source (third attempt on the jitter budget). At a fixed bandwidth its share goes as the square root of R, while the pump's own noise grows more slowly than its current. Fix: R lowered from 2.0 to 1.6 kΩ (rppd 4/24.5 µm), C raised from 200 to 250 pF (20 units of 12.5 pF) and Cp from 4 to 5 pF, so the zero and C/Cp = 50 stay. The pump current is raised by the code, not the unit: tables/fit_pump_code.py on the five corners' parameter files with this filter (/work/runs/noise2_a3q_model_C, commit 7f9e7d5) gives icp_base 10, icp_scale 16 (was 8), band_offset 17, codes 15 to 18 where they were 12 to 14, and fc 1.69 to 2.36 MHz (worst ratio 1.18 to 2 MHz, was 1.20). The capacitors grow from about 136 000 to 170 000 µm². The architecture's budgets hold no area figure for the filter. The table gives the model before (the second attempt's runs) and after. A refit on the model bench's parameter files of commit f1df0b6, after the blocks deck's fixes below and the pump's wider follower pair, gives icp_base 11, icp_scale 14 and band_offset 17 (worst ratio 1.16), which the logic's package now holds.
+   With the regulator's noise brought down, the filter resistor still gave 4.26 ps at fast_hot and 4.21 ps at slow in the model, over the 4 ps a source (third attempt on the jitter budget). At a fixed bandwidth its share goes as the square root of R, while the pump's own noise grows more slowly than its current. Fix: R lowered from 2.0 to 1.6 kΩ (rppd 4/24.5 µm), C raised from 200 to 250 pF (20 units of 12.5 pF) and Cp from 4 to 5 pF, so the zero and C/Cp = 50 stay. The pump current is raised by the code, not the unit: tables/fit_pump_code.py on the five corners' parameter files with this filter (``signoff sim signoff/shrike.toml model --corner C`` on commit 7f9e7d5) gives icp_base 10, icp_scale 16 (was 8), band_offset 17, codes 15 to 18 where they were 12 to 14, and fc 1.69 to 2.36 MHz (worst ratio 1.18 to 2 MHz, was 1.20). The capacitors grow from about 136 000 to 170 000 µm². The architecture's budgets hold no area figure for the filter. The table gives the model before (the second attempt's runs) and after. A refit on the model bench's parameter files of commit f1df0b6, after the blocks deck's fixes below and the pump's wider follower pair, gives icp_base 11, icp_scale 14 and band_offset 17 (worst ratio 1.16), which the logic's package now holds.
 
    .. list-table::
       :header-rows: 1
@@ -403,7 +399,7 @@ Resistor jitter over its share after the regulator fix
         - 1.75 to 2.16, 1.70 to 2.33 MHz
         - 1.81 to 2.21, 1.69 to 2.25 MHz
 
-   At the other corners the model gives 3.58, 3.26 and 3.49 ps for the resistor, 1.95, 1.69 and 1.89 ps for the regulator and 4.41, 3.94 and 4.33 ps in all (tt, fast, slow_cold), with fc 1.89 to 2.30 MHz and the drift runs at 1.62 to 2.30 MHz. The loop bench at slow, the worst spur corner, gives −36.9 dBc (−36.9 before), lock in both runs and a model agreement of 11% (/work/runs/noise2_a3_loop_slow, run before the blocks deck's PFD clearing below). The logic bench passes with the new reset (0 failures in 43 cases, /work/runs/noise2_final_logic). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` in /work/runs/noise2_final2_model_C (commit 6f4213a) and /work/runs/noise2_final_model_fast_hot (commit 2b9edce, whose blocks deck differs only in its 20 ps step limit).
+   At the other corners the model gives 3.58, 3.26 and 3.49 ps for the resistor, 1.95, 1.69 and 1.89 ps for the regulator and 4.41, 3.94 and 4.33 ps in all (tt, fast, slow_cold), with fc 1.89 to 2.30 MHz and the drift runs at 1.62 to 2.30 MHz. The loop bench at slow, the worst spur corner, gives −36.9 dBc (−36.9 before), lock in both runs and a model agreement of 11% (``signoff sim signoff/shrike.toml loop --corner slow`` on commit b6112eb, before the blocks deck's PFD clearing below). The logic bench passes with the new reset (0 failures in 43 cases, ``signoff sim signoff/shrike.toml logic`` on commit 6f4213a). The model figures come from ``signoff sim signoff/shrike.toml model --corner C -j 1`` on commit 6f4213a and at fast_hot on commit 2b9edce (whose blocks deck differs only in its 20 ps step limit).
 
 Divider deck's operating point lost under the filter fault
    In the CI run of commit 2f7ae92 the faulted copy's model bench stopped at tt on its divider deck ("Transient op failed, timestep too small"), so bandwidth_low gave no value there and the faults check did not count the fault as caught, although bw_min_mhz fell to 1.05 to 1.24 MHz at the other four corners. The deck's lock point was 0.788795 V against 0.788794 V in the clean run, and by hand the deck converges at the second and fails at the first. Fix: the divider deck runs at the lock point rounded to 0.1 mV, and by hand all ten decks of that run (five corners, clean and faulted) converge on their rounded points (/tmp hand runs of the run's own decks, schematic). Only the divider's delay is read from this deck.
@@ -449,10 +445,10 @@ Release of the loop bench inside the power-up reset
    With 84 delay cells the wrapper's 5 ns power-up pulse is held at the chain's input until it has passed, so the delayed reset releases 61 ns after time 0 at the typical cell delay, after the old earliest release of 45 ns. Fix: the loop bench releases no earlier than 70 ns, and the wrapper stops when the delayed reset has not come and gone at the release.
 
 Relock on a band that the ring had left
-   In the bring-up routine's ring_step case a ring made 30% slower in lock raised freq_error, and the logic relocked on its old band 4 at slow_cold with vctrl at 0.959 V, above the 0.65 to 0.90 V window (/work/runs/logic_baseline, commit 3ea5b8d, model). Cause: after a freq_error the sequencer relocked on the held band without any view of vctrl, and the model's pump has no compliance limit. Fix: after a freq_error in lock the held band is counted at the preset over 256 cycles and kept only within 9 counts, otherwise the search runs again (commit e7bd4c1). The logic bench case ring_step_search covers it at the fast and slow cell delays.
+   In the bring-up routine's ring_step case a ring made 30% slower in lock raised freq_error, and the logic relocked on its old band 4 at slow_cold with vctrl at 0.959 V, above the 0.65 to 0.90 V window (the case as tests/test_bringup.py runs it on commit 3ea5b8d, model). Cause: after a freq_error the sequencer relocked on the held band without any view of vctrl, and the model's pump has no compliance limit. Fix: after a freq_error in lock the held band is counted at the preset over 256 cycles and kept only within 9 counts, otherwise the search runs again (commit e7bd4c1). The logic bench case ring_step_search covers it at the fast and slow cell delays.
 
 No band in reach after a 30% slower ring at slow_cold
-   With the band check, ring_step at slow_cold ends in cal_failed and a stopped bring-up instead of a relock (/work/runs/logic_bringup_new, commit a53fcaa). Cause: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V once the ring is 30% slower, so no band reaches 900 MHz inside the window. Not mended in the logic, because the only lock left is outside the window. A wider bank would be needed, and a step of this size has no cause in the specification's ranges.
+   With the band check, ring_step at slow_cold ends in cal_failed and a stopped bring-up instead of a relock (the same case on commit a53fcaa). Cause: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V once the ring is 30% slower, so no band reaches 900 MHz inside the window. Not mended in the logic, because the only lock left is outside the window. A wider bank would be needed, and a step of this size has no cause in the specification's ranges.
 
 Loop model
 ----------
@@ -497,7 +493,7 @@ Model bench
 -----------
 
 Tuning sweeps over the time budget
-   The first hand run at tt took 194 s to measure every band at the preset at both temperature ends and 314 s for the window rows, against about 8 minutes for the whole bench. Fix: the preset points run 4 cycles at 25 steps a cycle after 5 ns of settling, bracketed from bands 0 and 31, and only the bands that the drift runs can keep get every window point. The other bands that lock get the three points about the preset. In the first sign-off run at tt (/work/runs/modelbench_tt_k, with one other run beside it) the preset sweeps took 129 s and the window sweeps 149 s. Measuring both bands of a near tie (below) raised the window sweeps at tt to 252 s, and the whole bench then took 531 s at tt, 319 s at slow_cold, 312 s at slow, 420 s at fast_hot and 436 s at fast (`signoff sim signoff/shrike.toml model --corner C -j 1`, run folders /work/runs/modelbench_tt_k4, modelbench_slow_cold_k, modelbench_slow_k, modelbench_fast_hot_k and modelbench_fast_k, two runs side by side on a machine shared with other benches). tt is still over the budget of about 8 minutes.
+   The first hand run at tt took 194 s to measure every band at the preset at both temperature ends and 314 s for the window rows, against about 8 minutes for the whole bench. Fix: the preset points run 4 cycles at 25 steps a cycle after 5 ns of settling, bracketed from bands 0 and 31, and only the bands that the drift runs can keep get every window point. The other bands that lock get the three points about the preset. In the first sign-off run at tt (``signoff sim signoff/shrike.toml model --corner tt`` on commit c4ca9d6, with one other run beside it) the preset sweeps took 129 s and the window sweeps 149 s. Measuring both bands of a near tie (below) raised the window sweeps at tt to 252 s, and the whole bench then took 531 s at tt, 319 s at slow_cold, 312 s at slow, 420 s at fast_hot and 436 s at fast (`signoff sim signoff/shrike.toml model --corner C -j 1` on the tree of commit 8c08926, two runs side by side on a machine shared with other benches). tt is still over the budget of about 8 minutes.
 
 Noise spectra written without names
    The strict waveform reader refused the first ring noise spectrum, because the noise decks wrote it with wrdata but without wr_vecnames. Fix: every noise deck sets wr_vecnames.
@@ -512,22 +508,22 @@ Search kept a band measured at the preset alone
    At tt the model's search kept band 9 for N = 15 where the bench had measured band 10 about the preset (765.4 and 735.2 MHz against 750 MHz at the preset), and a drift run at 125 °C kept band 22 for N = 12 where the bench had picked band 21. Cause: near ties, which the search's 256-cycle count and the window sweep's own preset point can tip either way. Fix: both bands across N·fref are measured when they are within 1% of a tie, and the bench fails when the model keeps a band that it has not measured about the preset, or a drift run one that it has not measured over the window at both ends.
 
 Blocks deck read an unsettled preset
-   With the 250 pF filter and the regulator of the second jitter attempt, the model bench at slow_cold stopped with "the model's search keeps band 13 at N = 12, which the bench measured at the preset alone" (/work/runs/noise2_a3p_model_slow_cold). Cause: the blocks deck's operating point failed gmin and source stepping and fell back to the 1 µs transient, which left the preset at 0.8675 V against 0.8723 V from the preset deck, so the model searched from another voltage than the bench had swept. At tt it left the preset 0.9 mV short. Fix: the blocks deck runs its fallback transient for 3 µs, which gives 0.87232 V at slow_cold and 0.79103 V at tt (/work/runs/noise2_a3q_model_C).
+   With the 250 pF filter and the regulator of the second jitter attempt, the model bench at slow_cold stopped with "the model's search keeps band 13 at N = 12, which the bench measured at the preset alone" (``signoff sim signoff/shrike.toml model --corner slow_cold`` on the tree of commit 49dfbe0 with the filter of commit 7f9e7d5). Cause: the blocks deck's operating point failed gmin and source stepping and fell back to the 1 µs transient, which left the preset at 0.8675 V against 0.8723 V from the preset deck, so the model searched from another voltage than the bench had swept. At tt it left the preset 0.9 mV short. Fix: the blocks deck runs its fallback transient for 3 µs, which gives 0.87232 V at slow_cold and 0.79103 V at tt (the same bench on commit 7f9e7d5).
 
 PFD started from the operating point's state
-   After the pump code refit the model bench stopped at slow_cold on the blocks deck at 125 °C, where dn_rise3 was out of interval (/work/runs/noise2_a3_model_slow_cold). Cause: the operating point, found by source stepping, left the PFD's dn flop set, so dn rose only twice after t = 0 and the pump ran from the start into the reference-lead window (charge_up −85 fC). Which state the flops take depends on the path that the operating point search follows, and the pump code changed that path. A first fix with one aligned pair ahead of the measured pairs cleared the flops, but the pump had not recovered from its 3 ns of dn by the next slot, and the parameter file read 1.56 µA up, 1.99 µA down and 204 nA of leakage, so the drift run's fc fell to 1.405 MHz (/work/runs/noise2_a3_model_slow_cold2). Per-slot charges of the same deck (/work/runs/noise2_hand/pfdclear) settle within the second aligned slot. Fix: the deck starts with two aligned pairs, and every edge and charge is measured from the third pair slot on. With five slots at slow_cold the transient then aborted on its last step (timestep too small at vctrlload) after every figure was measured, at 75 ns and again at 76.5 ns (/work/runs/noise2_final_model_slow_cold, /work/runs/noise2_hand/pfdclear). A 10 ps step limit instead of 20 ps runs to the end, moves charge_up by 1%, and adds about 25 s.
+   After the pump code refit the model bench stopped at slow_cold on the blocks deck at 125 °C, where dn_rise3 was out of interval (``signoff sim signoff/shrike.toml model --corner slow_cold`` on commit b6112eb). Cause: the operating point, found by source stepping, left the PFD's dn flop set, so dn rose only twice after t = 0 and the pump ran from the start into the reference-lead window (charge_up −85 fC). Which state the flops take depends on the path that the operating point search follows, and the pump code changed that path. A first fix with one aligned pair ahead of the measured pairs cleared the flops, but the pump had not recovered from its 3 ns of dn by the next slot, and the parameter file read 1.56 µA up, 1.99 µA down and 204 nA of leakage, so the drift run's fc fell to 1.405 MHz (the same bench on commit 6745b6a). Per-slot charges of the same deck, run by hand, settle within the second aligned slot. Fix: the deck starts with two aligned pairs, and every edge and charge is measured from the third pair slot on. With five slots at slow_cold the transient then aborted on its last step (timestep too small at vctrlload) after every figure was measured, at 75 ns and again at 76.5 ns (the same bench on commit 2b9edce, and its deck run by hand). A 10 ps step limit instead of 20 ps runs to the end, moves charge_up by 1%, and adds about 25 s.
 
 Progress lines of the model read as figures
    The lock command prints its progress as "shrike_model: ..." lines on stdout, and the strict reader stopped on the first one. Fix: the reader skips lines with that prefix and still refuses every other line that is not `name = value`.
 
 Window points too slow at slow_cold
-   The window sweep bracketed each point from the preset with d ln f/dV = 5 per volt, and at slow_cold band 4 at vctrl = 0.65 V ran below the bracket, so the deck ended before its sixth edge and the bench failed (`signoff sim signoff/shrike.toml model --corner slow_cold`, /work/runs/main_model_slow_cold). Cause: near its threshold the ring slows faster, 7.5 per volt from the osc bench at slow_cold. Fix: points below the preset are bracketed at 6.5 per volt with wider bounds, at the same number of steps a cycle.
+   The window sweep bracketed each point from the preset with d ln f/dV = 5 per volt, and at slow_cold band 4 at vctrl = 0.65 V ran below the bracket, so the deck ended before its sixth edge and the bench failed (`signoff sim signoff/shrike.toml model --corner slow_cold` on the bench as it was before commit 20bce3e). Cause: near its threshold the ring slows faster, 7.5 per volt from the osc bench at slow_cold. Fix: points below the preset are bracketed at 6.5 per volt with wider bounds, at the same number of steps a cycle.
 
 Idle pump current read from a wrong operating point
-   At slow_cold the blocks deck's operating point put tens of µA into the idle pump's vctrl source (−141 µA in the loop bench, /work/runs/main_loop_slow_cold), and the model bench wrote icp_leak = −35 µA, so the model never locked at any N. The same deck's transient settles to −5 pA. Fix: the idle current is the average of the transient over the aligned and down pairs.
+   At slow_cold the blocks deck's operating point put tens of µA into the idle pump's vctrl source (−141 µA in the loop bench at slow_cold, before commit a95a027), and the model bench wrote icp_leak = −35 µA, so the model never locked at any N. The same deck's transient settles to −5 pA. Fix: the idle current is the average of the transient over the aligned and down pairs.
 
 Pump code fit spread by the pump's bias
-   The first fit of icp_base, icp_scale and band_offset over the five corners (tables/fit_pump_code.py on the model bench's parameter files of commits 7508d6c's parents, /work/runs/main_model_C) left fc 1.37 to 2.92 MHz, a worst ratio of 1.46 to 2 MHz. Cause: the constant-gm pump current spread 2.6 times from slow_cold to fast_hot, while the tracking preset makes the band nearly the same at every corner, so the code cannot tell the corners apart in the direction the pump needs. Fix: ib_pump comes from a flat Vgs/R reference, and the refit gives icp_base 10, icp_scale 8, band_offset 17 with fc 1.76 to 2.40 MHz (worst ratio 1.20).
+   The first fit of icp_base, icp_scale and band_offset over the five corners (tables/fit_pump_code.py on the model bench's parameter files of commits 7508d6c's parents) left fc 1.37 to 2.92 MHz, a worst ratio of 1.46 to 2 MHz. Cause: the constant-gm pump current spread 2.6 times from slow_cold to fast_hot, while the tracking preset makes the band nearly the same at every corner, so the code cannot tell the corners apart in the direction the pump needs. Fix: ib_pump comes from a flat Vgs/R reference, and the refit gives icp_base 10, icp_scale 8, band_offset 17 with fc 1.76 to 2.40 MHz (worst ratio 1.20).
 
 Relock never settled at slow_cold
    With the pump's static offset of about +160 ps at slow_cold the model's relock check, 64 offsets within ±100 ps of zero, never passed, so no relock figure was given. Cause: the check measured the phase against zero, not against where the loop returns to. Fix: the settled phase is judged within ±100 ps of the mean of the last 64 offsets before the loss, printed as steady_offset_ps (a test with a ±0.1 µA leak checks that figure against leak·T/Icp).
@@ -539,31 +535,31 @@ Bias bench held at 27 °C
    At its first crossing the bias bench was refused with "the deck ran at 27 C, not -40 C". Cause: the deck kept its own model libraries, temperature and supply from before signoff ran it, and signoff keeps a deck's .temp. It had run only at tt, because no row uses it. Fix: the deck takes its models, temperature and supply from signoff.
 
 Pump figures compared different dies under mismatch
-   The first mismatch run of the pump bench (/work/runs/crossmis_probe_pump, two samples at tt) gave up/down mismatches of −5.3 to +9.1% at one point and a static offset of 1e9 ps in one sample, with a negative charge gain. Cause: the block bench builds every case, and the early and late offset runs, from their own bias and pump, so under mismatch each case is another die. Fix: the pump_match bench measures every figure on one bias, PFD and pump, reruns the offset cases with alterparam on the same sample, and keeps its values in control variables across the plots of its runs.
+   The first mismatch run of the pump bench (``signoff sim signoff/shrike.toml pump --corner tt --samples 2``, before commit 7feefd4) gave up/down mismatches of −5.3 to +9.1% at one point and a static offset of 1e9 ps in one sample, with a negative charge gain. Cause: the block bench builds every case, and the early and late offset runs, from their own bias and pump, so under mismatch each case is another die. Fix: the pump_match bench measures every figure on one bias, PFD and pump, reruns the offset cases with alterparam on the same sample, and keeps its values in control variables across the plots of its runs.
 
 Pump currents read from held PFD states
-   The first pump_match bench held up or down from lone PFD edges and read the currents 7 to 25 ns later. At tt it gave 9.8% mismatch at code 63 and 0.90 V on nominal devices, against 2 to 8% from the operating point of the block bench at every crossing. Cause: in a long one-sided state the idle follower cannot hold the idle node, and the pump's output moves with it (its own netlist says so for long pulses). Fix: kit multiplexers (sg13g2_mux2_2) drive the pump from static levels for the current cases, which are read from the operating point as in the block bench, and from the PFD for the offset runs. The bench then gives 1.97% at tt (/work/runs/crossmis_pump_match_mux_nominal).
+   The first pump_match bench held up or down from lone PFD edges and read the currents 7 to 25 ns later. At tt it gave 9.8% mismatch at code 63 and 0.90 V on nominal devices, against 2 to 8% from the operating point of the block bench at every crossing. Cause: in a long one-sided state the idle follower cannot hold the idle node, and the pump's output moves with it (its own netlist says so for long pulses). Fix: kit multiplexers (sg13g2_mux2_2) drive the pump from static levels for the current cases, which are read from the operating point as in the block bench, and from the PFD for the offset runs. The bench then gives 1.97% at tt (``signoff sim signoff/shrike.toml pump_match --corner tt --samples 0`` on commit 7feefd4).
 
 Offset run started with the pump on
    One mismatch sample of pump_match at tt (seed 1) read −56 fC in both offset runs and no third up pulse. Cause: its operating point had the PFD's up flop set, so the pump drove vctrl towards vdda through the 1 MΩ hold before the run began. Fix: the multiplexers pass static levels with both sources off until 1 ns, and the PFD after it.
 
 Preset outside the control window at two crossings
-   At ss_bcs_cold the filter presets 0.927 V and at ff_wcs_hot 0.628 V, outside 0.65 to 0.90 V (osc bench runs in /work/runs/crossmis_x, schematic). Cause: the preset replica's current is Vgs/R, so bcs passives raise it and wcs lower it, and here they act against the transistors' own shift. Not mended.
+   At ss_bcs_cold the filter presets 0.927 V and at ff_wcs_hot 0.628 V, outside 0.65 to 0.90 V (osc bench runs of ``make crossings`` on commit 126d54e, schematic). Cause: the preset replica's current is Vgs/R, so bcs passives raise it and wcs lower it, and here they act against the transistors' own shift. Not mended.
 
 Regulator bandwidth at ff with wcs passives, hot
-   At ff_wcs_hot the regulator bench gives 76.3 MHz against at least 80, with a 82.4° margin (/work/runs/crossmis_x/regulator_ff_wcs_hot, schematic). Not mended then. Since the regulator bench took its bias from ip/bias and its ring load from a fit, the rerun of the crossings on the blocks of commit 3ea5b8d gives 140.8 MHz there, the lowest of the seven crossings (/work/runs/cross_regulator_ff_wcs_hot, schematic).
+   At ff_wcs_hot the regulator bench gives 76.3 MHz against at least 80, with a 82.4° margin (``make crossings BENCH=regulator CROSSING=ff_wcs_hot`` on commit a67acb6, schematic). Not mended then. Since the regulator bench took its bias from ip/bias and its ring load from a fit, the rerun of the crossings on the blocks of commit 3ea5b8d gives 140.8 MHz there, the lowest of the seven crossings (``signoff sim crossings/shrike.toml regulator --corner ff_wcs_hot -j 1``, schematic).
 
 Regulator margin at ss with bcs passives, cold
-   The rerun of the crossings on the blocks of commit 3ea5b8d gives the regulator's loop a 56.0° margin at ss_bcs_cold, at vctrl 0.65 V, against at least 60 (/work/runs/cross_regulator_ss_bcs_cold, schematic), where slow_cold gives 67.6°. The ring's load is nearly the same as at slow_cold (0.31 mA, 215 Ω against 0.30 mA, 212 Ω), but the bcs rppd raises ib_reg from 6.33 to 8.24 µA, so the OTA's transconductance rises and the loop crosses at 215 MHz against 159 MHz. The smaller bcs capacitance of the compensation capacitor may add to it, which was not measured. Not mended yet (crossing_regulator_margin on signoff/pending).
+   The rerun of the crossings on the blocks of commit 3ea5b8d gives the regulator's loop a 56.0° margin at ss_bcs_cold, at vctrl 0.65 V, against at least 60 (``signoff sim crossings/shrike.toml regulator --corner ss_bcs_cold -j 1``, schematic), where slow_cold gives 67.6°. The ring's load is nearly the same as at slow_cold (0.31 mA, 215 Ω against 0.30 mA, 212 Ω), but the bcs rppd raises ib_reg from 6.33 to 8.24 µA, so the OTA's transconductance rises and the loop crosses at 215 MHz against 159 MHz. The smaller bcs capacitance of the compensation capacitor may add to it, which was not measured. Not mended yet (crossing_regulator_margin on signoff/pending).
 
 Pump offset at the crossings
-   The pump bench's static offset reaches 109.6 ps at ss_bcs_cold, −82.9 ps at fast_hot_high, −45.9 ps at ff_wcs_hot, 41.2 ps at slow_cold_high and 36.7 ps at ss_bcs_hot, on nominal devices, against the ±30 ps that keeps the −50 dBc spur budget. Not mended then. After the idle follower's redesign (see Idle follower offset at slow_cold and fast_hot), the rerun of the crossings on the blocks of commit 3ea5b8d gives at most 27.0 ps, at slow_cold_high, and an up/down mismatch of at most 6.06% (/work/runs/cross_pump_*, schematic).
+   The pump bench's static offset reaches 109.6 ps at ss_bcs_cold, −82.9 ps at fast_hot_high, −45.9 ps at ff_wcs_hot, 41.2 ps at slow_cold_high and 36.7 ps at ss_bcs_hot, on nominal devices, against the ±30 ps that keeps the −50 dBc spur budget. Not mended then. After the idle follower's redesign (see Idle follower offset at slow_cold and fast_hot), the rerun of the crossings on the blocks of commit 3ea5b8d gives at most 27.0 ps, at slow_cold_high, and an up/down mismatch of at most 6.06% (``signoff sim crossings/shrike.toml pump --corner CROSSING -j 1``, schematic).
 
 Offset read with too coarse a time step
-   The pump and pump_match benches integrated the net charge of a cycle at a 20 ps step. On the pump_match circuit at tt on nominal devices, with the follower pair of the next entry, the charge was −0.33 fC at 20 ps, −1.09 fC at 10 ps and 5 ps, and −1.10 fC at 2 ps, so the offset read 11.6 ps where the converged figure is 35.5 to 36.0 ps. The pump as it was reads 42.1 ps at 10 ps. At 20 ps the pump bench's early run at tt also read −47 fC with a 485 fC/ns gain on the pump as it was (/work/runs/pumpmatch_base_pump_tt), where the follower pair of the next entry at 10 ps reads −2.0 fC (/work/runs/pumpmatch_final2_pump_tt). Fix: both benches integrate at 10 ps. Hand decks of the pump_match circuit in /work/runs/pumpmatch_hand (c_C_tt, c_C_t*), schematic.
+   The pump and pump_match benches integrated the net charge of a cycle at a 20 ps step. On the pump_match circuit at tt on nominal devices, with the follower pair of the next entry, the charge was −0.33 fC at 20 ps, −1.09 fC at 10 ps and 5 ps, and −1.10 fC at 2 ps, so the offset read 11.6 ps where the converged figure is 35.5 to 36.0 ps. The pump as it was reads 42.1 ps at 10 ps. At 20 ps the pump bench's early run at tt also read −47 fC with a 485 fC/ns gain on the pump as it was (``signoff sim signoff/shrike.toml pump --corner tt`` on commit 9cf21e4), where the follower pair of the next entry at 10 ps reads −2.0 fC (the same command on commit 0ae6dab). Fix: both benches integrate at 10 ps. The charges by step come from hand decks of the pump_match circuit, schematic.
 
 Pump static offset under mismatch
-   Sample 2 of pump_match at tt gave +47.6 ps (charge −1.40 fC a cycle) against ±30 ps. Reruns of that sample's deck with the mismatch of chosen devices set back to nominal (delvto, factuo, w and l altered on the same seed, /work/runs/pumpmatch_hand, d_off_* and d_off2_*, 20 ps step) found the idle follower. Its output sat 3.1 mV below vctrl (0.4 mV nominal), 2.3 mV of it from the input pair, and every switch of nup and ndn from idle to vctrl took about 0.30 fC per mV from vctrl, mostly into the drain of the up source. Without the follower's mismatch the sample read 19.6 ps. The up against down current differed by only 0.23% at code 14 in that sample. The bench's own multiplexers added −0.43 fC. Attempt 1, a trim of every steering gate to 13 µm NMOS and 7 µm PMOS, is kept in the pending list. The later attempts, with the figures of the pump_match rows:
+   Sample 2 of pump_match at tt gave +47.6 ps (charge −1.40 fC a cycle) against ±30 ps. Reruns of that sample's deck with the mismatch of chosen devices set back to nominal (delvto, factuo, w and l altered on the same seed, hand decks on the pump of commit 9cf21e4, 20 ps step) found the idle follower. Its output sat 3.1 mV below vctrl (0.4 mV nominal), 2.3 mV of it from the input pair, and every switch of nup and ndn from idle to vctrl took about 0.30 fC per mV from vctrl, mostly into the drain of the up source. Without the follower's mismatch the sample read 19.6 ps. The up against down current differed by only 0.23% at code 14 in that sample. The bench's own multiplexers added −0.43 fC. Attempt 1, a trim of every steering gate to 13 µm NMOS and 7 µm PMOS, is kept in the pending list. The later attempts, with the figures of the pump_match rows:
 
    .. list-table::
       :header-rows: 1
@@ -594,13 +590,13 @@ Pump static offset under mismatch
         - −13.4, +25.7, −30.7 ps
         - 4.2 ps
 
-   The idle NMOS couples its gate edge into nup while the output gate is on, so each micrometre of it moves about 1 fC a cycle, nearly the same at every corner. On nominal devices at 10 ps attempt 3 gives 4.2, −12.4, 9.1, 6.2 and 5.4 ps at tt, slow, fast, slow_cold and fast_hot on the pump_match circuit (hand decks c_I20_*), against 35.5 ps at tt, 43.9 ps at fast and 35.1 ps at slow_cold with attempt 2 alone. The pump bench, where the PFD drives the pump directly as in the loop, disagrees. With attempt 3 it reads −15.0, −26.2, −16.9, −0.9 and −36.3 ps at the same corners (/work/runs/pumpmatch_final_pump_C), and the pump as it was reads −1.4 ps at fast_hot at 10 ps (hand rerun base_fast_hot_t10). The benches differ by 0.6 fC at tt and 1.3 fC at fast_hot, most likely through the multiplexers of pump_match, which the loop does not have. Attempt 3 centres the row's bench and not the loop, so it is not taken. Attempt 4 narrows sample 3 only by 4 ps and slows the follower (a 20 mV step settles to 0.2 mV in 63 ns at tt and 67 ns at fast_hot, against 47 and 54 ns), so it is not taken either. Attempt 2 is kept. From the measured sensitivities of idle to each device's threshold, it brings the follower's spread from about 1.8 to 0.7 mV at one sigma, and its step response at tt, slow, fast, slow_cold and fast_hot settles within 6 ns of the old one (s_C_* against s_base_*). The loop bench was not rerun. With attempt 2 at 10 ps the pump bench reads 15.0, 1.5, 17.5, 26.2 and −7.2 ps at tt, slow, fast, slow_cold and fast_hot (/work/runs/pumpmatch_final2_pump_C), and its currents by code and its mismatch are those of the pump as it was to within 0.01% at those corners. With attempt 2 at 10 ps its charge sat 1.08 fC above nominal, and taking out one group's mismatch at a time (d_C3t_off_*) moved it by 0.58 fC for the PFD, 0.34 fC for the follower (its loads), 0.26 fC for the bench's multiplexers and 0.23 fC for the pump's NOR and NAND drivers. Most of it is edge timing ahead of the steering gates, which the pump alone cannot take out. Runs: ``signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3`` in /work/runs/pumpmatch_base (before), /work/runs/pumpmatch_C (attempt 2, 20 ps step), /work/runs/pumpmatch_final (attempt 3) and /work/runs/pumpmatch_final2 (attempt 2, 10 ps step, the state kept), and the hand decks c_*, d_* and s_* in /work/runs/pumpmatch_hand. All figures are from the schematic.
+   The idle NMOS couples its gate edge into nup while the output gate is on, so each micrometre of it moves about 1 fC a cycle, nearly the same at every corner. On nominal devices at 10 ps attempt 3 gives 4.2, −12.4, 9.1, 6.2 and 5.4 ps at tt, slow, fast, slow_cold and fast_hot on the pump_match circuit (hand decks), against 35.5 ps at tt, 43.9 ps at fast and 35.1 ps at slow_cold with attempt 2 alone. The pump bench, where the PFD drives the pump directly as in the loop, disagrees. With attempt 3 it reads −15.0, −26.2, −16.9, −0.9 and −36.3 ps at the same corners (``signoff sim signoff/shrike.toml pump --corner C`` on the pump of commit 0ae6dab with the idle NMOS at 20 µm), and the pump as it was reads −1.4 ps at fast_hot at 10 ps (hand rerun of the pump bench of commit 9cf21e4 at a 10 ps step). The benches differ by 0.6 fC at tt and 1.3 fC at fast_hot, most likely through the multiplexers of pump_match, which the loop does not have. Attempt 3 centres the row's bench and not the loop, so it is not taken. Attempt 4 narrows sample 3 only by 4 ps and slows the follower (a 20 mV step settles to 0.2 mV in 63 ns at tt and 67 ns at fast_hot, against 47 and 54 ns), so it is not taken either. Attempt 2 is kept. From the measured sensitivities of idle to each device's threshold, it brings the follower's spread from about 1.8 to 0.7 mV at one sigma, and its step response at tt, slow, fast, slow_cold and fast_hot settles within 6 ns of the old one (hand decks). The loop bench was not rerun. With attempt 2 at 10 ps the pump bench reads 15.0, 1.5, 17.5, 26.2 and −7.2 ps at tt, slow, fast, slow_cold and fast_hot (``signoff sim signoff/shrike.toml pump --corner C`` on commit 0ae6dab), and its currents by code and its mismatch are those of the pump as it was to within 0.01% at those corners. With attempt 2 at 10 ps its charge sat 1.08 fC above nominal, and taking out one group's mismatch at a time in hand decks moved it by 0.58 fC for the PFD, 0.34 fC for the follower (its loads), 0.26 fC for the bench's multiplexers and 0.23 fC for the pump's NOR and NAND drivers. Most of it is edge timing ahead of the steering gates, which the pump alone cannot take out. Runs: ``signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3`` on commit 9cf21e4 (before), on the pump of commit 0ae6dab with the benches' old 20 ps step (attempt 2), on that pump with the idle NMOS at 20 µm (attempt 3) and on commit 0ae6dab (attempt 2, 10 ps step, the state kept), and hand decks of the pump_match circuit on the same pumps. All figures are from the schematic.
 
 Gate reset and stopped ring
 ---------------------------
 
 Reset clear cut an output phase
-   With gate_clr following rst_n at once, clr cleared the gate's latch with no clock, so clk_out fell in the middle of a high phase. The gate bench with clr 0.1 ns after each reset case's rst_n read a shortest high of 125.9 ps at tt (11.3% of the period) over the 16 phases. With one clr shared by the 16 cases it met the clock at a single phase and read 36.9%, which passes, so each case now has its own clr. Fix: gate_clr follows the delayed reset, a chain delay (12 ns at the fast corner) after rst_n, when the gate has long closed, and the reset cases then read 50.0% at tt (/work/runs/gate_final3_tt, commit 8f3b650). Hand runs of the gate bench at tt on the schematic, with t_chain set to 0.1 ns: /work/runs/gate_oldlogic_tt (shared clr, deck of commit e75d304) and /work/runs/gate_oldlogic2_tt (one clr a case, commit 8a4bcca).
+   With gate_clr following rst_n at once, clr cleared the gate's latch with no clock, so clk_out fell in the middle of a high phase. The gate bench with clr 0.1 ns after each reset case's rst_n read a shortest high of 125.9 ps at tt (11.3% of the period) over the 16 phases. With one clr shared by the 16 cases it met the clock at a single phase and read 36.9%, which passes, so each case now has its own clr. Fix: gate_clr follows the delayed reset, a chain delay (12 ns at the fast corner) after rst_n, when the gate has long closed, and the reset cases then read 50.0% at tt (``signoff sim signoff/shrike.toml gate --corner tt`` on commit 8f3b650). Hand runs of the gate bench at tt on the schematic, with t_chain set to 0.1 ns: the deck of commit e75d304 (shared clr) and that of commit 8a4bcca (one clr a case).
 
 Stopped ring restarted through an open gate
    A ring that stops with the gate open leaves the flops at 1, and gate_en falling cannot clear them without a clock. With clr held low in the bench's two stopped-ring cases, each passed two pulses after the restart with gate_en low (start_pulses = 4 at tt, the same two hand runs). Fix: the logic asserts gate_clr while the ring is stopped, and both cases then read no pulses.
@@ -612,19 +608,19 @@ Filter capacitor over the kit's MIM device
    The 250 pF was 20 cap_cmim of 91.25 µm square (8327 µm², 12.5 pF each), over the kit's largest MIM device (5625 µm², DRC rule MIM.g) and the cmim pycell's 8 pF, so it could not be drawn. Fix: 32 devices of 72.13 µm square (5203 µm², 7.82 pF), which with the kit model's area and edge terms give 250.10 pF against 250.09 pF before. tests/test_ip_devices.py checks every cap_cmim in ip/ against both limits.
 
 Regulator margin at light load
-   The regulator bench fed the OTA an ideal 10 µA and loaded vreg with the ring's tt line at every corner. With the bias from ip/bias and the ring measured at each corner, the margin at slow_cold and vctrl = 0.65 V was 59.8°, against at least 60 (/work/runs/filtreg_prebleed_reg_slow_cold, schematic). Cause: the ring draws only 0.3 mA there, so the pass device's pole falls towards the loop's crossing near 130 MHz. Fix: a 300 µA minimum load on vreg from the regulator's NMOS bias, which gives 67.6° there and leaves the bandwidths as they were (/work/runs/filtreg_reg_slow_cold). It costs 0.36 mW at tt. Hand AC runs on the same fitted loads (/work/runs/filtreg_hand/ac) also tried a Miller capacitor of 52 µm square (65.7°, but 118 MHz at slow), a 300 Ω zero resistor (71.0°, with the -3 dB point moving past 1 GHz at fast) and a decoupling capacitor of 45 µm square (64.8°), and none of them was taken.
+   The regulator bench fed the OTA an ideal 10 µA and loaded vreg with the ring's tt line at every corner. With the bias from ip/bias and the ring measured at each corner, the margin at slow_cold and vctrl = 0.65 V was 59.8°, against at least 60 (``signoff sim signoff/shrike.toml regulator --corner slow_cold`` on the blocks of commit 70df013, without the minimum load, schematic). Cause: the ring draws only 0.3 mA there, so the pass device's pole falls towards the loop's crossing near 130 MHz. Fix: a 300 µA minimum load on vreg from the regulator's NMOS bias, which gives 67.6° there and leaves the bandwidths as they were (the same command on the blocks of commit 5e3d57d). It costs 0.36 mW at tt. Hand AC runs on the same fitted loads, on the regulator without the minimum load, also tried a Miller capacitor of 52 µm square (65.7°, but 118 MHz at slow), a 300 Ω zero resistor (71.0°, with the -3 dB point moving past 1 GHz at fast) and a decoupling capacitor of 45 µm square (64.8°), and none of them was taken.
 
 Sign-off run time
 -----------------
 
 Tuning decks started from zero
-   Every tuning point of the model and loop benches solved its operating point from ngspice's default start, where the first Newton iteration diverges to NaN, so each point spent about 1900 iterations in dynamic gmin stepping (1.8 s at tt, as long as a preset point's transient). Fix: a guess deck solves the tuning circuit at 0.65 V in bands 0 and 31, and the model bench's tuning and divider decks start from .nodeset lines for every node that both guesses give within 10 mV (the band switches' plates differ, and the sources' nodes are left out). ngspice releases the nodesets before its last iterations, so each point still ends on its own operating point. At tt a point then converges in 10 to 20 iterations between 0.65 and 0.90 V, and its node voltages agree with the default start's to 2 µV, except a prescaler node on the 1 TΩ shunt (0.4 mV). Guesses taken at the preset did not converge at 0.65 V, and nodesets on the bias block alone made gmin stepping slower (3835 iterations), so neither is used. The loop bench's six tuning decks keep ngspice's own start. With the nodesets its lock point moved by 1 µV and the divider's delay by 0.4 ps at tt, and runs A and B then released 0.4 ns earlier and one ring cycle later than before, which moved step_error_pct from 16.0 to 16.6% and settle_error_pct from 13.2 to 23.5% (hand run of benches/loop.py, /work/runs/speed_loop_tt_after_hand), for 11 s saved. The divider deck gets no nodesets for the counter, whose guess would need the counter's own slow operating point, so it still steps gmin, in 1600 iterations where it used to fail source stepping and fall back to the transient (7600).
+   Every tuning point of the model and loop benches solved its operating point from ngspice's default start, where the first Newton iteration diverges to NaN, so each point spent about 1900 iterations in dynamic gmin stepping (1.8 s at tt, as long as a preset point's transient). Fix: a guess deck solves the tuning circuit at 0.65 V in bands 0 and 31, and the model bench's tuning and divider decks start from .nodeset lines for every node that both guesses give within 10 mV (the band switches' plates differ, and the sources' nodes are left out). ngspice releases the nodesets before its last iterations, so each point still ends on its own operating point. At tt a point then converges in 10 to 20 iterations between 0.65 and 0.90 V, and its node voltages agree with the default start's to 2 µV, except a prescaler node on the 1 TΩ shunt (0.4 mV). Guesses taken at the preset did not converge at 0.65 V, and nodesets on the bias block alone made gmin stepping slower (3835 iterations), so neither is used. The loop bench's six tuning decks keep ngspice's own start. With the nodesets its lock point moved by 1 µV and the divider's delay by 0.4 ps at tt, and runs A and B then released 0.4 ns earlier and one ring cycle later than before, which moved step_error_pct from 16.0 to 16.6% and settle_error_pct from 13.2 to 23.5% (hand run of benches/loop.py with the nodesets, on the tree of commit 38f4320), for 11 s saved. The divider deck gets no nodesets for the counter, whose guess would need the counter's own slow operating point, so it still steps gmin, in 1600 iterations where it used to fail source stepping and fall back to the transient (7600).
 
 Blocks deck's transient carried its static parts
-   The blocks deck ran its 75 ns PFD transient at a 10 ps step with every static part in the circuit, four pumps, six bias blocks, two filters and the regulator, and solved its operating point twice (136 s of the loop bench at tt). Fix: the static pumps, the filters and the regulator are read from one AC deck, whose operating point is kept (option keepopinfo), and the PFD's transient deck holds only the reference buffers, the PFD and its pump. The idle pump's current is still read as a transient's average (see Idle follower offset at slow_cold and fast_hot above), in a deck of its own at 100 ps steps, which reads it within 0.05% of the 10 ps steps at tt and slow_cold in a seventh of the time (hand decks, /work/runs/speed_scratch/idle). The static deck skips gmin stepping, which failed on it at tt, fast and slow_cold, and source stepping finds the same operating point at all five corners (to 2 µV where gmin stepping succeeds). At slow_cold the old deck's operating point fell back to the transient and left the static pumps at −753 and +824 µA, which the bench did not use; the new static deck reads 32.5 and 33.3 µA.
+   The blocks deck ran its 75 ns PFD transient at a 10 ps step with every static part in the circuit, four pumps, six bias blocks, two filters and the regulator, and solved its operating point twice (136 s of the loop bench at tt). Fix: the static pumps, the filters and the regulator are read from one AC deck, whose operating point is kept (option keepopinfo), and the PFD's transient deck holds only the reference buffers, the PFD and its pump. The idle pump's current is still read as a transient's average (see Idle follower offset at slow_cold and fast_hot above), in a deck of its own at 100 ps steps, which reads it within 0.05% of the 10 ps steps at tt and slow_cold in a seventh of the time (hand decks made for commit c8f1026). The static deck skips gmin stepping, which failed on it at tt, fast and slow_cold, and source stepping finds the same operating point at all five corners (to 2 µV where gmin stepping succeeds). At slow_cold the old deck's operating point fell back to the transient and left the static pumps at −753 and +824 µA, which the bench did not use; the new static deck reads 32.5 and 33.3 µA.
 
 Loop bench's spur deck and run A ran past their readings
-   On an otherwise idle machine the loop bench took 1140 s of ngspice CPU and 665 s of wall time at tt, and 1168 s and 697 s at slow_cold (/work/runs/loop_base_tt and loop_base_slow_cold, commit 3ea5b8d, schematic). At tt the spur deck took 454 s, the step deck 293 s, run A 174 s, run B's two probes 138 s, and the tuning and blocks decks 71 s. Fix: the spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 reference cycles after its release, in place of 200. Each shorter deck is a prefix of the longer one (the new spur deck's clk_out edges at tt match the old deck's to 0.0 ps), so the figures were first read from the old records:
+   On an otherwise idle machine the loop bench took 1140 s of ngspice CPU and 665 s of wall time at tt, and 1168 s and 697 s at slow_cold (``signoff sim signoff/shrike.toml loop --corner tt`` and ``--corner slow_cold`` on commit 3ea5b8d, schematic). At tt the spur deck took 454 s, the step deck 293 s, run A 174 s, run B's two probes 138 s, and the tuning and blocks decks 71 s. Fix: the spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 reference cycles after its release, in place of 200. Each shorter deck is a prefix of the longer one (the new spur deck's clk_out edges at tt match the old deck's to 0.0 ps), so the figures were first read from the old records:
 
    .. list-table::
       :header-rows: 1
@@ -665,7 +661,7 @@ Loop bench's spur deck and run A ran past their readings
         - 13.7%
         - 13.7%
 
-   The fast_hot columns come from /work/runs/loop_base_fast_hot (commit 3ea5b8d) and loop_new_fast_hot (commit f2ebe31). The bench then printed these figures (/work/runs/loop_new_tt and loop_new_slow_cold, commits ed95ba6 and f2ebe31, schematic), and every figure of run B, the tuning and the blocks to the digit of the runs before, at all three corners. Run A's offsets stay within 100 ps from cycle 41 at tt, 44 at slow_cold and 40 at fast_hot, so its 64-cycle lock window, now from cycle 86, still lies on the settled loop. The spur moves at slow_cold because the window now reads the loop four periods earlier on average, while it still corrects the ring's slowing after its start (Run B's ring slows after its start). Its offset falls from 17 to 7 ps through the old record, and the sideband with it, from −48.4 dBc over periods 10 to 18 to −49.6 dBc over 18 to 26. Neither window reads the settled spur, which would take some µs of run. The new one reads the larger sideband, so it hides no spur and leaves the row less margin, not more. At tt and fast_hot, where the spur is steady, every 8-period window from period 5 on reads within 0.1 dB and 0.3 dB of the old figure.
+   The fast_hot columns come from the loop bench at fast_hot on commit 3ea5b8d and on commit f2ebe31. The bench then printed these figures (at tt and slow_cold on commits ed95ba6 and f2ebe31, schematic), and every figure of run B, the tuning and the blocks to the digit of the runs before, at all three corners. Run A's offsets stay within 100 ps from cycle 41 at tt, 44 at slow_cold and 40 at fast_hot, so its 64-cycle lock window, now from cycle 86, still lies on the settled loop. The spur moves at slow_cold because the window now reads the loop four periods earlier on average, while it still corrects the ring's slowing after its start (Run B's ring slows after its start). Its offset falls from 17 to 7 ps through the old record, and the sideband with it, from −48.4 dBc over periods 10 to 18 to −49.6 dBc over 18 to 26. Neither window reads the settled spur, which would take some µs of run. The new one reads the larger sideband, so it hides no spur and leaves the row less margin, not more. At tt and fast_hot, where the spur is steady, every 8-period window from period 5 on reads within 0.1 dB and 0.3 dB of the old figure.
 
    A shorter settling before the window was not taken. From the same records, 4 to 6 periods before an 8-period window read the spur within 0.2 dB of the old figure at tt and 0.4 dB at slow_cold, but the deck must run two periods past its first lock window, which closes 16 periods after the release, so that the pins at its end show that window's verdict (Spur deck out of lock after its first lock window). Ten and eight periods is the shortest deck that keeps the check, and tests/test_loop_two_run.py holds the schedule to it. Run A at 120 cycles was not taken either: its lock window would begin at cycle 56, and at slow_cold its worst offset there is 42 ps where it is 11 ps from cycle 86.
 
@@ -679,31 +675,31 @@ Loop bench's spur deck and run A ran past their readings
    fast_hot    1296 s, 1098 s        796 s, 633 s          562 s, 387 s
    ==========  ====================  ====================  ====================
 
-   At slow_cold the unchanged step deck took 365 s against 290 s before, and a second run at fast_hot on a lighter load took 1036 s and 581 s (/work/runs/loop_new2_fast_hot) with the same figures. The bench now prints its total ngspice CPU time as its last note but one.
+   At slow_cold the unchanged step deck took 365 s against 290 s before, and a second run at fast_hot on a lighter load took 1036 s and 581 s (the same bench on commit f2ebe31) with the same figures. The bench now prints its total ngspice CPU time as its last note but one.
 
 Faster solvers and shorter runs not taken
-   KLU made a preset tuning point slower (6.9 s against 6.3 s at tt) and the PFD transient no faster (30.5 s against 30.4 s), because the model evaluation of the PSP devices takes 90% of the time, not the factoring. Source stepping in place of gmin stepping in the osc bench saves about a third of the operating point's iterations at tt, but none at slow_cold (647 against 615 a point), so it is not taken. Settling the osc sweep for 7 ns in place of 10 ns reads band 0 at 0.90 V 0.15% fast at tt, and 5 ns 0.44% fast, as the ring is still settling (see Osc bench over ten minutes a corner). Fewer ISF kicks, a shorter kick spacing or a shorter ISF probe would move Gamma, so the ISF decks are kept. They also keep ngspice's own start for their operating points: started from the nodesets, the ISF read Gamma_dc −0.0370 against −0.0397 at slow_cold with its kicks at the same phases (hand rerun, /work/runs/speed_scratch/isf_sc), and the ring's jitter share 1.1% higher. The ring noise deck's forced bias points move the shifter and prescaler between logic states, so one guess does not serve them all. Its 24 operating points are found by source stepping alone instead, which at tt, slow, fast and fast_hot takes a fifth of gmin stepping's iterations (8848 against 47112 at tt) and at slow_cold 5877 against 4200, with the same spectra to 2 ppm at all five corners (hand decks, /work/runs/speed_scratch/rn).
+   KLU made a preset tuning point slower (6.9 s against 6.3 s at tt) and the PFD transient no faster (30.5 s against 30.4 s), because the model evaluation of the PSP devices takes 90% of the time, not the factoring. Source stepping in place of gmin stepping in the osc bench saves about a third of the operating point's iterations at tt, but none at slow_cold (647 against 615 a point), so it is not taken. Settling the osc sweep for 7 ns in place of 10 ns reads band 0 at 0.90 V 0.15% fast at tt, and 5 ns 0.44% fast, as the ring is still settling (see Osc bench over ten minutes a corner). Fewer ISF kicks, a shorter kick spacing or a shorter ISF probe would move Gamma, so the ISF decks are kept. They also keep ngspice's own start for their operating points: started from the nodesets, the ISF read Gamma_dc −0.0370 against −0.0397 at slow_cold with its kicks at the same phases (hand rerun on the tree of commit e67baa7), and the ring's jitter share 1.1% higher. The ring noise deck's forced bias points move the shifter and prescaler between logic states, so one guess does not serve them all. Its 24 operating points are found by source stepping alone instead, which at tt, slow, fast and fast_hot takes a fifth of gmin stepping's iterations (8848 against 47112 at tt) and at slow_cold 5877 against 4200, with the same spectra to 2 ppm at all five corners (hand decks made for commit c8f1026).
 
 Osc band stepping read the bands at different points of the ring's settling
-   To cut the osc bench's CPU time, its bands were run in groups of eight in one transient each, with the band code stepped on 50 ps edges after the first band's 10 ns, 2.5 ns of settling after each step and six periods read a band, and the preset read in a deck of its own without the oscillator (/work/runs/speed2_osc2_tt and /work/runs/speed2_osc_slow_cold, schematic). The bench took 279 s of CPU at tt against 611 s for the single-band runs (/work/runs/speed2_osc_base_tt), and every frequency stayed within 0.25% at tt and 0.38% at slow_cold. preset_step_max_pct, however, moved from 5.61% to 5.95% at slow_cold, against its limit of 6%. Cause: after the held start the ring's frequency still falls for tens of nanoseconds (band 0 at 0.90 V at slow_cold reads 1254 MHz at 10 ns and 1247 MHz at 19 ns), so the first band of each group, read 10 ns after the start, ran 0.3 to 0.45% faster than the stepped bands beside it, which are read later. The shifter's duty settles the same way, from 46.8% at 10 ns to 49.5% at 24 ns (band 0 at 0.90 V at tt, hand deck in /work/runs/speed2_scratch). Not taken: the bench keeps one run a band, so that every band is read at the same time after its start. Its sweep now runs without the filter, whose switched-off devices took about a third of each transient's time (20 ns of band 0 at 0.90 V at tt took 8.6 s with it and 5.5 s without, hand decks in /work/runs/speed2_scratch), and the preset is read in a deck of its own. At tt the bench then printed the same figures to every digit in 522 s of CPU against 611 s (/work/runs/speed2_osc3_tt, schematic, on a loaded machine).
+   To cut the osc bench's CPU time, its bands were run in groups of eight in one transient each, with the band code stepped on 50 ps edges after the first band's 10 ns, 2.5 ns of settling after each step and six periods read a band, and the preset read in a deck of its own without the oscillator (osc bench of commit 5181dcf at tt and slow_cold, schematic). The bench took 279 s of CPU at tt against 611 s for the single-band runs (osc bench of commit 28bfef4), and every frequency stayed within 0.25% at tt and 0.38% at slow_cold. preset_step_max_pct, however, moved from 5.61% to 5.95% at slow_cold, against its limit of 6%. Cause: after the held start the ring's frequency still falls for tens of nanoseconds (band 0 at 0.90 V at slow_cold reads 1254 MHz at 10 ns and 1247 MHz at 19 ns), so the first band of each group, read 10 ns after the start, ran 0.3 to 0.45% faster than the stepped bands beside it, which are read later. The shifter's duty settles the same way, from 46.8% at 10 ns to 49.5% at 24 ns (band 0 at 0.90 V at tt, hand deck). Not taken: the bench keeps one run a band, so that every band is read at the same time after its start. Its sweep now runs without the filter, whose switched-off devices took about a third of each transient's time (20 ns of band 0 at 0.90 V at tt took 8.6 s with it and 5.5 s without, hand decks), and the preset is read in a deck of its own. At tt the bench then printed the same figures to every digit in 522 s of CPU against 611 s (osc bench of commit 03cd174, schematic, on a loaded machine).
 
 Osc bench read every band 10 ns after its held start
-   The osc bench ran 98 transients a corner, each from its own operating point with 10 ns of settling before ten periods were read, and took 239 s of CPU at tt and 244 s at slow_cold (/work/runs/osc_base_tt and osc_base_slow_cold, commit 3ea5b8d, schematic), 520 s or more beside the other benches. Long single-band runs showed that the 10 ns read every band before the ring and the shifter had settled. Band 0 at 0.90 V ran at 1875.1 MHz at 10 ns and 1872.2 MHz from 25 ns at tt, and at 1249.9 MHz at 10 ns, 1244.8 MHz at 25 ns and 1244.5 MHz at 33 ns at slow_cold, while the shifter's duty rose from 45.8% to 49.7% at tt and from 44.1% to 51.3% at slow_cold, as its coupling node settles over several 5 ns time constants (hand decks in /work/runs/osc_hand, schematic). Fix: the bands run in groups of eight in one transient each, as in the band stepping tried before, but the first band of each group is read 25 ns after the held start and every later band 2.5 ns after its code step, where the stepped bands of a hand deck read within 0.02% of single-band runs read from 25 to 28 ns. A short run of band 0 a voltage (8 ns at the window ceiling, a few of the previous voltage's periods below it) sizes the groups, and each band is read over four periods, one whole cycle of the ÷4 prescaler, whose load makes the ring's periods repeat in fours (about 0.1% apart at tt). The duty is taken over the same four periods. Run one corner at a time beside other work, the bench then took 137, 159, 174, 131 and 188 s of CPU at tt, slow, fast, slow_cold and fast_hot, against 239, 229, 297, 244 and 327 s for the old bench (/work/runs/osc_new4_CORNER against /work/runs/osc_base_CORNER, schematic, the old bench at slow, fast and fast_hot run by hand on the same netlists). preset_step_max_pct, always set by bands 15 and 16, read 5.513, 5.652, 5.343, 5.614 and 5.366% against 5.512, 5.718, 5.331, 5.615 and 5.368%. Single-band runs read from 30 ns put that step at 5.525% at tt, 5.688% at slow and 5.659% at slow_cold, and of the eight bands rerun that way the new bench read each within −0.023% to +0.062% and the old one +0.15% to +0.39% (/work/runs/osc_hand/ref_*, schematic). Every frequency moved by −0.42% to +0.28% against the old bench, most by what the ring still slowed after 10 ns (f_high_mhz 1245.2 against 1250.5 MHz at slow_cold), and duty_min_pct rose by 1.6 to 5.6 points, because the old bench read the shifter's duty unsettled. The largest error left is in the band after a code step that changes several bits (band 4 at the preset at slow_cold, +0.062%), which a settling of 3.5 ns in place of 2.5 ns halves at about 4% more time steps. It was not taken, as the step between such bands is never the largest.
+   The osc bench ran 98 transients a corner, each from its own operating point with 10 ns of settling before ten periods were read, and took 239 s of CPU at tt and 244 s at slow_cold (``signoff sim signoff/shrike.toml osc --corner tt`` and ``--corner slow_cold`` on commit 3ea5b8d, schematic), 520 s or more beside the other benches. Long single-band runs showed that the 10 ns read every band before the ring and the shifter had settled. Band 0 at 0.90 V ran at 1875.1 MHz at 10 ns and 1872.2 MHz from 25 ns at tt, and at 1249.9 MHz at 10 ns, 1244.8 MHz at 25 ns and 1244.5 MHz at 33 ns at slow_cold, while the shifter's duty rose from 45.8% to 49.7% at tt and from 44.1% to 51.3% at slow_cold, as its coupling node settles over several 5 ns time constants (hand decks on the blocks of commit 3ea5b8d, schematic). Fix: the bands run in groups of eight in one transient each, as in the band stepping tried before, but the first band of each group is read 25 ns after the held start and every later band 2.5 ns after its code step, where the stepped bands of a hand deck read within 0.02% of single-band runs read from 25 to 28 ns. A short run of band 0 a voltage (8 ns at the window ceiling, a few of the previous voltage's periods below it) sizes the groups, and each band is read over four periods, one whole cycle of the ÷4 prescaler, whose load makes the ring's periods repeat in fours (about 0.1% apart at tt). The duty is taken over the same four periods. Run one corner at a time beside other work, the bench then took 137, 159, 174, 131 and 188 s of CPU at tt, slow, fast, slow_cold and fast_hot, against 239, 229, 297, 244 and 327 s for the old bench (the bench of commit 3289889 against that of commit 3ea5b8d, schematic, the old bench at slow, fast and fast_hot run by hand on the same netlists). preset_step_max_pct, always set by bands 15 and 16, read 5.513, 5.652, 5.343, 5.614 and 5.366% against 5.512, 5.718, 5.331, 5.615 and 5.368%. Single-band runs read from 30 ns put that step at 5.525% at tt, 5.688% at slow and 5.659% at slow_cold, and of the eight bands rerun that way the new bench read each within −0.023% to +0.062% and the old one +0.15% to +0.39% (hand decks, schematic). Every frequency moved by −0.42% to +0.28% against the old bench, most by what the ring still slowed after 10 ns (f_high_mhz 1245.2 against 1250.5 MHz at slow_cold), and duty_min_pct rose by 1.6 to 5.6 points, because the old bench read the shifter's duty unsettled. The largest error left is in the band after a code step that changes several bits (band 4 at the preset at slow_cold, +0.062%), which a settling of 3.5 ns in place of 2.5 ns halves at about 4% more time steps. It was not taken, as the step between such bands is never the largest.
 
 Osc periods read from either edge moved the first band of each group
-   Starting each reading at the first edge of either kind would let a band's window end half a period earlier, and the bench took 10% fewer time steps (/work/runs/osc_new3_tt and osc_new3_slow_cold, schematic). preset_step_max_pct, however, read 5.727% at slow_cold against 5.614%. Cause: 25 ns after the held start the shifter's duty still rises, so its falling edges drift later against its rising edges, and at slow_cold periods read between falling edges were 0.1% longer than between rising edges (Kvco band 4, /work/runs/osc_new3_slow_cold against osc_new2_slow_cold), which moved the first band of each group by 0.11 to 0.12%. Not taken: every band is read from a rising edge, as before.
+   Starting each reading at the first edge of either kind would let a band's window end half a period earlier, and the bench took 10% fewer time steps (a trial of the bench of commit 3289889 at tt and slow_cold, schematic). preset_step_max_pct, however, read 5.727% at slow_cold against 5.614%. Cause: 25 ns after the held start the shifter's duty still rises, so its falling edges drift later against its rising edges, and at slow_cold periods read between falling edges were 0.1% longer than between rising edges (Kvco band 4, the trial against the bench read from rising edges), which moved the first band of each group by 0.11 to 0.12%. Not taken: every band is read from a rising edge, as before.
 
 Every band measured at the preset
-   The model bench measured all 32 bands at the preset at both temperature ends, 64 of its 110 tuning points, although the logic's band search counts about 18 bands over N = 12 to 18 at the corner and about 11 for the drift runs' N = 12 and 18 at the other end. Fix: the bench walks the search of rtl/shrike_sequencer.sv (band 16 first, five binary steps over 64 reference cycles, then the final band's neighbours) on the ends' estimate of every band and measures the bands that the walk reaches, then walks it again on the measurements until it needs no other band. Where a count can fall either way (f/(N·fref) − 1 from −1.5% to +3.1%) it follows both branches, and it adds any band between the measured bands on either side of N·fref. Both ends get every drift band. A band that is not measured is left out of the parameter files, and the model stops on a band that its table does not hold, so the bench runs the model's lock and drift runs once before it prints any figure and measures every band that they reach. With the parameter files of the runs before this change cut to the walked bands, the model gave the same lock, relock and drift output at tt and slow_cold (/work/runs/model_offline). The bench then measured 20 and 13 bands at tt and 125 °C, and 17 and 13 at slow_cold and 125 °C, and printed every figure as before to the last digit (/work/runs/model_final_tt and model_final_slow_cold against model_base_tt and model_base_slow_cold, schematic). The preset sweeps' time steps fell from 22315 to 13013 at tt and from 21504 to 12077 at slow_cold, and the tuning's from 54494 to 45192 at tt. In one run of each version at a time, each on a core of its own beside the other, the bench's CPU fell from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim`, /work/runs/model_pair_base_tt, model_pair_new_tt, model_pair_base_slow_cold and model_pair_new_slow_cold, schematic). CPU times on this shared machine move by up to a quarter from run to run, so the step counts are the firmer measure. On the extracted ring at tt (a scratch copy of signoff/shrike.toml with the ring's layout key, after `make layout`), one run of each version on two cores gave the same figures, and the bench's CPU fell from 573 to 547 s, its wall time from 334 to 330 s (/work/runs/model_extracted_base_tt and model_extracted_tt).
+   The model bench measured all 32 bands at the preset at both temperature ends, 64 of its 110 tuning points, although the logic's band search counts about 18 bands over N = 12 to 18 at the corner and about 11 for the drift runs' N = 12 and 18 at the other end. Fix: the bench walks the search of rtl/shrike_sequencer.sv (band 16 first, five binary steps over 64 reference cycles, then the final band's neighbours) on the ends' estimate of every band and measures the bands that the walk reaches, then walks it again on the measurements until it needs no other band. Where a count can fall either way (f/(N·fref) − 1 from −1.5% to +3.1%) it follows both branches, and it adds any band between the measured bands on either side of N·fref. Both ends get every drift band. A band that is not measured is left out of the parameter files, and the model stops on a band that its table does not hold, so the bench runs the model's lock and drift runs once before it prints any figure and measures every band that they reach. With the parameter files of the runs before this change cut to the walked bands, the model gave the same lock, relock and drift output at tt and slow_cold (the model of commit c944f0f run by hand on those files). The bench then measured 20 and 13 bands at tt and 125 °C, and 17 and 13 at slow_cold and 125 °C, and printed every figure as before to the last digit (``signoff sim signoff/shrike.toml model --corner tt`` and ``--corner slow_cold`` on commit c944f0f against commit 3ea5b8d, schematic). The preset sweeps' time steps fell from 22315 to 13013 at tt and from 21504 to 12077 at slow_cold, and the tuning's from 54494 to 45192 at tt. In one run of each version at a time, each on a core of its own beside the other, the bench's CPU fell from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim signoff/shrike.toml model` on commit 3ea5b8d and on commit c944f0f, schematic). CPU times on this shared machine move by up to a quarter from run to run, so the step counts are the firmer measure. On the extracted ring at tt (a scratch copy of signoff/shrike.toml with the ring's layout key, after `make layout`), one run of each version on two cores gave the same figures, and the bench's CPU fell from 573 to 547 s, its wall time from 334 to 330 s (commit 3ea5b8d against commit c944f0f).
 
 Window points at a step from their margin not taken
-   Each window point takes its step from the top of its plausible range, 1.45 to 1.6 times its expected frequency, so it runs 65 to 72 steps a cycle. Tying the step to the top of its margin (45 steps a cycle at 1.06 times the expected frequency for the rows read from the first row's shape) cut the window sweeps' CPU by about a fifth at tt and slow_cold, and the tuning figures moved by under 0.5%. The lock point of N = 15 moved by about 0.1 mV, however, and with it the phases at which the ISF deck's kicks land. Gamma_dc moved from −0.0341 to −0.0153 at tt and from −0.0386 to −0.0345 at slow_cold, Gamma_rms by 0.8% at tt, and jitter_ring_ps from 1.173 to 1.257 ps at tt (/work/runs/model_step_tt and model_step_slow_cold, schematic). Not taken, because Gamma_dc moves by far more than 1%. The ISF's Gamma_dc moves this much with any change of the lock point's last digits (see Faster solvers and shorter runs not taken).
+   Each window point takes its step from the top of its plausible range, 1.45 to 1.6 times its expected frequency, so it runs 65 to 72 steps a cycle. Tying the step to the top of its margin (45 steps a cycle at 1.06 times the expected frequency for the rows read from the first row's shape) cut the window sweeps' CPU by about a fifth at tt and slow_cold, and the tuning figures moved by under 0.5%. The lock point of N = 15 moved by about 0.1 mV, however, and with it the phases at which the ISF deck's kicks land. Gamma_dc moved from −0.0341 to −0.0153 at tt and from −0.0386 to −0.0345 at slow_cold, Gamma_rms by 0.8% at tt, and jitter_ring_ps from 1.173 to 1.257 ps at tt (a trial of the model bench on the blocks of commit 3ea5b8d, schematic). Not taken, because Gamma_dc moves by far more than 1%. The ISF's Gamma_dc moves this much with any change of the lock point's last digits (see Faster solvers and shorter runs not taken).
 
 Shorter settling of the tuning points not taken
-   A hand deck of band 12 at the preset at tt at 65 steps a cycle read 745.9 MHz over four cycles after 5 ns of settling, 750.1 MHz after 3 ns and 747.4 MHz over two cycles after 5 ns, and 743.9 MHz after 8 ns (/work/runs/model_hand/tt, schematic). The ring still slows by about 0.3% a nanosecond at 5 ns, as vreg settles to the running ring's load, so a shorter settling or fewer cycles would move every tuning point by 0.2 to 0.6%. The settling and the cycle counts are kept.
+   A hand deck of band 12 at the preset at tt at 65 steps a cycle read 745.9 MHz over four cycles after 5 ns of settling, 750.1 MHz after 3 ns and 747.4 MHz over two cycles after 5 ns, and 743.9 MHz after 8 ns (on the blocks of commit 3ea5b8d, schematic). The ring still slows by about 0.3% a nanosecond at 5 ns, as vreg settles to the running ring's load, so a shorter settling or fewer cycles would move every tuning point by 0.2 to 0.6%. The settling and the cycle counts are kept.
 
 Model bench over half its CPU aim
-   The aim was half of the model bench's CPU at tt and slow_cold. At slow_cold, before the change above, it spent about 297 s of CPU (sampled from its ngspice processes, /work/runs/model_base_slow_cold): 82 s in the preset sweeps, 77 s in the window sweeps, 71 s in the ISF probe and deck, 38 s in the blocks' PFD transients at both ends, 17 s in the divider deck and about 12 s in the rest, the ring noise deck's 24 bias points among it with 3 s. The change takes about 30 s off the preset sweeps. The ISF decks cannot be shortened without moving Gamma (see above), and the blocks and divider decks are the loop bench's own (benches/loop.py), which the loop bench shares, so they are not changed here. Half of the CPU is therefore out of reach in the model bench's own decks.
+   The aim was half of the model bench's CPU at tt and slow_cold. At slow_cold, before the change above, it spent about 297 s of CPU (sampled from its ngspice processes, commit 3ea5b8d): 82 s in the preset sweeps, 77 s in the window sweeps, 71 s in the ISF probe and deck, 38 s in the blocks' PFD transients at both ends, 17 s in the divider deck and about 12 s in the rest, the ring noise deck's 24 bias points among it with 3 s. The change takes about 30 s off the preset sweeps. The ISF decks cannot be shortened without moving Gamma (see above), and the blocks and divider decks are the loop bench's own (benches/loop.py), which the loop bench shares, so they are not changed here. Half of the CPU is therefore out of reach in the model bench's own decks.
 
 Flow bench
 ----------
@@ -724,10 +720,10 @@ Ring layout
 -----------
 
 MIM edges off the 5 nm grid (DRC round 1)
-   The first GDS of layout/ring.py broke 3.1 mim_drw_Offgrid and 3.1 metal5_drw_Offgrid with 24 markers each, all at the tops of the bank capacitors (/work/runs/layout_drc1). Cause: ip/ring.spice sizes the bank in lengths such as 4.562 µm, and the cmim PCell draws the MIM and its Metal5 plate at that length, off the kit's 5 nm grid. Fix: the script rounds every MIM length to 10 nm, which moves the LSB by 0.04% and the largest capacitor by 0.005%. The second round passed with no marker (/work/runs/layout_drc2).
+   The first GDS of layout/ring.py broke 3.1 mim_drw_Offgrid and 3.1 metal5_drw_Offgrid with 24 markers each, all at the tops of the bank capacitors (DRC of signoff/ring.toml on a draft of the script before commit 60b7f53). Cause: ip/ring.spice sizes the bank in lengths such as 4.562 µm, and the cmim PCell draws the MIM and its Metal5 plate at that length, off the kit's 5 nm grid. Fix: the script rounds every MIM length to 10 nm, which moves the LSB by 0.04% and the largest capacitor by 0.005%. The second round passed with no marker (the script of commit 60b7f53).
 
 Wire estimates in the schematic held against the layout (LVS round 1)
-   LVS refused ip/ring.spice because its 18 wire estimates (Cw...) are ideal capacitors, which cannot be drawn (/work/runs/layout_lvs1). Fix: layout/ring.py also writes build/layout/ring.spice, the netlist without those capacitors, and signoff/ring.toml holds the layout to it. The next round matched uniquely, 62 devices and 25 nets on each side (/work/runs/layout_lvs2). Once every bench of shrike.toml simulated the extracted ring, ip/ring.spice lost its estimates and the copy was dropped, so LVS now holds the layout to ip/ring.spice itself, and layout/ring.py refuses a netlist with any element that is no kit device.
+   LVS refused ip/ring.spice because its 18 wire estimates (Cw...) are ideal capacitors, which cannot be drawn (LVS of signoff/ring.toml on commit 60b7f53). Fix: layout/ring.py also writes build/layout/ring.spice, the netlist without those capacitors, and signoff/ring.toml holds the layout to it. The next round matched uniquely, 62 devices and 25 nets on each side (commit 7f1edc6). Once every bench of shrike.toml simulated the extracted ring, ip/ring.spice lost its estimates and the copy was dropped, so LVS now holds the layout to ip/ring.spice itself, and layout/ring.py refuses a netlist with any element that is no kit device.
 
 Extracted ring in every bench past the sign-off time
    The CI run of commit 5996861 gave the ring its layout key in signoff/shrike.toml, so every bench simulated the extracted ring. The loop bench locked at all five corners and the block benches met their rows, but the osc bench at every corner and the model bench at fast were cut off at their 20-minute limits, and the run took 96 minutes with SIGNOFF FAIL. Cause: the extraction's coupling capacitors make the ring's transients 1.5 to 3 times slower, and the sign-off starts the osc bench and the model bench first, so the loop bench waits for their slots. Fix for now: signoff/shrike.toml simulates the ring's schematic with its wire estimates, and signoff/ring.toml judges the drawn ring. The osc and model benches' CPU time must come down before the extracted ring can return to every bench (extracted_ring_in_every_bench on signoff/pending). After the osc bench's band groups, the shorter spur deck and run A, and the model bench's walked bands, the CI run of commit 246cb7e simulated the extracted ring in every bench again: SIGNOFF OPEN with only pump_static_offset's sample 2 failing, the osc bench at 593 to 717 s a corner, the model bench at 364 to 663 s and the loop bench at 1298 to 1478 s, and 52 minutes for the whole .ci/run on 8 cores. The ring's layout key is back in signoff/shrike.toml and ip/ring.spice has lost its wire estimates.

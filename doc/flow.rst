@@ -93,7 +93,7 @@ The bench prints these figures. violations adds the DRC violations left by detai
      - 0.100
      - 0.100
 
-The figures come from the routed and extracted layout of the flow bench run by ``signoff sim signoff/shrike.toml flow --out /work/runs/flow_bench_final`` on commit 3b1e7b0, and the picture above from its GDS. The three rows are met. The worst setup path is the fb_clk watchdog flag, launched on the falling edge, to gate_en_o against its 4 ns output budget, and the worst hold path is a synchroniser's second stage at fast. The flow's own final report, which holds both corners in one session, reads the same setup slack and 0.102 ns of hold slack. The logic is 3983 cells (434 of them sequential) in 60996 µm², 46% of a 132379 µm² core, and the run took 1028 s of wall time with 2 threads, of which detailed routing took 703 s, on a machine shared with other simulations.
+The figures come from the routed and extracted layout of the flow bench run by ``signoff sim signoff/shrike.toml flow`` on commit 3b1e7b0, and the picture above from its GDS. The three rows are met. The worst setup path is the fb_clk watchdog flag, launched on the falling edge, to gate_en_o against its 4 ns output budget, and the worst hold path is a synchroniser's second stage at fast. The flow's own final report, which holds both corners in one session, reads the same setup slack and 0.102 ns of hold slack. The logic is 3983 cells (434 of them sequential) in 60996 µm², 46% of a 132379 µm² core, and the run took 1028 s of wall time with 2 threads, of which detailed routing took 703 s, on a machine shared with other simulations.
 
 Running it
 ----------

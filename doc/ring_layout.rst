@@ -44,7 +44,7 @@ The cmim PCell draws the MIM at the length asked, so the script rounds every MIM
 Checks
 ------
 
-``signoff run signoff/ring.toml --only drc,lvs,pex`` was run on the GDS of this branch. DRC (the kit's main and extra rules) found no marker, and LVS matched uniquely, with 62 devices and 25 nets on each side (/work/runs/layout_checks3, first passes in /work/runs/layout_drc2 and /work/runs/layout_lvs2). Extraction (capacitance only) gives 422.3 fF of wiring (/work/runs/layout_pex1), which adds to each node as follows:
+``signoff run signoff/ring.toml --only drc,lvs,pex`` was run on the GDS of commit 746f1a3. DRC (the kit's main and extra rules) found no marker, and LVS matched uniquely, with 62 devices and 25 nets on each side. Extraction (capacitance only) gives 422.3 fF of wiring, which adds to each node as follows:
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The output carries the 150 µm return line, so it is the most loaded of the thre
 Ring bench
 ----------
 
-The ring bench of signoff/ring.toml holds the drawn ring alone. It runs every band at the window's ceiling (vreg = 0.90 V), fed from a source through the regulator's output impedance and loaded by the shifter's input stage, which the deck draws as kit devices with the sizes of ip/shifter.spice (coupling capacitor, bias resistor, replica inverter and its capacitor, input inverter and the gates of the second inverter). The period is read at the input inverter's output. The bands at the filter's preset are figures of the osc bench of shrike.toml, which simulates the extracted ring with the real regulator, shifter and prescaler. The regulator's output impedance was measured by an AC current into vreg at slow_cold, vctrl = 0.90 V and a 2.6 mA load, on the regulator of this branch (hand deck and fit in /work/runs/layout_zout_slow_cold). The network of the bench fits it within 15% from 1 MHz to 10 GHz:
+The ring bench of signoff/ring.toml holds the drawn ring alone. It runs every band at the window's ceiling (vreg = 0.90 V), fed from a source through the regulator's output impedance and loaded by the shifter's input stage, which the deck draws as kit devices with the sizes of ip/shifter.spice (coupling capacitor, bias resistor, replica inverter and its capacitor, input inverter and the gates of the second inverter). The period is read at the input inverter's output. The bands at the filter's preset are figures of the osc bench of shrike.toml, which simulates the extracted ring with the real regulator, shifter and prescaler. The regulator's output impedance was measured by an AC current into vreg at slow_cold, vctrl = 0.90 V and a 2.6 mA load, on the regulator of commit 746f1a3 (a hand deck and fit, schematic). The network of the bench fits it within 15% from 1 MHz to 10 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -88,12 +88,12 @@ The ring bench of signoff/ring.toml holds the drawn ring alone. It runs every ba
      - 5.46 pF
      - the pass device's drain and the Miller capacitor
 
-The impedance is 1.1 Ω at 1 MHz, 13.5 Ω at 100 MHz, 30 Ω at 1 GHz and 8.8 Ω at 3 GHz. The same measurement at tt (3.8 mA) and fast_hot (5.4 mA) reads 1.2 and 1.3 Ω at 1 MHz, 9.7 and 9.2 Ω at 100 MHz, 35 and 30 Ω at 1 GHz, and 9.9 and 10.2 Ω at 3 GHz (/work/runs/layout_zout_tt and /work/runs/layout_zout_fast_hot). The slow_cold loop is the slowest, so its larger inductance is kept, and the bench uses that one network at every corner.
+The impedance is 1.1 Ω at 1 MHz, 13.5 Ω at 100 MHz, 30 Ω at 1 GHz and 8.8 Ω at 3 GHz. The same measurement at tt (3.8 mA) and fast_hot (5.4 mA) reads 1.2 and 1.3 Ω at 1 MHz, 9.7 and 9.2 Ω at 100 MHz, 35 and 30 Ω at 1 GHz, and 9.9 and 10.2 Ω at 3 GHz (the same hand deck on the same regulator). The slow_cold loop is the slowest, so its larger inductance is kept, and the bench uses that one network at every corner.
 
 Sign-off of the drawn ring
 --------------------------
 
-``signoff run signoff/ring.toml -j 1`` on commit fb50782 gave SIGNOFF PASS in 1148 s of wall time on the shared machine (/work/runs/layout2_ring_run). DRC found no marker, LVS matched, the extraction ran, ring_range_high was met at all five corners, and the faults check caught the layout fault. The lock, LEF, rebuilt and goals checks had nothing to judge. The fault (tests/faults/layout_switch_drain_off_plate.patch) draws the drain strips of the band switches only over the channel, so every switch drain is left off its bottom plate, and LVS then counts 42 NMOS and 64 nets in the layout against 18 and 25 in the schematic.
+``signoff run signoff/ring.toml -j 1`` on commit fb50782 gave SIGNOFF PASS in 1148 s of wall time on the shared machine. DRC found no marker, LVS matched, the extraction ran, ring_range_high was met at all five corners, and the faults check caught the layout fault. The lock, LEF, rebuilt and goals checks had nothing to judge. The fault (tests/faults/layout_switch_drain_off_plate.patch) draws the drain strips of the band switches only over the channel, so every switch drain is left off its bottom plate, and LVS then counts 42 NMOS and 64 nets in the layout against 18 and 25 in the schematic.
 
 The ring bench read these figures on the extracted ring at vreg = 0.90 V:
 
@@ -134,7 +134,7 @@ The ring bench read these figures on the extracted ring at vreg = 0.90 V:
 Extraction slowdown
 -------------------
 
-The osc bench of shrike.toml gives the slowdown with the real regulator, shifter and prescaler around the ring. The extracted runs are ``signoff sim signoff/shrike.toml osc --corner X -j 1`` (run folders /work/runs/layout2_osc_X, commits 2ec5e36 to 5ac5157, which have the same ring, blocks and bench). The schematic figures, with the estimated wire loads, come from the whole sign-off run in the CI run of commit 6aa5277. The other blocks are schematics in both.
+The osc bench of shrike.toml gives the slowdown with the real regulator, shifter and prescaler around the ring. The extracted runs are ``signoff sim signoff/shrike.toml osc --corner X -j 1`` (on commits 2ec5e36 to 5ac5157, which have the same ring, blocks and bench). The schematic figures, with the estimated wire loads, come from the whole sign-off run in the CI run of commit 6aa5277. The other blocks are schematics in both.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +272,7 @@ The fast bands run at 0.924 to 0.942 of the estimated schematic and the slowest 
 In the first ring bench
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-An earlier ring bench, which loaded the ring with the whole shifter and also swept the filter's preset, compared the extracted ring with the schematic of ip/ring.spice as it then stood, with its estimated wire loads. The extracted runs are ``signoff sim signoff/ring.toml ring --corner X -j 1`` on the tree of commit 746f1a3 (/work/runs/layout_ring_slow_cold and /work/runs/layout_ring_tt), and the schematic runs are the same decks with the extracted ring replaced by that schematic (/work/runs/layout_ringest_slow_cold and /work/runs/layout_ringest_tt).
+An earlier ring bench, which loaded the ring with the whole shifter and also swept the filter's preset, compared the extracted ring with the schematic of ip/ring.spice as it then stood, with its estimated wire loads. The extracted runs are ``signoff sim signoff/ring.toml ring --corner X -j 1`` on the tree of commit 746f1a3, and the schematic runs are the same decks with the extracted ring replaced by that schematic.
 
 .. list-table::
    :header-rows: 1
@@ -313,4 +313,4 @@ An earlier ring bench, which loaded the ring with the whole shifter and also swe
      - 5.22
      -
 
-The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (``--schematic``, /work/runs/layout_ringbare_slow_cold). The fast bands slowed by 7 to 8% against the estimated schematic there, and the slowest band by 1.5%.
+The preset is 0.8724 V at slow_cold and 0.7912 V at tt. Against the bare schematic, which has no wire loads at all, the extracted ring runs at 0.907 of its speed in band 0 at 0.90 V (1267.8 MHz), 0.906 at the preset (1119.3 MHz) and 0.980 in band 31 at the preset (378.3 MHz) at slow_cold (the same command with ``--schematic``, on the same tree). The fast bands slowed by 7 to 8% against the estimated schematic there, and the slowest band by 1.5%.

@@ -59,7 +59,7 @@ The mismatch rows run at tt on the kit's mismatch models with a fixed seed for e
 | regulator_offset | ±5 mV | 30 | 2.53 mV | regulator_match |
 | ring_duty | 42 to 58% | 4 | 45.6% (read 10 ns after the start; 47.35% read from 25 ns in the CI run of commit 6c5172d, see below) | duty |
 
-The duty bench of that run read ring_duty 10 ns after the ring's held start, while the shifter's coupling still settles. It now reads from 25 ns, and its four samples at tt gave 47.35 to 49.33% (`signoff sim signoff/shrike.toml duty --corner tt --samples 4`, /work/runs/lead_duty2_tt, extracted ring, commit b1950fd), and the whole CI run of commit 6c5172d read the same four figures. That run exited 0 in 3248 s (54 minutes), with spec 34 of 35 items passed in 2202 s (pump_static_offset's sample 2 failing, as listed), faults 4 of 4 in 935 s and signoff/ring.toml SIGNOFF PASS.
+The duty bench of that run read ring_duty 10 ns after the ring's held start, while the shifter's coupling still settles. It now reads from 25 ns, and its four samples at tt gave 47.35 to 49.33% (`signoff sim signoff/shrike.toml duty --corner tt --samples 4` on commit b1950fd, extracted ring), and the whole CI run of commit 6c5172d read the same four figures. That run exited 0 in 3248 s (54 minutes), with spec 34 of 35 items passed in 2202 s (pump_static_offset's sample 2 failing, as listed), faults 4 of 4 in 935 s and signoff/ring.toml SIGNOFF PASS.
 
 The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 8 through a Hann window. It meets the row's −35 dBc at every corner with 14.4 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.4 dBc) and slow_cold (−49.5 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step.
 
@@ -73,11 +73,11 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 
 `make plots` made the three plots from that run: the osc bench's tuning at every corner on the extracted ring, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers fitted to the extracted ring, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run the whole `.ci/run` took 3103 s (52 minutes) on 8 cores: `make test` 93 s, the spec check 2094 s and the faults check 906 s, with signoff/ring.toml (SIGNOFF PASS, spec 363 s) and the flow bench beside it. Each bench took, a corner, with every bench side by side: osc 593 to 717 s of wall time and 353 to 443 s of CPU (18 or 19 decks), model 364 to 663 s of wall time and 501 to 893 s of CPU (in up to four ngspice processes), loop 1298 to 1478 s of wall time and 1412 to 1651 s of ngspice CPU, gate 179 to 411 s and regulator 106 to 134 s at tt and slow_cold (first to last file of the run folder). The CI run of commit 96a8fea, the same benches on the schematic ring with its wire estimates, took 2144 s (36 minutes): spec 1618 s and faults 419 s, with the loop bench at 1031 to 1265 s a corner (/work/ci_run3). Three changes took the run from the 68 minutes of commit 6aa5277 to these times. The osc bench steps its bands in groups of eight in one transient each and reads every band after the ring has settled, which took its CPU from 229 to 327 s to 131 to 188 s a corner on the schematic (/work/runs/osc_new4_CORNER against osc_base_CORNER) and moved its frequencies by up to 0.42%, as the old bench read them unsettled. The loop bench's spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200, which saves about a seventh of its CPU and moves spur_dbc by 0.5 dB at slow_cold (/work/runs/loop_new_CORNER). The model bench measures at the preset only the bands that the logic's search can count, with every figure unchanged (/work/runs/model_final_CORNER). The rest of the gain came from less contention for the cores. Details are in doc/failures.rst, Sign-off run time. The run is still over the 30 minutes aimed at, and on a machine with 2 cores it would take about three to four times as long, near CI's limit of 120 minutes.
+In that run the whole `.ci/run` took 3103 s (52 minutes) on 8 cores: `make test` 93 s, the spec check 2094 s and the faults check 906 s, with signoff/ring.toml (SIGNOFF PASS, spec 363 s) and the flow bench beside it. Each bench took, a corner, with every bench side by side: osc 593 to 717 s of wall time and 353 to 443 s of CPU (18 or 19 decks), model 364 to 663 s of wall time and 501 to 893 s of CPU (in up to four ngspice processes), loop 1298 to 1478 s of wall time and 1412 to 1651 s of ngspice CPU, gate 179 to 411 s and regulator 106 to 134 s at tt and slow_cold (first to last file of the run folder). The CI run of commit 96a8fea, the same benches on the schematic ring with its wire estimates, took 2144 s (36 minutes): spec 1618 s and faults 419 s, with the loop bench at 1031 to 1265 s a corner. Three changes took the run from the 68 minutes of commit 6aa5277 to these times. The osc bench steps its bands in groups of eight in one transient each and reads every band after the ring has settled, which took its CPU from 229 to 327 s to 131 to 188 s a corner on the schematic (`signoff sim signoff/shrike.toml osc --corner CORNER` on commit 3289889 against commit 3ea5b8d) and moved its frequencies by up to 0.42%, as the old bench read them unsettled. The loop bench's spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200, which saves about a seventh of its CPU and moves spur_dbc by 0.5 dB at slow_cold (`signoff sim signoff/shrike.toml loop --corner CORNER` on commits ed95ba6 and f2ebe31). The model bench measures at the preset only the bands that the logic's search can count, with every figure unchanged (`signoff sim signoff/shrike.toml model --corner CORNER` on commit c944f0f). The rest of the gain came from less contention for the cores. Details are in doc/failures.rst, Sign-off run time. The run is still over the 30 minutes aimed at, and on a machine with 2 cores it would take about three to four times as long, near CI's limit of 120 minutes.
 
 ### On the extracted ring
 
-The ring is drawn (doc/ring_layout.rst), and every bench of signoff/shrike.toml simulates its extraction. `signoff run signoff/ring.toml` judges the drawn ring alone. In the CI run of commit 246cb7e it gave SIGNOFF PASS, with DRC clean, LVS matched, the extraction, ring_range_high met at all five corners and the layout fault caught, and `signoff run signoff/ring.toml --release` on commit 3ea5b8d, with the same ring, also gave SIGNOFF PASS (a clean clone, /work/rel). The bank was not re-centred, because the extracted ring runs at 0.92 to 0.94 of the schematic with estimated wire loads in its fast bands and at 0.98 in its slowest band (doc/ring_layout.rst, Extraction slowdown), and every row holds on it.
+The ring is drawn (doc/ring_layout.rst), and every bench of signoff/shrike.toml simulates its extraction. `signoff run signoff/ring.toml` judges the drawn ring alone. In the CI run of commit 246cb7e it gave SIGNOFF PASS, with DRC clean, LVS matched, the extraction, ring_range_high met at all five corners and the layout fault caught, and `signoff run signoff/ring.toml --release` on commit 3ea5b8d, with the same ring, also gave SIGNOFF PASS on a clean clone. The bank was not re-centred, because the extracted ring runs at 0.92 to 0.94 of the schematic with estimated wire loads in its fast bands and at 0.98 in its slowest band (doc/ring_layout.rst, Extraction slowdown), and every row holds on it.
 
 The table sets the extracted ring (CI run of commit 246cb7e) beside the schematic ring with its wire estimates (CI run of commit 96a8fea, the same benches otherwise), for the rows that the ring moves most.
 
@@ -217,7 +217,7 @@ The host clock pclk also watches both clocks. While CTRL.enable is set, a refere
 
 model/ holds a C++17 event-driven simulator of the loop around the Verilated logic (model/README.md). Between events it solves the R–C–Cp filter and the regulator's pole in closed form and integrates the ring phase from a tuning table f(band, vreg). Its parameters come from one plain file a corner, and tests/cases/model_tt.params holds the tt figures of the first-cut blocks, each naming its run, which the model's own tests use.
 
-The logic bench runs on tests/cases/logic_tt.params, logic_slow_cold.params and logic_fast_hot.params. `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` writes them from the model.params that `signoff sim signoff/shrike.toml model --corner CORNER --out DIR` leaves in DIR/spec/model/CORNER, and names the run (folder and commit) above every key. The files in the tree come from the model bench on commit f6d2d0f (schematic): the tt run in /work/runs/base/model and the slow_cold and fast_hot runs in /work/runs/misc_model_slow_cold and /work/runs/misc_model_fast_hot. tests/test_logic_params.py fails when their filter keys differ by more than 1% from the values that ip/filter.spice's rppd and cap_cmim geometry gives with the kit's sheet resistance, end resistance and MIM density at the file's corner, or when their pump unit keys differ by more than 25% from the pump's design unit of 2 µA.
+The logic bench runs on tests/cases/logic_tt.params, logic_slow_cold.params and logic_fast_hot.params. `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` writes them from the model.params that `signoff sim signoff/shrike.toml model --corner CORNER --out DIR` leaves in DIR/spec/model/CORNER, and names the run (folder and commit) above every key. The files in the tree come from `signoff sim signoff/shrike.toml model --corner CORNER --out DIR` at tt, slow_cold and fast_hot on commit 636c573 (schematic). tests/test_logic_params.py fails when their filter keys differ by more than 1% from the values that ip/filter.spice's rppd and cap_cmim geometry gives with the kit's sheet resistance, end resistance and MIM density at the file's corner, or when their pump unit keys differ by more than 25% from the pump's design unit of 2 µA.
 
 On this machine a 20 µs cold start with the logic at N = 18 takes 0.061 to 0.067 s of wall time (three runs of `build/model/shrike_model bench --params tests/cases/model_tt.params`), or 15 000 to 16 400 reference cycles a second. The one-run transistor loop took 2305 s for the 2.77 µs of its closed-loop deck at tt (doc/loop_full.rst), which is about 16 600 s for 20 µs. The model is therefore about 2.6·10⁵ times faster, from one run of each on one machine with other simulations running beside them.
 
