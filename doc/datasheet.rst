@@ -432,83 +432,107 @@ The logic goes through the kit's stock OpenROAD flow. The figure shows the route
 
    The routed control logic.
 
-No other block is drawn yet. The table gives the area of the devices as the netlists size them (``python3 tables/block_area.py``, which writes tables/block_area.md). It counts W·L of every MOS, the body of every resistor, the plate of every MIM capacitor and the footprint of every kit cell. Spacing, wells, guard rings and routing come on top, so every block will be larger once it is drawn.
+No other block is drawn yet. The table counts the ring by its drawn size, the bounding box of build/layout/ring.gds, and every other block by its devices as the netlists size them (``python3 tables/block_area.py`` after ``make layout``, which writes tables/block_area.md). The device columns count W·L of every MOS, the body of every resistor, the plate of every MIM capacitor and the footprint of every kit cell, for the ring as well. Spacing, wells, guard rings and routing come on top, so every block but the ring will be larger once it is drawn.
 
-.. list-table:: Device area of each block
+.. list-table:: Area of each block
    :header-rows: 1
-   :widths: 16 14 14 14 14 14
+   :widths: 12 20 11 11 11 11 12 12
 
    * - Block
+     - Counted by
      - MOS W·L (µm²)
      - Resistor body (µm²)
      - MIM (µm²)
      - Kit cells (µm²)
-     - Sum (µm²)
+     - Device sum (µm²)
+     - Area (µm²)
    * - bias
+     - devices
      - 299
      - 277
      - 1,600
      - 0
      - 2,176
+     - 2,176
    * - counter
+     - devices
      - 0
      - 0
      - 0
+     - 383
      - 383
      - 383
    * - filter
+     - devices
      - 102
      - 158
      - 169,823
      - 5
      - 170,087
+     - 170,087
    * - gate
+     - devices
      - 3
      - 0
      - 0
      - 174
      - 177
+     - 177
    * - pfd
+     - devices
      - 0
      - 0
      - 0
+     - 167
      - 167
      - 167
    * - prescaler
+     - devices
      - 5
      - 0
      - 0
      - 0
+     - 5
      - 5
    * - pump
+     - devices
      - 3,215
      - 6
      - 4,626
      - 49
      - 7,896
+     - 7,896
    * - regulator
+     - devices
      - 1,418
      - 58
      - 5,329
      - 0
      - 6,806
+     - 6,806
    * - ring
+     - drawn, 227.3 × 102.8 µm
      - 92
      - 0
      - 3,347
      - 0
      - 3,439
+     - 23,362
    * - shifter
+     - devices
      - 4
      - 75
      - 100
      - 0
      - 179
+     - 179
    * - total
+     -
      - 5,137
      - 574
      - 184,825
      - 778
      - 191,315
+     - 211,238
 
 The filter's 250 pF holds 89% of the device area. It sets the resistor's share of the jitter, and the README, section Area, explains why it is kept at this size.

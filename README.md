@@ -151,23 +151,23 @@ Each block is one hand-written SPICE subcircuit in ip/, sized from the gm/ID and
 
 ## Area
 
-No block is drawn yet, so the table gives the area of the devices as the netlists size them. It counts W·L of every MOS, the body of every resistor, the plate of every MIM capacitor and the footprint of every kit cell (from the kit's LEF). Spacing, wells, guard rings and routing come on top, so every block will be larger once it is drawn. `python3 tables/block_area.py` makes the table from ip/ and writes it to tables/block_area.md. The script stops on any cap_cmim larger than the kit's largest MIM device (5625 µm², DRC rule MIM.g) or above the cmim pycell's 8 pF, and `make test` runs the same check on ip/.
+The ring is drawn (doc/ring_layout.rst), so the table counts it by its drawn size, the bounding box of its top cell in build/layout/ring.gds (227.3 × 102.8 µm). No other block is drawn yet, and each of them is counted by its devices as the netlists size them: W·L of every MOS, the body of every resistor, the plate of every MIM capacitor and the footprint of every kit cell (from the kit's LEF). Spacing, wells, guard rings and routing come on top, so every block but the ring will be larger once it is drawn. The device columns are given for the ring as well, so their totals count the devices of every block. `python3 tables/block_area.py` makes the table from ip/ and from the layouts that signoff/shrike.toml names (run `make layout` first) and writes it to tables/block_area.md. The script stops on any cap_cmim larger than the kit's largest MIM device (5625 µm², DRC rule MIM.g) or above the cmim pycell's 8 pF, and `make test` runs the same check on ip/.
 
-| Block | MOS W·L (µm²) | Resistor body (µm²) | MIM (µm²) | Kit cells (µm²) | Sum (µm²) |
-|---|---|---|---|---|---|
-| bias | 299 | 277 | 1,600 | 0 | 2,176 |
-| counter | 0 | 0 | 0 | 383 | 383 |
-| filter | 102 | 158 | 169,823 | 5 | 170,087 |
-| gate | 3 | 0 | 0 | 174 | 177 |
-| pfd | 0 | 0 | 0 | 167 | 167 |
-| prescaler | 5 | 0 | 0 | 0 | 5 |
-| pump | 3,215 | 6 | 4,626 | 49 | 7,896 |
-| regulator | 1,418 | 58 | 5,329 | 0 | 6,806 |
-| ring | 92 | 0 | 3,347 | 0 | 3,439 |
-| shifter | 4 | 75 | 100 | 0 | 179 |
-| total | 5,137 | 574 | 184,825 | 778 | 191,315 |
+| Block | Counted by | MOS W·L (µm²) | Resistor body (µm²) | MIM (µm²) | Kit cells (µm²) | Device sum (µm²) | Area (µm²) |
+|---|---|---|---|---|---|---|---|
+| bias | devices | 299 | 277 | 1,600 | 0 | 2,176 | 2,176 |
+| counter | devices | 0 | 0 | 0 | 383 | 383 | 383 |
+| filter | devices | 102 | 158 | 169,823 | 5 | 170,087 | 170,087 |
+| gate | devices | 3 | 0 | 0 | 174 | 177 | 177 |
+| pfd | devices | 0 | 0 | 0 | 167 | 167 | 167 |
+| prescaler | devices | 5 | 0 | 0 | 0 | 5 | 5 |
+| pump | devices | 3,215 | 6 | 4,626 | 49 | 7,896 | 7,896 |
+| regulator | devices | 1,418 | 58 | 5,329 | 0 | 6,806 | 6,806 |
+| ring | drawn, 227.3 × 102.8 µm | 92 | 0 | 3,347 | 0 | 3,439 | 23,362 |
+| shifter | devices | 4 | 75 | 100 | 0 | 179 | 179 |
+| total |  | 5,137 | 574 | 184,825 | 778 | 191,315 | 211,238 |
 
-The filter holds 89% of the device area. Its 250 pF is 32 MIM devices of 72.13 µm square (7.82 pF each) and its 5 pF pole capacitor is one more. The design holds 184,825 µm² of MIM in all, 1.06 times the kit's recommended MIM area for a whole chip (rule MIM.gR, 174,800 µm²).
+Counted so, the blocks take 211,238 µm², and the ring's drawn box (23,362 µm²) is 6.8 times the area of its devices. The filter holds 89% of the device area. Its 250 pF is 32 MIM devices of 72.13 µm square (7.82 pF each) and its 5 pF pole capacitor is one more. The design holds 184,825 µm² of MIM in all, 1.06 times the kit's recommended MIM area for a whole chip (rule MIM.gR, 174,800 µm²).
 
 The filter is this large because of its resistor's noise. In the whole run of commit ab1aae8, the model bench gives the resistor's jitter as 3.81 ps at slow, its worst corner, with 1.6 kΩ and 250 pF, in a total of 4.85 ps (model estimates). Halving R while doubling C and Cp keeps the zero and C/Cp, and doubling the pump current keeps the bandwidth. The resistor's noise power then halves, so its share falls by 1/√2 to about 2.7 ps, and the total to about 4.0 ps if the other sources stay as they are. That doubles the filter's MIM to 339,646 µm² and brings the design to 354,648 µm², about twice the recommended chip total. The present filter already meets the jitter limit (10 ps) and keeps every source within 4 ps, so it stays at 250 pF.
 
