@@ -4,9 +4,8 @@ import pathlib
 import subprocess
 import sys
 
+import gdstk
 import pytest
-
-gdstk = pytest.importorskip("gdstk")
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "ring.py"
