@@ -234,13 +234,13 @@ class SweepPoint(NamedTuple):
     f_high: float
 
 
-def sweep_point(band, vctrl, expected, f_low, f_high, steps, cycles, margin):
+def sweep_point(band, vctrl, expected, f_low, f_high, steps, cycles, margin, f_step=None):
     """A point whose stop time covers the measured edges at down to (1 - margin) of the expected frequency.
 
-    The time step is tied to f_high, the top of the point's plausible range.
+    The time step is tied to f_step, by default f_high, the top of the point's plausible range.
     """
     t_stop = SETTLE + (cycles + 2 + STOP_EDGES) / ((1 - margin) * expected)
-    return SweepPoint(band, vctrl, 1 / (steps * f_high), t_stop, f_low, f_high)
+    return SweepPoint(band, vctrl, 1 / (steps * (f_step or f_high)), t_stop, f_low, f_high)
 
 
 def sweep_deck(header, vdd, points, name):
@@ -515,11 +515,12 @@ def window_guess(at_preset, band, vctrl, preset):
     return expected, 0.7 * expected, 1.45 * expected
 
 
-def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands=()):
+def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands=(), kept=()):
     """Rows of the tuning table: every window point for bands, the points next to the preset for near_bands.
 
     One full row runs first on the slope guesses. Rows of bands scale with their frequency at the preset,
-    so that row then gives every other point a close estimate, which sets its stop time.
+    so that row then gives every other point a close estimate, which sets its stop time and its step.
+    The rows of kept bands take their step from the top of the plausible range instead.
     """
     vctrls = window_points(preset)
     index = vctrls.index(preset)
@@ -541,8 +542,9 @@ def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands
         for vctrl in vctrls if band in bands else near:
             _, f_low, f_high = window_guess(at_preset, band, vctrl, preset)
             expected = at_preset[band].frequency * shape[vctrl]
+            f_step = None if band in kept else (1 + MARGIN_SHAPE) * expected
             others.append(sweep_point(band, vctrl, expected, f_low, f_high, STEPS_WINDOW, CYCLES_WINDOW,
-                                      MARGIN_SHAPE))
+                                      MARGIN_SHAPE, f_step))
     found = run_sweeps(folder, name, header, vdd, others, CYCLES_WINDOW) if others else []
     for point, result in zip(others, found):
         rows.setdefault(point.band, []).append(result)
@@ -1088,11 +1090,13 @@ def main():
          f"at {other_temp:g} C {sorted(at_preset_other)}; bands nearest N*fref: {chosen}, at {other_temp:g} C "
          f"{chosen_other}")
 
-    # Measure full rows over the window for the bands that lock
+    # Measure full rows over the window for the bands that lock. The row of the ISF's band keeps the
+    # step of the plausible range, because the ISF deck's kicks land at phases set by its lock point,
+    # and Gamma_dc moves with the lock point's last digits.
     with Timer("window sweeps"):
         (vctrls, rows), (vctrls_other, rows_other) = side_by_side(
             lambda: window_sweep(folder, "tune_window", tuning, vdd, preset, at_preset, drift_bands,
-                                 set().union(*candidates.values())),
+                                 set().union(*candidates.values()), {chosen[N_ISF]}),
             lambda: window_sweep(other, "tune_window", tuning_other, vdd, preset_other, at_preset_other,
                                  drift_bands))
     table = Table(preset, at_preset, vctrls, rows)

@@ -296,6 +296,38 @@ def test_window_points_hold_the_preset_and_the_ends():
     assert bench.window_points(0.74) == pytest.approx([0.65, 0.74, 0.8166667, 0.9])
 
 
+@pytest.mark.parametrize("kept", [5, 9])
+def test_window_sweep_steps_on_the_shape_except_kept_rows(monkeypatch, tmp_path, kept):
+    print(f"window sweep steps with band {kept} kept on its plausible range")
+    preset = 0.78
+    at_preset = {band: bench.loop.TunePoint(preset, 1e9 * (1 - 0.02 * band), preset + 0.05, 1e-3)
+                 for band in range(4, 11)}
+    runs = []
+
+    def fake_sweep(folder, name, header, vdd, points, cycles):
+        runs.append(list(points))
+        return [bench.loop.TunePoint(point.vctrl, at_preset[point.band].frequency
+                                     * math.exp(5 * (point.vctrl - preset)), point.vctrl + 0.05, 1e-3)
+                for point in points]
+
+    monkeypatch.setattr(bench, "run_sweep", fake_sweep)
+    vctrls, rows = bench.window_sweep(tmp_path, "tune_window", "h", 1.2, preset, at_preset, {4, 7, 10}, {5, 9},
+                                      {kept})
+    assert sorted(rows) == [4, 5, 7, 9, 10]
+    first, others = runs[0], [point for run in runs[1:] for point in run]
+    assert {point.band for point in first} == {7}
+    for point in first:
+        assert point.t_max == pytest.approx(1 / (bench.STEPS_WINDOW * point.f_high))
+    for point in others:
+        expected = at_preset[point.band].frequency * math.exp(5 * (point.vctrl - preset))
+        if point.band == kept:
+            assert point.t_max == pytest.approx(1 / (bench.STEPS_WINDOW * point.f_high))
+        else:
+            assert point.t_max == pytest.approx(1 / (bench.STEPS_WINDOW * (1 + bench.MARGIN_SHAPE) * expected))
+            assert point.t_max > 1 / (bench.STEPS_WINDOW * point.f_high)
+    assert {point.band for point in others if point.band == kept}
+
+
 def test_table_scales_bands_measured_at_the_preset_alone():
     print("tuning table rows")
     point = bench.loop.TunePoint
@@ -370,6 +402,7 @@ def test_sweep_point_stops_after_the_last_edge_at_its_lowest_frequency():
     assert point.t_stop == pytest.approx(bench.SETTLE + (6 + bench.STOP_EDGES) / 0.9e9)
     assert (point.band, point.vctrl, point.f_low, point.f_high) == (3, 0.79, 0.85e9, 1.2e9)
     assert bench.sweep_point(3, 0.79, 2e9, 0.85e9, 1.2e9, 25, 4, 0.1).t_stop < point.t_stop
+    assert bench.sweep_point(3, 0.79, 1e9, 0.85e9, 1.2e9, 25, 4, 0.1, 1.06e9).t_max == pytest.approx(1 / (25 * 1.06e9))
 
 
 def test_meas_rises_count_as_ngspice_does():
