@@ -697,13 +697,37 @@ Every band measured at the preset
    The model bench measured all 32 bands at the preset at both temperature ends, 64 of its 110 tuning points, although the logic's band search counts about 18 bands over N = 12 to 18 at the corner and about 11 for the drift runs' N = 12 and 18 at the other end. Fix: the bench walks the search of rtl/shrike_sequencer.sv (band 16 first, five binary steps over 64 reference cycles, then the final band's neighbours) on the ends' estimate of every band and measures the bands that the walk reaches, then walks it again on the measurements until it needs no other band. Where a count can fall either way (f/(N·fref) − 1 from −1.5% to +3.1%) it follows both branches, and it adds any band between the measured bands on either side of N·fref. Both ends get every drift band. A band that is not measured is left out of the parameter files, and the model stops on a band that its table does not hold, so the bench runs the model's lock and drift runs once before it prints any figure and measures every band that they reach. With the parameter files of the runs before this change cut to the walked bands, the model gave the same lock, relock and drift output at tt and slow_cold (/work/runs/model_offline). The bench then measured 20 and 13 bands at tt and 125 °C, and 17 and 13 at slow_cold and 125 °C, and printed every figure as before to the last digit (/work/runs/model_final_tt and model_final_slow_cold against model_base_tt and model_base_slow_cold, schematic). The preset sweeps' time steps fell from 22315 to 13013 at tt and from 21504 to 12077 at slow_cold, and the tuning's from 54494 to 45192 at tt. In one run of each version at a time, each on a core of its own beside the other, the bench's CPU fell from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim`, /work/runs/model_pair_base_tt, model_pair_new_tt, model_pair_base_slow_cold and model_pair_new_slow_cold, schematic). CPU times on this shared machine move by up to a quarter from run to run, so the step counts are the firmer measure. On the extracted ring at tt (a scratch copy of signoff/shrike.toml with the ring's layout key, after `make layout`), one run of each version on two cores gave the same figures, and the bench's CPU fell from 573 to 547 s, its wall time from 334 to 330 s (/work/runs/model_extracted_base_tt and model_extracted_tt).
 
 Window points at a step from their margin not taken
-   Each window point takes its step from the top of its plausible range, 1.45 to 1.6 times its expected frequency, so it runs 65 to 72 steps a cycle. Tying the step to the top of its margin (45 steps a cycle at 1.06 times the expected frequency for the rows read from the first row's shape) cut the window sweeps' CPU by about a fifth at tt and slow_cold, and the tuning figures moved by under 0.5%. The lock point of N = 15 moved by about 0.1 mV, however, and with it the phases at which the ISF deck's kicks land. Gamma_dc moved from −0.0341 to −0.0153 at tt and from −0.0386 to −0.0345 at slow_cold, Gamma_rms by 0.8% at tt, and jitter_ring_ps from 1.173 to 1.257 ps at tt (/work/runs/model_step_tt and model_step_slow_cold, schematic). Not taken, because Gamma_dc moves by far more than 1%. The ISF's Gamma_dc moves this much with any change of the lock point's last digits (see Faster solvers and shorter runs not taken).
+   Each window point takes its step from the top of its plausible range, 1.45 to 1.6 times its expected frequency, so it runs 65 to 72 steps a cycle. Tying the step to the top of its margin (45 steps a cycle at 1.06 times the expected frequency for the rows read from the first row's shape) cut the window sweeps' CPU by about a fifth at tt and slow_cold, and the tuning figures moved by under 0.5%. The lock point of N = 15 moved by about 0.1 mV, however, and with it the phases at which the ISF deck's kicks land. Gamma_dc moved from −0.0341 to −0.0153 at tt and from −0.0386 to −0.0345 at slow_cold, Gamma_rms by 0.8% at tt, and jitter_ring_ps from 1.173 to 1.257 ps at tt (/work/runs/model_step_tt and model_step_slow_cold, schematic). Not taken, because Gamma_dc moves by far more than 1%. The ISF's Gamma_dc moves this much with any change of the lock point's last digits (see Faster solvers and shorter runs not taken). It is now taken for every row but the ISF band's (see Model bench paid twice through the filter fault).
 
 Shorter settling of the tuning points not taken
    A hand deck of band 12 at the preset at tt at 65 steps a cycle read 745.9 MHz over four cycles after 5 ns of settling, 750.1 MHz after 3 ns and 747.4 MHz over two cycles after 5 ns, and 743.9 MHz after 8 ns (/work/runs/model_hand/tt, schematic). The ring still slows by about 0.3% a nanosecond at 5 ns, as vreg settles to the running ring's load, so a shorter settling or fewer cycles would move every tuning point by 0.2 to 0.6%. The settling and the cycle counts are kept.
 
 Model bench over half its CPU aim
    The aim was half of the model bench's CPU at tt and slow_cold. At slow_cold, before the change above, it spent about 297 s of CPU (sampled from its ngspice processes, /work/runs/model_base_slow_cold): 82 s in the preset sweeps, 77 s in the window sweeps, 71 s in the ISF probe and deck, 38 s in the blocks' PFD transients at both ends, 17 s in the divider deck and about 12 s in the rest, the ring noise deck's 24 bias points among it with 3 s. The change takes about 30 s off the preset sweeps. The ISF decks cannot be shortened without moving Gamma (see above), and the blocks and divider decks are the loop bench's own (benches/loop.py), which the loop bench shares, so they are not changed here. Half of the CPU is therefore out of reach in the model bench's own decks.
+
+Model bench paid twice through the filter fault
+   A whole sign-off run must stay within 12,000 s of CPU, and the model bench costs it twice: once in the spec check and once more at every corner when the filter fault (filter_resistor_half_length) reruns bandwidth_low's bench. `signoff sim signoff/shrike.toml model` on commit d64696b (drawn ring extracted, the other blocks from their schematics) printed cpu_s = 515 s at tt and 769 s at fast. At fast the window sweeps took 373 s of it, the preset sweeps 147 s, and the divider, blocks, ISF and noise decks 235 s, of which the ISF probe and deck took 148 s and the divider 28 s (sampled from the ngspice processes). The other temperature end took about 142 s at tt and 255 s at fast of the whole.
+   Splitting the drift rows and the other temperature end into a bench of their own was not taken, because the split duplicates nearly as much as the fault saves. The drift runs need the corner's own table and blocks as well: the preset walk for N = 12, 15 and 18 (the blocks run at the lock point of N = 15), the drift bands' rows, the row of N = 15's band, the blocks decks and the divider deck. From the deck time steps and part times of the runs above, that corner part costs about 162 s at tt and 240 s at fast, against 142 s and 255 s for the other end that the fault would no longer rerun. The split would therefore add about 20 s a corner at tt and save about 15 s at fast, and it was left out.
+   Fix: the window points that are read from the first row's shape step at 45 a cycle of 1.06 times their expected frequency, in place of the top of their plausible range (1.45 to 1.6 times the slope guess), as tried before (see Window points at a step from their margin not taken). The row of the ISF band (N = 15) keeps its old step, so the ISF deck runs at the same lock point to the last digit. The window sweeps' time steps fell from 34,144 to 26,916 at tt and from 64,295 to 46,293 at fast, and the window sweeps' CPU from 170 to 133 s at tt and from 373 to 270 s at fast. cpu_s fell from 515 to 428 s at tt and from 769 to 629 s at fast (commit 11178f1 against d64696b, one run at a time). The unchanged preset decks also ran 13 to 16% faster in the later runs, so about half of that fall is the machine's lighter load. By the time steps, the bench saves about 7% at tt and 13% at fast, and the model rows' cost over the spec check and the fault's rerun falls by the same share, short of the 40% aimed at. The figures of the two runs:
+
+   ==========================  ==============  ==============  ==============  ==============
+   Figure                      tt before       tt after        fast before     fast after
+   ==========================  ==============  ==============  ==============  ==============
+   gamma_rms, gamma_dc         unchanged       unchanged       unchanged       unchanged
+   bw_min_mhz                  1.930           1.928           1.986           1.985
+   bw_max_mhz                  2.034           2.035           2.306           2.306
+   pm_min_deg                  unchanged       unchanged       unchanged       unchanged
+   jitter_ps                   4.357           4.358           unchanged       unchanged
+   relock_us                   unchanged       unchanged       unchanged       unchanged
+   fc_n12_mhz to fc_n18_mhz    up to −0.35%                    up to −0.22%
+   kvco_min, kvco_max          2.746, 4.058    2.736, 4.052    2.966, 4.735    2.965, 4.726
+   drift_bw_min_mhz            1.923           1.921           unchanged       unchanged
+   drift_bw_max_mhz            2.031           2.024           2.207           2.204
+   drift_vctrl_min_v, max_v    0.7490, 0.7934  0.7492, 0.7935  unchanged       unchanged
+   drift_pm_min_deg            65.54           65.55           unchanged       unchanged
+   ==========================  ==============  ==============  ==============  ==============
+
+   jitter_resistor_ps and jitter_regulator_ps rose by 0.001 ps at tt, and every other figure printed the same digits, band and code at every N among them. Left for later: window points where the model never goes. At fast the drift runs keep vctrl within 0.666 to 0.756 V and at tt within 0.749 to 0.794 V, so the 0.90 V points of the drift bands (and at tt their 0.65 V points) are never used, about a fifth of the window's time steps. Leaving them out needs the model to stop on a table segment that was not measured, as it stops on a band that was not measured, and the parameter files that the logic bench and the pump-code fit take from this bench would then carry unmeasured points, so it was not done here. The other temperature end's static blocks deck at 125 °C falls back to the transient operating point after source stepping fails, and takes 16 s of CPU at fast against 1.4 s at the corner.
 
 Flow bench
 ----------
