@@ -36,11 +36,13 @@ Xpre clk 0 pre_out vddd 0 prescaler
 Cgate clk 0 10f
 Cwire clk 0 10f
 
-* Hold the ring's output at 0 through the operating point, as in the osc bench, so the odd
-* ring has one DC state. The switch opens at the first step.
-Vringhold ringhold 0 pwl(0 1 1p 1 2p 0)
+* Hold the ring's output at 0 through the operating point, so the odd ring has one DC state.
+* The switch is closed at 0 V of its control and opens at the first step. Source stepping scales
+* the control with every other source, so a switch closed at 1 V opened on the way and let the
+* ring run free.
+Vringhold ringhold 0 pwl(0 0 1p 0 2p -1)
 Sringstart ring_out 0 ringhold 0 ring_start
-.model ring_start sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+.model ring_start sw(vt=-0.5 vh=0.1 ron=1 roff=1e15)
 
 .option rshunt=1e12
 .option method=trap
@@ -48,7 +50,6 @@ Sringstart ring_out 0 ringhold 0 ring_start
 .control
 set num_threads=1
 set noinit
-optran 1 1 1 1n 1u 0
 tran 20p 40n 0 20p
 
 * Read ten cycles after 25 ns, because the shifter's AC coupling settles over several 5 ns

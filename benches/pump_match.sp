@@ -24,6 +24,14 @@ Vfb fb_source 0 pulse(0 {vdd} {tfb} 30p 30p 9.97n 20n)
 Rfb fb_source fb 50
 Xpfd ref fb pfd_up pfd_upb pfd_dn pfd_dnb vdda 0 pfd
 
+* Start the PFD with both flops clear and its reset released, so its latches have one state in
+* the operating point. Without these, the operating point after reset at tt (mismatch seed 3)
+* failed gmin and source stepping, and the transient fallback left vctrl at 0.31 V.
+.nodeset v(xpfd.xflopup.net5)=0 v(xpfd.xflopup.net2)={vdd} v(xpfd.xflopup.net1)={vdd}
+.nodeset v(xpfd.xflopdn.net5)=0 v(xpfd.xflopdn.net2)={vdd} v(xpfd.xflopdn.net1)={vdd}
+.nodeset v(xpfd.qup)=0 v(xpfd.qupb)={vdd} v(xpfd.qdn)=0 v(xpfd.qdnb)={vdd}
+.nodeset v(xpfd.rst)={vdd} v(xpfd.rstb)={vdd}
+
 * Kit multiplexers pass static levels until 1 ns and the PFD after it. The operating point then
 * has both sources off whatever state the PFD flops take, and the DC cases alter the levels.
 Vselect select 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)

@@ -18,10 +18,13 @@ Rctrl vctrl_source vctrl 10
 
 Xreg vctrl vreg en ib_reg vdda 0 regulator
 
-* Ring and shifter for the load fit. The ring's current is read through Vring, and Rlink is
-* opened before the AC part, where the fitted line stands in for the running ring.
+* Ring and shifter for the load fit. The ring's current is read through Vring. Before the AC
+* part Rlink opens and Rpark grounds the ring's supply, where the fitted line stands in for the
+* running ring. A ring left on an open supply has no DC path, and its operating point then fell
+* to the transient at slow_cold.
 Vring vreg ring_meter 0
 Rlink ring_meter ring_supply 1m
+Rpark ring_supply 0 1e12
 Xring ring_supply band0 band1 band2 band3 band4 ring_out 0 ring
 Xshift ring_out clk ib_shift vreg vddd 0 shifter
 Cclk clk 0 20f
@@ -44,11 +47,13 @@ Vddf vddf 0 {vdd}
 Vpreset preset_on 0 {vdd}
 Xfilter vpreset preset_on vddf 0 filter
 
-* Hold the ring's output at 0 through the operating point, as in the osc bench, so the odd
-* ring has one DC state. The switch opens at the first step.
-Vringhold ringhold 0 pwl(0 1 1p 1 2p 0)
+* Hold the ring's output at 0 through the operating point, so the odd ring has one DC state.
+* The switch is closed at 0 V of its control and opens at the first step. Source stepping scales
+* the control with every other source, so a switch closed at 1 V opened on the way and let the
+* ring run free.
+Vringhold ringhold 0 pwl(0 0 1p 0 2p -1)
 Sringstart ring_out 0 ringhold 0 ring_start
-.model ring_start sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+.model ring_start sw(vt=-0.5 vh=0.1 ron=1 roff=1e15)
 
 .option rshunt=1e12
 .option method=trap
@@ -56,7 +61,6 @@ Sringstart ring_out 0 ringhold 0 ring_start
 .control
 set num_threads=1
 set noinit
-optran 1 1 1 1n 1u 0
 
 * read the preset and the supply
 op
@@ -266,6 +270,7 @@ end
 
 * AC response on the fitted line at each level
 alter rlink = 1e12
+alter rpark = 1
 alter @vctrl[pwl] = [ 0 0.775 1 0.775 ]
 set bw_worst = 1e12
 set pm_worst = 1e3

@@ -63,6 +63,7 @@ Rout out vreg {ROUT}
 Cout vreg 0 {COUT}
 Vring vreg ring_meter 0
 Rlink ring_meter ring_supply 1m
+Rpark ring_supply 0 1e12
 Bring ring_supply 0 I = {current}
 Vband0 band0 0 0
 Vband1 band1 0 0
