@@ -82,7 +82,7 @@ def test_deck_cpu_fails_without_ngspice():
     assert "no ngspice process" in result.stderr
 
 
-@pytest.mark.parametrize("deck", ["bias", "divider", "duty", "gate", "pump", "pump_match", "regulator", "ring"])
+@pytest.mark.parametrize("deck", ["bias", "divider", "duty", "gate", "pump", "pump_match", "regulator", "regulator_offset", "ring"])
 def test_every_deck_bench_prints_its_cpu(deck):
     text = (ROOT / "benches" / f"{deck}.sp").read_text()
     control = text[text.rindex(".control"):text.rindex(".endc")]
