@@ -596,6 +596,47 @@ Pump static offset under mismatch
 
    The idle NMOS couples its gate edge into nup while the output gate is on, so each micrometre of it moves about 1 fC a cycle, nearly the same at every corner. On nominal devices at 10 ps attempt 3 gives 4.2, −12.4, 9.1, 6.2 and 5.4 ps at tt, slow, fast, slow_cold and fast_hot on the pump_match circuit (hand decks c_I20_*), against 35.5 ps at tt, 43.9 ps at fast and 35.1 ps at slow_cold with attempt 2 alone. The pump bench, where the PFD drives the pump directly as in the loop, disagrees. With attempt 3 it reads −15.0, −26.2, −16.9, −0.9 and −36.3 ps at the same corners (/work/runs/pumpmatch_final_pump_C), and the pump as it was reads −1.4 ps at fast_hot at 10 ps (hand rerun base_fast_hot_t10). The benches differ by 0.6 fC at tt and 1.3 fC at fast_hot, most likely through the multiplexers of pump_match, which the loop does not have. Attempt 3 centres the row's bench and not the loop, so it is not taken. Attempt 4 narrows sample 3 only by 4 ps and slows the follower (a 20 mV step settles to 0.2 mV in 63 ns at tt and 67 ns at fast_hot, against 47 and 54 ns), so it is not taken either. Attempt 2 is kept. From the measured sensitivities of idle to each device's threshold, it brings the follower's spread from about 1.8 to 0.7 mV at one sigma, and its step response at tt, slow, fast, slow_cold and fast_hot settles within 6 ns of the old one (s_C_* against s_base_*). The loop bench was not rerun. With attempt 2 at 10 ps the pump bench reads 15.0, 1.5, 17.5, 26.2 and −7.2 ps at tt, slow, fast, slow_cold and fast_hot (/work/runs/pumpmatch_final2_pump_C), and its currents by code and its mismatch are those of the pump as it was to within 0.01% at those corners. With attempt 2 at 10 ps its charge sat 1.08 fC above nominal, and taking out one group's mismatch at a time (d_C3t_off_*) moved it by 0.58 fC for the PFD, 0.34 fC for the follower (its loads), 0.26 fC for the bench's multiplexers and 0.23 fC for the pump's NOR and NAND drivers. Most of it is edge timing ahead of the steering gates, which the pump alone cannot take out. Runs: ``signoff sim signoff/shrike.toml pump_match --corner tt -j 1 --samples 3`` in /work/runs/pumpmatch_base (before), /work/runs/pumpmatch_C (attempt 2, 20 ps step), /work/runs/pumpmatch_final (attempt 3) and /work/runs/pumpmatch_final2 (attempt 2, 10 ps step, the state kept), and the hand decks c_*, d_* and s_* in /work/runs/pumpmatch_hand. All figures are from the schematic.
 
+Operating points from the transient fallback
+   signoff noted that the regulator, duty and pump_match benches reached some of their operating points only through ngspice's transient fallback, which keeps the state at the end of a short transient as the operating point. There were three causes. The regulator bench opened Rlink for its AC part and left the ring on a supply with no DC path, and at slow_cold four of its six operating points there failed gmin and source stepping. The ring hold of the regulator and duty benches was a switch closed at 1 V of its control, and source stepping scales that control with every other source, so the switch opened on the way and let the ring run free. In duty's sample 4 the stepping failed so, and converged with a resistor in the switch's place. In pump_match's sample 3 the operating point after ``reset`` failed both steppings, as the PFD's flops and their reset loop gave it no single state. The fallback's state was not a settled operating point. It left vctrl at 0.314 V against 0.780 V in pump_match's sample 3, so that sample's offset was read far from the lock point, and at slow_cold the regulator's margin read 74.3° where the settled operating point gives 67.5°, the figure that the regulator's minimum load was sized for. Nodesets on the filter's preset reference did not help duty, and a 1 GΩ shunt helped it only without them, so neither was taken. Fix: the hold's switch is closed at 0 V of its control and opens at −1 V, a resistor from the ring's supply to ground, 1 TΩ through the ring fit, is set to 1 Ω for the regulator's AC part, and nodesets start the PFD with both flops clear. The optran lines are gone, and every operating point converges by Newton, gmin or source stepping at the corners and samples below. At tt the regulator bench's band search moved from band 6 to band 5. It reads band 31's period 6 ns after the ring's held start at 25 steps a period, and the ring leaves its held state on rounding noise, so the 1 TΩ resistor alone took that period from 2.2565 to 2.2731 ns in hand runs of the tt deck, and the target fell at code 5.47 against 5.53. The band search was left as it is. Runs: ``signoff sim signoff/shrike.toml regulator --corner C``, ``pump_match --samples 3`` and ``duty --samples 4`` on commit d64696b (before) and 7d13aa2 (after), extracted ring.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner or sample
+        - Figure
+        - Before
+        - After
+      * - regulator, tt
+        - reg_bw_mhz, reg_pm_deg, reg_error_mv
+        - 248.86, 72.645, 0.9100
+        - 245.71, 72.731, 0.9105
+      * - regulator, slow_cold
+        - reg_bw_mhz, reg_pm_deg, reg_error_mv
+        - 141.85, 74.281, 0.1798
+        - 176.40, 67.547, 0.3106
+      * - regulator, fast_hot
+        - reg_bw_mhz, reg_pm_deg, reg_error_mv
+        - 206.23, 74.536, 2.1623
+        - the same
+      * - pump_match, samples 1 and 2
+        - icp_mismatch_pct, static_offset_ps
+        - 1.927 and 2.637%, +11.30 and +55.02 ps
+        - the same
+      * - pump_match, sample 3
+        - icp_mismatch_pct, static_offset_ps, pfd_overlap_ps
+        - 2.034%, +19.11 ps, 474.48 ps
+        - 2.034%, −2.44 ps, 474.55 ps
+      * - duty, samples 1 to 3
+        - duty_pct
+        - 48.710, 49.138, 47.351%
+        - 48.710, 49.138, 47.350%
+      * - duty, sample 4
+        - preset_v, freq_mhz, duty_pct
+        - 0.77260 V, 796.13 MHz, 49.327%
+        - 0.77286 V, 796.95 MHz, 49.329%
+
+   The regulator bench's CPU went from 25.1, 47.6 and 25.0 s to 25.1, 25.8 and 20.4 s at tt, slow_cold and fast_hot, pump_match's from 169 to 140 s for its three samples and duty's from 73 to 56 s for its four.
+
 Gate reset and stopped ring
 ---------------------------
 
@@ -704,6 +745,9 @@ Shorter settling of the tuning points not taken
 
 Model bench over half its CPU aim
    The aim was half of the model bench's CPU at tt and slow_cold. At slow_cold, before the change above, it spent about 297 s of CPU (sampled from its ngspice processes, /work/runs/model_base_slow_cold): 82 s in the preset sweeps, 77 s in the window sweeps, 71 s in the ISF probe and deck, 38 s in the blocks' PFD transients at both ends, 17 s in the divider deck and about 12 s in the rest, the ring noise deck's 24 bias points among it with 3 s. The change takes about 30 s off the preset sweeps. The ISF decks cannot be shortened without moving Gamma (see above), and the blocks and divider decks are the loop bench's own (benches/loop.py), which the loop bench shares, so they are not changed here. Half of the CPU is therefore out of reach in the model bench's own decks.
+
+regulator_match ran the regulator's whole deck in every sample
+   The regulator_offset row ran benches/regulator.sp for each of its 30 mismatch samples, 707 s of CPU at tt, 23.6 s a sample. In a hand run of sample 15 the preset's operating point took 1.9 s, the band search 4.4 s, the ring fit 12.5 s and the AC part 2.3 s, while the row reads only the DC error at three operating points. In the 30 samples each sample's own fit moved the ring's current by under 1% at each level (3.737 to 3.786 mA at 0.90 V) although the chosen band ran from 3 to 7, and in sample 15 1% more current on the line moved the error by −5.4, −3.8 and −2.5 µV at 0.90, 0.775 and 0.65 V, and 5% on its slope by 0.3 µV. Fix: regulator_match runs benches/regulator_offset.sp, which holds the bias, the regulator and the shifter and solves the three operating points on the line that the regulator bench fits at tt, copied into the deck by benches/offset_line.py. The deck names the digest of the blocks and the layout script that the line was fitted on, and a test fails when they change. On the same seeds the 30 errors moved by −0.0022 to +0.0038 mV, the worst (sample 15) from 2.5303 to 2.5327 mV and the least from −0.3858 to −0.3873 mV, and the bench took 25.8 s of CPU in all (``signoff sim signoff/shrike.toml regulator_match --samples 30`` on commits d64696b and 98a9820, extracted ring in the old deck).
 
 Flow bench
 ----------

@@ -59,6 +59,8 @@ The mismatch rows run at tt on the kit's mismatch models with a fixed seed for e
 | regulator_offset | ±5 mV | 30 | 2.53 mV | regulator_match |
 | ring_duty | 42 to 58% | 4 | 45.6% (read 10 ns after the start; 47.35% read from 25 ns in the CI run of commit 6c5172d, see below) | duty |
 
+The regulator's figures at slow_cold and pump_match's sample 3 in the tables above came from operating points of ngspice's transient fallback, which left them unsettled (the same figures on commit d64696b, whose logs show the fallback, as they do for duty's sample 4). With a proper start (commit 7d13aa2, doc/failures.rst, Operating points from the transient fallback) the regulator reads 176.4 MHz and 67.5° at slow_cold and 245.7 MHz and 72.7° at tt, pump_match's sample 3 reads −2.4 ps, and duty's samples read 47.35 to 49.33% as before (`signoff sim signoff/shrike.toml regulator --corner C`, `pump_match --samples 3`, `duty --samples 4`, extracted ring). regulator_offset's 30 samples read −0.39 to 2.53 mV on its own deck (commit 98a9820).
+
 The duty bench of that run read ring_duty 10 ns after the ring's held start, while the shifter's coupling still settles. It now reads from 25 ns, and its four samples at tt gave 47.35 to 49.33% (`signoff sim signoff/shrike.toml duty --corner tt --samples 4`, /work/runs/lead_duty2_tt, extracted ring, commit b1950fd), and the whole CI run of commit 6c5172d read the same four figures. That run exited 0 in 3248 s (54 minutes), with spec 34 of 35 items passed in 2202 s (pump_static_offset's sample 2 failing, as listed), faults 4 of 4 in 935 s and signoff/ring.toml SIGNOFF PASS.
 
 The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 8 through a Hann window. It meets the row's −35 dBc at every corner with 14.4 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.4 dBc) and slow_cold (−49.5 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step.
@@ -99,7 +101,7 @@ The table sets the extracted ring (CI run of commit 246cb7e) beside the schemati
 | model_agreement | ≤ 20% | extracted | 9.2 | 13.3 | 11.1 | 9.7 | 8.7 |
 | | | schematic | 12.7 | 12.6 | 16.8 | 15.5 | 10.9 |
 
-The gate bench holds no ring. The mismatch samples of the duty and regulator_match benches simulate the extracted ring too (149 extracted capacitors in the ring of each sample's netlist in that run), and pump_match holds no ring. An earlier hand run had suggested that a bench with a sampled row simulates every block from its schematic, so regulator_offset has a bench of its own (regulator_match, the regulator's deck), which is kept.
+The gate bench holds no ring. The mismatch samples of the duty and regulator_match benches simulate the extracted ring too (149 extracted capacitors in the ring of each sample's netlist in that run), and pump_match holds no ring. An earlier hand run had suggested that a bench with a sampled row simulates every block from its schematic, so regulator_offset has a bench of its own (regulator_match). It no longer runs the regulator's deck: the ring moved its own line by under 1% in any sample, which moves the error by a few µV, so its samples solve the DC error on the line that the regulator bench fits at tt (doc/failures.rst, regulator_match ran the regulator's whole deck in every sample), and hold no ring.
 
 ## Commands
 
@@ -245,7 +247,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, from the preset with a 2 ns phase error to 150 reference cycles after the release. Run B: every block on transistors from the lock point, where two probes beside run A find the ring at N·fref, a 200 ps phase step, ten cycles, then the reference stops. Beside run B, the spur deck from the same start with no step: ten cycles to settle, then 8 for the spur. The loop model is run on both starts and compared | locked, spur_dbc, spur_offset_ps, step_spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
 | logic | 54 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
-| regulator_match | the regulator bench's deck with the kit's mismatch models, 30 fixed-seed samples at tt, apart from the regulator bench | reg_error_mv |
+| regulator_match | benches/regulator_offset.sp with the kit's mismatch models, 30 fixed-seed samples at tt: bias, regulator and shifter, with the DC error at vctrl = 0.65, 0.775 and 0.90 V on the ring's line that the regulator bench fits at tt (copied by benches/offset_line.py) | reg_error_mv |
 | ring (signoff/ring.toml) | the drawn ring alone, extracted, on a source through the regulator's fitted output impedance, loaded by the shifter's input stage as kit devices, every band at vreg = 0.90 V | f_high_mhz, each band's frequency |
 | flow | the logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py, doc/flow.rst), then the routed layout timed with the kit's slow and with its fast Liberty alone, with a 5% derate | violations, setup_slack_ns, hold_slack_ns and their parts |
 | loop_full | the whole loop on transistors in one run, 130 cycles from the preset (outside CI, over 30 minutes a corner) | as loop, from one run |
