@@ -9,6 +9,10 @@ Gate bench: clk_out phases while the gate opens, closes, resets, stops, restarts
 .param t_reset=0.3n t_pulse=8n
 .param t_end={max(t_reset+t_chain+t_pulse+2n, t_close+period+t_chain+1n)}
 .csparam t_end={t_end}
+* ramp of every gate_en and clr source, 69 ps
+* The phase cases step by this much, so their ramps meet end to end. With 50 ps ramps the corners stood 19 ps
+* apart, and ngspice cut its step to a tenth of that at each of them.
+.param edge={period/16}
 * steepness of the behavioural clocks, about 60 ps from 10 to 90% at 900 MHz before the inverters
 .param slope=6
 
@@ -17,7 +21,7 @@ Vddd vddd 0 {vdd}
 Vramp vramp 0 pwl(0 0 1n 0 9n {vdd})
 
 * clear of the stop and band cases, released at t_release and raised a chain delay after t_close
-Vclr clr_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0 {t_close+t_chain} 0 {t_close+t_chain+50p} {vdd})
+Vclr clr_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+edge} 0 {t_close+t_chain} 0 {t_close+t_chain+edge} {vdd})
 xclrb clr_b clr_src vddd 0 sg13g2_inv_1
 xclr clr clr_b vddd 0 sg13g2_inv_2
 
@@ -29,160 +33,160 @@ Vclk clk_src 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
 * gate_en rises at k/16 of a period and falls at (k+0.5)/16, so opening and closing see 32 phases between them.
 * The fall stands for rst_n, which clears gate_en at once, and each case's clr rises a chain delay after it,
 * so clr too meets the clock at 16 phases. A close by the sequencer is the same without clr.
-Ven00 en00_src 0 pulse(0 {vdd} {t_open+0*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven00 en00_src 0 pulse(0 {vdd} {t_open+0*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen00b en00_b en00_src vddd 0 sg13g2_inv_1
 xen00 en00 en00_b vddd 0 sg13g2_inv_1
-Vclr00 clr00_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+0.5*period/16+t_chain} {vdd} {t_close+0.5*period/16+t_chain+50p} 0)
+Vclr00 clr00_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+0.5*period/16+t_chain} {vdd} {t_close+0.5*period/16+t_chain+edge} 0)
 xclr00 clr00 clr00_b vddd 0 sg13g2_inv_1
 xck00b ck00_b clk_src vddd 0 sg13g2_inv_2
 xck00 ck00 ck00_b vddd 0 sg13g2_inv_2
 xg00 ck00 en00 clr00 out00 vddd 0 gate
 Cl00 out00 0 100f
 
-Ven01 en01_src 0 pulse(0 {vdd} {t_open+1*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven01 en01_src 0 pulse(0 {vdd} {t_open+1*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen01b en01_b en01_src vddd 0 sg13g2_inv_1
 xen01 en01 en01_b vddd 0 sg13g2_inv_1
-Vclr01 clr01_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+1.5*period/16+t_chain} {vdd} {t_close+1.5*period/16+t_chain+50p} 0)
+Vclr01 clr01_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+1.5*period/16+t_chain} {vdd} {t_close+1.5*period/16+t_chain+edge} 0)
 xclr01 clr01 clr01_b vddd 0 sg13g2_inv_1
 xck01b ck01_b clk_src vddd 0 sg13g2_inv_2
 xck01 ck01 ck01_b vddd 0 sg13g2_inv_2
 xg01 ck01 en01 clr01 out01 vddd 0 gate
 Cl01 out01 0 100f
 
-Ven02 en02_src 0 pulse(0 {vdd} {t_open+2*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven02 en02_src 0 pulse(0 {vdd} {t_open+2*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen02b en02_b en02_src vddd 0 sg13g2_inv_1
 xen02 en02 en02_b vddd 0 sg13g2_inv_1
-Vclr02 clr02_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+2.5*period/16+t_chain} {vdd} {t_close+2.5*period/16+t_chain+50p} 0)
+Vclr02 clr02_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+2.5*period/16+t_chain} {vdd} {t_close+2.5*period/16+t_chain+edge} 0)
 xclr02 clr02 clr02_b vddd 0 sg13g2_inv_1
 xck02b ck02_b clk_src vddd 0 sg13g2_inv_2
 xck02 ck02 ck02_b vddd 0 sg13g2_inv_2
 xg02 ck02 en02 clr02 out02 vddd 0 gate
 Cl02 out02 0 100f
 
-Ven03 en03_src 0 pulse(0 {vdd} {t_open+3*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven03 en03_src 0 pulse(0 {vdd} {t_open+3*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen03b en03_b en03_src vddd 0 sg13g2_inv_1
 xen03 en03 en03_b vddd 0 sg13g2_inv_1
-Vclr03 clr03_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+3.5*period/16+t_chain} {vdd} {t_close+3.5*period/16+t_chain+50p} 0)
+Vclr03 clr03_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+3.5*period/16+t_chain} {vdd} {t_close+3.5*period/16+t_chain+edge} 0)
 xclr03 clr03 clr03_b vddd 0 sg13g2_inv_1
 xck03b ck03_b clk_src vddd 0 sg13g2_inv_2
 xck03 ck03 ck03_b vddd 0 sg13g2_inv_2
 xg03 ck03 en03 clr03 out03 vddd 0 gate
 Cl03 out03 0 100f
 
-Ven04 en04_src 0 pulse(0 {vdd} {t_open+4*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven04 en04_src 0 pulse(0 {vdd} {t_open+4*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen04b en04_b en04_src vddd 0 sg13g2_inv_1
 xen04 en04 en04_b vddd 0 sg13g2_inv_1
-Vclr04 clr04_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+4.5*period/16+t_chain} {vdd} {t_close+4.5*period/16+t_chain+50p} 0)
+Vclr04 clr04_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+4.5*period/16+t_chain} {vdd} {t_close+4.5*period/16+t_chain+edge} 0)
 xclr04 clr04 clr04_b vddd 0 sg13g2_inv_1
 xck04b ck04_b clk_src vddd 0 sg13g2_inv_2
 xck04 ck04 ck04_b vddd 0 sg13g2_inv_2
 xg04 ck04 en04 clr04 out04 vddd 0 gate
 Cl04 out04 0 100f
 
-Ven05 en05_src 0 pulse(0 {vdd} {t_open+5*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven05 en05_src 0 pulse(0 {vdd} {t_open+5*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen05b en05_b en05_src vddd 0 sg13g2_inv_1
 xen05 en05 en05_b vddd 0 sg13g2_inv_1
-Vclr05 clr05_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+5.5*period/16+t_chain} {vdd} {t_close+5.5*period/16+t_chain+50p} 0)
+Vclr05 clr05_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+5.5*period/16+t_chain} {vdd} {t_close+5.5*period/16+t_chain+edge} 0)
 xclr05 clr05 clr05_b vddd 0 sg13g2_inv_1
 xck05b ck05_b clk_src vddd 0 sg13g2_inv_2
 xck05 ck05 ck05_b vddd 0 sg13g2_inv_2
 xg05 ck05 en05 clr05 out05 vddd 0 gate
 Cl05 out05 0 100f
 
-Ven06 en06_src 0 pulse(0 {vdd} {t_open+6*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven06 en06_src 0 pulse(0 {vdd} {t_open+6*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen06b en06_b en06_src vddd 0 sg13g2_inv_1
 xen06 en06 en06_b vddd 0 sg13g2_inv_1
-Vclr06 clr06_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+6.5*period/16+t_chain} {vdd} {t_close+6.5*period/16+t_chain+50p} 0)
+Vclr06 clr06_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+6.5*period/16+t_chain} {vdd} {t_close+6.5*period/16+t_chain+edge} 0)
 xclr06 clr06 clr06_b vddd 0 sg13g2_inv_1
 xck06b ck06_b clk_src vddd 0 sg13g2_inv_2
 xck06 ck06 ck06_b vddd 0 sg13g2_inv_2
 xg06 ck06 en06 clr06 out06 vddd 0 gate
 Cl06 out06 0 100f
 
-Ven07 en07_src 0 pulse(0 {vdd} {t_open+7*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven07 en07_src 0 pulse(0 {vdd} {t_open+7*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen07b en07_b en07_src vddd 0 sg13g2_inv_1
 xen07 en07 en07_b vddd 0 sg13g2_inv_1
-Vclr07 clr07_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+7.5*period/16+t_chain} {vdd} {t_close+7.5*period/16+t_chain+50p} 0)
+Vclr07 clr07_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+7.5*period/16+t_chain} {vdd} {t_close+7.5*period/16+t_chain+edge} 0)
 xclr07 clr07 clr07_b vddd 0 sg13g2_inv_1
 xck07b ck07_b clk_src vddd 0 sg13g2_inv_2
 xck07 ck07 ck07_b vddd 0 sg13g2_inv_2
 xg07 ck07 en07 clr07 out07 vddd 0 gate
 Cl07 out07 0 100f
 
-Ven08 en08_src 0 pulse(0 {vdd} {t_open+8*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven08 en08_src 0 pulse(0 {vdd} {t_open+8*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen08b en08_b en08_src vddd 0 sg13g2_inv_1
 xen08 en08 en08_b vddd 0 sg13g2_inv_1
-Vclr08 clr08_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+8.5*period/16+t_chain} {vdd} {t_close+8.5*period/16+t_chain+50p} 0)
+Vclr08 clr08_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+8.5*period/16+t_chain} {vdd} {t_close+8.5*period/16+t_chain+edge} 0)
 xclr08 clr08 clr08_b vddd 0 sg13g2_inv_1
 xck08b ck08_b clk_src vddd 0 sg13g2_inv_2
 xck08 ck08 ck08_b vddd 0 sg13g2_inv_2
 xg08 ck08 en08 clr08 out08 vddd 0 gate
 Cl08 out08 0 100f
 
-Ven09 en09_src 0 pulse(0 {vdd} {t_open+9*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven09 en09_src 0 pulse(0 {vdd} {t_open+9*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen09b en09_b en09_src vddd 0 sg13g2_inv_1
 xen09 en09 en09_b vddd 0 sg13g2_inv_1
-Vclr09 clr09_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+9.5*period/16+t_chain} {vdd} {t_close+9.5*period/16+t_chain+50p} 0)
+Vclr09 clr09_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+9.5*period/16+t_chain} {vdd} {t_close+9.5*period/16+t_chain+edge} 0)
 xclr09 clr09 clr09_b vddd 0 sg13g2_inv_1
 xck09b ck09_b clk_src vddd 0 sg13g2_inv_2
 xck09 ck09 ck09_b vddd 0 sg13g2_inv_2
 xg09 ck09 en09 clr09 out09 vddd 0 gate
 Cl09 out09 0 100f
 
-Ven10 en10_src 0 pulse(0 {vdd} {t_open+10*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven10 en10_src 0 pulse(0 {vdd} {t_open+10*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen10b en10_b en10_src vddd 0 sg13g2_inv_1
 xen10 en10 en10_b vddd 0 sg13g2_inv_1
-Vclr10 clr10_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+10.5*period/16+t_chain} {vdd} {t_close+10.5*period/16+t_chain+50p} 0)
+Vclr10 clr10_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+10.5*period/16+t_chain} {vdd} {t_close+10.5*period/16+t_chain+edge} 0)
 xclr10 clr10 clr10_b vddd 0 sg13g2_inv_1
 xck10b ck10_b clk_src vddd 0 sg13g2_inv_2
 xck10 ck10 ck10_b vddd 0 sg13g2_inv_2
 xg10 ck10 en10 clr10 out10 vddd 0 gate
 Cl10 out10 0 100f
 
-Ven11 en11_src 0 pulse(0 {vdd} {t_open+11*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven11 en11_src 0 pulse(0 {vdd} {t_open+11*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen11b en11_b en11_src vddd 0 sg13g2_inv_1
 xen11 en11 en11_b vddd 0 sg13g2_inv_1
-Vclr11 clr11_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+11.5*period/16+t_chain} {vdd} {t_close+11.5*period/16+t_chain+50p} 0)
+Vclr11 clr11_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+11.5*period/16+t_chain} {vdd} {t_close+11.5*period/16+t_chain+edge} 0)
 xclr11 clr11 clr11_b vddd 0 sg13g2_inv_1
 xck11b ck11_b clk_src vddd 0 sg13g2_inv_2
 xck11 ck11 ck11_b vddd 0 sg13g2_inv_2
 xg11 ck11 en11 clr11 out11 vddd 0 gate
 Cl11 out11 0 100f
 
-Ven12 en12_src 0 pulse(0 {vdd} {t_open+12*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven12 en12_src 0 pulse(0 {vdd} {t_open+12*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen12b en12_b en12_src vddd 0 sg13g2_inv_1
 xen12 en12 en12_b vddd 0 sg13g2_inv_1
-Vclr12 clr12_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+12.5*period/16+t_chain} {vdd} {t_close+12.5*period/16+t_chain+50p} 0)
+Vclr12 clr12_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+12.5*period/16+t_chain} {vdd} {t_close+12.5*period/16+t_chain+edge} 0)
 xclr12 clr12 clr12_b vddd 0 sg13g2_inv_1
 xck12b ck12_b clk_src vddd 0 sg13g2_inv_2
 xck12 ck12 ck12_b vddd 0 sg13g2_inv_2
 xg12 ck12 en12 clr12 out12 vddd 0 gate
 Cl12 out12 0 100f
 
-Ven13 en13_src 0 pulse(0 {vdd} {t_open+13*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven13 en13_src 0 pulse(0 {vdd} {t_open+13*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen13b en13_b en13_src vddd 0 sg13g2_inv_1
 xen13 en13 en13_b vddd 0 sg13g2_inv_1
-Vclr13 clr13_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+13.5*period/16+t_chain} {vdd} {t_close+13.5*period/16+t_chain+50p} 0)
+Vclr13 clr13_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+13.5*period/16+t_chain} {vdd} {t_close+13.5*period/16+t_chain+edge} 0)
 xclr13 clr13 clr13_b vddd 0 sg13g2_inv_1
 xck13b ck13_b clk_src vddd 0 sg13g2_inv_2
 xck13 ck13 ck13_b vddd 0 sg13g2_inv_2
 xg13 ck13 en13 clr13 out13 vddd 0 gate
 Cl13 out13 0 100f
 
-Ven14 en14_src 0 pulse(0 {vdd} {t_open+14*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven14 en14_src 0 pulse(0 {vdd} {t_open+14*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen14b en14_b en14_src vddd 0 sg13g2_inv_1
 xen14 en14 en14_b vddd 0 sg13g2_inv_1
-Vclr14 clr14_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+14.5*period/16+t_chain} {vdd} {t_close+14.5*period/16+t_chain+50p} 0)
+Vclr14 clr14_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+14.5*period/16+t_chain} {vdd} {t_close+14.5*period/16+t_chain+edge} 0)
 xclr14 clr14 clr14_b vddd 0 sg13g2_inv_1
 xck14b ck14_b clk_src vddd 0 sg13g2_inv_2
 xck14 ck14 ck14_b vddd 0 sg13g2_inv_2
 xg14 ck14 en14 clr14 out14 vddd 0 gate
 Cl14 out14 0 100f
 
-Ven15 en15_src 0 pulse(0 {vdd} {t_open+15*period/16} 50p 50p {t_close-t_open+period/32} 1u)
+Ven15 en15_src 0 pulse(0 {vdd} {t_open+15*period/16} {edge} {edge} {t_close-t_open+period/32} 1u)
 xen15b en15_b en15_src vddd 0 sg13g2_inv_1
 xen15 en15 en15_b vddd 0 sg13g2_inv_1
-Vclr15 clr15_b 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd} {t_close+15.5*period/16+t_chain} {vdd} {t_close+15.5*period/16+t_chain+50p} 0)
+Vclr15 clr15_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd} {t_close+15.5*period/16+t_chain} {vdd} {t_close+15.5*period/16+t_chain+edge} 0)
 xclr15 clr15 clr15_b vddd 0 sg13g2_inv_1
 xck15b ck15_b clk_src vddd 0 sg13g2_inv_2
 xck15 ck15 ck15_b vddd 0 sg13g2_inv_2
@@ -196,7 +200,7 @@ Cl15 out15 0 100f
 * clk_out unchanged, so no source here truncates a phase. The sequencer closes the gate long before the ring stops.
 .param t_stop_low={10.75*period} t_stop_high={10.25*period}
 Bstoplow stoplow_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*min(time,{t_stop_low})/{period})))
-Vstoplow_en stoplow_en_src 0 pulse(0 {vdd} {t_open} 50p 50p {t_stop_low-2n-t_open} 1u)
+Vstoplow_en stoplow_en_src 0 pulse(0 {vdd} {t_open} {edge} {edge} {t_stop_low-2n-t_open} 1u)
 xstoplow_enb stoplow_en_b stoplow_en_src vddd 0 sg13g2_inv_1
 xstoplow_en stoplow_en stoplow_en_b vddd 0 sg13g2_inv_1
 xstoplow_ckb stoplow_ck_b stoplow_src vddd 0 sg13g2_inv_2
@@ -205,7 +209,7 @@ xstoplow stoplow_ck stoplow_en clr stoplow_out vddd 0 gate
 Clstoplow stoplow_out 0 100f
 
 Bstophigh stophigh_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*min(time,{t_stop_high})/{period})))
-Vstophigh_en stophigh_en_src 0 pulse(0 {vdd} {t_open} 50p 50p {t_stop_high-2n-t_open} 1u)
+Vstophigh_en stophigh_en_src 0 pulse(0 {vdd} {t_open} {edge} {edge} {t_stop_high-2n-t_open} 1u)
 xstophigh_enb stophigh_en_b stophigh_en_src vddd 0 sg13g2_inv_1
 xstophigh_en stophigh_en stophigh_en_b vddd 0 sg13g2_inv_1
 xstophigh_ckb stophigh_ck_b stophigh_src vddd 0 sg13g2_inv_2
@@ -216,7 +220,7 @@ Clstophigh stophigh_out 0 100f
 * collapse, the ring slowing to a halt within about 2.5 ns of gate_en falling
 .param t_collapse_en={t_close+0.3*period} t_collapse={t_close+0.3*period+1.5n} tau_collapse=0.5n
 Bcollapse collapse_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*(min(time,{t_collapse})+{tau_collapse}*(1-exp(-max(time-{t_collapse},0)/{tau_collapse})))/{period})))
-Vcollapse_en collapse_en_src 0 pulse(0 {vdd} {t_open} 50p 50p {t_collapse_en-t_open} 1u)
+Vcollapse_en collapse_en_src 0 pulse(0 {vdd} {t_open} {edge} {edge} {t_collapse_en-t_open} 1u)
 xcollapse_enb collapse_en_b collapse_en_src vddd 0 sg13g2_inv_1
 xcollapse_en collapse_en collapse_en_b vddd 0 sg13g2_inv_1
 xcollapse_ckb collapse_ck_b collapse_src vddd 0 sg13g2_inv_2
@@ -227,7 +231,7 @@ Clcollapse collapse_out 0 100f
 * band change from 600 to 860 MHz just after gate_en falls
 .param period_low={1/600e6} period_high={1/860e6} t_band_en={t_close+0.1n} t_band={t_close+0.3n}
 Bband band_src 0 V={vdd}*0.5*(1+tanh({slope}*sin(2*pi*(min(time,{t_band})/{period_low}+max(time-{t_band},0)/{period_high}))))
-Vband_en band_en_src 0 pulse(0 {vdd} {t_open} 50p 50p {t_band_en-t_open} 1u)
+Vband_en band_en_src 0 pulse(0 {vdd} {t_open} {edge} {edge} {t_band_en-t_open} 1u)
 xband_enb band_en_b band_en_src vddd 0 sg13g2_inv_1
 xband_en band_en band_en_b vddd 0 sg13g2_inv_1
 xband_ckb band_ck_b band_src vddd 0 sg13g2_inv_2
@@ -238,10 +242,10 @@ Clband band_out 0 100f
 * reset pulse, with the gate open from the start
 * rst_n falls for t_pulse at t_reset, in the first high phase of clk_src. gate_en falls at once and stays low,
 * and clr rises a chain delay later and stays high for the pulse width, as the delayed reset does.
-Vpulse_en pulse_en_src 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+50p} 0)
+Vpulse_en pulse_en_src 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+edge} 0)
 xpulse_enb pulse_en_b pulse_en_src vddd 0 sg13g2_inv_1
 xpulse_en pulse_en pulse_en_b vddd 0 sg13g2_inv_1
-Vpulse_clr pulse_clr_src 0 pwl(0 0 {t_reset+t_chain} 0 {t_reset+t_chain+50p} {vdd} {t_reset+t_chain+t_pulse} {vdd} {t_reset+t_chain+t_pulse+50p} 0)
+Vpulse_clr pulse_clr_src 0 pwl(0 0 {t_reset+t_chain} 0 {t_reset+t_chain+edge} {vdd} {t_reset+t_chain+t_pulse} {vdd} {t_reset+t_chain+t_pulse+edge} 0)
 xpulse_clrb pulse_clr_b pulse_clr_src vddd 0 sg13g2_inv_1
 xpulse_clr pulse_clr pulse_clr_b vddd 0 sg13g2_inv_1
 xpulse_ckb pulse_ck_b clk_src vddd 0 sg13g2_inv_2
@@ -260,10 +264,10 @@ Clpulse pulse_out 0 100f
 .param t_freeze_high={2.25*period} t_freeze_low={2.75*period}
 .param t_stop_en=3.5n t_stop_clr=4.5n t_stop_release=8n
 .param t_restart_high={t_freeze_high+4*period} t_restart_low={t_freeze_low+6*period}
-Vrestart_en restart_en_src 0 pwl(0 {vdd} {t_stop_en} {vdd} {t_stop_en+50p} 0)
+Vrestart_en restart_en_src 0 pwl(0 {vdd} {t_stop_en} {vdd} {t_stop_en+edge} 0)
 xrestart_enb restart_en_b restart_en_src vddd 0 sg13g2_inv_1
 xrestart_en restart_en restart_en_b vddd 0 sg13g2_inv_1
-Vrestart_clr restart_clr_src 0 pwl(0 0 {t_stop_clr} 0 {t_stop_clr+50p} {vdd} {t_stop_release} {vdd} {t_stop_release+50p} 0)
+Vrestart_clr restart_clr_src 0 pwl(0 0 {t_stop_clr} 0 {t_stop_clr+edge} {vdd} {t_stop_release} {vdd} {t_stop_release+edge} 0)
 xrestart_clrb restart_clr_b restart_clr_src vddd 0 sg13g2_inv_1
 xrestart_clr restart_clr restart_clr_b vddd 0 sg13g2_inv_1
 
@@ -284,7 +288,7 @@ Clrestartlow restartlow_out 0 100f
 * clr falls after the clock is at full swing in the first case, and before it starts in the second.
 xstart_en start_en vddd vddd 0 sg13g2_inv_1
 
-Vstartlate_clr startlate_clr_src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0)
+Vstartlate_clr startlate_clr_src 0 pwl(0 {vdd} 11n {vdd} {11n+edge} 0)
 xstartlate_clrb startlate_clr_b startlate_clr_src vddd 0 sg13g2_inv_1
 xstartlate_clr startlate_clr startlate_clr_b vddd 0 sg13g2_inv_1
 xstartlate_ckb startlate_ck_b clk_src vramp 0 sg13g2_inv_2
@@ -292,7 +296,7 @@ xstartlate_ck startlate_ck startlate_ck_b vramp 0 sg13g2_inv_2
 xstartlate startlate_ck start_en startlate_clr startlate_out vddd 0 gate
 Clstartlate startlate_out 0 100f
 
-Vstartearly_clr startearly_clr_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+Vstartearly_clr startearly_clr_src 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+edge} 0)
 xstartearly_clrb startearly_clr_b startearly_clr_src vddd 0 sg13g2_inv_1
 xstartearly_clr startearly_clr startearly_clr_b vddd 0 sg13g2_inv_1
 xstartearly_ckb startearly_ck_b clk_src vramp 0 sg13g2_inv_2
