@@ -341,6 +341,8 @@ Clstartearly startearly_out 0 100f
 * Solve with KLU, because the default sparse solver's pivots filled the matrix of 22 gates in at slow_cold
 * (115 thousand fill-ins against 1.5 thousand), which took 361 of 489 s in factoring alone.
 .option klu
+* Go straight to gmin stepping, because a plain Newton start fails on this circuit after its 100 iterations.
+.option noopiter
 
 .control
 set num_threads=1
