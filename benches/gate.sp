@@ -4,8 +4,10 @@ Gate bench: clk_out phases while the gate opens, closes, resets, stops, restarts
 .param period={1/900e6}
 .param t_release=1n t_open=1.5n t_close=8n
 * gate_clr follows rst_n through the logic's chain of kit delay cells, 20.5 ns at the fast corner's cell
-* delay (84 cells). A shorter 12 ns is used at every corner, because an earlier clr is the harder case.
-.param t_chain=12n
+* delay (84 cells). A shorter 6 ns is used at every corner, because an earlier clr is the harder case. The
+* gates close within 3.1 ns of gate_en falling at tt, slow_cold and fast_hot, so clr still meets a closed
+* gate with more than two periods to spare.
+.param t_chain=6n
 .param t_reset=0.3n t_pulse=8n
 .param t_end={max(t_reset+t_chain+t_pulse+2n, t_close+period+t_chain+1n)}
 .csparam t_end={t_end}
