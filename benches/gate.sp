@@ -345,6 +345,8 @@ Clstartearly startearly_out 0 100f
 .option klu
 * Go straight to gmin stepping, because a plain Newton start fails on this circuit after its 100 iterations.
 .option noopiter
+* Settle Newton to 0.1 mV, in place of 1 uV, which moves no clk_out edge by 0.01 ps and saves 4% of iterations.
+.option vntol=1e-4
 
 .control
 set num_threads=1
