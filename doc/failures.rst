@@ -705,6 +705,27 @@ Shorter settling of the tuning points not taken
 Model bench over half its CPU aim
    The aim was half of the model bench's CPU at tt and slow_cold. At slow_cold, before the change above, it spent about 297 s of CPU (sampled from its ngspice processes, /work/runs/model_base_slow_cold): 82 s in the preset sweeps, 77 s in the window sweeps, 71 s in the ISF probe and deck, 38 s in the blocks' PFD transients at both ends, 17 s in the divider deck and about 12 s in the rest, the ring noise deck's 24 bias points among it with 3 s. The change takes about 30 s off the preset sweeps. The ISF decks cannot be shortened without moving Gamma (see above), and the blocks and divider decks are the loop bench's own (benches/loop.py), which the loop bench shares, so they are not changed here. Half of the CPU is therefore out of reach in the model bench's own decks.
 
+Gate bench over half its CPU aim
+   The aim was half of the gate bench's CPU a corner. Run side by side with the new deck on the same load, the deck of commit d64696b took 167.0, 138.6 and 134.3 s of CPU at tt, slow_cold and fast_hot (`signoff sim signoff/shrike.toml gate --corner CORNER`, schematic). A hand run of the deck that `signoff sim` wrote at tt, with `rusage all` after its transient, took 1824 time steps and 6751 Newton iterations over its 22.3 ns, and 216 more in the operating point. Loading the devices took 126 of the transient's 138 s, factoring 4 s. Expanding the kit's transistors took about 12 s (0.45 s a gate), and the operating point about 10 s. Every one of the 25 gates and its drivers is loaded at every time step, and most of them switch together on each clk_src edge, so each edge costs about 23 steps over the 300 ps that follow it, and 778 of the steps sit at the 20 ps maximum between edges. The deck's length is set by the reset pulse case (0.3 ns, then the chain delay, the 8 ns pulse and 2 ns of watching) and, 0.2 ns shorter, by the last phase case's clr.
+
+   Four changes were taken, on commits 3d07fc9 to 31c38cd. The gate_en and clr sources ramp in period/16 (69 ps) in place of 50 ps, so the ramps of neighbouring phase cases meet end to end. With 50 ps ramps their corners stood 19 ps apart, and ngspice cut its step to a tenth of that gap after each of them (10% of the iterations). The chain delay that clr follows is 6 ns in place of 12 ns, so the deck runs 16.3 ns (19% of the iterations). Like the 12 ns before it, this is shorter than the logic's 20.5 ns at the fast corner's cell delay, because an earlier clr is the harder case. Every gate had closed within 3.1 ns of gate_en falling at tt, slow_cold and fast_hot, which leaves clr more than two periods after the last clk_out edge. The operating point starts with gmin stepping (option noopiter), since the plain Newton start failed after 100 iterations every time (115 iterations in place of 216), and Newton settles to 0.1 mV in place of 1 µV (vntol), which moves no clk_out edge by 0.01 ps (4%). The transient then takes 1274 steps and 4682 iterations at tt. Against a hand run with a 5 ps maximum step, the clk_out edges that the clock makes lie within 3.4 ps, against 3.5 ps before. The edges that clr makes move with its ramp and its new time.
+
+   ==============  ========================  ========================  ========================
+   Figure          tt before, after          slow_cold before, after   fast_hot before, after
+   ==============  ========================  ========================  ========================
+   min_phase_pct   49.88, 49.92              49.79, 49.76              49.91, 49.88
+   start_pulses    0, 0                      0, 0                      0, 0
+   out_rise_ps     39.059, 39.057            47.489, 47.490            38.899, 38.901
+   out_fall_ps     51.727, 51.726            66.430, 66.430            52.241, 52.241
+   cpu_s           166.98, 111.43            138.58, 99.99             134.31, 101.64
+   ==============  ========================  ========================  ========================
+
+   Each pair ran beside other work, and the CPU fell by 24 to 33%, not by half. With the gate's planted fault (its latch transparent while clk is high) applied to a copy of each commit, the bench at tt read min_phase_pct 9.49% against 9.47% before, so runt_free_gate still catches it.
+
+   Not taken, from hand runs of the same deck at tt. A maximum step of 50 ps took 14% fewer iterations, but moved clk_out edges by up to 19 ps against the 5 ps run and read min_phase_pct 48.99, and 30 ps took 9% fewer and moved them by 5.6 ps. trtol 2 with a maximum step of 100 ps was more accurate (2.8 ps) but took 15% more iterations, as 315 steps were rejected at the edges that follow the clock's, and trtol 3 with 50 ps took 3% more (222 rejected) and was less accurate (4.7 ps). Gear integration took 14% more iterations. Clocks of the stopped and restarted rings taken from clk_src, in place of their own sine sources, saved 2% and would change their edges' shape, and abstol 1 nA saved 2%. The band case's clock has edges of its own, but without it the deck saved only 5%, which would not pay for a second deck.
+
+   Half of the CPU is out of reach in one deck. Its length cannot go below 10.3 ns plus the chain delay while the reset pulse case is in it, and the steps an edge needs are set by the 20 ps maximum that keeps the edges within a few picoseconds. Putting the reset pulse case in a deck of its own and closing the phase cases 2.5 ns earlier would save about a sixth of what is left, with the stop cases moved earlier to keep their clr after the stop, and would make the bench a command bench. A chain delay of 4 ns would save about another tenth too, but leaves clr less than a period after the last edge at slow_cold.
+
 Flow bench
 ----------
 

@@ -240,7 +240,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | Bench | What it runs | Figures |
 |---|---|---|
 | osc | the filter's preset from its operating point in a deck of its own, then regulator, ring and shifter with the prescaler as load, every band at vctrl = 0.65 V, at the preset and at 0.90 V, bands in groups of eight, one transient a group with the ring held through its operating point, the first band read 25 ns after the start and each later one 2.5 ns after its code step | f_low_mhz, f_high_mhz, overlap_min_pct, preset_low_mhz, preset_high_mhz, preset_step_max_pct, preset_v, kvco_ghz_per_v, duty |
-| gate | 16 phases of gate_en opening, and of a reset closing it with clr a chain delay (12 ns) later, an 8 ns reset pulse, the clock stopping 2 ns after gate_en falls, a ring stopped high or low with the gate open and restarted after clr, a start with the flops at 1, a band change after gate_en falls | min_phase_pct, start_pulses |
+| gate | 16 phases of gate_en opening, and of a reset closing it with clr a chain delay (6 ns) later, an 8 ns reset pulse, the clock stopping 2 ns after gate_en falls, a ring stopped high or low with the gate open and restarted after clr, a start with the flops at 1, a band change after gate_en falls | min_phase_pct, start_pulses |
 | regulator | the regulator on ip/bias at vctrl = 0.65, 0.775 and 0.90 V, each loaded by a line fitted to the ring's own current there in the band nearest 900 MHz at the filter's preset (interpolated from bands 0 and 31), with current and slope from two plateaus 25 mV apart in one short transient; AC response and DC error on that line | reg_bw_mhz, reg_pm_deg, reg_error_mv |
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, from the preset with a 2 ns phase error to 150 reference cycles after the release. Run B: every block on transistors from the lock point, where two probes beside run A find the ring at N·fref, a 200 ps phase step, ten cycles, then the reference stops. Beside run B, the spur deck from the same start with no step: ten cycles to settle, then 8 for the spur. The loop model is run on both starts and compared | locked, spur_dbc, spur_offset_ps, step_spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
