@@ -197,7 +197,7 @@ The built five-corner design was read for faults in the analog blocks and their 
      - gate_clr followed rst_n at once and cleared the gate's latch without a clock, so a reset in lock cut a high phase to 20 to 26% of the period. An 8 ns rst_n pulse let gate_en rise again before the delayed reset had acted.
      - serious
      - gate_clr follows the delayed reset only. A kit latch holds a short rst_n pulse at the chain's input until the chain has passed it, and gate_en stays low from rst_n falling until the delayed reset has been released.
-     - Gate bench: rst_n falling at 16 phases of an open gate at 900 MHz with clr 12 ns later, and an 8 ns rst_n pulse, in runt_free_gate (49.79 to 49.91% at tt, slow_cold and fast_hot, ``signoff sim signoff/shrike.toml gate --corner CORNER`` on commit 8f3b650; with clr 0.1 ns after rst_n the bench reads 11.3%). Logic bench cases reset_in_lock_fast, reset_in_lock_slow, reset_pulse_8ns_fast and reset_pulse_8ns_slow check gate_en and gate_clr. Built, passing.
+     - Gate bench: rst_n falling at 16 phases of an open gate at 900 MHz with clr 12 ns later, and an 8 ns rst_n pulse, in runt_free_gate (49.79 to 49.91% at tt, slow_cold and fast_hot, ``signoff sim signoff/shrike.toml gate --corner CORNER`` on commit 8f3b650; with clr 0.1 ns after rst_n the bench reads 11.3%). Since commit 27e68e4 clr follows 6 ns after rst_n, still after every gate has closed (within 3.1 ns), and the bench reads 49.76 to 49.92% at the same corners. Logic bench cases reset_in_lock_fast, reset_in_lock_slow, reset_pulse_8ns_fast and reset_pulse_8ns_slow check gate_en and gate_clr. Built, passing.
    * - U2, V2, V3
      - Nothing was flagged without fb_clk. With no reference from power-up STATUS read 0, and with ring and reference stopped in lock, locked stayed 1 and gate_en 1. A flag raised on pclk never reached the sequencer, and a stopped ring could restart through a gate whose flops cannot close without a clock.
      - serious
