@@ -23,8 +23,10 @@ V_BOTTOM, V_TOP = osc_figures.WINDOW
 KVCO_STEP = osc_figures.KVCO_STEP
 LOCK_MHZ = osc_figures.LOCK_MHZ
 
-# Time steps in the fastest band's estimated period, for the whole deck
-STEPS = 55
+# Time steps in the fastest band's estimated period, for the whole deck. Trap reads a ring
+# frequency low by about 2.2/STEPS**2 (0.14% at 40 steps), and 40 in place of 55 steps moves each
+# band by -0.07% to +0.3%, within the spread of reading the shifter's fast edges on a coarse step.
+STEPS = 40
 
 # The ÷4 prescaler loads the clock differently in each of its four cycles, so the ring's periods
 # repeat in fours (0.1% apart at tt). A band is read over exactly one prescaler cycle.
@@ -41,17 +43,19 @@ CODE_RAMP = 50e-12
 # estimate, with this margin. The reading starts at a rising edge, because a falling edge still
 # moves against it while the shifter's coupling settles (after 25 ns at slow_cold, periods read
 # from falling edges are 0.1% longer than from rising edges).
-WINDOW_PERIODS = PERIODS + 1.25
+WINDOW_PERIODS = PERIODS + 1.1
 MARGIN = 1.05
 GROUP = 8
 
 # Band 0 is first run alone for a few cycles after its start, to size the decks at each voltage.
-# At the window ceiling it gets a fine fixed step, for a ring of up to 2.9 GHz (fast), and at a lower
-# voltage the step of the voltage before. Its window there holds 2.5 periods of that voltage per
-# cycle wanted, since band 0 may run up to 5.3 times slower than at the voltage before (from the
-# preset to 0.65 V at slow_cold), and it is doubled until three rising edges are found.
+# Sizing needs no more than 25 steps a period: at the window ceiling the step suits a ring of up to
+# 2.9 GHz (fast), and at a lower voltage the period of the voltage before. Its window there holds
+# 2.5 periods of that voltage per cycle wanted, since band 0 may run up to 5.3 times slower than at
+# the voltage before (from the preset to 0.65 V at slow_cold), and it is doubled until three rising
+# edges are found.
 SCOUT_SETTLE = 2e-9
-SCOUT_STEP = 6e-12
+SCOUT_STEP = 14e-12
+SCOUT_STEPS = 25
 SCOUT_STOP = 8e-9
 SCOUT_FACTOR = 2.5
 SCOUT_TRIES = 3
@@ -62,7 +66,9 @@ KVCO_FACTOR = 1.3
 KVCO_FAST = 1.15
 RERUN_FACTOR = 1.12
 
-# Without a known shape the next bands are taken up to 6% a band slower, the largest bank step
+# Without a known shape the bands after band 0 are taken 6% a band slower, the largest bank step,
+# and once more bands are read, slower by their mean ratio a band. The mean overestimates every
+# later band at 0.90 V, because the bank's steps shrink towards the slow end.
 BAND_RATIO = 1.06
 
 BENCH = Bench("osc")
@@ -264,7 +270,7 @@ class Sweeper:
         codes = sorted(known)
         ratio = BAND_RATIO
         if len(codes) > 1:
-            ratio = max(ratio, (known[codes[-1]] / known[codes[0]]) ** (1 / (codes[-1] - codes[0])))
+            ratio = (known[codes[-1]] / known[codes[0]]) ** (1 / (codes[-1] - codes[0]))
         return [known[last] * ratio ** (band - last) for band in bands]
 
     def scout(self, vctrl, faster_period):
@@ -272,7 +278,7 @@ class Sweeper:
         if faster_period is None:
             step, stop = SCOUT_STEP, SCOUT_STOP
         else:
-            step, stop = faster_period / STEPS, SCOUT_SETTLE + 3 * SCOUT_FACTOR * faster_period
+            step, stop = faster_period / SCOUT_STEPS, SCOUT_SETTLE + 3 * SCOUT_FACTOR * faster_period
         for _ in range(SCOUT_TRIES):
             windows = [Window(0, 0.0, SCOUT_SETTLE, stop)]
             name = f"scout{len(BENCH.decks):02d}_{vctrl * 1000:.0f}mv"

@@ -160,10 +160,12 @@ def test_estimates_scale_a_shape_from_the_slowest_band_read():
     assert estimates == pytest.approx([1.6 * 2.2, 1.7 * 2.2])
 
 
-def test_estimates_without_a_shape_grow_by_the_larger_ratio():
-    print("estimating bands 1 and 2 from band 0 alone, then from a fast-growing pair")
+def test_estimates_without_a_shape_grow_by_the_bank_step_then_by_the_mean_ratio():
+    print("estimating bands 1 and 2 from band 0 alone, then from a fast and a slow-growing pair")
     assert osc.Sweeper.estimate({0: 1e-9}, [1, 2], None) == pytest.approx([1.06e-9, 1.06 ** 2 * 1e-9])
     assert osc.Sweeper.estimate({0: 1e-9, 1: 1.1e-9}, [2], None) == pytest.approx([1.21e-9])
+    assert osc.Sweeper.estimate({0: 1e-9, 2: 1.0404e-9}, [3, 4], None) == pytest.approx([1.0612e-9, 1.0824e-9],
+                                                                                    rel=1e-4)
 
 
 @pytest.mark.parametrize("text", [None, "time v(clk) v(vddd)\n0 0 1.2\n1e-9 nan 1.2\n", "garbled\n"],
