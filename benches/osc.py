@@ -39,13 +39,21 @@ FIRST_SETTLE = 25e-9
 BAND_SETTLE = 2.5e-9
 CODE_RAMP = 50e-12
 
+# The Kvco points run in one deck, the second 15 ns after a 50 mV step of vctrl. The shifter's
+# coupling node moves with the ring's mean level and settles again with its 5 ns time constant
+# (band 6 at tt read +0.26% 5 ns after the step, +0.07% at 10 ns and +0.01% at 15 ns, against
+# 25 ns after the held start).
+VCTRL_SETTLE = 15e-9
+
 # A band's window holds its periods and up to one period before the first rising edge, of its
 # estimate, with this margin. The reading starts at a rising edge, because a falling edge still
 # moves against it while the shifter's coupling settles (after 25 ns at slow_cold, periods read
 # from falling edges are 0.1% longer than from rising edges).
 WINDOW_PERIODS = PERIODS + 1.1
 MARGIN = 1.05
-GROUP = 8
+
+# Bands in three decks a voltage, the shortest sum of settling and steps over the measured bank
+GROUPS = (10, 10, 12)
 
 # Band 0 is first run alone for a few cycles after its start, to size the decks at each voltage.
 # Sizing needs no more than 25 steps a period: at the window ceiling the step suits a ring of up to
@@ -61,7 +69,8 @@ SCOUT_FACTOR = 2.5
 SCOUT_TRIES = 3
 
 # A band whose window held too few cycles is run again alone, sized from its own first period.
-# The Kvco steps are sized for a ring up to KVCO_FAST faster than at the preset.
+# The Kvco deck is stepped for a ring up to KVCO_FAST faster than at the preset, and 25 mV below
+# the preset its window holds a ring up to KVCO_FACTOR slower.
 KVCO_FACTOR = 1.3
 KVCO_FAST = 1.15
 RERUN_FACTOR = 1.12
@@ -76,9 +85,10 @@ fail, note, run_deck = BENCH.fail, BENCH.note, BENCH.run_deck
 
 
 class Window(NamedTuple):
-    """One band's part of a sweep deck: the code edge, and where its reading starts and ends."""
+    """One band's part of a sweep deck: its control voltage, the code edge, and where its reading starts and ends."""
 
     band: int
+    vctrl: float
     t_code: float
     t_from: float
     t_to: float
@@ -142,32 +152,51 @@ def code_sources(windows):
     return "\n".join(lines)
 
 
-def schedule(bands, periods, factor=1.0, t_max=None, t_stop=None):
-    """Windows for bands run in one deck, from estimated periods, and the deck's step and stop.
+def vctrl_source(windows):
+    """The control voltage, a PWL source with real edges where the windows change it."""
+    level = windows[0].vctrl
+    points = [f"0 {level:.6f}"]
+    for window in windows[1:]:
+        if window.vctrl != level:
+            points.append(f"{window.t_code:.6g} {level:.6f} {window.t_code + CODE_RAMP:.6g} {window.vctrl:.6f}")
+            level = window.vctrl
+    if len(points) == 1:
+        return f"Vctl vctrl_src 0 {level:.6f}"
+    return f"Vctl vctrl_src 0 pwl({' '.join(points)})"
+
+
+def schedule(cases, periods, factor=1.0, t_max=None, t_stop=None):
+    """Windows for (band, vctrl) cases run in one deck, from estimated periods, and the deck's step and stop.
 
     The windows are widened by factor where a period is only bounded from below."""
     windows = []
     t_code = 0.0
-    for index, (band, period) in enumerate(zip(bands, periods)):
-        settle = FIRST_SETTLE if index == 0 else BAND_SETTLE
+    for index, ((band, vctrl), period) in enumerate(zip(cases, periods)):
+        if index == 0:
+            settle = FIRST_SETTLE
+        elif vctrl != windows[-1].vctrl:
+            settle = VCTRL_SETTLE
+        else:
+            settle = BAND_SETTLE
         t_from = t_code + settle
         t_to = t_from + WINDOW_PERIODS * MARGIN * factor * period
         if index == 0 and t_stop is not None:
             t_to = t_stop
-        windows.append(Window(band, t_code, t_from, t_to))
+        windows.append(Window(band, vctrl, t_code, t_from, t_to))
         t_code = t_to
     step = t_max if t_max is not None else min(periods) / STEPS
     return windows, step, windows[-1].t_to
 
 
-def sweep_deck(header, vctrl, windows, t_max, t_stop, text):
-    """A deck of the circuit with the corner's header, the control voltage and the band steps."""
+def sweep_deck(header, windows, t_max, t_stop, text):
+    """A deck of the circuit with the corner's header, the control voltages and the band steps."""
     title, _, body = text.partition("\n")
     bands = " ".join(str(window.band) for window in windows)
-    return f"""{title}, vctrl {vctrl:.6f} V, bands {bands}
+    voltages = " ".join(f"{vctrl:.6f}" for vctrl in dict.fromkeys(window.vctrl for window in windows))
+    return f"""{title}, vctrl {voltages} V, bands {bands}
 .include {header}
 .include cells.spice
-Vctl vctrl_src 0 {vctrl:.6f}
+{vctrl_source(windows)}
 {code_sources(windows)}
 {body}
 .control
@@ -227,13 +256,15 @@ def run_waves(folder, name, text):
         fail(f"deck {name}: {error}")
 
 
-def run_sweep(folder, header, vctrl, bands, periods, factor=1.0, t_max=None, t_stop=None):
-    """Run bands in one deck and read each window; a band with too few cycles reads None."""
-    windows, step, stop = schedule(bands, periods, factor, t_max, t_stop)
-    name = f"sweep{len(BENCH.decks):02d}_{vctrl * 1000:.0f}mv_b{bands[0]}"
-    t, v, level = run_waves(folder, name, sweep_deck(header, vctrl, windows, step, stop, CIRCUIT.read_text()))
+def run_sweep(folder, header, cases, periods, factor=1.0, t_max=None, t_stop=None):
+    """Run (band, vctrl) cases in one deck and read each window; a case with too few cycles reads None."""
+    windows, step, stop = schedule(cases, periods, factor, t_max, t_stop)
+    band, vctrl = cases[0]
+    name = f"sweep{len(BENCH.decks):02d}_{vctrl * 1000:.0f}mv_b{band}"
+    t, v, level = run_waves(folder, name, sweep_deck(header, windows, step, stop, CIRCUIT.read_text()))
     try:
-        return {window.band: read_band(t, v, level, window.t_from, window.t_to) for window in windows}
+        return {(window.band, window.vctrl): read_band(t, v, level, window.t_from, window.t_to)
+                for window in windows}
     except ValueError as error:
         fail(f"deck {name}: {error}")
 
@@ -249,13 +280,13 @@ class Sweeper:
         return {band: 1 / reading.frequency for (band, v), reading in self.table.items()
                 if v == vctrl and reading.frequency}
 
-    def record(self, vctrl, readings):
-        """Keep each reading; run a band again alone, once, when its window held too few cycles."""
-        for band, reading in readings.items():
+    def record(self, readings):
+        """Keep each reading; run a case again alone, once, when its window held too few cycles."""
+        for (band, vctrl), reading in readings.items():
             if reading.frequency is None and reading.cycles > 0:
                 note(f"band {band} at vctrl {vctrl:.4f} V held {reading.cycles:.1f} cycles, run again alone")
-                reading = run_sweep(self.folder, self.header, vctrl, [band], [reading.first_period],
-                                    RERUN_FACTOR)[band]
+                reading = run_sweep(self.folder, self.header, [(band, vctrl)], [reading.first_period],
+                                    RERUN_FACTOR)[(band, vctrl)]
             if reading.frequency is None:
                 note(f"band {band} at vctrl {vctrl:.4f} V did not oscillate")
             self.table[(band, vctrl)] = reading
@@ -280,9 +311,9 @@ class Sweeper:
         else:
             step, stop = faster_period / SCOUT_STEPS, SCOUT_SETTLE + 3 * SCOUT_FACTOR * faster_period
         for _ in range(SCOUT_TRIES):
-            windows = [Window(0, 0.0, SCOUT_SETTLE, stop)]
+            windows = [Window(0, vctrl, 0.0, SCOUT_SETTLE, stop)]
             name = f"scout{len(BENCH.decks):02d}_{vctrl * 1000:.0f}mv"
-            t, v, level = run_waves(self.folder, name, sweep_deck(self.header, vctrl, windows, step, stop,
+            t, v, level = run_waves(self.folder, name, sweep_deck(self.header, windows, step, stop,
                                                                    CIRCUIT.read_text()))
             rises = measure.crossings(t, v, level, "rise")
             rises = rises[rises > SCOUT_SETTLE]
@@ -295,21 +326,25 @@ class Sweeper:
         """Every band at one control voltage, in groups, each deck stepped at the fastest band read before it."""
         fastest = self.scout(vctrl, faster_period)
         known = {0: fastest}
-        for start in range(0, BANDS, GROUP):
-            bands = list(range(start, min(start + GROUP, BANDS)))
+        start = 0
+        for size in GROUPS:
+            bands = list(range(start, start + size))
+            start += size
             estimates = self.estimate(known, bands, shape)
 
             # Step at the fastest band read so far where the estimates only bound the periods
             step = min(estimates) / STEPS if shape else min(min(estimates), known[max(known)]) / STEPS
-            self.record(vctrl, run_sweep(self.folder, self.header, vctrl, bands, estimates, t_max=step))
+            self.record(run_sweep(self.folder, self.header, [(band, vctrl) for band in bands], estimates,
+                                  t_max=step))
             known = self.periods(vctrl)
             if not known:
                 fail(f"no band oscillated at vctrl {vctrl:.4f} V")
 
-    def single(self, vctrl, band, period):
-        """One band at one voltage near the preset, stepped for a ring up to KVCO_FAST faster."""
-        self.record(vctrl, run_sweep(self.folder, self.header, vctrl, [band], [period / KVCO_FAST],
-                                     KVCO_FACTOR * KVCO_FAST))
+    def kvco(self, voltages, band, period):
+        """One band 25 mV below and then above the preset in one deck, stepped for a ring up to KVCO_FAST faster."""
+        below, above = voltages
+        self.record(run_sweep(self.folder, self.header, [(band, below), (band, above)],
+                              [KVCO_FACTOR * period, period], t_max=period / KVCO_FAST / STEPS))
 
     def write(self, path, order):
         lines = ["band vctrl freq_mhz duty_pct"]
@@ -357,8 +392,7 @@ def main():
     # Run the band nearest 900 MHz 25 mV either side of the preset
     lock_band = min(at_preset, key=lambda band: abs(1e-6 / at_preset[band] - LOCK_MHZ))
     kvco = [round(preset - KVCO_STEP, 6), round(preset + KVCO_STEP, 6)]
-    for vctrl in kvco:
-        sweeper.single(vctrl, lock_band, at_preset[lock_band])
+    sweeper.kvco(kvco, lock_band, at_preset[lock_band])
     if 0 not in at_preset:
         fail("band 0 did not oscillate at the preset")
     sweeper.sweep(V_BOTTOM, at_preset[0], at_preset)

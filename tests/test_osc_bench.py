@@ -112,7 +112,7 @@ def test_a_window_that_ends_before_it_starts_fails():
 
 def test_schedule_places_each_band_after_the_one_before():
     print("scheduling three bands")
-    windows, step, stop = osc.schedule([2, 3, 4], [1e-9, 1.1e-9, 1.2e-9])
+    windows, step, stop = osc.schedule([(2, 0.8), (3, 0.8), (4, 0.8)], [1e-9, 1.1e-9, 1.2e-9])
     assert windows[0].t_code == 0 and windows[0].t_from == pytest.approx(osc.FIRST_SETTLE)
     for before, after in zip(windows, windows[1:]):
         assert after.t_code == pytest.approx(before.t_to)
@@ -124,9 +124,32 @@ def test_schedule_places_each_band_after_the_one_before():
     assert stop == windows[-1].t_to
 
 
+def test_schedule_settles_longer_after_a_step_of_vctrl():
+    print("scheduling one band below and above a preset")
+    windows, _, _ = osc.schedule([(6, 0.766), (6, 0.816)], [1.3e-9, 1e-9])
+    assert windows[1].t_code == pytest.approx(windows[0].t_to)
+    assert windows[1].t_from == pytest.approx(windows[1].t_code + osc.VCTRL_SETTLE)
+    assert osc.VCTRL_SETTLE > osc.BAND_SETTLE
+
+
+def test_vctrl_source_steps_with_a_real_edge():
+    print("stepping vctrl from 0.766 to 0.816 V, then holding it")
+    windows, _, _ = osc.schedule([(6, 0.766), (6, 0.816)], [1.3e-9, 1e-9])
+    t = windows[1].t_code
+    assert osc.vctrl_source(windows) == (f"Vctl vctrl_src 0 pwl(0 0.766000 {t:.6g} 0.766000 "
+                                         f"{t + osc.CODE_RAMP:.6g} 0.816000)")
+    windows, _, _ = osc.schedule([(1, 0.65), (2, 0.65)], [1e-9, 1e-9])
+    assert osc.vctrl_source(windows) == "Vctl vctrl_src 0 0.650000"
+
+
+def test_groups_hold_every_band_once():
+    print(f"grouping {osc.GROUPS}")
+    assert sum(osc.GROUPS) == osc.BANDS and min(osc.GROUPS) > 0
+
+
 def test_code_sources_step_only_the_bits_that_change():
     print("stepping the code from 7 to 8")
-    windows, _, _ = osc.schedule([7, 8], [1e-9, 1e-9])
+    windows, _, _ = osc.schedule([(7, 0.8), (8, 0.8)], [1e-9, 1e-9])
     lines = osc.code_sources(windows).splitlines()
     t = f"{windows[1].t_code:.6g}"
     assert lines[0] == f"Vsel0 sel0 0 pwl(0 1 {t} 1 {windows[1].t_code + osc.CODE_RAMP:.6g} 0)"
@@ -136,9 +159,9 @@ def test_code_sources_step_only_the_bits_that_change():
 
 def test_sweep_deck_keeps_the_title_first_and_gives_the_sources():
     print("building a sweep deck")
-    windows, step, stop = osc.schedule([1, 2], [1e-9, 1.1e-9])
+    windows, step, stop = osc.schedule([(1, 0.7910184), (2, 0.7910184)], [1e-9, 1.1e-9])
     text = "* osc: a title\n* body\n"
-    deck = osc.sweep_deck("/corner/header.spice", 0.7910184, windows, step, stop, text).splitlines()
+    deck = osc.sweep_deck("/corner/header.spice", windows, step, stop, text).splitlines()
     assert deck[0] == "* osc: a title, vctrl 0.791018 V, bands 1 2"
     assert deck[1:4] == [".include /corner/header.spice", ".include cells.spice", "Vctl vctrl_src 0 0.791018"]
     assert "* body" in deck and deck[-1] == ".end"
