@@ -46,25 +46,30 @@ CODE_RAMP = 50e-12
 VCTRL_SETTLE = 15e-9
 
 # A band's window holds its periods and up to one period before the first rising edge, of its
-# estimate, with this margin. The reading starts at a rising edge, because a falling edge still
+# estimate, with a margin. The reading starts at a rising edge, because a falling edge still
 # moves against it while the shifter's coupling settles (after 25 ns at slow_cold, periods read
-# from falling edges are 0.1% longer than from rising edges).
+# from falling edges are 0.1% longer than from rising edges). Estimates from band 0's scout run
+# up to 3.3% short, as the ring is still fast 2 ns after its start, and those from bands read in
+# a sweep deck within 1.3%.
 WINDOW_PERIODS = PERIODS + 1.1
 MARGIN = 1.05
+SETTLED_MARGIN = 1.02
 
-# Bands in three decks a voltage, the shortest sum of settling and steps over the measured bank
-GROUPS = (10, 10, 12)
+# Each deck starts at a carry of the band code, so that no band read after a step of four or five
+# code bits can set preset_step. Decks of 10, 10 and 12 bands read bands 15 and 16 in one deck and
+# moved preset_step_max_pct from 5.188% to 5.058% at tt.
+GROUPS = (8, 8, 8, 8)
 
 # Band 0 is first run alone for a few cycles after its start, to size the decks at each voltage.
-# Sizing needs no more than 25 steps a period: at the window ceiling the step suits a ring of up to
+# Sizing needs no more than 20 steps a period: at the window ceiling the step suits a ring of up to
 # 2.9 GHz (fast), and at a lower voltage the period of the voltage before. Its window there holds
 # 2.5 periods of that voltage per cycle wanted, since band 0 may run up to 5.3 times slower than at
 # the voltage before (from the preset to 0.65 V at slow_cold), and it is doubled until three rising
 # edges are found.
 SCOUT_SETTLE = 2e-9
-SCOUT_STEP = 14e-12
-SCOUT_STEPS = 25
-SCOUT_STOP = 8e-9
+SCOUT_STEP = 17e-12
+SCOUT_STEPS = 20
+SCOUT_STOP = 6e-9
 SCOUT_FACTOR = 2.5
 SCOUT_TRIES = 3
 
@@ -165,7 +170,7 @@ def vctrl_source(windows):
     return f"Vctl vctrl_src 0 pwl({' '.join(points)})"
 
 
-def schedule(cases, periods, factor=1.0, t_max=None, t_stop=None):
+def schedule(cases, periods, factor=1.0, t_max=None, t_stop=None, margin=MARGIN):
     """Windows for (band, vctrl) cases run in one deck, from estimated periods, and the deck's step and stop.
 
     The windows are widened by factor where a period is only bounded from below."""
@@ -179,7 +184,7 @@ def schedule(cases, periods, factor=1.0, t_max=None, t_stop=None):
         else:
             settle = BAND_SETTLE
         t_from = t_code + settle
-        t_to = t_from + WINDOW_PERIODS * MARGIN * factor * period
+        t_to = t_from + WINDOW_PERIODS * margin * factor * period
         if index == 0 and t_stop is not None:
             t_to = t_stop
         windows.append(Window(band, vctrl, t_code, t_from, t_to))
@@ -256,9 +261,9 @@ def run_waves(folder, name, text):
         fail(f"deck {name}: {error}")
 
 
-def run_sweep(folder, header, cases, periods, factor=1.0, t_max=None, t_stop=None):
+def run_sweep(folder, header, cases, periods, factor=1.0, t_max=None, t_stop=None, margin=MARGIN):
     """Run (band, vctrl) cases in one deck and read each window; a case with too few cycles reads None."""
-    windows, step, stop = schedule(cases, periods, factor, t_max, t_stop)
+    windows, step, stop = schedule(cases, periods, factor, t_max, t_stop, margin)
     band, vctrl = cases[0]
     name = f"sweep{len(BENCH.decks):02d}_{vctrl * 1000:.0f}mv_b{band}"
     t, v, level = run_waves(folder, name, sweep_deck(header, windows, step, stop, CIRCUIT.read_text()))
@@ -334,8 +339,9 @@ class Sweeper:
 
             # Step at the fastest band read so far where the estimates only bound the periods
             step = min(estimates) / STEPS if shape else min(min(estimates), known[max(known)]) / STEPS
+            margin = MARGIN if bands[0] == 0 else SETTLED_MARGIN
             self.record(run_sweep(self.folder, self.header, [(band, vctrl) for band in bands], estimates,
-                                  t_max=step))
+                                  t_max=step, margin=margin))
             known = self.periods(vctrl)
             if not known:
                 fail(f"no band oscillated at vctrl {vctrl:.4f} V")

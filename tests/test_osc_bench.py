@@ -124,6 +124,15 @@ def test_schedule_places_each_band_after_the_one_before():
     assert stop == windows[-1].t_to
 
 
+def test_schedule_takes_the_narrower_margin_for_settled_estimates():
+    print("scheduling one band with either margin")
+    wide, _, _ = osc.schedule([(2, 0.8)], [1e-9])
+    narrow, _, _ = osc.schedule([(2, 0.8)], [1e-9], margin=osc.SETTLED_MARGIN)
+    assert wide[0].t_to - wide[0].t_from == pytest.approx(osc.WINDOW_PERIODS * osc.MARGIN * 1e-9)
+    assert narrow[0].t_to - narrow[0].t_from == pytest.approx(osc.WINDOW_PERIODS * osc.SETTLED_MARGIN * 1e-9)
+    assert osc.WINDOW_PERIODS * osc.SETTLED_MARGIN / 1.013 > osc.PERIODS + 1
+
+
 def test_schedule_settles_longer_after_a_step_of_vctrl():
     print("scheduling one band below and above a preset")
     windows, _, _ = osc.schedule([(6, 0.766), (6, 0.816)], [1.3e-9, 1e-9])
