@@ -23,10 +23,10 @@ V_BOTTOM, V_TOP = osc_figures.WINDOW
 KVCO_STEP = osc_figures.KVCO_STEP
 LOCK_MHZ = osc_figures.LOCK_MHZ
 
-# Time steps in the fastest band's estimated period, for the whole deck. Trap reads a ring
-# frequency low by about 2.2/STEPS**2 (0.14% at 40 steps), and 40 in place of 55 steps moves each
-# band by -0.07% to +0.3%, within the spread of reading the shifter's fast edges on a coarse step.
-STEPS = 40
+# Time steps in the fastest band's estimated period, for the whole deck. Trap reads the ring low
+# by about 2.2/STEPS**2 (band 0 at 0.90 V at tt: 0.18% at 35 steps, 0.07% at 55), and in the slow
+# bands the shifter's edges, far shorter than a step, spread each reading by about 0.2%.
+STEPS = 35
 
 # The ÷4 prescaler loads the clock differently in each of its four cycles, so the ring's periods
 # repeat in fours (0.1% apart at tt). A band is read over exactly one prescaler cycle.
@@ -69,7 +69,7 @@ GROUPS = (8, 8, 8, 8)
 SCOUT_SETTLE = 2e-9
 SCOUT_STEP = 17e-12
 SCOUT_STEPS = 20
-SCOUT_STOP = 6e-9
+SCOUT_STOP = 8e-9
 SCOUT_FACTOR = 2.5
 SCOUT_TRIES = 3
 
