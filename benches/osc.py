@@ -24,9 +24,13 @@ KVCO_STEP = osc_figures.KVCO_STEP
 LOCK_MHZ = osc_figures.LOCK_MHZ
 
 # Time steps in the fastest band's estimated period, for the whole deck. Trap reads the ring low
-# by about 2.2/STEPS**2 (band 0 at 0.90 V at tt: 0.18% at 35 steps, 0.07% at 55), and in the slow
-# bands the shifter's edges, far shorter than a step, spread each reading by about 0.2%.
-STEPS = 35
+# by about 2.2/steps**2 (band 0 at 0.90 V at tt: 0.18% at 35 steps, 0.07% at 55), and the
+# shifter's edges, far shorter than a step in the slower bands, spread each reading by about 0.2%
+# at 35 steps. That spread raises the largest band step at the preset, the row with the least
+# margin (5.29% against 6% at slow_cold read as 5.42% at 35 steps), so the preset sweep and the
+# Kvco points take finer steps than the sweeps at the window ends.
+STEPS = 30
+PRESET_STEPS = 40
 
 # The ÷4 prescaler loads the clock differently in each of its four cycles, so the ring's periods
 # repeat in fours (0.1% apart at tt). A band is read over exactly one prescaler cycle.
@@ -170,7 +174,7 @@ def vctrl_source(windows):
     return f"Vctl vctrl_src 0 pwl({' '.join(points)})"
 
 
-def schedule(cases, periods, factor=1.0, t_max=None, t_stop=None, margin=MARGIN):
+def schedule(cases, periods, factor=1.0, t_max=None, t_stop=None, margin=MARGIN, steps=STEPS):
     """Windows for (band, vctrl) cases run in one deck, from estimated periods, and the deck's step and stop.
 
     The windows are widened by factor where a period is only bounded from below."""
@@ -189,7 +193,7 @@ def schedule(cases, periods, factor=1.0, t_max=None, t_stop=None, margin=MARGIN)
             t_to = t_stop
         windows.append(Window(band, vctrl, t_code, t_from, t_to))
         t_code = t_to
-    step = t_max if t_max is not None else min(periods) / STEPS
+    step = t_max if t_max is not None else min(periods) / steps
     return windows, step, windows[-1].t_to
 
 
@@ -261,9 +265,9 @@ def run_waves(folder, name, text):
         fail(f"deck {name}: {error}")
 
 
-def run_sweep(folder, header, cases, periods, factor=1.0, t_max=None, t_stop=None, margin=MARGIN):
+def run_sweep(folder, header, cases, periods, factor=1.0, t_max=None, t_stop=None, margin=MARGIN, steps=STEPS):
     """Run (band, vctrl) cases in one deck and read each window; a case with too few cycles reads None."""
-    windows, step, stop = schedule(cases, periods, factor, t_max, t_stop, margin)
+    windows, step, stop = schedule(cases, periods, factor, t_max, t_stop, margin, steps)
     band, vctrl = cases[0]
     name = f"sweep{len(BENCH.decks):02d}_{vctrl * 1000:.0f}mv_b{band}"
     t, v, level = run_waves(folder, name, sweep_deck(header, windows, step, stop, CIRCUIT.read_text()))
@@ -285,13 +289,13 @@ class Sweeper:
         return {band: 1 / reading.frequency for (band, v), reading in self.table.items()
                 if v == vctrl and reading.frequency}
 
-    def record(self, readings):
+    def record(self, readings, steps):
         """Keep each reading; run a case again alone, once, when its window held too few cycles."""
         for (band, vctrl), reading in readings.items():
             if reading.frequency is None and reading.cycles > 0:
                 note(f"band {band} at vctrl {vctrl:.4f} V held {reading.cycles:.1f} cycles, run again alone")
                 reading = run_sweep(self.folder, self.header, [(band, vctrl)], [reading.first_period],
-                                    RERUN_FACTOR)[(band, vctrl)]
+                                    RERUN_FACTOR, steps=steps)[(band, vctrl)]
             if reading.frequency is None:
                 note(f"band {band} at vctrl {vctrl:.4f} V did not oscillate")
             self.table[(band, vctrl)] = reading
@@ -327,7 +331,7 @@ class Sweeper:
             stop = SCOUT_SETTLE + 2 * (stop - SCOUT_SETTLE)
         fail(f"band 0 at vctrl {vctrl:.4f} V held fewer than three cycles in {stop * 1e9:.0f} ns")
 
-    def sweep(self, vctrl, faster_period, shape):
+    def sweep(self, vctrl, faster_period, shape, steps=STEPS):
         """Every band at one control voltage, in groups, each deck stepped at the fastest band read before it."""
         fastest = self.scout(vctrl, faster_period)
         known = {0: fastest}
@@ -338,10 +342,10 @@ class Sweeper:
             estimates = self.estimate(known, bands, shape)
 
             # Step at the fastest band read so far where the estimates only bound the periods
-            step = min(estimates) / STEPS if shape else min(min(estimates), known[max(known)]) / STEPS
+            step = (min(estimates) if shape else min(min(estimates), known[max(known)])) / steps
             margin = MARGIN if bands[0] == 0 else SETTLED_MARGIN
             self.record(run_sweep(self.folder, self.header, [(band, vctrl) for band in bands], estimates,
-                                  t_max=step, margin=margin))
+                                  t_max=step, margin=margin), steps)
             known = self.periods(vctrl)
             if not known:
                 fail(f"no band oscillated at vctrl {vctrl:.4f} V")
@@ -350,7 +354,8 @@ class Sweeper:
         """One band 25 mV below and then above the preset in one deck, stepped for a ring up to KVCO_FAST faster."""
         below, above = voltages
         self.record(run_sweep(self.folder, self.header, [(band, below), (band, above)],
-                              [KVCO_FACTOR * period, period], t_max=period / KVCO_FAST / STEPS))
+                              [KVCO_FACTOR * period, period], t_max=period / KVCO_FAST / PRESET_STEPS),
+                    PRESET_STEPS)
 
     def write(self, path, order):
         lines = ["band vctrl freq_mhz duty_pct"]
@@ -390,7 +395,7 @@ def main():
     top = sweeper.periods(V_TOP)
     if 0 not in top:
         fail(f"band 0 did not oscillate at vctrl {V_TOP} V")
-    sweeper.sweep(preset, top[0], top)
+    sweeper.sweep(preset, top[0], top, PRESET_STEPS)
     at_preset = sweeper.periods(preset)
     if not at_preset:
         fail("no band oscillated at the preset")
