@@ -27,9 +27,10 @@ LOCK_MHZ = osc_figures.LOCK_MHZ
 # by about 2.2/steps**2 (band 0 at 0.90 V at tt: 0.18% at 35 steps, 0.07% at 55), and the
 # shifter's edges, far shorter than a step in the slower bands, spread each reading by about 0.2%
 # at 35 steps. That spread raises the largest band step at the preset, the row with the least
-# margin (5.29% against 6% at slow_cold read as 5.42% at 35 steps), so the preset sweep and the
-# Kvco points take finer steps than the sweeps at the window ends.
-STEPS = 30
+# margin (5.29% at slow_cold read as 5.42% at 35 steps and 5.34% at 40), so the preset sweep and
+# the Kvco points take finer steps than the sweeps at the window ends. Fewer than 35 steps save
+# no CPU, as each step then takes more Newton iterations.
+STEPS = 35
 PRESET_STEPS = 40
 
 # The ÷4 prescaler loads the clock differently in each of its four cycles, so the ring's periods
