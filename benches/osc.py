@@ -24,13 +24,12 @@ KVCO_STEP = osc_figures.KVCO_STEP
 LOCK_MHZ = osc_figures.LOCK_MHZ
 
 # Time steps in the fastest band's estimated period, for the whole deck. Trap reads the ring low
-# by about 2.2/steps**2 (band 0 at 0.90 V at tt: 0.18% at 35 steps, 0.07% at 55), and the
-# shifter's edges, far shorter than a step in the slower bands, spread each reading by about 0.2%
-# at 35 steps. That spread raises the largest band step at the preset, the row with the least
-# margin (5.29% at slow_cold read as 5.42% at 35 steps and 5.34% at 40), so the preset sweep and
-# the Kvco points take finer steps than the sweeps at the window ends. Fewer than 35 steps save
-# no CPU, as each step then takes more Newton iterations.
-STEPS = 35
+# by about 2.2/steps**2 (band 0 at 0.90 V at tt: 0.24% at 30 steps, 0.07% at 55), and the
+# shifter's edges, far shorter than a step in the slower bands, spread each reading by 0.2 to
+# 0.5% at 30 steps. That spread raises the largest band step at the preset, the row with the
+# least margin (5.29% at slow_cold read as 5.42% at 35 steps and 5.34% at 40), so the preset
+# sweep and the Kvco points take finer steps than the sweeps at the window ends.
+STEPS = 30
 PRESET_STEPS = 40
 
 # The ÷4 prescaler loads the clock differently in each of its four cycles, so the ring's periods
@@ -91,6 +90,7 @@ RERUN_FACTOR = 1.12
 BAND_RATIO = 1.06
 
 BENCH = Bench("osc")
+ITERATIONS = {}
 fail, note, run_deck = BENCH.fail, BENCH.note, BENCH.run_deck
 
 
@@ -218,6 +218,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata sweep.txt v(clk) v(vddd)
+rusage traniter
 quit
 .endc
 .end
@@ -253,10 +254,16 @@ def read_band(t, v, level, t_from, t_to, periods=PERIODS):
     return Reading(periods / span, 100 * high / span, first_period, cycles)
 
 
+def read_iterations(output):
+    """The Newton iterations of a deck's transient, as ngspice's rusage prints them; None when absent."""
+    found = re.findall(r"^Transient iterations = (\d+)\s*$", output, re.M)
+    return int(found[0]) if len(found) == 1 else None
+
+
 def run_waves(folder, name, text):
     """Run one deck and return its clock and the clock's mid level."""
     (folder / "sweep.txt").unlink(missing_ok=True)
-    run_deck(folder, name, text)
+    ITERATIONS[name] = read_iterations(run_deck(folder, name, text))
     try:
         waves = measure.read_wrdata(folder / "sweep.txt", ["v(clk)", "v(vddd)"])
         (folder / "sweep.txt").replace(folder / f"{name}.txt")
@@ -416,6 +423,8 @@ def main():
     sweeper.write(table, order)
     note(f"{len(BENCH.runs)} decks took {sum(wall for wall, _ in BENCH.runs):.0f} s, "
          f"{sum(cpu for _, cpu in BENCH.runs):.0f} s of CPU")
+    if None not in ITERATIONS.values():
+        note(f"{len(ITERATIONS)} transients took {sum(ITERATIONS.values())} Newton iterations")
     try:
         cases, duties = osc_figures.read_table(table)
         result = osc_figures.figures(cases, duties)

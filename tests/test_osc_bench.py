@@ -38,6 +38,13 @@ def test_a_missing_or_garbled_preset_reads_none(output):
     assert osc.read_preset(output) is None
 
 
+def test_reads_the_newton_iterations_of_a_transient():
+    print("reading rusage output")
+    assert osc.read_iterations("Total iterations = 24436\nTransient iterations = 24194\n") == 24194
+    assert osc.read_iterations("Transient iterations for the last time point = 0\n") is None
+    assert osc.read_iterations("ngspice-45 done\n") is None
+
+
 def test_reads_frequency_and_duty_of_a_known_clock():
     print("reading a 1 GHz clock at 40% duty")
     t, v = square(1e-9, 0.4, 20e-9, delay=0.3e-9)
