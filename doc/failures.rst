@@ -693,6 +693,83 @@ Osc bench read every band 10 ns after its held start
 Osc periods read from either edge moved the first band of each group
    Starting each reading at the first edge of either kind would let a band's window end half a period earlier, and the bench took 10% fewer time steps (/work/runs/osc_new3_tt and osc_new3_slow_cold, schematic). preset_step_max_pct, however, read 5.727% at slow_cold against 5.614%. Cause: 25 ns after the held start the shifter's duty still rises, so its falling edges drift later against its rising edges, and at slow_cold periods read between falling edges were 0.1% longer than between rising edges (Kvco band 4, /work/runs/osc_new3_slow_cold against osc_new2_slow_cold), which moved the first band of each group by 0.11 to 0.12%. Not taken: every band is read from a rising edge, as before.
 
+Osc sweeps stepped finer than their readings need
+   On the extracted ring the osc bench took 311 s of CPU at tt, 309 s at slow_cold and 346 s at fast_hot (``signoff sim signoff/shrike.toml osc --corner C`` on commit d64696b, two runs at a time). Of its 63,600 time points at tt, 25% went to the 25 ns after each deck's held start, 15% to the 2.5 ns after each code step, 43% to the readings, 12% to the windows past each band's fifth rising edge and 4% to band 0's scouts. An operating point took 0.2 s and the loading of a deck about 0.9 s, so neither was worth a change. At 55 steps a period trap read band 0 at 0.90 V at tt 0.07% slow against a run at twice the steps (1745.15 against 1746.10 MHz), in step with an error of about 2.2/steps², and in the slow bands the shifter's edges, far shorter than a step, spread single readings by about 0.15% (bands 16 to 23 at 0.65 V at slow_cold against 110 steps a period, hand decks). Fix, on commit 748cc7f: the sweeps at 0.65 and 0.90 V take 30 steps a period of their fastest band, the preset sweep and the Kvco points 40; band 0's scouts take 20; the bands at 0.90 V after the first deck are sized from the mean ratio a band of those already read in place of 6% a band (their windows held up to 7.4 periods, against 5.5 planned); windows sized from bands read in a sweep deck take a 2% margin in place of 5%; and both Kvco points run in one deck, the second 15 ns after a 50 mV step of vctrl. After that step band 6 at tt read +0.26% at 5 ns, +0.07% at 10 ns and +0.01% at 15 ns against its run from the held start, and band 2 at slow_cold +0.09% at 10 ns and +0.01% at 15 ns (hand decks). Every deck still starts at a carry of the band code, every first band is read 25 ns after the held start and every later one 2.5 ns after its code step. The bench now notes its Newton iterations, a steadier measure of its work than CPU seconds on a shared machine. The runs gave, with the new bench beside the old one or another new one:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - CPU before, after
+        - Decks before, after
+        - Time points before, after
+      * - tt
+        - 311 s, 204 s
+        - 18, 17
+        - 63,622, 37,641
+      * - slow_cold
+        - 309 s, 206 s
+        - 19, 18
+        - 58,079, 35,331
+      * - fast_hot
+        - 346 s, 229 s
+        - 18, 17
+        - 74,721, 43,033
+
+   At tt the transients took 224,079 Newton iterations before and 159,088 after, 29% fewer, while the CPU fell by 34%. The figures moved as follows (before, after):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - f_low_mhz
+        - 198.01, 197.69
+        - 70.630, 70.665
+        - 468.36, 467.60
+      * - f_high_mhz
+        - 1745.15, 1742.37
+        - 1151.74, 1149.55
+        - 2591.3, 2585.8
+      * - overlap_min_pct
+        - 222.68, 222.48
+        - 475.49, 476.45
+        - 114.32, 114.15
+      * - preset_low_mhz
+        - 439.78, 439.60
+        - 372.18, 371.96
+        - 526.50, 526.17
+      * - preset_high_mhz
+        - 1151.41, 1150.72
+        - 1014.73, 1014.14
+        - 1313.85, 1312.94
+      * - preset_step_max_pct
+        - 5.188, 5.185
+        - 5.292, 5.335
+        - 5.060, 5.096
+      * - kvco_ghz_per_v
+        - 3.9714, 3.9717
+        - 4.3975, 4.3932
+        - 3.6163, 3.6152
+      * - duty_min_pct
+        - 48.78, 48.41
+        - 49.83, 49.35
+        - 48.73, 48.65
+      * - duty_max_pct
+        - 49.74, 49.68
+        - 51.16, 51.27
+        - 49.51, 49.51
+
+   preset_v and kvco_band did not move. Band by band, osc_table.txt moved at tt by −0.23 to −0.08% at 0.90 V, −0.12 to −0.02% at the preset, −0.05 to −0.04% at the Kvco points and −0.37 to +0.04% at 0.65 V, and every duty by at most 0.57 points. At slow_cold the moves were −0.24 to −0.06%, −0.12 to 0.00%, −0.05 to −0.04% and −0.66 to +0.51%, and the duty moved by −0.74 to +1.33 points, most in the slow bands at 0.65 V, where the spread of the readings grows with the step. At fast_hot they were −0.23 to −0.11%, −0.13 to +0.01%, −0.04% and −0.22 to −0.08%, and the duty moved by at most 0.14 points. A scout of 6 ns in place of 8 ns at 0.90 V held fewer than three rising edges at slow_cold, as the ring takes about 2 ns to start, and ran again, so it keeps its 8 ns.
+
+Osc decks that read band 16 after its carry
+   Decks of ten, ten and twelve bands a voltage in place of four of eight needed 2% fewer time steps over the measured bank at tt and slow_cold, but they read band 16 2.5 ns after the five-bit code step from band 15, where every deck of eight reads it 25 ns after a held start. preset_step_max_pct, always set by bands 15 and 16 or 7 and 8, moved from 5.188% to 5.058% at tt (``signoff sim signoff/shrike.toml osc --corner tt`` on commit d5349cc). Not taken: every deck starts at a carry of the band code (bands 0, 8, 16 and 24).
+
+Osc preset sweep at 35 steps a period
+   With every sweep at 35 steps a period the bench took 214 s of CPU at tt and 216 s at slow_cold, but preset_step_max_pct read 5.417% at slow_cold against 5.292% (``signoff sim signoff/shrike.toml osc --corner slow_cold`` on commit 7f977c2). Cause: the row is the largest of 31 band steps, so the spread of single readings raises it, and band 16, the first of its deck, takes fewer steps a period than band 15, the last of the deck before it. At 40 steps it read 5.344% (commit 83fecfb). Fix: the preset sweep and the Kvco points take 40 steps a period, and the sweeps at the window ends, whose rows keep wide margins, take 30. Below 35 steps each step takes more Newton iterations (bands 0 to 7 at 0.90 V at tt: 3.35 an accepted step at 55 steps, 3.73 at 35 and 3.93 at 30), but fewer in all (24,194, 17,250 and 15,755).
+
 Every band measured at the preset
    The model bench measured all 32 bands at the preset at both temperature ends, 64 of its 110 tuning points, although the logic's band search counts about 18 bands over N = 12 to 18 at the corner and about 11 for the drift runs' N = 12 and 18 at the other end. Fix: the bench walks the search of rtl/shrike_sequencer.sv (band 16 first, five binary steps over 64 reference cycles, then the final band's neighbours) on the ends' estimate of every band and measures the bands that the walk reaches, then walks it again on the measurements until it needs no other band. Where a count can fall either way (f/(N·fref) − 1 from −1.5% to +3.1%) it follows both branches, and it adds any band between the measured bands on either side of N·fref. Both ends get every drift band. A band that is not measured is left out of the parameter files, and the model stops on a band that its table does not hold, so the bench runs the model's lock and drift runs once before it prints any figure and measures every band that they reach. With the parameter files of the runs before this change cut to the walked bands, the model gave the same lock, relock and drift output at tt and slow_cold (/work/runs/model_offline). The bench then measured 20 and 13 bands at tt and 125 °C, and 17 and 13 at slow_cold and 125 °C, and printed every figure as before to the last digit (/work/runs/model_final_tt and model_final_slow_cold against model_base_tt and model_base_slow_cold, schematic). The preset sweeps' time steps fell from 22315 to 13013 at tt and from 21504 to 12077 at slow_cold, and the tuning's from 54494 to 45192 at tt. In one run of each version at a time, each on a core of its own beside the other, the bench's CPU fell from 340 to 314 s at tt and from 332 to 279 s at slow_cold (/usr/bin/time of `signoff sim`, /work/runs/model_pair_base_tt, model_pair_new_tt, model_pair_base_slow_cold and model_pair_new_slow_cold, schematic). CPU times on this shared machine move by up to a quarter from run to run, so the step counts are the firmer measure. On the extracted ring at tt (a scratch copy of signoff/shrike.toml with the ring's layout key, after `make layout`), one run of each version on two cores gave the same figures, and the bench's CPU fell from 573 to 547 s, its wall time from 334 to 330 s (/work/runs/model_extracted_base_tt and model_extracted_tt).
 

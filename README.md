@@ -73,7 +73,7 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 
 `make plots` made the three plots from that run: the osc bench's tuning at every corner on the extracted ring, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers fitted to the extracted ring, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run the whole `.ci/run` took 3103 s (52 minutes) on 8 cores: `make test` 93 s, the spec check 2094 s and the faults check 906 s, with signoff/ring.toml (SIGNOFF PASS, spec 363 s) and the flow bench beside it. Each bench took, a corner, with every bench side by side: osc 593 to 717 s of wall time and 353 to 443 s of CPU (18 or 19 decks), model 364 to 663 s of wall time and 501 to 893 s of CPU (in up to four ngspice processes), loop 1298 to 1478 s of wall time and 1412 to 1651 s of ngspice CPU, gate 179 to 411 s and regulator 106 to 134 s at tt and slow_cold (first to last file of the run folder). The CI run of commit 96a8fea, the same benches on the schematic ring with its wire estimates, took 2144 s (36 minutes): spec 1618 s and faults 419 s, with the loop bench at 1031 to 1265 s a corner (/work/ci_run3). Three changes took the run from the 68 minutes of commit 6aa5277 to these times. The osc bench steps its bands in groups of eight in one transient each and reads every band after the ring has settled, which took its CPU from 229 to 327 s to 131 to 188 s a corner on the schematic (/work/runs/osc_new4_CORNER against osc_base_CORNER) and moved its frequencies by up to 0.42%, as the old bench read them unsettled. The loop bench's spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200, which saves about a seventh of its CPU and moves spur_dbc by 0.5 dB at slow_cold (/work/runs/loop_new_CORNER). The model bench measures at the preset only the bands that the logic's search can count, with every figure unchanged (/work/runs/model_final_CORNER). The rest of the gain came from less contention for the cores. Details are in doc/failures.rst, Sign-off run time. The run is still over the 30 minutes aimed at, and on a machine with 2 cores it would take about three to four times as long, near CI's limit of 120 minutes.
+In that run the whole `.ci/run` took 3103 s (52 minutes) on 8 cores: `make test` 93 s, the spec check 2094 s and the faults check 906 s, with signoff/ring.toml (SIGNOFF PASS, spec 363 s) and the flow bench beside it. Each bench took, a corner, with every bench side by side: osc 593 to 717 s of wall time and 353 to 443 s of CPU (18 or 19 decks), model 364 to 663 s of wall time and 501 to 893 s of CPU (in up to four ngspice processes), loop 1298 to 1478 s of wall time and 1412 to 1651 s of ngspice CPU, gate 179 to 411 s and regulator 106 to 134 s at tt and slow_cold (first to last file of the run folder). The CI run of commit 96a8fea, the same benches on the schematic ring with its wire estimates, took 2144 s (36 minutes): spec 1618 s and faults 419 s, with the loop bench at 1031 to 1265 s a corner (/work/ci_run3). Three changes took the run from the 68 minutes of commit 6aa5277 to these times. The osc bench steps its bands in groups of eight in one transient each and reads every band after the ring has settled, which took its CPU from 229 to 327 s to 131 to 188 s a corner on the schematic (/work/runs/osc_new4_CORNER against osc_base_CORNER) and moved its frequencies by up to 0.42%, as the old bench read them unsettled. The loop bench's spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200, which saves about a seventh of its CPU and moves spur_dbc by 0.5 dB at slow_cold (/work/runs/loop_new_CORNER). The model bench measures at the preset only the bands that the logic's search can count, with every figure unchanged (/work/runs/model_final_CORNER). The rest of the gain came from less contention for the cores. Details are in doc/failures.rst, Sign-off run time. Since that run the osc bench steps its sweeps at 30 points a period at the window ends and 40 at the preset, in place of 55, and runs both Kvco points in one deck, which took its CPU on the extracted ring from 311 to 204 s at tt, from 309 to 206 s at slow_cold and from 346 to 229 s at fast_hot (`signoff sim signoff/shrike.toml osc --corner C` on commits d64696b and 748cc7f, two runs at a time) and moved its frequencies by −0.66 to +0.51%, most in the slow bands at 0.65 V. The run is still over the 30 minutes aimed at, and on a machine with 2 cores it would take about three to four times as long, near CI's limit of 120 minutes.
 
 ### On the extracted ring
 
@@ -239,7 +239,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| osc | the filter's preset from its operating point in a deck of its own, then regulator, ring and shifter with the prescaler as load, every band at vctrl = 0.65 V, at the preset and at 0.90 V, bands in groups of eight, one transient a group with the ring held through its operating point, the first band read 25 ns after the start and each later one 2.5 ns after its code step | f_low_mhz, f_high_mhz, overlap_min_pct, preset_low_mhz, preset_high_mhz, preset_step_max_pct, preset_v, kvco_ghz_per_v, duty |
+| osc | the filter's preset from its operating point in a deck of its own, then regulator, ring and shifter with the prescaler as load, every band at vctrl = 0.65 V, at the preset and at 0.90 V, bands in groups of eight, one transient a group with the ring held through its operating point, the first band read 25 ns after the start and each later one 2.5 ns after its code step, the band nearest 900 MHz 25 mV either side of the preset in one transient, the second point 15 ns after the step of vctrl, at 30 time steps a period of the fastest band in a deck at 0.65 and 0.90 V and 40 at the preset | f_low_mhz, f_high_mhz, overlap_min_pct, preset_low_mhz, preset_high_mhz, preset_step_max_pct, preset_v, kvco_ghz_per_v, duty |
 | gate | 16 phases of gate_en opening, and of a reset closing it with clr a chain delay (12 ns) later, an 8 ns reset pulse, the clock stopping 2 ns after gate_en falls, a ring stopped high or low with the gate open and restarted after clr, a start with the flops at 1, a band change after gate_en falls | min_phase_pct, start_pulses |
 | regulator | the regulator on ip/bias at vctrl = 0.65, 0.775 and 0.90 V, each loaded by a line fitted to the ring's own current there in the band nearest 900 MHz at the filter's preset (interpolated from bands 0 and 31), with current and slope from two plateaus 25 mV apart in one short transient; AC response and DC error on that line | reg_bw_mhz, reg_pm_deg, reg_error_mv |
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
