@@ -38,6 +38,13 @@ def test_a_missing_or_garbled_preset_reads_none(output):
     assert osc.read_preset(output) is None
 
 
+def test_reads_the_newton_iterations_of_a_transient():
+    print("reading rusage output")
+    assert osc.read_iterations("Total iterations = 24436\nTransient iterations = 24194\n") == 24194
+    assert osc.read_iterations("Transient iterations for the last time point = 0\n") is None
+    assert osc.read_iterations("ngspice-45 done\n") is None
+
+
 def test_reads_frequency_and_duty_of_a_known_clock():
     print("reading a 1 GHz clock at 40% duty")
     t, v = square(1e-9, 0.4, 20e-9, delay=0.3e-9)
@@ -112,7 +119,7 @@ def test_a_window_that_ends_before_it_starts_fails():
 
 def test_schedule_places_each_band_after_the_one_before():
     print("scheduling three bands")
-    windows, step, stop = osc.schedule([2, 3, 4], [1e-9, 1.1e-9, 1.2e-9])
+    windows, step, stop = osc.schedule([(2, 0.8), (3, 0.8), (4, 0.8)], [1e-9, 1.1e-9, 1.2e-9])
     assert windows[0].t_code == 0 and windows[0].t_from == pytest.approx(osc.FIRST_SETTLE)
     for before, after in zip(windows, windows[1:]):
         assert after.t_code == pytest.approx(before.t_to)
@@ -124,9 +131,41 @@ def test_schedule_places_each_band_after_the_one_before():
     assert stop == windows[-1].t_to
 
 
+def test_schedule_takes_the_narrower_margin_for_settled_estimates():
+    print("scheduling one band with either margin")
+    wide, _, _ = osc.schedule([(2, 0.8)], [1e-9])
+    narrow, _, _ = osc.schedule([(2, 0.8)], [1e-9], margin=osc.SETTLED_MARGIN)
+    assert wide[0].t_to - wide[0].t_from == pytest.approx(osc.WINDOW_PERIODS * osc.MARGIN * 1e-9)
+    assert narrow[0].t_to - narrow[0].t_from == pytest.approx(osc.WINDOW_PERIODS * osc.SETTLED_MARGIN * 1e-9)
+    assert osc.WINDOW_PERIODS * osc.SETTLED_MARGIN / 1.013 > osc.PERIODS + 1
+
+
+def test_schedule_settles_longer_after_a_step_of_vctrl():
+    print("scheduling one band below and above a preset")
+    windows, _, _ = osc.schedule([(6, 0.766), (6, 0.816)], [1.3e-9, 1e-9])
+    assert windows[1].t_code == pytest.approx(windows[0].t_to)
+    assert windows[1].t_from == pytest.approx(windows[1].t_code + osc.VCTRL_SETTLE)
+    assert osc.VCTRL_SETTLE > osc.BAND_SETTLE
+
+
+def test_vctrl_source_steps_with_a_real_edge():
+    print("stepping vctrl from 0.766 to 0.816 V, then holding it")
+    windows, _, _ = osc.schedule([(6, 0.766), (6, 0.816)], [1.3e-9, 1e-9])
+    t = windows[1].t_code
+    assert osc.vctrl_source(windows) == (f"Vctl vctrl_src 0 pwl(0 0.766000 {t:.6g} 0.766000 "
+                                         f"{t + osc.CODE_RAMP:.6g} 0.816000)")
+    windows, _, _ = osc.schedule([(1, 0.65), (2, 0.65)], [1e-9, 1e-9])
+    assert osc.vctrl_source(windows) == "Vctl vctrl_src 0 0.650000"
+
+
+def test_groups_hold_every_band_once():
+    print(f"grouping {osc.GROUPS}")
+    assert sum(osc.GROUPS) == osc.BANDS and min(osc.GROUPS) > 0
+
+
 def test_code_sources_step_only_the_bits_that_change():
     print("stepping the code from 7 to 8")
-    windows, _, _ = osc.schedule([7, 8], [1e-9, 1e-9])
+    windows, _, _ = osc.schedule([(7, 0.8), (8, 0.8)], [1e-9, 1e-9])
     lines = osc.code_sources(windows).splitlines()
     t = f"{windows[1].t_code:.6g}"
     assert lines[0] == f"Vsel0 sel0 0 pwl(0 1 {t} 1 {windows[1].t_code + osc.CODE_RAMP:.6g} 0)"
@@ -136,9 +175,9 @@ def test_code_sources_step_only_the_bits_that_change():
 
 def test_sweep_deck_keeps_the_title_first_and_gives_the_sources():
     print("building a sweep deck")
-    windows, step, stop = osc.schedule([1, 2], [1e-9, 1.1e-9])
+    windows, step, stop = osc.schedule([(1, 0.7910184), (2, 0.7910184)], [1e-9, 1.1e-9])
     text = "* osc: a title\n* body\n"
-    deck = osc.sweep_deck("/corner/header.spice", 0.7910184, windows, step, stop, text).splitlines()
+    deck = osc.sweep_deck("/corner/header.spice", windows, step, stop, text).splitlines()
     assert deck[0] == "* osc: a title, vctrl 0.791018 V, bands 1 2"
     assert deck[1:4] == [".include /corner/header.spice", ".include cells.spice", "Vctl vctrl_src 0 0.791018"]
     assert "* body" in deck and deck[-1] == ".end"
@@ -160,10 +199,12 @@ def test_estimates_scale_a_shape_from_the_slowest_band_read():
     assert estimates == pytest.approx([1.6 * 2.2, 1.7 * 2.2])
 
 
-def test_estimates_without_a_shape_grow_by_the_larger_ratio():
-    print("estimating bands 1 and 2 from band 0 alone, then from a fast-growing pair")
+def test_estimates_without_a_shape_grow_by_the_bank_step_then_by_the_mean_ratio():
+    print("estimating bands 1 and 2 from band 0 alone, then from a fast and a slow-growing pair")
     assert osc.Sweeper.estimate({0: 1e-9}, [1, 2], None) == pytest.approx([1.06e-9, 1.06 ** 2 * 1e-9])
     assert osc.Sweeper.estimate({0: 1e-9, 1: 1.1e-9}, [2], None) == pytest.approx([1.21e-9])
+    assert osc.Sweeper.estimate({0: 1e-9, 2: 1.0404e-9}, [3, 4], None) == pytest.approx([1.0612e-9, 1.0824e-9],
+                                                                                    rel=1e-4)
 
 
 @pytest.mark.parametrize("text", [None, "time v(clk) v(vddd)\n0 0 1.2\n1e-9 nan 1.2\n", "garbled\n"],
