@@ -46,11 +46,17 @@ SPUR_MARGIN = 0.5e-9
 LOCK_CYCLES = 64
 LOSS_PERIODS = 6
 T_COUNTER = 0.05e-9
-# The logic's power-up reset runs through its delay chain twice, 61 ns with the typical delay cells
-T_RELEASE_MIN = 70e-9
 T_RING_START = 1e-9
 RELEASE_LEAD = 0.5e-9
 FREQUENCY_WINDOW = 15e-9
+
+# The logic's power-up reset runs through its delay chain twice, 61 ns with the typical delay cells.
+# The wrapper runs the chain on 10 ps cells, which ends the reset 5.8 ns in, so the release waits
+# for the ring instead. Its frequency comes within 0.03 MHz of its later value 20 ns after it
+# starts (the step probes at tt), and the frequency window before the release must lie past that.
+T_CHAIN_CELL = 10e-12
+T_RING_SETTLE = 20e-9
+T_RELEASE_MIN = T_RING_START + T_RING_SETTLE + FREQUENCY_WINDOW
 PROBE_MARGIN = 2e-9
 T_POWER_ON = 1e-9
 GATE_DELAY = 1e-12
@@ -107,6 +113,10 @@ Timer = BENCH.timer
 # point by a transient from rest. Its default runs 10 us at up to 100 ns steps, which stalls when
 # the ring oscillates; with the ring held, 1 us at 1 ns steps lets the bias start and settle.
 OPTRAN = "optran 1 1 1 1n 1u 0"
+
+# Run B's decks go straight to that transient. gmin and source stepping failed on every one of them
+# at tt after some 20 s, and the transient's operating point agreed with theirs to 60 uV.
+OPTRAN_LOOP = "optran 0 0 0 1n 1u 0"
 
 # The blocks deck holds the filter with its preset closed. Where its operating point falls back to
 # the transient, 1 us leaves the 250 pF preset up to 5 mV short, so that deck runs 3 us.
@@ -716,7 +726,8 @@ def compile_logic(folder, name, start, band, code, t_counter, t_release, wrapper
     sources = [str(ROOT / line.strip()) for line in listing.read_text().splitlines()
                if line.strip() and not line.strip().startswith("//")] + [str(wrapper)]
     parameters = {"START": start, "BAND": band, "ICP_CODE": code, "N": N,
-                  "T_COUNTER_NS": f"{t_counter * 1e9:.4f}", "T_RELEASE_NS": f"{t_release * 1e9:.4f}"}
+                  "T_COUNTER_NS": f"{t_counter * 1e9:.4f}", "T_RELEASE_NS": f"{t_release * 1e9:.4f}",
+                  "T_CHAIN_CELL_NS": f"{T_CHAIN_CELL * 1e9:.4f}"}
     command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", f"{name}.vvp"]
     command += [f"-Ploop_logic.{key}={setting}" for key, setting in parameters.items()] + sources
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -914,7 +925,7 @@ def behavioural_models(table, load, divider, delay, vdd):
 
 
 def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop="", trtol="",
-              record="loop.txt"):
+              record="loop.txt", optran=OPTRAN):
     """A loop run: reference, logic, circuit, one transient and the records."""
     return f"""{title}
 .include {header}
@@ -937,7 +948,7 @@ xref2 ref_clk ref_mid vdrive 0 sg13g2_inv_2
 .tran {t_max:.4g} {t_stop:.6g} 0 {t_max:.4g}
 .control
 set num_threads=1
-{OPTRAN}
+{optran}
 {trtol}
 option method=trap
 save {" ".join(vectors)} {" ".join(f"v({pin})" for pin in sorted({pin for pin, _, _ in checks}))}
@@ -1077,10 +1088,10 @@ def transistor_decks(folder, header, vdd, ports, wrapper, band, code, table):
         lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
         if spur:
             text = loop_deck(spur_title, header, vdd, circuit, lines, reference, t_stop, t_max, SPUR_VECTORS, checks,
-                             "", LOOSE_TRTOL, record="spur.txt")
+                             "", LOOSE_TRTOL, record="spur.txt", optran=OPTRAN_LOOP)
         else:
             text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, STEP_VECTORS, checks,
-                             stop_when, LOOSE_TRTOL, record=record)
+                             stop_when, LOOSE_TRTOL, record=record, optran=OPTRAN_LOOP)
         return run_deck(folder, name, text)
 
     return deck, parked

@@ -8,12 +8,14 @@
 // after the delayed reset has asserted and released. A power-up pulse shorter
 // than the chain is held until the chain has passed it, so this takes twice
 // the chain's delay, 61 ns with the typical delay cells, which the preset
-// checks.
+// checks. A positive T_CHAIN_CELL_NS runs every cell of the chain at that
+// delay instead.
 module loop_logic
   import shrike_pkg::*;
 #(
   parameter real         T_COUNTER_NS = 100.0,
   parameter real         T_RELEASE_NS = 200.0,
+  parameter real         T_CHAIN_CELL_NS = 0.0,
   parameter int unsigned START        = 0,
   parameter int unsigned BAND         = 16,
   parameter int unsigned ICP_CODE     = 14,
@@ -39,6 +41,7 @@ module loop_logic
   localparam logic [5:0] IcpCode = ICP_CODE[5:0];
   localparam logic [4:0] Divider = N[4:0];
   localparam logic       Locked  = START == 1;
+  localparam int unsigned ChainStages = 84;
 
   logic        pclk;
   logic        rst_n;
@@ -100,6 +103,27 @@ module loop_logic
   initial begin
     rst_n = 1'b0;
     #5 rst_n = 1'b1;
+  end
+
+  // Shorten the reset chain
+  // The chain only sets when the power-up reset ends, and every pin stays
+  // parked until the release, so the bench may run it on short cells and
+  // start the loop some 50 ns earlier. Each register still passes through its
+  // own reset.
+  for (genvar stage = 0; stage < ChainStages; stage++) begin : g_chain
+    initial begin
+      if (T_CHAIN_CELL_NS > 0.0) begin
+        u_logic.u_reset_delay.u_chain.g_stage[stage].u_cell.rise_delay = T_CHAIN_CELL_NS;
+        u_logic.u_reset_delay.u_chain.g_stage[stage].u_cell.fall_delay = T_CHAIN_CELL_NS;
+      end
+    end
+  end
+
+  initial begin
+    if (u_logic.u_reset_delay.Stages != ChainStages) begin
+      $fatal(1, "loop_logic: the reset chain has %0d cells, the wrapper shortens %0d",
+             u_logic.u_reset_delay.Stages, ChainStages);
+    end
   end
 
   initial reset_arrived = 1'b0;

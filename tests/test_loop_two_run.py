@@ -193,7 +193,7 @@ def test_compare_edge_fails_without_edges_period_or_order():
 
 # Spur deck
 
-PROBED = 8.44e-9 + SHIFT + T_REF * np.arange(4)
+PROBED = 18.44e-9 + SHIFT + T_REF * np.arange(4)
 DELAY = 35 * PS
 
 
@@ -337,6 +337,38 @@ def test_locked_start_holds_over_two_lock_windows(tmp_path, offset):
 def test_locked_start_drops_lock_on_a_slipping_feedback(tmp_path):
     print("fb_clk 12.5% slow, 14 edges a 16-cycle window")
     assert run_locked_start(tmp_path, 0.0, period=T_REF * 8 / 7)["locked"] == 0
+
+
+def release_logic(tmp_path, t_release_ns, chain_cell_ns):
+    """Compile the wrapper alone with a release time and chain cell delay, run it past the release, return its output."""
+    bench = tmp_path / "release_tb.sv"
+    bench.write_text("\n".join([
+        "`timescale 1ns / 1ps", "module release_tb;", "  logic ref_clk = 0, fb_clk = 0;",
+        "  logic [4:0] band, n;", "  logic [5:0] icp;",
+        "  logic hold, preset, gate_en, gate_clr, bias_en, reg_en, cnt_rstb, ref_lost, locked;",
+        f"  loop_logic #(.START(1), .T_RELEASE_NS({t_release_ns}), .T_CHAIN_CELL_NS({chain_cell_ns})) u_wrapper (.*);",
+        f"  initial #({t_release_ns + 1}) $finish;", "endmodule", ""]))
+    sources = [str(ROOT / line.strip()) for line in (ROOT / "rtl" / "sim.f").read_text().splitlines()
+               if line.strip() and not line.strip().startswith("//")]
+    compiled = tmp_path / "release.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "release_tb", "-o", str(compiled), *sources, str(loop.WRAPPER),
+                    str(bench)], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+def test_short_chain_cells_end_the_reset_before_the_earliest_release(tmp_path):
+    cell_ns = loop.T_CHAIN_CELL * 1e9
+    print(f"release 7 ns in on {cell_ns:.3f} ns chain cells, and at the bench's earliest release")
+    assert "preset at 7.000 ns" in release_logic(tmp_path, 7.0, cell_ns)
+    earliest = loop.T_RELEASE_MIN * 1e9
+    assert f"preset at {earliest:.3f} ns" in release_logic(tmp_path, earliest, cell_ns)
+
+
+@pytest.mark.parametrize("release_ns, cell_ns", [(7.0, 0.0), (40.0, 0.0), (5.0, 0.01), (0.5, 0.01)])
+def test_release_inside_the_reset_stops_the_logic(tmp_path, release_ns, cell_ns):
+    print(f"release {release_ns} ns in with chain cells of {cell_ns or 'the model'} ns stops inside the reset")
+    assert "inside the power-up reset" in release_logic(tmp_path, release_ns, cell_ns)
 
 
 # Logic wrapper ports
@@ -515,9 +547,9 @@ def test_edge_pairs_put_the_edges_in_their_slots():
     np.testing.assert_allclose(rises, expected, atol=0.5 * PS)
 
 
-def loop_control(trtol):
+def loop_control(trtol, **options):
     text = loop.loop_deck("title", "header.spice", VDD, ("", ""), "", "0", 1e-6, 1e-9, ["v(ref_clk)"], [],
-                          trtol=trtol)
+                          trtol=trtol, **options)
     return text[text.index(".control"):text.index(".endc")]
 
 
@@ -527,6 +559,14 @@ def test_loop_deck_loosens_the_time_step_tolerance_only_when_asked():
     control = loop_control(loop.LOOSE_TRTOL)
     assert "set xtrtol=7" in control
     assert control.index("set xtrtol=7") < control.index("\nrun\n")
+
+
+def test_loop_deck_skips_the_steppings_only_when_asked():
+    print("gmin and source stepping ahead of the transient operating point by default, straight to it when asked")
+    assert loop.OPTRAN in loop_control("")
+    control = loop_control(loop.LOOSE_TRTOL, optran=loop.OPTRAN_LOOP)
+    assert "optran 0 0 0 " in control and loop.OPTRAN not in control
+    assert control.index("optran") < control.index("\nrun\n")
 
 
 # Operating-point guesses of the tuning decks
