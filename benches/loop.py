@@ -18,7 +18,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import agreement  # noqa: E402
 import measure  # noqa: E402
-from bench import Bench  # noqa: E402
+from bench import FAILED, Bench  # noqa: E402
 from loop_full import bits, netlist_text, preset_deck, pump_code  # noqa: E402
 
 F_REF = 50e6
@@ -32,9 +32,14 @@ MODEL = ROOT / "build" / "model" / "shrike_model"
 PHASE_ERROR = 2e-9
 PHASE_STEP = 200e-12
 START_TOLERANCE = 100e-12
-# Run A's offsets stay within 100 ps from about 45 reference cycles after the release at tt and
-# slow_cold, so 150 leave its 64-cycle lock window some 40 cycles clear of the acquisition
+# Run A ends once its offsets have stayed within the lock tolerance for SETTLE_MARGIN cycles and then
+# a whole lock window, checked every PIECE_CYCLES, and at SETTLE_CYCLES at the latest. The margin lets
+# the pull-in's tail decay with the filter zero (about 400 ns), so that the window judges the settled
+# loop, and not the cycles in which it has only just come within the tolerance.
 SETTLE_CYCLES = 150
+SETTLE_MARGIN = 20
+PIECE_CYCLES = 5
+LOCK_TOLERANCE = 100e-12
 STEP_CYCLES = 10
 STEP_SPUR_CYCLES = 8
 SPUR_SETTLE_CYCLES = 10
@@ -925,8 +930,17 @@ def behavioural_models(table, load, divider, delay, vdd):
 
 
 def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop="", trtol="",
-              record="loop.txt", optran=OPTRAN):
-    """A loop run: reference, logic, circuit, one transient and the records."""
+              record="loop.txt", optran=OPTRAN, pieces=False):
+    """A loop run: reference, logic, circuit, one transient and the records.
+
+    A deck run in pieces ends its control block at the first stop, and run_in_pieces writes its records."""
+    records = f"""{pin_checks(checks, vdd)}
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata {record} {" ".join(vectors)}"""
+    if pieces:
+        records = ""
     return f"""{title}
 .include {header}
 .include {STDCELLS}
@@ -954,14 +968,69 @@ option method=trap
 save {" ".join(vectors)} {" ".join(f"v({pin})" for pin in sorted({pin for pin, _, _ in checks}))}
 {stop}
 run
-{pin_checks(checks, vdd)}
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata {record} {" ".join(vectors)}
+{records}
 .endc
 .end
 """
+
+
+def run_in_pieces(folder, name, text, vectors, ends, done, record="loop.txt", finish=None):
+    """Run a deck that stops at ends[0], resume it to each later end in turn, and stop after the first
+    piece whose record satisfies done(path). The last end must be the transient's own stop time.
+    finish(end) gives commands to run after the last piece, whose output is returned with its index.
+
+    ngspice reads the commands between the pieces from a pipe and resumes the same transient, so the
+    record is a prefix of the uninterrupted run's. A marker file written after each record tells that
+    ngspice has finished it."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    for old in folder.glob(f"{name}.piece*"):
+        old.unlink()
+    started = time.monotonic()
+    reached = 0.0
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE, stdout=handle,
+                                   stderr=subprocess.STDOUT, text=True)
+
+        def send(commands):
+            try:
+                process.stdin.write("\n".join(commands) + "\n")
+                process.stdin.flush()
+            except BrokenPipeError:
+                pass
+
+        # Run each piece and write its record
+        for index, end in enumerate(ends):
+            marker = folder / f"{name}.piece{index}"
+            commands = [] if index == 0 else ["delete all", f"stop when time > {end:.9g}", "resume"]
+            send(commands + ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                             f"wrdata {record} {' '.join(vectors)}", f"shell touch {marker.name}"])
+            while not marker.exists() and process.poll() is None:
+                time.sleep(0.2)
+            if not marker.exists():
+                break
+            reached = measure.read_wrdata(folder / record, vectors[:1])[vectors[0]][0][-1]
+            if reached < end * (1 - 1e-9) or index == len(ends) - 1 or done(folder / record):
+                break
+
+        # Read the checks and quit
+        if marker.exists() and finish is not None:
+            send(finish(ends[index]))
+        send(["quit"])
+        try:
+            process.stdin.close()
+        except BrokenPipeError:
+            pass
+        _, status, usage = os.wait4(process.pid, 0)
+    BENCH.decks[name] = (time.monotonic() - started, usage.ru_utime + usage.ru_stime)
+    BENCH.runs.append(BENCH.decks[name])
+    output = log.read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(output) or not marker.exists():
+        fail(f"ngspice failed on {deck} in its piece to {ends[index]:.6g} s, see {log}")
+    if reached < ends[index] * (1 - 1e-9):
+        fail(f"{deck} stopped at {reached:.6g} s, short of its piece's end at {ends[index]:.6g} s, see {log}")
+    return index, output
 
 
 def read_loop(folder, vectors, names, record="loop.txt"):
@@ -1029,16 +1098,45 @@ def settling_run(folder, header, vdd, ports, wrapper, band, code, table, load, d
     fb = probed + delay - divider.delay
     start = Start(*timing(fb - reference_delay, PHASE_ERROR), reference_delay)
 
-    # Settle from the preset
+    # Settle from the preset, in pieces that each end half a period after a reference edge
     t_stop = start.t_release + SETTLE_CYCLES * T_REF
     reference = reference_pwl(start.t_first, t_stop, vdd, "low")
-    note(f"settling run to {t_stop * 1e6:.2f} us, release at {start.t_release * 1e9:.2f} ns")
-    deck("settle", delay, reference, start.t_release, t_stop, [])
+    cycles = list(range(SETTLE_MARGIN + LOCK_CYCLES + 1, SETTLE_CYCLES, PIECE_CYCLES))
+    ends = [start.t_compare + reference_delay + (count - 0.5) * T_REF for count in cycles] + [t_stop]
+    note(f"settling run to {t_stop * 1e6:.2f} us at most, release at {start.t_release * 1e9:.2f} ns")
+    vvp = compile_logic(folder, "settle", 0, band, code, T_COUNTER, start.t_release, wrapper)
+    text = loop_deck(f"SHRIKE settling run at N = {N}, behavioural ring, shifter and dividers, logic co-simulated",
+                     header, vdd, (behavioural_models(table, load, divider, delay, vdd), BLOCK_LINES),
+                     logic_lines(ports, vvp, parked, vdd, SETTLING_BUFFERED), reference, t_stop, t_max, vectors, [],
+                     f"stop when time > {ends[0]:.9g}", pieces=True)
+
+    def done(path):
+        waves = dict(zip(names, measure.read_wrdata(path, vectors).values()))
+        return settled(edges(waves, "ref", vdd), edges(waves, "fb", vdd), start.t_release)
+
+    piece, _ = run_in_pieces(folder, "settle", text, vectors, ends, done)
     waves = read_loop(folder, vectors, names)
+    note(f"run A settled after {cycles[piece] if piece < len(cycles) else SETTLE_CYCLES} of at most "
+         f"{SETTLE_CYCLES} reference cycles")
 
     # Keep run A's waves for the lock plot, as run B's decks write loop.txt again
     os.replace(folder / "loop.txt", folder / "settle.txt")
     return start, waves
+
+
+def settled(ref_edges, fb_edges, t_release, margin=SETTLE_MARGIN, cycles=LOCK_CYCLES, tol=LOCK_TOLERANCE):
+    """Whether every offset after the release has stayed within tol for margin plus cycles reference cycles."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ref_edges = ref_edges[ref_edges > t_release]
+    if ref_edges.size < margin + cycles + 1:
+        return False
+    try:
+        offsets = measure.offsets(ref_edges, fb_edges)
+    except ValueError:
+        return False
+    outside = np.flatnonzero(np.abs(offsets) > tol)
+    inside_from = outside[-1] + 1 if outside.size else 0
+    return bool(ref_edges.size - inside_from >= margin + cycles + 1)
 
 
 def settling_figures(waves, start, vdd):
@@ -1046,7 +1144,7 @@ def settling_figures(waves, start, vdd):
     ref = edges(waves, "ref", vdd)
     fb = edges(waves, "fb", vdd)
     ref = ref[ref > start.t_release]
-    result = measure.lock(ref, fb, fb, 1, cycles=LOCK_CYCLES, tol=100e-12, t_end=ref[-1])
+    result = measure.lock(ref, fb, fb, 1, cycles=LOCK_CYCLES, tol=LOCK_TOLERANCE, t_end=ref[-1])
     return ref, fb, result._replace(vco_cycles=result.vco_cycles * N)
 
 
@@ -1080,7 +1178,8 @@ def transistor_decks(folder, header, vdd, ports, wrapper, band, code, table):
                   f"reference periods after {SPUR_SETTLE_CYCLES}")
 
     def deck(name, start_vctrl, start_vc, reference, t_release, t_stop, checks, stop_when="", spur=False,
-             record="loop.txt"):
+             record="loop.txt", pieces=None):
+        """Run one deck, or with pieces = (ends, done) run it in pieces and read checks at the last end."""
         vvp = compile_logic(folder, name, 1, band, code, T_COUNTER, t_release, wrapper)
         circuit = (f".include {ROOT / 'ip' / 'shrike.spice'}",
                    TOP_LINES.format(ring_start=T_RING_START, ring_open=T_RING_START + 2e-12,
@@ -1089,6 +1188,14 @@ def transistor_decks(folder, header, vdd, ports, wrapper, band, code, table):
         if spur:
             text = loop_deck(spur_title, header, vdd, circuit, lines, reference, t_stop, t_max, SPUR_VECTORS, checks,
                              "", LOOSE_TRTOL, record="spur.txt", optran=OPTRAN_LOOP)
+        elif pieces:
+            ends, done = pieces
+            text = loop_deck(title, header, vdd, circuit, lines, reference, ends[-1], t_max, STEP_VECTORS, [],
+                             f"stop when time > {ends[0]:.9g}", LOOSE_TRTOL, record=record, optran=OPTRAN_LOOP,
+                             pieces=True)
+            index, output = run_in_pieces(folder, name, text, STEP_VECTORS, ends, done, record,
+                                          lambda end: pin_checks(checks(end), vdd).splitlines())
+            return output + f"\npiece_end = {ends[index]:.9g}\n"
         else:
             text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, STEP_VECTORS, checks,
                              stop_when, LOOSE_TRTOL, record=record, optran=OPTRAN_LOOP)
@@ -1111,8 +1218,9 @@ def step_probe(folder, header, vdd, ports, wrapper, band, code, table, vctrl):
     The probe keeps its own record, as run A writes loop.txt at the same time."""
     deck, parked = transistor_decks(folder, header, vdd, ports, wrapper, band, code, table)
     expected_parked = {(pin, "parked"): parked[pin] if pin != "cnt_rstb" else 1 for pin in parked}
-    period = N / (N * F_REF)
-    probe_stop = T_RELEASE_MIN + RELEASE_LEAD + PHASE_STEP + 1.05 * period + 2e-9
+    # The probe reads the ring over the frequency window before the earliest release. The moved probe
+    # extrapolates its fb_clk edges to the compare edge, so it need not reach that edge.
+    probe_stop = T_RELEASE_MIN + PROBE_MARGIN
     checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
     output = deck("step_probe", vctrl, vctrl, "0", 1.0, probe_stop, checks, record="step_probe.txt")
     check_pins(output, checks, expected_parked, vdd, "step probe")
@@ -1151,21 +1259,27 @@ def step_start(folder, header, vdd, ports, wrapper, band, code, table, vctrl, re
     # point, so they start alike and run B's fb_clk edges are these. Scaling the first probe's edges by
     # the frequency missed the step at fast and fast_hot, as the ring's start moved with its operating
     # point, so the first probe only sets where this one stops.
+    # The moved start can put that edge a prescaler cycle or more later, so the probe resumes for one
+    # period more when its record does not reach the edge with the margin.
     probe_stop = compare_edge(probe.fb - reference_delay, N / measured, PHASE_STEP)
     probe_stop += reference_delay + PROBE_MARGIN
-    checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
     record = "step_probe_moved.txt"
-    output = deck("step_probe_moved", vctrl, vctrl, "0", 1.0, probe_stop, checks, record=record)
-    fb = edges(read_loop(folder, STEP_VECTORS, STEP_NAMES, record), "fb", vdd)
 
-    # Run it one period longer when the moved start put that edge past the margin
-    if compare_edge(fb - reference_delay, N / target, PHASE_STEP) + reference_delay > probe_stop:
-        note(f"the compare edge moved past {probe_stop * 1e9:.2f} ns, so the moved probe runs one period longer")
-        probe_stop += N / target
-        checks = [(pin, "parked", probe_stop - 0.5e-9) for pin in parked]
-        output = deck("step_probe_moved", vctrl, vctrl, "0", 1.0, probe_stop, checks, record=record)
-        fb = edges(read_loop(folder, STEP_VECTORS, STEP_NAMES, record), "fb", vdd)
-    check_pins(output, checks, expected_parked, vdd, "step probe from the moved start")
+    def reaches(path):
+        fb = edges(read_loop(folder, STEP_VECTORS, STEP_NAMES, path.name), "fb", vdd)
+        return fb.size > 0 and compare_edge(fb - reference_delay, N / target, PHASE_STEP) + reference_delay \
+            <= probe_stop
+
+    def checks(end):
+        return [(pin, "parked", end - 0.5e-9) for pin in parked]
+
+    output = deck("step_probe_moved", vctrl, vctrl, "0", 1.0, None, checks, record=record,
+                  pieces=([probe_stop, probe_stop + N / target], reaches))
+    probe_end = value(output, "piece_end")
+    if probe_end > probe_stop:
+        note(f"the compare edge moved past {probe_stop * 1e9:.2f} ns, so the moved probe ran one period longer")
+    fb = edges(read_loop(folder, STEP_VECTORS, STEP_NAMES, record), "fb", vdd)
+    check_pins(output, checks(probe_end), expected_parked, vdd, "step probe from the moved start")
     return StepStart(vctrl, shift, measured, Start(*timing(fb - reference_delay, PHASE_STEP), reference_delay))
 
 

@@ -753,3 +753,98 @@ def test_blocks_fail_on_a_value_missing_from_any_deck(monkeypatch, tmp_path, dec
     prints[deck] = re.sub(rf"^{name} = .*\n", "", prints[deck], flags=re.M)
     with pytest.raises(SystemExit):
         canned_blocks(monkeypatch, tmp_path, prints["blocks"], prints["blocks_pfd"], prints["blocks_idle"])
+
+
+# Run A's end once settled
+
+def settle_edges(offsets):
+    """Reference edges after a release at 0 and fb_clk edges at the given offsets from them."""
+    ref = 5e-9 + T_REF * np.arange(len(offsets))
+    return ref, ref + np.asarray(offsets)
+
+
+@pytest.mark.parametrize("entering", [0, 30])
+def test_settled_after_the_margin_and_a_whole_window(entering):
+    print(f"offsets inside 100 ps from cycle {entering}: settled once the margin and 64 cycles have passed")
+    needed = entering + loop.SETTLE_MARGIN + loop.LOCK_CYCLES + 1
+    offsets = [400 * PS] * entering + [-20 * PS] * (needed - entering)
+    assert loop.settled(*settle_edges(offsets), 0.0)
+    assert not loop.settled(*settle_edges(offsets[:-1]), 0.0)
+
+
+@pytest.mark.parametrize("late", [True, False])
+def test_settled_restarts_after_an_offset_outside(late):
+    print(f"one offset of 101 ps {'late in' if late else 'before'} the window")
+    count = 2 * (loop.SETTLE_MARGIN + loop.LOCK_CYCLES + 1)
+    offsets = [5 * PS] * count
+    at = count - 10 if late else count - loop.SETTLE_MARGIN - loop.LOCK_CYCLES - 2
+    offsets[at] = -101 * PS
+    assert loop.settled(*settle_edges(offsets), 0.0) is (not late)
+
+
+def test_settled_counts_cycles_after_the_release_only():
+    print("edges before the release do not count towards the margin")
+    count = loop.SETTLE_MARGIN + loop.LOCK_CYCLES + 1
+    ref, fb = settle_edges([0.0] * (count + 3))
+    assert loop.settled(ref, fb, ref[2])
+    assert not loop.settled(ref, fb, ref[3])
+
+
+def test_settled_not_without_feedback_edges():
+    print("a reference edge with no fb_clk edge within half a period is not settled")
+    count = loop.SETTLE_MARGIN + loop.LOCK_CYCLES + 5
+    ref, fb = settle_edges([0.0] * count)
+    assert not loop.settled(ref, np.delete(fb, count - 3), 0.0)
+    assert not loop.settled(ref, np.array([]), 0.0)
+
+
+# Decks run in pieces
+
+RC_DECK = """pieces of an RC transient
+vin in 0 pulse(0 1 0 10p 10p 0.5n 1n)
+r1 in out 1k
+c1 out 0 100f
+.tran 1p 5n 0 10p
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def rc_whole(folder):
+    loop.run_deck(folder, "whole", RC_DECK.format(control="run\nset wr_singlescale\nset wr_vecnames\n"
+                                                   "set numdgt=12\nwrdata whole.txt v(out)"))
+    return measure.read_wrdata(folder / "whole.txt", ["v(out)"])["v(out)"]
+
+
+def test_pieces_give_the_whole_run_and_stop_when_done(tmp_path):
+    print("an RC transient in pieces to 1, 2 and 3 ns and its end, done once the record passes 1.5 ns")
+    whole = rc_whole(tmp_path)
+    ends = [1e-9, 2e-9, 3e-9, 5e-9]
+    text = RC_DECK.format(control="stop when time > 1e-9\nrun")
+    index, _ = loop.run_in_pieces(tmp_path, "pieces", text, ["v(out)"], ends,
+                                  lambda path: measure.read_wrdata(path, ["v(out)"])["v(out)"][0][-1] > 1.5e-9)
+    assert index == 1
+    t, v = measure.read_wrdata(tmp_path / "loop.txt", ["v(out)"])["v(out)"]
+    assert 2e-9 < t[-1] < 2.1e-9
+    np.testing.assert_array_equal(t, whole[0][:t.size])
+    np.testing.assert_array_equal(v, whole[1][:t.size])
+
+    print("never done: the last piece runs to the transient's end, the same as the whole run, and checks run there")
+    index, output = loop.run_in_pieces(tmp_path, "pieces", text, ["v(out)"], ends, lambda path: False,
+                                       finish=lambda end: [f"meas tran vend find v(out) at={end - 0.5e-9:.6g}"])
+    assert index == len(ends) - 1
+    t, v = measure.read_wrdata(tmp_path / "loop.txt", ["v(out)"])["v(out)"]
+    np.testing.assert_array_equal(t, whole[0])
+    np.testing.assert_array_equal(v, whole[1])
+    assert loop.value(output, "vend") == pytest.approx(np.interp(4.5e-9, *whole), abs=1e-4)
+    assert loop.BENCH.decks["pieces"][1] > 0
+
+
+def test_pieces_fail_on_a_broken_deck(tmp_path):
+    print("a deck that ngspice cannot run fails the bench")
+    text = RC_DECK.format(control="stop when time > 1e-9\nrun").replace("r1 in out 1k", "r1 in out")
+    with pytest.raises(SystemExit):
+        loop.run_in_pieces(tmp_path, "broken", text, ["v(out)"], [1e-9, 5e-9], lambda path: False)
