@@ -119,10 +119,6 @@ Timer = BENCH.timer
 # the ring oscillates; with the ring held, 1 us at 1 ns steps lets the bias start and settle.
 OPTRAN = "optran 1 1 1 1n 1u 0"
 
-# Run B's decks go straight to that transient. gmin and source stepping failed on every one of them
-# at tt after some 20 s, and the transient's operating point agreed with theirs to 60 uV.
-OPTRAN_LOOP = "optran 0 0 0 1n 1u 0"
-
 # The blocks deck holds the filter with its preset closed. Where its operating point falls back to
 # the transient, 1 us leaves the 250 pF preset up to 5 mV short, so that deck runs 3 us.
 OPTRAN_BLOCKS = "optran 1 1 1 1n 3u 0"
@@ -930,7 +926,7 @@ def behavioural_models(table, load, divider, delay, vdd):
 
 
 def loop_deck(title, header, vdd, circuit, logic, reference, t_stop, t_max, vectors, checks, stop="", trtol="",
-              record="loop.txt", optran=OPTRAN, pieces=False):
+              record="loop.txt", pieces=False):
     """A loop run: reference, logic, circuit, one transient and the records.
 
     A deck run in pieces ends its control block at the first stop, and run_in_pieces writes its records."""
@@ -962,7 +958,7 @@ xref2 ref_clk ref_mid vdrive 0 sg13g2_inv_2
 .tran {t_max:.4g} {t_stop:.6g} 0 {t_max:.4g}
 .control
 set num_threads=1
-{optran}
+{OPTRAN}
 {trtol}
 option method=trap
 save {" ".join(vectors)} {" ".join(f"v({pin})" for pin in sorted({pin for pin, _, _ in checks}))}
@@ -1008,7 +1004,7 @@ def run_in_pieces(folder, name, text, vectors, ends, done, record="loop.txt", fi
                              f"wrdata {record} {' '.join(vectors)}", f"shell touch {marker.name}"])
             while not marker.exists() and process.poll() is None:
                 time.sleep(0.2)
-            if not marker.exists():
+            if not marker.exists() or not (folder / record).is_file():
                 break
             reached = measure.read_wrdata(folder / record, vectors[:1])[vectors[0]][0][-1]
             if reached < end * (1 - 1e-9) or index == len(ends) - 1 or done(folder / record):
@@ -1026,7 +1022,8 @@ def run_in_pieces(folder, name, text, vectors, ends, done, record="loop.txt", fi
     BENCH.decks[name] = (time.monotonic() - started, usage.ru_utime + usage.ru_stime)
     BENCH.runs.append(BENCH.decks[name])
     output = log.read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(output) or not marker.exists():
+    if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(output) or not marker.exists() or \
+            not (folder / record).is_file():
         fail(f"ngspice failed on {deck} in its piece to {ends[index]:.6g} s, see {log}")
     if reached < ends[index] * (1 - 1e-9):
         fail(f"{deck} stopped at {reached:.6g} s, short of its piece's end at {ends[index]:.6g} s, see {log}")
@@ -1187,18 +1184,17 @@ def transistor_decks(folder, header, vdd, ports, wrapper, band, code, table):
         lines = logic_lines(ports, vvp, parked, vdd, STEP_BUFFERED)
         if spur:
             text = loop_deck(spur_title, header, vdd, circuit, lines, reference, t_stop, t_max, SPUR_VECTORS, checks,
-                             "", LOOSE_TRTOL, record="spur.txt", optran=OPTRAN_LOOP)
+                             "", LOOSE_TRTOL, record="spur.txt")
         elif pieces:
             ends, done = pieces
             text = loop_deck(title, header, vdd, circuit, lines, reference, ends[-1], t_max, STEP_VECTORS, [],
-                             f"stop when time > {ends[0]:.9g}", LOOSE_TRTOL, record=record, optran=OPTRAN_LOOP,
-                             pieces=True)
+                             f"stop when time > {ends[0]:.9g}", LOOSE_TRTOL, record=record, pieces=True)
             index, output = run_in_pieces(folder, name, text, STEP_VECTORS, ends, done, record,
                                           lambda end: pin_checks(checks(end), vdd).splitlines())
             return output + f"\npiece_end = {ends[index]:.9g}\n"
         else:
             text = loop_deck(title, header, vdd, circuit, lines, reference, t_stop, t_max, STEP_VECTORS, checks,
-                             stop_when, LOOSE_TRTOL, record=record, optran=OPTRAN_LOOP)
+                             stop_when, LOOSE_TRTOL, record=record)
         return run_deck(folder, name, text)
 
     return deck, parked

@@ -561,14 +561,6 @@ def test_loop_deck_loosens_the_time_step_tolerance_only_when_asked():
     assert control.index("set xtrtol=7") < control.index("\nrun\n")
 
 
-def test_loop_deck_skips_the_steppings_only_when_asked():
-    print("gmin and source stepping ahead of the transient operating point by default, straight to it when asked")
-    assert loop.OPTRAN in loop_control("")
-    control = loop_control(loop.LOOSE_TRTOL, optran=loop.OPTRAN_LOOP)
-    assert "optran 0 0 0 " in control and loop.OPTRAN not in control
-    assert control.index("optran") < control.index("\nrun\n")
-
-
 # Operating-point guesses of the tuning decks
 
 def write_op(path, names, values):
