@@ -1006,7 +1006,7 @@ def run_in_pieces(folder, name, text, vectors, ends, done, record="loop.txt", fi
                 time.sleep(0.2)
             if not marker.exists() or not (folder / record).is_file():
                 break
-            reached = measure.read_wrdata(folder / record, vectors[:1])[vectors[0]][0][-1]
+            reached = measure.read_wrdata(folder / record, vectors)[vectors[0]][0][-1]
             if reached < end * (1 - 1e-9) or index == len(ends) - 1 or done(folder / record):
                 break
 

@@ -816,10 +816,10 @@ def test_pieces_give_the_whole_run_and_stop_when_done(tmp_path):
     whole = rc_whole(tmp_path)
     ends = [1e-9, 2e-9, 3e-9, 5e-9]
     text = RC_DECK.format(control="stop when time > 1e-9\nrun")
-    index, _ = loop.run_in_pieces(tmp_path, "pieces", text, ["v(out)"], ends,
-                                  lambda path: measure.read_wrdata(path, ["v(out)"])["v(out)"][0][-1] > 1.5e-9)
+    index, _ = loop.run_in_pieces(tmp_path, "pieces", text, ["v(out)", "v(in)"], ends,
+                                  lambda path: measure.read_wrdata(path, ["v(out)", "v(in)"])["v(out)"][0][-1] > 1.5e-9)
     assert index == 1
-    t, v = measure.read_wrdata(tmp_path / "loop.txt", ["v(out)"])["v(out)"]
+    t, v = measure.read_wrdata(tmp_path / "loop.txt", ["v(out)", "v(in)"])["v(out)"]
     assert 2e-9 < t[-1] < 2.1e-9
     np.testing.assert_array_equal(t, whole[0][:t.size])
     np.testing.assert_array_equal(v, whole[1][:t.size])
