@@ -1187,8 +1187,9 @@ def transistor_decks(folder, header, vdd, ports, wrapper, band, code, table):
                              "", LOOSE_TRTOL, record="spur.txt")
         elif pieces:
             ends, done = pieces
-            text = loop_deck(title, header, vdd, circuit, lines, reference, ends[-1], t_max, STEP_VECTORS, [],
-                             f"stop when time > {ends[0]:.9g}", LOOSE_TRTOL, record=record, pieces=True)
+            text = loop_deck(title, header, vdd, circuit, lines, reference, ends[-1], t_max, STEP_VECTORS,
+                             checks(ends[-1]), f"stop when time > {ends[0]:.9g}", LOOSE_TRTOL, record=record,
+                             pieces=True)
             index, output = run_in_pieces(folder, name, text, STEP_VECTORS, ends, done, record,
                                           lambda end: pin_checks(checks(end), vdd).splitlines())
             return output + f"\npiece_end = {ends[index]:.9g}\n"

@@ -553,6 +553,16 @@ def loop_control(trtol, **options):
     return text[text.index(".control"):text.index(".endc")]
 
 
+def test_loop_deck_in_pieces_saves_the_checked_pins_and_writes_no_record():
+    print("a deck run in pieces saves the pins that its checks read, and leaves the checks and records to the driver")
+    text = loop.loop_deck("title", "header.spice", VDD, ("", ""), "", "0", 1e-6, 1e-9, ["v(ref_clk)"],
+                          [("hold", "parked", 0.5e-6)], "stop when time > 1e-07", pieces=True)
+    control = text[text.index(".control"):text.index(".endc")]
+    assert "save v(ref_clk) v(hold)" in control
+    assert control.index("stop when time > 1e-07") < control.index("\nrun\n")
+    assert "meas" not in control and "wrdata" not in control
+
+
 def test_loop_deck_loosens_the_time_step_tolerance_only_when_asked():
     print("no xtrtol by default, and trtol 7 ahead of the transient when asked")
     assert "xtrtol" not in loop_control("")
