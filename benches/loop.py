@@ -977,7 +977,8 @@ def run_in_pieces(folder, name, text, vectors, ends, done, record="loop.txt", fi
 
     ngspice reads the commands between the pieces from a pipe and resumes the same transient, so the
     record is a prefix of the uninterrupted run's. A marker file written after each record tells that
-    ngspice has finished it."""
+    ngspice has finished it. A piece may end 10 ppm short, as the deck prints its stop time to six
+    digits."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -1007,7 +1008,7 @@ def run_in_pieces(folder, name, text, vectors, ends, done, record="loop.txt", fi
             if not marker.exists() or not (folder / record).is_file():
                 break
             reached = measure.read_wrdata(folder / record, vectors)[vectors[0]][0][-1]
-            if reached < end * (1 - 1e-9) or index == len(ends) - 1 or done(folder / record):
+            if reached < end * (1 - 1e-5) or index == len(ends) - 1 or done(folder / record):
                 break
 
         # Read the checks and quit
@@ -1025,7 +1026,7 @@ def run_in_pieces(folder, name, text, vectors, ends, done, record="loop.txt", fi
     if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(output) or not marker.exists() or \
             not (folder / record).is_file():
         fail(f"ngspice failed on {deck} in its piece to {ends[index]:.6g} s, see {log}")
-    if reached < ends[index] * (1 - 1e-9):
+    if reached < ends[index] * (1 - 1e-5):
         fail(f"{deck} stopped at {reached:.6g} s, short of its piece's end at {ends[index]:.6g} s, see {log}")
     return index, output
 

@@ -824,7 +824,7 @@ def rc_whole(folder):
 def test_pieces_give_the_whole_run_and_stop_when_done(tmp_path):
     print("an RC transient in pieces to 1, 2 and 3 ns and its end, done once the record passes 1.5 ns")
     whole = rc_whole(tmp_path)
-    ends = [1e-9, 2e-9, 3e-9, 5e-9]
+    ends = [1e-9, 2e-9, 3e-9, 5.0000004e-9]
     text = RC_DECK.format(control="stop when time > 1e-9\nrun")
     index, _ = loop.run_in_pieces(tmp_path, "pieces", text, ["v(out)", "v(in)"], ends,
                                   lambda path: measure.read_wrdata(path, ["v(out)", "v(in)"])["v(out)"][0][-1] > 1.5e-9)
