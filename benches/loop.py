@@ -58,7 +58,8 @@ FREQUENCY_WINDOW = 15e-9
 # The logic's power-up reset runs through its delay chain twice, 61 ns with the typical delay cells.
 # The wrapper runs the chain on 10 ps cells, which ends the reset 5.8 ns in, so the release waits
 # for the ring instead. Its frequency comes within 0.03 MHz of its later value 20 ns after it
-# starts (the step probes at tt), and the frequency window before the release must lie past that.
+# starts at tt and within 0.15 MHz at slow_cold (the step probes), and the frequency window before
+# the release must lie past that.
 T_CHAIN_CELL = 10e-12
 T_RING_SETTLE = 20e-9
 T_RELEASE_MIN = T_RING_START + T_RING_SETTLE + FREQUENCY_WINDOW

@@ -705,6 +705,52 @@ Shorter settling of the tuning points not taken
 Model bench over half its CPU aim
    The aim was half of the model bench's CPU at tt and slow_cold. At slow_cold, before the change above, it spent about 297 s of CPU (sampled from its ngspice processes, /work/runs/model_base_slow_cold): 82 s in the preset sweeps, 77 s in the window sweeps, 71 s in the ISF probe and deck, 38 s in the blocks' PFD transients at both ends, 17 s in the divider deck and about 12 s in the rest, the ring noise deck's 24 bias points among it with 3 s. The change takes about 30 s off the preset sweeps. The ISF decks cannot be shortened without moving Gamma (see above), and the blocks and divider decks are the loop bench's own (benches/loop.py), which the loop bench shares, so they are not changed here. Half of the CPU is therefore out of reach in the model bench's own decks.
 
+Loop bench's decks waited for the logic's reset
+   `signoff sim signoff/shrike.toml loop --corner tt` on commit d64696b (extracted ring) took 1473 s of CPU, and 1350 s at slow_cold. At tt the spur deck took 509 s, the step deck 416 s, the two step probes 151 and 132 s, run A 149 s, its probe 9 s, and the tuning and blocks decks about 107 s. Each of run B's four decks ran 87 to 94 ns up to its release or its end, because the loop wrapper released the logic only after its power-up reset, which passes the 84-cell delay chain twice (61 ns with the typical cells). Each deck also spent some 20 s in gmin and source stepping before the transient operating point, and run A ran 150 reference cycles after its release at every corner.
+
+   Fix, in three parts. The wrapper sets every cell of the reset chain to 10 ps, so the reset ends 5.8 ns in and every register still passes through it. Nothing of the logic reaches the pins before the release, and the wrapper's check that the release lies after the reset stays. The release then waits for the ring, whose frequency comes within 0.03 MHz of its later value 20 ns after it starts at tt and within 0.15 MHz at slow_cold (the step probes of the runs above), so that the 15 ns frequency window before the release lies past that: the earliest release is at 36 ns, and the compare edge at tt is now the third fb_clk edge at 49 ns in place of the fifth at 87 ns. The first probe ends 2 ns past the earliest release, since the moved probe extrapolates to the compare edge, and the moved probe resumes its transient for one more period where the moved start puts that edge past its end, in place of running again from its start (which it did at tt once the release moved). Run A runs in pieces through ngspice's pipe mode and ends once its offsets have stayed within 100 ps for 20 cycles and then a whole 64-cycle lock window, checked every 5 cycles, and at 150 cycles at the latest. A piece resumes the same transient, so its record is a prefix of the uninterrupted run's (tests/test_loop_two_run.py checks this on an RC deck to the last digit). At tt its offsets come within 100 ps at cycle 26 and within 6 ps at cycle 46, at slow_cold within 100 ps at cycle 56 and within 20 ps at cycle 80.
+
+   `signoff sim signoff/shrike.toml loop --corner tt` on commit 6437000, and the same at slow_cold on commit 957f3ff (the same decks), gave these deck lengths and CPU times, before and after:
+
+   ================  ==============================  ==============================
+   Deck              tt                              slow_cold
+   ================  ==============================  ==============================
+   first probe       93.7 to 38.0 ns, 151 to 86 s    93.7 to 38.0 ns, 101 to 46 s
+   moved probe       90.9 to 70.7 ns, 132 to 102 s   92.3 to 72.0 ns, 89 to 52 s
+   step              at most 427 to 391 ns,          at most 430 to 390 ns,
+                     416 to 344 s                    394 to 319 s
+   spur              448 to 411 ns, 509 to 421 s     450 to 410 ns, 485 to 389 s
+   run A             150 to 115 cycles,              150 to 145 cycles,
+                     149 to 101 s                    166 to 146 s
+   whole bench       1473 to 1168 s                  1350 to 1060 s
+   ================  ==============================  ==============================
+
+   At both corners the moved probe's 71 and 72 ns include the resumed period, which the first run of this change (commit f81bf58 at tt) spent on a second run of the probe from its start. The tuning, blocks and run A's probe decks are unchanged. The machine carried other benches beside these runs, so the deck lengths are the firmer measure. The figures moved as follows (schematic blocks with the extracted ring):
+
+   ====================  ==================  ==================
+   Figure                tt                  slow_cold
+   ====================  ==================  ==================
+   offset_max_ps_a       1.2 to 2.5 ps       −13.4 to 21.1 ps
+   f_start_mhz_b         899.927 to 899.981  899.856 to 899.725
+   initial_offset_ps_b   198.2 to 201.4 ps   200.6 to 201.0 ps
+   final_offset_ps_b     −8.9 to −10.5 ps    −15.8 to −7.3 ps
+   vc_excursion_mv_b     0.1016 to 0.0991    0.0936 to 0.0985
+   spur_dbc              −50.8 to −50.6 dBc  −49.5 to −49.3 dBc
+   spur_offset_ps        10.2 to 10.2 ps     0.0 to 6.8 ps
+   power_mw              5.316 to 5.316      4.410 to 4.409
+   refloss_cycles        2.98 to 2.98        3.01 to 3.01
+   step_error_pct        9.2 to 9.4%         9.7 to 6.4%
+   settle_error_pct      16.7 to 17.3%       16.8 to 18.1%
+   ====================  ==================  ==================
+
+   locked, locked_a, vco_cycles_a and vco_cycles_b, the band, the pump code and every tuning and blocks figure stayed the same. At slow_cold the first probe now reads the ring over 21 to 38 ns, where it still runs 0.15 MHz faster than over the 55 to 94 ns that it read before, so run B starts 0.27 MHz below N·fref in place of 0.14 MHz, and its final offset and step_error_pct move with that. A first probe run to 60 ns would read it within 0.04 MHz of the old window, for some 20 s of CPU, and was not run. offset_max_ps_a moves most at slow_cold because run A's window now begins at cycle 81, where the offset still falls from about 18 ps towards its settled −12 ps. fast_hot was not run.
+
+Run B's operating point straight from the transient
+   Every transistor deck of the loop bench failed dynamic gmin, true gmin and source stepping at tt before ngspice's transient operating point found the point. Skipping the steppings (``optran 0 0 0 1n 1u 0``) took a probe's operating point from 51 s to 32 s of CPU at tt, with every analog node within 60 µV of the stepped start (a hand rerun of the first probe's deck of the tt run above). In the bench, however, the transient operating point of the moved probe then stopped with "Transient op failed, timestep too small" at tt, and the first probe's at slow_cold, where dynamic gmin stepping finds the point. Not taken: run B's decks keep the steppings ahead of the transient. A transient operating point of 400 ns in place of 1 µs, or at 5 ns steps in place of 1 ns, left the switched-off band plates 50 to 64 mV and the filter's amplifier nodes up to 79 mV from the 1 µs run's, so it would start the ring's slowing (Run B's ring slows after its start) from another point, and was not taken either.
+
+Loop bench over half its CPU aim
+   The aim was half of the loop bench's CPU, some 600 s a corner. The bench's rows need about 640 ns of run B's circuit on transistors at 50 time steps a 900 MHz period after the releases: ten cycles from the step, the missing edge and up to four periods to ref_lost in the step deck, and 18 periods in the spur deck. That circuit takes about 1 s of CPU a nanosecond at tt (3.5 Newton iterations a time point, 85% of the time in device evaluation), and every deck's operating point about 50 s, so run B's step and spur decks alone take some 800 s. Half of the bench is out of reach while both keep their time step and lengths. Left untried: the spur deck at fewer time steps a period (its spur is a 1 ps modulation of the edges, so it needs its own comparison at every corner), and starting the step and spur decks from the moved probe's state instead of their own operating point and pre-release run.
+
 Flow bench
 ----------
 

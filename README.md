@@ -243,7 +243,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | gate | 16 phases of gate_en opening, and of a reset closing it with clr a chain delay (12 ns) later, an 8 ns reset pulse, the clock stopping 2 ns after gate_en falls, a ring stopped high or low with the gate open and restarted after clr, a start with the flops at 1, a band change after gate_en falls | min_phase_pct, start_pulses |
 | regulator | the regulator on ip/bias at vctrl = 0.65, 0.775 and 0.90 V, each loaded by a line fitted to the ring's own current there in the band nearest 900 MHz at the filter's preset (interpolated from bands 0 and 31), with current and slope from two plateaus 25 mV apart in one short transient; AC response and DC error on that line | reg_bw_mhz, reg_pm_deg, reg_error_mv |
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
-| loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, from the preset with a 2 ns phase error to 150 reference cycles after the release. Run B: every block on transistors from the lock point, where two probes beside run A find the ring at N·fref, a 200 ps phase step, ten cycles, then the reference stops. Beside run B, the spur deck from the same start with no step: ten cycles to settle, then 8 for the spur. The loop model is run on both starts and compared | locked, spur_dbc, spur_offset_ps, step_spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
+| loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, from the preset with a 2 ns phase error until its offsets have stayed within 100 ps for 20 reference cycles and then a whole 64-cycle lock window, and for at most 150 cycles after the release. Run B: every block on transistors from the lock point, where two probes beside run A find the ring at N·fref, a 200 ps phase step, ten cycles, then the reference stops. Beside run B, the spur deck from the same start with no step: ten cycles to settle, then 8 for the spur. The loop model is run on both starts and compared | locked, spur_dbc, spur_offset_ps, step_spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
 | logic | 54 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
 | regulator_match | the regulator bench's deck with the kit's mismatch models, 30 fixed-seed samples at tt, apart from the regulator bench | reg_error_mv |
 | ring (signoff/ring.toml) | the drawn ring alone, extracted, on a source through the regulator's fitted output impedance, loaded by the shifter's input stage as kit devices, every band at vreg = 0.90 V | f_high_mhz, each band's frequency |
@@ -252,6 +252,8 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | bias, pump, divider | block benches with no row, which `signoff run` skips, so you run them with make | output currents, pump currents, mismatch and static offset, division |
 
 In the loop bench, locked = 1 needs both runs. Over the last 64 reference cycles of run A every reference-to-feedback offset is within 100 ps and the behavioural VCO made exactly 64·N cycles. In run B the transistor VCO makes exactly 10·N cycles over the ten cycles after the step, the offset shrinks, the integrating capacitor moves with the sign of the step, and at the end of the window the logic shows the pump released, the gate open, locked high and ref_lost low. The spur deck runs beside run B's step deck as a second ngspice process. It starts from run B's moved start with the same release, but its reference edges sit on the probed fb_clk edges, so the loop starts at zero offset. spur_dbc is the larger reference sideband of clk_out against its carrier over the 8 reference periods that follow the first ten, through a Hann window over exactly those periods, from the exact Fourier integrals of the recorded waveform. The figure is given only when clk_out runs at N·fref to within half a bin, fb_clk has an edge near every reference edge, and at the end the logic shows the pump released, the gate open, locked high and ref_lost low. spur_offset_ps is the mean reference-to-feedback offset over the same window. step_spur_dbc is the older reading from run B, an unwindowed FFT over the last 8 periods of the step's correction, and no row judges it. Power is the mean supply power over run B's window with the gate open into 100 fF. refloss_cycles counts reference periods from the first missing edge to ref_lost. step_error_pct is the larger of the model's phase error over run B's ten cycles and its error in the integrating capacitor's excursion, each relative to run B's own.
+
+The loop wrapper runs the logic's reset chain on 10 ps cells, as no pin leaves its parked level before the release, so the power-up reset ends 5.8 ns in. Every deck then releases at the first fb_clk edge (after the one that the reference starts at) that comes 36 ns or more after its start, once the ring's frequency has settled to within about 0.15 MHz, which is about 49 ns in at tt and slow_cold. The first probe runs 38 ns, and the moved probe resumes for one more period when the compare edge falls past its end. Run A runs in pieces of 5 cycles through ngspice's pipe mode. `signoff sim signoff/shrike.toml loop --corner tt` took 1168 s of CPU on commit 6437000 (run A 115 cycles, the step deck 344 s, the spur deck 421 s) against 1473 s on commit d64696b, and 1060 s against 1350 s at slow_cold on commit 957f3ff (run A 145 cycles), both on the extracted ring beside other runs on an 8-core machine, with lock unchanged, reference_spur within 0.2 dB, power and reference_loss_flag within 0.001 mW and 0.01 cycles, and model_agreement at 9.4% against 9.2% at tt and 6.4% against 9.7% at slow_cold. fast_hot was not run. Details are in doc/failures.rst, Sign-off run time.
 
 The model bench runs its decks in up to four ngspice processes at once, one thread each: the two temperature ends side by side, each end's inner bands and window points as two decks, and then the divider and blocks, the other end's blocks, and the ISF and noise decks. Every tuning point has its own operating point, so the split gives the same figures as one deck, and each tuning transient stops soon after its last measured edge, with a longer rerun for a point that stops short. The operating points of its tuning and divider decks start from nodesets that a guess deck takes at 0.65 V in bands 0 and 31 (tune_header.spice in the run folder). ngspice releases them before its last iterations, so each point still ends on its own operating point, in about 15 Newton iterations where gmin stepping took about 1900. Here and in the loop bench the blocks are measured in three decks: blocks.sp reads the static pumps, the filter and the regulator from one AC analysis and its operating point, blocks_pfd.sp runs the PFD and its pump through the edge pairs, and blocks_idle.sp reads the idle pump from a transient at 100 ps steps. The ring noise deck finds its operating points by source stepping alone.
 
