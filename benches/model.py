@@ -115,6 +115,12 @@ REF_NOISE = -150.0
 
 # Model runs
 MISSING_BAND = re.compile(r"the ring (runs|drifts) in band (\d+), which the (second )?tuning table does not hold")
+MISSING_POINT = re.compile(r"the ring runs in band (\d+) at vreg \S+ V, on tune_vreg point (\d+) \(\S+ V\), "
+                           r"which the (second )?tuning table marks as not measured")
+
+# Each round measures the bands and window points that the model's runs stopped on, in the order they
+# reach them, and a run can need its final band, the points on either side of its row and the start band's
+MODEL_ROUNDS = 8
 NOISE_SEED = 1
 NOISE_CYCLES = 65536
 OFFSETS = [1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2.5e7]
@@ -515,12 +521,44 @@ def window_guess(at_preset, band, vctrl, preset):
     return expected, 0.7 * expected, 1.45 * expected
 
 
-def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands=(), kept=()):
-    """Rows of the tuning table: every window point for bands, the points next to the preset for near_bands.
+class Window(NamedTuple):
+    """What a temperature end's window points are run from: the reference row's shape and the kept bands."""
 
-    One full row runs first on the slope guesses. Rows of bands scale with their frequency at the preset,
-    so that row then gives every other point a close estimate, which sets its stop time and its step.
+    vctrls: list
+    preset: float
+    at_preset: dict
+    shape: dict
+    kept: frozenset
+
+
+def shape_point(window, band, vctrl):
+    """A window point read from the reference row's shape, with its step from the top of its margin.
+
     The rows of kept bands take their step from the top of the plausible range instead.
+    """
+    _, f_low, f_high = window_guess(window.at_preset, band, vctrl, window.preset)
+    expected = window.at_preset[band].frequency * window.shape[vctrl]
+    f_step = None if band in window.kept else (1 + MARGIN_SHAPE) * expected
+    return sweep_point(band, vctrl, expected, f_low, f_high, STEPS_WINDOW, CYCLES_WINDOW, MARGIN_SHAPE, f_step)
+
+
+def check_rows(name, rows, near):
+    """Every row holds the points next to the preset and speeds up with vctrl."""
+    for band, row in rows.items():
+        held = {round(point.vctrl, 6) for point in row}
+        if not all(round(vctrl, 6) in held for vctrl in near):
+            fail(f"{name}: band {band} lacks points about the preset ({sorted(held)} V)")
+        frequency = [point.frequency for point in row]
+        if any(b <= a for a, b in zip(frequency, frequency[1:])):
+            fail(f"{name}: band {band} does not speed up with vctrl ({[round(f / 1e6, 1) for f in frequency]} MHz)")
+
+
+def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands=(), kept=(), full=()):
+    """Rows of the tuning table: the points next to the preset for bands and near_bands, all for full.
+
+    One full row, the middle one of bands, runs first on the slope guesses. Rows of bands scale with their frequency at the preset,
+    so that row then gives every other point a close estimate, which sets its stop time and its step.
+    The other window points are measured when a model run reaches them (more_points).
     """
     vctrls = window_points(preset)
     index = vctrls.index(preset)
@@ -535,28 +573,50 @@ def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands
         first.append(sweep_point(reference, vctrl, expected, f_low, f_high, STEPS_WINDOW, CYCLES_WINDOW, margin))
     rows = {reference: run_sweep(folder, f"{name}_first", header, vdd, first, CYCLES_WINDOW)}
     shape = {vctrl: point.frequency / at_preset[reference].frequency for vctrl, point in zip(vctrls, rows[reference])}
+    window = Window(vctrls, preset, at_preset, shape, frozenset(kept))
 
     # Run every other point on the reference row's shape
-    others = []
-    for band in sorted((set(bands) | set(near_bands)) - {reference}):
-        for vctrl in vctrls if band in bands else near:
-            _, f_low, f_high = window_guess(at_preset, band, vctrl, preset)
-            expected = at_preset[band].frequency * shape[vctrl]
-            f_step = None if band in kept else (1 + MARGIN_SHAPE) * expected
-            others.append(sweep_point(band, vctrl, expected, f_low, f_high, STEPS_WINDOW, CYCLES_WINDOW,
-                                      MARGIN_SHAPE, f_step))
+    others = [shape_point(window, band, vctrl)
+              for band in sorted((set(bands) | set(near_bands) | set(full)) - {reference})
+              for vctrl in (vctrls if band in full else near)]
     found = run_sweeps(folder, name, header, vdd, others, CYCLES_WINDOW) if others else []
     for point, result in zip(others, found):
         rows.setdefault(point.band, []).append(result)
     rows = dict(sorted(rows.items()))
+    check_rows(name, rows, near)
+    return window, rows
 
-    for band, row in rows.items():
-        if band not in bands and len(row) < 3:
-            fail(f"{name}: band {band} has {len(row)} points about the preset, needs 3")
-        frequency = [point.frequency for point in row]
-        if any(b <= a for a, b in zip(frequency, frequency[1:])):
-            fail(f"{name}: band {band} does not speed up with vctrl ({[round(f / 1e6, 1) for f in frequency]} MHz)")
-    return vctrls, rows
+
+def more_points(folder, name, header, vdd, window, rows, wanted):
+    """Measure the window points (band, index) that the model's runs reached, and add them to rows."""
+    points = []
+    for band, index in sorted(wanted):
+        if band not in rows:
+            fail(f"{name}: band {band} has no row over the window, so point {index} cannot be added")
+        vctrl = window.vctrls[index]
+        if any(abs(point.vctrl - vctrl) < 1e-9 for point in rows[band]):
+            fail(f"{name}: band {band} already holds {vctrl:.4f} V, which the model reports as not measured")
+        points.append(shape_point(window, band, vctrl))
+    for point, result in zip(points, run_sweeps(folder, name, header, vdd, points, CYCLES_WINDOW)):
+        rows[point.band] = sorted(rows[point.band] + [result], key=lambda measured: measured.vctrl)
+    index = window.vctrls.index(window.preset)
+    check_rows(name, rows, window.vctrls[max(0, index - 1):index + 2])
+
+
+def bracket_row(folder, name, header, vdd, window, rows, band, n):
+    """The lock point of band at N, measuring outer window points of a partial row until they hold it."""
+    for attempt in range(len(window.vctrls)):
+        found = lock_point(rows[band], n)
+        if found is not None:
+            return found
+        held = [index for index, vctrl in enumerate(window.vctrls)
+                if any(abs(point.vctrl - vctrl) < 1e-9 for point in rows[band])]
+        below = rows[band][0].frequency > n * F_REF
+        outer = min(held) - 1 if below else max(held) + 1
+        if not 0 <= outer < len(window.vctrls):
+            return None
+        more_points(folder, f"{name}{attempt + 1}", header, vdd, window, rows, {(band, outer)})
+    return None
 
 
 def lock_point(row, n):
@@ -577,6 +637,18 @@ class Table:
         self.vctrls = vctrls
         self.rows = rows
 
+    def measured(self):
+        """The model's marks for every band with a row: 1 at each window point measured, 0 elsewhere.
+
+        Bands measured at the preset alone get no marks, since the logic only counts them during the
+        search, with the filter held at the preset.
+        """
+        marks = {}
+        for band, row in self.rows.items():
+            held = {round(point.vctrl, 6) for point in row}
+            marks[band] = [int(round(vctrl, 6) in held) for vctrl in self.vctrls]
+        return marks
+
     def reg_offset(self):
         return float(np.mean([point.vreg - point.vctrl for row in self.rows.values() for point in row]))
 
@@ -584,22 +656,17 @@ class Table:
         """tune_vreg on the window points moved by reg_offset, and a frequency list per band.
 
         The model holds one vreg grid for every band. A band measured at the preset alone is only
-        counted during the search, where vreg sits on the preset point, and a band measured about the
-        preset locks between its measured points. Their other points take the shape of the nearest
-        full row, scaled to the band's own nearest measured point.
+        counted during the search, where vreg sits on the preset point, and the model runs a band with
+        a row only between its measured points (measured). Every point not measured takes the shape of
+        the nearest row that holds it, scaled to the band's own nearest measured point.
         """
-        full = [band for band, row in self.rows.items() if len(row) == len(self.vctrls)]
-        if not full:
+        shapes = {band: {round(point.vctrl, 6): point.frequency for point in row} for band, row in self.rows.items()}
+        if not any(len(shape) == len(self.vctrls) for shape in shapes.values()):
             raise ValueError("no band has a full row over the window")
         lines, scaled = {}, []
         for band in sorted(self.at_preset):
-            measured = {round(point.vctrl, 6): point.frequency for point in self.rows.get(band, [])}
+            measured = dict(shapes.get(band, {}))
             measured.setdefault(round(self.preset, 6), self.at_preset[band].frequency)
-            if len(measured) == len(self.vctrls):
-                lines[band] = [measured[round(vctrl, 6)] for vctrl in self.vctrls]
-                continue
-            nearest = min(full, key=lambda other: (abs(other - band), other))
-            shape = {round(point.vctrl, 6): point.frequency for point in self.rows[nearest]}
             line = []
             for vctrl in self.vctrls:
                 key = round(vctrl, 6)
@@ -607,9 +674,11 @@ class Table:
                     line.append(measured[key])
                     continue
                 anchor = min(measured, key=lambda v: abs(v - key))
-                line.append(measured[anchor] * shape[key] / shape[anchor])
+                nearest = min((other for other, shape in shapes.items() if key in shape and anchor in shape),
+                              key=lambda other: (abs(other - band), other))
+                line.append(measured[anchor] * shapes[nearest][key] / shapes[nearest][anchor])
+                scaled.append((band, vctrl, nearest))
             lines[band] = line
-            scaled.append((band, nearest))
         return [vctrl + reg_offset for vctrl in self.vctrls], lines, scaled
 
 
@@ -875,8 +944,8 @@ UNITS = {**{key: unit for key, unit in loop.agreement.UNITS.items()},
          "pump_noise_flicker": "A^2", "ref_noise": "dBc/Hz"}
 
 
-def write_params(path, title, entries, vreg, bands, band_note):
-    """Write a parameter file: every scalar with the deck that gave it, then the tuning table."""
+def write_params(path, title, entries, vreg, bands, band_note, measured=None):
+    """Write a parameter file: every scalar with the deck that gave it, the tuning table and its marks."""
     unknown = [key for key, _, _ in entries if key not in UNITS]
     if unknown:
         raise ValueError(f"unknown parameter keys {unknown}")
@@ -885,13 +954,22 @@ def write_params(path, title, entries, vreg, bands, band_note):
             raise ValueError(f"parameter {key} is {found}")
     lines = [f"# {title}", "#", "# Keys and units:"]
     lines += [f"#   {key:<20} {UNITS[key]}" for key, _, _ in entries]
-    lines += ["#   tune_vreg            V", "#   tune_band            Hz, band index first", ""]
+    lines += ["#   tune_vreg            V", "#   tune_band            Hz, band index first"]
+    if measured:
+        lines.append("#   tune_measured        1 for a measured point, 0 for one not measured, band index first")
+    lines.append("")
     for key, found, source in entries:
         lines += [f"# {source}", f"{key} = {found!r}", ""]
     lines.append(f"# {band_note}")
     lines.append("tune_vreg = " + " ".join(repr(float(v)) for v in vreg))
     for band in sorted(bands):
         lines.append(f"tune_band = {band} " + " ".join(repr(float(f)) for f in bands[band]))
+    if measured:
+        lines += ["", "# The model runs a band listed here only on segments whose two ends were measured"]
+        for band in sorted(measured):
+            if band not in bands or len(measured[band]) != len(vreg) or set(measured[band]) - {0, 1}:
+                raise ValueError(f"band {band}: marks {measured[band]} do not match the tuning table")
+            lines.append(f"tune_measured = {band} " + " ".join(str(mark) for mark in measured[band]))
     Path(path).write_text("\n".join(lines) + "\n")
     try:
         read_back = model_noise.read_params(path)
@@ -899,6 +977,9 @@ def write_params(path, title, entries, vreg, bands, band_note):
         raise ValueError(f"the parameter file just written does not read back: {error}") from None
     if len(read_back.get("tune_band", [])) != len(bands):
         raise ValueError(f"{path}: {len(bands)} bands written, {len(read_back.get('tune_band', []))} read back")
+    if len(read_back.get("tune_measured", [])) != len(measured or {}):
+        raise ValueError(f"{path}: {len(measured or {})} mark lines written, "
+                         f"{len(read_back.get('tune_measured', []))} read back")
 
 
 # Model runs
@@ -936,10 +1017,10 @@ def model_arguments(resets):
 
 
 def missing_bands(folder, resets, corner, other_label):
-    """Bands that the model's lock and drift runs reach but a parameter file does not hold, by file.
+    """Bands and window points that the model's lock and drift runs reach but a file does not hold measured.
 
-    The model stops on such a band, so its runs here only look for these stops; the figures come from
-    run_the_model.
+    The model stops on such a band or point, so its runs here only look for these stops; the figures
+    come from run_the_model. Returns the bands by file and the points (band, index) by file.
     """
     files = {"corner": str(folder / "model.params"), "other": str(folder / "model_other.params")}
     runs = [(f"model_check_lock_n{n}", ["lock", "--params", files["corner"], "--n", str(n)], "corner", None)
@@ -949,12 +1030,15 @@ def missing_bands(folder, resets, corner, other_label):
         runs += [(f"model_check_drift_{label}_n{n}", ["drift", "--params-search", files[search], "--params-run",
                                                       files[run], "--n", str(n)], search, run) for n in N_DRIFT]
     missing = {"corner": set(), "other": set()}
+    points = {"corner": set(), "other": set()}
     for name, arguments, search, run in runs:
         found, error = run_model(folder, name, arguments + model_arguments(resets), None)
         if found is None:
             for _, band, second in MISSING_BAND.findall(error):
                 missing[run if second else search].add(int(band))
-    return missing
+            for band, index, second in MISSING_POINT.findall(error):
+                points[run if second else search].add((int(band), int(index)))
+    return missing, points
 
 
 def lock_all(folder, params, resets):
@@ -1090,15 +1174,19 @@ def main():
          f"at {other_temp:g} C {sorted(at_preset_other)}; bands nearest N*fref: {chosen}, at {other_temp:g} C "
          f"{chosen_other}")
 
-    # Measure full rows over the window for the bands that lock. The row of the ISF's band keeps the
-    # step of the plausible range, because the ISF deck's kicks land at phases set by its lock point,
-    # and Gamma_dc moves with the lock point's last digits.
+    # Measure the points about the preset for the bands that lock, and every window point for the
+    # rows that the regulator's load is fitted on. The row of the ISF's band keeps the step of the
+    # plausible range, because the ISF deck's kicks land at phases set by its lock point, and
+    # Gamma_dc moves with the lock point's last digits. The other window points are measured when
+    # a model run reaches them.
     with Timer("window sweeps"):
-        (vctrls, rows), (vctrls_other, rows_other) = side_by_side(
+        (window, rows), (window_other, rows_other) = side_by_side(
             lambda: window_sweep(folder, "tune_window", tuning, vdd, preset, at_preset, drift_bands,
-                                 set().union(*candidates.values()), {chosen[N_ISF]}),
+                                 set().union(*candidates.values()), {chosen[N_ISF]},
+                                 {chosen[N_ISF]} & drift_bands),
             lambda: window_sweep(other, "tune_window", tuning_other, vdd, preset_other, at_preset_other,
-                                 drift_bands))
+                                 drift_bands, full={chosen_other[max(N_DRIFT)]}))
+    vctrls, vctrls_other = window.vctrls, window_other.vctrls
     table = Table(preset, at_preset, vctrls, rows)
     table_other = Table(preset_other, at_preset_other, vctrls_other, rows_other)
 
@@ -1111,7 +1199,8 @@ def main():
     load = loop.ring_load(rows[band_mid])
     note(f"N = {N_ISF}: band {band_mid}, lock point {v_mid:.4f} V, pump code {code_mid}")
     band_top = chosen[18]
-    v_top = lock_point(rows[band_top], 18)
+    with Timer("window points for the divider"):
+        v_top = bracket_row(folder, "tune_window_divider", tuning, vdd, window, rows, band_top, 18)
     if v_top is None:
         v_top = preset
         note(f"band {band_top} does not reach 900 MHz inside the window; the divider deck runs at the preset")
@@ -1166,36 +1255,52 @@ def main():
             band_note = (f"tune decks {where}tune_preset_ends.sp, {where}tune_preset_bands.sp with its second part "
                          f"and any {where}tune_preset_more, tune_preset_drift and tune_preset_model decks (bands "
                          f"{sorted(tuning.at_preset)} at the preset, {tuning.preset:.4f} V, the bands that the "
-                         f"logic's search can count) and {where}tune_window_first.sp, {where}tune_window.sp and its "
-                         f"second part (bands {sorted(tuning.rows)} at vctrl "
-                         f"{', '.join(f'{v:.4f}' for v in tuning.vctrls)} V or at the three points about the "
-                         f"preset); tune_vreg is vctrl plus reg_offset. Points not measured take the shape of the "
-                         f"nearest full row, scaled to the band's nearest measured point.")
+                         f"logic's search can count) and {where}tune_window_first.sp, {where}tune_window.sp with its "
+                         f"second part and any tune_window_divider and tune_window_model decks (bands "
+                         f"{sorted(tuning.rows)} at the points that tune_measured marks, of vctrl "
+                         f"{', '.join(f'{v:.4f}' for v in tuning.vctrls)} V); tune_vreg is vctrl plus reg_offset. "
+                         f"Points not measured take the shape of the nearest row that holds them, scaled to the "
+                         f"band's nearest measured point.")
             try:
                 vreg, bands, _ = tuning.band_lines(offset)
-                write_params(path, title, entries, vreg, bands, band_note)
+                write_params(path, title, entries, vreg, bands, band_note, tuning.measured())
             except ValueError as error:
                 fail(str(error))
 
-    # Write the parameter files, and measure any band that the model's runs reach beyond them
-    for attempt in range(SEARCH_ROUNDS + 1):
+    # Write the parameter files, and measure any band or window point that the model's runs reach
+    # beyond them
+    for attempt in range(MODEL_ROUNDS + 1):
         write_tables()
         if args.measure_only:
             break
-        missing = missing_bands(folder, resets, args.corner, f"{other_temp:g}C")
-        if not any(missing.values()):
+        missing, points = missing_bands(folder, resets, args.corner, f"{other_temp:g}C")
+        if not any(missing.values()) and not any(points.values()):
             break
-        if attempt == SEARCH_ROUNDS:
-            fail(f"the model's runs still reach bands not measured ({missing}) after {SEARCH_ROUNDS} rounds")
-        note(f"the model's runs reach bands not measured at the preset, at {temp:g} C {sorted(missing['corner'])} "
-             f"and at {other_temp:g} C {sorted(missing['other'])}, so they are measured")
-        with Timer("preset points the model reached"):
-            side_by_side(*(lambda where=where, tuning=tuning, found=found, at=at, bands=bands: preset_points(
-                               where, f"tune_preset_model{attempt + 1}", tuning, vdd, found, at, bands)
-                           for where, tuning, found, at, bands in (
-                               (folder, tuning, preset, at_preset, sorted(missing["corner"])),
-                               (other, tuning_other, preset_other, at_preset_other, sorted(missing["other"])))
-                           if bands))
+        if attempt == MODEL_ROUNDS:
+            fail(f"the model's runs still reach bands ({missing}) or window points ({points}) not measured after "
+                 f"{MODEL_ROUNDS} rounds")
+        if any(missing.values()):
+            note(f"the model's runs reach bands not measured at the preset, at {temp:g} C "
+                 f"{sorted(missing['corner'])} and at {other_temp:g} C {sorted(missing['other'])}, so they are "
+                 f"measured")
+            with Timer("preset points the model reached"):
+                side_by_side(*(lambda where=where, tuning=tuning, found=found, at=at, bands=bands: preset_points(
+                                   where, f"tune_preset_model{attempt + 1}", tuning, vdd, found, at, bands)
+                               for where, tuning, found, at, bands in (
+                                   (folder, tuning, preset, at_preset, sorted(missing["corner"])),
+                                   (other, tuning_other, preset_other, at_preset_other, sorted(missing["other"])))
+                               if bands))
+        if any(points.values()):
+            note(f"the model's runs reach window points not measured (band, point), at {temp:g} C "
+                 f"{sorted(points['corner'])} and at {other_temp:g} C {sorted(points['other'])}, so they are "
+                 f"measured")
+            with Timer("window points the model reached"):
+                side_by_side(*(lambda where=where, tuning=tuning, window=window, rows=rows, wanted=wanted: more_points(
+                                   where, f"tune_window_model{attempt + 1}", tuning, vdd, window, rows, wanted)
+                               for where, tuning, window, rows, wanted in (
+                                   (folder, tuning, window, rows, points["corner"]),
+                                   (other, tuning_other, window_other, rows_other, points["other"]))
+                               if wanted))
     BENCH.times["measurements"] = time.monotonic() - started
     BENCH.times["measurements CPU"] = children_cpu()
     note(f"measurements took {BENCH.times['measurements']:.0f} s, {BENCH.times['measurements CPU']:.0f} s of CPU")
@@ -1206,9 +1311,7 @@ def main():
     if args.measure_only:
         note("measure-only run: the model was not run")
         return
-    full = {band for band, row in rows.items() if len(row) == len(vctrls)}
-    full &= {band for band, row in rows_other.items() if len(row) == len(vctrls_other)}
-    run_the_model(folder, resets, args.corner, other_temp, set(rows), full)
+    run_the_model(folder, resets, args.corner, other_temp, set(rows), set(rows) & set(rows_other))
     BENCH.times["total CPU"] = children_cpu()
     BENCH.report_times(started)
 
@@ -1233,7 +1336,8 @@ def params_entries(blocks, vdd, code, v_lock, divider, table, temp, f_isf, noise
         ("preset_v", blocks.preset_v, f"{blocks_source}: operating point of ip/filter.spice with preset high"),
         ("preset_r", blocks.preset_r, f"{blocks_source}: AC of ip/filter.spice with preset high, 1 Hz"),
         ("reg_tau", blocks.reg_tau, f"{blocks_source}: -3 dB frequency of the regulator at the lock-point load"),
-        ("reg_offset", offset, f"deck {where}tune_window.sp: mean vreg - vctrl over the full rows"),
+        ("reg_offset", offset, f"deck {where}tune_window.sp: mean vreg - vctrl over the measured window "
+                                      "points"),
         ("divider_delay", divider.delay, "deck divider.sp: ring edge to fb_clk at N = 18, at the corner's "
                                          "temperature"),
     ]
@@ -1328,8 +1432,8 @@ def run_the_model(folder, resets, corner, other_temp, measured_bands, drift_band
         return
     for found in drifts:
         if int(found["band"]) not in drift_bands:
-            fail(f"a drift run keeps band {found['band']:.0f}, which the bench did not measure over the window at "
-                 f"both temperature ends")
+            fail(f"a drift run keeps band {found['band']:.0f}, which has no row over the window at both "
+                 f"temperature ends, so the model did not hold it to measured points")
     figure("drift_bw_min_mhz", f"{min(d['fc_mhz'] for d in drifts):.3f}", "the model's drift runs")
     figure("drift_bw_max_mhz", f"{max(d['fc_mhz'] for d in drifts):.3f}", "the model's drift runs")
     figure("drift_vctrl_min_v", f"{min(d['vctrl_min_v'] for d in drifts):.4f}",

@@ -270,7 +270,7 @@ def noise_check_db(table, decades=1.0):
 
 
 def read_params(path):
-    """A parameter file as a dict of key -> list of numbers (tune_band keeps one list a line)."""
+    """A parameter file as a dict of key -> list of numbers (tune_band and tune_measured keep one list a line)."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -284,7 +284,7 @@ def read_params(path):
         if not equals or not re.fullmatch(r"[a-z_][a-z0-9_]*", key) or not rest.split():
             raise ValueError(f"{path}:{line_number}: {text!r} is not 'key = value'")
         values = [number(field, f"{path}:{line_number}, {key}") for field in rest.split()]
-        if key == "tune_band":
+        if key in ("tune_band", "tune_measured"):
             found.setdefault(key, []).append(values)
         elif key in found:
             raise ValueError(f"{path}:{line_number}: {key} repeated")

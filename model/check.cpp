@@ -485,7 +485,57 @@ void parameter_file()
     expect_error([&] { parse_parameters(replace("vdd = 1.2", "vdd = 1.2 1.3"), "f"); }, "key 'vdd' takes one value",
                  "two values for a scalar are refused");
     expect_error([&] { read_parameters("/nonexistent/model.params"); }, "cannot open", "a missing file is refused");
+
+    // Measured marks
+    Parameters marked = parse_parameters(good + "tune_measured = 5 0 1 1\n", "marked");
+    expect(marked.tune_measured.size() == 1 && marked.tune_measured[5] == std::vector<bool>{false, true, true},
+           "measured marks read for one band");
+    expect(p.tune_measured.empty(), "a file without marks has none");
+    expect_error([&] { parse_parameters(good + "tune_measured = 5 0 1\n", "f"); }, "line 19: key 'tune_measured'",
+                 "a short mark line is named");
+    expect_error([&] { parse_parameters(good + "tune_measured = 5 0 1 2\n", "f"); }, "must be 0 or 1",
+                 "a mark other than 0 or 1 is refused");
+    expect_error([&] { parse_parameters(good + "tune_measured = 7 1 1 1\n", "f"); }, "band 7 has no tune_band row",
+                 "marks for a band without a row are refused");
+    expect_error([&] { parse_parameters(good + "tune_measured = 5 0 0 0\n", "f"); }, "no measured point",
+                 "a band without a measured point is refused");
+    expect_error([&] { parse_parameters(good + "tune_measured = 5 1 1 1\ntune_measured = 5 0 1 1\n", "f"); },
+                 "band 5 repeated (first on line 19)", "a repeated mark line is named");
 }
+
+void measured_points()
+{
+    std::printf("ring: a segment with an end not measured stops the run\n");
+    std::vector<double> vreg = {0.65, 0.75, 0.85, 0.95};
+    std::map<int, std::vector<double>> table = {{5, {4e8, 6e8, 8e8, 1e9}}, {6, {3e8, 5e8, 7e8, 9e8}}};
+    std::map<int, std::vector<bool>> marks = {{5, {false, true, true, false}}};
+    Ring ring(vreg, table, marks);
+    ring.select(5);
+    expect_near(ring.frequency(0.8), 7e8, 1e-3, "inside the measured points band 5 runs from the table");
+    expect_near(ring.frequency(0.75), 6e8, 1e-3, "on a measured point the neighbour not measured has no weight");
+    expect_near(ring.frequency(0.85), 8e8, 1e-3, "on the upper measured point as well");
+    expect_error([&] { ring.frequency(0.86); }, "band 5 at vreg 0.86 V, on tune_vreg point 3 (0.95 V)",
+                 "above the measured points the run stops on point 3");
+    expect_error([&] { ring.frequency(0.7499); }, "on tune_vreg point 0 (0.65 V), which the tuning table",
+                 "below them it stops on point 0");
+    expect_error([&] { ring.frequency(0.5); }, "on tune_vreg point 0", "an extrapolation from point 0 stops too");
+    ring.select(6);
+    expect_near(ring.frequency(0.9), 8e8, 1e-3, "a band without marks runs over the whole table");
+
+    // Drift: each table is checked while its weight is not zero
+    std::map<int, std::vector<bool>> hot_marks = {{6, {true, true, false, false}}};
+    ring.drift(vreg, table, hot_marks, 0.5);
+    expect_near(ring.frequency(0.7), 4e8, 1e-3, "band 6 drifts on measured points of the second table");
+    expect_error([&] { ring.frequency(0.8); }, "point 2 (0.85 V), which the second tuning table marks",
+                 "a drift onto a point of the second table not measured stops");
+    ring.select(5);
+    ring.drift(vreg, table, {}, 0.999);
+    expect_error([&] { ring.frequency(0.9); }, "point 3 (0.95 V), which the tuning table",
+                 "the first table is checked while it keeps some weight");
+    ring.drift(vreg, table, {}, 1.0);
+    expect_near(ring.frequency(0.9), 9e8, 1e-3, "at weight 1 the second table alone is used");
+}
+
 
 void missing_band()
 {
@@ -753,6 +803,20 @@ void drift()
     expect_error([&] { loop.drift(hot, 1.0); }, "band 5", "a second table without the running band is refused");
 }
 
+void measured_lock_point()
+{
+    std::printf("phase: a lock point on a segment not measured is refused\n");
+    Parameters p = hand_loop();
+    p.tune_vreg = {0.6, 0.75, 0.9};
+    double f = p.tune_band[3][0];
+    p.tune_band[3] = {f, 800e6, 2 * 800e6 - f};
+    p.tune_measured[3] = {true, true, false};
+    PhaseModel below(p, 3, 20, 0.749);
+    expect(below.N == 16, "a lock point on the measured segment is taken");
+    expect_error([&] { PhaseModel above(p, 3, 20, 0.751); }, "tune_vreg point 2 (0.9 V)",
+                 "a lock point on the segment with point 2 not measured is refused");
+}
+
 }  // namespace
 
 int main()
@@ -766,6 +830,7 @@ int main()
         {"phase_margin", phase_margin},       {"phase_noise_transfer", phase_noise_transfer},
         {"jitter_integral", jitter_integral}, {"noise_keys", noise_keys},   {"welch_spectrum", welch_spectrum},
         {"frequency_noise", frequency_noise}, {"drift", drift},
+        {"measured_points", measured_points}, {"measured_lock_point", measured_lock_point},
     };
     for (const auto& [name, test] : tests) {
         std::printf("[%s]\n", name);

@@ -219,7 +219,7 @@ Loop::State::State(const Parameters& parameters, const std::string& cell_corner)
       start(parameters),
       filter(p.filter_r, p.filter_c, p.filter_cp, p.preset_v, p.preset_r),
       regulator(p.reg_tau, p.reg_offset),
-      ring(p.tune_vreg, p.tune_band),
+      ring(p.tune_vreg, p.tune_band, p.tune_measured),
       pfd(p.pfd_reset_delay),
       reference(p.f_ref),
       divider(p.divider_delay),
@@ -277,10 +277,14 @@ bool Loop::State::advance(double horizon)
     if (target <= ring.phase) {
         hit = 0;
     } else if (span > 0) {
-        if (target != never) {
-            hit = ring.crossing(vreg_at, 0, span, ring.phase, target, panel, phase_end);
-        } else {
-            phase_end = ring.phase + ring.cycles(vreg_at, 0, span, panel);
+        try {
+            if (target != never) {
+                hit = ring.crossing(vreg_at, 0, span, ring.phase, target, panel, phase_end);
+            } else {
+                phase_end = ring.phase + ring.cycles(vreg_at, 0, span, panel);
+            }
+        } catch (const ModelError& error) {
+            throw ModelError(at_time(now) + " " + error.what());
         }
     }
 
@@ -623,7 +627,7 @@ void Loop::drift(const Parameters& target, double weight)
     auto blend = [weight](double from, double to) { return from + weight * (to - from); };
 
     // Move the ring table, pump currents, regulator and filter resistor
-    s.ring.drift(target.tune_vreg, target.tune_band, weight);
+    s.ring.drift(target.tune_vreg, target.tune_band, target.tune_measured, weight);
     s.p.icp_unit_up = blend(s.start.icp_unit_up, target.icp_unit_up);
     s.p.icp_unit_dn = blend(s.start.icp_unit_dn, target.icp_unit_dn);
     s.icp_leak = blend(s.start.icp_leak, target.icp_leak);

@@ -1,6 +1,7 @@
 // Model parameter file
 #include "parameters.h"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -121,6 +122,8 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
     std::map<std::string, int> seen;
     std::map<int, int> band_lines;
     std::vector<std::pair<int, std::vector<double>>> band_rows;
+    std::map<int, int> measured_lines;
+    std::vector<std::pair<int, std::vector<double>>> measured_rows;
     int vreg_line = 0;
 
     // Read every line
@@ -153,6 +156,23 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
             band_lines[index] = line;
             band_rows.push_back({line, values});
             seen.emplace(key, line);
+            continue;
+        }
+
+        // Measured marks, one line per band that has them
+        if (key == "tune_measured") {
+            double band = values[0];
+            if (band != std::floor(band) || band < 0 || band > 31) {
+                reader.fail(line, "key 'tune_measured': band index must be 0 to 31");
+            }
+            int index = static_cast<int>(band);
+            auto first = measured_lines.find(index);
+            if (first != measured_lines.end()) {
+                reader.fail(line, "key 'tune_measured': band " + std::to_string(index) + " repeated (first on line " +
+                                      std::to_string(first->second) + ")");
+            }
+            measured_lines[index] = line;
+            measured_rows.push_back({line, values});
             continue;
         }
 
@@ -216,6 +236,28 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
         }
         parameters.tune_band[static_cast<int>(values[0])] = frequencies;
     }
+
+    // Check each measured mark against its band row
+    for (const auto& [mark_line, values] : measured_rows) {
+        int band = static_cast<int>(values[0]);
+        if (!parameters.tune_band.count(band)) {
+            reader.fail(mark_line, "key 'tune_measured': band " + std::to_string(band) + " has no tune_band row");
+        }
+        if (values.size() != parameters.tune_vreg.size() + 1) {
+            reader.fail(mark_line, "key 'tune_measured': expected the band and " +
+                                       std::to_string(parameters.tune_vreg.size()) + " marks, got " +
+                                       std::to_string(values.size() - 1));
+        }
+        std::vector<bool> marks;
+        for (size_t i = 1; i < values.size(); ++i) {
+            if (values[i] != 0 && values[i] != 1) reader.fail(mark_line, "key 'tune_measured': a mark must be 0 or 1");
+            marks.push_back(values[i] == 1);
+        }
+        if (std::find(marks.begin(), marks.end(), true) == marks.end()) {
+            reader.fail(mark_line, "key 'tune_measured': band " + std::to_string(band) + " has no measured point");
+        }
+        parameters.tune_measured[band] = marks;
+    }
     parameters.name = name;
     return parameters;
 }
@@ -232,6 +274,28 @@ void require_noise_keys(const Parameters& parameters, std::initializer_list<cons
         if (!(parameters.*(noise->field))) missing += std::string(missing.empty() ? "" : ", ") + "'" + key + "'";
     }
     if (!missing.empty()) throw ModelError(parameters.name + ": missing key " + missing + ", which " + user + " needs");
+}
+
+void check_measured(const std::vector<double>& tune_vreg, const std::map<int, std::vector<bool>>& tune_measured,
+                    int band, double vreg, bool second)
+{
+    auto marks = tune_measured.find(band);
+    if (marks == tune_measured.end()) return;
+
+    // The segment that the interpolation takes, extrapolated at both ends
+    const std::vector<double>& v = tune_vreg;
+    size_t upper = std::upper_bound(v.begin() + 1, v.end() - 1, vreg) - v.begin();
+    size_t lower = upper - 1;
+    double share = (vreg - v[lower]) / (v[upper] - v[lower]);
+    size_t point = v.size();
+    if (share != 1 && !marks->second[lower]) point = lower;
+    else if (share != 0 && !marks->second[upper]) point = upper;
+    if (point == v.size()) return;
+    std::ostringstream text;
+    text.precision(6);
+    text << "the ring runs in band " << band << " at vreg " << vreg << " V, on tune_vreg point " << point << " ("
+         << v[point] << " V), which the " << (second ? "second " : "") << "tuning table marks as not measured";
+    throw ModelError(text.str());
 }
 
 Parameters read_parameters(const std::string& path)

@@ -32,6 +32,9 @@ struct Parameters {
     std::vector<double> tune_vreg;
     std::map<int, std::vector<double>> tune_band;
 
+    // Bands listed here run only on segments whose ends are measured (true), see measured_segment
+    std::map<int, std::vector<bool>> tune_measured;
+
     // Noise keys, which only the noise commands need
     std::optional<double> temperature;
     std::optional<double> ring_noise_f;
@@ -49,6 +52,11 @@ struct Parameters {
 
 // Throw a ModelError naming every noise key of the list that the file lacks
 void require_noise_keys(const Parameters& parameters, std::initializer_list<const char*> keys, const std::string& user);
+
+// Throw a ModelError when vreg in band puts weight on a tuning point that tune_measured marks as not
+// measured; second names the drift's second table in the message
+void check_measured(const std::vector<double>& tune_vreg, const std::map<int, std::vector<bool>>& tune_measured,
+                    int band, double vreg, bool second);
 
 Parameters read_parameters(const std::string& path);
 Parameters parse_parameters(const std::string& text, const std::string& name);

@@ -8,8 +8,9 @@
 
 namespace shrike {
 
-Ring::Ring(const std::vector<double>& tune_vreg, const std::map<int, std::vector<double>>& tune_band)
-    : vreg_points_(tune_vreg), table_(tune_band)
+Ring::Ring(const std::vector<double>& tune_vreg, const std::map<int, std::vector<double>>& tune_band,
+           const std::map<int, std::vector<bool>>& tune_measured)
+    : vreg_points_(tune_vreg), table_(tune_band), measured_(tune_measured)
 {
     band_scale.fill(1.0);
 }
@@ -36,11 +37,12 @@ void Ring::select(int band)
 }
 
 void Ring::drift(const std::vector<double>& tune_vreg, const std::map<int, std::vector<double>>& tune_band,
-                 double weight)
+                 const std::map<int, std::vector<bool>>& tune_measured, double weight)
 {
     if (!(weight >= 0 && weight <= 1)) throw ModelError("drift weight must be 0 to 1");
     drift_vreg_ = tune_vreg;
     drift_table_ = tune_band;
+    drift_measured_ = tune_measured;
     drift_weight_ = weight;
     if (band_ >= 0) select(band_);
 }
@@ -53,11 +55,16 @@ double Ring::interpolate(const std::vector<double>& v, const std::vector<double>
     return f[lower] + (f[upper] - f[lower]) * (vreg - v[lower]) / (v[upper] - v[lower]);
 }
 
+// A table whose weight is not zero must have both ends of its segment measured
 double Ring::frequency(double vreg) const
 {
     if (!row_) return 0;
+    if (!(drift_row_ && drift_weight_ == 1)) check_measured(vreg_points_, measured_, band_, vreg, false);
     double table = interpolate(vreg_points_, *row_, vreg);
-    if (drift_row_) table += drift_weight_ * (interpolate(drift_vreg_, *drift_row_, vreg) - table);
+    if (drift_row_) {
+        check_measured(drift_vreg_, drift_measured_, band_, vreg, true);
+        table += drift_weight_ * (interpolate(drift_vreg_, *drift_row_, vreg) - table);
+    }
     return std::max(0.0, table) * tuning_scale * band_scale[band_] * slip + noise;
 }
 

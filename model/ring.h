@@ -11,7 +11,8 @@ namespace shrike {
 // Frequency f(band, vreg) from the tuning table, and phase as the integral of f dt (in cycles)
 class Ring {
 public:
-    Ring(const std::vector<double>& tune_vreg, const std::map<int, std::vector<double>>& tune_band);
+    Ring(const std::vector<double>& tune_vreg, const std::map<int, std::vector<double>>& tune_band,
+         const std::map<int, std::vector<bool>>& tune_measured = {});
 
     double phase = 0;
     double tuning_scale = 1;
@@ -28,7 +29,7 @@ public:
 
     // Move the table towards a second one: f = (1 - weight) f_table + weight f_drift
     void drift(const std::vector<double>& tune_vreg, const std::map<int, std::vector<double>>& tune_band,
-               double weight);
+               const std::map<int, std::vector<bool>>& tune_measured, double weight);
 
     // Integral of f over [s0, s1] for vreg(s), by Gauss-Legendre panels no longer than panel
     template <class Vreg>
@@ -47,11 +48,13 @@ private:
 
     std::vector<double> vreg_points_;
     std::map<int, std::vector<double>> table_;
+    std::map<int, std::vector<bool>> measured_;
     int band_ = -1;
     const std::vector<double>* row_ = nullptr;
 
     std::vector<double> drift_vreg_;
     std::map<int, std::vector<double>> drift_table_;
+    std::map<int, std::vector<bool>> drift_measured_;
     const std::vector<double>* drift_row_ = nullptr;
     double drift_weight_ = 0;
 };

@@ -232,6 +232,14 @@ def test_parameter_file_round_trip_and_refusals(tmp_path):
     bench.write_params(path, "test", entries, [0.65, 0.9], {3: [6e8, 9e8]}, "tune decks")
     found = noise.read_params(path)
     assert found["f_ref"] == [50e6] and found["tune_band"] == [[3, 6e8, 9e8]]
+    assert "tune_measured" not in found
+    bench.write_params(path, "test", entries, [0.65, 0.8, 0.9], {3: [6e8, 8e8, 9e8], 4: [5e8, 7e8, 8e8]},
+                       "tune decks", {3: [0, 1, 1], 4: [1, 1, 0]})
+    found = noise.read_params(path)
+    assert found["tune_measured"] == [[3, 0, 1, 1], [4, 1, 1, 0]]
+    for marks in ({3: [0, 1]}, {3: [0, 2, 1]}, {5: [1, 1, 1]}):
+        with pytest.raises(ValueError):
+            bench.write_params(path, "test", entries, [0.65, 0.8, 0.9], {3: [6e8, 8e8, 9e8]}, "tune", marks)
     with pytest.raises(ValueError):
         bench.write_params(path, "test", [("f_reference", 50e6, "x")], [0.65, 0.9], {}, "tune")
     with pytest.raises(ValueError):
@@ -311,9 +319,15 @@ def test_window_sweep_steps_on_the_shape_except_kept_rows(monkeypatch, tmp_path,
                 for point in points]
 
     monkeypatch.setattr(bench, "run_sweep", fake_sweep)
-    vctrls, rows = bench.window_sweep(tmp_path, "tune_window", "h", 1.2, preset, at_preset, {4, 7, 10}, {5, 9},
-                                      {kept})
+    window, rows = bench.window_sweep(tmp_path, "tune_window", "h", 1.2, preset, at_preset, {4, 7, 10}, {5, 9},
+                                      {kept}, {10})
     assert sorted(rows) == [4, 5, 7, 9, 10]
+    vctrls = bench.window_points(preset)
+    near = vctrls[vctrls.index(preset) - 1:vctrls.index(preset) + 2]
+    assert [point.vctrl for point in rows[7]] == pytest.approx(vctrls)
+    assert [point.vctrl for point in rows[10]] == pytest.approx(vctrls)
+    for band in (4, 5, 9):
+        assert [point.vctrl for point in rows[band]] == pytest.approx(near)
     first, others = runs[0], [point for run in runs[1:] for point in run]
     assert {point.band for point in first} == {7}
     for point in first:
@@ -338,8 +352,93 @@ def test_table_scales_bands_measured_at_the_preset_alone():
     assert vreg == pytest.approx([0.651, 0.771, 0.901])
     assert lines[4] == pytest.approx([500e6, 800e6, 1000e6])
     assert lines[3] == pytest.approx([525e6, 840e6, 1050e6])
-    assert scaled == [(3, 4)]
+    assert scaled == [(3, 0.65, 4), (3, 0.9, 4)]
+    assert table.measured() == {4: [1, 1, 1]}
 
+
+def test_table_takes_each_point_from_the_nearest_row_that_holds_it():
+    print("tuning table points from the nearest row that measured them")
+    point = bench.loop.TunePoint
+    rows = {4: [point(0.65, 500e6, 0.651, 1e-3), point(0.77, 800e6, 0.771, 2e-3), point(0.9, 1000e6, 0.901, 3e-3)],
+            6: [point(0.77, 700e6, 0.771, 2e-3), point(0.9, 910e6, 0.901, 3e-3)],
+            8: [point(0.65, 390e6, 0.651, 1e-3), point(0.77, 600e6, 0.771, 2e-3)]}
+    at_preset = {5: point(0.77, 750e6, 0.771, 2e-3), 7: point(0.77, 650e6, 0.771, 2e-3),
+                 **{band: row[-1] if band == 8 else row[1 if band == 4 else 0] for band, row in rows.items()}}
+    table = bench.Table(0.77, at_preset, [0.65, 0.77, 0.9], rows)
+    _, lines, scaled = table.band_lines(0)
+    assert lines[6] == pytest.approx([700e6 * 500 / 800, 700e6, 910e6])
+    assert lines[8] == pytest.approx([390e6, 600e6, 600e6 * 910 / 700])
+    assert lines[7] == pytest.approx([650e6 * 390 / 600, 650e6, 650e6 * 910 / 700])
+    assert lines[5] == pytest.approx([750e6 * 500 / 800, 750e6, 750e6 * 1000 / 800])
+    assert (7, 0.65, 8) in scaled and (7, 0.9, 6) in scaled and (5, 0.65, 4) in scaled and (5, 0.9, 4) in scaled
+    assert table.measured() == {4: [1, 1, 1], 6: [0, 1, 1], 8: [1, 1, 0]}
+
+
+def shape_window(preset=0.78, bands=range(4, 11)):
+    at_preset = {band: bench.loop.TunePoint(preset, 1e9 * (1 - 0.02 * band), preset + 0.05, 1e-3) for band in bands}
+    vctrls = bench.window_points(preset)
+    shape = {vctrl: math.exp(5 * (vctrl - preset)) for vctrl in vctrls}
+    return bench.Window(vctrls, preset, at_preset, shape, frozenset({9}))
+
+
+def fake_shape_sweep(window, runs):
+    def sweep(folder, name, header, vdd, points, cycles):
+        runs.append((name, list(points)))
+        return [bench.loop.TunePoint(point.vctrl, window.at_preset[point.band].frequency * window.shape[point.vctrl],
+                                     point.vctrl + 0.05, 1e-3) for point in points]
+    return sweep
+
+
+def test_more_points_measure_on_the_shape_and_keep_rows_in_order(monkeypatch, tmp_path):
+    print("window points that the model reached, added to their rows")
+    window = shape_window()
+    near = window.vctrls[1:4]
+    runs = []
+    monkeypatch.setattr(bench, "run_sweep", fake_shape_sweep(window, runs))
+    rows = {band: [bench.loop.TunePoint(v, window.at_preset[band].frequency * window.shape[v], v + 0.05, 1e-3)
+                   for v in near] for band in (5, 9)}
+    bench.more_points(tmp_path, "tune_window_model1", "h", 1.2, window, rows, {(5, 4), (9, 0), (5, 0)})
+    assert [point.vctrl for point in rows[5]] == pytest.approx(window.vctrls)
+    assert [point.vctrl for point in rows[9]] == pytest.approx(window.vctrls[:4])
+    points = [point for _, run in runs for point in run]
+    assert [(point.band, point.vctrl) for point in points] == [(5, window.vctrls[0]), (5, window.vctrls[4]),
+                                                              (9, window.vctrls[0])]
+    for point in points:
+        expected = window.at_preset[point.band].frequency * window.shape[point.vctrl]
+        step = point.f_high if point.band == 9 else (1 + bench.MARGIN_SHAPE) * expected
+        assert point.t_max == pytest.approx(1 / (bench.STEPS_WINDOW * step))
+
+
+def test_more_points_refuse_a_point_held_or_a_band_without_a_row(monkeypatch, tmp_path):
+    print("window points already measured or without a row are refused")
+    window = shape_window()
+    monkeypatch.setattr(bench, "run_sweep", fake_shape_sweep(window, []))
+    rows = {5: [bench.loop.TunePoint(v, 1e9, v + 0.05, 1e-3) for v in window.vctrls[1:4]]}
+    with pytest.raises(SystemExit):
+        bench.more_points(tmp_path, "tune_window_model1", "h", 1.2, window, rows, {(5, 2)})
+    with pytest.raises(SystemExit):
+        bench.more_points(tmp_path, "tune_window_model1", "h", 1.2, window, rows, {(6, 0)})
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_bracket_row_measures_outward_until_the_lock_point_is_held(monkeypatch, tmp_path, side):
+    print(f"lock point {side} the points about the preset")
+    window = shape_window()
+    runs = []
+    monkeypatch.setattr(bench, "run_sweep", fake_shape_sweep(window, runs))
+    band = 6
+    rows = {band: [bench.loop.TunePoint(v, window.at_preset[band].frequency * window.shape[v], v + 0.05, 1e-3)
+                   for v in window.vctrls[1:4]]}
+    f_preset = window.at_preset[band].frequency
+    n = 22 if side == "above" else 13
+    target_v = window.preset + math.log(n * bench.F_REF / f_preset) / 5
+    assert not window.vctrls[1] <= target_v <= window.vctrls[3]
+    found = bench.bracket_row(tmp_path, "tune_window_divider", "h", 1.2, window, rows, band, n)
+    assert len(runs) == 1
+    added = runs[0][1][0].vctrl
+    assert added == pytest.approx(window.vctrls[4] if side == "above" else window.vctrls[0])
+    assert found == pytest.approx(bench.lock_point(rows[band], n))
+    assert found is not None and len(rows[band]) == 4
 
 def write_ring_record(path, frequency, t_stop, vreg=0.8, current=2e-3, step=2e-12, delay=0.3e-9):
     """A wrdata file of a sine at the ring's output that starts delay late, with vreg and a current ramp."""
@@ -585,5 +684,30 @@ def test_missing_bands_named_by_the_table_that_lacks_them(monkeypatch, tmp_path)
         return "", None
 
     monkeypatch.setattr(bench, "run_model", fake_model)
-    missing = bench.missing_bands(tmp_path, {"icp_base": 1, "icp_scale": 1, "band_offset": 1}, "tt", "125C")
+    missing, points = bench.missing_bands(tmp_path, {"icp_base": 1, "icp_scale": 1, "band_offset": 1}, "tt", "125C")
     assert missing == {"corner": {9}, "other": {4, 21}}
+    assert points == {"corner": set(), "other": set()}
+
+
+def test_missing_points_named_by_the_table_that_marks_them(monkeypatch, tmp_path):
+    print("window points that the model's runs reach beyond the measured ones")
+
+    def stop(band, point, second=""):
+        return (None, f"exit 1: shrike_model: error: at t = 21.35 us the ring runs in band {band} at vreg 0.817563 V, "
+                      f"on tune_vreg point {point} (0.900626 V), which the {second}tuning table marks as not measured")
+
+    def fake_model(folder, name, arguments, required):
+        if name == "model_check_lock_n14":
+            return stop(13, 4)
+        if name == "model_check_drift_search_tt_run_125C_n12":
+            return stop(18, 3, "second ")
+        if name == "model_check_drift_search_125C_run_tt_n18":
+            return stop(6, 0)
+        if name == "model_check_lock_n15":
+            return None, "exit 1: shrike_model: error: no lock and open gate within 100 us of enable"
+        return "", None
+
+    monkeypatch.setattr(bench, "run_model", fake_model)
+    missing, points = bench.missing_bands(tmp_path, {"icp_base": 1, "icp_scale": 1, "band_offset": 1}, "tt", "125C")
+    assert missing == {"corner": set(), "other": set()}
+    assert points == {"corner": {(13, 4)}, "other": {(18, 3), (6, 0)}}
