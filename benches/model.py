@@ -1283,7 +1283,7 @@ def main():
             note(f"the model's runs reach bands not measured at the preset, at {temp:g} C "
                  f"{sorted(missing['corner'])} and at {other_temp:g} C {sorted(missing['other'])}, so they are "
                  f"measured")
-            with Timer("preset points the model reached"):
+            with Timer(f"preset points the model reached, round {attempt + 1}"):
                 side_by_side(*(lambda where=where, tuning=tuning, found=found, at=at, bands=bands: preset_points(
                                    where, f"tune_preset_model{attempt + 1}", tuning, vdd, found, at, bands)
                                for where, tuning, found, at, bands in (
@@ -1294,7 +1294,7 @@ def main():
             note(f"the model's runs reach window points not measured (band, point), at {temp:g} C "
                  f"{sorted(points['corner'])} and at {other_temp:g} C {sorted(points['other'])}, so they are "
                  f"measured")
-            with Timer("window points the model reached"):
+            with Timer(f"window points the model reached, round {attempt + 1}"):
                 side_by_side(*(lambda where=where, tuning=tuning, window=window, rows=rows, wanted=wanted: more_points(
                                    where, f"tune_window_model{attempt + 1}", tuning, vdd, window, rows, wanted)
                                for where, tuning, window, rows, wanted in (
