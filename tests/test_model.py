@@ -351,6 +351,35 @@ def test_drift_tracks_the_second_table(built, tmp_path, factor, inside):
     assert values["fc_mhz"] > 0 and values["pm_deg"] > 0
 
 
+@pytest.mark.parametrize("marks, stops", [("1 1 0", False), ("0 1 1", True)])
+def test_drift_stops_on_a_point_not_measured(built, tmp_path, marks, stops):
+    # Band 5 locks at N = 18 below the middle point and drifts further down on the faster table, so it
+    # needs the lower point of the second table and never the upper one
+    print(f"model: drift onto a second table whose band 5 has the marks {marks}")
+    run_params = scaled_table(tmp_path, 1.12)
+    run_params.write_text(run_params.read_text() + f"tune_measured = 5 {marks}\n")
+    result = run("drift", "--params-search", PARAMS, "--params-run", run_params, "--n", 18,
+                 "--icp-base", 0, "--icp-scale", 13, "--band-offset", 56, timeout=300)
+    print(result.stdout, result.stderr)
+    if stops:
+        assert result.returncode == 1
+        assert re.search(r"the ring runs in band 5 at vreg \S+ V, on tune_vreg point 0 \(0\.651391 V\), which the "
+                         r"second tuning table marks as not measured", result.stderr)
+    else:
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["band"] == 5
+
+
+def test_lock_stops_on_a_point_not_measured(built, tmp_path):
+    print("model: lock in band 5 with its lower point marked as not measured")
+    params = tmp_path / "marked.params"
+    params.write_text(PARAMS.read_text() + "tune_measured = 5 0 1 1\n")
+    result = run("lock", "--params", params, "--n", 18, "--icp-base", 0, "--icp-scale", 13, "--band-offset", 56,
+                 timeout=300)
+    assert result.returncode == 1
+    assert "band 5 at vreg" in result.stderr and "point 0 (0.651391 V), which the tuning table marks" in result.stderr
+
+
 def noise_table(stdout):
     lines = stdout.strip().splitlines()
     assert lines[0] == "offset_hz sphi_sim_dbc_hz sphi_model_dbc_hz"

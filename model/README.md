@@ -9,7 +9,7 @@ The loop model is an event-driven simulator of the SHRIKE loop around the Verila
 | Pump | none | Icp = code (icp_unit_up up − icp_unit_dn dn) while bias_en is high and hold is low, plus icp_leak |
 | Filter | vctrl, vc | Q = Cp vctrl + C vc integrates Icp, and vctrl − vc relaxes with τ2 = R C Cp / (C + Cp). With preset high the capacitor is pulled to preset_v through preset_r |
 | Regulator | vreg | reg_tau dvreg/dt = vctrl + reg_offset − vreg while bias_en and reg_en are high, otherwise vreg decays to 0 |
-| Ring | phase | f(band, vreg) linear between the tune_vreg points (extrapolated, never below 0), times the bench's scale factors, plus the injected frequency noise of the noise mode |
+| Ring | phase | f(band, vreg) linear between the tune_vreg points (extrapolated, never below 0), times the bench's scale factors, plus the injected frequency noise of the noise mode. A band with tune_measured marks runs only on segments whose two ends are measured |
 | Divider | frame start, targets | fb_clk rises divider_delay after every N-th ring edge and falls after the (N/2)-th, with N = n_o taken at the frame boundary, and stays low while cnt_rstb is low |
 
 The loop model also has a phase-domain part, which linearises the loop at a lock point and gives the loop's crossover, phase margin and phase noise by source (see Phase domain below).
@@ -108,6 +108,7 @@ One file a corner, read by a strict reader. Comment lines start with `#`, and th
 | divider_delay | s | N-th ring edge to fb_clk rising edge |
 | tune_vreg | V | vreg points of the tuning table, ascending |
 | tune_band | Hz | one line a band: the band, then one frequency per tune_vreg point |
+| tune_measured | | optional, one line a band that has a tune_band row: the band, then 1 for each tune_vreg point that was measured and 0 for one that was not |
 
 The noise keys below are needed only by the phase and noise modes, and every other mode reads a file without them. A mode that needs a key the file lacks stops with exit 1 and names every such key. The noise mode needs only the three ring keys.
 
@@ -123,7 +124,7 @@ The noise keys below are needed only by the phase and noise modes, and every oth
 | pump_noise_flicker | A² | its flicker coefficient |
 | ref_noise | dBc/Hz | reference phase noise, flat |
 
-A band absent from the table is an error only when the ring runs in it. tests/cases/model_tt.params holds the typical corner, with the run that gave each figure. tests/cases/model_tt_noise.params adds noise keys to it, which are hand figures for a test case and not measurements.
+A band absent from the table is an error only when the ring runs in it. The model holds a band with tune_measured marks to its measured points: when the ring's frequency (either table's while a drift moves between them) or the phase domain's lock point puts any weight on a point marked 0, the run stops with "the ring runs in band B at vreg V, on tune_vreg point K (V_K V), which the [second ]tuning table marks as not measured". A point exactly on a measured point gives its neighbour no weight. A band without marks runs over the whole table, as every band of a file without marks does. tests/cases/model_tt.params holds the typical corner, with the run that gave each figure. tests/cases/model_tt_noise.params adds noise keys to it, which are hand figures for a test case and not measurements.
 
 ## Phase domain
 
