@@ -764,7 +764,30 @@ Model bench paid twice through the filter fault
    drift_pm_min_deg            65.54           65.55           unchanged       unchanged
    ==========================  ==============  ==============  ==============  ==============
 
-   jitter_resistor_ps and jitter_regulator_ps rose by 0.001 ps at tt, and every other figure printed the same digits, band and code at every N among them. Left for later: window points where the model never goes. At fast the drift runs keep vctrl within 0.666 to 0.756 V and at tt within 0.749 to 0.794 V, so the 0.90 V points of the drift bands (and at tt their 0.65 V points) are never used, about a fifth of the window's time steps. Leaving them out needs the model to stop on a table segment that was not measured, as it stops on a band that was not measured, and the parameter files that the logic bench and the pump-code fit take from this bench would then carry unmeasured points, so it was not done here. The other temperature end's static blocks deck at 125 °C falls back to the transient operating point after source stepping fails, and takes 16 s of CPU at fast against 1.4 s at the corner.
+   jitter_resistor_ps and jitter_regulator_ps rose by 0.001 ps at tt, and every other figure printed the same digits, band and code at every N among them. Left for later: window points where the model never goes. At fast the drift runs keep vctrl within 0.666 to 0.756 V and at tt within 0.749 to 0.794 V, so the 0.90 V points of the drift bands (and at tt their 0.65 V points) are never used, about a fifth of the window's time steps. Leaving them out needs the model to stop on a table segment that was not measured, as it stops on a band that was not measured, and the parameter files that the logic bench and the pump-code fit take from this bench would then carry unmeasured points, so it was not done here. It was done later (see Window points measured only where a model run goes). The other temperature end's static blocks deck at 125 °C falls back to the transient operating point after source stepping fails, and takes 16 s of CPU at fast against 1.4 s at the corner.
+
+Window points measured only where a model run goes
+   The model bench measured every window point of the drift bands' rows at both temperature ends, although the drift runs keep vctrl within 0.666 to 0.756 V at fast and 0.749 to 0.794 V at tt. The rows of the other bands that the search can keep held the three points about the preset, and their outer points took the shape of the nearest full row, which the model would use without a word.
+   Fix: each parameter file marks the measured window points of every band with a row (tune_measured, in the model's README), and the model stops with an error when the ring, either table of a drift, or the phase domain at a lock point puts weight on a point marked as not measured. A band measured at the preset alone has no marks, because the logic counts it only during the search, with the filter held at the preset, and the bench still fails when the model keeps such a band. The bench measures the three points about the preset for every row, and every window point only for the first row (the shape of the others) and for the rows that a regulator load is fitted on (the N = 18 band at the other end, and the N = 15 band at the corner where it is a drift band). The N = 18 row at the corner is extended outwards until it holds the divider deck's lock point. The bench then runs the model's lock and drift runs, measures each point that a run stopped on with the step and stop time that the first row's shape gives it, and runs them again, for up to eight rounds, as it already did for bands. Each point measured in both versions read the same to the last digit. reg_offset, the mean of vreg − vctrl over the measured points, moved by 0.002 to 0.23 mV, which the model cancels except in the drift's blend of the two offsets.
+   The guard found that the lock runs already ran on scaled points at tt. At 21.35 µs of each lock run the first pump pulse after the search takes vctrl to 0.8169 V, 0.27 mV past the 0.8167 V point, so the ring ran 0.3% of the way towards the 0.90 V point of its band at every N but 13, and the points of bands 7, 9, 11 and 13 there were scaled. During the reference loss at N = 13 and 17 vctrl fell 0.01 mV below the 0.7333 V point, onto the scaled 0.65 V points of bands 15 and 7, and band 15's 0.90 V point was reached next. Those scaled points lay within 0.23% of their measurements, and a 5% change of them moved no printed figure (the model of this change run by hand on the tt files). At tt the bench now measures 7 points that it used to scale and leaves out 4 of the 48 it measured, 51 points in all, so its window takes more time points, not fewer. At fast it leaves out 13 of 78 and measures the 0.8167 V points of bands 9 and 25 at 125 °C, which the drift runs reach, 67 in all. At slow_cold, where the preset sits at 0.8723 V, the lock runs take vctrl below the 0.8167 V point in bands 3, 4, 5 and 7, so the bench measures their 0.7333 V points, three of them scaled before, and leaves out 4 points, 47 in all against 48.
+   Every figure that the bench prints stayed the same to the digit at tt, fast and slow_cold, bands and codes at every N among them (``signoff sim signoff/shrike.toml model --corner CORNER`` on commit 6afb684 at tt and fast and on commit 6004fcf at slow_cold, against commit 731b684, the drawn ring's extraction and the other blocks' schematics, one run at a time). The time points are the rows of every tuning record of the window at both ends (tune_window decks, the first row and the added points included).
+
+   ==========================  ==================  ==================  ==================
+   Figure                      tt                  fast                slow_cold
+   ==========================  ==================  ==================  ==================
+   bw_min_mhz, bw_max_mhz      1.928, 2.035        1.985, 2.306        2.014, 2.182
+   pm_min_deg                  65.54               64.19               65.50
+   jitter_ps                   4.358               3.928               4.336
+   relock_us                   2.720               2.720               2.720
+   drift_bw_min, max (MHz)     1.921, 2.024        1.814, 2.204        1.703, 2.264
+   drift_vctrl_min, max (V)    0.7492, 0.7935      0.6661, 0.7563      0.8196, 0.8787
+   gamma_rms, gamma_dc         0.8974, −0.0574     0.9443, −0.1508     0.9097, −0.0370
+   window points               48, 51              78, 67              48, 47
+   window time points          28,261, 30,630      48,643, 41,129      26,568, 26,412
+   cpu_s                       444.8, 456.0        572.7, 570.0        402.1, 392.7
+   ==========================  ==================  ==================  ==================
+
+   Each figure above is that of both runs, and the last three rows give the old bench, then the new one. The fifth of the window's time steps hoped for is therefore not reached. At fast the bench saves 15% of them and at slow_cold 0.6%, and at tt it spends 8% more, because every model run must now stay on measured points. cpu_s moved by less than the machine's load does from run to run. The logic-bench files that tables/make_logic_params.py writes from this bench's runs stop that script with "tune_measured repeated", because it takes every key but tune_band as a scalar. tables/fit_pump_code.py reads the new files, and its model runs hold to the marks (run by hand on the tt file of the new run, where it fitted icp_base 0, icp_scale 39 and band_offset 18 on that one corner alone). The logic bench's present files in tests/cases carry no marks, so the logic bench runs as before.
 
 regulator_match ran the regulator's whole deck in every sample
    The regulator_offset row ran benches/regulator.sp for each of its 30 mismatch samples, 707 s of CPU at tt, 23.6 s a sample. In a hand run of sample 15 the preset's operating point took 1.9 s, the band search 4.4 s, the ring fit 12.5 s and the AC part 2.3 s, while the row reads only the DC error at three operating points. In the 30 samples each sample's own fit moved the ring's current by under 1% at each level (3.737 to 3.786 mA at 0.90 V) although the chosen band ran from 3 to 7, and in sample 15 1% more current on the line moved the error by −5.4, −3.8 and −2.5 µV at 0.90, 0.775 and 0.65 V, and 5% on its slope by 0.3 µV. Fix: regulator_match runs benches/regulator_offset.sp, which holds the bias, the regulator and the shifter and solves the three operating points on the line that the regulator bench fits at tt, copied into the deck by benches/offset_line.py. The deck names the digest of the blocks and the layout script that the line was fitted on, and a test fails when they change. On the same seeds the 30 errors moved by −0.0022 to +0.0038 mV, the worst (sample 15) from 2.5303 to 2.5327 mV and the least from −0.3858 to −0.3873 mV, and the bench took 25.8 s of CPU in all (``signoff sim signoff/shrike.toml regulator_match --samples 30`` on commits d64696b and 98a9820, extracted ring in the old deck).
