@@ -117,6 +117,8 @@ REF_NOISE = -150.0
 MISSING_BAND = re.compile(r"the ring (runs|drifts) in band (\d+), which the (second )?tuning table does not hold")
 MISSING_POINT = re.compile(r"the ring runs in band (\d+) at vreg \S+ V, on tune_vreg point (\d+) \(\S+ V\), "
                            r"which the (second )?tuning table marks as not measured")
+MISSING_ROW = re.compile(r"the ring runs in band (\d+) at vreg \S+ V with the filter's preset low, which the "
+                         r"(second )?tuning table holds at the preset alone")
 
 # Each round measures the bands and window points that the model's runs stopped on, in the order they
 # reach them, and a run can need its final band, the points on either side of its row and the start band's
@@ -588,19 +590,32 @@ def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands
 
 
 def more_points(folder, name, header, vdd, window, rows, wanted):
-    """Measure the window points (band, index) that the model's runs reached, and add them to rows."""
-    points = []
-    for band, index in sorted(wanted):
-        if band not in rows:
+    """Measure the window points (band, index) that the model's runs reached, and add them to rows.
+
+    An index of None starts the band's row with the points about the preset.
+    """
+    preset = window.vctrls.index(window.preset)
+    near = window.vctrls[max(0, preset - 1):preset + 2]
+    requests = {}
+    for band, index in wanted:
+        if index is None:
+            if band in rows:
+                fail(f"{name}: band {band} has a row, which the model reports as measured at the preset alone")
+            requests.setdefault(band, set()).update(near)
+            continue
+        if band not in rows and (band, None) not in wanted:
             fail(f"{name}: band {band} has no row over the window, so point {index} cannot be added")
         vctrl = window.vctrls[index]
-        if any(abs(point.vctrl - vctrl) < 1e-9 for point in rows[band]):
+        if any(abs(point.vctrl - vctrl) < 1e-9 for point in rows.get(band, [])):
             fail(f"{name}: band {band} already holds {vctrl:.4f} V, which the model reports as not measured")
-        points.append(shape_point(window, band, vctrl))
+        requests.setdefault(band, set()).add(vctrl)
+    points = [shape_point(window, band, vctrl) for band in sorted(requests) for vctrl in sorted(requests[band])]
     for point, result in zip(points, run_sweeps(folder, name, header, vdd, points, CYCLES_WINDOW)):
-        rows[point.band] = sorted(rows[point.band] + [result], key=lambda measured: measured.vctrl)
-    index = window.vctrls.index(window.preset)
-    check_rows(name, rows, window.vctrls[max(0, index - 1):index + 2])
+        rows[point.band] = sorted(rows.get(point.band, []) + [result], key=lambda measured: measured.vctrl)
+    rows_sorted = dict(sorted(rows.items()))
+    rows.clear()
+    rows.update(rows_sorted)
+    check_rows(name, rows, near)
 
 
 def bracket_row(folder, name, header, vdd, window, rows, band, n):
@@ -638,14 +653,14 @@ class Table:
         self.rows = rows
 
     def measured(self):
-        """The model's marks for every band with a row: 1 at each window point measured, 0 elsewhere.
+        """The model's marks for every band: 1 at each window point measured, 0 elsewhere.
 
-        Bands measured at the preset alone get no marks, since the logic only counts them during the
-        search, with the filter held at the preset.
+        A band measured at the preset alone is marked there alone, and the model lets it run only while
+        the filter's preset is high, since the logic only counts it during the search.
         """
         marks = {}
-        for band, row in self.rows.items():
-            held = {round(point.vctrl, 6) for point in row}
+        for band in sorted(set(self.at_preset) | set(self.rows)):
+            held = {round(point.vctrl, 6) for point in self.rows.get(band, [])} or {round(self.preset, 6)}
             marks[band] = [int(round(vctrl, 6) in held) for vctrl in self.vctrls]
         return marks
 
@@ -1020,7 +1035,8 @@ def missing_bands(folder, resets, corner, other_label):
     """Bands and window points that the model's lock and drift runs reach but a file does not hold measured.
 
     The model stops on such a band or point, so its runs here only look for these stops; the figures
-    come from run_the_model. Returns the bands by file and the points (band, index) by file.
+    come from run_the_model. Returns the bands by file and the points (band, index) by file, where an
+    index of None asks for a row about the preset in a band measured at the preset alone.
     """
     files = {"corner": str(folder / "model.params"), "other": str(folder / "model_other.params")}
     runs = [(f"model_check_lock_n{n}", ["lock", "--params", files["corner"], "--n", str(n)], "corner", None)
@@ -1038,6 +1054,8 @@ def missing_bands(folder, resets, corner, other_label):
                 missing[run if second else search].add(int(band))
             for band, index, second in MISSING_POINT.findall(error):
                 points[run if second else search].add((int(band), int(index)))
+            for band, second in MISSING_ROW.findall(error):
+                points[run if second else search].add((int(band), None))
     return missing, points
 
 
@@ -1291,9 +1309,9 @@ def main():
                                    (other, tuning_other, preset_other, at_preset_other, sorted(missing["other"])))
                                if bands))
         if any(points.values()):
-            note(f"the model's runs reach window points not measured (band, point), at {temp:g} C "
-                 f"{sorted(points['corner'])} and at {other_temp:g} C {sorted(points['other'])}, so they are "
-                 f"measured")
+            note(f"the model's runs reach window points not measured (band, point, and None for a row about "
+                 f"the preset), at {temp:g} C {sorted(points['corner'], key=str)} and at {other_temp:g} C "
+                 f"{sorted(points['other'], key=str)}, so they are measured")
             with Timer(f"window points the model reached, round {attempt + 1}"):
                 side_by_side(*(lambda where=where, tuning=tuning, window=window, rows=rows, wanted=wanted: more_points(
                                    where, f"tune_window_model{attempt + 1}", tuning, vdd, window, rows, wanted)

@@ -522,6 +522,15 @@ void measured_points()
     ring.select(6);
     expect_near(ring.frequency(0.9), 8e8, 1e-3, "a band without marks runs over the whole table");
 
+    // A band measured at the preset alone runs only while the preset is high
+    Ring counted(vreg, table, {{5, {false, true, false, false}}});
+    counted.select(5);
+    counted.preset_high = true;
+    expect_near(counted.frequency(0.76), 6.2e8, 1e-3, "with the preset high band 5 runs beside its one point");
+    counted.preset_high = false;
+    expect_error([&] { counted.frequency(0.75); }, "band 5 at vreg 0.75 V with the filter's preset low, which the "
+                 "tuning table holds at the preset alone", "with the preset low it stops, even on its point");
+
     // Drift: each table is checked while its weight is not zero
     std::map<int, std::vector<bool>> hot_marks = {{6, {true, true, false, false}}};
     ring.drift(vreg, table, hot_marks, 0.5);

@@ -388,6 +388,7 @@ void Loop::State::apply_controls(const Controls& next)
 {
     Controls previous = controls;
     controls = next;
+    ring.preset_high = next.preset;
     trace(Signal::band).record(now, next.band);
     trace(Signal::icp).record(now, next.icp);
     trace(Signal::n).record(now, next.n);

@@ -277,10 +277,21 @@ void require_noise_keys(const Parameters& parameters, std::initializer_list<cons
 }
 
 void check_measured(const std::vector<double>& tune_vreg, const std::map<int, std::vector<bool>>& tune_measured,
-                    int band, double vreg, bool second)
+                    int band, double vreg, bool preset_high, bool second)
 {
     auto marks = tune_measured.find(band);
     if (marks == tune_measured.end()) return;
+    std::string table = std::string(second ? "second " : "") + "tuning table";
+
+    // A band measured at the preset alone
+    if (std::count(marks->second.begin(), marks->second.end(), true) == 1) {
+        if (preset_high) return;
+        std::ostringstream text;
+        text.precision(6);
+        text << "the ring runs in band " << band << " at vreg " << vreg << " V with the filter's preset low, which the "
+             << table << " holds at the preset alone";
+        throw ModelError(text.str());
+    }
 
     // The segment that the interpolation takes, extrapolated at both ends
     const std::vector<double>& v = tune_vreg;
@@ -294,7 +305,7 @@ void check_measured(const std::vector<double>& tune_vreg, const std::map<int, st
     std::ostringstream text;
     text.precision(6);
     text << "the ring runs in band " << band << " at vreg " << vreg << " V, on tune_vreg point " << point << " ("
-         << v[point] << " V), which the " << (second ? "second " : "") << "tuning table marks as not measured";
+         << v[point] << " V), which the " << table << " marks as not measured";
     throw ModelError(text.str());
 }
 

@@ -54,9 +54,11 @@ struct Parameters {
 void require_noise_keys(const Parameters& parameters, std::initializer_list<const char*> keys, const std::string& user);
 
 // Throw a ModelError when vreg in band puts weight on a tuning point that tune_measured marks as not
-// measured; second names the drift's second table in the message
+// measured. A band with one measured point is one that the logic only counts during the search, so it
+// may run on its other points while the filter's preset is high and on none once it is low. second
+// names the drift's second table in the message.
 void check_measured(const std::vector<double>& tune_vreg, const std::map<int, std::vector<bool>>& tune_measured,
-                    int band, double vreg, bool second);
+                    int band, double vreg, bool preset_high, bool second);
 
 Parameters read_parameters(const std::string& path);
 Parameters parse_parameters(const std::string& text, const std::string& name);

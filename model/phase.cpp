@@ -53,7 +53,7 @@ TuningPoint tuning_point(const Parameters& parameters, int band, double vreg)
     }
 
     // Take the segment that the event-driven ring uses, extrapolated at both ends
-    check_measured(parameters.tune_vreg, parameters.tune_measured, band, vreg, false);
+    check_measured(parameters.tune_vreg, parameters.tune_measured, band, vreg, false, false);
     const std::vector<double>& v = parameters.tune_vreg;
     const std::vector<double>& f = row->second;
     size_t upper = std::upper_bound(v.begin() + 1, v.end() - 1, vreg) - v.begin();

@@ -59,10 +59,10 @@ double Ring::interpolate(const std::vector<double>& v, const std::vector<double>
 double Ring::frequency(double vreg) const
 {
     if (!row_) return 0;
-    if (!(drift_row_ && drift_weight_ == 1)) check_measured(vreg_points_, measured_, band_, vreg, false);
+    if (!(drift_row_ && drift_weight_ == 1)) check_measured(vreg_points_, measured_, band_, vreg, preset_high, false);
     double table = interpolate(vreg_points_, *row_, vreg);
     if (drift_row_) {
-        check_measured(drift_vreg_, drift_measured_, band_, vreg, true);
+        check_measured(drift_vreg_, drift_measured_, band_, vreg, preset_high, true);
         table += drift_weight_ * (interpolate(drift_vreg_, *drift_row_, vreg) - table);
     }
     return std::max(0.0, table) * tuning_scale * band_scale[band_] * slip + noise;

@@ -22,6 +22,9 @@ public:
     // Frequency noise added to the table's frequency, in Hz
     double noise = 0;
 
+    // The filter's preset, during which a band measured at the preset alone may run
+    bool preset_high = false;
+
     void select(int band);
     bool holds(int band) const { return table_.count(band) != 0; }
     int band() const { return band_; }

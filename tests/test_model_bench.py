@@ -353,7 +353,7 @@ def test_table_scales_bands_measured_at_the_preset_alone():
     assert lines[4] == pytest.approx([500e6, 800e6, 1000e6])
     assert lines[3] == pytest.approx([525e6, 840e6, 1050e6])
     assert scaled == [(3, 0.65, 4), (3, 0.9, 4)]
-    assert table.measured() == {4: [1, 1, 1]}
+    assert table.measured() == {3: [0, 1, 0], 4: [1, 1, 1]}
 
 
 def test_table_takes_each_point_from_the_nearest_row_that_holds_it():
@@ -371,7 +371,7 @@ def test_table_takes_each_point_from_the_nearest_row_that_holds_it():
     assert lines[7] == pytest.approx([650e6 * 390 / 600, 650e6, 650e6 * 910 / 700])
     assert lines[5] == pytest.approx([750e6 * 500 / 800, 750e6, 750e6 * 1000 / 800])
     assert (7, 0.65, 8) in scaled and (7, 0.9, 6) in scaled and (5, 0.65, 4) in scaled and (5, 0.9, 4) in scaled
-    assert table.measured() == {4: [1, 1, 1], 6: [0, 1, 1], 8: [1, 1, 0]}
+    assert table.measured() == {4: [1, 1, 1], 5: [0, 1, 0], 6: [0, 1, 1], 7: [0, 1, 0], 8: [1, 1, 0]}
 
 
 def shape_window(preset=0.78, bands=range(4, 11)):
@@ -407,6 +407,19 @@ def test_more_points_measure_on_the_shape_and_keep_rows_in_order(monkeypatch, tm
         expected = window.at_preset[point.band].frequency * window.shape[point.vctrl]
         step = point.f_high if point.band == 9 else (1 + bench.MARGIN_SHAPE) * expected
         assert point.t_max == pytest.approx(1 / (bench.STEPS_WINDOW * step))
+
+
+def test_more_points_start_a_row_for_a_band_measured_at_the_preset_alone(monkeypatch, tmp_path):
+    print("a row about the preset for a band that ran with the preset low")
+    window = shape_window()
+    runs = []
+    monkeypatch.setattr(bench, "run_sweep", fake_shape_sweep(window, runs))
+    rows = {9: [bench.loop.TunePoint(v, 1e9 * window.shape[v], v + 0.05, 1e-3) for v in window.vctrls[1:4]]}
+    bench.more_points(tmp_path, "tune_window_model1", "h", 1.2, window, rows, {(6, None), (6, 4)})
+    assert list(rows) == [6, 9]
+    assert [point.vctrl for point in rows[6]] == pytest.approx(window.vctrls[1:])
+    with pytest.raises(SystemExit):
+        bench.more_points(tmp_path, "tune_window_model2", "h", 1.2, window, rows, {(9, None)})
 
 
 def test_more_points_refuse_a_point_held_or_a_band_without_a_row(monkeypatch, tmp_path):
@@ -705,9 +718,15 @@ def test_missing_points_named_by_the_table_that_marks_them(monkeypatch, tmp_path
             return stop(6, 0)
         if name == "model_check_lock_n15":
             return None, "exit 1: shrike_model: error: no lock and open gate within 100 us of enable"
+        if name == "model_check_lock_n16":
+            return None, ("exit 1: shrike_model: error: at t = 21.35 us the ring runs in band 8 at vreg 0.7916 V with "
+                          "the filter's preset low, which the tuning table holds at the preset alone")
+        if name == "model_check_drift_search_125C_run_tt_n12":
+            return None, ("exit 1: shrike_model: error: at t = 52.1 us the ring runs in band 20 at vreg 0.76 V with "
+                          "the filter's preset low, which the second tuning table holds at the preset alone")
         return "", None
 
     monkeypatch.setattr(bench, "run_model", fake_model)
     missing, points = bench.missing_bands(tmp_path, {"icp_base": 1, "icp_scale": 1, "band_offset": 1}, "tt", "125C")
     assert missing == {"corner": set(), "other": set()}
-    assert points == {"corner": {(13, 4)}, "other": {(18, 3), (6, 0)}}
+    assert points == {"corner": {(13, 4), (8, None), (20, None)}, "other": {(18, 3), (6, 0)}}
