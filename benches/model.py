@@ -558,9 +558,10 @@ def check_rows(name, rows, near):
 def window_sweep(folder, name, header, vdd, preset, at_preset, bands, near_bands=(), kept=(), full=()):
     """Rows of the tuning table: the points next to the preset for bands and near_bands, all for full.
 
-    One full row, the middle one of bands, runs first on the slope guesses. Rows of bands scale with their frequency at the preset,
-    so that row then gives every other point a close estimate, which sets its stop time and its step.
-    The other window points are measured when a model run reaches them (more_points).
+    One full row, the middle one of bands, runs first on the slope guesses. Rows of bands scale with
+    their frequency at the preset, so that row then gives every other point a close estimate, which
+    sets its stop time and its step. The other window points are measured when a model run reaches
+    them (more_points).
     """
     vctrls = window_points(preset)
     index = vctrls.index(preset)
@@ -980,7 +981,8 @@ def write_params(path, title, entries, vreg, bands, band_note, measured=None):
     for band in sorted(bands):
         lines.append(f"tune_band = {band} " + " ".join(repr(float(f)) for f in bands[band]))
     if measured:
-        lines += ["", "# The model runs a band listed here only on segments whose two ends were measured"]
+        lines += ["", "# The model runs each band only on segments whose two ends were measured, and a band measured "
+                      "at the preset alone only while the filter's preset is high"]
         for band in sorted(measured):
             if band not in bands or len(measured[band]) != len(vreg) or set(measured[band]) - {0, 1}:
                 raise ValueError(f"band {band}: marks {measured[band]} do not match the tuning table")
@@ -1313,8 +1315,8 @@ def main():
                  f"the preset), at {temp:g} C {sorted(points['corner'], key=str)} and at {other_temp:g} C "
                  f"{sorted(points['other'], key=str)}, so they are measured")
             with Timer(f"window points the model reached, round {attempt + 1}"):
-                side_by_side(*(lambda where=where, tuning=tuning, window=window, rows=rows, wanted=wanted: more_points(
-                                   where, f"tune_window_model{attempt + 1}", tuning, vdd, window, rows, wanted)
+                side_by_side(*(lambda where=where, tuning=tuning, window=window, rows=rows, wanted=wanted:
+                               more_points(where, f"tune_window_model{attempt + 1}", tuning, vdd, window, rows, wanted)
                                for where, tuning, window, rows, wanted in (
                                    (folder, tuning, window, rows, points["corner"]),
                                    (other, tuning_other, window_other, rows_other, points["other"]))

@@ -768,7 +768,7 @@ Model bench paid twice through the filter fault
 
 Window points measured only where a model run goes
    The model bench measured every window point of the drift bands' rows at both temperature ends, although the drift runs keep vctrl within 0.666 to 0.756 V at fast and 0.749 to 0.794 V at tt. The rows of the other bands that the search can keep held the three points about the preset, and their outer points took the shape of the nearest full row, which the model would use without a word.
-   Fix: each parameter file marks the measured window points of every band with a row (tune_measured, in the model's README), and the model stops with an error when the ring, either table of a drift, or the phase domain at a lock point puts weight on a point marked as not measured. A band measured at the preset alone has no marks, because the logic counts it only during the search, with the filter held at the preset, and the bench still fails when the model keeps such a band. The bench measures the three points about the preset for every row, and every window point only for the first row (the shape of the others) and for the rows that a regulator load is fitted on (the N = 18 band at the other end, and the N = 15 band at the corner where it is a drift band). The N = 18 row at the corner is extended outwards until it holds the divider deck's lock point. The bench then runs the model's lock and drift runs, measures each point that a run stopped on with the step and stop time that the first row's shape gives it, and runs them again, for up to eight rounds, as it already did for bands. Each point measured in both versions read the same to the last digit. reg_offset, the mean of vreg − vctrl over the measured points, moved by 0.002 to 0.23 mV, which the model cancels except in the drift's blend of the two offsets.
+   Fix: each parameter file marks the measured window points of every band with a row (tune_measured, in the model's README), and the model stops with an error when the ring, either table of a drift, or the phase domain at a lock point puts weight on a point marked as not measured. A band measured at the preset alone is marked at that point alone, and the model lets it run only while the filter's preset is high, where the logic counts it during the search. With the preset high the ring still runs beside that point, because vreg ramps up at the start and the blocks deck's preset_v lies up to 0.18 mV (at fast) off the preset deck's point, but a ±5% change of every other point of those bands moved no lock output at tt (the model run by hand on the tt files). When a run reaches such a band with the preset low, the bench measures a row about the preset for it. The bench measures the three points about the preset for every row, and every window point only for the first row (the shape of the others) and for the rows that a regulator load is fitted on (the N = 18 band at the other end, and the N = 15 band at the corner where it is a drift band). The N = 18 row at the corner is extended outwards until it holds the divider deck's lock point. The bench then runs the model's lock and drift runs, measures each point that a run stopped on with the step and stop time that the first row's shape gives it, and runs them again, for up to eight rounds, as it already did for bands. Each point measured in both versions read the same to the last digit. reg_offset, the mean of vreg − vctrl over the measured points, moved by 0.002 to 0.23 mV, which the model cancels except in the drift's blend of the two offsets.
    The guard found that the lock runs already ran on scaled points at tt. At 21.35 µs of each lock run the first pump pulse after the search takes vctrl to 0.8169 V, 0.27 mV past the 0.8167 V point, so the ring ran 0.3% of the way towards the 0.90 V point of its band at every N but 13, and the points of bands 7, 9, 11 and 13 there were scaled. During the reference loss at N = 13 and 17 vctrl fell 0.01 mV below the 0.7333 V point, onto the scaled 0.65 V points of bands 15 and 7, and band 15's 0.90 V point was reached next. Those scaled points lay within 0.23% of their measurements, and a 5% change of them moved no printed figure (the model of this change run by hand on the tt files). At tt the bench now measures 7 points that it used to scale and leaves out 4 of the 48 it measured, 51 points in all, so its window takes more time points, not fewer. At fast it leaves out 13 of 78 and measures the 0.8167 V points of bands 9 and 25 at 125 °C, which the drift runs reach, 67 in all. At slow_cold, where the preset sits at 0.8723 V, the lock runs take vctrl below the 0.8167 V point in bands 3, 4, 5 and 7, so the bench measures their 0.7333 V points, three of them scaled before, and leaves out 4 points, 47 in all against 48.
    Every figure that the bench prints stayed the same to the digit at tt, fast and slow_cold, bands and codes at every N among them (``signoff sim signoff/shrike.toml model --corner CORNER`` on commit 6afb684 at tt and fast and on commit 6004fcf at slow_cold, against commit 731b684, the drawn ring's extraction and the other blocks' schematics, one run at a time). The time points are the rows of every tuning record of the window at both ends (tune_window decks, the first row and the added points included).
 

@@ -124,7 +124,7 @@ The noise keys below are needed only by the phase and noise modes, and every oth
 | pump_noise_flicker | A² | its flicker coefficient |
 | ref_noise | dBc/Hz | reference phase noise, flat |
 
-A band absent from the table is an error only when the ring runs in it. The model holds a band with tune_measured marks to its measured points: when the ring's frequency (either table's while a drift moves between them) or the phase domain's lock point puts any weight on a point marked 0, the run stops with "the ring runs in band B at vreg V, on tune_vreg point K (V_K V), which the [second ]tuning table marks as not measured". A point exactly on a measured point gives its neighbour no weight. A band without marks runs over the whole table, as every band of a file without marks does. tests/cases/model_tt.params holds the typical corner, with the run that gave each figure. tests/cases/model_tt_noise.params adds noise keys to it, which are hand figures for a test case and not measurements.
+A band absent from the table is an error only when the ring runs in it. The model holds a band with tune_measured marks to its measured points: when the ring's frequency (either table's while a drift moves between them) or the phase domain's lock point puts any weight on a point marked 0, the run stops with "the ring runs in band B at vreg V, on tune_vreg point K (V_K V), which the [second ]tuning table marks as not measured". A point exactly on a measured point gives its neighbour no weight. A band with one measured point is one that the logic only counts during the search, so it may run on its other points while the filter's preset is high, and once the preset is low the run stops with "the ring runs in band B at vreg V with the filter's preset low, which the [second ]tuning table holds at the preset alone". A band without marks runs over the whole table, as every band of a file without marks does. tests/cases/model_tt.params holds the typical corner, with the run that gave each figure. tests/cases/model_tt_noise.params adds noise keys to it, which are hand figures for a test case and not measurements.
 
 ## Phase domain
 
