@@ -770,7 +770,7 @@ Window points measured only where a model run goes
    The model bench measured every window point of the drift bands' rows at both temperature ends, although the drift runs keep vctrl within 0.666 to 0.756 V at fast and 0.749 to 0.794 V at tt. The rows of the other bands that the search can keep held the three points about the preset, and their outer points took the shape of the nearest full row, which the model would use without a word.
    Fix: each parameter file marks the measured window points of every band with a row (tune_measured, in the model's README), and the model stops with an error when the ring, either table of a drift, or the phase domain at a lock point puts weight on a point marked as not measured. A band measured at the preset alone is marked at that point alone, and the model lets it run only while the filter's preset is high, where the logic counts it during the search. With the preset high the ring still runs beside that point, because vreg ramps up at the start and the blocks deck's preset_v lies up to 0.18 mV (at fast) off the preset deck's point, but a ±5% change of every other point of those bands moved no lock output at tt (the model run by hand on the tt files). When a run reaches such a band with the preset low, the bench measures a row about the preset for it. The bench measures the three points about the preset for every row, and every window point only for the first row (the shape of the others) and for the rows that a regulator load is fitted on (the N = 18 band at the other end, and the N = 15 band at the corner where it is a drift band). The N = 18 row at the corner is extended outwards until it holds the divider deck's lock point. The bench then runs the model's lock and drift runs, measures each point that a run stopped on with the step and stop time that the first row's shape gives it, and runs them again, for up to eight rounds, as it already did for bands. Each point measured in both versions read the same to the last digit. reg_offset, the mean of vreg − vctrl over the measured points, moved by 0.002 to 0.23 mV, which the model cancels except in the drift's blend of the two offsets.
    The guard found that the lock runs already ran on scaled points at tt. At 21.35 µs of each lock run the first pump pulse after the search takes vctrl to 0.8169 V, 0.27 mV past the 0.8167 V point, so the ring ran 0.3% of the way towards the 0.90 V point of its band at every N but 13, and the points of bands 7, 9, 11 and 13 there were scaled. During the reference loss at N = 13 and 17 vctrl fell 0.01 mV below the 0.7333 V point, onto the scaled 0.65 V points of bands 15 and 7, and band 15's 0.90 V point was reached next. Those scaled points lay within 0.23% of their measurements, and a 5% change of them moved no printed figure (the model of this change run by hand on the tt files). At tt the bench now measures 7 points that it used to scale and leaves out 4 of the 48 it measured, 51 points in all, so its window takes more time points, not fewer. At fast it leaves out 13 of 78 and measures the 0.8167 V points of bands 9 and 25 at 125 °C, which the drift runs reach, 67 in all. At slow_cold, where the preset sits at 0.8723 V, the lock runs take vctrl below the 0.8167 V point in bands 3, 4, 5 and 7, so the bench measures their 0.7333 V points, three of them scaled before, and leaves out 4 points, 47 in all against 48.
-   Every figure that the bench prints stayed the same to the digit at tt, fast and slow_cold, bands and codes at every N among them (``signoff sim signoff/shrike.toml model --corner CORNER`` on commit 6afb684 at tt and fast and on commit 6004fcf at slow_cold, against commit 731b684, the drawn ring's extraction and the other blocks' schematics, one run at a time). The time points are the rows of every tuning record of the window at both ends (tune_window decks, the first row and the added points included).
+   Every figure that the bench prints stayed the same to the digit at tt, fast and slow_cold, bands and codes at every N among them (``signoff sim signoff/shrike.toml model --corner CORNER`` on commit 52401fd at tt and on commit 50bae8e at fast and slow_cold, and once more on the earlier commits 6afb684 (tt, fast) and 6004fcf (slow_cold) of this change, against commit 731b684 run twice at tt and fast and once at slow_cold, the drawn ring's extraction and the other blocks' schematics, one run at a time). The time points are the rows of every tuning record of the window at both ends (tune_window decks, the first row and the added points included), which were the same in both runs of each version. The window's CPU is that of the window sweeps and the added points' rounds, and it and cpu_s are given for each run, the old bench's first.
 
    ==========================  ==================  ==================  ==================
    Figure                      tt                  fast                slow_cold
@@ -784,10 +784,11 @@ Window points measured only where a model run goes
    gamma_rms, gamma_dc         0.8974, −0.0574     0.9443, −0.1508     0.9097, −0.0370
    window points               48, 51              78, 67              48, 47
    window time points          28,261, 30,630      48,643, 41,129      26,568, 26,412
-   cpu_s                       444.8, 456.0        572.7, 570.0        402.1, 392.7
+   window CPU (s)              137, 123; 148, 138  223, 246; 210, 187  140; 124, 118
+   cpu_s                       445, 396; 456, 417  573, 578; 570, 501  402; 393, 364
    ==========================  ==================  ==================  ==================
 
-   Each figure above is that of both runs, and the last three rows give the old bench, then the new one. The fifth of the window's time steps hoped for is therefore not reached. At fast the bench saves 15% of them and at slow_cold 0.6%, and at tt it spends 8% more, because every model run must now stay on measured points. cpu_s moved by less than the machine's load does from run to run. The logic-bench files that tables/make_logic_params.py writes from this bench's runs stop that script with "tune_measured repeated", because it takes every key but tune_band as a scalar. tables/fit_pump_code.py reads the new files, and its model runs hold to the marks (run by hand on the tt file of the new run, where it fitted icp_base 0, icp_scale 39 and band_offset 18 on that one corner alone). The logic bench's present files in tests/cases carry no marks, so the logic bench runs as before.
+   Each figure above is that of every run, and the last four rows give the old bench, then the new one. The fifth of the window's time steps hoped for is therefore not reached. At fast the bench saves 15% of them and at slow_cold 0.6%, and at tt it spends 8% more, because every model run must now stay on measured points. The window's CPU fell by 6 to 24% at fast and rose by up to 20% at tt. At slow_cold its fall of 11 to 16% is the machine's load, since the time points moved by 0.6%, and cpu_s moved by less than the load moves it from run to run (unchanged decks such as the preset sweeps took 10 to 15% less CPU in some runs than in others). The logic-bench files that tables/make_logic_params.py writes from this bench's runs stop that script with "tune_measured repeated", because it takes every key but tune_band as a scalar. tables/fit_pump_code.py reads the new files, and its model runs hold to the marks (run by hand on the tt file of the new run, where it fitted icp_base 0, icp_scale 39 and band_offset 18 on that one corner alone). The logic bench's present files in tests/cases carry no marks, so the logic bench runs as before.
 
 regulator_match ran the regulator's whole deck in every sample
    The regulator_offset row ran benches/regulator.sp for each of its 30 mismatch samples, 707 s of CPU at tt, 23.6 s a sample. In a hand run of sample 15 the preset's operating point took 1.9 s, the band search 4.4 s, the ring fit 12.5 s and the AC part 2.3 s, while the row reads only the DC error at three operating points. In the 30 samples each sample's own fit moved the ring's current by under 1% at each level (3.737 to 3.786 mA at 0.90 V) although the chosen band ran from 3 to 7, and in sample 15 1% more current on the line moved the error by −5.4, −3.8 and −2.5 µV at 0.90, 0.775 and 0.65 V, and 5% on its slope by 0.3 µV. Fix: regulator_match runs benches/regulator_offset.sp, which holds the bias, the regulator and the shifter and solves the three operating points on the line that the regulator bench fits at tt, copied into the deck by benches/offset_line.py. The deck names the digest of the blocks and the layout script that the line was fitted on, and a test fails when they change. On the same seeds the 30 errors moved by −0.0022 to +0.0038 mV, the worst (sample 15) from 2.5303 to 2.5327 mV and the least from −0.3858 to −0.3873 mV, and the bench took 25.8 s of CPU in all (``signoff sim signoff/shrike.toml regulator_match --samples 30`` on commits d64696b and 98a9820, extracted ring in the old deck).

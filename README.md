@@ -257,7 +257,7 @@ In the loop bench, locked = 1 needs both runs. Over the last 64 reference cycles
 
 The model bench runs its decks in up to four ngspice processes at once, one thread each: the two temperature ends side by side, each end's inner bands and window points as two decks, and then the divider and blocks, the other end's blocks, and the ISF and noise decks. Every tuning point has its own operating point, so the split gives the same figures as one deck, and each tuning transient stops soon after its last measured edge, with a longer rerun for a point that stops short. The operating points of its tuning and divider decks start from nodesets that a guess deck takes at 0.65 V in bands 0 and 31 (tune_header.spice in the run folder). ngspice releases them before its last iterations, so each point still ends on its own operating point, in about 15 Newton iterations where gmin stepping took about 1900. Here and in the loop bench the blocks are measured in three decks: blocks.sp reads the static pumps, the filter and the regulator from one AC analysis and its operating point, blocks_pfd.sp runs the PFD and its pump through the edge pairs, and blocks_idle.sp reads the idle pump from a transient at 100 ps steps. The ring noise deck finds its operating points by source stepping alone.
 
-The model bench writes model.params at the corner and model_other.params at the other temperature end of the same process and supply, each line with the deck that gave it, and then runs the model. The model's own search picks the band at every N, so the bench measures at the preset the bands that the logic's search can count, and over the window the bands that the search can keep, and it fails if the model keeps a band that it has not measured there. Over the window it measures the three points about the preset of each row, and every point only for the first row and for the rows that a regulator load is fitted on. The parameter files mark the measured points of each row (tune_measured), and the model stops on a segment with an end that was not measured, as it stops on a band that its table does not hold. The bench therefore runs the model's lock and drift runs before it prints any figure, measures every band and window point that they stopped on, and runs them again. A band measured at the preset alone is marked there alone, and the model lets it run only while the filter's preset is high, since the logic counts it only then. The tuning table is tabulated against vctrl plus the regulator's offset, so the model's vreg maps back to the measured vctrl. Every tuning point runs from its own operating point with the ring held through it, settles for 5 ns and is measured over four cycles. Its transient stops a fifth of a period after its last measured edge would come at the lowest frequency expected for it, and a point that stops short runs again longer. Bands 1 to 30 are expected from bands 0 and 31, and the window rows other than the first from the first row's shape. The first row steps at 45 a cycle of the top of each point's plausible range (1.45 to 1.6 times the slope guess). Every other window point steps at 45 a cycle of 1.06 times the frequency that the first row's shape gives it, except the row of the band that the ISF deck runs in (N = 15), which keeps the step of its plausible range, because the ISF's kick phases follow that row's lock point and Gamma_dc moves with its last digits. Gamma is normalised to q_max, the charge a node swings through a cycle, taken from the ring's supply current over three nodes. The ring's white and flicker frequency noise follow from Gamma / q_max and the output stage's short-circuit current noise at the kick phases, with the three stages taken as equal, so q_max itself does not enter them. The reference noise is assumed (−150 dBc/Hz), not measured, and every jitter figure is an estimate of the phase-domain model. When the model does not lock at some N, the bench prints lock_failures and each locked N's band, code and fc, and it leaves out the figures over every N, so those rows fail. The same holds for the drift rows when a drift run does not lock. With the shape's step the window sweeps ran 21% fewer time steps at tt and 28% fewer at fast (tuning decks only), and the bench printed 428 s of CPU at tt and 629 s at fast against 515 s and 769 s before (`signoff sim signoff/shrike.toml model --corner tt` and `--corner fast` on commit 11178f1 against d64696b, the drawn ring's extraction and the other blocks' schematics, one run at a time on a shared machine, where the unchanged preset decks also ran about 15% faster in the later runs). gamma_rms, gamma_dc, the ring's noise and every jitter figure stayed to the digit, or moved by 0.001 ps, and the unity-gain figures moved by up to 0.35% (Design failures, Model bench paid twice through the filter fault). Measuring the window points only where a model run goes left every figure the same at tt, fast and slow_cold, and took the window's time points from 48,643 to 41,129 at fast and from 26,568 to 26,412 at slow_cold but from 28,261 to 30,630 at tt, where the lock runs reach the 0.90 V points of rows that had been scaled from other rows before (`signoff sim signoff/shrike.toml model --corner CORNER` on commits 6afb684 and 6004fcf against commit 731b684, the drawn ring's extraction and the other blocks' schematics; Design failures, Window points measured only where a model run goes). `python3 benches/model.py --measure-only` with --header, --netlist, --dir, --vdd, --temp and --corner stops after the parameter files, for hand runs.
+The model bench writes model.params at the corner and model_other.params at the other temperature end of the same process and supply, each line with the deck that gave it, and then runs the model. The model's own search picks the band at every N, so the bench measures at the preset the bands that the logic's search can count, and over the window the bands that the search can keep, and it fails if the model keeps a band that it has not measured there. Over the window it measures the three points about the preset of each row, and every point only for the first row and for the rows that a regulator load is fitted on. The parameter files mark the measured points of each row (tune_measured), and the model stops on a segment with an end that was not measured, as it stops on a band that its table does not hold. The bench therefore runs the model's lock and drift runs before it prints any figure, measures every band and window point that they stopped on, and runs them again. A band measured at the preset alone is marked there alone, and the model lets it run only while the filter's preset is high, since the logic counts it only then. The tuning table is tabulated against vctrl plus the regulator's offset, so the model's vreg maps back to the measured vctrl. Every tuning point runs from its own operating point with the ring held through it, settles for 5 ns and is measured over four cycles. Its transient stops a fifth of a period after its last measured edge would come at the lowest frequency expected for it, and a point that stops short runs again longer. Bands 1 to 30 are expected from bands 0 and 31, and the window rows other than the first from the first row's shape. The first row steps at 45 a cycle of the top of each point's plausible range (1.45 to 1.6 times the slope guess). Every other window point steps at 45 a cycle of 1.06 times the frequency that the first row's shape gives it, except the row of the band that the ISF deck runs in (N = 15), which keeps the step of its plausible range, because the ISF's kick phases follow that row's lock point and Gamma_dc moves with its last digits. Gamma is normalised to q_max, the charge a node swings through a cycle, taken from the ring's supply current over three nodes. The ring's white and flicker frequency noise follow from Gamma / q_max and the output stage's short-circuit current noise at the kick phases, with the three stages taken as equal, so q_max itself does not enter them. The reference noise is assumed (−150 dBc/Hz), not measured, and every jitter figure is an estimate of the phase-domain model. When the model does not lock at some N, the bench prints lock_failures and each locked N's band, code and fc, and it leaves out the figures over every N, so those rows fail. The same holds for the drift rows when a drift run does not lock. With the shape's step the window sweeps ran 21% fewer time steps at tt and 28% fewer at fast (tuning decks only), and the bench printed 428 s of CPU at tt and 629 s at fast against 515 s and 769 s before (`signoff sim signoff/shrike.toml model --corner tt` and `--corner fast` on commit 11178f1 against d64696b, the drawn ring's extraction and the other blocks' schematics, one run at a time on a shared machine, where the unchanged preset decks also ran about 15% faster in the later runs). gamma_rms, gamma_dc, the ring's noise and every jitter figure stayed to the digit, or moved by 0.001 ps, and the unity-gain figures moved by up to 0.35% (Design failures, Model bench paid twice through the filter fault). Measuring the window points only where a model run goes left every figure the same at tt, fast and slow_cold, and took the window's time points from 48,643 to 41,129 at fast and from 26,568 to 26,412 at slow_cold but from 28,261 to 30,630 at tt, where the lock runs reach the 0.90 V points of rows that had been scaled from other rows before (`signoff sim signoff/shrike.toml model --corner CORNER` on commits 52401fd and 50bae8e against commit 731b684, the drawn ring's extraction and the other blocks' schematics; Design failures, Window points measured only where a model run goes). `python3 benches/model.py --measure-only` with --header, --netlist, --dir, --vdd, --temp and --corner stops after the parameter files, for hand runs.
 
 ## Open items
 
