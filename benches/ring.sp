@@ -160,10 +160,10 @@ foreach vc 0.90
     destroy all
   end
 end
-quit
-
 * print this run's CPU seconds
 shell sh $ROOT/benches/deck_cpu.sh
+quit
+
 .endc
 
 .end

@@ -937,6 +937,9 @@ Run B's operating point straight from the transient
 Loop bench over half its CPU aim
    The aim was half of the loop bench's CPU, some 600 s a corner. The bench's rows need about 640 ns of run B's circuit on transistors at 50 time steps a 900 MHz period after the releases: ten cycles from the step, the missing edge and up to four periods to ref_lost in the step deck, and 18 periods in the spur deck. That circuit takes about 1 s of CPU a nanosecond at tt (3.5 Newton iterations a time point, 85% of the time in device evaluation), and every deck's operating point about 50 s, so run B's step and spur decks alone take some 800 s. Half of the bench is out of reach while both keep their time step and lengths. Left untried: the spur deck at fewer time steps a period (its spur is a 1 ps modulation of the edges, so it needs its own comparison at every corner), and starting the step and spur decks from the moved probe's state instead of their own operating point and pre-release run.
 
+Circuit faults rerun at every corner
+   A fault with fails = "spec:ROW" makes signoff rerun the row's bench at every corner in a patched copy. The filter fault (filter_resistor_half_length, bandwidth_low) therefore ran the model bench five times more, 2691 s of CPU in the CI run of commit da5cf36, and the gate fault (gate_latch_transparent_high, runt_free_gate) the gate bench five times more. One corner shows either fault as surely as five. Fix: each circuit fault runs `signoff sim` on its bench at slow_cold alone as its command, and is caught when signoff's own row is printed as missed and the command exits with 1. slow_cold is the corner where each fault shows least: the halved resistor gives bandwidth_low 1.161 MHz there (2.014 MHz without it, the widest at any corner), and the transparent latch gives runt_free_gate 20.4% (9.5% at tt). signoff also runs each command once on a clean copy, where every row is met, so each fault costs its bench twice at one corner in place of five times.
+
 Flow bench
 ----------
 

@@ -87,3 +87,6 @@ def test_every_deck_bench_prints_its_cpu(deck):
     text = (ROOT / "benches" / f"{deck}.sp").read_text()
     control = text[text.rindex(".control"):text.rindex(".endc")]
     assert "shell sh $ROOT/benches/deck_cpu.sh" in control
+    # A plain quit ends the control block before the line could print
+    shell = control.index("shell sh $ROOT/benches/deck_cpu.sh")
+    assert all(line.strip() != "quit" for line in control[:shell].splitlines())
