@@ -61,7 +61,7 @@ You need the tools listed in the README under Commands. From a clean clone, two 
    locked = 1
    step_error_pct = 11.4
 
-``locked = 1`` needs both runs. Over the last 64 reference cycles of run A every reference-to-feedback offset must lie within 100 ps and the ring must make exactly 64·N cycles, and in run B the transistor ring must make exactly 10·N cycles over the ten cycles after the step with a correction of the right sign. In that CI run the loop bench took 1961 to 2314 s a corner, with every bench running beside it on 8 cores.
+``locked = 1`` needs both runs. Over the last 64 reference cycles of run A every reference-to-feedback offset must lie within 100 ps and the ring must make exactly 64·N cycles, and in run B the transistor ring must make exactly 10·N cycles over the ten cycles after the step with a correction of the right sign. In the CI run of commit c57c16c the loop bench took 986 to 1196 s of CPU a corner, with every bench running beside it on 8 cores.
 
 ``make signoff`` runs every bench at the five corners, and its last line is the verdict. ``make results RUN="CI run of commit C"`` then writes the table under Results from build/signoff/shrike/spec, and ``make plots`` makes the plots from the same run. Both take ``SPEC=DIR`` for a run kept elsewhere.
 
@@ -394,7 +394,7 @@ rst_ni clears gate_en at once. The analog enables, BAND, the pump code, the pres
 Results
 -------
 
-The table below is doc/results.rst, which ``make results`` writes from a sign-off run's spec/values.csv. In the CI run of commit 246cb7e every transistor bench simulated the drawn ring's extraction (capacitance only) and every other block from its schematic with junction areas, and the model rows come from the loop model on block parameters measured so at the same corner. signoff labels such figures schematic, because nine of the ten blocks have no layout, so the source column reads schematic for them. The mismatch samples of ring_duty and regulator_offset simulate the extracted ring as well. The verdict of its spec check was SIGNOFF OPEN, with 34 of its 35 items passed. The one that failed is on signoff/pending: pump_static_offset, where mismatch sample 2 reads +55.0 ps against ±30 ps. Jitter figures are estimates of the phase-domain model from .noise and impulse-sensitivity benches, with the reference's phase noise assumed at −150 dBc/Hz, because ngspice's devices are silent in a transient.
+The table below is doc/results.rst, which ``make results`` writes from a sign-off run's spec/values.csv. In the CI run of commit c57c16c every transistor bench simulated the drawn ring's extraction (capacitance only) and every other block from its schematic with junction areas, and the model rows come from the loop model on block parameters measured so at the same corner. signoff labels such figures schematic, because nine of the ten blocks have no layout, so the source column reads schematic for them. The mismatch samples of ring_duty simulate the extracted ring as well, and those of regulator_offset hold the bias, regulator and shifter on the ring's fitted load line. The verdict of its spec check was SIGNOFF OPEN, with 34 of its 35 items passed. The one that failed is on signoff/pending: pump_static_offset, where mismatch sample 2 reads +55.0 ps against ±30 ps. Jitter figures are estimates of the phase-domain model from .noise and impulse-sensitivity benches, with the reference's phase noise assumed at −150 dBc/Hz, because ngspice's devices are silent in a transient.
 
 .. include:: results.rst
 
@@ -403,7 +403,7 @@ In that run the reference spur was read over 8 reference periods after 10 to set
 Plots
 -----
 
-``make plots`` makes the three plots below from the last sign-off run. In the CI run of commit 246cb7e they come from the osc bench at every corner, the model bench at slow (the corner of the worst jitter), and run A of the loop bench at tt, all with the extracted ring.
+``make plots`` makes the three plots below from the last sign-off run. The plots shown were made from the CI run of commit 246cb7e, from the osc bench at every corner, the model bench at slow (the corner of the worst jitter), and run A of the loop bench at tt, all with the extracted ring.
 
 .. figure:: tuning.png
 

@@ -263,3 +263,48 @@ The bring-up routine's cases run the C routine against the loop model (doc/bring
      - moderate
      - After a freq_error in lock the held band is counted at the preset, as the search counts its final code, and kept only within 9 counts of 256. Otherwise the search runs again, and it sets cal_failed when no band is within 6%. A reference loss still relocks on the held band.
      - Logic bench cases ring_step_search at the fast and slow cell delays and ring_step_out_of_reach, and the bring-up case ring_step at tt, slow_cold and fast_hot (model, commit a53fcaa). Built, passing. At slow_cold the ring is then out of reach and the routine stops with the gate closed. A ring step that the loop follows without raising freq_error still leaves vctrl outside the window with no flag (0.922 V for a ring 20% slower at slow_cold, 0.618 V for 30% faster at fast_hot, model, hand runs of the logic bench on commit a53fcaa), listed on signoff/pending as vctrl_after_tracked_ring_step.
+
+Findings of the review of the drawn ring and the finished specification
+------------------------------------------------------------------------
+
+After the ring was drawn and the specification built, the landed project was read again with short ngspice decks and model probes. W5 is built but misses its budget by 3%. The other rows stand on signoff/pending until their parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - W1
+     - The ring's vss and vreg rails are 0.8 µm Metal1 over the whole block with both pins at one end, about 21 Ω from the far stage, which the capacitance-only extraction hides. On Magic's RC extraction the ring bench reads 962 MHz at slow_cold against 1145 MHz.
+     - serious
+     - Rails strapped on stacked metal, with the rail resistance computed by the layout script and tested.
+     - Not built yet (signoff/pending, ring_rails).
+   * - W2, W6
+     - The sequencer drives preset high while off and at reset, so SHRIKE draws about 0.7 mA disabled, and clearing CTRL.enable does not power it down while the reference is missing.
+     - serious
+     - preset low while off and at reset, a disable path from pclk into the delayed reset, and a standby row of at most 20 µA.
+     - Not built yet (signoff/pending, standby_current).
+   * - W3
+     - The logic bench's parameter files come from model-bench runs on the schematic ring, 7 to 10% faster than the drawn one.
+     - moderate
+     - Files regenerated from the final blocks with a digest of the block files behind them.
+     - Not built yet (signoff/pending, logic_params_on_drawn_ring).
+   * - W4
+     - SHRIKE alone holds 1.06 times the kit's recommended MIM area for a whole chip (rule MIM.gR).
+     - moderate
+     - Recorded as a design budget that the present architecture misses, until a lower Kvco lets the filter shrink.
+     - Area table (README, Area). Open (signoff/pending, mim_over_chip_recommendation).
+   * - W5
+     - The sign-off did not fit CI's 120 minutes on a 2-core machine: a whole ``.ci/run`` took 18,625 s of CPU (CI run of commit da5cf36, with other simulations beside it; 17,477 s on an idle machine for commit 7b6209f) of CPU (user and system) on 8 cores.
+     - serious
+     - .ci/run prints the CPU of every step, of each configuration and of each bench, against a budget of 12,000 s. The benches were made cheaper where they spent their CPU, with every row, corner and sample kept, and the two circuit faults are caught by their rows at one corner each (doc/failures.rst, Sign-off run time).
+     - .ci/run's CPU lines. The CI run of commit c57c16c took 12,374 s of CPU and 34 minutes on 8 cores, every row met before still met at five corners and all four faults caught. Built, 3% over the budget (signoff/pending, ci_cpu_budget).
+   * - W7
+     - Nothing states or bounds how the output follows supply noise, which can outweigh the random jitter of a sampling clock.
+     - moderate
+     - A supply-rejection budget of at most 0.3 ps rms per mV of vdda ripple from 100 kHz to 100 MHz, with a supply bench as an own row.
+     - Not built yet (signoff/pending, supply_rejection).

@@ -940,6 +940,9 @@ Loop bench over half its CPU aim
 Circuit faults rerun at every corner
    A fault with fails = "spec:ROW" makes signoff rerun the row's bench at every corner in a patched copy. The filter fault (filter_resistor_half_length, bandwidth_low) therefore ran the model bench five times more, 2691 s of CPU in the CI run of commit da5cf36, and the gate fault (gate_latch_transparent_high, runt_free_gate) the gate bench five times more. One corner shows either fault as surely as five. Fix: each circuit fault runs `signoff sim` on its bench at slow_cold alone as its command, and is caught when signoff's own row is printed as missed and the command exits with 1. slow_cold is the corner where each fault shows least: the halved resistor gives bandwidth_low 1.161 MHz there (2.014 MHz without it, the widest at any corner), and the transparent latch gives runt_free_gate 20.4% (9.5% at tt). signoff also runs each command once on a clean copy, where every row is met, so each fault costs its bench twice at one corner in place of five times.
 
+Sign-off over its CPU budget
+   The whole ``bash .ci/run`` of commit c57c16c took 12,374 s of CPU, 3% over the 12,000 s budget, from 18,625 s for commit da5cf36 (both CI runs on this machine, the first with other simulations beside it). The loop bench took 5354 s of it, the model bench 2412 s and the filter fault about 820 s more, the osc bench 1108 s, the flow 750 s and signoff/ring.toml 624 s. Three attempts are recorded above: the benches made cheaper (loop, model, osc, gate, regulator_match and the proper starts), the model bench's window points measured only where a model run goes, and the circuit faults caught at one corner. Half of the loop bench is out of reach while run B keeps its time step and lengths (see Loop bench over half its CPU aim). Left to try: the step and spur decks started from the moved probe's state, and the spur deck at fewer time steps a period with its own comparison at every corner. The miss stands on signoff/pending as ci_cpu_budget.
+
 Flow bench
 ----------
 

@@ -17,36 +17,36 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide for pla
 
 ## Results
 
-The tables and plots below were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit 246cb7e (8 cores, empty HOME, a copy of the shared documents beside it), by the bench named in the last column. Every bench of that run simulated the drawn ring's extraction (capacitance only, from build/layout/ring.gds) with the other blocks from their schematics with junction areas, and rows marked model come from the loop model on parameters measured so. signoff's table labels these rows met on the schematic, while its notes list every block but the ring as simulated with no layout extracted. The mismatch samples simulate the extracted ring too (see On the extracted ring). The spec check was SIGNOFF OPEN, 34 of 35 items passed, and the one that failed is pump_static_offset's sample 2, which is on signoff/pending. Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
+The tables below were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit c57c16c (8 cores, empty HOME, a copy of the shared documents beside it, nothing else running), by the bench named in the last column. Every bench of that run simulated the drawn ring's extraction (capacitance only, from build/layout/ring.gds) with the other blocks from their schematics with junction areas, and rows marked model come from the loop model on parameters measured so. signoff's table labels these rows met on the schematic, while its notes list every block but the ring as simulated with no layout extracted. The mismatch samples simulate the extracted ring too (see On the extracted ring), except regulator_offset, whose deck holds the bias, regulator and shifter on the ring's fitted load line. The spec check was SIGNOFF OPEN, 34 of 35 items passed in 1516 s, and the one that failed is pump_static_offset's sample 2, which is on signoff/pending. signoff/ring.toml gave SIGNOFF PASS. Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 198.0 | 156.9 | 286.4 | 70.6 | 468.4 | osc |
-| range_high | ≥ 900 MHz | 1745 | 1330 | 2340 | 1152 | 2591 | osc |
-| band_overlap | ≥ 3% | 223 | 197 | 214 | 475 | 114 | osc |
-| preset_low (own) | ≤ 580 MHz | 439.8 | 381.5 | 505.0 | 372.2 | 526.5 | osc |
-| preset_high (own) | ≥ 930 MHz | 1151 | 1037 | 1264 | 1015 | 1314 | osc |
-| preset_step (own) | ≤ 6% | 5.19 | 5.34 | 5.01 | 5.29 | 5.06 | osc |
-| runt_free_gate | ≥ 35% | 49.88 | 49.72 | 49.75 | 49.79 | 49.91 | gate |
+| range_low | ≤ 600 MHz | 197.7 | 156.8 | 286.1 | 70.7 | 467.6 | osc |
+| range_high | ≥ 900 MHz | 1742 | 1328 | 2336 | 1150 | 2586 | osc |
+| band_overlap | ≥ 3% | 222 | 197 | 213 | 476 | 114 | osc |
+| preset_low (own) | ≤ 580 MHz | 439.6 | 381.3 | 504.7 | 372.0 | 526.2 | osc |
+| preset_high (own) | ≥ 930 MHz | 1151 | 1036 | 1263 | 1014 | 1313 | osc |
+| preset_step (own) | ≤ 6% | 5.19 | 5.38 | 5.07 | 5.34 | 5.10 | osc |
+| runt_free_gate | ≥ 35% | 49.92 | 49.70 | 49.79 | 49.76 | 49.88 | gate |
 | gate_start_clean (own) | 0 pulses | 0 | 0 | 0 | 0 | 0 | gate |
-| regulator_bandwidth (own) | ≥ 80 MHz | 248.9 | 148.0 | 579.3 | 141.8 | 206.2 | regulator |
-| regulator_phase_margin (own) | ≥ 60° | 72.6 | 73.8 | 71.3 | 74.3 | 74.5 | regulator |
-| bandwidth_low | ≥ 1.4 MHz | 1.930 | 1.696 | 1.986 | 2.014 | 1.812 | model |
-| bandwidth_high | ≤ 2.6 MHz | 2.034 | 1.950 | 2.306 | 2.179 | 1.885 | model |
+| regulator_bandwidth (own) | ≥ 80 MHz | 245.7 | 148.0 | 579.3 | 176.4 | 206.2 | regulator |
+| regulator_phase_margin (own) | ≥ 60° | 72.7 | 73.8 | 71.3 | 67.5 | 74.5 | regulator |
+| bandwidth_low | ≥ 1.4 MHz | 1.928 | 1.696 | 1.985 | 2.014 | 1.813 | model |
+| bandwidth_high | ≤ 2.6 MHz | 2.035 | 1.947 | 2.306 | 2.182 | 1.882 | model |
 | phase_margin | ≥ 55° | 65.5 | 66.2 | 64.2 | 65.5 | 64.1 | model |
-| jitter | ≤ 10 ps | 4.36 | 4.79 | 3.93 | 4.33 | 4.67 | model |
-| jitter_stretch (printed) | ≤ 8 ps | 4.36 | 4.79 | 3.93 | 4.33 | 4.67 | model |
-| worst jitter source (own figure) | ≤ 4 ps a source | resistor 3.57 | resistor 3.81 | resistor 3.29 | resistor 3.47 | resistor 3.76 | model |
+| jitter | ≤ 10 ps | 4.36 | 4.79 | 3.93 | 4.34 | 4.67 | model |
+| jitter_stretch (printed) | ≤ 8 ps | 4.36 | 4.79 | 3.93 | 4.34 | 4.67 | model |
+| worst jitter source (own figure) | ≤ 4 ps a source | resistor 3.57 | resistor 3.81 | resistor 3.29 | resistor 3.47 | resistor 3.75 | model |
 | relock | ≤ 20 µs | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | model |
-| drift_bandwidth_low, drift_bandwidth_high (own) | 1.4 to 2.6 MHz | 1.92 to 2.03 | 1.71 to 2.26 | 1.81 to 2.21 | 1.71 to 2.26 | 1.86 to 2.17 | model |
+| drift_bandwidth_low, drift_bandwidth_high (own) | 1.4 to 2.6 MHz | 1.92 to 2.02 | 1.71 to 2.26 | 1.81 to 2.20 | 1.70 to 2.26 | 1.86 to 2.16 | model |
 | drift_vctrl_low, drift_vctrl_high (own) | 0.65 to 0.90 V | 0.749 to 0.793 | 0.820 to 0.879 | 0.666 to 0.756 | 0.820 to 0.879 | 0.667 to 0.755 | model |
 | lock_typical | locked | 1 |  |  |  |  | loop |
 | lock_every_corner | locked | 1 | 1 | 1 | 1 | 1 | loop |
-| reference_spur (settled) | ≤ −35 dBc | −50.8 | −52.8 | −49.4 | −49.5 | −51.6 | loop |
-| step_spur_dbc (own figure, read during the step's correction) | printed | −38.3 | −36.0 | −39.6 | −37.3 | −37.2 | loop |
+| reference_spur (settled) | ≤ −35 dBc | −50.6 | −52.7 | −49.6 | −49.3 | −51.7 | loop |
+| step_spur_dbc (own figure, read during the step's correction) | printed | −38.3 | −36.2 | −39.8 | −37.4 | −37.2 | loop |
 | power | ≤ 20 mW at tt | 5.32 |  |  |  |  | loop |
 | reference_loss_flag | ≤ 4 cycles | 2.98 | 2.92 | 3.04 | 3.01 | 2.94 | loop |
-| model_agreement | ≤ 20% | 9.2 | 13.3 | 11.1 | 9.7 | 8.7 | loop |
+| model_agreement | ≤ 20% | 9.4 | 10.9 | 11.5 | 6.4 | 9.7 | loop |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 57, 0 | | | | | logic |
 | route_violations, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 4.312 (slow), 0.101 (fast) | | | | | flow (routed logic) |
 
@@ -55,17 +55,15 @@ The mismatch rows run at tt on the kit's mismatch models with a fixed seed for e
 | Row (own) | Limit | Samples | Worst sample | Bench |
 |---|---|---|---|---|
 | pump_current_mismatch | ≤ 6.5% | 3 | 2.64% | pump_match |
-| pump_static_offset | ±30 ps | 3 | +55.0 ps (open), others +11.3 and +19.1 | pump_match |
+| pump_static_offset | ±30 ps | 3 | +55.0 ps (open), others +11.3 and −2.4 | pump_match |
 | regulator_offset | ±5 mV | 30 | 2.53 mV | regulator_match |
-| ring_duty | 42 to 58% | 4 | 45.6% (read 10 ns after the start; 47.35% read from 25 ns in the CI run of commit 6c5172d, see below) | duty |
+| ring_duty | 42 to 58% | 4 | 47.35% | duty |
 
-The regulator's figures at slow_cold and pump_match's sample 3 in the tables above came from operating points of ngspice's transient fallback, which left them unsettled (the same figures on commit d64696b, whose logs show the fallback, as they do for duty's sample 4). With a proper start (commit 7d13aa2, doc/failures.rst, Operating points from the transient fallback) the regulator reads 176.4 MHz and 67.5° at slow_cold and 245.7 MHz and 72.7° at tt, pump_match's sample 3 reads −2.4 ps, and duty's samples read 47.35 to 49.33% as before (`signoff sim signoff/shrike.toml regulator --corner C`, `pump_match --samples 3`, `duty --samples 4`, extracted ring). regulator_offset's 30 samples read −0.39 to 2.53 mV on its own deck (commit 98a9820).
+The regulator at slow_cold (176.4 MHz, 67.5°) and pump_match's sample 3 (−2.4 ps) differ from the CI run of commit 246cb7e (141.8 MHz, 74.3° and +19.1 ps), whose figures came from operating points of ngspice's transient fallback, which left them unsettled. Their decks now reach every operating point by Newton, gmin or source stepping (doc/failures.rst, Operating points from the transient fallback). The other figures moved by the amounts that doc/failures.rst gives under Sign-off run time for each bench made cheaper: range_high and preset_high by up to 0.2%, preset_step by up to 0.06 points, model_agreement from 9.7 to 6.4% at slow_cold, where run B now starts 0.27 MHz below N·fref, and the settled spur by up to 0.2 dB.
 
-The duty bench of that run read ring_duty 10 ns after the ring's held start, while the shifter's coupling still settles. It now reads from 25 ns, and its four samples at tt gave 47.35 to 49.33% (`signoff sim signoff/shrike.toml duty --corner tt --samples 4` on commit b1950fd, extracted ring), and the whole CI run of commit 6c5172d read the same four figures. That run exited 0 in 3248 s (54 minutes), with spec 34 of 35 items passed in 2202 s (pump_static_offset's sample 2 failing, as listed), faults 4 of 4 in 935 s and signoff/ring.toml SIGNOFF PASS.
+The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 8 through a Hann window. It meets the row's −35 dBc at every corner with 14.3 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.6 dBc) and slow_cold (−49.3 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step.
 
-The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 8 through a Hann window. It meets the row's −35 dBc at every corner with 14.4 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.4 dBc) and slow_cold (−49.5 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step.
-
-The faults check plants two logic faults and two circuit faults (the gate's latch transparent while the clock is high, caught by runt_free_gate, and the filter resistor drawn at half its length, caught by bandwidth_low) in copies of the project. In that run the faults check caught all four (PASS, 4 of 4, in 906 s). Power is 5.32 mW at tt on the extracted ring, against 5.27 mW on the schematic with its wire estimates (CI run of commit 96a8fea).
+The faults check plants two logic faults and two circuit faults in copies of the project. Each circuit fault is caught by signoff's own row with its bench run at slow_cold alone, the corner where it shows least: the gate's latch transparent while the clock is high gives runt_free_gate 20.4%, and the filter resistor drawn at half its length gives bandwidth_low 1.161 MHz (doc/failures.rst, Circuit faults rerun at every corner). In that run the faults check caught all four (PASS, 4 of 4, in 429 s). Power is 5.32 mW at tt on the extracted ring, against 5.27 mW on the schematic with its wire estimates (CI run of commit 96a8fea).
 
 ![Band frequencies at each corner's preset](doc/tuning.png)
 
@@ -73,9 +71,30 @@ The faults check plants two logic faults and two circuit faults (the gate's latc
 
 ![Lock transient at tt](doc/lock.png)
 
-`make plots` made the three plots from that run: the osc bench's tuning at every corner on the extracted ring, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers fitted to the extracted ring, the rest on transistors, from the preset with a 2 ns phase error).
+`make plots` made the three plots from the CI run of commit 246cb7e, whose figures differ from these by the amounts above: the osc bench's tuning at every corner on the extracted ring, the model bench's phase noise by source at slow (the corner of the worst jitter, an estimate), and the loop bench's run A at tt (behavioural ring, shifter and dividers fitted to the extracted ring, the rest on transistors, from the preset with a 2 ns phase error).
 
-In that run the whole `.ci/run` took 3103 s (52 minutes) on 8 cores: `make test` 93 s, the spec check 2094 s and the faults check 906 s, with signoff/ring.toml (SIGNOFF PASS, spec 363 s) and the flow bench beside it. Each bench took, a corner, with every bench side by side: osc 593 to 717 s of wall time and 353 to 443 s of CPU (18 or 19 decks), model 364 to 663 s of wall time and 501 to 893 s of CPU (in up to four ngspice processes), loop 1298 to 1478 s of wall time and 1412 to 1651 s of ngspice CPU, gate 179 to 411 s and regulator 106 to 134 s at tt and slow_cold (first to last file of the run folder). The CI run of commit 96a8fea, the same benches on the schematic ring with its wire estimates, took 2144 s (36 minutes): spec 1618 s and faults 419 s, with the loop bench at 1031 to 1265 s a corner. Three changes took the run from the 68 minutes of commit 6aa5277 to these times. The osc bench steps its bands in groups of eight in one transient each and reads every band after the ring has settled, which took its CPU from 229 to 327 s to 131 to 188 s a corner on the schematic (`signoff sim signoff/shrike.toml osc --corner CORNER` on commit 3289889 against commit 3ea5b8d) and moved its frequencies by up to 0.42%, as the old bench read them unsettled. The loop bench's spur deck reads 8 reference periods after its 10 to settle, in place of 16, and run A ends 150 cycles after its release, in place of 200, which saves about a seventh of its CPU and moves spur_dbc by 0.5 dB at slow_cold (`signoff sim signoff/shrike.toml loop --corner CORNER` on commits ed95ba6 and f2ebe31). The model bench measures at the preset only the bands that the logic's search can count, with every figure unchanged (`signoff sim signoff/shrike.toml model --corner CORNER` on commit c944f0f). The rest of the gain came from less contention for the cores. Details are in doc/failures.rst, Sign-off run time. Since that run the osc bench steps its sweeps at 30 points a period at the window ends and 40 at the preset, in place of 55, and runs both Kvco points in one deck, which took its CPU on the extracted ring from 311 to 204 s at tt, from 309 to 206 s at slow_cold and from 346 to 229 s at fast_hot (`signoff sim signoff/shrike.toml osc --corner C` on commits d64696b and 748cc7f, two runs at a time) and moved its frequencies by −0.66 to +0.51%, most in the slow bands at 0.65 V. The run is still over the 30 minutes aimed at, and on a machine with 2 cores it would take about three to four times as long, near CI's limit of 120 minutes.
+### Sign-off CPU
+
+.ci/run prints the CPU (user and system) of every step, of each configuration and of each bench (its figure cpu_s), and its last CPU line sets the whole run against a budget of 12,000 s, which would let a machine with 2 cores finish within CI's 120 minutes with margin. The whole `bash .ci/run` of commit c57c16c took 12,374 s of CPU and 2043 s (34 minutes) of wall time on 8 cores with nothing else running. It is 3% over the budget and 4 minutes over the 30 minutes aimed at, and it stays on signoff/pending as ci_cpu_budget. A machine with 2 cores needs at least 12,374 / 2 s, about 103 minutes, for that CPU even with both cores busy throughout, so it would finish within CI's 120 minutes only if its cores are as fast as these.
+
+The CI run of commit da5cf36, with the benches as they were before, took 18,625 s of CPU and 4181 s of wall time on this machine while other simulations ran beside it (the review of the drawn ring measured 17,477 s for commit 7b6209f on an idle machine of this kind). The table sets the two runs side by side. Before, the loop, model and osc figures are the benches' own CPU lines summed over the corners, and the gate, regulator_match and flow figures come from the sources named. After, every figure is the cpu_s that .ci/run printed.
+
+| Part | CPU before (s) | CPU after (s) | What changed |
+|---|---|---|---|
+| loop, 5 corners | 6980 (ngspice) | 5354 | logic reset chain on short cells and the release 34 ns earlier, run A ended once settled, the moved probe resumed |
+| model, 5 corners | 2818 | 2412 | window points stepped from their margin and measured only where a model run goes |
+| filter fault | 2691 (model bench at 5 corners) | about 820 (model bench at slow_cold, clean and faulty) | caught at slow_cold alone through signoff sim |
+| osc, 5 corners | 1687 | 1108 | 30 and 40 time steps a period in place of 55, both Kvco points in one deck |
+| gate, 5 corners | 670 to 835 (134 to 167 s a corner, `signoff sim` on commit d64696b) | 419 | source ramps matched to the phase spacing, clr 6 ns after the reset, no plain Newton start |
+| gate fault | the gate bench at 5 corners | about 165 (slow_cold, clean and faulty) | caught at slow_cold alone through signoff sim |
+| regulator_match, 30 samples | 707 (`signoff sim` on commit d64696b) | 20 | a deck of its own on the regulator bench's fitted load line |
+| regulator, pump_match, duty | about 390 | 343 | proper operating points in place of the transient fallback |
+| flow | about 720 (the flow's own logs) | 750 | unchanged |
+| logic and its two faults | not printed | 142 | unchanged |
+| signoff/ring.toml | not printed | 624 (the configuration) | unchanged |
+| make test | not printed | 160 | unchanged |
+
+The loop bench's run B decks take most of what is left: its step and spur decks run about 640 ns of the whole circuit on transistors at 50 time steps a 900 MHz period, some 770 s a corner, and each transistor deck solves its own operating point, about 50 s. doc/failures.rst, Sign-off run time, records each change, the figures before and after it, and the cuts tried and not taken.
 
 ### On the extracted ring
 
@@ -263,4 +282,4 @@ The model bench writes model.params at the corner and model_other.params at the 
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, a large ring step that the loop follows without raising freq_error (vctrl then leaves the window with no flag), and two misses of the crossing runs, which were rerun on the blocks of commit 3ea5b8d (the preset outside the control window at two passives crossings and the regulator's margin at ss with bcs passives, cold, doc/crossings.rst). The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far. `signoff run signoff/shrike.toml --release` has not been run yet: its release bars allow no open item, and pump_static_offset, whose four attempts are recorded, is not marked out of reach in the locked limits, so it would fail on that row alone. `signoff run signoff/ring.toml --release` gave SIGNOFF PASS (see On the extracted ring).
+signoff/pending lists every row that is not met yet, with its reason, best figure and attempts, and every part of the specification that is not built yet: one mismatch sample of the pump's static offset, the settled spur against the −50 dBc design budget at two corners, a large ring step that the loop follows without raising freq_error (vctrl then leaves the window with no flag), two misses of the crossing runs, which were rerun on the blocks of commit 3ea5b8d (the preset outside the control window at two passives crossings and the regulator's margin at ss with bcs passives, cold, doc/crossings.rst), the sign-off's CPU against its budget (ci_cpu_budget), the tuning decks that may still reach an operating point through ngspice's transient fallback, the findings of the review of the drawn ring that are not built yet (the ring's rails, the standby current, the logic's parameter files on the drawn ring, the MIM area and the supply rejection), and the locked rows of the drawn pump and gate, which are not drawn yet. The flow bench (doc/flow.rst), the ring layout with its fault (doc/ring_layout.rst) and the C bring-up routine (sw/, doc/bringup_routine.rst) are built. doc/design_review.rst holds the review findings and their state, and doc/failures.rst the design failures met so far. `signoff run signoff/shrike.toml --release` has not been run yet: its release bars allow no open item, and pump_static_offset, whose four attempts are recorded, is not marked out of reach in the locked limits, so it would fail on that row alone. `signoff run signoff/ring.toml --release` gave SIGNOFF PASS (see On the extracted ring).
