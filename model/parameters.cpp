@@ -141,38 +141,28 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
         if (!is_key(key)) reader.fail(line, "expected 'key = value', got '" + body + "'");
         std::vector<double> values = reader.numbers(line, key, body.substr(equals + 1));
 
-        // Band rows may repeat, one per band
-        if (key == "tune_band") {
+        // Band rows and measured marks may repeat, one line per band
+        auto band_line = [&](std::map<int, int>& lines, std::vector<std::pair<int, std::vector<double>>>& rows) {
             double band = values[0];
             if (band != std::floor(band) || band < 0 || band > 31) {
-                reader.fail(line, "key 'tune_band': band index must be 0 to 31");
+                reader.fail(line, "key '" + key + "': band index must be 0 to 31");
             }
             int index = static_cast<int>(band);
-            auto first = band_lines.find(index);
-            if (first != band_lines.end()) {
-                reader.fail(line, "key 'tune_band': band " + std::to_string(index) + " repeated (first on line " +
+            auto first = lines.find(index);
+            if (first != lines.end()) {
+                reader.fail(line, "key '" + key + "': band " + std::to_string(index) + " repeated (first on line " +
                                       std::to_string(first->second) + ")");
             }
-            band_lines[index] = line;
-            band_rows.push_back({line, values});
+            lines[index] = line;
+            rows.push_back({line, values});
+        };
+        if (key == "tune_band") {
+            band_line(band_lines, band_rows);
             seen.emplace(key, line);
             continue;
         }
-
-        // Measured marks, one line per band that has them
         if (key == "tune_measured") {
-            double band = values[0];
-            if (band != std::floor(band) || band < 0 || band > 31) {
-                reader.fail(line, "key 'tune_measured': band index must be 0 to 31");
-            }
-            int index = static_cast<int>(band);
-            auto first = measured_lines.find(index);
-            if (first != measured_lines.end()) {
-                reader.fail(line, "key 'tune_measured': band " + std::to_string(index) + " repeated (first on line " +
-                                      std::to_string(first->second) + ")");
-            }
-            measured_lines[index] = line;
-            measured_rows.push_back({line, values});
+            band_line(measured_lines, measured_rows);
             continue;
         }
 
