@@ -52,6 +52,11 @@ class Bench:
         self.note("times: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in self.times.items()))
         print_cpu()
 
+    def record_run(self, name, started, usage):
+        """Keep one ngspice run's wall and CPU seconds under its deck's name and in runs."""
+        self.decks[name] = (time.monotonic() - started, usage.ru_utime + usage.ru_stime)
+        self.runs.append(self.decks[name])
+
     def run_deck(self, folder, name, text):
         """Run one deck in batch mode; any ngspice or co-simulation error ends the bench.
 
@@ -65,8 +70,7 @@ class Bench:
             # Reap it with wait4 for this process's own CPU time, as decks may run side by side
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
-        self.decks[name] = (time.monotonic() - started, usage.ru_utime + usage.ru_stime)
-        self.runs.append(self.decks[name])
+        self.record_run(name, started, usage)
         output = log.read_text(errors="replace")
         if process.returncode != 0 or FAILED.search(output):
             self.fail(f"ngspice failed on {deck}, see {log}")

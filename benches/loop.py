@@ -1021,8 +1021,7 @@ def run_in_pieces(folder, name, text, vectors, ends, done, record="loop.txt", fi
         except BrokenPipeError:
             pass
         _, status, usage = os.wait4(process.pid, 0)
-    BENCH.decks[name] = (time.monotonic() - started, usage.ru_utime + usage.ru_stime)
-    BENCH.runs.append(BENCH.decks[name])
+    BENCH.record_run(name, started, usage)
     output = log.read_text(errors="replace")
     if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(output) or not marker.exists() or \
             not (folder / record).is_file():
