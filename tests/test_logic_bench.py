@@ -37,6 +37,9 @@ print("case cold_n12_tt PASS")
 print("case cal_impossible FAIL: cal_failed 1 not reported")
 print("  gate open 2.70 us after the return")
 print("case loss_lock_low PASS")
+for state in ("wake", "search"):
+    for corner in ("tt", "slow", "slow_cold"):
+        print(f"refloss {state} {corner} 2.5")
 """
 
 RESET_PROGRAM = """
@@ -95,6 +98,68 @@ def test_unlisted_case_fails():
         run.tally(lines, NAMES)
 
 
+# Reference loss delays
+
+def loss_lines(values):
+    return [f"refloss {state} {corner} {value}" for (state, corner), value in values.items()]
+
+
+LOSS_VALUES = {("wake", "tt"): 2.1, ("wake", "slow"): 2.9, ("wake", "slow_cold"): 2.4,
+               ("search", "tt"): 3.2, ("search", "slow"): 2.2, ("search", "slow_cold"): 5.75}
+
+
+def test_loss_delays_take_the_worst_corner_of_each_state():
+    print("the longest delay of each state, whichever corner gives it")
+    lines = ["  wake on tt: notes", *loss_lines(LOSS_VALUES), "case loss_wake_sweep_tt PASS"]
+    assert run.loss_delays(lines) == {"wake": 2.9, "search": 5.75}
+
+
+def test_loss_delays_in_both_orders():
+    print("unequal delays read the same in either order")
+    forward = loss_lines(LOSS_VALUES)
+    assert run.loss_delays(forward) == run.loss_delays(list(reversed(forward))) == {"wake": 2.9, "search": 5.75}
+    swapped = {("wake", "tt"): 5.75, ("wake", "slow"): 2.2, ("wake", "slow_cold"): 3.2,
+               ("search", "tt"): 2.4, ("search", "slow"): 2.9, ("search", "slow_cold"): 2.1}
+    assert run.loss_delays(loss_lines(swapped)) == {"wake": 5.75, "search": 2.9}
+
+
+def test_loss_delays_need_every_state_and_corner():
+    print("a sweep with no line fails")
+    values = dict(LOSS_VALUES)
+    del values[("search", "slow")]
+    with pytest.raises(run.RunError, match="search at slow"):
+        run.loss_delays(loss_lines(values))
+    with pytest.raises(run.RunError, match="no reference loss delay"):
+        run.loss_delays(["case loss_wake_sweep_tt PASS"])
+
+
+@pytest.mark.parametrize("garbled", [
+    "refloss wake tt",
+    "refloss wake tt 2.5 periods",
+    "refloss wake tt two",
+    "refloss wake tt nan",
+    "refloss wake tt inf",
+    "refloss wake tt -1.0",
+    "refloss wake tt 0",
+    "refloss lock tt 2.5",
+    "refloss wake fast 2.5",
+    "refloss wake nokit 2.5",
+    "refloss  wake tt 2.5",
+    "reflosswake tt 2.5",
+])
+def test_garbled_loss_line_fails(garbled):
+    print(f"garbled line {garbled!r}")
+    lines = [line for line in loss_lines(LOSS_VALUES) if not line.startswith("refloss wake tt ")]
+    with pytest.raises(run.RunError):
+        run.loss_delays([garbled, *lines])
+
+
+def test_repeated_loss_line_fails():
+    print("a sweep reported twice fails")
+    with pytest.raises(run.RunError, match="twice"):
+        run.loss_delays([*loss_lines(LOSS_VALUES), "refloss search slow 1.0"])
+
+
 # Reset figure
 
 def test_reset_figure_read():
@@ -138,7 +203,8 @@ def test_failing_case_is_counted_and_the_run_goes_on(tmp_path, capsys):
     params.write_text("f_ref = 50e6\n")
     assert run.bench(cases, reset, params) == 0
     out = capsys.readouterr().out
-    assert figures(out) == ["failures = 1", "cases = 3", "reset_unknowns = 2"]
+    assert figures(out) == ["failures = 1", "cases = 3", "refloss_wake_cycles = 2.500",
+                            "refloss_search_cycles = 2.500", "reset_unknowns = 2"]
     assert "case loss_lock_low PASS" in out
 
 
@@ -148,7 +214,8 @@ def test_missing_reset_runner_fails_without_a_figure(tmp_path, capsys):
     params.write_text("f_ref = 50e6\n")
     assert run.bench(cases, [sys.executable, str(tmp_path / "absent.py")], params) == 1
     out = capsys.readouterr().out
-    assert figures(out) == ["failures = 1", "cases = 3"]
+    assert figures(out) == ["failures = 1", "cases = 3", "refloss_wake_cycles = 2.500",
+                            "refloss_search_cycles = 2.500"]
     assert "absent.py is missing" in out
 
 
@@ -187,7 +254,21 @@ def test_failed_reset_test_fails(tmp_path, capsys):
     params = tmp_path / "tt.params"
     params.write_text("f_ref = 50e6\n")
     assert run.bench(cases, reset, params) == 1
-    assert figures(capsys.readouterr().out) == ["failures = 1", "cases = 3"]
+    assert figures(capsys.readouterr().out) == ["failures = 1", "cases = 3", "refloss_wake_cycles = 2.500",
+                                                "refloss_search_cycles = 2.500"]
+
+
+def test_case_program_without_loss_lines_fails(tmp_path, capsys):
+    print("a case program that prints no reference loss delays fails, and keeps its counts")
+    quiet = CASE_PROGRAM.replace("        print(f\"refloss {state} {corner} 2.5\")", "        pass")
+    cases = fake_program(tmp_path, "cases.py", quiet)
+    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
+    params = tmp_path / "tt.params"
+    params.write_text("f_ref = 50e6\n")
+    assert run.bench(cases, reset, params) == 1
+    out = capsys.readouterr().out
+    assert figures(out) == ["failures = 1", "cases = 3", "reset_unknowns = 2"]
+    assert "no reference loss delay" in out
 
 
 def test_hung_program_times_out(tmp_path):
@@ -206,22 +287,26 @@ if "--list" in sys.argv:
 print("  arguments: " + " ".join(sys.argv[1:]))
 for name in names:
     print(f"case {name} PASS")
+for state in ("wake", "search"):
+    for corner in ("tt", "slow", "slow_cold"):
+        print(f"refloss {state} {corner} 3.0")
 """
 
 
 def test_corner_files_reach_the_case_program(tmp_path, capsys):
-    print("the slow_cold and fast_hot files are passed as --corner")
+    print("the slow, slow_cold and fast_hot files are passed as --corner")
     cases = fake_program(tmp_path, "cases.py", ARGUMENTS_PROGRAM)
     reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
-    files = {name: tmp_path / f"{name}.params" for name in ("tt", "slow_cold", "fast_hot")}
+    files = {name: tmp_path / f"{name}.params" for name in ("tt", "slow", "slow_cold", "fast_hot")}
     for path in files.values():
         path.write_text("f_ref = 50e6\n")
-    corners = {"slow_cold": files["slow_cold"], "fast_hot": files["fast_hot"]}
+    corners = {name: files[name] for name in ("slow", "slow_cold", "fast_hot")}
     assert run.bench(cases, reset, files["tt"], corners) == 0
     out = capsys.readouterr().out
-    assert (f"arguments: --params {files['tt']} --corner slow_cold={files['slow_cold']} "
-            f"--corner fast_hot={files['fast_hot']}") in out
-    assert figures(out) == ["failures = 0", "cases = 3", "reset_unknowns = 2"]
+    assert (f"arguments: --params {files['tt']} --corner slow={files['slow']} "
+            f"--corner slow_cold={files['slow_cold']} --corner fast_hot={files['fast_hot']}") in out
+    assert figures(out) == ["failures = 0", "cases = 3", "refloss_wake_cycles = 3.000",
+                            "refloss_search_cycles = 3.000", "reset_unknowns = 2"]
 
 
 def test_missing_corner_file_fails(tmp_path, capsys):
@@ -239,7 +324,8 @@ def test_missing_corner_file_fails(tmp_path, capsys):
 def test_the_bench_reads_the_logic_files_and_not_the_first_cut():
     print("default parameter files of the runner")
     assert run.PARAMS == Path("tests/cases/logic_tt.params")
-    assert run.CORNER_PARAMS == {"slow_cold": Path("tests/cases/logic_slow_cold.params"),
+    assert run.CORNER_PARAMS == {"slow": Path("tests/cases/logic_slow.params"),
+                                 "slow_cold": Path("tests/cases/logic_slow_cold.params"),
                                  "fast_hot": Path("tests/cases/logic_fast_hot.params")}
     for path in (run.PARAMS, *run.CORNER_PARAMS.values()):
         assert (run.ROOT / path).is_file()

@@ -249,6 +249,105 @@ void reference_loss(Case& c, Phase phase, bool high, double loss, double slowdow
     c.check((c.status() & kRefLost) == 0, "STATUS.ref_lost not cleared by writing 1");
 }
 
+// Reference stopped outside lock at N = 18: in the wake, 1 us after the CTRL write, or in the
+// first search step, 30 cycles into the wake's end, with band 16 at the preset
+enum class Early { wake, first_step };
+
+// Stops on a grid: the reference is first moved by a twelfth of a period at a time, which walks
+// its edges over a whole pclk period (pclk runs within 73 ppm of the reference), and each shift is
+// stopped after 12 successive rising edges, which walks them over fb_clk periods
+constexpr int kLossShifts = 12;
+constexpr int kLossEdges = 12;
+
+struct EarlyStop {
+    double cycles;
+    double fb_phase;
+};
+
+EarlyStop early_loss(Case& c, Early state, int shift, int edges)
+{
+    double T = c.period();
+    c.use_cells("");
+    c.power_up();
+    c.loop.align_reference(c.now() + (1 + static_cast<double>(shift) / kLossShifts) * T);
+    c.enable(18);
+    double enabled = c.now();
+    double base = enabled + (state == Early::wake ? 1e-6 : 2e-6 + 30 * T);
+    c.loop.run_until(base);
+
+    // Stop low after the given count of rising edges from the base
+    for (int edge = 0; edge <= edges; ++edge) {
+        if (c.trace(Signal::ref_clk).value() != 0) c.wait_for(Signal::ref_clk, 0, 2 * T, "reference low");
+        c.wait_for(Signal::ref_clk, 1, 2 * T, "reference rise");
+    }
+    double stop = c.now();
+    c.loop.stop_reference(false);
+    c.loop.run_for(12 * T);
+    double last = c.last_reference_rise(c.now());
+    double missing = last + T;
+
+    // The stop lies in the state named
+    c.check(c.trace(Signal::ref_lost).count_changes(0, stop) == 0, "ref_lost raised before the loss");
+    c.check(c.at(Signal::bias_en, stop) == 1 && c.at(Signal::preset, stop) == 1 && c.at(Signal::hold, stop) == 1,
+            "analog blocks off or the loop running at the stop");
+    c.check(c.trace(Signal::band).count_changes(enabled, c.now()) == 0,
+            format("band moved from 16 before %s", us(c.now() - enabled).c_str()));
+    if (state == Early::wake) {
+        c.check(stop - enabled < 2e-6, format("stop %s after enable, past the wake", us(stop - enabled).c_str()));
+    } else {
+        c.check(stop - enabled > 2e-6 + 16 * T, format("stop %s after enable, before the first step's count",
+                                                        us(stop - enabled).c_str()));
+    }
+
+    // Phase of the last reference edge in its fb_clk period
+    double before = c.trace(Signal::fb_clk).last_rise(last);
+    double after = c.trace(Signal::fb_clk).next_rise(last);
+    c.require(!std::isnan(before) && !std::isnan(after), "fb_clk not running at the stop");
+
+    double flag = c.trace(Signal::ref_lost).next_rise(stop);
+    c.require(!std::isnan(flag), format("ref_lost never raised after shift %d, edge %d", shift, edges));
+    return {(flag - missing) / T, (last - before) / (after - before)};
+}
+
+void early_loss_sweep(Case& c, Early state, const std::string& corner)
+{
+    const char* name = state == Early::wake ? "wake" : "search";
+    std::vector<EarlyStop> stops;
+    for (int shift = 0; shift < kLossShifts; ++shift) {
+        for (int edges = 0; edges < kLossEdges; ++edges) stops.push_back(early_loss(c, state, shift, edges));
+    }
+
+    double worst = 0;
+    double best = INFINITY;
+    std::vector<double> phases;
+    for (const EarlyStop& stop : stops) {
+        worst = std::max(worst, stop.cycles);
+        best = std::min(best, stop.cycles);
+        phases.push_back(stop.fb_phase);
+    }
+    std::sort(phases.begin(), phases.end());
+    double gap = phases.front() + 1 - phases.back();
+    for (size_t i = 1; i < phases.size(); ++i) gap = std::max(gap, phases[i] - phases[i - 1]);
+    c.note(format("%s on %s: ref_lost %.2f to %.2f periods after the first missing edge over %d stops, "
+                  "largest gap between stop phases %.2f of an fb_clk period",
+                  name, c.p.name.c_str(), best, worst, kLossShifts * kLossEdges, gap));
+    std::printf("refloss %s %s %.3f\n", name, corner.c_str(), worst);
+    std::fflush(stdout);
+    c.check(best > 0 && worst <= 4, format("ref_lost %.2f to %.2f periods after the first missing edge", best, worst));
+    c.check(gap <= 0.25, format("the stops leave %.2f of an fb_clk period unswept", gap));
+
+    // The last stop returns and locks
+    double back = c.now();
+    c.loop.resume_reference();
+    c.wait_for(Signal::ref_lost, 0, 2e-6, "ref_lost cleared after the return");
+    double open = c.wait_for(Signal::gate_en, 1, 100e-6, "gate open after the return");
+    c.note(format("gate open %.2f us after the return", (open - back) * 1e6));
+    std::string where;
+    c.check(c.gate_opened_only_in_lock(back, where), where);
+    LockPoint point = c.settle_point(10e-6);
+    c.check_lock_point(point, 18, Icp(), "after the return");
+}
+
 // A lock point equal to the cold start's, or a tie between two bands within one count of N fref
 void same_lock_point(Case& c, const LockPoint& point, const LockPoint& cold, int n)
 {
@@ -737,6 +836,16 @@ std::vector<Entry> cases()
             Phase which = phase.second;
             list.push_back({format("loss_%s_%s", phase.first, high ? "high" : "low"),
                             [which, high](Case& c) { reference_loss(c, which, high, 5e-6); }});
+        }
+    }
+
+    // Reference lost in the wake and in the first search step, on the files of tt and the slow corners
+    for (std::string corner : {"tt", "slow", "slow_cold"}) {
+        for (auto state : {std::make_pair("wake", Early::wake), std::make_pair("search", Early::first_step)}) {
+            Early which = state.second;
+            list.push_back({format("loss_%s_sweep_%s", state.first, corner.c_str()),
+                            [which, corner](Case& c) { early_loss_sweep(c, which, corner); },
+                            corner == "tt" ? "" : corner});
         }
     }
 

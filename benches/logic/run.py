@@ -2,6 +2,7 @@
 # SHRIKE logic bench runner
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -14,7 +15,8 @@ from bench import print_cpu  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS = Path("tests/cases/logic_tt.params")
-CORNER_PARAMS = {"slow_cold": Path("tests/cases/logic_slow_cold.params"),
+CORNER_PARAMS = {"slow": Path("tests/cases/logic_slow.params"),
+                 "slow_cold": Path("tests/cases/logic_slow_cold.params"),
                  "fast_hot": Path("tests/cases/logic_fast_hot.params")}
 CASES = Path("build/logic/logic_cases")
 RESET = Path("benches/logic/reset.sh")
@@ -26,6 +28,10 @@ RESET_SECONDS = 600
 CASE_START = re.compile(r"^\s*case\b")
 CASE_LINE = re.compile(r"^case ([a-z0-9_]+) (PASS|FAIL: \S.*)$")
 RESET_FIGURE = re.compile(r"^reset_unknowns = (\d+)$")
+LOSS_START = re.compile(r"^refloss\b")
+LOSS_LINE = re.compile(r"^refloss ([a-z_]+) ([a-z_]+) (\S+)$")
+LOSS_STATES = ("wake", "search")
+LOSS_CORNERS = ("tt", "slow", "slow_cold")
 FIGURE_LIKE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=")
 
 
@@ -96,6 +102,33 @@ def tally(lines, expected):
     return failures, len(results)
 
 
+def loss_delays(lines, corners=LOSS_CORNERS):
+    """The longest delay from the first missing reference edge to ref_lost in each state, over the corners."""
+    delays = {}
+    for line in lines:
+        if not LOSS_START.match(line):
+            continue
+        match = LOSS_LINE.match(line)
+        if not match:
+            raise RunError(f"garbled reference loss line: {line!r}")
+        state, corner, text = match.groups()
+        if state not in LOSS_STATES or corner not in corners:
+            raise RunError(f"reference loss line of an unknown state or corner: {line!r}")
+        if (state, corner) in delays:
+            raise RunError(f"reference loss in {state} at {corner} reported twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise RunError(f"reference loss delay is not a number: {line!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise RunError(f"reference loss delay is not a positive number: {line!r}")
+        delays[(state, corner)] = value
+    missing = [f"{state} at {corner}" for state in LOSS_STATES for corner in corners if (state, corner) not in delays]
+    if missing:
+        raise RunError(f"no reference loss delay for {', '.join(missing)}")
+    return {state: max(delays[(state, corner)] for corner in corners) for state in LOSS_STATES}
+
+
 def reset_unknowns(lines):
     """The count of unknown outputs that the reset test prints as its last line."""
     printed = [line.strip() for line in lines if line.strip()]
@@ -149,6 +182,8 @@ def bench(cases_command, reset_command, params, corner_params=None):
         failures, count = tally(lines, listed)
         say(f"{count} cases in {time.monotonic() - start:.1f} s, {failures} failed")
         figures += [f"failures = {failures}", f"cases = {count}"]
+        delays = loss_delays(lines)
+        figures += [f"refloss_{state}_cycles = {delays[state]:.3f}" for state in LOSS_STATES]
     except RunError as error:
         problems.append(str(error))
 
