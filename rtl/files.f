@@ -9,6 +9,7 @@ rtl/shrike_delay_line.sv
 rtl/shrike_reset_delay.sv
 rtl/shrike_apb_regs.sv
 rtl/shrike_ref_watchdog.sv
+rtl/shrike_ref_monitor.sv
 rtl/shrike_clock_monitor.sv
 rtl/shrike_holdover.sv
 rtl/shrike_pump_code.sv

@@ -82,7 +82,6 @@ module shrike_logic (
   logic       enable_pclk;
   logic       ack_pclk;
   logic       ref_stalled;
-  logic       unused_ref_clear;
   logic       fb_stalled;
   logic       fb_stall_clear;
   logic [1:0] stalled_ref;
@@ -239,15 +238,15 @@ module shrike_logic (
     .q_o    (ref_lost_ref)
   );
 
-  // Both clocks watched from the host clock, which runs when neither does
-  shrike_clock_monitor #(.Width(3)) u_ref_monitor (
-    .clk_i     (pclk_i),
-    .rst_ni    (rst_pclk_n),
-    .gray_i    (ref_gray),
-    .enable_i  (enable_pclk),
-    .ack_i     (ack_pclk),
-    .stalled_o (ref_stalled),
-    .clear_o   (unused_ref_clear)
+  // Both clocks watched from the host clock, which runs when neither does. The reference
+  // check flags a loss in every state within 4 reference periods, whatever the rate of fb_clk.
+  shrike_ref_monitor #(.Width(3)) u_ref_monitor (
+    .clk_i    (pclk_i),
+    .rst_ni   (rst_pclk_n),
+    .gray_i   (ref_gray),
+    .enable_i (enable_pclk),
+    .ack_i    (ack_pclk),
+    .lost_o   (ref_stalled)
   );
 
   shrike_clock_monitor #(.Width(7)) u_fb_monitor (

@@ -448,9 +448,13 @@ struct Cells {
 constexpr Cells kFastCells{"fast", 84 * 0.244e-9, 84 * 0.240e-9};
 constexpr Cells kSlowCells{"slow", 84 * 0.599e-9, 84 * 0.567e-9};
 
-// A clock counted from the host clock is flagged 12 host cycles after its last edge at most:
+// fb_clk counted from the host clock is flagged 12 host cycles after its last edge at most:
 // two flops, the compare, 8 cycles without a change and the flag's own flop
 constexpr double kHostFlag = 12 * 20e-9 + 1e-9;
+
+// The reference is flagged 4 host cycles after its last edge at most: the falling edge that
+// first samples it, two more samples that see no change, and the flag one cycle later
+constexpr double kHostReferenceFlag = 4 * 20e-9 + 1e-9;
 
 // gate_en at once, then gate_clr and the analog controls together after the chain's delay
 double reset_sequence(Case& c, const Cells& cells, double asserted)
@@ -543,12 +547,14 @@ void check_stopped(Case& c, double stop, bool reference, bool ring)
     double now = c.now();
     double last_fb = c.trace(Signal::fb_clk).last_rise(now);
     double last_ref = c.last_reference_rise(now);
-    double deadline = std::min(ring ? last_fb : INFINITY, reference ? last_ref : INFINITY) + kHostFlag;
+    double deadline = std::min(ring ? last_fb + kHostFlag : INFINITY,
+                               reference ? last_ref + kHostReferenceFlag : INFINITY);
+    double last_stopped = std::min(ring ? last_fb : INFINITY, reference ? last_ref : INFINITY);
     double closed = c.trace(Signal::gate_en).next_fall(stop);
     c.require(!std::isnan(closed), "gate_en never fell");
     c.note(format("gate_en fell %s after the stop", ns(closed - stop).c_str()));
     c.check(closed <= deadline, format("gate_en fell %s after the stop, %s after the last edge",
-                                       ns(closed - stop).c_str(), ns(closed - deadline + kHostFlag).c_str()));
+                                       ns(closed - stop).c_str(), ns(closed - last_stopped).c_str()));
     c.check(c.trace(Signal::gate_en).count_changes(closed, now) == 0, "gate_en moved while stopped");
     c.check(c.trace(Signal::locked).value() == 0, "locked high while stopped");
     c.check(c.trace(Signal::hold).value() == 1, "pump not parked while stopped");
@@ -558,8 +564,8 @@ void check_stopped(Case& c, double stop, bool reference, bool ring)
     if (reference) {
         c.require(!std::isnan(flagged), "ref_lost never raised");
         c.note(format("ref_lost raised %s after the last reference rise", ns(flagged - last_ref).c_str()));
-        c.check(flagged <= last_ref + kHostFlag, format("ref_lost raised %s after the last reference rise",
-                                                        ns(flagged - last_ref).c_str()));
+        c.check(flagged <= last_ref + kHostReferenceFlag, format("ref_lost raised %s after the last reference rise",
+                                                                 ns(flagged - last_ref).c_str()));
         c.check(c.trace(Signal::ref_lost).count_changes(flagged, now) == 0, "ref_lost fell while stopped");
     } else {
         c.check(std::isnan(flagged), "ref_lost raised with the reference running");
@@ -1027,8 +1033,8 @@ std::vector<Entry> cases()
         double flagged = c.trace(Signal::ref_lost).next_rise(stop);
         c.require(!std::isnan(flagged), "ref_lost never raised");
         c.note(format("ref_lost raised %s after the enable", ns(flagged - enabled).c_str()));
-        c.check(flagged - enabled <= kHostFlag, format("ref_lost raised %s after the enable",
-                                                        ns(flagged - enabled).c_str()));
+        c.check(flagged - enabled <= kHostReferenceFlag, format("ref_lost raised %s after the enable",
+                                                                 ns(flagged - enabled).c_str()));
         uint32_t status = c.status();
         c.check(status == kRefLost, format("STATUS reads 0x%02x with no reference, expected 0x02", status));
         c.check(c.trace(Signal::gate_en).count_changes(0, c.now()) == 0 && c.trace(Signal::bias_en).value() == 0,
