@@ -101,9 +101,19 @@ GUESS_BANDS = (0, 31)
 GUESS_AGREE = 0.01
 
 # Logic wrapper ports, mapped to d_cosim by name
-LOGIC_INPUTS = {"ref_clk": 1, "fb_clk": 1}
+LOGIC_INPUTS = {"ref_clk": 1, "fb_clk": 1, "pclk": 1}
 LOGIC_OUTPUTS = {"band": 5, "icp": 6, "hold": 1, "preset": 1, "gate_en": 1, "gate_clr": 1, "bias_en": 1,
                  "reg_en": 1, "n": 5, "cnt_rstb": 1, "ref_lost": 1, "locked": 1}
+
+# Host clock at 50 MHz, at a phase unrelated to the reference. It comes from a source in the deck and not
+# from the wrapper, because d_cosim cannot take back a time step: a logic output that changes at a clock
+# edge inside Icarus, such as the pclk check's ref_lost, falls inside ngspice's step, and when ngspice
+# then cuts the step it asks Icarus for a time that Icarus has already passed (time reversal). Its ramps
+# take 5 ns, because ngspice cuts its step to a tenth of the span between a source's corners: with 50 ps
+# ramps the spur deck took 2.6% more CPU than with the clock inside the wrapper, with 5 ns ramps 1% less.
+PCLK_PERIOD = 20e-9
+PCLK_FIRST_RISE = 3.7e-9
+PCLK_EDGE = 5e-9
 
 # Logic pins that drive blocks through kit cells; the others are only probed
 SETTLING_BUFFERED = {"icp0", "icp1", "icp2", "icp3", "icp4", "icp5", "hold", "preset", "bias_en", "reg_en"}
@@ -762,6 +772,8 @@ def logic_lines(ports, vvp, parked, vdd, buffered):
         f".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p)",
         f".model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
         f".model logic_probe dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        f"vpclk pclk 0 pulse(0 {vdd} {PCLK_FIRST_RISE - PCLK_EDGE / 2:.6g} {PCLK_EDGE:.4g} {PCLK_EDGE:.4g} "
+        f"{PCLK_PERIOD / 2 - PCLK_EDGE:.6g} {PCLK_PERIOD:.6g})",
         "",
         "* The bridge into each kit inverter is inverted, so that a two-device cell restores the level.",
         f".model logic_drive dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)",

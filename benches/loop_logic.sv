@@ -23,6 +23,7 @@ module loop_logic
 ) (
   input  logic       ref_clk,
   input  logic       fb_clk,
+  input  logic       pclk,
   output logic [4:0] band,
   output logic [5:0] icp,
   output logic       hold,
@@ -43,7 +44,6 @@ module loop_logic
   localparam logic       Locked  = START == 1;
   localparam int unsigned ChainStages = 84;
 
-  logic        pclk;
   logic        rst_n;
   logic        reset_arrived;
   logic        counter_run;
@@ -91,13 +91,6 @@ module loop_logic
     .ref_lost_o (logic_ref_lost),
     .locked_o   (logic_locked)
   );
-
-  // Host clock at a phase unrelated to the reference
-  initial begin
-    pclk = 1'b0;
-    #3.7;
-    forever #10 pclk = ~pclk;
-  end
 
   // Power-up reset pulse
   initial begin

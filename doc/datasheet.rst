@@ -362,9 +362,42 @@ You can clear CTRL.gate_request at any time to stop clk_out without disturbing t
 Reference loss
 --------------
 
-The reference is watched from two clocks. On fb_clk, the watchdog parks the pump at the first sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. The reference_loss_flag row in Results gives the delay from the first missing edge on the transistor loop. On pclk, a reference count that has not moved for 8 pclk cycles while enable is set raises ref_lost too, which covers a reference missing from power-up. An fb_clk count that has not moved for 8 pclk cycles clears locked and closes the gate, and gate_clr follows one pclk cycle later so that a stopped ring cannot restart through an open gate.
+The reference is watched from two clocks. On pclk, the reference check samples the reference's edge count on every falling edge and compares it with the sample taken two pclk periods earlier. While enable is set, an unchanged count raises ref_lost, which closes the gate and parks the pump directly. This needs no fb_clk, so it serves every state, from the wake to lock, and a reference missing from power-up. On fb_clk, the watchdog parks the pump at the first sample that sees no new reference edge and raises ref_lost on the second, once the search has begun. ref_lost_o is raised by whichever check comes first. An fb_clk count that has not moved for 8 pclk cycles clears locked and closes the gate, and gate_clr follows one pclk cycle later so that a stopped ring cannot restart through an open gate.
 
-Note that the output slows before the gate closes. The tri-state PFD keeps its down output on until the pump is parked, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic and found no output phase cut short. This project has not measured them again. A converter clocked by SHRIKE must therefore accept output periods up to 26% long for up to three reference periods before clk_out stops.
+Two pclk periods span a reference edge as long as pclk runs below 95 MHz, so a running reference is never flagged. At 50 MHz the reference check raises ref_lost 2 to 3 reference periods after the first missing edge, and it stays within the specification's 4 periods for pclk down to 40 MHz. The table gives the delay from the first missing edge to ref_lost with the reference stopped at N = 18 in each state. The rows outside lock come from the logic bench's sweeps of 144 stops, in which the reference is moved in twelfths of a period and stopped after 12 successive edges, so the stops cover a whole pclk period and the fb_clk period. Each sweep ran on the parameter files of tt, slow and slow_cold. The other rows come from the bench's loss cases on the tt file, with the reference stopped high and low. All of them come from the logic bench (``python3 benches/logic/run.py`` on commit 893f4f5, loop model around the RTL).
+
+.. list-table:: Delay from the first missing reference edge to ref_lost
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Where the reference stops
+     - Delay (reference periods)
+     - Bench case
+   * - Wake, 1 µs after the CTRL write
+     - 2.06 to 2.98
+     - loss_wake_sweep
+   * - First search step, band 16 at the preset
+     - 2.07 to 2.98
+     - loss_search_sweep
+   * - Second search step
+     - 2.32
+     - loss_search
+   * - Acquisition
+     - 2.39
+     - loss_acquire
+   * - Lock
+     - 2.41
+     - loss_lock
+   * - Lock, with fb_clk 1.35 times slower
+     - 2.41
+     - loss_lock_slow_fb
+   * - Lock, 0 to 3 edges after ref_lost cleared
+     - 2.43
+     - ref_again
+
+The rows reference_loss_flag_wake and reference_loss_flag_search in Results hold the sweeps to 4 periods, and the reference_loss_flag row gives the delay in lock on the transistor loop with the logic co-simulated.
+
+Note that the output slows before the gate closes. The tri-state PFD keeps its down output on until the pump is parked, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for up to three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic and found no output phase cut short. In that run the flag came about 3 periods after the first missing edge, before the pclk check flagged it earlier, so they bound the slowing now. This project has not measured them again. A converter clocked by SHRIKE must therefore accept output periods up to 26% long for up to three reference periods before clk_out stops.
 
 While ref_lost stands, vctrl is held on the filter. After 1024 fb_clk cycles of loss (21.11 µs in the logic bench of the CI run of commit 6aa5277, on the loop model) the holdover timer closes the preset switch, so a loss of any length leaves the ring near its preset speed. When the reference returns, the sequencer relocks on the same band and reopens the gate after lock. The relock row in Results gives the time after a 10 µs loss (model). A loss during the band search freezes the step in progress and repeats it. STATUS.ref_lost stays set until you clear it, and ref_lost_o follows the flag live.
 

@@ -49,7 +49,7 @@ Findings of the first review
      - A watchdog armed only in lock missed a loss during search, and its flag came after more than 4 reference cycles.
      - serious
      - Armed from the search, flag on the second empty sample, pump parked at the first.
-     - Logic bench cases loss_search, loss_acquire, loss_lock and loss_lock_slow_fb, each with the reference stopped high and low (flag 2.9 to 3.7 reference periods after the first missing edge). Loop bench refloss_cycles with the co-simulated logic.
+     - Logic bench cases loss_search, loss_acquire, loss_lock and loss_lock_slow_fb, each with the reference stopped high and low (flag 2.32 to 2.41 reference periods after the first missing edge, commit 893f4f5, where the pclk check flags first). Loop bench refloss_cycles with the co-simulated logic.
    * - R8
      - Register writes and reset acted on the analog blocks with the gate open, and the bias could collapse under the shifter.
      - serious
@@ -201,7 +201,7 @@ The built five-corner design was read for faults in the analog blocks and their 
    * - U2, V2, V3
      - Nothing was flagged without fb_clk. With no reference from power-up STATUS read 0, and with ring and reference stopped in lock, locked stayed 1 and gate_en 1. A flag raised on pclk never reached the sequencer, and a stopped ring could restart through a gate whose flops cannot close without a clock.
      - serious
-     - Clock monitors on pclk watch both Gray counts. A count that has not moved for 8 pclk cycles sets ref_lost or clears locked and closes the gate. The flag enters the sequencer's lost state through two ref_clk flops and holds until a relock, and a stopped ring gets gate_clr.
+     - Checks on pclk watch both Gray counts. A reference count equal to the sample two pclk periods earlier sets ref_lost, and an fb_clk count that has not moved for 8 pclk cycles clears locked, and either closes the gate. The flag enters the sequencer's lost state through two ref_clk flops and holds until a relock, and a stopped ring gets gate_clr.
      - Logic bench cases no_reference_from_enable, ring_stop_lock and ring_and_reference_stop, each with the clocks' return. Gate bench cases with the ring stopped high and low under an open gate, clr asserted and the ring restarted (0 pulses; 4 without clr). Built, passing.
    * - U3
      - The watchdog cleared its miss and lost flops while the flag was acknowledged, so a reference that stopped again 0 to 2 edges after its return was never flagged and vctrl leaked away.
@@ -263,6 +263,24 @@ The bring-up routine's cases run the C routine against the loop model (doc/bring
      - moderate
      - After a freq_error in lock the held band is counted at the preset, as the search counts its final code, and kept only within 9 counts of 256. Otherwise the search runs again, and it sets cal_failed when no band is within 6%. A reference loss still relocks on the held band.
      - Logic bench cases ring_step_search at the fast and slow cell delays and ring_step_out_of_reach, and the bring-up case ring_step at tt, slow_cold and fast_hot (model, commit a53fcaa). Built, passing. At slow_cold the ring is then out of reach and the routine stops with the gate closed. A ring step that the loop follows without raising freq_error still leaves vctrl outside the window with no flag (0.922 V for a ring 20% slower at slow_cold, 0.618 V for 30% faster at fast_hot, model, hand runs of the logic bench on commit a53fcaa), listed on signoff/pending as vctrl_after_tracked_ring_step.
+
+Findings of the reference-loss sweeps
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - ref_lost_outside_lock
+     - ref_lost came 10 reference periods late in the wake and up to 5.7 in the first search step.
+     - serious
+     - pclk check compares the reference count two samples apart.
+     - Logic bench sweeps: at most 2.98 (commit 893f4f5). Built.
 
 Findings of the review of the drawn ring and the finished specification
 ------------------------------------------------------------------------

@@ -187,6 +187,9 @@ Run A off lock at slow_cold from a loose time-step tolerance
 Run B at a coarser time step
    To shorten the loop bench, run B was tried at 30 and 40 time steps a 900 MHz period in place of 50 (benches/loop.py of commit 9cf21e4 run by hand at tt with the tuning, blocks and run A decks of its own sign-off run reused, schematic). The run at 30 steps stopped with "time reversal in Icarus Shim VPI" at the logic's release. Cause: a step rejected just after Icarus had run to the release went back 20 ps, and d_cosim cannot take a step back. Time points on both picoseconds around the release removed it. The figures still moved. final_offset_ps_b went from 5.7 ps to 9.2 ps at 30 steps (with the first probe cut to 46 ns) and to −2.3 ps at 40, and step_error_pct from 25.1% to 21.5% and 21.2%. Fix: run B stays at 50 steps, so its decks are unchanged, and only the second probe was shortened, to 2 ns past the fb_clk edge that the step is compared at. The first probe keeps its 30 to 68.7 ns window. In a hand run of the 30-step probe to 70 ns on the same tree a 30 to 45 ns window read the ring 72 kHz faster than the whole window, and the start frequency carries such a difference into the final offset.
 
+Time reversal when the pclk check flagged the loss
+   With the pclk check in the logic, the loop bench's step deck at tt stopped with "time reversal (3.237e-07->3.236936408e-07) in Icarus Shim VPI" (`signoff sim signoff/shrike.toml loop --corner tt` on the tree of commit 893f4f5, extracted ring). Cause: the wrapper made pclk itself, so the flag, the gate and the pump park changed at a pclk edge inside Icarus, which falls inside ngspice's time step. ngspice then cut the step and asked Icarus for a time that it had already passed, and d_cosim cannot go back. Before, the 8-cycle count raised its flag only after run B had ended, so no pin changed at a pclk edge during a run. Fix: pclk is a 50 MHz pulse source in the deck, at the phase that the wrapper gave it, into the logic through the input bridge like the other clocks. With 50 ps ramps the tt spur deck of that run took 503 s of CPU against 491 s with the clock inside the wrapper, because ngspice cuts its step at a source's corners. With 5 ns ramps it took 485 s (three hand runs of the same deck side by side), so the source has 5 ns ramps.
+
 Spur read during the step's correction
    The reference_spur row read −39.1 dBc at tt and −36.7 dBc at slow in the CI run of commit ab1aae8, from an unwindowed FFT of clk_out over the last 8 of run B's ten cycles after the 200 ps step, against the −50 dBc design budget. Cause: in those cycles the loop is still correcting the step, and clk_out runs 0.6 MHz off N·fref, so the carrier leaks into the sideband bins of an unwindowed record. Read through a Hann window, the same 8 cycles give −49.6 dBc at tt (benches/loop.py run by hand on the tree of commit 598384b, schematic). The FFT also resampled the record at 64 points a carrier period, which reads a −50.0 dBc modulation of a clock with 40 ps edges as −51.2 dBc. Fix: a spur deck beside the step deck from the same start, at zero offset, reads spur_dbc over 16 reference periods after 10 to settle, through a Hann window, from the exact Fourier integrals of the record. The step deck's reading is kept as step_spur_dbc.
 
@@ -449,6 +452,9 @@ Relock on a band that the ring had left
 
 No band in reach after a 30% slower ring at slow_cold
    With the band check, ring_step at slow_cold ends in cal_failed and a stopped bring-up instead of a relock (the same case on commit a53fcaa). Cause: band 0 runs at 786 MHz at the preset and 890 MHz at 0.90 V once the ring is 30% slower, so no band reaches 900 MHz inside the window. Not mended in the logic, because the only lock left is outside the window. A wider bank would be needed, and a step of this size has no cause in the specification's ranges.
+
+Reference loss flagged late outside lock
+   With the reference stopped at N = 18 in the wake, 1 µs after the CTRL write, ref_lost came 10.06 to 10.98 reference periods after the first missing edge. In the first search step, with band 16 at the preset, it came up to 4.60, 5.71 and 5.57 periods after it at tt, slow and slow_cold, against the specification's 4 (logic bench sweeps of 144 stops on each parameter file, commit 05ab275, loop model around the RTL). Cause: the fb_clk watchdog flags 3 to 4 fb_clk periods after the last reference edge, which is more than 4 reference periods once fb_clk runs below about 40 MHz. With band 16 at the preset (645, 548 and 552 MHz in the tt, slow and slow_cold files) fb_clk runs at 30 to 36 MHz in the first step for N = 18. The sequencer holds the watchdog's arm low in the wake, where the ring is still starting, so only the pclk check's count of 8 cycles flagged the loss there. The bench had missed it because its loss_search case stops the reference in the second step (band 8, fb_clk near 45 MHz at tt) at one phase, and the loop bench reads the flag in lock alone. A faster fb_clk watchdog cannot mend it, because fb_clk runs at whatever the band under test gives and not at all early in the wake. Fix: the reference check on pclk, the one clock that runs in every state, compares the reference's Gray count with the sample two pclk periods earlier, through the half-cycle synchroniser, and flags it at once (commit 893f4f5). It reads 2.06 to 2.98 periods in the wake and 2.07 to 2.98 in the first step, and 2.32 to 2.43 in the second step, the acquisition and lock, against 2.94 to 3.72 before. The sweeps stay in the bench as rows reference_loss_flag_wake and reference_loss_flag_search.
 
 Loop model
 ----------

@@ -196,12 +196,17 @@ def figures(text):
     return [line for line in text.splitlines() if " = " in line and not line.startswith(" ")]
 
 
-def test_failing_case_is_counted_and_the_run_goes_on(tmp_path, capsys):
-    cases = fake_program(tmp_path, "cases.py", CASE_PROGRAM)
-    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
+def stand_in_bench(tmp_path, cases_text=CASE_PROGRAM, reset_text=RESET_PROGRAM):
+    """Run the bench on stand-in case and reset programs with a tt file, and return its status."""
+    cases = fake_program(tmp_path, "cases.py", cases_text)
+    reset = fake_program(tmp_path, "reset.py", reset_text)
     params = tmp_path / "tt.params"
     params.write_text("f_ref = 50e6\n")
-    assert run.bench(cases, reset, params) == 0
+    return run.bench(cases, reset, params)
+
+
+def test_failing_case_is_counted_and_the_run_goes_on(tmp_path, capsys):
+    assert stand_in_bench(tmp_path) == 0
     out = capsys.readouterr().out
     assert figures(out) == ["failures = 1", "cases = 3", "refloss_wake_cycles = 2.500",
                             "refloss_search_cycles = 2.500", "reset_unknowns = 2"]
@@ -228,11 +233,7 @@ def test_missing_parameter_file_fails(tmp_path, capsys):
 
 def test_crashed_case_program_fails(tmp_path, capsys):
     crashing = CASE_PROGRAM.replace('print("case loss_lock_low PASS")', "sys.exit(-11)")
-    cases = fake_program(tmp_path, "cases.py", crashing)
-    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
-    params = tmp_path / "tt.params"
-    params.write_text("f_ref = 50e6\n")
-    assert run.bench(cases, reset, params) == 1
+    assert stand_in_bench(tmp_path, crashing) == 1
     out = capsys.readouterr().out
     assert "failures" not in " ".join(figures(out))
     assert "exited with status" in out
@@ -240,20 +241,12 @@ def test_crashed_case_program_fails(tmp_path, capsys):
 
 def test_case_program_that_stops_early_fails(tmp_path, capsys):
     short = CASE_PROGRAM.replace('print("case loss_lock_low PASS")', "")
-    cases = fake_program(tmp_path, "cases.py", short)
-    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
-    params = tmp_path / "tt.params"
-    params.write_text("f_ref = 50e6\n")
-    assert run.bench(cases, reset, params) == 1
+    assert stand_in_bench(tmp_path, short) == 1
     assert "no result from 1 cases: loss_lock_low" in capsys.readouterr().out
 
 
 def test_failed_reset_test_fails(tmp_path, capsys):
-    cases = fake_program(tmp_path, "cases.py", CASE_PROGRAM)
-    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM + "sys.exit(1)\n")
-    params = tmp_path / "tt.params"
-    params.write_text("f_ref = 50e6\n")
-    assert run.bench(cases, reset, params) == 1
+    assert stand_in_bench(tmp_path, reset_text=RESET_PROGRAM + "sys.exit(1)\n") == 1
     assert figures(capsys.readouterr().out) == ["failures = 1", "cases = 3", "refloss_wake_cycles = 2.500",
                                                 "refloss_search_cycles = 2.500"]
 
@@ -261,11 +254,7 @@ def test_failed_reset_test_fails(tmp_path, capsys):
 def test_case_program_without_loss_lines_fails(tmp_path, capsys):
     print("a case program that prints no reference loss delays fails, and keeps its counts")
     quiet = CASE_PROGRAM.replace("        print(f\"refloss {state} {corner} 2.5\")", "        pass")
-    cases = fake_program(tmp_path, "cases.py", quiet)
-    reset = fake_program(tmp_path, "reset.py", RESET_PROGRAM)
-    params = tmp_path / "tt.params"
-    params.write_text("f_ref = 50e6\n")
-    assert run.bench(cases, reset, params) == 1
+    assert stand_in_bench(tmp_path, quiet) == 1
     out = capsys.readouterr().out
     assert figures(out) == ["failures = 1", "cases = 3", "reset_unknowns = 2"]
     assert "no reference loss delay" in out

@@ -303,7 +303,8 @@ def run_locked_start(tmp_path, offset, period=T_REF, cycles=40):
         edge = START_SHIFT + 10.78e-9 + index * T_REF
         fb = START_SHIFT + 10.78e-9 + index * period + offset
         events += [(edge, "ref_clk", 1), (edge + T_REF / 2, "ref_clk", 0), (fb, "fb_clk", 1), (fb + 6e-9, "fb_clk", 0)]
-    lines = ["`timescale 1ns / 1ps", "module locked_start_tb;", "  logic ref_clk = 0, fb_clk = 0;",
+    lines = ["`timescale 1ns / 1ps", "module locked_start_tb;", "  logic ref_clk = 0, fb_clk = 0, pclk = 0;",
+             "  initial begin", "    #3.7;", "    forever #10 pclk = ~pclk;", "  end",
              "  logic [4:0] band, n;", "  logic [5:0] icp;",
              "  logic hold, preset, gate_en, gate_clr, bias_en, reg_en, cnt_rstb, ref_lost, locked;",
              "  loop_logic #(.START(1), .BAND(7), .ICP_CODE(16), .N(18), .T_COUNTER_NS(0.05), "
@@ -343,7 +344,8 @@ def release_logic(tmp_path, t_release_ns, chain_cell_ns):
     """Compile the wrapper alone with a release time and chain cell delay, run it past the release, return its output."""
     bench = tmp_path / "release_tb.sv"
     bench.write_text("\n".join([
-        "`timescale 1ns / 1ps", "module release_tb;", "  logic ref_clk = 0, fb_clk = 0;",
+        "`timescale 1ns / 1ps", "module release_tb;", "  logic ref_clk = 0, fb_clk = 0, pclk = 0;",
+        "  always #10 pclk = ~pclk;",
         "  logic [4:0] band, n;", "  logic [5:0] icp;",
         "  logic hold, preset, gate_en, gate_clr, bias_en, reg_en, cnt_rstb, ref_lost, locked;",
         f"  loop_logic #(.START(1), .T_RELEASE_NS({t_release_ns}), .T_CHAIN_CELL_NS({chain_cell_ns})) u_wrapper (.*);",
@@ -376,6 +378,7 @@ def test_release_inside_the_reset_stops_the_logic(tmp_path, release_ns, cell_ns)
 WRAPPER = """module loop_logic #(parameter int START = 0, parameter real T_RELEASE_NS = 1.0) (
   input  logic       ref_clk,
   input  logic       fb_clk,
+  input  logic       pclk,
   output logic [4:0] band,   // ring band
   output logic [5:0] icp,
   output logic       hold,
@@ -398,13 +401,13 @@ def test_wrapper_ports_are_read_in_order(tmp_path):
     path = tmp_path / "loop_logic.sv"
     path.write_text(WRAPPER)
     ports = loop.wrapper_ports(path)
-    assert [name for name, _, _ in ports][:4] == ["ref_clk", "fb_clk", "band", "icp"]
+    assert [name for name, _, _ in ports][:4] == ["ref_clk", "fb_clk", "pclk", "band"]
     assert loop.port_bits("band", 5) == ["band4", "band3", "band2", "band1", "band0"]
     assert loop.port_bits("hold", 1) == ["hold"]
 
 
 @pytest.mark.parametrize("change", [("[4:0] band", "[3:0] band"), ("output logic       locked", "input logic locked"),
-                                    ("ref_lost", "lost")])
+                                    ("ref_lost", "lost"), ("  input  logic       pclk,\n", "")])
 def test_wrapper_with_other_ports_fails(tmp_path, change):
     print(f"wrapper changed: {change}")
     path = tmp_path / "loop_logic.sv"
@@ -419,7 +422,7 @@ def test_logic_lines_hold_the_parked_pins_through_the_operating_point(tmp_path):
     path.write_text(WRAPPER)
     parked = loop.parked_state(0, 5, 13)
     text = loop.logic_lines(loop.wrapper_ports(path), "logic.vvp", parked, VDD, loop.SETTLING_BUFFERED)
-    outputs = text.split("alogic [ref_clk_logic fb_clk_logic] [")[1].split("]")[0].split()
+    outputs = text.split("alogic [ref_clk_logic fb_clk_logic pclk_logic] [")[1].split("]")[0].split()
     assert outputs[:5] == ["band4_logic", "band3_logic", "band2_logic", "band1_logic", "band0_logic"]
     held = {line.split()[0][len("bpoweron"):] for line in text.splitlines() if line.startswith("bpoweron")}
     assert held == {"icp0", "icp2", "icp3", "hold", "preset", "bias_en", "reg_en"}
@@ -428,6 +431,22 @@ def test_logic_lines_hold_the_parked_pins_through_the_operating_point(tmp_path):
     probes = text.split("alogicprobe [")[1].split("] [")[1].split("]")[0].split()
     assert set(probes) == {pin for pin in parked if pin not in loop.SETTLING_BUFFERED}
     assert "delay=10p" in text
+
+
+def test_host_clock_comes_from_the_deck(tmp_path):
+    print("pclk is a 50 MHz pulse source in the deck, into the logic through the input bridge")
+    path = tmp_path / "loop_logic.sv"
+    path.write_text(WRAPPER)
+    text = loop.logic_lines(loop.wrapper_ports(path), "logic.vvp", loop.parked_state(1, 5, 13), VDD,
+                            loop.STEP_BUFFERED)
+    assert "alogicin [ref_clk fb_clk pclk] [ref_clk_logic fb_clk_logic pclk_logic] logic_in" in text
+    source = next(line for line in text.splitlines() if line.startswith("vpclk "))
+    words = source.split("pulse(")[1].rstrip(")").split()
+    low, high, delay, rise, fall, width, period = map(float, words)
+    assert (low, high) == (0.0, VDD)
+    assert period == pytest.approx(20e-9)
+    assert width + (rise + fall) / 2 == pytest.approx(period / 2)
+    assert delay + rise / 2 == pytest.approx(3.7e-9)
 
 
 # Block figures

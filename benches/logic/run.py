@@ -80,15 +80,21 @@ def run_streamed(command, timeout, prefix=None, cwd=ROOT):
     return lines
 
 
+def parsed(lines, start, pattern, what):
+    """Matches of the lines that begin as start does, each of which must match pattern whole."""
+    for line in lines:
+        if not start.match(line):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise RunError(f"garbled {what} line: {line!r}")
+        yield match
+
+
 def tally(lines, expected):
     """Count failed and run cases; every expected case must report exactly once."""
     results = {}
-    for line in lines:
-        if not CASE_START.match(line):
-            continue
-        match = CASE_LINE.match(line)
-        if not match:
-            raise RunError(f"garbled case line: {line!r}")
+    for match in parsed(lines, CASE_START, CASE_LINE, "case"):
         name = match.group(1)
         if name in results:
             raise RunError(f"case {name} reported twice")
@@ -105,12 +111,8 @@ def tally(lines, expected):
 def loss_delays(lines, corners=LOSS_CORNERS):
     """The longest delay from the first missing reference edge to ref_lost in each state, over the corners."""
     delays = {}
-    for line in lines:
-        if not LOSS_START.match(line):
-            continue
-        match = LOSS_LINE.match(line)
-        if not match:
-            raise RunError(f"garbled reference loss line: {line!r}")
+    for match in parsed(lines, LOSS_START, LOSS_LINE, "reference loss"):
+        line = match.group(0)
         state, corner, text = match.groups()
         if state not in LOSS_STATES or corner not in corners:
             raise RunError(f"reference loss line of an unknown state or corner: {line!r}")

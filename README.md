@@ -140,7 +140,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim libra
 | One block bench at one crossing outside the locked corners (see Crossings and mismatch) | `make crossings BENCH=osc CROSSING=ss_bcs_cold` |
 | Every block bench at every crossing, one after another | `make crossings-all` |
 | Regenerate the gm/ID and delay tables | `make tables` |
-| Regenerate the logic bench's parameter files from model-bench runs (see Loop model) | `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` |
+| Regenerate the logic bench's parameter files of the corners given from model-bench runs (see Loop model) | `python3 tables/make_logic_params.py --commit C tt=DIR slow=DIR slow_cold=DIR fast_hot=DIR` |
 | Datasheet plots from the last whole sign-off run (needs matplotlib) | `make plots` |
 | Datasheet results table (doc/results.rst) from the last whole sign-off run | `make results RUN="CI run of commit C"` |
 | Draw the ring (build/layout/ring.gds) and its LVS netlist (doc/ring_layout.rst) | `make layout` |
@@ -194,7 +194,7 @@ The filter is this large because of its resistor's noise. In the whole run of co
 
 ## Logic
 
-The control logic (rtl/, SystemVerilog, one module a file) runs in three clock domains, every clock at 50 MHz. The register block runs on the host's APB clock pclk, so you can read STATUS while the reference is lost. The sequencer, band search, lock detector, frequency monitor, timeouts and pump-code product run on ref_clk. A 7-bit Gray counter of fb_clk edges, the reference watchdog, the holdover timer and the n register run on fb_clk. Every crossing goes through a named synchroniser (shrike_sync2, shrike_sync2_half_cycle, shrike_handshake, shrike_reset_sync). rtl/files.f lists the synthesis sources, and rtl/sim.f adds a simulation model of the kit delay cell.
+The control logic (rtl/, SystemVerilog, one module a file) runs in three clock domains, every clock at 50 MHz. The register block runs on the host's APB clock pclk, so you can read STATUS while the reference is lost. The sequencer, band search, lock detector, frequency monitor, timeouts and pump-code product run on ref_clk. A 7-bit Gray counter of fb_clk edges, the reference watchdog, the holdover timer and the n register run on fb_clk, and the reference and fb_clk checks run on pclk. Every crossing goes through a named synchroniser (shrike_sync2, shrike_sync2_half_cycle, shrike_handshake, shrike_reset_sync). rtl/files.f lists the synthesis sources, and rtl/sim.f adds a simulation model of the kit delay cell.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -217,7 +217,7 @@ The control logic (rtl/, SystemVerilog, one module a file) runs in three clock d
 | bias_en_o, reg_en_o | out | 1 | enable the bias and the regulator |
 | n_o | out | 5 | N for the counter, changed just after an fb_clk rising edge |
 | cnt_rstb_o | out | 1 | counter reset, active low |
-| ref_lost_o | out | 1 | reference lost (watchdog flag) |
+| ref_lost_o | out | 1 | reference lost (watchdog or pclk reference check) |
 | locked_o | out | 1 | loop locked, live |
 
 | Register | Address | Fields | Reset |
@@ -232,13 +232,13 @@ After you set CTRL.enable the sequencer enables the bias and the regulator, hold
 
 In lock the monitor adds up the count error of every window and raises freq_error at ±2. The watchdog parks the pump at the first fb_clk sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. After 1024 fb_clk cycles of loss the holdover timer closes the preset. When the reference returns the loop relocks on the same band and reopens the gate after lock. A freq_error in lock, with the reference present, means that the ring may have moved, so the held band is first counted at the preset over 256 cycles after 100 cycles of settling. It is kept within 9 counts (3.5%), and otherwise the search runs again from band 16. An acquisition or relock that fails within 40 µs raises freq_error and reruns the search at once. A write to DIV or ICP, a BAND write while band_override is set, a change of band_override or clearing enable first closes the gate and parks the pump. An ICP write in lock relocks on the same band without a new search. rst_n clears gate_en at once, and the analog enables, BAND, the pump code, the preset and gate_clr follow through a reset delayed by 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and clr never cuts an output phase short. A latch holds a short rst_n pulse at the chain's input until the chain has passed it, so a reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released.
 
-The host clock pclk also watches both clocks. While CTRL.enable is set, a reference count that has not moved for 8 pclk cycles sets ref_lost, and an fb_clk count that has not moved clears locked. Either closes the gate, so a reference missing from power-up or a ring that stops together with the reference is flagged too, and a stopped ring gets gate_clr before it can restart. On a lost reference the tri-state PFD keeps its down output on until the watchdog parks the pump, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for the three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic and found no output phase cut short, and this project has not measured them again.
+The host clock pclk also watches both clocks. While CTRL.enable is set, the reference check (shrike_ref_monitor) compares the reference's edge count on each falling pclk edge with the count two pclk periods earlier and sets ref_lost when it has not moved, and an fb_clk count that has not moved for 8 pclk cycles clears locked. Either closes the gate and parks the pump, so a reference missing from power-up or in the wake, or a ring that stops together with the reference, is flagged too, and a stopped ring gets gate_clr before it can restart. The reference check needs no fb_clk, so it flags a loss within 4 reference periods in every state, whatever band the search is counting. Two pclk periods always span a reference edge below 95 MHz, and at pclk's 50 MHz the flag comes 2 to 3 periods after the first missing edge. With the reference stopped at N = 18 in the logic bench (``python3 benches/logic/run.py`` on commit 893f4f5, loop model around the RTL), ref_lost came 2.06 to 2.98 periods after the first missing edge in the wake, 2.07 to 2.98 in the first search step (144 stops each on the tt, slow and slow_cold files, rows reference_loss_flag_wake and reference_loss_flag_search), 2.32 in the second step, 2.39 in the acquisition and 2.41 in lock. On a lost reference the tri-state PFD keeps its down output on until the pump is parked, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for up to three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic, with the flag about 3 periods after the first missing edge, and found no output phase cut short, and this project has not measured them again.
 
 ## Loop model
 
 model/ holds a C++17 event-driven simulator of the loop around the Verilated logic (model/README.md). Between events it solves the R–C–Cp filter and the regulator's pole in closed form and integrates the ring phase from a tuning table f(band, vreg). Its parameters come from one plain file a corner, and tests/cases/model_tt.params holds the tt figures of the first-cut blocks, each naming its run, which the model's own tests use.
 
-The logic bench runs on tests/cases/logic_tt.params, logic_slow_cold.params and logic_fast_hot.params. `python3 tables/make_logic_params.py --commit C tt=DIR slow_cold=DIR fast_hot=DIR` writes them from the model.params that `signoff sim signoff/shrike.toml model --corner CORNER --out DIR` leaves in DIR/spec/model/CORNER, and names the run (folder and commit) above every key. The files in the tree come from `signoff sim signoff/shrike.toml model --corner CORNER --out DIR` at tt, slow_cold and fast_hot on commit 636c573 (schematic). tests/test_logic_params.py fails when their filter keys differ by more than 1% from the values that ip/filter.spice's rppd and cap_cmim geometry gives with the kit's sheet resistance, end resistance and MIM density at the file's corner, or when their pump unit keys differ by more than 25% from the pump's design unit of 2 µA.
+The logic bench runs on tests/cases/logic_tt.params, logic_slow.params, logic_slow_cold.params and logic_fast_hot.params. `python3 tables/make_logic_params.py --commit C CORNER=DIR ...` writes the file of each corner given from the model.params that `signoff sim signoff/shrike.toml model --corner CORNER --out DIR` leaves in DIR/spec/model/CORNER, and names the run (folder and commit) above every key. The tt, slow_cold and fast_hot files come from such runs on commit 636c573 (schematic ring with its wire estimates). The slow file comes from `signoff sim signoff/shrike.toml model --corner slow --out build/runs/model_slow` on commit 9a17444, whose ring is the drawn ring's extraction, and it marks the tuning points that the run measured. tests/test_logic_params.py fails when their filter keys differ by more than 1% from the values that ip/filter.spice's rppd and cap_cmim geometry gives with the kit's sheet resistance, end resistance and MIM density at the file's corner, or when their pump unit keys differ by more than 25% from the pump's design unit of 2 µA.
 
 On this machine a 20 µs cold start with the logic at N = 18 takes 0.061 to 0.067 s of wall time (three runs of `build/model/shrike_model bench --params tests/cases/model_tt.params`), or 15 000 to 16 400 reference cycles a second. The one-run transistor loop took 2305 s for the 2.77 µs of its closed-loop deck at tt (doc/loop_full.rst), which is about 16 600 s for 20 µs. The model is therefore about 2.6·10⁵ times faster, from one run of each on one machine with other simulations running beside them.
 
@@ -265,7 +265,7 @@ The fc column is the phase-domain model's unity-gain frequency at the lock point
 | regulator | the regulator on ip/bias at vctrl = 0.65, 0.775 and 0.90 V, each loaded by a line fitted to the ring's own current there in the band nearest 900 MHz at the filter's preset (interpolated from bands 0 and 31), with current and slope from two plateaus 25 mV apart in one short transient; AC response and DC error on that line | reg_bw_mhz, reg_pm_deg, reg_error_mv |
 | model | every band at the filter's preset and the bands that lock over the window, at the corner and at the other temperature end (−40 °C above 50 °C, else 125 °C); pump, PFD, filter and regulator as in the loop bench; the ring's impulse sensitivity from 24 charge kicks in one transient at the lock point of N = 15; .noise of the ring's output stage at the kick phases, of the regulator and of the pump. It writes model.params and model_other.params and runs the model's cold start, phase domain, drift and noise modes | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps and its sources, relock_us, drift_bw_min_mhz, drift_bw_max_mhz, drift_vctrl_min_v, drift_vctrl_max_v, gamma_rms, ring_noise_check_db, band, code and fc for each N |
 | loop | tuning near the lock point and the blocks that the model needs, then two runs at N = 18 with the logic co-simulated in Icarus. Run A: behavioural ring, shifter and dividers fitted at the corner, the rest on transistors, from the preset with a 2 ns phase error until its offsets have stayed within 100 ps for 20 reference cycles and then a whole 64-cycle lock window, and for at most 150 cycles after the release. Run B: every block on transistors from the lock point, where two probes beside run A find the ring at N·fref, a 200 ps phase step, ten cycles, then the reference stops. Beside run B, the spur deck from the same start with no step: ten cycles to settle, then 8 for the spur. The loop model is run on both starts and compared | locked, spur_dbc, spur_offset_ps, step_spur_dbc, power_mw, refloss_cycles, step_error_pct, settle_error_pct and the lock-point figures |
-| logic | 54 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, and the Icarus reset test | failures, cases, reset_unknowns |
+| logic | 63 self-checking cases of the logic closed around the loop model on the tt parameter file, with the cold starts also on the slow_cold and fast_hot files, the reference stopped at 144 phases in the wake and in the first search step on the tt, slow and slow_cold files, and the Icarus reset test | failures, cases, refloss_wake_cycles, refloss_search_cycles, reset_unknowns |
 | regulator_match | benches/regulator_offset.sp with the kit's mismatch models, 30 fixed-seed samples at tt: bias, regulator and shifter, with the DC error at vctrl = 0.65, 0.775 and 0.90 V on the ring's line that the regulator bench fits at tt (copied by benches/offset_line.py) | reg_error_mv |
 | ring (signoff/ring.toml) | the drawn ring alone, extracted, on a source through the regulator's fitted output impedance, loaded by the shifter's input stage as kit devices, every band at vreg = 0.90 V | f_high_mhz, each band's frequency |
 | flow | the logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py, doc/flow.rst), then the routed layout timed with the kit's slow and with its fast Liberty alone, with a 5% derate | violations, setup_slack_ns, hold_slack_ns and their parts |
