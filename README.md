@@ -17,7 +17,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide for pla
 
 ## Results
 
-The tables below were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit c57c16c (8 cores, empty HOME, a copy of the shared documents beside it, nothing else running), by the bench named in the last column. Every bench of that run simulated the drawn ring's extraction (capacitance only, from build/layout/ring.gds) with the other blocks from their schematics with junction areas, and rows marked model come from the loop model on parameters measured so. signoff's table labels these rows met on the schematic, while its notes list every block but the ring as simulated with no layout extracted. The mismatch samples simulate the extracted ring too (see On the extracted ring), except regulator_offset, whose deck holds the bias, regulator and shifter on the ring's fitted load line. The spec check was SIGNOFF OPEN, 34 of 35 items passed in 1516 s, and the one that failed is pump_static_offset's sample 2, which is on signoff/pending. signoff/ring.toml gave SIGNOFF PASS. Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
+The tables below were printed by the whole `signoff run signoff/shrike.toml` inside `bash .ci/run` on a clean clone of commit ed02571 (8 cores, empty HOME, a copy of the shared documents beside it, nothing else running), by the bench named in the last column. Every bench of that run simulated the drawn ring's extraction (capacitance only, from build/layout/ring.gds) with the other blocks from their schematics with junction areas, and rows marked model come from the loop model on parameters measured so. signoff's table labels these rows met on the schematic, while its notes list every block but the ring as simulated with no layout extracted. The mismatch samples simulate the extracted ring too (see On the extracted ring), except regulator_offset, whose deck holds the bias, regulator and shifter on the ring's fitted load line. The spec check was SIGNOFF OPEN, 36 of 37 items passed in 1902 s, and the one that failed is pump_static_offset's sample 2, which is on signoff/pending. signoff/ring.toml gave SIGNOFF PASS. Jitter figures are estimates of the phase-domain model, with the reference's phase noise assumed at −150 dBc/Hz.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -42,13 +42,14 @@ The tables below were printed by the whole `signoff run signoff/shrike.toml` ins
 | drift_vctrl_low, drift_vctrl_high (own) | 0.65 to 0.90 V | 0.749 to 0.793 | 0.820 to 0.879 | 0.666 to 0.756 | 0.820 to 0.879 | 0.667 to 0.755 | model |
 | lock_typical | locked | 1 |  |  |  |  | loop |
 | lock_every_corner | locked | 1 | 1 | 1 | 1 | 1 | loop |
-| reference_spur (settled) | ≤ −35 dBc | −50.6 | −52.7 | −49.6 | −49.3 | −51.7 | loop |
-| step_spur_dbc (own figure, read during the step's correction) | printed | −38.3 | −36.2 | −39.8 | −37.4 | −37.2 | loop |
+| reference_spur (settled) | ≤ −35 dBc | −51.1 | −53.1 | −49.6 | −50.2 | −51.6 | loop |
+| step_spur_dbc (own figure, read during the step's correction) | printed | −38.5 | −36.0 | −39.8 | −37.7 | −37.2 | loop |
 | power | ≤ 20 mW at tt | 5.32 |  |  |  |  | loop |
-| reference_loss_flag | ≤ 4 cycles | 2.98 | 2.92 | 3.04 | 3.01 | 2.94 | loop |
-| model_agreement | ≤ 20% | 9.4 | 10.9 | 11.5 | 6.4 | 9.7 | loop |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 57, 0 | | | | | logic |
-| route_violations, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 4.312 (slow), 0.101 (fast) | | | | | flow (routed logic) |
+| reference_loss_flag | ≤ 4 cycles | 2.21 | 2.21 | 2.27 | 2.21 | 2.27 | loop |
+| model_agreement | ≤ 20% | 8.5 | 12.3 | 17.2 | 5.4 | 9.6 | loop |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknowns | 0, 63, 0 | | | | | logic |
+| reference_loss_flag_wake, reference_loss_flag_search (own; the logic's RTL around the loop model on the tt, slow and slow_cold files) | ≤ 4 cycles | 2.977, 2.983 | | | | | logic |
+| route_violations, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 4.347 (slow), 0.097 (fast) | | | | | flow (routed logic) |
 
 The mismatch rows run at tt on the kit's mismatch models with a fixed seed for each sample. Every sample holds except one of the pump's static offset.
 
@@ -59,11 +60,11 @@ The mismatch rows run at tt on the kit's mismatch models with a fixed seed for e
 | regulator_offset | ±5 mV | 30 | 2.53 mV | regulator_match |
 | ring_duty | 42 to 58% | 4 | 47.35% | duty |
 
-The regulator at slow_cold (176.4 MHz, 67.5°) and pump_match's sample 3 (−2.4 ps) differ from the CI run of commit 246cb7e (141.8 MHz, 74.3° and +19.1 ps), whose figures came from operating points of ngspice's transient fallback, which left them unsettled. Their decks now reach every operating point by Newton, gmin or source stepping (doc/failures.rst, Operating points from the transient fallback). The other figures moved by the amounts that doc/failures.rst gives under Sign-off run time for each bench made cheaper: range_high and preset_high by up to 0.2%, preset_step by up to 0.06 points, model_agreement from 9.7 to 6.4% at slow_cold, where run B now starts 0.27 MHz below N·fref, and the settled spur by up to 0.2 dB.
+The regulator at slow_cold (176.4 MHz, 67.5°) and pump_match's sample 3 (−2.4 ps) differ from the CI run of commit 246cb7e (141.8 MHz, 74.3° and +19.1 ps), whose figures came from operating points of ngspice's transient fallback, which left them unsettled. Their decks now reach every operating point by Newton, gmin or source stepping (doc/failures.rst, Operating points from the transient fallback). Against the CI run of commit c57c16c only the loop bench's figures moved. The logic's host clock now comes from a source in the loop bench's decks (doc/failures.rst, Time reversal when the pclk check flagged the loss), which moves ngspice's time points and each run's start, so the settled spur moved by up to 0.9 dB and model_agreement by up to 5.7 points (17.2% at fast, against 11.5%). reference_loss_flag fell from 2.92 to 3.04 cycles to 2.21 to 2.27, because the pclk check now flags first (see Logic).
 
-The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 8 through a Hann window. It meets the row's −35 dBc at every corner with 14.3 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.6 dBc) and slow_cold (−49.3 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step.
+The reference spur is read from the spur deck, which starts from run B's probed start with no phase step, settles 10 reference cycles and reads the next 8 through a Hann window. It meets the row's −35 dBc at every corner with 14.6 dB of margin or more, and it misses the architecture's −50 dBc design budget at fast (−49.6 dBc). The spur is ripple on vctrl at the reference frequency. The pump's switching charge at each comparison (7.4 fC taken and returned within 1 ns, −51.8 dBc alone at tt in a hand deck) sets most of it, and the loop's correction of the ring's slowing after its start adds the rest (doc/failures.rst, Settled spur at the design budget). Less switching charge in the steering gates, or a third pole in the filter, would mend it, and neither is tried yet, so the miss stands on signoff/pending as spur_design_budget. The step deck's reading (step_spur_dbc) is printed beside it, and it reads the correction pulses of the 200 ps step.
 
-The faults check plants two logic faults and two circuit faults in copies of the project. Each circuit fault is caught by signoff's own row with its bench run at slow_cold alone, the corner where it shows least: the gate's latch transparent while the clock is high gives runt_free_gate 20.4%, and the filter resistor drawn at half its length gives bandwidth_low 1.161 MHz (doc/failures.rst, Circuit faults rerun at every corner). In that run the faults check caught all four (PASS, 4 of 4, in 429 s). Power is 5.32 mW at tt on the extracted ring, against 5.27 mW on the schematic with its wire estimates (CI run of commit 96a8fea).
+The faults check plants two logic faults and two circuit faults in copies of the project. Each circuit fault is caught by signoff's own row with its bench run at slow_cold alone, the corner where it shows least: the gate's latch transparent while the clock is high gives runt_free_gate 20.4%, and the filter resistor drawn at half its length gives bandwidth_low 1.161 MHz (doc/failures.rst, Circuit faults rerun at every corner). In that run the faults check caught all four (PASS, 4 of 4, in 576 s). Power is 5.32 mW at tt on the extracted ring, against 5.27 mW on the schematic with its wire estimates (CI run of commit 96a8fea).
 
 ![Band frequencies at each corner's preset](doc/tuning.png)
 
@@ -75,7 +76,7 @@ The faults check plants two logic faults and two circuit faults in copies of the
 
 ### Sign-off CPU
 
-.ci/run prints the CPU (user and system) of every step, of each configuration and of each bench (its figure cpu_s), and its last CPU line sets the whole run against a budget of 12,000 s, which would let a machine with 2 cores finish within CI's 120 minutes with margin. The whole `bash .ci/run` of commit c57c16c took 12,374 s of CPU and 2043 s (34 minutes) of wall time on 8 cores with nothing else running. It is 3% over the budget and 4 minutes over the 30 minutes aimed at, and it stays on signoff/pending as ci_cpu_budget. A machine with 2 cores needs at least 12,374 / 2 s, about 103 minutes, for that CPU even with both cores busy throughout, so it would finish within CI's 120 minutes only if its cores are as fast as these.
+.ci/run prints the CPU (user and system) of every step, of each configuration and of each bench (its figure cpu_s), and its last CPU line sets the whole run against a budget of 12,000 s, which would let a machine with 2 cores finish within CI's 120 minutes with margin. The whole `bash .ci/run` of commit c57c16c took 12,374 s of CPU and 2043 s (34 minutes) of wall time on 8 cores with nothing else running, 3% over the budget. The whole `bash .ci/run` of commit ed02571 took 15,895 s of CPU and 2603 s (43 minutes) on 8 cores with nothing else running, 32% over. In that run the benches that commit ed02571 left as they were took 24 to 36% more CPU than in the run of commit c57c16c (osc 1504 against 1108 s, model 3271 against 2412 s, gate 520 against 419 s, signoff/ring.toml 779 against 624 s), and the loop bench 27% more (6798 against 5354 s), so the machine ran slower, and a hand run of the tt spur deck with the new host clock source took 1% less CPU than with the old one. The miss stays on signoff/pending as ci_cpu_budget. A machine with 2 cores needs at least 12,374 / 2 s, about 103 minutes, for the CPU of the faster run even with both cores busy throughout, and 133 minutes for the slower one, so it would finish within CI's 120 minutes only if its cores are as fast as those of the first.
 
 The CI run of commit da5cf36, with the benches as they were before, took 18,625 s of CPU and 4181 s of wall time on this machine while other simulations ran beside it (the review of the drawn ring measured 17,477 s for commit 7b6209f on an idle machine of this kind). The table sets the two runs side by side. Before, the loop, model and osc figures are the benches' own CPU lines summed over the corners, and the gate, regulator_match and flow figures come from the sources named. After, every figure is the cpu_s that .ci/run printed.
 
@@ -232,7 +233,7 @@ After you set CTRL.enable the sequencer enables the bias and the regulator, hold
 
 In lock the monitor adds up the count error of every window and raises freq_error at ±2. The watchdog parks the pump at the first fb_clk sample that sees no new reference edge and raises ref_lost on the second, which closes the gate directly. After 1024 fb_clk cycles of loss the holdover timer closes the preset. When the reference returns the loop relocks on the same band and reopens the gate after lock. A freq_error in lock, with the reference present, means that the ring may have moved, so the held band is first counted at the preset over 256 cycles after 100 cycles of settling. It is kept within 9 counts (3.5%), and otherwise the search runs again from band 16. An acquisition or relock that fails within 40 µs raises freq_error and reruns the search at once. A write to DIV or ICP, a BAND write while band_override is set, a change of band_override or clearing enable first closes the gate and parks the pump. An ICP write in lock relocks on the same band without a new search. rst_n clears gate_en at once, and the analog enables, BAND, the pump code, the preset and gate_clr follow through a reset delayed by 84 kit delay cells (20.5 ns with the kit's fast timing library, 50.3 ns with its slow one), so the gate has closed before the ring's speed changes and clr never cuts an output phase short. A latch holds a short rst_n pulse at the chain's input until the chain has passed it, so a reset pulse of any width runs the whole sequence, and gate_en stays low until the delayed reset has been released.
 
-The host clock pclk also watches both clocks. While CTRL.enable is set, the reference check (shrike_ref_monitor) compares the reference's edge count on each falling pclk edge with the count two pclk periods earlier and sets ref_lost when it has not moved, and an fb_clk count that has not moved for 8 pclk cycles clears locked. Either closes the gate and parks the pump, so a reference missing from power-up or in the wake, or a ring that stops together with the reference, is flagged too, and a stopped ring gets gate_clr before it can restart. The reference check needs no fb_clk, so it flags a loss within 4 reference periods in every state, whatever band the search is counting. Two pclk periods always span a reference edge below 95 MHz, and at pclk's 50 MHz the flag comes 2 to 3 periods after the first missing edge. With the reference stopped at N = 18 in the logic bench (``python3 benches/logic/run.py`` on commit 893f4f5, loop model around the RTL), ref_lost came 2.06 to 2.98 periods after the first missing edge in the wake, 2.07 to 2.98 in the first search step (144 stops each on the tt, slow and slow_cold files, rows reference_loss_flag_wake and reference_loss_flag_search), 2.32 in the second step, 2.39 in the acquisition and 2.41 in lock. On a lost reference the tri-state PFD keeps its down output on until the pump is parked, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for up to three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic, with the flag about 3 periods after the first missing edge, and found no output phase cut short, and this project has not measured them again.
+The host clock pclk also watches both clocks. While CTRL.enable is set, the reference check (shrike_ref_monitor) compares the reference's edge count on each falling pclk edge with the count two pclk periods earlier and sets ref_lost when it has not moved, and an fb_clk count that has not moved for 8 pclk cycles clears locked. Either closes the gate and parks the pump, so a reference missing from power-up or in the wake, or a ring that stops together with the reference, is flagged too, and a stopped ring gets gate_clr before it can restart. The reference check needs no fb_clk, so it flags a loss within 4 reference periods in every state, whatever band the search is counting. Two pclk periods always span a reference edge below 95 MHz, and at pclk's 50 MHz the flag comes 2 to 3 periods after the first missing edge. With the reference stopped at N = 18 in the logic bench (``python3 benches/logic/run.py`` on commit 893f4f5, loop model around the RTL), ref_lost came 2.06 to 2.98 periods after the first missing edge in the wake, 2.07 to 2.98 in the first search step (144 stops each on the tt, slow and slow_cold files, rows reference_loss_flag_wake and reference_loss_flag_search), 2.32 in the second step, 2.39 in the acquisition and 2.41 in lock. On the transistor loop with the logic co-simulated, in lock, it came 2.21 to 2.27 periods after it at the five corners (reference_loss_flag, CI run of commit ed02571). On a lost reference the tri-state PFD keeps its down output on until the pump is parked, so vctrl falls by 55 to 62 mV and clk_out slows by up to 26% (periods up to 1.50 ns at slow_cold) for up to three reference periods before the gate closes. The review of the built design (design review of the SHRIKE plan, section Review of the built design) read these figures from the loop bench's run B at all five corners on the schematic, with the flag about 3 periods after the first missing edge, and found no output phase cut short, and this project has not measured them again.
 
 ## Loop model
 
