@@ -249,6 +249,16 @@ void reference_loss(Case& c, Phase phase, bool high, double loss, double slowdow
     c.check((c.status() & kRefLost) == 0, "STATUS.ref_lost not cleared by writing 1");
 }
 
+// Run to just after the given count of reference rising edges from now
+void wait_reference_rises(Case& c, int count)
+{
+    double T = c.period();
+    for (int edge = 0; edge < count; ++edge) {
+        if (c.trace(Signal::ref_clk).value() != 0) c.wait_for(Signal::ref_clk, 0, 2 * T, "reference low");
+        c.wait_for(Signal::ref_clk, 1, 2 * T, "reference rise");
+    }
+}
+
 // Reference stopped outside lock at N = 18: in the wake, 1 us after the CTRL write, or in the
 // first search step, 30 cycles into the wake's end, with band 16 at the preset
 enum class Early { wake, first_step };
@@ -275,11 +285,8 @@ EarlyStop early_loss(Case& c, Early state, int shift, int edges)
     double base = enabled + (state == Early::wake ? 1e-6 : 2e-6 + 30 * T);
     c.loop.run_until(base);
 
-    // Stop low after the given count of rising edges from the base
-    for (int edge = 0; edge <= edges; ++edge) {
-        if (c.trace(Signal::ref_clk).value() != 0) c.wait_for(Signal::ref_clk, 0, 2 * T, "reference low");
-        c.wait_for(Signal::ref_clk, 1, 2 * T, "reference rise");
-    }
+    // Stop low just after the given count of rising edges from the base
+    wait_reference_rises(c, edges + 1);
     double stop = c.now();
     c.loop.stop_reference(false);
     c.loop.run_for(12 * T);
@@ -637,10 +644,7 @@ void intermittent_reference(Case& c, int edges)
     double cleared = c.wait_for(Signal::ref_lost, 0, 2e-6, "ref_lost cleared after the return");
 
     // Stop after the given count of rising edges since the flag cleared
-    for (int k = 0; k < edges; ++k) {
-        if (c.trace(Signal::ref_clk).value() != 0) c.wait_for(Signal::ref_clk, 0, 2 * T, "reference low");
-        c.wait_for(Signal::ref_clk, 1, 2 * T, "reference rise");
-    }
+    wait_reference_rises(c, edges);
     c.loop.stop_reference(false);
     c.loop.run_for(4 * T);
     int passed = c.rises(Signal::ref_clk, cleared, c.now());
